@@ -1,0 +1,34 @@
+# pamet entry points. The sample is what CI characterises and signs off.
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+SAMPLE_CORNER := tt_025C_1v80
+SAMPLE_CELLS := sky130_fd_sc_hd__dfxtp_1
+
+.PHONY: venv netlists characterise test check report
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -c 'import sys; assert sys.version_info[:2] == (3, 11), "pamet needs Python 3.11"'
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+netlists: venv
+	signoff extract signoff/pamet.toml
+	$(PY) -m pamet.cli netlists $(SAMPLE_CELLS)
+
+characterise: netlists
+	$(PY) -m pamet.cli characterise --corner $(SAMPLE_CORNER) $(SAMPLE_CELLS)
+
+test: venv
+	$(PY) -m pytest -q
+
+check: characterise
+	$(PY) -m pytest -q
+	signoff run signoff/pamet.toml
+
+report: venv
+	$(PY) -m pamet.cli report --out reports

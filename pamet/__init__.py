@@ -1,0 +1,3 @@
+"""Metastability and timing characterisation of sky130_fd_sc_hd sequential cells."""
+
+__version__ = "0.1.0"

@@ -1,0 +1,236 @@
+"""Full direct characterisation of one cell at one corner: metastability, clock-to-output, setup, hold, pin capacitance."""
+
+from __future__ import annotations
+
+import json
+import os
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from pamet import constraints, fit, kit, liberty, loop, nldm, sidecar, sim
+from pamet.cellmodel import Arc, CellModel, Pin
+from pamet.corners import corner as corner_named
+from pamet.measure import DECISION_FRACTION, RELTOL, Bench, MeasureError, Timing
+from pamet.metastable import EdgeResult, characterise_edge
+from pamet.tables import Table
+
+STEP_FRACTION = 1 / 40
+TAU_AGREEMENT = 0.0015
+TW_AGREEMENT = 0.01
+EDGES = ("rise", "fall")
+PS = 1e-12
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Context:
+    bench: Bench
+    timing: Timing
+    layout: nldm.Plan
+    degrade_pct: float
+
+
+def _job(item):
+    context, job = item
+    kind = job[0]
+    if kind == "edge":
+        _, edge, fraction = job
+        timing = Timing(context.timing.tau_loop, context.timing.clock_slew_ns, context.timing.data_slew_ns,
+                        context.timing.load_pf, fraction)
+        return characterise_edge(context.bench, timing, edge)
+    if kind in ("setup", "hold"):
+        _, edge, clock_slew, data_slew = job
+        return constraints.search(context.bench, context.timing, kind, edge, clock_slew, data_slew, context.degrade_pct)
+    if kind == "nldm":
+        _, clock_slew, load = job
+        return nldm.grid_point(context.bench, context.layout, clock_slew, load)
+    if kind == "pincap":
+        _, pin, rising = job
+        return nldm.pin_capacitance(context.bench, pin, rising, context.timing.clock_slew_ns, context.timing.tau_loop)
+    raise CharacteriseError(f"unknown job {job}")
+
+
+def _grid(grids, timing_type: str, table: str):
+    found = [grid for grid in grids if grid.timing_type == timing_type and grid.table == table]
+    if len(found) != 1:
+        raise CharacteriseError(f"the shipped cell has {len(found)} {timing_type} {table} tables, not one")
+    return found[0]
+
+
+def _middle(values: tuple[float, ...]) -> float:
+    return values[len(values) // 2]
+
+
+@dataclass
+class Outcome:
+    model: CellModel
+    sidecar: dict
+    record: dict
+
+
+def characterise(cell: str, corner_name: str, generator: str, jobs: int | None = None) -> Outcome:
+    corner = corner_named(corner_name)
+    bench = Bench.make(cell, corner)
+    info = bench.info
+    if info["kind"] != "flip-flop":
+        raise CharacteriseError(f"{cell} is a {info['kind']}; only flip-flops are characterised yet")
+    grids = kit.shipped_grids(corner, cell)
+    delay = _grid(grids, "rising_edge", "cell_rise")
+    for table in ("cell_fall", "rise_transition", "fall_transition"):
+        other = _grid(grids, "rising_edge", table)
+        if (other.index_1, other.index_2) != (delay.index_1, delay.index_2):
+            raise CharacteriseError(f"{table} and cell_rise of the shipped cell have different grids")
+    setup = _grid(grids, "setup_rising", "rise_constraint")
+    degrade = kit.degrade_pct(corner, cell)
+
+    # loop and nominal conditions
+    master = loop.analyse(bench, "loop")
+    slave = loop.analyse(bench, "slave") if "slave" in info else None
+    timing = Timing(master.tau_loop, _middle(setup.index_1), _middle(setup.index_2), delay.index_2[0], STEP_FRACTION)
+    layout = nldm.plan(bench, master.tau_loop, delay.index_1, delay.index_2, timing.data_slew_ns)
+    context = Context(bench, timing, layout, degrade)
+
+    work = [("edge", edge, fraction) for fraction in (STEP_FRACTION, STEP_FRACTION / 2) for edge in EDGES]
+    work += [(kind, edge, c, d) for kind in ("setup", "hold") for edge in EDGES
+             for c in setup.index_1 for d in setup.index_2]
+    work += [("nldm", c, load) for c in delay.index_1 for load in delay.index_2]
+    work += [("pincap", pin, rising) for pin in (info["clock"], info["data"]) for rising in (True, False)]
+    results = dict(zip(work, sim.pmap(_job, [(context, job) for job in work], jobs)))
+
+    edges = {edge: results[("edge", edge, STEP_FRACTION)] for edge in EDGES}
+    halves = {edge: results[("edge", edge, STEP_FRACTION / 2)] for edge in EDGES}
+    convergence = _convergence(edges, halves)
+    if not all(row["holds"] for row in convergence):
+        raise CharacteriseError(f"{cell} at {corner_name}: the step does not hold τ and Tw against half of it: {convergence}")
+
+    model = _model(bench, context, delay, setup, results)
+    data = _sidecar(bench, timing, master, edges, generator)
+    record = {"cell": cell, "corner": corner_name, "loop": asdict(master), "slave": asdict(slave) if slave else None,
+              "timing": asdict(timing), "convergence": convergence,
+              "constraints": [asdict(results[job]) for job in work if job[0] in ("setup", "hold")],
+              "runs": {edge: {"balance_runs": len(result.balance.runs), "halvings": result.balance.halvings,
+                              "sweep": [asdict(run) for run in result.sweep],
+                              "new_tres_fit_tau_ps": _tres_tau(result) / PS}
+                       for edge, result in edges.items()}}
+    return Outcome(model, data, record)
+
+
+def _tres_tau(result: EdgeResult) -> float:
+    """τ from the new side's t_res instead of its clock-to-output: a second look at the same runs."""
+    new = [run for run in result.sweep if run.decision == "new"]
+    shifted = [run.t_res + result.fit.offset for run in new]
+    return fit.fit_side([run.skew - result.balance.s0 for run in new], shifted, result.t_nom).tau
+
+
+def _convergence(edges: dict[str, EdgeResult], halves: dict[str, EdgeResult]) -> list[dict]:
+    rows = []
+    for edge in EDGES:
+        full, half = edges[edge].fit, halves[edge].fit
+        tau_change = abs(full.tau - half.tau) / half.tau
+        tw_change = abs(full.tw - half.tw) / half.tw
+        rows.append({"edge": edge, "max_step_ps": edges[edge].timing.max_step / PS,
+                     "tau_ps": full.tau / PS, "tau_half_ps": half.tau / PS, "tau_change": tau_change,
+                     "tw_ps": full.tw / PS, "tw_half_ps": half.tw / PS, "tw_change": tw_change,
+                     "s0_ps": edges[edge].balance.s0 / PS, "s0_half_ps": halves[edge].balance.s0 / PS,
+                     "holds": tau_change <= TAU_AGREEMENT and tw_change <= TW_AGREEMENT})
+    return rows
+
+
+def _model(bench: Bench, context: Context, delay, setup, results) -> CellModel:
+    info = bench.info
+    scale = bench.conventions.time_scale
+    clock, data, output = info["clock"], info["data"], info["output"]
+
+    def table(template, variables, index_1, index_2, value):
+        rows = tuple(tuple(value(a, b) for b in index_2) for a in index_1)
+        return Table(template, variables, tuple(index_1), rows, tuple(index_2))
+
+    delay_variables = ("input_net_transition", "total_output_net_capacitance")
+    tables = {}
+    for name, sense, field in (("cell_rise", "rise", "delay"), ("cell_fall", "fall", "delay"),
+                               ("rise_transition", "rise", "transition"), ("fall_transition", "fall", "transition")):
+        tables[name] = table(delay.template, delay_variables, delay.index_1, delay.index_2,
+                             lambda c, load, sense=sense, field=field:
+                             getattr(results[("nldm", c, load)][sense], field) / scale)
+    arcs = []
+    constraint_variables = ("related_pin_transition", "constrained_pin_transition")
+    for kind in ("setup", "hold"):
+        groups = {f"{edge}_constraint": table(setup.template, constraint_variables, setup.index_1, setup.index_2,
+                                              lambda c, d, kind=kind, edge=edge: results[(kind, edge, c, d)].value / scale)
+                  for edge in EDGES}
+        arcs.append(Arc(data, clock, f"{kind}_rising", groups))
+    arcs.append(Arc(output, clock, "rising_edge", tables, "non_unate"))
+
+    pins = [Pin(clock, "input", clock=True, rise_capacitance=results[("pincap", clock, True)],
+                fall_capacitance=results[("pincap", clock, False)]),
+            Pin(data, "input", rise_capacitance=results[("pincap", data, True)],
+                fall_capacitance=results[("pincap", data, False)]),
+            Pin(output, "output", function=info["function"])]
+    notes = ["Every value is measured directly with ngspice on the netlist that signoff extract writes.",
+             f"Setup and hold: skew at which clock-to-output is pushed out by {context.degrade_pct:g}% over a clean capture.",
+             "Classes: clock-to-output measured, setup measured, hold measured."]
+    return CellModel(bench.cell, bench.corner.name, kit.cell_area(bench.cell), pins, dict(info["ff"]), arcs, notes)
+
+
+def _sidecar(bench: Bench, timing: Timing, master: loop.LoopPoint, edges: dict[str, EdgeResult], generator: str) -> dict:
+    info = bench.info
+
+    # Six digits carry every figure well past its accuracy, and keep the file equal between rebuilds on
+    # machines whose last floating-point digits differ.
+    def ps(value: float) -> float:
+        return float(f"{value / PS:.6g}")
+
+    record = {}
+    for edge, result in edges.items():
+        fitted = result.fit
+        new = {"tau_ps": ps(fitted.new.tau), "tw_ps": ps(fitted.new.tw), "points": fitted.new.points,
+               "residual_ps": ps(fitted.new.residual)}
+        old = {"tau_ps": ps(fitted.old.tau), "tw_ps": ps(fitted.old.tw), "points": fitted.old.points,
+               "residual_ps": ps(fitted.old.residual)}
+        record[edge] = {
+            "s0_ps": ps(result.balance.s0),
+            "t_nom_ps": ps(result.t_nom),
+            "tau_ps": (new["tau_ps"] + old["tau_ps"]) / 2,
+            "tau_difference_ps": new["tau_ps"] - old["tau_ps"],
+            "tw_ps": new["tw_ps"] + old["tw_ps"],
+            "tw_reference": "t_nom",
+            "offset_ps": ps(fitted.offset),
+            "source": "measured",
+            "new": new,
+            "old": old,
+            "unresolved": [{"skew_ps": ps(skew)} for skew in result.unresolved],
+        }
+    return {
+        "schema": sidecar.SCHEMA,
+        "version": sidecar.VERSION,
+        "generator": generator,
+        "cell": bench.cell,
+        "corner": bench.corner.name,
+        "loop": master.loop,
+        "closing_edge": f"{info['clock']} {info['closing_edge']}",
+        "settings": {"reltol": RELTOL, "max_step_ps": ps(timing.max_step), "window_ps": ps(timing.window),
+                     "tau_loop_ps": ps(master.tau_loop), "decision_fraction": DECISION_FRACTION,
+                     "clock_slew_ps": ps(timing.clock_slew_ns * bench.conventions.time_scale),
+                     "data_slew_ps": ps(timing.data_slew_ns * bench.conventions.time_scale),
+                     "load_ff": float(f"{timing.load_pf * bench.conventions.cap_scale / 1e-15:.6g}")},
+        "edges": record,
+    }
+
+
+def write(outcome: Outcome, folder: Path, records: Path, generator: str) -> tuple[Path, Path, Path]:
+    folder.mkdir(parents=True, exist_ok=True)
+    records.mkdir(parents=True, exist_ok=True)
+    cell = outcome.model.cell
+    conventions = kit.conventions(corner_named(outcome.model.corner))
+    lib = folder / f"{cell}.lib"
+    liberty.write(outcome.model, conventions, lib, generator)
+    side = sidecar.path_for(folder, cell)
+    sidecar.write(side, outcome.sidecar)
+    record = records / f"{cell}.json"
+    temporary = record.with_suffix(".tmp")
+    temporary.write_text(json.dumps(outcome.record, indent=1, default=float) + "\n")
+    os.replace(temporary, record)
+    return lib, side, record

@@ -1,0 +1,65 @@
+"""pamet netlists, characterise and report."""
+
+from __future__ import annotations
+
+import argparse
+import shlex
+import sys
+from pathlib import Path
+
+from pamet import netlists
+from pamet.sim import build_dir
+
+
+def _netlists(arguments) -> int:
+    for path in netlists.prepare(arguments.cells, Path(arguments.extracted)):
+        print(f"wrote {path}")
+    return 0
+
+
+def _characterise(arguments) -> int:
+    from pamet import characterise
+
+    generator = "pamet characterise --corner " + " ".join([arguments.corner] + arguments.cells)
+    for cell in arguments.cells:
+        outcome = characterise.characterise(cell, arguments.corner, generator, arguments.jobs)
+        folder = build_dir() / "lib" / arguments.corner
+        written = characterise.write(outcome, folder, build_dir() / "records" / arguments.corner, generator)
+        for path in written:
+            print(f"wrote {path}")
+    return 0
+
+
+def _report(arguments) -> int:
+    from pamet import report
+
+    for path in report.write(build_dir() / "records", Path(arguments.out), " ".join(map(shlex.quote, sys.argv))):
+        print(f"wrote {path}")
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="pamet")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("netlists", help="copy the netlists that signoff extract wrote into build/netlists")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--extracted", default="build/extracted")
+    command.set_defaults(run=_netlists)
+
+    command = commands.add_parser("characterise", help="characterise cells at one corner")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--jobs", type=int, default=None)
+    command.set_defaults(run=_characterise)
+
+    command = commands.add_parser("report", help="short reports from the characterisation records")
+    command.add_argument("--out", default="reports")
+    command.set_defaults(run=_report)
+
+    arguments = parser.parse_args(argv)
+    return arguments.run(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

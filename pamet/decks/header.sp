@@ -1,0 +1,8 @@
+{% for line in models %}
+{{ line }}
+{% endfor %}
+.option seed=1 reltol={{ reltol|num }}
+.temp {{ temp|num }}
+.param vdd={{ vdd|num }}
+.include "{{ netlist }}"
+Vpwr vpwr 0 {{ vdd|num }}

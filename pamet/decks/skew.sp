@@ -1,0 +1,20 @@
+* pamet skew run: {{ cell }} at {{ corner }}, data {{ edge }}, {{ purpose }}
+{% include "header.sp" %}
+Vclock {{ clock_net }} 0 {{ clock_pwl }}
+Vdata {{ data_net }} 0 {{ data_pwl }}
+{% for net, level in side_inputs %}
+Vside_{{ net }} {{ net }} 0 {{ level|num }}
+{% endfor %}
+Xdut {{ ports }} {{ cell }}
+Cload {{ output_net }} 0 {{ load|num }}
+
+.tran {{ max_step|num }} {{ stop|num }} 0 {{ max_step|num }}
+
+* loop decision and resolution
+.meas tran vd_end FIND par('v(xdut.{{ true_node }})-v(xdut.{{ complement_node }})') AT={{ window_end|num }}
+.meas tran vd_up WHEN par('v(xdut.{{ true_node }})-v(xdut.{{ complement_node }})')={{ half|num }} RISE=LAST
+.meas tran vd_down WHEN par('v(xdut.{{ true_node }})-v(xdut.{{ complement_node }})')={{ (-half)|num }} FALL=LAST
+
+* output edge
+.meas tran q_cross WHEN v({{ output_net }})={{ output_level|num }} {{ output_direction }}=1 TD={{ edge_time|num }}
+.end

@@ -1,0 +1,263 @@
+"""Single transient runs of a cell: a metastable skew run, a clock-to-output run and a pin charge run."""
+
+from __future__ import annotations
+
+import math
+import tomllib
+from dataclasses import dataclass
+from functools import lru_cache
+from importlib import resources
+
+from pamet import kit, netlists, sim
+from pamet.stimulus import Edge, edge_length, waveform
+
+DECISION_FRACTION = 0.8
+RESOLVED_FRACTION = 0.5
+WINDOW_TAUS = 60
+RELTOL = 1e-4
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+@lru_cache(maxsize=None)
+def cell_table() -> dict:
+    return tomllib.loads(resources.files("pamet").joinpath("cells.toml").read_text())
+
+
+def cell_info(cell: str) -> dict:
+    cells = cell_table()
+    if cell not in cells:
+        raise MeasureError(f"{cell} is not described in pamet/cells.toml")
+    return cells[cell]
+
+
+@dataclass(frozen=True)
+class Bench:
+    """A cell at a corner, with everything a deck needs."""
+
+    cell: str
+    corner: object
+    conventions: object
+    netlist: str
+    connections: str
+    models: tuple[str, ...]
+
+    @classmethod
+    def make(cls, cell: str, corner) -> Bench:
+        cell_info(cell)
+        return cls(cell, corner, kit.conventions(corner), str(netlists.netlist_path(cell).resolve()),
+                   netlists.connections(cell), tuple(kit.model_header(corner.process)))
+
+    @property
+    def info(self) -> dict:
+        return cell_info(self.cell)
+
+    @property
+    def vdd(self) -> float:
+        return self.corner.vdd
+
+    def deck_values(self, **values) -> dict:
+        info = self.info
+        side = [(pin.lower(), self.vdd if high else 0.0) for pin, high in sorted(info["side_inputs"].items())]
+        base = dict(cell=self.cell, corner=self.corner.name, models=self.models, reltol=RELTOL, temp=self.corner.temp,
+                    vdd=self.vdd, netlist=self.netlist, ports=self.connections, clock_net=info["clock"].lower(),
+                    data_net=info["data"].lower(), output_net=info["output"].lower(), side_inputs=side)
+        base.update(values)
+        return base
+
+
+def decide(vd_end: float, vdd: float) -> str:
+    """new above +0.8 VDD, old below -0.8 VDD, unresolved between."""
+    if not math.isfinite(vd_end):
+        raise MeasureError(f"loop voltage {vd_end!r} is not a number")
+    if vd_end > DECISION_FRACTION * vdd:
+        return "new"
+    if vd_end < -DECISION_FRACTION * vdd:
+        return "old"
+    return "unresolved"
+
+
+# Metastable runs
+
+@dataclass(frozen=True)
+class Timing:
+    """The fixed numerical settings and timeline of the metastable runs of one cell at one corner."""
+
+    tau_loop: float
+    clock_slew_ns: float
+    data_slew_ns: float
+    load_pf: float
+    step_fraction: float
+
+    @property
+    def max_step(self) -> float:
+        return self.tau_loop * self.step_fraction
+
+    @property
+    def window(self) -> float:
+        return WINDOW_TAUS * self.tau_loop
+
+
+@dataclass(frozen=True)
+class SkewRun:
+    skew: float
+    decision: str
+    vd_end: float
+    t_res: float | None
+    t_cq: float | None
+
+
+def _timeline(bench: Bench, timing: Timing, lead: float | None):
+    conventions = bench.conventions
+    clock_edge = edge_length(conventions, timing.clock_slew_ns)
+    data_edge = edge_length(conventions, timing.data_slew_ns)
+    settle = 15 * timing.tau_loop
+    preset = 0.1e-9 + clock_edge
+    reopen = preset + clock_edge + settle
+    lead = lead if lead is not None else clock_edge + data_edge + settle
+    return preset, reopen, reopen + lead, clock_edge, data_edge
+
+
+def skew_deck(bench: Bench, timing: Timing, capture: str, data: list[tuple[float, bool]], lead: float | None = None,
+              window: float | None = None, purpose: str = "metastable") -> tuple[str, float]:
+    """An earlier edge stores the old value, then data makes its edges (offsets from the closing edge, s) and the
+    loop captures the value named by capture ("rise" for new data high)."""
+    info = bench.info
+    closing_rise = info["closing_edge"] == "rise"
+    rising = capture == "rise"
+    preset, reopen, closing, clock_edge, data_edge = _timeline(bench, timing, lead)
+    first = closing + data[0][0]
+    if first - data_edge < preset + clock_edge / 2 + 10 * timing.tau_loop:
+        raise MeasureError(f"data at {data[0][0]!r} s from the edge runs into the preset edge; give a longer lead")
+
+    conventions = bench.conventions
+    clock = waveform(conventions, bench.vdd, not closing_rise, [
+        Edge(preset, closing_rise, timing.clock_slew_ns),
+        Edge(reopen, not closing_rise, timing.clock_slew_ns),
+        Edge(closing, closing_rise, timing.clock_slew_ns)])
+    data_wave = waveform(conventions, bench.vdd, not data[0][1],
+                         [Edge(closing + offset, up, timing.data_slew_ns) for offset, up in data])
+
+    key = "output_threshold_pct_rise" if rising else "output_threshold_pct_fall"
+    loop = info["loop"]
+    true_node, complement_node = (loop["true"], loop["complement"]) if rising else (loop["complement"], loop["true"])
+    window_end = closing + (window if window is not None else timing.window)
+    deck = sim.render("skew.sp", **bench.deck_values(
+        edge=capture, purpose=purpose, clock_pwl=sim.pwl(clock), data_pwl=sim.pwl(data_wave),
+        load=timing.load_pf * 1e-12, max_step=timing.max_step, stop=window_end + 2 * timing.max_step,
+        window_end=window_end, true_node=true_node, complement_node=complement_node,
+        half=RESOLVED_FRACTION * bench.vdd, output_level=bench.conventions.thresholds[key] / 100 * bench.vdd,
+        output_direction="RISE" if rising else "FALL", edge_time=closing))
+    return deck, closing
+
+
+def transient(bench: Bench, timing: Timing, capture: str, data: list[tuple[float, bool]], skew: float,
+              lead: float | None = None, window: float | None = None, purpose: str = "metastable") -> SkewRun:
+    deck, closing = skew_deck(bench, timing, capture, data, lead, window, purpose)
+    result = sim.run(deck, needs=("vd_end",))
+    vd_end = result.value("vd_end")
+    decision = decide(vd_end, bench.vdd)
+
+    # The loop may pass 0.5 VDD on its way into balance while a slow clock edge is still rising,
+    # so resolution is the last crossing, after which the loop stays decided.
+    crossing = {"new": result.get("vd_up"), "old": result.get("vd_down")}.get(decision)
+    t_res = crossing - closing if crossing is not None and crossing > closing else None
+    q_cross = result.get("q_cross")
+    t_cq = q_cross - closing if q_cross is not None and decision == "new" else None
+    return SkewRun(skew, decision, vd_end, t_res, t_cq)
+
+
+def skew_run(bench: Bench, timing: Timing, edge: str, skew: float, lead: float | None = None,
+             window: float | None = None, purpose: str = "metastable") -> SkewRun:
+    """Data moves from the old to the new value (edge "rise" is new data high) skew before the closing edge."""
+    return transient(bench, timing, edge, [(-skew, edge == "rise")], skew, lead, window, purpose)
+
+
+def hold_run(bench: Bench, timing: Timing, edge: str, hold: float, clean: float, lead: float | None = None,
+             window: float | None = None) -> SkewRun:
+    """Data settles at the value to keep clean before the edge, then makes the constrained edge hold after it.
+
+    The preset stores the opposite of the kept value, so keeping it still gives an output edge.
+    """
+    rising = edge == "rise"
+    kept = "fall" if rising else "rise"
+    return transient(bench, timing, kept, [(-clean, not rising), (hold, rising)], -hold, lead, window, "hold")
+
+
+# Clock-to-output runs
+
+@dataclass(frozen=True)
+class OutputEdge:
+    delay: float
+    transition: float
+
+
+def nldm_deck(bench: Bench, clock_slew_ns: float, load_pf: float, data_slew_ns: float, segment: float,
+              max_step: float) -> tuple[str, list[float]]:
+    """Store 0, then capture 1 (output rises), then capture 0 (output falls)."""
+    info = bench.info
+    closing_rise = info["closing_edge"] == "rise"
+    conventions = bench.conventions
+    clock_edge = edge_length(conventions, clock_slew_ns)
+    first = 0.1e-9 + clock_edge
+    captures = [first + segment, first + 2 * segment]
+    edges = []
+    for time in [first] + captures:
+        edges += [Edge(time, closing_rise, clock_slew_ns), Edge(time + segment / 2, not closing_rise, clock_slew_ns)]
+    clock = waveform(conventions, bench.vdd, not closing_rise, edges)
+    data = waveform(conventions, bench.vdd, False, [
+        Edge(first + 0.75 * segment, True, data_slew_ns), Edge(first + 1.75 * segment, False, data_slew_ns)])
+
+    thresholds = conventions.thresholds
+    crossings = []
+    for capture, rising in zip(captures, (True, False)):
+        sense = "rise" if rising else "fall"
+        direction = "RISE" if rising else "FALL"
+        for name, pct in (("mid", thresholds[f"output_threshold_pct_{sense}"]),
+                          ("lower", thresholds[f"slew_lower_threshold_pct_{sense}"]),
+                          ("upper", thresholds[f"slew_upper_threshold_pct_{sense}"])):
+            level = pct / 100 if rising else 1 - pct / 100
+            crossings.append((f"{sense}_{name}", level * bench.vdd, direction, capture))
+    deck = sim.render("nldm.sp", **bench.deck_values(
+        clock_slew_ns=clock_slew_ns, load_pf=load_pf, clock_pwl=sim.pwl(clock), data_pwl=sim.pwl(data),
+        load=load_pf * 1e-12, max_step=max_step, stop=first + 3 * segment, crossings=crossings))
+    return deck, captures
+
+
+def nldm_run(bench: Bench, clock_slew_ns: float, load_pf: float, data_slew_ns: float, segment: float,
+             max_step: float) -> dict[str, OutputEdge]:
+    deck, captures = nldm_deck(bench, clock_slew_ns, load_pf, data_slew_ns, segment, max_step)
+    names = [f"{sense}_{name}" for sense in ("rise", "fall") for name in ("mid", "lower", "upper")]
+    result = sim.run(deck, needs=tuple(names))
+    derate = bench.conventions.slew_derate_from_library
+    edges = {}
+    for capture, sense in zip(captures, ("rise", "fall")):
+        mid, lower, upper = (result.value(f"{sense}_{name}") for name in ("mid", "lower", "upper"))
+        if not capture < mid < capture + 0.5 * (captures[1] - captures[0]):
+            raise MeasureError(f"{bench.cell} output {sense} at {mid!r} s is outside its capture segment")
+        edges[sense] = OutputEdge(mid - capture, abs(upper - lower) / derate)
+    return edges
+
+
+# Pin charge runs
+
+def pincap_run(bench: Bench, pin: str, rising: bool, slew_ns: float, held: dict[str, bool], settle: float,
+               max_step: float) -> float:
+    """Charge over swing (F) of one input edge, with the other inputs held."""
+    conventions = bench.conventions
+    start = 0.1e-9
+    edge = edge_length(conventions, slew_ns)
+    signal = waveform(conventions, bench.vdd, not rising, [Edge(start + edge / 2, rising, slew_ns)])
+    begin = signal[1][0]
+    deck = sim.render("pincap.sp", **bench.deck_values(
+        pin=pin, direction="rising" if rising else "falling", pin_net=pin.lower(), pin_pwl=sim.pwl(signal),
+        held=[(name.lower(), bench.vdd if high else 0.0) for name, high in sorted(held.items())],
+        max_step=max_step, start=begin, stop=begin + edge + settle))
+    charge = sim.run(deck, needs=("charge",)).value("charge")
+    # Vpin's current is positive into its + node, so a rising pin draws negative charge
+    capacitance = (-charge if rising else charge) / bench.vdd
+    if capacitance <= 0:
+        raise MeasureError(f"{bench.cell} pin {pin}: charge {charge!r} C has the wrong sign for a {('rising' if rising else 'falling')} edge")
+    return capacitance

@@ -1,0 +1,86 @@
+"""Balance point, nominal delay, skew sweep and fit for one data edge of one cell at one corner."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from pamet import fit
+from pamet.bisect import Balance, Unresolved, balance
+from pamet.measure import Bench, MeasureError, SkewRun, Timing, skew_run
+from pamet.stimulus import edge_length
+
+# half-decade offsets from the balance point, 10 ps down to 0.01 as
+SWEEP_EXPONENTS = tuple(k / 2 for k in range(22, 38))
+
+
+@dataclass(frozen=True)
+class EdgeResult:
+    edge: str
+    timing: Timing
+    balance: Balance
+    nominal: tuple[SkewRun, ...]
+    t_nom: float
+    sweep: tuple[SkewRun, ...]
+    fit: fit.EdgeFit
+    unresolved: tuple[float, ...]
+
+
+def bracket(bench: Bench, timing: Timing) -> tuple[float, float]:
+    """Skews well clear of the balance point: data after the edge keeps the old value, data before takes the new."""
+    reach = (edge_length(bench.conventions, timing.clock_slew_ns) + edge_length(bench.conventions, timing.data_slew_ns)) / 2
+    reach += 10 * timing.tau_loop
+    return -reach, reach
+
+
+def nominal(bench: Bench, timing: Timing, edge: str, s0: float) -> tuple[float, list[SkewRun]]:
+    """t_nom: clock-to-output at the first of the skews s0 + 10·τ_loop·2^k that a further doubling moves by under 0.1%."""
+    runs = []
+    base = 10 * timing.tau_loop
+    for k in range(fit.MAX_DOUBLINGS + 1):
+        offset = base * 2 ** k
+        run = skew_run(bench, timing, edge, s0 + offset, lead=lead_for(bench, timing, s0 + offset))
+        if run.decision != "new" or run.t_cq is None:
+            raise MeasureError(f"{bench.cell} {edge}: a clean capture at {s0 + offset!r} s gave {run.decision}")
+        runs.append(run)
+        if len(runs) >= 2:
+            try:
+                index, value = fit.nominal([run.t_cq for run in runs])
+                return value, runs
+            except fit.FitError:
+                pass
+    raise MeasureError(f"{bench.cell} {edge}: clock-to-output did not settle within {fit.MAX_DOUBLINGS} doublings")
+
+
+def lead_for(bench: Bench, timing: Timing, skew: float) -> float | None:
+    """A longer lead for skews that would otherwise move data into the preset edge."""
+    clock_edge = edge_length(bench.conventions, timing.clock_slew_ns)
+    data_edge = edge_length(bench.conventions, timing.data_slew_ns)
+    standard = clock_edge + data_edge + 15 * timing.tau_loop
+    needed = skew + data_edge + 15 * timing.tau_loop
+    return None if needed <= standard else needed
+
+
+def characterise_edge(bench: Bench, timing: Timing, edge: str) -> EdgeResult:
+    s_old, s_new = bracket(bench, timing)
+    found = balance(lambda skew: skew_run(bench, timing, edge, skew).decision, s_old, s_new)
+    t_nom, nominal_runs = nominal(bench, timing, edge, found.s0)
+
+    sweep = []
+    unresolved = [skew for skew, decision in found.runs if decision == "unresolved"]
+    for exponent in SWEEP_EXPONENTS:
+        delta = 10 ** -exponent
+        for skew, side in ((found.s0 + delta, "new"), (found.s0 - delta, "old")):
+            run = skew_run(bench, timing, edge, skew)
+            if run.decision == "unresolved":
+                unresolved.append(skew)
+            elif run.decision != side:
+                raise Unresolved(f"{bench.cell} {edge}: skew {skew!r} s gave {run.decision} on the {side} side of s0", [skew])
+            sweep.append(run)
+
+    new = [run for run in sweep if run.skew > found.s0 and run.decision == "new"]
+    old = [run for run in sweep if run.skew < found.s0 and run.decision == "old"]
+    if any(run.t_cq is None or run.t_res is None for run in new) or any(run.t_res is None for run in old):
+        raise MeasureError(f"{bench.cell} {edge}: a decided sweep run has no resolution time")
+    result = fit.fit_edge([run.skew - found.s0 for run in new], [run.t_cq for run in new], [run.t_res for run in new],
+                          [found.s0 - run.skew for run in old], [run.t_res for run in old], t_nom)
+    return EdgeResult(edge, timing, found, tuple(nominal_runs), t_nom, tuple(sweep), result, tuple(unresolved))

@@ -1,0 +1,211 @@
+"""The metastability sidecar written beside each Liberty file."""
+
+from __future__ import annotations
+
+import json
+import math
+import os
+import re
+import tempfile
+from pathlib import Path
+
+SCHEMA = "pamet-metastability"
+VERSION = 1
+SUFFIX = ".metastability.json"
+
+SOURCES = ("measured", "predicted")
+TW_REFERENCES = ("t_nom", "closing_edge")
+EDGES = ("rise", "fall")
+
+_OTHER_TIME_UNIT = re.compile(r"_(s|ms|us|ns|fs|sec|seconds?)$")
+_CLOSING_EDGE = re.compile(r"\S+ (rise|fall)")
+
+
+class SidecarError(ValueError):
+    pass
+
+
+def path_for(directory: Path, cell: str) -> Path:
+    return Path(directory) / f"{cell}{SUFFIX}"
+
+
+# Field checks
+
+def _text(value, where: str) -> None:
+    if not isinstance(value, str) or not value:
+        raise SidecarError(f"{where} must be a non-empty string, found {value!r}")
+
+
+def _number(value, where: str) -> None:
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SidecarError(f"{where} must be a number, found {value!r}")
+    if not math.isfinite(value):
+        raise SidecarError(f"{where} must be finite, found {value!r}")
+
+
+def _not_negative(value, where: str) -> None:
+    _number(value, where)
+    if value < 0:
+        raise SidecarError(f"{where} must not be negative, found {value!r}")
+
+
+def _positive(value, where: str) -> None:
+    _number(value, where)
+    if value <= 0:
+        raise SidecarError(f"{where} must be positive, found {value!r}")
+
+
+def _fraction(value, where: str) -> None:
+    _number(value, where)
+    if not 0 < value < 1:
+        raise SidecarError(f"{where} must lie between 0 and 1, found {value!r}")
+
+
+def _count(value, where: str) -> None:
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise SidecarError(f"{where} must be a whole number of points, found {value!r}")
+
+
+def _closing_edge(value, where: str) -> None:
+    _text(value, where)
+    if not _CLOSING_EDGE.fullmatch(value):
+        raise SidecarError(f"{where} must be a pin and rise or fall (\"CLK rise\"), found {value!r}")
+
+
+def _choice(*allowed: str):
+    def check(value, where: str) -> None:
+        if value not in allowed:
+            raise SidecarError(f"{where} must be one of {', '.join(allowed)}, found {value!r}")
+    return check
+
+
+def _records(fields: dict):
+    def check(value, where: str) -> None:
+        if not isinstance(value, list):
+            raise SidecarError(f"{where} must be a list, found {value!r}")
+        for number, item in enumerate(value):
+            _object(item, fields, f"{where}[{number}]")
+    return check
+
+
+# Layout
+
+_SIDE = {
+    "tau_ps": _not_negative,
+    "tw_ps": _not_negative,
+    "points": _count,
+    "residual_ps": _not_negative,
+}
+
+_EDGE = {
+    "s0_ps": _number,
+    "t_nom_ps": _number,
+    "tau_ps": _not_negative,
+    "tau_difference_ps": _number,
+    "tw_ps": _not_negative,
+    "tw_reference": _choice(*TW_REFERENCES),
+    "offset_ps": _number,
+    "source": _choice(*SOURCES),
+    "new": _SIDE,
+    "old": _SIDE,
+    "unresolved": _records({"skew_ps": _number}),
+}
+
+_SETTINGS = {
+    "reltol": _positive,
+    "max_step_ps": _positive,
+    "window_ps": _positive,
+    "tau_loop_ps": _not_negative,
+    "decision_fraction": _fraction,
+    "clock_slew_ps": _positive,
+    "data_slew_ps": _positive,
+    "load_ff": _not_negative,
+}
+
+_TOP = {
+    "schema": _text,
+    "version": _count,
+    "generator": _text,
+    "cell": _text,
+    "corner": _text,
+    "loop": _text,
+    "closing_edge": _closing_edge,
+    "settings": _SETTINGS,
+    "edges": {edge: _EDGE for edge in EDGES},
+}
+
+
+def _object(value, fields: dict, where: str) -> None:
+    if not isinstance(value, dict):
+        raise SidecarError(f"{where} must be an object, found {value!r}")
+    for key in value:
+        if key in fields:
+            continue
+        if _OTHER_TIME_UNIT.search(str(key)):
+            raise SidecarError(f"{where}.{key}: time values must be in picoseconds, with keys ending in _ps")
+        raise SidecarError(f"{where}: unknown key {key!r}")
+    for key, check in fields.items():
+        if key not in value:
+            raise SidecarError(f"{where}: required field {key} is missing")
+        if isinstance(check, dict):
+            _object(value[key], check, f"{where}.{key}")
+        else:
+            check(value[key], f"{where}.{key}")
+
+
+def check(data) -> None:
+    if not isinstance(data, dict):
+        raise SidecarError(f"the sidecar must be a JSON object, found {type(data).__name__}")
+    if data.get("schema") != SCHEMA:
+        raise SidecarError(f"schema is {data.get('schema')!r}, expected {SCHEMA!r}")
+    version = data.get("version")
+    if isinstance(version, bool) or version != VERSION:
+        raise SidecarError(f"{SCHEMA} version {version!r} is not supported, expected {VERSION}")
+
+    edges = data.get("edges")
+    if isinstance(edges, dict) and sorted(edges) != sorted(EDGES):
+        raise SidecarError(f"edges must be exactly rise and fall, found {', '.join(map(str, edges)) or 'none'}")
+
+    _object(data, _TOP, "sidecar")
+
+    # an edge's figures must agree with its own sides
+    for edge in EDGES:
+        record = data["edges"][edge]
+        new, old = record["new"], record["old"]
+        for key, expected in (("tau_difference_ps", new["tau_ps"] - old["tau_ps"]),
+                              ("tau_ps", (new["tau_ps"] + old["tau_ps"]) / 2),
+                              ("tw_ps", new["tw_ps"] + old["tw_ps"])):
+            if not math.isclose(record[key], expected, rel_tol=1e-9, abs_tol=1e-12):
+                raise SidecarError(f"sidecar.edges.{edge}.{key} is {record[key]!r}, but its sides give {expected!r}")
+
+
+# Files
+
+def write(path: Path, data: dict) -> None:
+    check(data)
+    text = json.dumps(data, sort_keys=True, indent=2, allow_nan=False) + "\n"
+    path = Path(path)
+    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+
+
+def read(path: Path) -> dict:
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SidecarError(f"{path}: {error}") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SidecarError(f"{path} is not JSON: {error}") from None
+    try:
+        check(data)
+    except SidecarError as error:
+        raise SidecarError(f"{path}: {error}") from None
+    return data

@@ -1,0 +1,93 @@
+import pytest
+
+from pamet.bisect import MAX_HALVINGS, MIN_BRACKET, Unresolved, balance, root_search
+
+
+def threshold(s0):
+    return lambda skew: "new" if skew > s0 else "old"
+
+
+def test_balance_closes_on_the_threshold():
+    found = balance(threshold(76.0625e-12), -300e-12, 300e-12)
+    assert abs(found.s_new - found.s_old) < MIN_BRACKET
+    assert found.s_old <= 76.0625e-12 <= found.s_new
+    assert found.halvings <= MAX_HALVINGS
+
+
+def test_balance_with_the_bracket_given_the_other_way_round():
+    found = balance(lambda skew: "new" if skew < -5e-12 else "old", 1e-9, -1e-9)
+    assert abs(found.s0 + 5e-12) < MIN_BRACKET
+
+
+def test_bracket_that_never_closes_is_unresolved():
+    # 1 s halved 60 times is still 8.7e-19 s wide
+    with pytest.raises(Unresolved, match="60 halvings"):
+        balance(threshold(1e-30), -0.5, 0.5)
+
+
+def test_bracket_one_halving_short_is_unresolved_and_one_more_closes():
+    width = MIN_BRACKET * 2 ** 10 * 1.5
+    with pytest.raises(Unresolved):
+        balance(threshold(0.1 * width), -width / 2, width / 2, max_halvings=10)
+    found = balance(threshold(0.1 * width), -width / 2, width / 2, max_halvings=11)
+    assert found.halvings == 11
+
+
+def test_unresolved_bracket_end_is_reported_not_used():
+    with pytest.raises(Unresolved) as raised:
+        balance(lambda skew: "unresolved" if skew < 0 else "new", -1e-10, 1e-10)
+    assert raised.value.skews == [-1e-10]
+
+
+def test_wrong_bracket_end_fails():
+    with pytest.raises(Unresolved, match="not old"):
+        balance(lambda skew: "new", -1e-10, 1e-10)
+
+
+def test_unresolved_midpoint_stops_the_bisection():
+    def decide(skew):
+        if abs(skew) < 1e-13:
+            return "unresolved"
+        return "new" if skew > 0 else "old"
+
+    with pytest.raises(Unresolved) as raised:
+        balance(decide, -1e-10, 1e-10)
+    assert raised.value.skews and abs(raised.value.skews[0]) < 1e-13
+
+
+def rising(limit):
+    # a delay that grows without bound as the skew nears 10 ps from above, and no capture below it
+    def evaluate(skew):
+        if skew <= 10e-12:
+            return None
+        return 1e-12 * 5e-12 / (skew - 10e-12) - limit
+    return evaluate
+
+
+@pytest.mark.parametrize("limit", [0.5e-12, 2e-12])
+def test_root_search_returns_the_passing_end(limit):
+    root = 10e-12 + 5e-12 * 1e-12 / limit
+    found = root_search(rising(limit), 200e-12, -100e-12, 0.01e-12)
+    assert found >= root and found - root <= 0.01e-12
+
+
+def test_root_search_with_pass_below_fail():
+    def evaluate(hold):
+        return None if hold >= 30e-12 else (hold - 20e-12)
+    found = root_search(evaluate, -200e-12, 100e-12, 0.01e-12)
+    assert 19.99e-12 <= found <= 20e-12
+
+
+def test_root_search_start_that_fails_is_refused():
+    with pytest.raises(Unresolved, match="does not pass"):
+        root_search(rising(1e-12), 11e-12, -100e-12, 0.01e-12)
+
+
+def test_root_search_end_that_passes_is_refused():
+    with pytest.raises(Unresolved, match="does not fail"):
+        root_search(lambda skew: -1.0, 1e-10, 0.0, 1e-14)
+
+
+def test_root_search_run_count_is_a_limit():
+    with pytest.raises(Unresolved, match="runs"):
+        root_search(rising(1e-12), 200e-12, -100e-12, 1e-30, max_runs=12)

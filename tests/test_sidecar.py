@@ -1,0 +1,181 @@
+import json
+
+import pytest
+
+from pamet import sidecar
+
+
+def side(tau, tw, points, residual):
+    return {
+        "tau_ps": tau,
+        "tw_ps": tw,
+        "points": points,
+        "residual_ps": residual,
+    }
+
+
+def sample():
+    return {
+        "schema": sidecar.SCHEMA,
+        "version": sidecar.VERSION,
+        "generator": "pamet characterise --corner tt_025C_1v80 sky130_fd_sc_hd__dfxtp_1",
+        "cell": "sky130_fd_sc_hd__dfxtp_1",
+        "corner": "tt_025C_1v80",
+        "loop": "master",
+        "closing_edge": "CLK rise",
+        "settings": {
+            "reltol": 1e-6,
+            "max_step_ps": 0.5,
+            "window_ps": 400.0,
+            "tau_loop_ps": 21.7,
+            "decision_fraction": 0.8,
+            "clock_slew_ps": 500.0,
+            "data_slew_ps": 500.0,
+            "load_ff": 0.5,
+        },
+        "edges": {
+            "rise": {
+                "s0_ps": -41.25,
+                "t_nom_ps": 312.4,
+                "tau_ps": (23.1 + 22.4) / 2,
+                "tau_difference_ps": 23.1 - 22.4,
+                "tw_ps": 0.0031 + 0.0027,
+                "tw_reference": "t_nom",
+                "offset_ps": 106.4,
+                "source": "measured",
+                "new": side(23.1, 0.0031, 14, 0.42),
+                "old": side(22.4, 0.0027, 12, 0.38),
+                "unresolved": [{"skew_ps": -41.2500001}],
+            },
+            "fall": {
+                "s0_ps": -58.6,
+                "t_nom_ps": 298.9,
+                "tau_ps": (24.5 + 25.2) / 2,
+                "tau_difference_ps": 24.5 - 25.2,
+                "tw_ps": 0.0044 + 0.0049,
+                "tw_reference": "t_nom",
+                "offset_ps": 0.78,
+                "source": "predicted",
+                "new": side(24.5, 0.0044, 0, 0.0),
+                "old": side(25.2, 0.0049, 0, 0.0),
+                "unresolved": [],
+            },
+        },
+    }
+
+
+def write_raw(path, data):
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.fixture
+def target(tmp_path):
+    return sidecar.path_for(tmp_path, "sky130_fd_sc_hd__dfxtp_1")
+
+
+def test_round_trip(target):
+    sidecar.write(target, sample())
+    assert target.name == "sky130_fd_sc_hd__dfxtp_1.metastability.json"
+    assert sidecar.read(target) == sample()
+
+
+def test_written_sorted_and_indented(target):
+    sidecar.write(target, sample())
+    text = target.read_text()
+    assert text == json.dumps(sample(), sort_keys=True, indent=2) + "\n"
+
+
+def test_nanosecond_key_is_rejected(target):
+    data = sample()
+    data["edges"]["rise"]["tau_ns"] = data["edges"]["rise"].pop("tau_ps") / 1000
+    with pytest.raises(sidecar.SidecarError, match="picoseconds"):
+        sidecar.read(write_raw(target, data))
+
+
+def test_edges_up_down_are_rejected(target):
+    data = sample()
+    data["edges"] = {"up": data["edges"]["rise"], "down": data["edges"]["fall"]}
+    with pytest.raises(sidecar.SidecarError, match="exactly rise and fall"):
+        sidecar.read(write_raw(target, data))
+
+
+def test_version_2_is_rejected(target):
+    data = sample()
+    data["version"] = 2
+    with pytest.raises(sidecar.SidecarError, match="version 2"):
+        sidecar.read(write_raw(target, data))
+
+
+def test_other_schema_is_rejected(target):
+    data = sample()
+    data["schema"] = "nokit-metastability"
+    with pytest.raises(sidecar.SidecarError, match="schema"):
+        sidecar.read(write_raw(target, data))
+
+
+def test_garbled_json_is_rejected(target):
+    sidecar.write(target, sample())
+    target.write_text(target.read_text()[:-40] + "}}")
+    with pytest.raises(sidecar.SidecarError, match="not JSON"):
+        sidecar.read(target)
+
+
+def test_missing_field_is_rejected(target):
+    data = sample()
+    del data["edges"]["fall"]["old"]["residual_ps"]
+    with pytest.raises(sidecar.SidecarError, match=r"edges\.fall\.old: required field residual_ps"):
+        sidecar.read(write_raw(target, data))
+
+
+def test_unknown_key_is_rejected(target):
+    data = sample()
+    data["settings"]["solver"] = "gear"
+    with pytest.raises(sidecar.SidecarError, match="unknown key 'solver'"):
+        sidecar.read(write_raw(target, data))
+
+
+@pytest.mark.parametrize("where, value, message", [
+    (("edges", "rise", "tau_ps"), -1.0, "negative"),
+    (("edges", "fall", "new", "tw_ps"), -0.001, "negative"),
+    (("edges", "rise", "s0_ps"), "12", "number"),
+    (("edges", "rise", "t_nom_ps"), float("inf"), "finite"),
+    (("settings", "window_ps"), float("nan"), "finite"),
+    (("edges", "rise", "source"), "guessed", "measured, predicted"),
+    (("edges", "rise", "tw_reference"), "clock", "t_nom, closing_edge"),
+    (("edges", "rise", "old", "points"), 12.5, "whole number"),
+    (("edges", "rise", "tau_difference_ps"), 22.4 - 23.1, "its sides give"),
+])
+def test_bad_value_is_rejected(target, where, value, message):
+    data = sample()
+    record = data
+    for key in where[:-1]:
+        record = record[key]
+    record[where[-1]] = value
+    target.write_text(json.dumps(data))
+    with pytest.raises(sidecar.SidecarError, match=message):
+        sidecar.read(target)
+
+
+def test_write_refuses_bad_data(target):
+    data = sample()
+    data["edges"]["rise"]["new"]["tau_ps"] = float("nan")
+    with pytest.raises(sidecar.SidecarError):
+        sidecar.write(target, data)
+    assert list(target.parent.iterdir()) == []
+
+
+def test_failed_write_keeps_the_old_file(target):
+    sidecar.write(target, sample())
+    before = target.read_text()
+    data = sample()
+    data["edges"]["fall"]["source"] = "guessed"
+    with pytest.raises(sidecar.SidecarError):
+        sidecar.write(target, data)
+    assert target.read_text() == before
+    assert [p.name for p in target.parent.iterdir()] == [target.name]
+
+
+def test_missing_file_is_rejected(target):
+    with pytest.raises(sidecar.SidecarError):
+        sidecar.read(target)

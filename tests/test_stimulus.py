@@ -1,0 +1,49 @@
+from types import SimpleNamespace
+
+import pytest
+
+from pamet.stimulus import Edge, StimulusError, edge_length, edge_shape, waveform
+
+
+def ramp(threshold=50.0):
+    # the kit's ramp reaches level v at v * slew / 0.6
+    return SimpleNamespace(
+        time_scale=1e-9,
+        thresholds={"input_threshold_pct_rise": threshold, "input_threshold_pct_fall": threshold},
+        driver_edge=lambda slew: [(0.0, 0.0), (0.5 * slew / 0.6, 0.5), (slew / 0.6, 1.0)])
+
+
+def test_rising_edge_crosses_the_threshold_at_its_time():
+    points = waveform(ramp(), 1.8, False, [Edge(2e-9, True, 0.3)])
+    assert points[0] == (0.0, 0.0)
+    start, middle, end = points[1:]
+    assert middle == (pytest.approx(2e-9, abs=1e-24), 0.9)
+    assert end[0] - start[0] == pytest.approx(0.5e-9)
+
+
+def test_falling_edge_with_an_off_centre_threshold():
+    shape, crossing = edge_shape(ramp(40.0), 0.6, False)
+    # falling to 40% of the supply takes 0.6 of the full 1 ns swing
+    assert crossing == pytest.approx(0.6e-9)
+    assert shape[0][1] == 1.0 and shape[-1][1] == 0.0
+
+
+def test_edge_length():
+    assert edge_length(ramp(), 1.5) == pytest.approx(2.5e-9)
+
+
+def test_overlapping_edges_are_refused():
+    with pytest.raises(StimulusError, match="before the previous"):
+        waveform(ramp(), 1.8, False, [Edge(1e-9, True, 0.6), Edge(1.5e-9, False, 0.6)])
+
+
+def test_an_edge_to_the_level_already_held_is_refused():
+    with pytest.raises(StimulusError, match="repeats"):
+        waveform(ramp(), 1.8, True, [Edge(1e-9, True, 0.1)])
+
+
+def test_a_waveform_that_never_reaches_the_threshold_is_refused():
+    broken = ramp()
+    broken.driver_edge = lambda slew: [(0.0, 0.0), (1.0, 0.4), (2.0, 0.45)]
+    with pytest.raises(StimulusError):
+        edge_shape(broken, 0.1, True)
