@@ -7,7 +7,7 @@ import os
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from pamet import constraints, fit, kit, liberty, loop, nldm, sidecar, sim
+from pamet import constraints, fit, kit, liberty, loop, nldm, report, sidecar, sim
 from pamet.cellmodel import Arc, CellModel, Pin
 from pamet.corners import corner as corner_named
 from pamet.measure import DECISION_FRACTION, RELTOL, Bench, MeasureError, Timing
@@ -108,13 +108,18 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
 
     model = _model(bench, context, delay, setup, results)
     data = _sidecar(bench, timing, master, edges, generator)
-    record = {"cell": cell, "corner": corner_name, "loop": asdict(master), "slave": asdict(slave) if slave else None,
+    record = {"cell": cell, "corner": corner_name, "command": generator, "commit": report.commit(),
+              "loop": asdict(master), "slave": asdict(slave) if slave else None,
               "timing": asdict(timing), "convergence": convergence,
               "constraints": [asdict(results[job]) for job in work if job[0] in ("setup", "hold")],
               "runs": {edge: {"balance_runs": len(result.balance.runs), "halvings": result.balance.halvings,
                               "sweep": [asdict(run) for run in result.sweep],
                               "new_tres_fit_tau_ps": _tres_tau(result) / PS}
-                       for edge, result in edges.items()}}
+                       for edge, result in edges.items()},
+              "sides": {edge: {"t_nom_ps": result.t_nom / PS, "offset_ps": result.fit.offset / PS,
+                               "new_tau_ps": result.fit.new.tau / PS, "old_tau_ps": result.fit.old.tau / PS,
+                               "new_tw_ps": result.fit.new.tw / PS, "old_tw_ps": result.fit.old.tw / PS}
+                        for edge, result in edges.items()}}
     return Outcome(model, data, record)
 
 
@@ -178,8 +183,9 @@ def _model(bench: Bench, context: Context, delay, setup, results) -> CellModel:
 def _sidecar(bench: Bench, timing: Timing, master: loop.LoopPoint, edges: dict[str, EdgeResult], generator: str) -> dict:
     info = bench.info
 
-    # Six digits carry every figure well past its accuracy, and keep the file equal between rebuilds on
-    # machines whose last floating-point digits differ.
+    # Fitted figures keep six digits, which is well past their accuracy and keeps the file equal between
+    # rebuilds on machines whose last floating-point digits differ. s0 keeps every digit, because the sweep
+    # around it reaches 1e-19 s.
     def ps(value: float) -> float:
         return float(f"{value / PS:.6g}")
 
@@ -191,8 +197,8 @@ def _sidecar(bench: Bench, timing: Timing, master: loop.LoopPoint, edges: dict[s
         old = {"tau_ps": ps(fitted.old.tau), "tw_ps": ps(fitted.old.tw), "points": fitted.old.points,
                "residual_ps": ps(fitted.old.residual)}
         record[edge] = {
-            "s0_ps": ps(result.balance.s0),
-            "t_nom_ps": ps(result.t_nom),
+            "s0_ps": result.balance.s0 / PS,
+            "t_nom_ps": result.t_nom / PS,
             "tau_ps": (new["tau_ps"] + old["tau_ps"]) / 2,
             "tau_difference_ps": new["tau_ps"] - old["tau_ps"],
             "tw_ps": new["tw_ps"] + old["tw_ps"],

@@ -1,0 +1,103 @@
+pamet design
+============
+
+pamet tells a synchroniser designer how metastable the sequential cells of sky130_fd_sc_hd are. For each cell and
+corner it writes a Liberty file with clock-to-Q, setup and hold tables, and a sidecar with the resolution time
+constant τ and the window Tw of each data edge. Every number comes from our own ngspice runs on the netlist that
+``signoff extract`` writes for the cell, with the kit's device models.
+
+This release characterises sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 directly, which is the reference method. The
+surrogate, the other cells and corners and the MTBF checker come later, and each stands in ``signoff/pending`` until
+it is built.
+
+Flow
+----
+
+``make netlists`` runs ``signoff extract`` and copies its netlists into ``build/netlists``. ``make characterise``
+then runs ``pamet characterise``, which does the following for each cell.
+
+1. Read the corner's conventions from the shipped Liberty file: units, thresholds, slew derate, operating
+   conditions, the normalised driver waveform, and the shipped cell's table grids and
+   violation_delay_degrade_pct.
+2. Find the trip point of the master loop and of the slave loop, and τ_loop of each (see ``doc/method.rst``).
+3. Run, in one pool: the balance point, nominal delay, skew sweep and fit of each data edge at the chosen step and
+   at half of it, a setup and a hold search at every point of the constraint grid, a clock-to-Q run at every point
+   of the delay grid, and a charge run for each input edge.
+4. Refuse the result if the step does not hold τ within 0.15% and Tw within 1% of the half-step run.
+5. Write ``build/lib/CORNER/CELL.lib``, ``build/lib/CORNER/CELL.metastability.json`` and a record of the runs in
+   ``build/records``.
+
+``make check`` runs pytest and then ``signoff run signoff/pamet.toml``, which simulates the Liberty tables again
+and compares them with the kit's own. Only SIGNOFF PASS on its last line is signed off.
+
+Files
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Contents
+   * - ``pamet/decks/``
+     - Jinja2 deck templates: ``skew.sp`` (metastable, setup and hold runs), ``nldm.sp`` (clock-to-Q),
+       ``pincap.sp``, ``loop_op.sp``, ``loop_ac.sp`` and the shared ``header.sp``
+   * - ``pamet/ngspice.py``
+     - one batch run in a fresh folder, and the parse of its output
+   * - ``pamet/sim.py``
+     - deck rendering, the cache key and the run cache, the pool
+   * - ``pamet/measure.py``, ``pamet/stimulus.py``
+     - single runs of a cell, and input waveforms from the driver waveform
+   * - ``pamet/bisect.py``, ``pamet/fit.py``
+     - balance-point bisection and root searches, and the τ and Tw fit
+   * - ``pamet/loop.py``
+     - trip point, G and C, τ_loop
+   * - ``pamet/metastable.py``, ``pamet/constraints.py``, ``pamet/nldm.py``
+     - one data edge, setup and hold, the delay grid and pin capacitance
+   * - ``pamet/characterise.py``
+     - the whole cell at one corner, and the writers' input
+   * - ``pamet/liberty.py``, ``pamet/sidecar.py``
+     - writers, and readers for what they write
+   * - ``pamet/kit.py``, ``pamet/corners.py``
+     - kit conventions and the corner table
+   * - ``pamet/cells.toml``, ``pamet/corners.toml``
+     - the cells' loops and side inputs, and our six corners
+
+Simulation engine
+-----------------
+
+Every run is ``ngspice -b`` with one thread, in a fresh folder under ``build/runs`` named by the run's cache key,
+which is removed once its output is read. The cache is joblib's ``Memory`` on ``build/cache``. Its key is the deck
+text with every included path replaced by the SHA-256 of the file's content and of everything it includes, so a
+copy of the project in another folder reuses every run whose content is unchanged. The key also covers the code of
+``pamet/ngspice.py``, so a change to the parser reruns every deck.
+
+A run with an ngspice error line, a non-zero exit, "timestep too small", an unparsed measure line or a measure that
+neither printed a value nor reported a failure is failed. It is cached as failed and raises whenever a value is
+asked of it. A measure that may fail without failing the run (such as an output crossing on the side that keeps
+the old value) is read with ``Result.get``.
+
+The deck header includes the files of the process section of ``libs.tech/combined/sky130.lib.spice`` directly,
+and ``.spiceinit`` sets ``ngbehavior=hsa`` and ``num_threads=1``. Times and levels in PWL sources are written with
+``repr()`` of a Python float, so the skew keeps every digit down to the 1e-21 s bracket.
+
+Limits are counts: 60 halvings or a 1e-21 s bracket for a bisection, 40 runs for a root search, 8 doublings for a
+nominal delay, 20 frequency iterations for τ_loop. There is no time-out.
+
+Rules for parts not built yet
+-----------------------------
+
+These come from the second review and bind the parts they name.
+
+- The MTBF exponent is the sum over stages and clock phases of the time spent in each loop divided by that loop's
+  own τ, so the slave loop's τ is characterised with the master's.
+- A synchroniser chain ends at the first Q that has any load other than the next flop's D. No resolution time is
+  counted past it, and the tap is named in the report.
+- Each CLK pin of a chain is traced to its SDC clock with its polarity. An inverted flop is timed from an inverted
+  clock in the reduced netlist, and clock logic that can't be traced is refused.
+- Latch and clock-gate setup also holds D→Q (latch) or CLK→GCLK (gate) within violation_delay_degrade_pct of
+  its clean value, and the stricter of the two skews is written.
+- A table class that fails cross-validation stands in ``signoff/pending`` with its error. ``pamet validate`` fails
+  when it tests no class. CI uses at least four anchor corners, no three of them collinear in supply and
+  temperature.
+- A predicted class is judged at 5% and 2 ps with no wider bound for any class. Where the reference's own scatter is
+  too large for that, its step or fit is tightened.

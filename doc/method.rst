@@ -1,0 +1,99 @@
+Method
+======
+
+The reference method times how long a flip-flop's master loop takes to decide when data arrives close to the
+closing clock edge, and fits the small-signal law of "Circuit Analysis of Self-Timed Elements for NMOS VLSI
+Systems", section 5.2, to it. The skew search follows the advice of "Fourth Class Handout: Proper Stopper",
+sections "Metastability" and "How long to wait": every decision is made on the loop itself, and the search never
+takes a run that has not decided as a bracket end.
+
+Definitions
+-----------
+
+The skew s is the time from the data input crossing its input threshold (50%) to the closing clock edge crossing
+its own. Positive s means data arrives before the edge. The closing edge of dfxtp_1 is CLK rise, and the loop is the
+master's, nets ``a_634_159`` (follows D) and ``a_466_413`` of the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Definition
+   * - Vd
+     - V(true) − V(complement) of the loop, with the sign chosen so that the new value is positive.
+   * - decision
+     - At the end of a window of 60·τ_loop after the closing edge, new if Vd > 0.8·VDD, old if Vd < −0.8·VDD,
+       unresolved otherwise.
+   * - t_res
+     - Time from the closing edge to the last crossing of abs(Vd) through 0.5·VDD towards the decided value.
+   * - s0
+     - The skew between the last old and the first new decision, bisected to a bracket below 1e-21 s.
+   * - t_nom
+     - Clock-to-Q at the first skew s0 + 10·τ_loop·2^k at which a further doubling moves it by less than 0.1%.
+   * - τ, Tw
+     - On the new side clock-to-Q is fitted as t_nom + τ·ln(Tw_new/(s − s0)). On the old side there is no output
+       edge, so t_res shifted by the mean offset between clock-to-Q and t_res over the new side's fit points is
+       fitted the same way for Tw_old. τ of the edge is the mean of the two sides, and Tw = Tw_new + Tw_old.
+   * - setup, hold
+     - The skew at which clock-to-Q is pushed out by violation_delay_degrade_pct (10%, read from the shipped cell)
+       over a clean capture at the same slews. Hold is written as the time after the edge.
+   * - τ_loop
+     - 1/λ for the positive eigenvalue λ of C·dv/dt = −G·v of the two loop nodes at the trip point.
+
+The last-crossing rule for t_res is ours. With 500 ps slews, Vd of dfxtp_1 is still at −1.43 V when CLK crosses
+50%, and it passes −0.9 V on its way into balance, so a first crossing after the clock's threshold would measure
+the approach instead of the escape.
+
+Metastable runs
+---------------
+
+Each run starts with CLK low and D at the old value. A first CLK rise stores the old value in both latches, CLK
+falls and the master follows D again, then D moves to the new value and CLK rises a second time. All slews use the
+corner's normalised driver waveform, at the centre of the constraint grid (500 ps on CLK and D at tt_025C_1v80),
+with the smallest load of the delay grid on Q. The maximum step is τ_loop/40, reltol is 1e-4, and vntol and abstol
+keep their defaults.
+
+The bisection starts from a bracket of ±(half of both edges plus 10·τ_loop) and changes nothing but the data
+source's breakpoints between runs. The sweep then takes 16 runs on each side of s0, at offsets 10^−11 s to
+10^−18.5 s in half decades. The fit uses the points from 2τ above t_nom down to the first run whose slope against
+ln(1/Δ) leaves the running median of the slopes so far by more than 20%, which marks numerical noise.
+
+The step is proven by repeating both edges at τ_loop/80. τ must hold within 0.15% and Tw within 1%, because Tw is
+extrapolated about 7τ back from the centre of the fit.
+
+Loop analysis
+-------------
+
+A copy of the cell's netlist brings the two loop nodes out as ports. A DC sweep forces the true node from 5% to
+95% of the supply, with the clock held at its closing level, and the trip point is where the loop's own current
+into the forced node is zero. There must be exactly one such point. With both nodes held at their trip voltages,
+an AC analysis at 1 MHz gives G as the real part of the admittance matrix, and one at f gives C as its imaginary part
+over 2πf. τ_loop is iterated from f = 1 GHz with f = 1/(2π·τ_loop) until f moves by less than 1%.
+
+G is taken at 1 MHz because, at the regeneration rate, the real part of the master node's admittance also carries
+the loss of the RC branch through the slave's transmission gate, which a growing exponential does not see. With G at
+the regeneration rate τ_loop of dfxtp_1 came out at 83 ps, against 71 ps from the transient fit. With G at 1 MHz
+it is 71.3 ps.
+
+Setup and hold
+--------------
+
+Each grid point is searched on its own. The clean capture is taken with data a full bracket away, doubled until
+clock-to-Q moves by less than 0.1%. The search then brackets the point where clock-to-Q reaches 1.1 times that
+value between the clean skew and one that keeps the old value, by regula falsi (Illinois) where both ends have a
+delay and by halving otherwise, to 0.05 ps. The passing end is written. The step is τ_loop/10, and a run still
+undecided four target delays after the edge counts as failing.
+
+For hold, the preset stores the opposite of the value to keep, data settles at the kept value well before the edge
+and then makes the constrained edge h after it, so keeping it still gives an output edge. The hold_rising
+rise_constraint is h for a rising D.
+
+Clock-to-Q and capacitance
+--------------------------
+
+Each point of the delay grid is one run that stores 0, captures 1 and captures 0, so it gives both edges. Delay is
+CLK 50% to Q 50%, and transition is the 20% to 80% time divided by the slew derate. The maximum step is 2% of the
+fastest delay, from two probe runs at the lightest and heaviest load, which also size the run's segments.
+
+Pin capacitance is the charge drawn by the driver over one edge at 500 ps, divided by the supply, with the other
+input and CLK low.

@@ -1,0 +1,53 @@
+# pamet
+
+pamet characterises how metastable the sky130_fd_sc_hd flip-flops, latches and clock gates are. For each cell and
+corner it writes a Liberty file with clock-to-Q, setup and hold tables, and a sidecar with the resolution time
+constant τ and the window Tw of each data edge. Every number comes from our own ngspice runs on the cell's
+extracted netlist and the kit's device models.
+
+This release characterises sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80. Everything the plan still needs is listed in
+`signoff/pending`.
+
+## Set-up
+
+On a fresh machine, from the project's root:
+
+```
+make characterise
+make check
+```
+
+`make characterise` creates `.venv`, installs the Python dependencies, extracts the netlists and characterises the
+default sample. `make check` runs pytest and then `signoff run signoff/pamet.toml`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off, and `signoff extract` for the netlists. Only SIGNOFF PASS on its last line is signed off. |
+| ngspice | every simulation |
+| Magic and Netgen | `signoff extract` |
+| OpenSTA (`sta`) and Yosys | reading the Liberty files, in the tests and in signoff |
+| sky130A in `$PDK_ROOT` | device models, the shipped Liberty conventions and LEF areas |
+| Python 3.11 | joblib, lmfit, numpy, scipy, Jinja2, liberty-parser and pytest, pinned in `pyproject.toml` |
+
+`.ci/run` installs the Debian packages it uses and calls `make check`, then prints `signoff/pending`.
+
+## Results
+
+From `make characterise` at tt_025C_1v80, written to `reports/metastability-dfxtp_1-tt_025C_1v80.md` with the
+commit that made them:
+
+| data edge | s0 (ps) | t_nom (ps) | τ (ps) | Tw (ps) |
+|---|---|---|---|---|
+| rise | 76.06 | 399.71 | 71.38 | 18.90 |
+| fall | 211.50 | 411.23 | 66.82 | 15.54 |
+
+signoff's `reference` check puts our clock-to-Q delays and slews 5.57% from the kit's tables at the median
+(196 entries, bound 10%).
+
+## Documents
+
+- `doc/design.rst`: the design and its files
+- `doc/method.rst`: definitions and the measurement method
+- `doc/design_review.rst`: review findings, their fixes and their tests
