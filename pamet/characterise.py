@@ -3,14 +3,14 @@
 from __future__ import annotations
 
 import json
-import os
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from pamet import constraints, fit, kit, liberty, loop, nldm, report, sidecar, sim
 from pamet.cellmodel import Arc, CellModel, Pin
 from pamet.corners import corner as corner_named
-from pamet.measure import DECISION_FRACTION, RELTOL, Bench, MeasureError, Timing
+from pamet.files import write_atomic
+from pamet.measure import DECISION_FRACTION, RELTOL, Bench, Timing
 from pamet.metastable import EdgeResult, characterise_edge
 from pamet.tables import Table
 
@@ -236,7 +236,5 @@ def write(outcome: Outcome, folder: Path, records: Path, generator: str) -> tupl
     side = sidecar.path_for(folder, cell)
     sidecar.write(side, outcome.sidecar)
     record = records / f"{cell}.json"
-    temporary = record.with_suffix(".tmp")
-    temporary.write_text(json.dumps(outcome.record, indent=1, default=float) + "\n")
-    os.replace(temporary, record)
+    write_atomic(record, json.dumps(outcome.record, indent=1, default=float) + "\n")
     return lib, side, record

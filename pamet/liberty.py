@@ -3,15 +3,14 @@
 from __future__ import annotations
 
 import math
-import os
 import re
-import tempfile
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString, Group
 
 from pamet.cellmodel import Arc, CellModel, Pin
+from pamet.files import write_atomic
 from pamet.tables import Table, TableError
 
 THRESHOLDS = (
@@ -268,16 +267,7 @@ def _render(model: CellModel, conventions, generator: str) -> str:
 
 
 def write(model: CellModel, conventions, path: Path, generator: str) -> None:
-    text = _render(model, conventions, generator)
-    path = Path(path)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
+    write_atomic(path, _render(model, conventions, generator))
 
 
 # Reading

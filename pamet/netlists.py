@@ -2,11 +2,10 @@
 
 from __future__ import annotations
 
-import os
 import re
-import shutil
 from pathlib import Path
 
+from pamet.files import write_atomic
 from pamet.sim import build_dir
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE | re.MULTILINE)
@@ -34,9 +33,7 @@ def prepare(cells: list[str], extracted: Path = Path("build/extracted")) -> list
             raise NetlistError(f"{source} should hold the one subcircuit {cell}, and holds {names}")
         target = netlist_path(cell)
         target.parent.mkdir(parents=True, exist_ok=True)
-        temporary = target.with_suffix(".tmp")
-        shutil.copyfile(source, temporary)
-        os.replace(temporary, target)
+        write_atomic(target, text)
         written.append(target)
     return written
 
@@ -70,7 +67,5 @@ def loop_netlist(cell: str, nodes: tuple[str, str]) -> Path:
     derived = re.sub(rf"^\.ends\s+{re.escape(cell)}\s*$", f".ends {cell}__loop", derived, flags=re.MULTILINE | re.IGNORECASE)
     target = path.with_name(f"{cell}.loop.spice")
     if not target.is_file() or target.read_text() != derived:
-        temporary = target.with_suffix(".tmp")
-        temporary.write_text(derived)
-        os.replace(temporary, target)
+        write_atomic(target, derived)
     return target

@@ -4,10 +4,10 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import re
-import tempfile
 from pathlib import Path
+
+from pamet.files import write_atomic
 
 SCHEMA = "pamet-metastability"
 VERSION = 1
@@ -183,16 +183,7 @@ def check(data) -> None:
 
 def write(path: Path, data: dict) -> None:
     check(data)
-    text = json.dumps(data, sort_keys=True, indent=2, allow_nan=False) + "\n"
-    path = Path(path)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
+    write_atomic(path, json.dumps(data, sort_keys=True, indent=2, allow_nan=False) + "\n")
 
 
 def read(path: Path) -> dict:

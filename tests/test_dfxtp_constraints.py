@@ -1,30 +1,17 @@
 """Setup and hold of the sample checked against their own definition with fresh runs at the grid centre."""
 
-from dataclasses import replace
-from pathlib import Path
-
 import pytest
+from conftest import BUILT, CELL, PS, timing_of
 
-from pamet import constraints, corners, liberty, measure, sidecar
+from pamet import constraints, liberty, measure
 from pamet.metastable import lead_for
-
-CELL = "sky130_fd_sc_hd__dfxtp_1"
-CORNER = "tt_025C_1v80"
-BUILT = Path("build/lib") / CORNER
-PS = 1e-12
 
 pytestmark = pytest.mark.spice
 
 
 @pytest.fixture(scope="module")
-def setting():
-    model = liberty.read(BUILT / f"{CELL}.lib")
-    data = sidecar.read(sidecar.path_for(BUILT, CELL))
-    bench = measure.Bench.make(CELL, corners.corner(CORNER))
-    settings = data["settings"]
-    timing = measure.Timing(settings["tau_loop_ps"] * PS, settings["clock_slew_ps"] / 1000,
-                            settings["data_slew_ps"] / 1000, settings["load_ff"] / 1000, constraints.STEP_FRACTION)
-    return model, bench, timing
+def setting(data, bench):
+    return liberty.read(BUILT / f"{CELL}.lib"), bench, timing_of(data, constraints.STEP_FRACTION)
 
 
 def centre(model, kind, edge, timing):

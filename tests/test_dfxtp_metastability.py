@@ -5,20 +5,11 @@ import math
 from pathlib import Path
 
 import pytest
+from conftest import CELL, CORNER, PS, timing_of
 
-from pamet import corners, measure, sidecar
-
-CELL = "sky130_fd_sc_hd__dfxtp_1"
-CORNER = "tt_025C_1v80"
-BUILT = Path("build/lib") / CORNER
-PS = 1e-12
+from pamet import characterise, measure
 
 pytestmark = pytest.mark.spice
-
-
-@pytest.fixture(scope="module")
-def data():
-    return sidecar.read(sidecar.path_for(BUILT, CELL))
 
 
 @pytest.fixture(scope="module")
@@ -26,15 +17,8 @@ def record():
     return json.loads((Path("build/records") / CORNER / f"{CELL}.json").read_text())
 
 
-@pytest.fixture(scope="module")
-def bench():
-    return measure.Bench.make(CELL, corners.corner(CORNER))
-
-
-def timing(data, fraction=1 / 40):
-    settings = data["settings"]
-    return measure.Timing(settings["tau_loop_ps"] * PS, settings["clock_slew_ps"] / 1000,
-                          settings["data_slew_ps"] / 1000, settings["load_ff"] / 1000, fraction)
+def timing(data):
+    return timing_of(data, characterise.STEP_FRACTION)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -87,3 +71,9 @@ def test_step_holds_tau_and_tw_against_half_of_it(record, data, edge):
     row = next(row for row in record["convergence"] if row["edge"] == edge)
     assert row["tau_change"] <= 0.0015 and row["tw_change"] <= 0.01
     assert row["tau_ps"] == pytest.approx(data["edges"][edge]["tau_ps"], rel=1e-5)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_loop_time_constant_agrees_with_the_fitted_tau(data, record, edge):
+    # the small-signal loop and the transient sweep are two separate simulations of one regeneration
+    assert data["settings"]["tau_loop_ps"] == pytest.approx(record["runs"][edge]["new_tres_fit_tau_ps"], rel=0.05)

@@ -3,12 +3,10 @@ import shutil
 import stat
 
 import pytest
+from conftest import CELL, CORNER
 
 from pamet import characterise, kit, netlists
 from pamet.ngspice import SimError
-
-CELL = "sky130_fd_sc_hd__dfxtp_1"
-CORNER = "tt_025C_1v80"
 
 
 @pytest.fixture
@@ -26,28 +24,28 @@ def nothing_written(build):
     return not (build / "lib").exists() and not (build / "records").exists()
 
 
+@pytest.fixture
+def netlist(build, tmp_path):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    shutil.copy(f"build/netlists/{CELL}.spice", extracted)
+    netlists.prepare([CELL], extracted)
+
+
 def test_missing_netlist_fails_and_writes_nothing(build):
     with pytest.raises(netlists.NetlistError, match="make netlists"):
         attempt(build)
     assert nothing_written(build)
 
 
-def test_missing_model_file_fails_and_writes_nothing(build, tmp_path, monkeypatch):
-    extracted = tmp_path / "extracted"
-    extracted.mkdir()
-    shutil.copy(f"build/netlists/{CELL}.spice", extracted)
-    netlists.prepare([CELL], extracted)
+def test_missing_model_file_fails_and_writes_nothing(build, netlist, tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(kit.KitError):
         attempt(build)
     assert nothing_written(build)
 
 
-def test_garbled_ngspice_output_fails_and_writes_nothing(build, tmp_path, monkeypatch):
-    extracted = tmp_path / "extracted"
-    extracted.mkdir()
-    shutil.copy(f"build/netlists/{CELL}.spice", extracted)
-    netlists.prepare([CELL], extracted)
+def test_garbled_ngspice_output_fails_and_writes_nothing(build, netlist, tmp_path, monkeypatch):
     tools = tmp_path / "tools"
     tools.mkdir()
     fake = tools / "ngspice"

@@ -179,3 +179,12 @@ def test_failed_write_keeps_the_old_file(target):
 def test_missing_file_is_rejected(target):
     with pytest.raises(sidecar.SidecarError):
         sidecar.read(target)
+
+
+@pytest.mark.parametrize("key,value", [("tau_ps", 23.1), ("tw_ps", 0.0031)])
+def test_edge_figure_that_disagrees_with_its_sides_is_refused(target, key, value):
+    data = sample()
+    data["edges"]["rise"][key] = value
+    target.write_text(json.dumps(data))
+    with pytest.raises(sidecar.SidecarError, match="its sides give"):
+        sidecar.read(target)

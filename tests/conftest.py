@@ -1,0 +1,28 @@
+from pathlib import Path
+
+import pytest
+
+from pamet import corners, measure, sidecar
+
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+CORNER = "tt_025C_1v80"
+BUILT = Path("build/lib") / CORNER
+PS = 1e-12
+
+
+@pytest.fixture(scope="module")
+def data():
+    """The sample's sidecar, as `make characterise` wrote it."""
+    return sidecar.read(sidecar.path_for(BUILT, CELL))
+
+
+@pytest.fixture(scope="module")
+def bench():
+    return measure.Bench.make(CELL, corners.corner(CORNER))
+
+
+def timing_of(data, fraction):
+    """The metastable runs' settings, read back from the sidecar."""
+    settings = data["settings"]
+    return measure.Timing(settings["tau_loop_ps"] * PS, settings["clock_slew_ps"] / 1000,
+                          settings["data_slew_ps"] / 1000, settings["load_ff"] / 1000, fraction)
