@@ -101,3 +101,25 @@ These come from the second review and bind the parts they name.
   temperature.
 - A predicted class is judged at 5% and 2 ps with no wider bound for any class. Where the reference's own scatter is
   too large for that, its step or fit is tightened.
+
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults`` that signoff applies to a copy of the project, whose build it then
+remakes. The patch's first lines say it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Planted as
+     - Caught by
+   * - ``tau_in_ns``
+     - τ of both sides written in ns under the sidecar's ``_ps`` keys
+     - ``test_tau_and_tw_against_a_hand_calculation_from_two_runs[rise]``
+   * - ``swapped_edges``
+     - each data edge's figures filed under the other edge
+     - ``test_balance_point_is_bracketed_by_its_own_edge[rise]``
+
+Both faults are also to be caught by the τ and Tw bench when it is written. The other two faults of the plan (a
+master-loop length doubled, and the least τ taken in the MTBF checker) wait for the bench and the checker.
