@@ -39,6 +39,11 @@ master's, nets ``a_634_159`` (follows D) and ``a_466_413`` of the extracted netl
        over a clean capture at the same slews. Hold is written as the time after the edge.
    * - τ_loop
      - 1/λ for the positive eigenvalue λ of C·dv/dt = −G·v of the two loop nodes at the trip point.
+   * - τr
+     - C_tot/(g_d(A0 − 1)) from section 5.2 of the memo, evaluated per node from the same G and C (g_d·A0 is the
+       transconductance driving the node, C_tot its capacitance with the coupling to the other node counted
+       twice), and the geometric mean of the two nodes taken because our inverters differ. It is reported beside
+       the fitted τ and never gated.
 
 The last-crossing rule for t_res is ours. With 500 ps slews, Vd of dfxtp_1 is still at −1.43 V when CLK crosses
 50%, and it passes −0.9 V on its way into balance, so a first crossing after the clock's threshold would measure

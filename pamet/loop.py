@@ -30,6 +30,7 @@ class LoopPoint:
     conductance: tuple[tuple[float, float], tuple[float, float]]
     capacitance: tuple[tuple[float, float], tuple[float, float]]
     tau_loop: float
+    tau_r: float
     iterations: int
 
 
@@ -73,6 +74,23 @@ def time_constant(conductance: np.ndarray, capacitance: np.ndarray) -> float:
     return 1.0 / positive[0]
 
 
+def memo_time_constant(conductance: np.ndarray, capacitance: np.ndarray) -> float:
+    """τr = C_tot/(g_d(A0 - 1)) of "Circuit Analysis of Self-Timed Elements for NMOS VLSI Systems", section 5.2.
+
+    The memo takes two equal inverters. Ours differ, so each node gets its own C_tot/(g_d(A0 - 1)) with
+    g_d·A0 the transconductance that drives it and C_tot its capacitance to the other node counted twice (the
+    two nodes swing in opposite directions), and τr is the geometric mean of the two.
+    """
+    per_node = []
+    for node, other in ((0, 1), (1, 0)):
+        drive = abs(conductance[node, other]) - conductance[node, node]
+        total = capacitance[node, node] - capacitance[node, other]
+        if drive <= 0 or total <= 0:
+            raise LoopError(f"node {node} of the loop has no gain over its own conductance, or no capacitance")
+        per_node.append(total / drive)
+    return math.sqrt(per_node[0] * per_node[1])
+
+
 def analyse(bench: Bench, which: str = "loop") -> LoopPoint:
     """τ_loop with G at the operating point and C at f = 1/(2π·τ_loop), iterated from 1 GHz until f moves by less than 1%.
 
@@ -90,6 +108,6 @@ def analyse(bench: Bench, which: str = "loop") -> LoopPoint:
         if abs(following - frequency) < FREQUENCY_SETTLE * frequency:
             return LoopPoint(loop["name"], trip, complement, frequency,
                              tuple(map(tuple, conductance.tolist())), tuple(map(tuple, capacitance.tolist())),
-                             tau, iteration)
+                             tau, memo_time_constant(conductance, capacitance), iteration)
         frequency = following
     raise LoopError(f"{bench.cell} {loop['name']} loop: frequency did not settle within {MAX_ITERATIONS} iterations")

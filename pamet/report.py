@@ -36,12 +36,13 @@ def _metastability(record: dict) -> str:
                      f"{side['new_tau_ps']:.2f}, {side['old_tau_ps']:.2f} | {row['tw_ps']:.3f} | "
                      f"{side['new_tw_ps']:.3f}, {side['old_tw_ps']:.3f} | {record['runs'][edge]['new_tres_fit_tau_ps']:.2f} |")
     lines += ["", "## Loops", "",
-              "τ_loop is 1/λ of the linearised loop, with G at the operating point and C at f = 1/(2π·τ_loop).", "",
-              "| loop | trip (V) | other node (V) | f (GHz) | τ_loop (ps) |", "|---|---|---|---|---|"]
+              "τ_loop is 1/λ of the linearised loop, with G at the operating point and C at f = 1/(2π·τ_loop). "
+              "τr is the memo's C_tot/(g_d(A0 − 1)) from the same G and C, reported and never gated.", "",
+              "| loop | trip (V) | other node (V) | f (GHz) | τ_loop (ps) | τr (ps) |", "|---|---|---|---|---|---|"]
     for name, point in (("master", loop), ("slave", slave)):
         if point:
             lines.append(f"| {name} | {point['trip']:.4f} | {point['complement']:.4f} | {point['frequency'] / 1e9:.3f} | "
-                         f"{point['tau_loop'] * 1e12:.2f} |")
+                         f"{point['tau_loop'] * 1e12:.2f} | {point['tau_r'] * 1e12:.2f} |")
     lines += ["", "## Step convergence", "",
               "The metastable runs use a maximum step of τ_loop/40. Each edge was characterised again at half that step, "
               "and τ must hold within 0.15% and Tw within 1%.", "",

@@ -116,6 +116,7 @@ _SETTINGS = {
     "max_step_ps": _positive,
     "window_ps": _positive,
     "tau_loop_ps": _not_negative,
+    "tau_r_ps": _positive,
     "decision_fraction": _fraction,
     "clock_slew_ps": _positive,
     "data_slew_ps": _positive,

@@ -28,6 +28,7 @@ def sample():
             "max_step_ps": 0.5,
             "window_ps": 400.0,
             "tau_loop_ps": 21.7,
+            "tau_r_ps": 20.9,
             "decision_fraction": 0.8,
             "clock_slew_ps": 500.0,
             "data_slew_ps": 500.0,
