@@ -15,6 +15,8 @@ class Pin:
     rise_capacitance: float | None = None
     fall_capacitance: float | None = None
     function: str | None = None
+    max_transition: float | None = None
+    max_capacitance: float | None = None
 
 
 @dataclass

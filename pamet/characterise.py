@@ -169,11 +169,12 @@ def _model(bench: Bench, context: Context, delay, setup, results) -> CellModel:
         arcs.append(Arc(data, clock, f"{kind}_rising", groups))
     arcs.append(Arc(output, clock, "rising_edge", tables, "non_unate"))
 
+    # limits are the ends of the grids we measured
     pins = [Pin(clock, "input", clock=True, rise_capacitance=results[("pincap", clock, True)],
-                fall_capacitance=results[("pincap", clock, False)]),
+                fall_capacitance=results[("pincap", clock, False)], max_transition=delay.index_1[-1]),
             Pin(data, "input", rise_capacitance=results[("pincap", data, True)],
-                fall_capacitance=results[("pincap", data, False)]),
-            Pin(output, "output", function=info["function"])]
+                fall_capacitance=results[("pincap", data, False)], max_transition=setup.index_2[-1]),
+            Pin(output, "output", function=info["function"], max_capacitance=delay.index_2[-1])]
     notes = ["Every value is measured directly with ngspice on the netlist that signoff extract writes.",
              f"Setup and hold: skew at which clock-to-output is pushed out by {context.degrade_pct:g}% over a clean capture.",
              "Classes: clock-to-output measured, setup measured, hold measured."]

@@ -214,6 +214,9 @@ def _pin(out: _Writer, pin: Pin, arcs: list[Arc]) -> None:
         out.attribute("capacitance", _number(mean))
         out.attribute("rise_capacitance", _number(pin.rise_capacitance))
         out.attribute("fall_capacitance", _number(pin.fall_capacitance))
+    for limit in ("max_transition", "max_capacitance"):
+        if getattr(pin, limit) is not None:
+            out.attribute(limit, _number(getattr(pin, limit)))
     out.attribute("related_power_pin", _quoted(POWER_PIN))
     out.attribute("related_ground_pin", _quoted(GROUND_PIN))
     if pin.function is not None:
@@ -282,7 +285,7 @@ _CELL_ATTRIBUTES = {"area", "driver_waveform_rise", "driver_waveform_fall"}
 _CELL_GROUPS = {"pg_pin", "ff", "pin"}
 _PIN_ATTRIBUTES = {
     "direction", "clock", "capacitance", "rise_capacitance", "fall_capacitance",
-    "related_power_pin", "related_ground_pin", "function",
+    "related_power_pin", "related_ground_pin", "function", "max_transition", "max_capacitance",
 }
 _TIMING_ATTRIBUTES = {"related_pin", "timing_type", "timing_sense"}
 
@@ -413,7 +416,7 @@ def _read_pin(group: Group, templates) -> tuple[Pin, list[Arc]]:
     if clock is not None and _text(clock, where) not in ("true", "false"):
         raise LibertyError(f"{where}: clock is {clock!r}")
     capacitance = {}
-    for key in ("rise_capacitance", "fall_capacitance"):
+    for key in ("rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance"):
         value = _single(group, key, where, required=False)
         capacitance[key] = None if value is None else _float(value, f"{where} {key}")
     function = _single(group, "function", where, required=False)

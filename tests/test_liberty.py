@@ -79,9 +79,9 @@ def dfxtp():
         corner=CORNER,
         area=20.0192,
         pins=[
-            Pin("CLK", "input", clock=True, rise_capacitance=0.001877, fall_capacitance=0.001712),
-            Pin("D", "input", rise_capacitance=0.0016741234567, fall_capacitance=0.001681),
-            Pin("Q", "output", function="IQ"),
+            Pin("CLK", "input", clock=True, rise_capacitance=0.001877, fall_capacitance=0.001712, max_transition=1.5),
+            Pin("D", "input", rise_capacitance=0.0016741234567, fall_capacitance=0.001681, max_transition=1.25),
+            Pin("Q", "output", function="IQ", max_capacitance=0.162058),
         ],
         ff={"state": ["IQ", "IQ_N"], "clocked_on": "CLK", "next_state": "D"},
         arcs=[
