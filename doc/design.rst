@@ -19,7 +19,8 @@ then runs ``pamet characterise``, which does the following for each cell.
 1. Read the corner's conventions from the shipped Liberty file: units, thresholds, slew derate, operating
    conditions, the normalised driver waveform, and the shipped cell's table grids and
    violation_delay_degrade_pct.
-2. Find the trip point of the master loop and of the slave loop, and τ_loop of each (see ``doc/method.rst``).
+2. Find the trip point of the master loop and of the slave loop, and τ_loop and the memo's τr of each (see
+   ``doc/method.rst``).
 3. Run, in one pool: the balance point, nominal delay, skew sweep and fit of each data edge at the chosen step and
    at half of it, a setup and a hold search at every point of the constraint grid, a clock-to-Q run at every point
    of the delay grid, and a charge run for each input edge.
@@ -55,8 +56,10 @@ Files
      - one data edge, setup and hold, the delay grid and pin capacitance
    * - ``pamet/characterise.py``
      - the whole cell at one corner, and the writers' input
-   * - ``pamet/liberty.py``, ``pamet/sidecar.py``
-     - writers, and readers for what they write
+   * - ``pamet/liberty.py``, ``pamet/sidecar.py``, ``pamet/files.py``
+     - writers, and readers for what they write, each file written whole or not at all
+   * - ``pamet/report.py``, ``pamet/cli.py``
+     - the Markdown summary under ``reports/``, and the ``pamet`` command
    * - ``pamet/kit.py``, ``pamet/corners.py``
      - kit conventions and the corner table
    * - ``pamet/cells.toml``, ``pamet/corners.toml``
