@@ -35,16 +35,16 @@ default sample. `make check` runs pytest and then `signoff run signoff/pamet.tom
 
 ## Results
 
-From `make characterise` at tt_025C_1v80, written to `reports/metastability-dfxtp_1-tt_025C_1v80.md` with the
-commit that made them:
+From `make characterise` at tt_025C_1v80 (commit 318993d2f324), as written in
+`reports/metastability-dfxtp_1-tt_025C_1v80.md`:
 
 | data edge | s0 (ps) | t_nom (ps) | τ (ps) | Tw (ps) |
 |---|---|---|---|---|
 | rise | 76.06 | 399.71 | 71.38 | 18.90 |
 | fall | 211.50 | 411.23 | 66.82 | 15.54 |
 
-signoff's `reference` check puts our clock-to-Q delays and slews 5.57% from the kit's tables at the median
-(196 entries, bound 10%).
+In the CI run recorded in `reports/ci-budget.md`, signoff's `reference` check put our clock-to-Q delays and slews
+5.57% from the kit's tables at the median (196 entries, bound 10%).
 
 ## Documents
 
