@@ -4,10 +4,9 @@ from __future__ import annotations
 
 from dataclasses import dataclass, replace
 
-from pamet import fit
 from pamet.bisect import root_search
 from pamet.measure import Bench, MeasureError, SkewRun, Timing, hold_run, skew_run
-from pamet.metastable import bracket, lead_for
+from pamet.metastable import bracket, lead_for, settled_delay
 from pamet.stimulus import edge_length
 
 RESOLUTION = 0.05e-12
@@ -24,23 +23,6 @@ class Constraint:
     value: float
     t_nom: float
     runs: int
-
-
-def _clean(run, start: float, what: str) -> tuple[float, float, int]:
-    """Clock-to-output of a clean capture: offsets doubled from start until a doubling moves it by under 0.1%."""
-    delays = []
-    for k in range(fit.MAX_DOUBLINGS + 1):
-        result = run(start * 2 ** k, None)
-        if result.decision != "new" or result.t_cq is None:
-            raise MeasureError(f"{what}: clean capture at {start * 2 ** k!r} s gave {result.decision}")
-        delays.append(result.t_cq)
-        if len(delays) >= 2:
-            try:
-                index, value = fit.nominal(delays)
-                return value, start * 2 ** index, len(delays)
-            except fit.FitError:
-                pass
-    raise MeasureError(f"{what}: clock-to-output did not settle within {fit.MAX_DOUBLINGS} doublings")
 
 
 def search(bench: Bench, timing: Timing, kind: str, edge: str, clock_slew_ns: float, data_slew_ns: float,
@@ -61,9 +43,9 @@ def search(bench: Bench, timing: Timing, kind: str, edge: str, clock_slew_ns: fl
     else:
         raise MeasureError(f"unknown constraint {kind}")
 
-    t_nom, passing, count = _clean(run, s_new, what)
+    t_nom, passing, clean_runs = settled_delay(lambda offset: run(offset, None), s_new, what)
     target = t_nom * (1 + degrade_pct / 100)
-    runs = [count]
+    runs = [len(clean_runs)]
 
     def evaluate(offset: float) -> float | None:
         # a run still undecided when this shorter window ends is slower than the target, so it fails

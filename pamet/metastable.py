@@ -32,23 +32,33 @@ def bracket(bench: Bench, timing: Timing) -> tuple[float, float]:
     return -reach, reach
 
 
-def nominal(bench: Bench, timing: Timing, edge: str, s0: float) -> tuple[float, list[SkewRun]]:
-    """t_nom: clock-to-output at the first of the skews s0 + 10·τ_loop·2^k that a further doubling moves by under 0.1%."""
+def settled_delay(delay_at, start: float, what: str) -> tuple[float, float, list[SkewRun]]:
+    """Clock-to-output of a clean capture: the first of the offsets start·2^k that a further doubling moves by under 0.1%.
+
+    Gives the delay, its offset and the runs made.
+    """
     runs = []
-    base = 10 * timing.tau_loop
     for k in range(fit.MAX_DOUBLINGS + 1):
-        offset = base * 2 ** k
-        run = skew_run(bench, timing, edge, s0 + offset, lead=lead_for(bench, timing, s0 + offset))
+        run = delay_at(start * 2 ** k)
         if run.decision != "new" or run.t_cq is None:
-            raise MeasureError(f"{bench.cell} {edge}: a clean capture at {s0 + offset!r} s gave {run.decision}")
+            raise MeasureError(f"{what}: a clean capture at offset {start * 2 ** k!r} s gave {run.decision}")
         runs.append(run)
         if len(runs) >= 2:
             try:
                 index, value = fit.nominal([run.t_cq for run in runs])
-                return value, runs
             except fit.FitError:
-                pass
-    raise MeasureError(f"{bench.cell} {edge}: clock-to-output did not settle within {fit.MAX_DOUBLINGS} doublings")
+                continue
+            return value, start * 2 ** index, runs
+    raise MeasureError(f"{what}: clock-to-output did not settle within {fit.MAX_DOUBLINGS} doublings")
+
+
+def nominal(bench: Bench, timing: Timing, edge: str, s0: float) -> tuple[float, list[SkewRun]]:
+    """t_nom, taken at the skews s0 + 10·τ_loop·2^k."""
+    def delay_at(offset: float) -> SkewRun:
+        return skew_run(bench, timing, edge, s0 + offset, lead=lead_for(bench, timing, s0 + offset))
+
+    value, _, runs = settled_delay(delay_at, 10 * timing.tau_loop, f"{bench.cell} {edge}")
+    return value, runs
 
 
 def lead_for(bench: Bench, timing: Timing, skew: float) -> float | None:
