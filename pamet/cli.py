@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import argparse
-import shlex
 import sys
 from pathlib import Path
 
@@ -33,7 +32,7 @@ def _characterise(arguments) -> int:
 def _report(arguments) -> int:
     from pamet import report
 
-    for path in report.write(build_dir() / "records", Path(arguments.out), " ".join(map(shlex.quote, sys.argv))):
+    for path in report.write(build_dir() / "records", Path(arguments.out)):
         print(f"wrote {path}")
     return 0
 

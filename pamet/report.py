@@ -6,6 +6,8 @@ import json
 import subprocess
 from pathlib import Path
 
+from pamet.files import write_atomic
+
 
 class ReportError(RuntimeError):
     pass
@@ -62,7 +64,7 @@ def _metastability(record: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
-def write(records: Path, out: Path, command: str) -> list[Path]:
+def write(records: Path, out: Path) -> list[Path]:
     files = sorted(records.glob("*/*.json"))
     if not files:
         raise ReportError(f"no characterisation records under {records}; run make characterise")
@@ -71,6 +73,6 @@ def write(records: Path, out: Path, command: str) -> list[Path]:
     for file in files:
         record = json.loads(file.read_text())
         target = out / f"metastability-{record['cell'].split('__')[-1]}-{record['corner']}.md"
-        target.write_text(_metastability(record))
+        write_atomic(target, _metastability(record))
         written.append(target)
     return written

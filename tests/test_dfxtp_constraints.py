@@ -30,11 +30,10 @@ def test_table_value_pushes_clock_to_q_out_by_ten_percent(setting, kind, edge):
     if kind == "setup":
         def run(skew):
             return measure.skew_run(bench, timing, edge, skew, lead=lead_for(bench, timing, skew))
-        at_value, short, reference = run(value), run(value - 1 * PS), run(clean)
     else:
         def run(hold):
             return measure.hold_run(bench, timing, edge, hold, clean, lead=lead_for(bench, timing, clean))
-        at_value, short, reference = run(value), run(value - 1 * PS), run(clean)
+    at_value, short, reference = run(value), run(value - 1 * PS), run(clean)
 
     assert reference.decision == "new" and at_value.decision == "new"
     pushout = at_value.t_cq / reference.t_cq - 1

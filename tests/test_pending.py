@@ -27,7 +27,7 @@ def rows(text: str) -> list[tuple[str, str]]:
 def check(text: str) -> list[tuple[str, str]]:
     found = rows(text)
     keys = [key for key, _ in found]
-    for key, reason in found:
+    for key in keys:
         if not key.startswith(PREFIXES):
             raise ValueError(f"{key}: unknown kind of row")
         if GATES.search(key):

@@ -11,5 +11,5 @@ machine of the project's kind. The run cache starts empty, so every deck is simu
 | check | 153 | 220 | `make check`: characterise again from the cache, pytest (164 passed, 2 listed misses), and `signoff run signoff/pamet.toml` with its two planted faults |
 | whole run | 832 | 1505 | 13 min 52 s, against the 40 minutes allowed |
 
-The verdict was SIGNOFF PASS. The lock check was not applicable in this clone, because no `../shared/lock` stands
-beside it.
+The verdict was SIGNOFF PASS. The lock check was not applicable in this clone, because the clone has no locked
+files beside it to compare with.
