@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 SAMPLE_CORNER := tt_025C_1v80
 SAMPLE_CELLS := sky130_fd_sc_hd__dfxtp_1
 
-.PHONY: venv netlists characterise test check report
+.PHONY: venv netlists characterise sidecar test check report
 
 venv: $(VENV)/installed
 
@@ -22,6 +22,11 @@ netlists: venv
 
 characterise: netlists
 	$(PY) -m pamet.cli characterise --corner $(SAMPLE_CORNER) $(SAMPLE_CELLS)
+
+# the sidecar alone, from the netlists already extracted; the planted faults rebuild with this
+sidecar: venv
+	$(PY) -m pamet.cli netlists $(SAMPLE_CELLS)
+	$(PY) -m pamet.cli characterise --sidecar-only --corner $(SAMPLE_CORNER) $(SAMPLE_CELLS)
 
 test: venv
 	$(PY) -m pytest -q

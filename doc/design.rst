@@ -24,12 +24,44 @@ then runs ``pamet characterise``, which does the following for each cell.
 3. Run, in one pool: the balance point, nominal delay, skew sweep and fit of each data edge at the chosen step and
    at half of it, a setup and a hold search at every point of the constraint grid, a clock-to-Q run at every point
    of the delay grid, and a charge run for each input edge.
-4. Refuse the result if the step does not hold τ within 0.15% and Tw within 1% of the half-step run.
-5. Write ``build/lib/CORNER/CELL.lib``, ``build/lib/CORNER/CELL.metastability.json`` and a record of the runs in
+4. Refuse the result if the step does not hold τ within 0.15% and Tw within 1% of the half-step run, or if a
+   setup or hold search at the grid centre moves by more than 0.2 ps at half its step.
+5. Leave out of the sidecar any data edge whose τ lies more than 5% from τ_loop.
+6. Write ``build/lib/CORNER/CELL.lib``, ``build/lib/CORNER/CELL.metastability.json`` and a record of the runs in
    ``build/records``.
 
+``make sidecar`` remakes the sidecar alone from the netlists already extracted: the loop analysis and the metastable
+runs, with their step proof, and no tables. The planted faults rebuild with it.
+
 ``make check`` runs pytest and then ``signoff run signoff/pamet.toml``, which simulates the Liberty tables again
-and compares them with the kit's own. Only SIGNOFF PASS on its last line is signed off.
+and compares them with the kit's own, and runs our τ and Tw bench on its own netlist. Only SIGNOFF PASS on its
+last line is signed off.
+
+The τ and Tw bench
+------------------
+
+signoff starts ``pamet tau-bench CELL`` once per corner with its own extracted netlist and model header. The bench
+reads the sidecar that ``make characterise`` wrote and makes fresh runs of each data edge with the sidecar's own
+settings, in a cache of its own inside signoff's run folder, so none of our runs is reused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Runs
+     - signoff row
+   * - ``EDGE_old_below_s0``, ``EDGE_new_above_s0``
+     - one each, 0.5 ps after and before the written s0; 1 when they keep the old and take the new value
+     - ``old_EDGE``, ``new_EDGE``: at least 1
+   * - ``EDGE_tau_error_pct``
+     - one per decade on each side, a quarter decade off the sweep's offsets, inside the written fit range;
+       τ of each side by least squares on those runs alone
+     - ``tau_EDGE``: at most 5
+   * - ``EDGE_tw_error_pct``
+     - the same runs, with t_nom from its own doubling runs and the offset from one run at the written shallow end
+     - ``tw_EDGE``: at most 5
+
+At tt_025C_1v80 the bench makes 38 runs for both edges (``signoff sim signoff/pamet.toml tau_bench``).
 
 Files
 -----
@@ -58,6 +90,8 @@ Files
      - the whole cell at one corner, and the writers' input
    * - ``pamet/liberty.py``, ``pamet/sidecar.py``, ``pamet/files.py``
      - writers, and readers for what they write, each file written whole or not at all
+   * - ``pamet/tau_bench.py``
+     - the τ and Tw bench that signoff runs on its own netlist
    * - ``pamet/report.py``, ``pamet/cli.py``
      - the Markdown summary under ``reports/``, and the ``pamet`` command
    * - ``pamet/kit.py``, ``pamet/corners.py``
@@ -108,8 +142,9 @@ These come from the second review and bind the parts they name.
 Planted faults
 --------------
 
-Each fault is a patch in ``tests/faults`` that signoff applies to a copy of the project, whose build it then
-remakes. The patch's first lines say it is a deliberate test bug.
+Each fault is a patch in ``tests/faults`` that signoff applies to a copy of the project. Its build is
+``make sidecar``, which remakes only dfxtp_1's sidecar, and the τ and Tw bench then runs on signoff's own netlist,
+which no patch reaches. The patch's first lines say it is a deliberate test bug.
 
 .. list-table::
    :header-rows: 1
@@ -118,11 +153,14 @@ remakes. The patch's first lines say it is a deliberate test bug.
      - Planted as
      - Caught by
    * - ``tau_in_ns``
-     - τ of both sides written in ns under the sidecar's ``_ps`` keys
-     - ``test_tau_and_tw_against_a_hand_calculation_from_two_runs[rise]``
+     - every fitted τ written in ns under the sidecar's ``_ps`` keys
+     - bench row ``tau_rise``
    * - ``swapped_edges``
      - each data edge's figures filed under the other edge
-     - ``test_balance_point_is_bracketed_by_its_own_edge[rise]``
+     - bench row ``old_rise``
+   * - ``master_length``
+     - the channel length of X10, the n-channel device of the master's forward inverter (gate ``a_466_413``,
+       drain ``a_634_159``), doubled from 0.15 to 0.3 µm in ``build/netlists``
+     - bench row ``tau_rise``
 
-Both faults are also to be caught by the τ and Tw bench when it is written. The other two faults of the plan (a
-master-loop length doubled, and the least τ taken in the MTBF checker) wait for the bench and the checker.
+The last fault of the plan, the least τ taken in the MTBF checker, waits for the checker.

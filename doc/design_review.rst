@@ -146,6 +146,76 @@ Second review
        at 5% and 2 ps, the reference's step or fit is tightened instead.
      - Comes with the surrogate and ``pamet validate``.
 
+Third review
+------------
+
+One reviewer worked the changed parts of the plan (fit range, slave τ, step rule, anchors, Tw tables) against
+the requirements at limits and mode changes. A case found by trying ``pamet characterise`` at tt_025C_1v10 is
+listed first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+   * - T0
+     - At tt_025C_1v10 τ_loop is about 12 ns, and the step τ_loop/40 is 300 ps against 500 ps edges. The falling
+       edge's decisions alternate (786 ps new, 790 ps old, 796 ps new) and characterisation stops. At a tenth of
+       the step every run from 770 to 806 ps keeps the old value.
+     - high
+     - Not built yet. The step is to be bounded by the input edges while they move, by PWL breakpoints through
+       each edge, and τ_loop/40 elsewhere.
+     - The alternating case as a test at tt_025C_1v10 and the step proof at the lowest supply come with the issue
+       that takes dfxtp_1 down to our lowest supplies; ``review:T0`` stands until then.
+   * - T1
+     - A fit range "where clock-to-Q less t_res stays within 0.1·τ" leaves one point per edge in the sample
+       (rising data: 137.1 then 124.1 ps; falling data: +94.6 to −71.0 ps in steps of 8 to 21 ps).
+     - high
+     - Fixed. τ is fitted on t_res of both sides from the first offset whose clock-to-Q lies 2τ above t_nom
+       down to the first noisy run. Clock-to-Q less t_res is taken once at that first offset and ties both
+       windows to t_nom. The clock-to-Q slope is a second look that must agree with τ within 5%, and every edge's
+       τ must lie within 5% of τ_loop or the edge is left out of the sidecar.
+     - ``tests/test_fit.py`` (the start of the range, the offset taken once under a drifting output, the noise
+       cut), ``tests/test_characterise.py`` (an edge just past 5% from τ_loop either way is left out), the hand
+       calculation in ``tests/test_dfxtp_metastability.py``, and signoff's ``tau_EDGE`` and ``tw_EDGE`` rows.
+   * - T2
+     - The loop analysis fails at ss_n40C_1v10, where G at 1 MHz lies above the loop's own 79 kHz rate and both
+       eigenvalues are negative (−3.3e5 and −5.9e5 s⁻¹). G at 1 MHz and at 1 Hz differ by 48% at ss_n40C_1v20
+       and 15% at ss_n40C_1v28.
+     - high
+     - Not built yet. G is to be taken at f/100 and C at f, in one iteration. Today G is taken at 1 MHz, which
+       serves the sample's corner.
+     - ``tests/test_loop.py`` checks the iteration against a hand calculation with G at 1 MHz. The tests at
+       ss_n40C_1v10 and tt_025C_1v80 come with the issue that runs the loop analysis at every corner;
+       ``review:T2`` stands until then.
+   * - T3
+     - The slave's τ can't be measured with a short CLK high phase at 500 ps slews. The high phase is then at
+       least 833 ps, and at ff_n40C_1v95 the slave's window shrinks to about 3e-21 s, below the bisection's
+       floor.
+     - high
+     - Not built yet. A fast CLK edge and a high phase of two to three master τ, or a source that sets the
+       slave's imbalance at CLK fall, with sweep offsets scaled by exp(−H/τ).
+     - The slave fit at tt_025C_1v80 and at an ff anchor comes with the slave loop's issue; ``review:T3``
+       stands until then.
+   * - T4
+     - With the step bounded by the edges throughout, a run at ss_n40C_1v10 (τ_loop about 2 µs, 90·τ_loop of
+       simulated time) takes about 200 s, and the corner about 26 CPU-hours per cell.
+     - high
+     - Not built yet. The edge bound holds only while the edges move, the preset settles over a few t_nom, and a
+       run is timed at a slow corner before that corner is chosen as an anchor.
+     - The run-cost report per anchor comes with the low-supply issue; ``review:T4`` stands until then.
+   * - T5
+     - With diagonal slew anchors only, the design matrix for ln Tw has rank 3, so the split between CLK and D
+       slew is arbitrary. The kit's setup at tt runs from 243 ps (CLK 10 ps, D 1.5 ns) to −45 ps (CLK 1.5 ns,
+       D 10 ps).
+     - high
+     - Not built yet. Slew anchors also off the diagonal, and an off-diagonal held-out pair.
+     - ``pamet validate`` at that pair comes with the surrogate; ``review:T5`` stands until then.
+
 Found while building
 --------------------
 
@@ -170,9 +240,75 @@ Found while building
    * - B2
      - With falling data, dfxtp_1's slave inverter sits near its threshold while the master hovers, and its output
        drifts towards Q's threshold. Deep in the sweep Q falls up to 71 ps before the master loop resolves, so the
-       clock-to-Q slope gives τ_new of 62.4 ps against 71.0 ps from the loop's own t_res. On the old side the same
-       drift can become a runt on Q.
+       clock-to-Q slope gives 62.4 ps against 70.8 ps from the loop's own t_res. On the old side the same drift
+       moves Q away from its rail.
      - medium
-     - Not fixed. The plan's definition (clock-to-Q on the new side) is kept, and the edge's τ difference is
-       written in the sidecar. MTBF takes the larger τ of the two edges, which is the rising edge's 71.4 ps.
-     - ``tests/test_dfxtp_metastability.py``, whose falling-edge case is a listed miss.
+     - τ is now fitted on t_res of both sides (finding T1), and clock-to-Q only ties each side's window to t_nom
+       at the shallow end of the fit. The clock-to-Q slope is written beside τ as a second look, and the falling
+       edge's 12% gap stands in ``signoff/pending`` as a miss. The kept side's excursion is measured at the deepest
+       old run and written as ``q_excursion_v`` (38 mV for falling data at tt_025C_1v80).
+     - ``tests/test_dfxtp_metastability.py``: the hand calculation from t_res on both sides of both edges, the
+       clock-to-Q slope against τ (the falling edge a listed miss), and the excursion against Q's crossings in a
+       second run.
+   * - B3
+     - The setup and hold searches used a maximum step of τ_loop/10 that no run had proven.
+     - medium
+     - Every setup and hold search at the grid centre is repeated at τ_loop/20, and ``pamet characterise`` writes
+       nothing when a value moves by more than 0.2 ps. In the sample the largest move is 0.16 ps (hold, falling
+       data).
+     - ``tests/test_characterise.py`` (0.2 ps just inside and just past, in both orders) and the constraint step
+       table in ``reports/metastability-dfxtp_1-tt_025C_1v80.md``.
+   * - B4
+     - A draw of ten one-line mutants over the measurement code left five alive: the fit's finite-offset and
+       duplicate-offset checks each failed later with another message, no test ran ``nldm_run`` or reached
+       ``loop.admittance``, and no sidecar had a decision fraction of 1 or more.
+     - medium
+     - Each now has a test that kills it.
+     - ``tests/test_fit.py`` (the message of each garbled sweep), ``tests/test_measure.py`` (an output edge just
+       past half its segment), ``tests/test_loop.py`` (τ_loop against a hand calculation through
+       ``loop.analyse``), ``tests/test_sidecar.py`` (decision fractions of 0.999, 1 and 1.5).
+
+Planted faults
+--------------
+
+The ``master_length`` fault doubles one channel length of the master loop in our netlist only. Each candidate was
+tried in a loop analysis (``loop.analyse``) of dfxtp_1 at tt_025C_1v80 on a copy of the extracted netlist with
+that one length doubled. τ_loop is 71.33 ps with the lengths as drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - τ_loop with its length doubled (ps)
+     - Move
+   * - X10
+     - n-channel of the forward inverter, gate ``a_466_413``, drain ``a_634_159``
+     - 77.07
+     - +8.0%
+   * - X11
+     - p-channel of the forward inverter
+     - 116.01
+     - +63%
+   * - X6
+     - n-channel of the feedback inverter, gate ``a_634_159``
+     - 72.83
+     - +2.1%
+   * - X9
+     - p-channel of the feedback inverter
+     - 111.57
+     - +56%
+   * - X2
+     - p-channel clocked device of the feedback path
+     - 75.41
+     - +5.7%
+   * - X16
+     - n-channel clocked device of the feedback path
+     - no result
+     - the kit's special_nfet_01v8 has no model bin at 0.3 µm
+
+X10 moves τ past 5% by the smallest clear margin, so it is the one planted. In a copy of the project with the patch
+applied, ``make sidecar`` wrote τ of 78.88 ps for rising data and 77.74 ps for falling data, against 72.63 and
+70.85 ps without it (+8.6% and +9.7%), and moved s0 of rising data by 16.7 ps. The bench on signoff's netlist
+then put the rising edge's τ 8.7% from the sidecar, and its run 0.5 ps after the written s0 took the new value.
+signoff's ``faults`` check plants the same patch in every CI run.

@@ -31,9 +31,17 @@ master's, nets ``a_634_159`` (follows D) and ``a_466_413`` of the extracted netl
    * - t_nom
      - Clock-to-Q at the first skew s0 + 10·τ_loop·2^k at which a further doubling moves it by less than 0.1%.
    * - τ, Tw
-     - On the new side clock-to-Q is fitted as t_nom + τ·ln(Tw_new/(s − s0)). On the old side there is no output
-       edge, so t_res shifted by the mean offset between clock-to-Q and t_res over the new side's fit points is
-       fitted the same way for Tw_old. τ of the edge is the mean of the two sides, and Tw = Tw_new + Tw_old.
+     - τ is fitted on t_res of both sides as t_res = t0 + τ·ln(1/abs(s − s0)), over the offsets from the first
+       whose clock-to-Q lies 2τ or more above t_nom down to the first run that shows numerical noise. τ of the
+       edge is the mean of the two sides, and their difference is written beside it. Clock-to-Q less t_res, taken
+       once at the shallowest offset of the fit on the new side, shifts each side's line onto t_nom, which gives
+       Tw_new and Tw_old of t_nom + τ·ln(Tw_side/abs(s − s0)). Tw = Tw_new + Tw_old, referenced to t_nom.
+   * - clock-to-Q slope
+     - The slope of clock-to-Q against ln(1/abs(s − s0)) over the new side's fit points. It is a second look at
+       τ, written beside it, and must agree with τ within 5%.
+   * - Q excursion
+     - How far Q moves from the rail that holds the old value, from the closing edge to the end of the window,
+       in the deepest run of the sweep that keeps the old value.
    * - setup, hold
      - The skew at which clock-to-Q is pushed out by violation_delay_degrade_pct (10%, read from the shipped cell)
        over a clean capture at the same slews. Hold is written as the time after the edge.
@@ -66,6 +74,26 @@ ln(1/Δ) leaves the running median of the slopes so far by more than 20%, which 
 The step is proven by repeating both edges at τ_loop/80. τ must hold within 0.15% and Tw within 1%, because Tw is
 extrapolated about 7τ back from the centre of the fit.
 
+Each edge's τ must lie within 5% of τ_loop. An edge that misses is left out of the sidecar, which names it under
+``left_out`` with its error, and out of the Liberty comment, and it stands in ``signoff/pending``.
+
+Why the loop and not the output
+-------------------------------
+
+Until this release τ was fitted on clock-to-Q. With falling data on dfxtp_1 the slave inverter sits near its
+threshold while the master hovers, and Q drifts through 50% ahead of the loop. Across the sweep clock-to-Q less
+t_res falls from +95 ps to −71 ps, so the clock-to-Q slope gave 62.4 ps for an edge whose loop resolves with
+τ = 70.8 ps, and the sidecar of commit 318993d wrote τ = 66.82 ps for that edge, 6% short of τ_loop and
+optimistic for MTBF. Even for rising data clock-to-Q less t_res moves by
+13 ps between neighbouring points near the shallow end, so a fit restricted to a steady offset keeps one point.
+t_res follows the loop that actually decides, so τ now comes from it, and clock-to-Q only ties the window to
+t_nom. The falling edge's clock-to-Q slope still misses τ by 12% and stands in ``signoff/pending``.
+
+The drift of Q also shows on the kept side. In the sample's run reported in
+``reports/metastability-dfxtp_1-tt_025C_1v80.md``, the deepest old run with falling data (3.2e-19 s from s0)
+pulls Q 38 mV below the supply before the master falls back, and with rising data Q rises by 3 mV. Both are
+written in the sidecar as ``q_excursion_v``.
+
 Loop analysis
 -------------
 
@@ -87,7 +115,8 @@ Each grid point is searched on its own. The clean capture is taken with data a f
 clock-to-Q moves by less than 0.1%. The search then brackets the point where clock-to-Q reaches 1.1 times that
 value between the clean skew and one that keeps the old value, by regula falsi (Illinois) where both ends have a
 delay and by halving otherwise, to 0.05 ps. The passing end is written. The step is τ_loop/10, and a run still
-undecided four target delays after the edge counts as failing.
+undecided four target delays after the edge counts as failing. The step is proven at the grid centre, where every
+setup and hold search is repeated at τ_loop/20 and must give the same value within 0.2 ps, or nothing is written.
 
 For hold, the preset stores the opposite of the value to keep, data settles at the kept value well before the edge
 and then makes the constrained edge h after it, so keeping it still gives an output edge. The hold_rising

@@ -17,6 +17,8 @@ from pamet.tables import Table
 STEP_FRACTION = 1 / 40
 TAU_AGREEMENT = 0.0015
 TW_AGREEMENT = 0.01
+CONSTRAINT_AGREEMENT = 0.2e-12
+TAU_LOOP_AGREEMENT = 0.05
 EDGES = ("rise", "fall")
 PS = 1e-12
 
@@ -42,8 +44,9 @@ def _job(item):
                         context.timing.load_pf, fraction)
         return characterise_edge(context.bench, timing, edge)
     if kind in ("setup", "hold"):
-        _, edge, clock_slew, data_slew = job
-        return constraints.search(context.bench, context.timing, kind, edge, clock_slew, data_slew, context.degrade_pct)
+        _, edge, clock_slew, data_slew, fraction = job
+        return constraints.search(context.bench, context.timing, kind, edge, clock_slew, data_slew, context.degrade_pct,
+                                  fraction)
     if kind == "nldm":
         _, clock_slew, load = job
         return nldm.grid_point(context.bench, context.layout, clock_slew, load)
@@ -66,12 +69,14 @@ def _middle(values: tuple[float, ...]) -> float:
 
 @dataclass
 class Outcome:
-    model: CellModel
+    model: CellModel | None
     sidecar: dict
-    record: dict
+    record: dict | None
 
 
-def characterise(cell: str, corner_name: str, generator: str, jobs: int | None = None) -> Outcome:
+def characterise(cell: str, corner_name: str, generator: str, jobs: int | None = None,
+                 sidecar_only: bool = False) -> Outcome:
+    """Every table and the sidecar, or with sidecar_only the loop analysis and the metastable runs alone."""
     corner = corner_named(corner_name)
     bench = Bench.make(cell, corner)
     info = bench.info
@@ -90,14 +95,20 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
     master = loop.analyse(bench, "loop")
     slave = loop.analyse(bench, "slave") if "slave" in info else None
     timing = Timing(master.tau_loop, _middle(setup.index_1), _middle(setup.index_2), delay.index_2[0], STEP_FRACTION)
-    layout = nldm.plan(bench, master.tau_loop, delay.index_1, delay.index_2, timing.data_slew_ns)
+    layout = None if sidecar_only else nldm.plan(bench, master.tau_loop, delay.index_1, delay.index_2,
+                                                 timing.data_slew_ns)
     context = Context(bench, timing, layout, degrade)
 
+    # the constraint step is proven at the grid centre only
+    centre = (timing.clock_slew_ns, timing.data_slew_ns)
+    constraint_steps = (constraints.STEP_FRACTION, constraints.STEP_FRACTION / 2)
     work = [("edge", edge, fraction) for fraction in (STEP_FRACTION, STEP_FRACTION / 2) for edge in EDGES]
-    work += [(kind, edge, c, d) for kind in ("setup", "hold") for edge in EDGES
-             for c in setup.index_1 for d in setup.index_2]
-    work += [("nldm", c, load) for c in delay.index_1 for load in delay.index_2]
-    work += [("pincap", pin, rising) for pin in (info["clock"], info["data"]) for rising in (True, False)]
+    if not sidecar_only:
+        work += [(kind, edge, c, d, constraint_steps[0]) for kind in ("setup", "hold") for edge in EDGES
+                 for c in setup.index_1 for d in setup.index_2]
+        work += [(kind, edge, *centre, constraint_steps[1]) for kind in ("setup", "hold") for edge in EDGES]
+        work += [("nldm", c, load) for c in delay.index_1 for load in delay.index_2]
+        work += [("pincap", pin, rising) for pin in (info["clock"], info["data"]) for rising in (True, False)]
     results = dict(zip(work, sim.pmap(_job, [(context, job) for job in work], jobs)))
 
     edges = {edge: results[("edge", edge, STEP_FRACTION)] for edge in EDGES}
@@ -106,28 +117,58 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
     if not all(row["holds"] for row in convergence):
         raise CharacteriseError(f"{cell} at {corner_name}: the step does not hold τ and Tw against half of it: {convergence}")
 
-    model = _model(bench, context, delay, setup, results)
-    data = _sidecar(bench, timing, master, edges, generator)
+    constraint_convergence = []
+    if not sidecar_only:
+        constraint_convergence = constraint_steps_hold(
+            {(kind, edge): (results[(kind, edge, *centre, constraint_steps[0])],
+                            results[(kind, edge, *centre, constraint_steps[1])])
+             for kind in ("setup", "hold") for edge in EDGES})
+        if not all(row["holds"] for row in constraint_convergence):
+            raise CharacteriseError(f"{cell} at {corner_name}: the constraint step does not hold setup and hold "
+                                    f"against half of it: {constraint_convergence}")
+
+    agreement = {edge: tau_loop_error(result.fit.tau, master.tau_loop) for edge, result in edges.items()}
+    model = None if sidecar_only else _model(bench, context, delay, setup, results, agreement)
+    data = _sidecar(bench, timing, master, edges, agreement, generator)
+    if sidecar_only:
+        return Outcome(None, data, None)
     record = {"cell": cell, "corner": corner_name, "command": generator, "commit": report.commit(),
               "loop": asdict(master), "slave": asdict(slave) if slave else None,
               "timing": asdict(timing), "convergence": convergence,
-              "constraints": [asdict(results[job]) for job in work if job[0] in ("setup", "hold")],
+              "constraint_convergence": constraint_convergence,
+              "constraints": [asdict(results[job]) for job in work
+                              if job[0] in ("setup", "hold") and job[4] == constraint_steps[0]],
               "runs": {edge: {"balance_runs": len(result.balance.runs), "halvings": result.balance.halvings,
-                              "sweep": [asdict(run) for run in result.sweep],
-                              "new_tres_fit_tau_ps": _tres_tau(result) / PS}
+                              "sweep": [asdict(run) for run in result.sweep]}
                        for edge, result in edges.items()},
               "sides": {edge: {"t_nom_ps": result.t_nom / PS, "offset_ps": result.fit.offset / PS,
+                               "offset_delta_ps": result.fit.offset_delta / PS,
                                "new_tau_ps": result.fit.new.tau / PS, "old_tau_ps": result.fit.old.tau / PS,
-                               "new_tw_ps": result.fit.new.tw / PS, "old_tw_ps": result.fit.old.tw / PS}
+                               "new_tw_ps": result.fit.new.tw / PS, "old_tw_ps": result.fit.old.tw / PS,
+                               "clock_to_q_tau_ps": result.fit.clock_to_q.tau / PS,
+                               "tau_loop_error": agreement[edge],
+                               "q_excursion_v": result.q_excursion,
+                               "q_excursion_delta_ps": result.q_excursion_delta / PS}
                         for edge, result in edges.items()}}
     return Outcome(model, data, record)
 
 
-def _tres_tau(result: EdgeResult) -> float:
-    """τ from the new side's t_res instead of its clock-to-output: a second look at the same runs."""
-    new = [run for run in result.sweep if run.decision == "new"]
-    shifted = [run.t_res + result.fit.offset for run in new]
-    return fit.fit_side([run.skew - result.balance.s0 for run in new], shifted, result.t_nom).tau
+def tau_loop_error(tau: float, tau_loop: float) -> float:
+    """Relative error of a fitted τ against the loop's small-signal τ_loop."""
+    if not (tau > 0 and tau_loop > 0):
+        raise CharacteriseError(f"τ of {tau!r} s and τ_loop of {tau_loop!r} s can't be compared")
+    return tau / tau_loop - 1
+
+
+def constraint_steps_hold(pairs: dict) -> list[dict]:
+    """Each constraint at the step and at half of it must agree within 0.2 ps."""
+    rows = []
+    for (kind, edge), (full, half) in pairs.items():
+        change = abs(full.value - half.value)
+        rows.append({"kind": kind, "edge": edge, "max_step_ps": full.max_step / PS, "half_step_ps": half.max_step / PS,
+                     "value_ps": full.value / PS, "half_value_ps": half.value / PS, "change_ps": change / PS,
+                     "holds": bool(change <= CONSTRAINT_AGREEMENT)})
+    return rows
 
 
 def _convergence(edges: dict[str, EdgeResult], halves: dict[str, EdgeResult]) -> list[dict]:
@@ -144,7 +185,7 @@ def _convergence(edges: dict[str, EdgeResult], halves: dict[str, EdgeResult]) ->
     return rows
 
 
-def _model(bench: Bench, context: Context, delay, setup, results) -> CellModel:
+def _model(bench: Bench, context: Context, delay, setup, results, agreement: dict[str, float]) -> CellModel:
     info = bench.info
     scale = bench.conventions.time_scale
     clock, data, output = info["clock"], info["data"], info["output"]
@@ -164,7 +205,8 @@ def _model(bench: Bench, context: Context, delay, setup, results) -> CellModel:
     constraint_variables = ("related_pin_transition", "constrained_pin_transition")
     for kind in ("setup", "hold"):
         groups = {f"{edge}_constraint": table(setup.template, constraint_variables, setup.index_1, setup.index_2,
-                                              lambda c, d, kind=kind, edge=edge: results[(kind, edge, c, d)].value / scale)
+                                              lambda c, d, kind=kind, edge=edge:
+                                              results[(kind, edge, c, d, constraints.STEP_FRACTION)].value / scale)
                   for edge in EDGES}
         arcs.append(Arc(data, clock, f"{kind}_rising", groups))
     arcs.append(Arc(output, clock, "rising_edge", tables, "non_unate"))
@@ -175,13 +217,24 @@ def _model(bench: Bench, context: Context, delay, setup, results) -> CellModel:
             Pin(data, "input", rise_capacitance=results[("pincap", data, True)],
                 fall_capacitance=results[("pincap", data, False)], max_transition=setup.index_2[-1]),
             Pin(output, "output", function=info["function"], max_capacitance=delay.index_2[-1])]
+    written = [edge for edge in EDGES if _agrees(agreement[edge])]
     notes = ["Every value is measured directly with ngspice on the netlist that signoff extract writes.",
              f"Setup and hold: skew at which clock-to-output is pushed out by {context.degrade_pct:g}% over a clean capture.",
-             "Classes: clock-to-output measured, setup measured, hold measured."]
+             "Classes: clock-to-output measured, setup measured, hold measured.",
+             "Metastability sidecar: measured tau and Tw of data edges " + (" and ".join(written) or "none") + "."]
+    for edge in EDGES:
+        if edge not in written:
+            notes.append(f"Metastability sidecar: data edge {edge} left out, its tau is "
+                         f"{100 * agreement[edge]:+.1f}% from the loop's tau_loop.")
     return CellModel(bench.cell, bench.corner.name, kit.cell_area(bench.cell), pins, dict(info["ff"]), arcs, notes)
 
 
-def _sidecar(bench: Bench, timing: Timing, master: loop.LoopPoint, edges: dict[str, EdgeResult], generator: str) -> dict:
+def _agrees(error: float) -> bool:
+    return abs(error) <= TAU_LOOP_AGREEMENT
+
+
+def _sidecar(bench: Bench, timing: Timing, master: loop.LoopPoint, edges: dict[str, EdgeResult],
+             agreement: dict[str, float], generator: str) -> dict:
     info = bench.info
 
     # Fitted figures keep six digits, which is well past their accuracy and keeps the file equal between
@@ -190,24 +243,36 @@ def _sidecar(bench: Bench, timing: Timing, master: loop.LoopPoint, edges: dict[s
     def ps(value: float) -> float:
         return float(f"{value / PS:.6g}")
 
-    record = {}
+    def side(fitted: fit.SideFit) -> dict:
+        return {"tau_ps": ps(fitted.tau), "tw_ps": ps(fitted.tw), "points": fitted.points,
+                "residual_ps": ps(fitted.residual), "shallow_ps": ps(max(fitted.deltas)),
+                "deep_ps": ps(min(fitted.deltas))}
+
+    record, left_out = {}, {}
     for edge, result in edges.items():
         fitted = result.fit
-        new = {"tau_ps": ps(fitted.new.tau), "tw_ps": ps(fitted.new.tw), "points": fitted.new.points,
-               "residual_ps": ps(fitted.new.residual)}
-        old = {"tau_ps": ps(fitted.old.tau), "tw_ps": ps(fitted.old.tw), "points": fitted.old.points,
-               "residual_ps": ps(fitted.old.residual)}
+        error = float(f"{agreement[edge]:.4g}")
+        if not _agrees(error):
+            left_out[edge] = {"tau_ps": ps(fitted.tau), "tau_loop_error": error,
+                              "reason": f"tau is {100 * error:+.2f}% from tau_loop, past {100 * TAU_LOOP_AGREEMENT:g}%"}
+            continue
+        new, old = side(fitted.new), side(fitted.old)
         record[edge] = {
             "s0_ps": result.balance.s0 / PS,
             "t_nom_ps": result.t_nom / PS,
             "tau_ps": (new["tau_ps"] + old["tau_ps"]) / 2,
             "tau_difference_ps": new["tau_ps"] - old["tau_ps"],
+            "tau_loop_error": error,
             "tw_ps": new["tw_ps"] + old["tw_ps"],
             "tw_reference": "t_nom",
             "offset_ps": ps(fitted.offset),
+            "offset_delta_ps": ps(fitted.offset_delta),
             "source": "measured",
             "new": new,
             "old": old,
+            "clock_to_q": side(fitted.clock_to_q),
+            "q_excursion_v": float(f"{result.q_excursion:.4g}"),
+            "q_excursion_delta_ps": ps(result.q_excursion_delta),
             "unresolved": [{"skew_ps": ps(skew)} for skew in result.unresolved],
         }
     return {
@@ -225,18 +290,26 @@ def _sidecar(bench: Bench, timing: Timing, master: loop.LoopPoint, edges: dict[s
                      "data_slew_ps": ps(timing.data_slew_ns * bench.conventions.time_scale),
                      "load_ff": float(f"{timing.load_pf * bench.conventions.cap_scale / 1e-15:.6g}")},
         "edges": record,
+        "left_out": left_out,
     }
 
 
-def write(outcome: Outcome, folder: Path, records: Path, generator: str) -> tuple[Path, Path, Path]:
+def write(outcome: Outcome, folder: Path, records: Path, generator: str) -> list[Path]:
+    """The Liberty file (unless only the sidecar was made), the sidecar and the record of the runs."""
     folder.mkdir(parents=True, exist_ok=True)
     records.mkdir(parents=True, exist_ok=True)
-    cell = outcome.model.cell
-    conventions = kit.conventions(corner_named(outcome.model.corner))
-    lib = folder / f"{cell}.lib"
-    liberty.write(outcome.model, conventions, lib, generator)
+    cell = outcome.sidecar["cell"]
+    written = []
+    if outcome.model is not None:
+        conventions = kit.conventions(corner_named(outcome.model.corner))
+        lib = folder / f"{cell}.lib"
+        liberty.write(outcome.model, conventions, lib, generator)
+        written.append(lib)
     side = sidecar.path_for(folder, cell)
     sidecar.write(side, outcome.sidecar)
-    record = records / f"{cell}.json"
-    write_atomic(record, json.dumps(outcome.record, indent=1, default=float) + "\n")
-    return lib, side, record
+    written.append(side)
+    if outcome.record is not None:
+        record = records / f"{cell}.json"
+        write_atomic(record, json.dumps(outcome.record, indent=1, default=float) + "\n")
+        written.append(record)
+    return written

@@ -1,4 +1,4 @@
-"""pamet netlists, characterise and report."""
+"""pamet netlists, characterise, tau-bench and report."""
 
 from __future__ import annotations
 
@@ -21,11 +21,20 @@ def _characterise(arguments) -> int:
 
     generator = "pamet characterise --corner " + " ".join([arguments.corner] + arguments.cells)
     for cell in arguments.cells:
-        outcome = characterise.characterise(cell, arguments.corner, generator, arguments.jobs)
+        outcome = characterise.characterise(cell, arguments.corner, generator, arguments.jobs, arguments.sidecar_only)
         folder = build_dir() / "lib" / arguments.corner
         written = characterise.write(outcome, folder, build_dir() / "records" / arguments.corner, generator)
         for path in written:
             print(f"wrote {path}")
+    return 0
+
+
+def _tau_bench(arguments) -> int:
+    from pamet import tau_bench
+
+    lines = tau_bench.run_from_signoff(arguments.cell, Path(arguments.sidecar) if arguments.sidecar else None,
+                                       arguments.jobs)
+    print("\n".join(lines))
     return 0
 
 
@@ -50,7 +59,15 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("cells", nargs="+")
     command.add_argument("--corner", required=True)
     command.add_argument("--jobs", type=int, default=None)
+    command.add_argument("--sidecar-only", action="store_true",
+                         help="remake only the sidecar: loop analysis and metastable runs, no tables")
     command.set_defaults(run=_characterise)
+
+    command = commands.add_parser("tau-bench", help="τ and Tw against the sidecar, on signoff's netlist and header")
+    command.add_argument("cell")
+    command.add_argument("--sidecar", default=None, help="default: build/lib/CORNER/CELL.metastability.json")
+    command.add_argument("--jobs", type=int, default=None)
+    command.set_defaults(run=_tau_bench)
 
     command = commands.add_parser("report", help="short reports from the characterisation records")
     command.add_argument("--out", default="reports")

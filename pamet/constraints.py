@@ -23,11 +23,12 @@ class Constraint:
     value: float
     t_nom: float
     runs: int
+    max_step: float
 
 
 def search(bench: Bench, timing: Timing, kind: str, edge: str, clock_slew_ns: float, data_slew_ns: float,
-           degrade_pct: float) -> Constraint:
-    timing = replace(timing, clock_slew_ns=clock_slew_ns, data_slew_ns=data_slew_ns, step_fraction=STEP_FRACTION)
+           degrade_pct: float, step_fraction: float = STEP_FRACTION) -> Constraint:
+    timing = replace(timing, clock_slew_ns=clock_slew_ns, data_slew_ns=data_slew_ns, step_fraction=step_fraction)
     what = f"{bench.cell} {kind} {edge} at {clock_slew_ns}/{data_slew_ns} ns"
     s_old, s_new = bracket(bench, timing)
     data_edge = edge_length(bench.conventions, data_slew_ns)
@@ -56,4 +57,4 @@ def search(bench: Bench, timing: Timing, kind: str, edge: str, clock_slew_ns: fl
         return result.t_cq - target
 
     value = root_search(evaluate, passing, s_old, RESOLUTION)
-    return Constraint(kind, edge, clock_slew_ns, data_slew_ns, value, t_nom, runs[0])
+    return Constraint(kind, edge, clock_slew_ns, data_slew_ns, value, t_nom, runs[0], timing.max_step)

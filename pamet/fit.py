@@ -31,6 +31,8 @@ def nominal(delays: list[float]) -> tuple[int, float]:
 
 @dataclass(frozen=True)
 class SideFit:
+    """A straight line t = t_nom + τ·ln(Tw/Δ) through one side's points."""
+
     tau: float
     tw: float
     points: int
@@ -38,18 +40,21 @@ class SideFit:
     deltas: tuple[float, ...]
 
 
-def _ordered(deltas, times) -> tuple[np.ndarray, np.ndarray]:
+def _ordered(deltas, *series) -> tuple[np.ndarray, ...]:
+    """Offsets from the largest down, with their times; offsets must be positive, distinct and finite."""
     deltas = np.asarray(deltas, dtype=float)
-    times = np.asarray(times, dtype=float)
-    if deltas.shape != times.shape or deltas.ndim != 1:
+    series = [np.asarray(times, dtype=float) for times in series]
+    if deltas.ndim != 1 or any(times.shape != deltas.shape for times in series):
         raise FitError("offsets and times differ in length")
-    if not (np.all(np.isfinite(deltas)) and np.all(np.isfinite(times)) and np.all(deltas > 0)):
-        raise FitError("offsets must be positive and every time a number")
+    if not np.all(np.isfinite(deltas)) or not np.all(deltas > 0):
+        raise FitError("offsets must be positive numbers")
+    if not all(np.all(np.isfinite(times)) for times in series):
+        raise FitError("every time must be a number")
     order = np.argsort(-deltas)
-    deltas, times = deltas[order], times[order]
+    deltas = deltas[order]
     if np.any(np.diff(deltas) == 0):
         raise FitError("two points share one offset")
-    return deltas, times
+    return (deltas, *(times[order] for times in series))
 
 
 def _slopes(deltas: np.ndarray, times: np.ndarray) -> np.ndarray:
@@ -59,7 +64,7 @@ def _slopes(deltas: np.ndarray, times: np.ndarray) -> np.ndarray:
 def _noise_cut(deltas: np.ndarray, times: np.ndarray) -> int:
     """How many points, from the largest offset, come before the first that shows numerical noise.
 
-    A point is noisy when the delay stops growing or its slope against ln(1/Δ) leaves the slopes
+    A point is noisy when the time stops growing or its slope against ln(1/Δ) leaves the slopes
     accepted so far by more than 20%.
     """
     accepted: list[float] = []
@@ -74,51 +79,44 @@ def _noise_cut(deltas: np.ndarray, times: np.ndarray) -> int:
     return len(deltas)
 
 
-def _lmfit(deltas: np.ndarray, times: np.ndarray, t_nom: float, tau_guess: float) -> tuple[float, float, float]:
-    x = np.log(deltas / PS)
-    y = (times - t_nom) / PS
+def line(deltas, times, tau_guess: float) -> tuple[float, float, float]:
+    """Least squares of t = a + τ·ln(1 ps/Δ): gives τ, a and the rms residual, all in seconds."""
+    x = np.log(PS / np.asarray(deltas, dtype=float))
+    y = np.asarray(times, dtype=float) / PS
 
-    def model(x, tau, log_tw):
-        return tau * (log_tw - x)
+    def model(x, tau, intercept):
+        return intercept + tau * x
 
     guess_tau = tau_guess / PS
-    guess_log_tw = float(np.mean(y / guess_tau + x))
     fitted = lmfit.Model(model).fit(y, x=x, tau=lmfit.Parameter("tau", guess_tau, min=0),
-                                    log_tw=lmfit.Parameter("log_tw", guess_log_tw))
+                                    intercept=lmfit.Parameter("intercept", float(np.mean(y - guess_tau * x))))
     if not fitted.success:
         raise FitError(f"fit did not converge: {fitted.message}")
-    tau = fitted.params["tau"].value * PS
-    tw = math.exp(fitted.params["log_tw"].value) * PS
     residual = float(np.sqrt(np.mean(fitted.residual ** 2))) * PS
-    return tau, tw, residual
+    return fitted.params["tau"].value * PS, fitted.params["intercept"].value * PS, residual
 
 
-def fit_side(deltas, times, t_nom: float) -> SideFit:
-    """Fit t = t_nom + τ·ln(Tw/Δ) over the points from 2τ above t_nom down to the first noisy one."""
-    deltas, times = _ordered(deltas, times)
-    slopes = _slopes(deltas, times)
-    if len(slopes) == 0:
-        raise FitError("a fit needs more than one point")
-    tau = float(np.median(slopes[len(slopes) // 2:]))
+def window(tau: float, intercept: float, shift: float, t_nom: float) -> float:
+    """Tw of a line a + τ·ln(1 ps/Δ) shifted by shift and written as t_nom + τ·ln(Tw/Δ)."""
+    if tau <= 0:
+        raise FitError(f"τ of {tau!r} s gives no window")
+    return PS * math.exp((intercept + shift - t_nom) / tau)
 
-    chosen = None
-    for _ in range(10):
-        above = np.flatnonzero(times >= t_nom + 2 * tau)
-        if len(above) == 0:
-            raise FitError("no point lies 2τ above t_nom")
-        first = above[0]
-        last = first + _noise_cut(deltas[first:], times[first:])
-        mask = np.zeros(len(deltas), dtype=bool)
-        mask[first:last] = True
-        if mask.sum() < MIN_POINTS:
-            raise FitError(f"only {int(mask.sum())} clean points lie 2τ above t_nom; {MIN_POINTS} are needed")
-        if chosen is not None and np.array_equal(mask, chosen):
-            break
-        chosen = mask
-        tau, tw, residual = _lmfit(deltas[mask], times[mask], t_nom, tau)
-    else:
-        raise FitError("point selection did not settle")
-    return SideFit(tau, tw, int(chosen.sum()), residual, tuple(deltas[chosen]))
+
+def _side(deltas: np.ndarray, times: np.ndarray, shift: float, t_nom: float, tau_guess: float) -> SideFit:
+    tau, intercept, residual = line(deltas, times, tau_guess)
+    return SideFit(tau, window(tau, intercept, shift, t_nom), len(deltas), residual, tuple(deltas))
+
+
+def _fit_range(deltas: np.ndarray, times: np.ndarray, start: float) -> np.ndarray:
+    """The points from start down to the first noisy one."""
+    first = int(np.searchsorted(-deltas, -start))
+    last = first + _noise_cut(deltas[first:], times[first:])
+    mask = np.zeros(len(deltas), dtype=bool)
+    mask[first:last] = True
+    if mask.sum() < MIN_POINTS:
+        raise FitError(f"only {int(mask.sum())} clean points from {start!r} s down; {MIN_POINTS} are needed")
+    return mask
 
 
 @dataclass(frozen=True)
@@ -127,8 +125,10 @@ class EdgeFit:
     tw: float
     t_nom: float
     offset: float
+    offset_delta: float
     new: SideFit
     old: SideFit
+    clock_to_q: SideFit
 
     @property
     def tau_difference(self) -> float:
@@ -136,10 +136,34 @@ class EdgeFit:
 
 
 def fit_edge(new_deltas, new_cq, new_tres, old_deltas, old_tres, t_nom: float) -> EdgeFit:
-    """Both sides of one data edge: clock-to-output on the new side, t_res shifted by the new side's offset on the old."""
-    new = fit_side(new_deltas, new_cq, t_nom)
-    lookup = {d: (cq, tres) for d, cq, tres in zip(new_deltas, new_cq, new_tres)}
-    offsets = [lookup[d][0] - lookup[d][1] for d in new.deltas]
-    offset = float(np.mean(offsets))
-    old = fit_side(old_deltas, np.asarray(old_tres, dtype=float) + offset, t_nom)
-    return EdgeFit(0.5 * (new.tau + old.tau), new.tw + old.tw, t_nom, offset, new, old)
+    """τ and Tw of one data edge from the loop's resolution times on both sides of s0.
+
+    The fit starts at the largest offset whose clock-to-output lies 2τ above t_nom and runs on each side down
+    to the first noisy point. Clock-to-output less t_res at that first offset ties both sides to t_nom, and the
+    clock-to-output line over the new side's points is kept as a second look at τ.
+    """
+    new_deltas, new_cq, new_tres = _ordered(new_deltas, new_cq, new_tres)
+    old_deltas, old_tres = _ordered(old_deltas, old_tres)
+    slopes = _slopes(new_deltas, new_tres)
+    if len(slopes) == 0:
+        raise FitError("a fit needs more than one point")
+    tau = float(np.median(slopes[len(slopes) // 2:]))
+
+    chosen = None
+    for _ in range(10):
+        above = np.flatnonzero(new_cq >= t_nom + 2 * tau)
+        if len(above) == 0:
+            raise FitError("no clock-to-output lies 2τ above t_nom")
+        start = new_deltas[above[0]]
+        masks = (_fit_range(new_deltas, new_tres, start), _fit_range(old_deltas, old_tres, start))
+        if chosen is not None and all(np.array_equal(a, b) for a, b in zip(masks, chosen)):
+            break
+        chosen = masks
+        offset = float(new_cq[above[0]] - new_tres[above[0]])
+        new = _side(new_deltas[masks[0]], new_tres[masks[0]], offset, t_nom, tau)
+        old = _side(old_deltas[masks[1]], old_tres[masks[1]], offset, t_nom, tau)
+        tau = 0.5 * (new.tau + old.tau)
+    else:
+        raise FitError("point selection did not settle")
+    clock_to_q = _side(new_deltas[chosen[0]], new_cq[chosen[0]], 0.0, t_nom, tau)
+    return EdgeFit(tau, new.tw + old.tw, t_nom, offset, float(start), new, old, clock_to_q)

@@ -7,6 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from functools import lru_cache
 from importlib import resources
+from pathlib import Path
 
 from pamet import kit, netlists, sim
 from pamet.stimulus import Edge, edge_length, waveform
@@ -45,10 +46,13 @@ class Bench:
     models: tuple[str, ...]
 
     @classmethod
-    def make(cls, cell: str, corner) -> Bench:
+    def make(cls, cell: str, corner, netlist: Path | None = None, models: tuple[str, ...] | None = None) -> Bench:
+        """Our own netlist and model header, or the ones given (signoff's, in its benches)."""
         cell_info(cell)
-        return cls(cell, corner, kit.conventions(corner), str(netlists.netlist_path(cell).resolve()),
-                   netlists.connections(cell), tuple(kit.model_header(corner.process)))
+        netlist = Path(netlist) if netlist is not None else netlists.netlist_path(cell)
+        models = models if models is not None else tuple(kit.model_header(corner.process))
+        return cls(cell, corner, kit.conventions(corner), str(netlist.resolve()), netlists.connections(cell, netlist),
+                   models)
 
     @property
     def info(self) -> dict:
@@ -107,6 +111,7 @@ class SkewRun:
     vd_end: float
     t_res: float | None
     t_cq: float | None
+    q_excursion: float | None = None
 
 
 def _timeline(bench: Bench, timing: Timing, lead: float | None):
@@ -156,7 +161,7 @@ def skew_deck(bench: Bench, timing: Timing, capture: str, data: list[tuple[float
 def transient(bench: Bench, timing: Timing, capture: str, data: list[tuple[float, bool]], skew: float,
               lead: float | None = None, window: float | None = None, purpose: str = "metastable") -> SkewRun:
     deck, closing = skew_deck(bench, timing, capture, data, lead, window, purpose)
-    result = sim.run(deck, needs=("vd_end",))
+    result = sim.run(deck, needs=("vd_end", "q_high", "q_low"))
     vd_end = result.value("vd_end")
     decision = decide(vd_end, bench.vdd)
 
@@ -166,7 +171,12 @@ def transient(bench: Bench, timing: Timing, capture: str, data: list[tuple[float
     t_res = crossing - closing if crossing is not None and crossing > closing else None
     q_cross = result.get("q_cross")
     t_cq = q_cross - closing if q_cross is not None and decision == "new" else None
-    return SkewRun(skew, decision, vd_end, t_res, t_cq)
+
+    # on the kept side the output should stay at its rail; a drift towards the other one is a hazard
+    excursion = None
+    if decision == "old":
+        excursion = result.value("q_high") if capture == "rise" else bench.vdd - result.value("q_low")
+    return SkewRun(skew, decision, vd_end, t_res, t_cq, excursion)
 
 
 def skew_run(bench: Bench, timing: Timing, edge: str, skew: float, lead: float | None = None,

@@ -23,6 +23,8 @@ class EdgeResult:
     sweep: tuple[SkewRun, ...]
     fit: fit.EdgeFit
     unresolved: tuple[float, ...]
+    q_excursion: float
+    q_excursion_delta: float
 
 
 def bracket(bench: Bench, timing: Timing) -> tuple[float, float]:
@@ -93,4 +95,8 @@ def characterise_edge(bench: Bench, timing: Timing, edge: str) -> EdgeResult:
         raise MeasureError(f"{bench.cell} {edge}: a decided sweep run has no resolution time")
     result = fit.fit_edge([run.skew - found.s0 for run in new], [run.t_cq for run in new], [run.t_res for run in new],
                           [found.s0 - run.skew for run in old], [run.t_res for run in old], t_nom)
-    return EdgeResult(edge, timing, found, tuple(nominal_runs), t_nom, tuple(sweep), result, tuple(unresolved))
+
+    # the output's drift on the kept side is largest where the loop hovers longest
+    deepest = max(old, key=lambda run: run.skew)
+    return EdgeResult(edge, timing, found, tuple(nominal_runs), t_nom, tuple(sweep), result, tuple(unresolved),
+                      deepest.q_excursion, found.s0 - deepest.skew)

@@ -38,19 +38,19 @@ def prepare(cells: list[str], extracted: Path = Path("build/extracted")) -> list
     return written
 
 
-def ports(cell: str) -> tuple[str, ...]:
-    path = netlist_path(cell)
+def ports(cell: str, path: Path | None = None) -> tuple[str, ...]:
+    path = Path(path) if path is not None else netlist_path(cell)
     if not path.is_file():
         raise NetlistError(f"{path} is missing; run `make netlists` first")
-    for match in SUBCKT.finditer(path.read_text()):
-        if match.group(1) == cell:
-            return tuple(match.group(2).split())
-    raise NetlistError(f"{path} has no subcircuit {cell}")
+    found = [tuple(match.group(2).split()) for match in SUBCKT.finditer(path.read_text()) if match.group(1) == cell]
+    if len(found) != 1:
+        raise NetlistError(f"{path} has {len(found)} subcircuits {cell}, not one")
+    return found[0]
 
 
-def connections(cell: str) -> str:
+def connections(cell: str, path: Path | None = None) -> str:
     """The instance's port list: supplies to their rails, signals to lower-case nets of the same name."""
-    return " ".join(SUPPLIES.get(port, port.lower()) for port in ports(cell))
+    return " ".join(SUPPLIES.get(port, port.lower()) for port in ports(cell, path))
 
 
 def loop_netlist(cell: str, nodes: tuple[str, str]) -> Path:

@@ -29,16 +29,28 @@ def _metastability(record: dict) -> str:
              f"{record['commit']}. Every value comes from that command's own ngspice runs on the extracted netlist. "
              f"Slews are {record['timing']['clock_slew_ns'] * 1000:g} ps on CLK and "
              f"{record['timing']['data_slew_ns'] * 1000:g} ps on D, with {record['timing']['load_pf'] * 1000:g} fF on Q.", "",
-             "| data edge | s0 (ps) | t_nom (ps) | τ (ps) | τ new, old (ps) | Tw (ps) | Tw new, old (ps) | τ from t_res, new side (ps) |",
-             "|---|---|---|---|---|---|---|---|"]
+             "τ is fitted on the master loop's resolution time t_res on both sides of s0, and each side's window is "
+             "tied to t_nom by clock-to-Q less t_res at the shallow end of the fit. The clock-to-Q slope over the same "
+             "runs is a second look at τ, and τ_loop is the loop's small-signal time constant.", "",
+             "| data edge | s0 (ps) | t_nom (ps) | τ (ps) | τ new, old (ps) | Tw (ps) | Tw new, old (ps) | "
+             "clock-to-Q slope (ps) | τ against τ_loop |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for edge in ("rise", "fall"):
         row = next(row for row in record["convergence"] if row["edge"] == edge)
         side = record["sides"][edge]
         lines.append(f"| {edge} | {row['s0_ps']:.3f} | {side['t_nom_ps']:.2f} | {row['tau_ps']:.2f} | "
                      f"{side['new_tau_ps']:.2f}, {side['old_tau_ps']:.2f} | {row['tw_ps']:.3f} | "
-                     f"{side['new_tw_ps']:.3f}, {side['old_tw_ps']:.3f} | {record['runs'][edge]['new_tres_fit_tau_ps']:.2f} |")
+                     f"{side['new_tw_ps']:.3f}, {side['old_tw_ps']:.3f} | {side['clock_to_q_tau_ps']:.2f} | "
+                     f"{100 * side['tau_loop_error']:+.2f}% |")
+    lines += ["", "On the side that keeps the old value, Q should stay at its rail. The deepest old run of the sweep "
+              "shows how far it strays while the loop decides.", "",
+              "| data edge | kept Q | offset from s0 (s) | excursion from the rail (V) |", "|---|---|---|---|"]
+    for edge in ("rise", "fall"):
+        side = record["sides"][edge]
+        lines.append(f"| {edge} | {'low' if edge == 'rise' else 'high'} | {side['q_excursion_delta_ps'] * 1e-12:.3g} | "
+                     f"{side['q_excursion_v']:.4f} |")
     lines += ["", "## Loops", "",
-              "τ_loop is 1/λ of the linearised loop, with G at the operating point and C at f = 1/(2π·τ_loop). "
+              "τ_loop is 1/λ of the linearised loop, with G at 1 MHz and C at f = 1/(2π·τ_loop). "
               "τr is the memo's C_tot/(g_d(A0 − 1)) from the same G and C, reported and never gated.", "",
               "| loop | trip (V) | other node (V) | f (GHz) | τ_loop (ps) | τr (ps) |", "|---|---|---|---|---|---|"]
     for name, point in (("master", loop), ("slave", slave)):
@@ -54,6 +66,13 @@ def _metastability(record: dict) -> str:
         lines.append(f"| {row['edge']} | {row['max_step_ps']:.3f} | {row['tau_ps']:.3f} | {row['tau_half_ps']:.3f} | "
                      f"{100 * row['tau_change']:.4f}% | {row['tw_ps']:.4f} | {row['tw_half_ps']:.4f} | "
                      f"{100 * row['tw_change']:.4f}% | {'yes' if row['holds'] else 'no'} |")
+    lines += ["", "The setup and hold searches use a maximum step of τ_loop/10. At the grid centre each was searched again "
+              "at half that step, and each value must hold within 0.2 ps.", "",
+              "| constraint | data edge | step (ps) | value (ps) | at half step (ps) | change (ps) | holds |",
+              "|---|---|---|---|---|---|---|"]
+    for row in record["constraint_convergence"]:
+        lines.append(f"| {row['kind']} | {row['edge']} | {row['max_step_ps']:.3f} | {row['value_ps']:.3f} | "
+                     f"{row['half_value_ps']:.3f} | {row['change_ps']:.3f} | {'yes' if row['holds'] else 'no'} |")
     lines += ["", "## Setup and hold at the grid centre", "",
               "| constraint | data edge | CLK slew (ps) | D slew (ps) | value (ps) | clean clock-to-Q (ps) | runs |",
               "|---|---|---|---|---|---|---|"]

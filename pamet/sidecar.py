@@ -10,7 +10,7 @@ from pathlib import Path
 from pamet.files import write_atomic
 
 SCHEMA = "pamet-metastability"
-VERSION = 1
+VERSION = 2
 SUFFIX = ".metastability.json"
 
 SOURCES = ("measured", "predicted")
@@ -88,6 +88,18 @@ def _records(fields: dict):
     return check
 
 
+def _some(fields: dict):
+    """An object keyed by data edge, holding any of them."""
+    def check(value, where: str) -> None:
+        if not isinstance(value, dict):
+            raise SidecarError(f"{where} must be an object, found {value!r}")
+        for edge, item in value.items():
+            if edge not in EDGES:
+                raise SidecarError(f"{where}: {edge!r} is not a data edge")
+            _object(item, fields, f"{where}.{edge}")
+    return check
+
+
 # Layout
 
 _SIDE = {
@@ -95,6 +107,8 @@ _SIDE = {
     "tw_ps": _not_negative,
     "points": _count,
     "residual_ps": _not_negative,
+    "shallow_ps": _positive,
+    "deep_ps": _positive,
 }
 
 _EDGE = {
@@ -103,12 +117,23 @@ _EDGE = {
     "tau_ps": _not_negative,
     "tau_difference_ps": _number,
     "tw_ps": _not_negative,
+    "tau_loop_error": _number,
     "tw_reference": _choice(*TW_REFERENCES),
     "offset_ps": _number,
+    "offset_delta_ps": _positive,
     "source": _choice(*SOURCES),
     "new": _SIDE,
     "old": _SIDE,
+    "clock_to_q": _SIDE,
+    "q_excursion_v": _not_negative,
+    "q_excursion_delta_ps": _positive,
     "unresolved": _records({"skew_ps": _number}),
+}
+
+_LEFT_OUT = {
+    "tau_ps": _not_negative,
+    "tau_loop_error": _number,
+    "reason": _text,
 }
 
 _SETTINGS = {
@@ -132,7 +157,8 @@ _TOP = {
     "loop": _text,
     "closing_edge": _closing_edge,
     "settings": _SETTINGS,
-    "edges": {edge: _EDGE for edge in EDGES},
+    "edges": _some(_EDGE),
+    "left_out": _some(_LEFT_OUT),
 }
 
 
@@ -163,16 +189,22 @@ def check(data) -> None:
     if isinstance(version, bool) or version != VERSION:
         raise SidecarError(f"{SCHEMA} version {version!r} is not supported, expected {VERSION}")
 
-    edges = data.get("edges")
-    if isinstance(edges, dict) and sorted(edges) != sorted(EDGES):
-        raise SidecarError(f"edges must be exactly rise and fall, found {', '.join(map(str, edges)) or 'none'}")
-
     _object(data, _TOP, "sidecar")
 
+    # every data edge is written or left out with its reason, never both and never neither
+    edges, left_out = data["edges"], data["left_out"]
+    if set(edges) & set(left_out):
+        raise SidecarError(f"edges {', '.join(sorted(set(edges) & set(left_out)))} are both written and left out")
+    if set(edges) | set(left_out) != set(EDGES):
+        raise SidecarError(f"edges must be rise and fall, written or left out, found {', '.join(edges) or 'none'} "
+                           f"written and {', '.join(left_out) or 'none'} left out")
+
     # an edge's figures must agree with its own sides
-    for edge in EDGES:
-        record = data["edges"][edge]
+    for edge, record in edges.items():
         new, old = record["new"], record["old"]
+        for name in ("new", "old", "clock_to_q"):
+            if record[name]["shallow_ps"] < record[name]["deep_ps"]:
+                raise SidecarError(f"sidecar.edges.{edge}.{name}: the shallow end lies below the deep one")
         for key, expected in (("tau_difference_ps", new["tau_ps"] - old["tau_ps"]),
                               ("tau_ps", (new["tau_ps"] + old["tau_ps"]) / 2),
                               ("tw_ps", new["tw_ps"] + old["tw_ps"])):

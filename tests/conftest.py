@@ -20,9 +20,3 @@ def data():
 def bench():
     return measure.Bench.make(CELL, corners.corner(CORNER))
 
-
-def timing_of(data, fraction):
-    """The metastable runs' settings, read back from the sidecar."""
-    settings = data["settings"]
-    return measure.Timing(settings["tau_loop_ps"] * PS, settings["clock_slew_ps"] / 1000,
-                          settings["data_slew_ps"] / 1000, settings["load_ff"] / 1000, fraction)

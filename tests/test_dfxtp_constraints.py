@@ -1,10 +1,11 @@
 """Setup and hold of the sample checked against their own definition with fresh runs at the grid centre."""
 
 import pytest
-from conftest import BUILT, CELL, PS, timing_of
+from conftest import BUILT, CELL, PS
 
 from pamet import constraints, liberty, measure
 from pamet.metastable import lead_for
+from pamet.tau_bench import timing_of
 
 pytestmark = pytest.mark.spice
 

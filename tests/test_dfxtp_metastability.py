@@ -5,9 +5,10 @@ import math
 from pathlib import Path
 
 import pytest
-from conftest import CELL, CORNER, PS, timing_of
+from conftest import CELL, CORNER, PS
 
-from pamet import characterise, measure
+from pamet import characterise, measure, sim
+from pamet.tau_bench import timing_of
 
 pytestmark = pytest.mark.spice
 
@@ -38,32 +39,48 @@ def test_run_stopped_early_at_the_balance_point_is_unresolved(bench, data, edge)
         assert measure.skew_run(bench, timing(data), edge, s0 + offset).decision == side
 
 
-@pytest.mark.parametrize("edge", [
-    "rise",
-    pytest.param("fall", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: the falling edge's clock-to-Q is not log-linear deep in the sweep (design review B2), "
-        "so Tw_new from the run at 1e-17 s is 11.45 ps against 13.68 ps from the fit, 16% off a 15% bound"))),
-])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_tau_and_tw_against_a_hand_calculation_from_two_runs(bench, data, edge):
+    # each side's τ is the slope of t_res between 1e-14 and 1e-17 s, and its window follows from the deeper
+    # run, shifted by the written offset onto t_nom
     record = data["edges"][edge]
-    s0 = record["s0_ps"] * PS
-    t_nom = record["t_nom_ps"] * PS
-    shallow, deep = (measure.skew_run(bench, timing(data), edge, s0 + delta) for delta in (1e-14, 1e-17))
-    tau = (deep.t_cq - shallow.t_cq) / math.log(1e-14 / 1e-17)
-    tw = 1e-17 * math.exp((deep.t_cq - t_nom) / tau)
-    assert tau == pytest.approx(record["new"]["tau_ps"] * PS, rel=0.05)
-    assert tw == pytest.approx(record["new"]["tw_ps"] * PS, rel=0.15)
+    s0, t_nom, offset = (record[key] * PS for key in ("s0_ps", "t_nom_ps", "offset_ps"))
+    for side, sign in (("new", 1), ("old", -1)):
+        shallow, deep = (measure.skew_run(bench, timing(data), edge, s0 + sign * delta) for delta in (1e-14, 1e-17))
+        assert shallow.decision == deep.decision == side
+        tau = (deep.t_res - shallow.t_res) / math.log(1e-14 / 1e-17)
+        tw = 1e-17 * math.exp((deep.t_res + offset - t_nom) / tau)
+        assert tau == pytest.approx(record[side]["tau_ps"] * PS, rel=0.05)
+        assert tw == pytest.approx(record[side]["tw_ps"] * PS, rel=0.15)
 
 
 @pytest.mark.parametrize("edge", [
     "rise",
     pytest.param("fall", marks=pytest.mark.xfail(strict=True, reason=(
         "listed miss: with falling data the output stage drifts while the master hovers, so Q crosses 50% "
-        "up to 71 ps before the loop resolves and the clock-to-Q slope is 12% below the loop's own"))),
+        "up to 71 ps before the loop resolves and the clock-to-Q slope is 12% below τ from t_res"))),
 ])
-def test_clock_to_q_tau_agrees_with_the_loop_resolution_tau(data, record, edge):
-    loop_tau = record["runs"][edge]["new_tres_fit_tau_ps"]
-    assert loop_tau == pytest.approx(data["edges"][edge]["new"]["tau_ps"], rel=0.05)
+def test_clock_to_q_slope_agrees_with_tau(data, edge):
+    record = data["edges"][edge]
+    assert record["clock_to_q"]["tau_ps"] == pytest.approx(record["tau_ps"], rel=0.05)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_kept_output_excursion_against_crossings_of_a_second_run(bench, data, edge):
+    # the deepest old run again, with Q's crossings of 0.9 and 1.1 times the written excursion
+    record = data["edges"][edge]
+    excursion = record["q_excursion_v"]
+    skew = (record["s0_ps"] - record["q_excursion_delta_ps"]) * PS
+    deck, closing = measure.skew_deck(bench, timing(data), edge, [(-skew, edge == "rise")])
+    kept_low = edge == "rise"
+    output = bench.info["output"].lower()
+    lines = []
+    for name, factor in (("inside", 0.9), ("past", 1.1)):
+        level = factor * excursion if kept_low else bench.vdd - factor * excursion
+        lines.append(f".meas tran {name} WHEN v({output})={level!r} {'RISE' if kept_low else 'FALL'}=1 TD={closing!r}")
+    result = sim.run(deck.replace("\n.end\n", "\n" + "\n".join(lines) + "\n.end\n"), needs=("inside",))
+    assert measure.decide(result.value("vd_end"), bench.vdd) == "old"
+    assert result.get("inside") is not None and result.get("past") is None
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -73,7 +90,14 @@ def test_step_holds_tau_and_tw_against_half_of_it(record, data, edge):
     assert row["tau_ps"] == pytest.approx(data["edges"][edge]["tau_ps"], rel=1e-5)
 
 
+def test_constraint_step_holds_setup_and_hold_against_half_of_it(record):
+    rows = record["constraint_convergence"]
+    assert sorted((row["kind"], row["edge"]) for row in rows) == [("hold", "fall"), ("hold", "rise"),
+                                                                   ("setup", "fall"), ("setup", "rise")]
+    assert all(row["change_ps"] <= 0.2 and row["holds"] for row in rows)
+
+
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_loop_time_constant_agrees_with_the_fitted_tau(data, record, edge):
+def test_loop_time_constant_agrees_with_the_fitted_tau(data, edge):
     # the small-signal loop and the transient sweep are two separate simulations of one regeneration
-    assert data["settings"]["tau_loop_ps"] == pytest.approx(record["runs"][edge]["new_tres_fit_tau_ps"], rel=0.05)
+    assert data["settings"]["tau_loop_ps"] == pytest.approx(data["edges"][edge]["tau_ps"], rel=0.05)

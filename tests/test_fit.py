@@ -13,46 +13,81 @@ def side(tau, tw, deltas):
 
 
 DELTAS = [10 ** -(k / 2) for k in range(22, 38)]
+OFFSET = 106e-12
+
+
+def sweep(tau_new, tw_new, tau_old, tw_old, offset=OFFSET):
+    """Loop resolution times of both sides, and clock-to-output on the new side, OFFSET after t_res."""
+    tres_new = [t - offset for t in side(tau_new, tw_new, DELTAS)]
+    tres_old = [t - offset for t in side(tau_old, tw_old, DELTAS)]
+    cq = [t + offset for t in tres_new]
+    return cq, tres_new, tres_old
 
 
 @pytest.mark.parametrize("tau_new,tau_old", [(70e-12, 73e-12), (73e-12, 70e-12)])
 def test_both_sides_recovered(tau_new, tau_old):
     tw_new, tw_old = 8e-12, 11e-12
-    new = side(tau_new, tw_new, DELTAS)
-    offset = 106e-12
-    tres_new = [t - offset for t in new]
-    tres_old = [t - offset for t in side(tau_old, tw_old, DELTAS)]
-    result = fit.fit_edge(DELTAS, new, tres_new, DELTAS, tres_old, T_NOM)
-    assert result.new.tau == pytest.approx(tau_new, rel=1e-3)
-    assert result.old.tau == pytest.approx(tau_old, rel=1e-3)
-    assert result.new.tw == pytest.approx(tw_new, rel=1e-3)
-    assert result.old.tw == pytest.approx(tw_old, rel=1e-3)
-    assert result.tau == pytest.approx((tau_new + tau_old) / 2, rel=1e-3)
-    assert result.tw == pytest.approx(tw_new + tw_old, rel=1e-3)
-    assert result.tau_difference == pytest.approx(tau_new - tau_old, rel=1e-2)
-    assert result.offset == pytest.approx(offset, rel=1e-9)
+    cq, tres_new, tres_old = sweep(tau_new, tw_new, tau_old, tw_old)
+    result = fit.fit_edge(DELTAS, cq, tres_new, DELTAS, tres_old, T_NOM)
+    assert result.new.tau == pytest.approx(tau_new, rel=1e-6)
+    assert result.old.tau == pytest.approx(tau_old, rel=1e-6)
+    assert result.new.tw == pytest.approx(tw_new, rel=1e-6)
+    assert result.old.tw == pytest.approx(tw_old, rel=1e-6)
+    assert result.tau == pytest.approx((tau_new + tau_old) / 2, rel=1e-6)
+    assert result.tw == pytest.approx(tw_new + tw_old, rel=1e-6)
+    assert result.tau_difference == pytest.approx(tau_new - tau_old, rel=1e-4)
+    assert result.offset == pytest.approx(OFFSET, rel=1e-9)
+    assert result.clock_to_q.tau == pytest.approx(tau_new, rel=1e-6)
 
 
-def test_points_below_two_tau_are_left_out():
+def test_the_fit_starts_where_clock_to_output_is_two_tau_above_t_nom():
     tau, tw = 70e-12, 8e-12
-    times = side(tau, tw, DELTAS)
-    # a delay that bends towards t_nom for large offsets, as a real sweep does
-    bent = [min(t, T_NOM + 0.5 * (t - T_NOM)) if t < T_NOM + 2 * tau else t for t in times]
-    result = fit.fit_side(DELTAS, bent, T_NOM)
-    assert all(T_NOM + tau * math.log(tw / d) >= T_NOM + 2 * tau for d in result.deltas)
-    assert result.tau == pytest.approx(tau, rel=1e-3)
+    cq, tres_new, tres_old = sweep(tau, tw, tau, tw)
+    first = next(k for k, t in enumerate(cq) if t >= T_NOM + 2 * tau)
+    # points above the start bend away from the line and must not move τ
+    bent = [t + (30e-12 if k < first else 0.0) for k, t in enumerate(tres_new)]
+    result = fit.fit_edge(DELTAS, cq, bent, DELTAS, tres_old, T_NOM)
+    assert result.offset_delta == DELTAS[first]
+    assert max(result.new.deltas) == max(result.old.deltas) == DELTAS[first]
+    assert result.tau == pytest.approx(tau, rel=1e-6)
+
+
+def test_offset_is_taken_once_at_the_shallow_end():
+    # clock-to-output drifts ahead of the loop deeper in the sweep, as the falling edge of dfxtp_1 does
+    tau, tw = 70e-12, 8e-12
+    cq, tres_new, tres_old = sweep(tau, tw, tau, tw)
+    start = next(k for k, t in enumerate(cq) if t >= T_NOM + 2 * tau)
+    drifted = [t - 4e-12 * max(0, k - start) for k, t in enumerate(cq)]
+    result = fit.fit_edge(DELTAS, drifted, tres_new, DELTAS, tres_old, T_NOM)
+    assert result.offset == pytest.approx(OFFSET, rel=1e-9)
+    assert result.tau == pytest.approx(tau, rel=1e-6)
+    assert result.tw == pytest.approx(2 * tw, rel=1e-6)
+    # the second look sees the drift: 4 ps less per half decade
+    assert result.clock_to_q.tau == pytest.approx(tau - 4e-12 / math.log(10 ** 0.5), rel=1e-6)
+
+
+def test_tw_by_hand_from_two_points():
+    # t_res of 300 and 461.18 ps at 1e-12 and 1e-13 s, offset 100 ps, t_nom 400 ps
+    tau = (461.18e-12 - 300e-12) / math.log(10)
+    tw = 1e-12 * math.exp((300e-12 + 100e-12 - 400e-12) / tau)
+    assert fit.window(tau, 300e-12, 100e-12, 400e-12) == pytest.approx(tw, rel=1e-12)
+    assert fit.window(tau, 300e-12, 100e-12, 400e-12) == pytest.approx(1e-12, rel=1e-12)
+    slope, intercept, residual = fit.line([1e-12, 1e-13], [300e-12, 461.18e-12], 70e-12)
+    assert slope == pytest.approx(tau, rel=1e-6)
+    assert intercept == pytest.approx(300e-12, rel=1e-6)
 
 
 def test_noise_floor_is_cut():
     tau, tw = 70e-12, 8e-12
-    times = side(tau, tw, DELTAS)
-    # below 1e-17 s the delay stops growing
-    floor = T_NOM + tau * math.log(tw / 1e-17)
-    noisy = [min(t, floor + 3e-12 * (k % 2)) for k, t in enumerate(times)]
-    result = fit.fit_side(DELTAS, noisy, T_NOM)
-    assert min(result.deltas) >= 1e-17
-    assert result.tau == pytest.approx(tau, rel=1e-3)
-    assert result.tw == pytest.approx(tw, rel=1e-3)
+    cq, tres_new, tres_old = sweep(tau, tw, tau, tw)
+    # below 1e-17 s the resolution time stops growing
+    floor = T_NOM - OFFSET + tau * math.log(tw / 1e-17)
+    noisy = [min(t, floor + 3e-12 * (k % 2)) for k, t in enumerate(tres_old)]
+    result = fit.fit_edge(DELTAS, cq, tres_new, DELTAS, noisy, T_NOM)
+    assert min(result.old.deltas) >= 1e-17
+    assert min(result.new.deltas) == DELTAS[-1]
+    assert result.old.tau == pytest.approx(tau, rel=1e-6)
+    assert result.old.tw == pytest.approx(tw, rel=1e-6)
 
 
 def test_a_slope_just_inside_the_spread_is_kept_and_just_past_is_cut():
@@ -66,19 +101,32 @@ def test_a_slope_just_inside_the_spread_is_kept_and_just_past_is_cut():
 
 
 def test_too_few_points_fail():
-    with pytest.raises(fit.FitError, match="clean points"):
-        fit.fit_side(DELTAS[:3], side(70e-12, 8e-12, DELTAS[:3]), T_NOM)
+    tau, tw = 70e-12, 8e-12
+    cq, tres_new, tres_old = sweep(tau, tw, tau, tw)
+    # three clean points from the start on the old side, then a resolution time that stops growing
+    start = next(k for k, t in enumerate(cq) if t >= T_NOM + 2 * tau)
+    stalled = [t if k < start + 3 else tres_old[start + 2] for k, t in enumerate(tres_old)]
+    with pytest.raises(fit.FitError, match="only 3 clean points"):
+        fit.fit_edge(DELTAS, cq, tres_new, DELTAS, stalled, T_NOM)
 
 
-@pytest.mark.parametrize("deltas,times", [
-    ([1e-12, 1e-13], [5e-10]),
-    ([1e-12, float("nan")], [5e-10, 6e-10]),
-    ([1e-12, -1e-13], [5e-10, 6e-10]),
-    ([1e-12, 1e-12], [5e-10, 6e-10]),
+def test_no_point_two_tau_above_t_nom_fails():
+    cq, tres_new, tres_old = sweep(70e-12, 8e-12, 70e-12, 8e-12)
+    with pytest.raises(fit.FitError, match="2τ above t_nom"):
+        fit.fit_edge(DELTAS, cq, tres_new, DELTAS, tres_old, T_NOM + 3e-9)
+
+
+@pytest.mark.parametrize("deltas,times,message", [
+    ([1e-12, 1e-13], [5e-10], "differ in length"),
+    ([1e-12, float("nan")], [5e-10, 6e-10], "positive"),
+    ([1e-12, -1e-13], [5e-10, 6e-10], "positive"),
+    ([-1e-12, 1e-13], [5e-10, 6e-10], "positive"),
+    ([1e-12, 1e-13], [5e-10, float("inf")], "number"),
+    ([1e-12, 1e-12], [5e-10, 6e-10], "share one offset"),
 ])
-def test_garbled_sweeps_fail(deltas, times):
-    with pytest.raises(fit.FitError):
-        fit.fit_side(deltas, times, T_NOM)
+def test_garbled_sweeps_fail(deltas, times, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.fit_edge(deltas, times, times, deltas, times, T_NOM)
 
 
 def test_nominal_takes_the_first_settled_doubling():

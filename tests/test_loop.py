@@ -54,3 +54,57 @@ def test_memo_time_constant_counts_the_coupling_twice_on_unequal_nodes(first, se
 def test_memo_time_constant_refuses_a_node_without_gain():
     with pytest.raises(LoopError):
         memo_time_constant(np.array([[1e-4, 5e-5], [1e-4, 1e-6]]), np.diag([1e-15, 1e-15]))
+
+
+class FakeLoop:
+    """Answers the loop decks of loop.analyse from two inverters whose output conductance grows with frequency."""
+
+    def __init__(self, g1=1.2e-4, g2=7e-5, c1=5e-15, c2=4e-15):
+        self.g1, self.g2, self.c1, self.c2 = g1, g2, c1, c2
+        self.frequencies = []
+
+    @staticmethod
+    def output_conductance(frequency):
+        return 5e-6 * (1 + frequency / 1e6)
+
+    def admittance(self, frequency):
+        g0 = self.output_conductance(frequency)
+        omega = 2 * np.pi * frequency
+        return np.array([[g0, self.g1], [self.g2, g0]]) + 1j * omega * np.diag([self.c1, self.c2])
+
+    def render(self, template, **values):
+        return (template, values.get("frequency"), values.get("driven"))
+
+    def run(self, deck, needs=()):
+        from pamet.ngspice import Result
+
+        template, frequency, driven = deck
+        if template == "loop_op.sp":
+            return Result("trip", 0, {"trip": 0.78, "complement": 0.79})
+        self.frequencies.append(frequency)
+        column = self.admittance(frequency)[:, 0 if driven == "true" else 1]
+        # the decks print the source currents, which flow out of the cell
+        return Result("ac", 0, {"true_re": -column[0].real, "true_im": -column[0].imag,
+                                "complement_re": -column[1].real, "complement_im": -column[1].imag})
+
+
+def test_analyse_takes_conductance_at_one_megahertz_against_a_hand_calculation(monkeypatch):
+    from types import SimpleNamespace
+
+    from pamet import loop
+
+    fake = FakeLoop()
+    monkeypatch.setattr(loop, "_values", lambda bench, which: {})
+    monkeypatch.setattr(loop.sim, "render", fake.render)
+    monkeypatch.setattr(loop.sim, "run", fake.run)
+    bench = SimpleNamespace(cell="nokit_cell", vdd=1.8, info={"loop": {"name": "master"}})
+    point = loop.analyse(bench, "loop")
+
+    # G at 1 MHz has g0 = 1e-5 S; the same quadratic as the hand calculation above
+    g0 = 1e-5
+    b = g0 * (1 / fake.c1 + 1 / fake.c2)
+    c = (g0 ** 2 - fake.g1 * fake.g2) / (fake.c1 * fake.c2)
+    expected = 2 / (-b + np.sqrt(b * b - 4 * c))
+    assert point.tau_loop == pytest.approx(expected, rel=1e-9)
+    assert fake.frequencies[:2] == [1e6, 1e6]
+    assert point.frequency == pytest.approx(1 / (2 * np.pi * expected), rel=0.01)

@@ -5,12 +5,14 @@ import pytest
 from pamet import sidecar
 
 
-def side(tau, tw, points, residual):
+def side(tau, tw, points, residual, shallow=3.16228, deep=1e-6):
     return {
         "tau_ps": tau,
         "tw_ps": tw,
         "points": points,
         "residual_ps": residual,
+        "shallow_ps": shallow,
+        "deep_ps": deep,
     }
 
 
@@ -40,12 +42,17 @@ def sample():
                 "t_nom_ps": 312.4,
                 "tau_ps": (23.1 + 22.4) / 2,
                 "tau_difference_ps": 23.1 - 22.4,
+                "tau_loop_error": 0.0251,
                 "tw_ps": 0.0031 + 0.0027,
                 "tw_reference": "t_nom",
                 "offset_ps": 106.4,
+                "offset_delta_ps": 3.16228,
                 "source": "measured",
                 "new": side(23.1, 0.0031, 14, 0.42),
                 "old": side(22.4, 0.0027, 12, 0.38),
+                "clock_to_q": side(22.9, 0.0030, 14, 0.51),
+                "q_excursion_v": 0.012,
+                "q_excursion_delta_ps": 3.16228e-7,
                 "unresolved": [{"skew_ps": -41.2500001}],
             },
             "fall": {
@@ -53,16 +60,30 @@ def sample():
                 "t_nom_ps": 298.9,
                 "tau_ps": (24.5 + 25.2) / 2,
                 "tau_difference_ps": 24.5 - 25.2,
+                "tau_loop_error": 0.1244,
                 "tw_ps": 0.0044 + 0.0049,
                 "tw_reference": "t_nom",
                 "offset_ps": 0.78,
+                "offset_delta_ps": 1.0,
                 "source": "predicted",
                 "new": side(24.5, 0.0044, 0, 0.0),
                 "old": side(25.2, 0.0049, 0, 0.0),
+                "clock_to_q": side(21.3, 0.0052, 0, 0.0),
+                "q_excursion_v": 0.4,
+                "q_excursion_delta_ps": 1e-6,
                 "unresolved": [],
             },
         },
+        "left_out": {},
     }
+
+
+def one_edge_left_out(edge="fall"):
+    data = sample()
+    record = data["edges"].pop(edge)
+    data["left_out"][edge] = {"tau_ps": record["tau_ps"], "tau_loop_error": record["tau_loop_error"],
+                              "reason": "tau is +12.44% from tau_loop, past 5%"}
+    return data
 
 
 def write_raw(path, data):
@@ -97,14 +118,56 @@ def test_nanosecond_key_is_rejected(target):
 def test_edges_up_down_are_rejected(target):
     data = sample()
     data["edges"] = {"up": data["edges"]["rise"], "down": data["edges"]["fall"]}
-    with pytest.raises(sidecar.SidecarError, match="exactly rise and fall"):
+    with pytest.raises(sidecar.SidecarError, match="'up' is not a data edge"):
         sidecar.read(write_raw(target, data))
 
 
-def test_version_2_is_rejected(target):
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_an_edge_left_out_with_its_reason_is_read(target, edge):
+    sidecar.write(target, one_edge_left_out(edge))
+    data = sidecar.read(target)
+    assert list(data["edges"]) == [{"rise": "fall", "fall": "rise"}[edge]]
+    assert list(data["left_out"]) == [edge]
+
+
+def test_an_edge_neither_written_nor_left_out_is_rejected(target):
     data = sample()
-    data["version"] = 2
-    with pytest.raises(sidecar.SidecarError, match="version 2"):
+    del data["edges"]["fall"]
+    with pytest.raises(sidecar.SidecarError, match="written or left out"):
+        sidecar.read(write_raw(target, data))
+
+
+def test_an_edge_both_written_and_left_out_is_rejected(target):
+    data = one_edge_left_out()
+    data["edges"]["fall"] = sample()["edges"]["fall"]
+    with pytest.raises(sidecar.SidecarError, match="both written and left out"):
+        sidecar.read(write_raw(target, data))
+
+
+def test_a_left_out_edge_without_its_reason_is_rejected(target):
+    data = one_edge_left_out()
+    del data["left_out"]["fall"]["reason"]
+    with pytest.raises(sidecar.SidecarError, match="required field reason"):
+        sidecar.read(write_raw(target, data))
+
+
+@pytest.mark.parametrize("fraction,accepted", [(0.999, True), (1.0, False), (1.5, False), (0.0, False)])
+def test_decision_fraction_must_lie_inside_the_supply(target, fraction, accepted):
+    data = sample()
+    data["settings"]["decision_fraction"] = fraction
+    write_raw(target, data)
+    if accepted:
+        assert sidecar.read(target)["settings"]["decision_fraction"] == fraction
+    else:
+        with pytest.raises(sidecar.SidecarError, match="between 0 and 1"):
+            sidecar.read(target)
+
+
+@pytest.mark.parametrize("version", [1, 3])
+def test_other_versions_are_rejected(target, version):
+    data = sample()
+    data["version"] = version
+    with pytest.raises(sidecar.SidecarError, match=f"version {version}"):
         sidecar.read(write_raw(target, data))
 
 
@@ -146,6 +209,10 @@ def test_unknown_key_is_rejected(target):
     (("edges", "rise", "tw_reference"), "clock", "t_nom, closing_edge"),
     (("edges", "rise", "old", "points"), 12.5, "whole number"),
     (("edges", "rise", "tau_difference_ps"), 22.4 - 23.1, "its sides give"),
+    (("edges", "rise", "clock_to_q", "tau_ps"), "fast", "number"),
+    (("edges", "rise", "q_excursion_v"), -0.01, "negative"),
+    (("edges", "rise", "new", "deep_ps"), 0.0, "positive"),
+    (("edges", "rise", "new", "shallow_ps"), 1e-7, "shallow end"),
 ])
 def test_bad_value_is_rejected(target, where, value, message):
     data = sample()

@@ -15,6 +15,8 @@ Cload {{ output_net }} 0 {{ load|num }}
 .meas tran vd_up WHEN par('v(xdut.{{ true_node }})-v(xdut.{{ complement_node }})')={{ half|num }} RISE=LAST
 .meas tran vd_down WHEN par('v(xdut.{{ true_node }})-v(xdut.{{ complement_node }})')={{ (-half)|num }} FALL=LAST
 
-* output edge
+* output edge, and how far the output strays while the loop decides
 .meas tran q_cross WHEN v({{ output_net }})={{ output_level|num }} {{ output_direction }}=1 TD={{ edge_time|num }}
+.meas tran q_high MAX v({{ output_net }}) FROM={{ edge_time|num }} TO={{ window_end|num }}
+.meas tran q_low MIN v({{ output_net }}) FROM={{ edge_time|num }} TO={{ window_end|num }}
 .end

@@ -1,0 +1,211 @@
+"""The τ and Tw bench that signoff runs on its own netlist and model header, against the sidecar we wrote.
+
+For each data edge it checks that runs 0.5 ps either side of the written s0 decide old and new, finds its own
+balance point from there, and measures τ and Tw again by the sidecar's definition from fresh runs at offsets
+that the sweep never used.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from pamet import fit, sidecar, sim
+from pamet.bisect import Balance, balance
+from pamet.corners import corner as corner_named
+from pamet.measure import Bench, SkewRun, Timing, skew_run
+from pamet.metastable import SWEEP_EXPONENTS, nominal
+
+PS = 1e-12
+DECISION_OFFSET = 0.5e-12
+MAX_WIDENINGS = 16
+ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def between_offsets(shallow: float, deep: float) -> list[float]:
+    """Offsets a quarter decade off the sweep's half decades, one per decade, inside [deep, shallow]."""
+    quarters = [10 ** -(exponent + 0.25) for exponent in SWEEP_EXPONENTS[:-1]]
+    inside = [delta for delta in quarters if deep < delta < shallow]
+    picked = inside[::2]
+    if len(picked) < fit.MIN_POINTS:
+        raise BenchError(f"the fitted range {shallow!r} to {deep!r} s leaves {len(picked)} fresh offsets, "
+                         f"{fit.MIN_POINTS} are needed")
+    return picked
+
+
+def error_pct(measured: float, written: float) -> float:
+    """How far the written figure lies from the fresh measurement, in percent of the measurement."""
+    if not (math.isfinite(measured) and math.isfinite(written) and measured > 0):
+        raise BenchError(f"can't compare {written!r} against a measurement of {measured!r}")
+    return 100 * abs(written / measured - 1)
+
+
+def timing_of(data: dict, step_fraction: float | None = None) -> Timing:
+    """The metastable runs' settings as the sidecar records them, or with another step."""
+    settings = data["settings"]
+    if step_fraction is None:
+        step_fraction = settings["max_step_ps"] / settings["tau_loop_ps"]
+    timing = Timing(settings["tau_loop_ps"] * PS, settings["clock_slew_ps"] / 1000, settings["data_slew_ps"] / 1000,
+                    settings["load_ff"] / 1000, step_fraction)
+    if not math.isclose(timing.window, settings["window_ps"] * PS, rel_tol=1e-5):
+        raise BenchError(f"the sidecar's window of {settings['window_ps']} ps is not the one its τ_loop gives")
+    return timing
+
+
+@dataclass(frozen=True)
+class Found:
+    """The decisions 0.5 ps either side of the written s0, and the balance point found from them."""
+
+    below: str
+    above: str
+    balance: Balance
+    runs: int
+
+
+def find_balance(decide, written: float) -> Found:
+    """Decide at the written s0 ± 0.5 ps, widen that bracket by doublings until it holds s0, then bisect it."""
+    seen: dict[float, str] = {}
+
+    def judged(skew: float) -> str:
+        if skew not in seen:
+            seen[skew] = decide(skew)
+            if seen[skew] == "unresolved":
+                raise BenchError(f"the run {skew - written!r} s from the written s0 stayed unresolved")
+        return seen[skew]
+
+    s_old, s_new = written - DECISION_OFFSET, written + DECISION_OFFSET
+    below, above = judged(s_old), judged(s_new)
+    for widening in range(1, MAX_WIDENINGS + 2):
+        if judged(s_old) == "old" and judged(s_new) == "new":
+            break
+        if widening > MAX_WIDENINGS:
+            raise BenchError(f"no bracket within {DECISION_OFFSET * 2 ** MAX_WIDENINGS!r} s of the written s0")
+        step = DECISION_OFFSET * 2 ** widening
+        if judged(s_old) == "new":
+            s_old, s_new = written - step, s_old
+        else:
+            s_old, s_new = s_new, written + step
+    found = balance(judged, s_old, s_new)
+    return Found(below, above, found, len(seen))
+
+
+@dataclass(frozen=True)
+class Plan:
+    """The fresh runs of one data edge, at offsets from the balance point that the bench found."""
+
+    edge: str
+    s0: float
+    offset_delta: float
+    new: tuple[float, ...]
+    old: tuple[float, ...]
+
+    def skews(self) -> list[float]:
+        skews = [self.s0 + self.offset_delta]
+        skews += [self.s0 + delta for delta in self.new]
+        skews += [self.s0 - delta for delta in self.old]
+        return skews
+
+
+def plan(edge: str, record: dict, s0: float) -> Plan:
+    new, old = record["new"], record["old"]
+    return Plan(edge, s0, record["offset_delta_ps"] * PS,
+                tuple(between_offsets(new["shallow_ps"] * PS, new["deep_ps"] * PS)),
+                tuple(between_offsets(old["shallow_ps"] * PS, old["deep_ps"] * PS)))
+
+
+def figures(edge_plan: Plan, record: dict, found: Found, runs: dict, t_nom: float) -> dict[str, float]:
+    """The printed figures of one edge from its fresh runs, keyed by (edge, skew)."""
+    edge, s0 = edge_plan.edge, edge_plan.s0
+
+    def decided(skew: float, side: str) -> SkewRun:
+        result = runs[(edge, skew)]
+        if result.decision != side or result.t_res is None or (side == "new" and result.t_cq is None):
+            raise BenchError(f"{edge}: the run {abs(skew - s0)!r} s from s0 decided {result.decision} with no "
+                             f"resolution time on the {side} side")
+        return result
+
+    shallow = decided(s0 + edge_plan.offset_delta, "new")
+    offset = shallow.t_cq - shallow.t_res
+    sides = {}
+    for side, deltas, sign in (("new", edge_plan.new, 1), ("old", edge_plan.old, -1)):
+        times = [decided(s0 + sign * delta, side).t_res for delta in deltas]
+        guess = (times[-1] - times[0]) / math.log(deltas[0] / deltas[-1])
+        tau, intercept, _ = fit.line(deltas, times, guess)
+        sides[side] = (tau, fit.window(tau, intercept, offset, t_nom))
+    tau = 0.5 * (sides["new"][0] + sides["old"][0])
+    tw = sides["new"][1] + sides["old"][1]
+    return {
+        f"{edge}_old_below_s0": float(found.below == "old"),
+        f"{edge}_new_above_s0": float(found.above == "new"),
+        f"{edge}_s0_shift_ps": (s0 - record["s0_ps"] * PS) / PS,
+        f"{edge}_tau_ps": tau / PS,
+        f"{edge}_tw_ps": tw / PS,
+        f"{edge}_tau_error_pct": error_pct(tau, record["tau_ps"] * PS),
+        f"{edge}_tw_error_pct": error_pct(tw, record["tw_ps"] * PS),
+    }
+
+
+def _job(item):
+    bench, timing, job = item
+    kind, edge, skew = job
+    if kind == "balance":
+        return find_balance(lambda at: skew_run(bench, timing, edge, at).decision, skew)
+    if kind == "nominal":
+        return nominal(bench, timing, edge, skew)
+    return skew_run(bench, timing, edge, skew)
+
+
+def measure(bench: Bench, data: dict, jobs: int | None = None) -> tuple[dict[str, float], int]:
+    """Every figure of the edges that the sidecar writes, and the number of runs made."""
+    timing = timing_of(data)
+    edges = sorted(data["edges"])
+
+    # balance points and nominal delays first, then the fit runs around the balance points found
+    first = [(kind, edge, data["edges"][edge]["s0_ps"] * PS) for edge in edges for kind in ("balance", "nominal")]
+    results = dict(zip(first, sim.pmap(_job, [(bench, timing, job) for job in first], jobs)))
+    found = {edge: results[("balance", edge, data["edges"][edge]["s0_ps"] * PS)] for edge in edges}
+    t_noms = {edge: results[("nominal", edge, data["edges"][edge]["s0_ps"] * PS)] for edge in edges}
+    plans = [plan(edge, data["edges"][edge], found[edge].balance.s0) for edge in edges]
+    second = [("run", edge_plan.edge, skew) for edge_plan in plans for skew in edge_plan.skews()]
+    runs = {(edge, skew): run for (_, edge, skew), run in
+            zip(second, sim.pmap(_job, [(bench, timing, job) for job in second], jobs))}
+
+    printed = {}
+    for edge_plan in plans:
+        t_nom, _ = t_noms[edge_plan.edge]
+        printed.update(figures(edge_plan, data["edges"][edge_plan.edge], found[edge_plan.edge], runs, t_nom))
+    count = len(second) + sum(item.runs for item in found.values()) + sum(len(made) for _, made in t_noms.values())
+    return printed, count
+
+
+def environment() -> dict[str, str]:
+    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"signoff did not set {', '.join(missing)}")
+    return {name: os.environ[name] for name in ENVIRONMENT}
+
+
+def run_from_signoff(cell: str, sidecar_path: Path | None = None, jobs: int | None = None) -> list[str]:
+    """The bench as signoff starts it: corner, header and netlist from the environment, run in SIGNOFF_DIR."""
+    given = environment()
+    corner = corner_named(given["SIGNOFF_CORNER"])
+    if not (math.isclose(float(given["SIGNOFF_VDD"]), corner.vdd) and math.isclose(float(given["SIGNOFF_TEMP"]), corner.temp)):
+        raise BenchError(f"signoff's {given['SIGNOFF_VDD']} V and {given['SIGNOFF_TEMP']} °C are not those of {corner.name}")
+    path = sidecar_path or sidecar.path_for(Path("build/lib") / corner.name, cell)
+    data = sidecar.read(path)
+    if (data["cell"], data["corner"]) != (cell, corner.name):
+        raise BenchError(f"{path} holds {data['cell']} at {data['corner']}, not {cell} at {corner.name}")
+
+    # our cache and run folders go inside signoff's, which it empties before every run
+    os.environ["PAMET_BUILD"] = str(Path(given["SIGNOFF_DIR"]) / "pamet")
+    bench = Bench.make(cell, corner, Path(given["SIGNOFF_NETLIST"]), (f'.include "{given["SIGNOFF_HEADER"]}"',))
+    printed, count = measure(bench, data, jobs)
+    lines = [f"{name} = {value!r}" for name, value in printed.items()]
+    lines.append(f"runs = {count}")
+    return lines

@@ -1,0 +1,204 @@
+import json
+import math
+import subprocess
+import sys
+
+import pytest
+from test_sidecar import sample
+
+from pamet import sidecar, tau_bench
+from pamet.bisect import Balance
+from pamet.measure import SkewRun
+
+PS = 1e-12
+
+
+@pytest.mark.parametrize("written,past", [(105.01, True), (94.99, True), (104.99, False), (95.01, False)])
+def test_error_just_past_five_percent_either_way(written, past):
+    error = tau_bench.error_pct(100.0, written)
+    assert (error > 5) == past
+    assert error == pytest.approx(abs(written - 100.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("measured,written", [(0.0, 72.0), (-70.0, 72.0), (70.0, float("nan")), (float("inf"), 72.0)])
+def test_error_of_garbage_fails(measured, written):
+    with pytest.raises(tau_bench.BenchError):
+        tau_bench.error_pct(measured, written)
+
+
+def test_fresh_offsets_lie_between_the_sweeps_half_decades_inside_the_range():
+    offsets = tau_bench.between_offsets(1e-12, 3.162e-19)
+    assert offsets == pytest.approx([10 ** -(12.25 + k) for k in range(7)], rel=1e-12)
+    sweep = {10 ** -(k / 2) for k in range(22, 38)}
+    assert not any(math.isclose(delta, point, rel_tol=1e-3) for delta in offsets for point in sweep)
+
+
+def test_a_range_too_short_for_four_fresh_offsets_fails():
+    with pytest.raises(tau_bench.BenchError, match="3 fresh offsets"):
+        tau_bench.between_offsets(1e-12, 1e-15)
+
+
+def test_window_that_its_tau_loop_does_not_give_fails():
+    data = sample()
+    data["settings"]["window_ps"] *= 1.01
+    with pytest.raises(tau_bench.BenchError, match="window"):
+        tau_bench.timing_of(data)
+
+
+def plan_and_found(record, s0=None, below="old", above="new"):
+    s0 = record["s0_ps"] * PS if s0 is None else s0
+    found = tau_bench.Found(below, above, Balance(s0, s0 - 5e-22, s0 + 5e-22, 30), 32)
+    return tau_bench.plan("rise", record, s0), found
+
+
+def synthetic_runs(edge_plan, tau_new, tau_old, tw_new, tw_old, t_nom, offset):
+    """Runs on two exact lines t_res = t_nom - offset + τ·ln(Tw/Δ), with clock-to-output offset later."""
+    runs = {}
+    s0 = edge_plan.s0
+    for delta in edge_plan.new + (edge_plan.offset_delta,):
+        t_res = t_nom - offset + tau_new * math.log(tw_new / delta)
+        runs[(edge_plan.edge, s0 + delta)] = SkewRun(s0 + delta, "new", 1.7, t_res, t_res + offset)
+    for delta in edge_plan.old:
+        t_res = t_nom - offset + tau_old * math.log(tw_old / delta)
+        runs[(edge_plan.edge, s0 - delta)] = SkewRun(s0 - delta, "old", -1.7, t_res, None, 0.01)
+    return runs
+
+
+@pytest.mark.parametrize("tau_new,tau_old", [(23.1 * PS, 22.4 * PS), (22.4 * PS, 23.1 * PS)])
+def test_figures_recover_tau_and_tw_of_exact_lines(tau_new, tau_old):
+    record = sample()["edges"]["rise"]
+    edge_plan, found = plan_and_found(record)
+    tw_new, tw_old, t_nom = 0.0031 * PS, 0.0027 * PS, 312.4 * PS
+    runs = synthetic_runs(edge_plan, tau_new, tau_old, tw_new, tw_old, t_nom, 106.4 * PS)
+    printed = tau_bench.figures(edge_plan, record, found, runs, t_nom)
+    assert printed["rise_tau_ps"] == pytest.approx((tau_new + tau_old) / 2 / PS, rel=1e-6)
+    assert printed["rise_tw_ps"] == pytest.approx((tw_new + tw_old) / PS, rel=1e-6)
+    assert printed["rise_old_below_s0"] == 1.0 and printed["rise_new_above_s0"] == 1.0
+    assert printed["rise_s0_shift_ps"] == 0.0
+    assert printed["rise_tau_error_pct"] == pytest.approx(100 * abs(record["tau_ps"] * PS / ((tau_new + tau_old) / 2) - 1))
+
+
+def test_tw_of_the_bench_against_a_hand_calculation():
+    # both sides on t_res = 500 ps + 70 ps·ln(1e-13 s/Δ), clock-to-output 100 ps after t_res, t_nom 400 ps:
+    # each side's Tw = 1e-13 s · exp((500 + 100 - 400)/70) = 1.74117e-12 s
+    record = sample()["edges"]["rise"]
+    edge_plan, found = plan_and_found(record)
+    s0 = edge_plan.s0
+    runs = {}
+    for delta in edge_plan.new + (edge_plan.offset_delta,):
+        t_res = 500 * PS + 70 * PS * math.log(1e-13 / delta)
+        runs[("rise", s0 + delta)] = SkewRun(s0 + delta, "new", 1.7, t_res, t_res + 100 * PS)
+    for delta in edge_plan.old:
+        runs[("rise", s0 - delta)] = SkewRun(s0 - delta, "old", -1.7, 500 * PS + 70 * PS * math.log(1e-13 / delta), None)
+    printed = tau_bench.figures(edge_plan, record, found, runs, 400 * PS)
+    assert printed["rise_tau_ps"] == pytest.approx(70, rel=1e-6)
+    assert printed["rise_tw_ps"] == pytest.approx(2 * 1.74117, rel=1e-5)
+
+
+@pytest.mark.parametrize("below,above,printed", [("new", "new", (0.0, 1.0)), ("old", "old", (1.0, 0.0))])
+def test_a_written_s0_off_the_balance_prints_a_failed_decision(below, above, printed):
+    # the fit runs sit around the balance point that the bench found, 3 ps from the written one
+    record = sample()["edges"]["rise"]
+    edge_plan, found = plan_and_found(record, record["s0_ps"] * PS + 3 * PS, below, above)
+    runs = synthetic_runs(edge_plan, 23 * PS, 23 * PS, 0.003 * PS, 0.003 * PS, 312.4 * PS, 106.4 * PS)
+    figures = tau_bench.figures(edge_plan, record, found, runs, 312.4 * PS)
+    assert (figures["rise_old_below_s0"], figures["rise_new_above_s0"]) == printed
+    assert figures["rise_s0_shift_ps"] == pytest.approx(3, rel=1e-6)
+
+
+def test_an_undecided_fit_run_fails():
+    record = sample()["edges"]["rise"]
+    edge_plan, found = plan_and_found(record)
+    runs = synthetic_runs(edge_plan, 23 * PS, 23 * PS, 0.003 * PS, 0.003 * PS, 312.4 * PS, 106.4 * PS)
+    key = (edge_plan.edge, edge_plan.s0 - edge_plan.old[2])
+    runs[key] = SkewRun(key[1], "unresolved", 0.1, None, None)
+    with pytest.raises(tau_bench.BenchError, match="decided unresolved"):
+        tau_bench.figures(edge_plan, record, found, runs, 312.4 * PS)
+
+
+def decider(s0):
+    made = []
+
+    def decide(skew):
+        made.append(skew)
+        return "new" if skew > s0 else "old"
+    return decide, made
+
+
+@pytest.mark.parametrize("shift", [0.2 * PS, -0.2 * PS, 3.1 * PS, -3.1 * PS])
+def test_balance_found_on_either_side_of_the_written_s0(shift):
+    written = 76e-12
+    decide, made = decider(written + shift)
+    found = tau_bench.find_balance(decide, written)
+    assert found.balance.s0 == pytest.approx(written + shift, abs=1e-21)
+    assert (found.below, found.above) == (("old", "new") if abs(shift) < 0.5 * PS else
+                                          ("new", "new") if shift < 0 else ("old", "old"))
+    assert found.runs == len(made) == len(set(made))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_balance_just_inside_the_widest_bracket_is_found_and_just_past_fails(sign):
+    widest = 2 ** tau_bench.MAX_WIDENINGS * tau_bench.DECISION_OFFSET
+    decide, _ = decider(76e-12 + sign * 0.99 * widest)
+    assert tau_bench.find_balance(decide, 76e-12).balance.s0 == pytest.approx(76e-12 + sign * 0.99 * widest, abs=1e-21)
+    decide, _ = decider(76e-12 + sign * 1.01 * widest)
+    with pytest.raises(tau_bench.BenchError, match="no bracket"):
+        tau_bench.find_balance(decide, 76e-12)
+
+
+def test_an_unresolved_bracket_run_fails():
+    with pytest.raises(tau_bench.BenchError, match="unresolved"):
+        tau_bench.find_balance(lambda skew: "unresolved", 76e-12)
+
+
+@pytest.fixture
+def signoff_environment(tmp_path, monkeypatch):
+    values = {"SIGNOFF_CORNER": "tt_025C_1v80", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25",
+              "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+              "SIGNOFF_DIR": str(tmp_path / "run")}
+    for name, value in values.items():
+        monkeypatch.setenv(name, value)
+    return tmp_path
+
+
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def test_missing_environment_fails(signoff_environment, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(tau_bench.BenchError, match="SIGNOFF_NETLIST"):
+        tau_bench.run_from_signoff(CELL, signoff_environment / "nothing.json")
+
+
+def test_other_supply_than_the_corners_fails(signoff_environment, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.6")
+    with pytest.raises(tau_bench.BenchError, match="not those of tt_025C_1v80"):
+        tau_bench.run_from_signoff(CELL, signoff_environment / "nothing.json")
+
+
+def test_missing_sidecar_fails(signoff_environment):
+    with pytest.raises(sidecar.SidecarError):
+        tau_bench.run_from_signoff(CELL, signoff_environment / "nothing.json")
+
+
+def test_garbled_sidecar_fails(signoff_environment):
+    path = signoff_environment / "garbled.json"
+    path.write_text(json.dumps(sample())[:-30])
+    with pytest.raises(sidecar.SidecarError, match="not JSON"):
+        tau_bench.run_from_signoff(CELL, path)
+
+
+def test_sidecar_of_another_corner_fails(signoff_environment):
+    path = signoff_environment / "other.json"
+    data = sample()
+    data["corner"] = "ss_n40C_1v28"
+    path.write_text(json.dumps(data))
+    with pytest.raises(tau_bench.BenchError, match="not sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80"):
+        tau_bench.run_from_signoff(CELL, path)
+
+
+def test_command_exits_non_zero_on_a_missing_sidecar(signoff_environment):
+    process = subprocess.run([sys.executable, "-m", "pamet.cli", "tau-bench", CELL, "--sidecar",
+                              str(signoff_environment / "nothing.json")], capture_output=True, text=True)
+    assert process.returncode != 0
+    assert "SidecarError" in process.stderr and "=" not in process.stdout

@@ -18,7 +18,8 @@ make check
 ```
 
 `make characterise` creates `.venv`, installs the Python dependencies, extracts the netlists and characterises the
-default sample. `make check` runs pytest and then `signoff run signoff/pamet.toml`.
+default sample. `make check` runs pytest and then `signoff run signoff/pamet.toml`, which also runs our τ and Tw
+bench (`pamet tau-bench`) on signoff's own netlist. `make sidecar` remakes the sidecar alone.
 
 ## Tools
 
@@ -35,16 +36,18 @@ default sample. `make check` runs pytest and then `signoff run signoff/pamet.tom
 
 ## Results
 
-From `make characterise` at tt_025C_1v80 (commit 318993d2f324), as written in
-`reports/metastability-dfxtp_1-tt_025C_1v80.md`:
+From `make characterise` at tt_025C_1v80 (commit COMMIT), as written in
+`reports/metastability-dfxtp_1-tt_025C_1v80.md`. τ is fitted on the master loop's resolution time, and Tw is
+referenced to t_nom.
 
-| data edge | s0 (ps) | t_nom (ps) | τ (ps) | Tw (ps) |
-|---|---|---|---|---|
-| rise | 76.06 | 399.71 | 71.38 | 18.90 |
-| fall | 211.50 | 411.23 | 66.82 | 15.54 |
+| data edge | s0 (ps) | t_nom (ps) | τ (ps) | Tw (ps) | τ against τ_loop (71.33 ps) |
+|---|---|---|---|---|---|
+| rise | 76.06 | 399.71 | 72.63 | 25.43 | +1.8% |
+| fall | 211.50 | 411.23 | 70.85 | 14.28 | −0.7% |
 
 In the CI run recorded in `reports/ci-budget.md`, signoff's `reference` check put our clock-to-Q delays and slews
-5.57% from the kit's tables at the median (196 entries, bound 10%).
+MEDIAN from the kit's tables at the median (196 entries, bound 10%), and the τ and Tw bench on signoff's netlist
+agreed with the sidecar within BENCH.
 
 ## Documents
 
