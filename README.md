@@ -36,7 +36,7 @@ bench (`pamet tau-bench`) on signoff's own netlist. `make sidecar` remakes the s
 
 ## Results
 
-From `make characterise` at tt_025C_1v80 (commit COMMIT), as written in
+From `make characterise` at tt_025C_1v80 (commit 87eaded0c21f), as written in
 `reports/metastability-dfxtp_1-tt_025C_1v80.md`. τ is fitted on the master loop's resolution time, and Tw is
 referenced to t_nom.
 
