@@ -31,7 +31,8 @@ then runs ``pamet characterise``, which does the following for each cell.
    ``build/records``.
 
 ``make sidecar`` remakes the sidecar alone from the netlists already extracted: the loop analysis and the metastable
-runs, with their step proof, and no tables. The planted faults rebuild with it.
+runs, with their step proof, and no tables. The planted faults rebuild with it. It leaves the Liberty file and the
+record of the last full run as they were, so ``make report`` still describes that run.
 
 ``make check`` runs pytest and then ``signoff run signoff/pamet.toml``, which simulates the Liberty tables again
 and compares them with the kit's own, and runs our τ and Tw bench on its own netlist. Only SIGNOFF PASS on its
@@ -44,6 +45,11 @@ signoff starts ``pamet tau-bench CELL`` once per corner with its own extracted n
 reads the sidecar that ``make characterise`` wrote and makes fresh runs of each data edge with the sidecar's own
 settings, in a cache of its own inside signoff's run folder, so none of our runs is reused.
 
+The bench first decides runs 0.5 ps either side of the written s0. From that bracket, widened by doublings if it
+does not hold the balance, it bisects to its own s0 on signoff's netlist, and places the fit runs around that.
+A sidecar with a wrong s0 therefore fails the decision rows and still gets a measured τ and Tw, which is how the
+``master_length`` fault below is caught on τ.
+
 .. list-table::
    :header-rows: 1
 
@@ -53,6 +59,9 @@ settings, in a cache of its own inside signoff's run folder, so none of our runs
    * - ``EDGE_old_below_s0``, ``EDGE_new_above_s0``
      - one each, 0.5 ps after and before the written s0; 1 when they keep the old and take the new value
      - ``old_EDGE``, ``new_EDGE``: at least 1
+   * - ``EDGE_s0_shift_ps``
+     - the balance search, about 30 runs to a bracket below 1e-21 s
+     - none, printed for the record
    * - ``EDGE_tau_error_pct``
      - one per decade on each side, a quarter decade off the sweep's offsets, inside the written fit range;
        τ of each side by least squares on those runs alone
@@ -61,7 +70,9 @@ settings, in a cache of its own inside signoff's run folder, so none of our runs
      - the same runs, with t_nom from its own doubling runs and the offset from one run at the written shallow end
      - ``tw_EDGE``: at most 5
 
-At tt_025C_1v80 the bench makes 38 runs for both edges (``signoff sim signoff/pamet.toml tau_bench``).
+At tt_025C_1v80 the bench makes 98 runs for both edges, 30 of them in each balance search
+(``signoff sim signoff/pamet.toml tau_bench`` at commit 79a6e79). Its own s0 lay 3.6e-20 s (falling data) and
+2.9e-20 s (rising data) below the written ones, τ within 0.06% and Tw within 0.8% of the sidecar.
 
 Files
 -----

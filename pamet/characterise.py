@@ -18,7 +18,6 @@ STEP_FRACTION = 1 / 40
 TAU_AGREEMENT = 0.0015
 TW_AGREEMENT = 0.01
 CONSTRAINT_AGREEMENT = 0.2e-12
-TAU_LOOP_AGREEMENT = 0.05
 EDGES = ("rise", "fall")
 PS = 1e-12
 
@@ -154,10 +153,10 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
 
 
 def tau_loop_error(tau: float, tau_loop: float) -> float:
-    """Relative error of a fitted τ against the loop's small-signal τ_loop."""
+    """Relative error of a fitted τ against the loop's small-signal τ_loop, to the four digits the sidecar keeps."""
     if not (tau > 0 and tau_loop > 0):
         raise CharacteriseError(f"τ of {tau!r} s and τ_loop of {tau_loop!r} s can't be compared")
-    return tau / tau_loop - 1
+    return float(f"{tau / tau_loop - 1:.4g}")
 
 
 def constraint_steps_hold(pairs: dict) -> list[dict]:
@@ -217,20 +216,22 @@ def _model(bench: Bench, context: Context, delay, setup, results, agreement: dic
             Pin(data, "input", rise_capacitance=results[("pincap", data, True)],
                 fall_capacitance=results[("pincap", data, False)], max_transition=setup.index_2[-1]),
             Pin(output, "output", function=info["function"], max_capacitance=delay.index_2[-1])]
-    written = [edge for edge in EDGES if _agrees(agreement[edge])]
     notes = ["Every value is measured directly with ngspice on the netlist that signoff extract writes.",
              f"Setup and hold: skew at which clock-to-output is pushed out by {context.degrade_pct:g}% over a clean capture.",
-             "Classes: clock-to-output measured, setup measured, hold measured.",
-             "Metastability sidecar: measured tau and Tw of data edges " + (" and ".join(written) or "none") + "."]
-    for edge in EDGES:
-        if edge not in written:
-            notes.append(f"Metastability sidecar: data edge {edge} left out, its tau is "
-                         f"{100 * agreement[edge]:+.1f}% from the loop's tau_loop.")
+             "Classes: clock-to-output measured, setup measured, hold measured."]
+    notes += sidecar_notes(agreement)
     return CellModel(bench.cell, bench.corner.name, kit.cell_area(bench.cell), pins, dict(info["ff"]), arcs, notes)
 
 
-def _agrees(error: float) -> bool:
-    return abs(error) <= TAU_LOOP_AGREEMENT
+def sidecar_notes(agreement: dict[str, float]) -> list[str]:
+    """The Liberty comment on the sidecar: which data edges it writes, and why any is left out."""
+    written = [edge for edge in EDGES if sidecar.agrees(agreement[edge])]
+    notes = ["Metastability sidecar: measured tau and Tw of data edges " + (" and ".join(written) or "none") + "."]
+    for edge in EDGES:
+        if edge not in written:
+            notes.append(f"Metastability sidecar: data edge {edge} left out, its tau is "
+                         f"{100 * agreement[edge]:+.2f}% from the loop's tau_loop.")
+    return notes
 
 
 def _sidecar(bench: Bench, timing: Timing, master: loop.LoopPoint, edges: dict[str, EdgeResult],
@@ -251,10 +252,11 @@ def _sidecar(bench: Bench, timing: Timing, master: loop.LoopPoint, edges: dict[s
     record, left_out = {}, {}
     for edge, result in edges.items():
         fitted = result.fit
-        error = float(f"{agreement[edge]:.4g}")
-        if not _agrees(error):
+        error = agreement[edge]
+        if not sidecar.agrees(error):
             left_out[edge] = {"tau_ps": ps(fitted.tau), "tau_loop_error": error,
-                              "reason": f"tau is {100 * error:+.2f}% from tau_loop, past {100 * TAU_LOOP_AGREEMENT:g}%"}
+                              "reason": f"tau is {100 * error:+.2f}% from tau_loop, past "
+                                        f"{100 * sidecar.TAU_LOOP_AGREEMENT:g}%"}
             continue
         new, old = side(fitted.new), side(fitted.old)
         record[edge] = {

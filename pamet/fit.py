@@ -103,7 +103,9 @@ def window(tau: float, intercept: float, shift: float, t_nom: float) -> float:
     return PS * math.exp((intercept + shift - t_nom) / tau)
 
 
-def _side(deltas: np.ndarray, times: np.ndarray, shift: float, t_nom: float, tau_guess: float) -> SideFit:
+def side_fit(deltas, times, shift: float, t_nom: float, tau_guess: float) -> SideFit:
+    """A least-squares line through one side's times, shifted by shift and written against t_nom."""
+    deltas = np.asarray(deltas, dtype=float)
     tau, intercept, residual = line(deltas, times, tau_guess)
     return SideFit(tau, window(tau, intercept, shift, t_nom), len(deltas), residual, tuple(deltas))
 
@@ -160,10 +162,10 @@ def fit_edge(new_deltas, new_cq, new_tres, old_deltas, old_tres, t_nom: float) -
             break
         chosen = masks
         offset = float(new_cq[above[0]] - new_tres[above[0]])
-        new = _side(new_deltas[masks[0]], new_tres[masks[0]], offset, t_nom, tau)
-        old = _side(old_deltas[masks[1]], old_tres[masks[1]], offset, t_nom, tau)
+        new = side_fit(new_deltas[masks[0]], new_tres[masks[0]], offset, t_nom, tau)
+        old = side_fit(old_deltas[masks[1]], old_tres[masks[1]], offset, t_nom, tau)
         tau = 0.5 * (new.tau + old.tau)
     else:
         raise FitError("point selection did not settle")
-    clock_to_q = _side(new_deltas[chosen[0]], new_cq[chosen[0]], 0.0, t_nom, tau)
+    clock_to_q = side_fit(new_deltas[chosen[0]], new_cq[chosen[0]], 0.0, t_nom, tau)
     return EdgeFit(tau, new.tw + old.tw, t_nom, offset, float(start), new, old, clock_to_q)

@@ -9,7 +9,7 @@ from pamet.bisect import Balance, Unresolved, balance
 from pamet.measure import Bench, MeasureError, SkewRun, Timing, skew_run
 from pamet.stimulus import edge_length
 
-# half-decade offsets from the balance point, 10 ps down to 0.01 as
+# half-decade offsets from the balance point, 10 ps down to 0.32 as
 SWEEP_EXPONENTS = tuple(k / 2 for k in range(22, 38))
 
 
@@ -96,7 +96,14 @@ def characterise_edge(bench: Bench, timing: Timing, edge: str) -> EdgeResult:
     result = fit.fit_edge([run.skew - found.s0 for run in new], [run.t_cq for run in new], [run.t_res for run in new],
                           [found.s0 - run.skew for run in old], [run.t_res for run in old], t_nom)
 
-    # the output's drift on the kept side is largest where the loop hovers longest
-    deepest = max(old, key=lambda run: run.skew)
+    deepest = deepest_old(old, found.s0)
     return EdgeResult(edge, timing, found, tuple(nominal_runs), t_nom, tuple(sweep), result, tuple(unresolved),
                       deepest.q_excursion, found.s0 - deepest.skew)
+
+
+def deepest_old(old: list[SkewRun], s0: float) -> SkewRun:
+    """The run that kept the old value closest to s0, where the output drifts furthest while the loop hovers."""
+    kept = [run for run in old if run.decision == "old" and run.skew < s0 and run.q_excursion is not None]
+    if not kept:
+        raise MeasureError("no sweep run kept the old value")
+    return max(kept, key=lambda run: run.skew)

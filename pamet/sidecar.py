@@ -13,6 +13,7 @@ SCHEMA = "pamet-metastability"
 VERSION = 2
 SUFFIX = ".metastability.json"
 
+TAU_LOOP_AGREEMENT = 0.05
 SOURCES = ("measured", "predicted")
 TW_REFERENCES = ("t_nom", "closing_edge")
 EDGES = ("rise", "fall")
@@ -23,6 +24,11 @@ _CLOSING_EDGE = re.compile(r"\S+ (rise|fall)")
 
 class SidecarError(ValueError):
     pass
+
+
+def agrees(tau_loop_error: float) -> bool:
+    """Whether a fitted τ lies close enough to τ_loop for its edge to be written."""
+    return abs(tau_loop_error) <= TAU_LOOP_AGREEMENT
 
 
 def path_for(directory: Path, cell: str) -> Path:
@@ -198,6 +204,16 @@ def check(data) -> None:
     if set(edges) | set(left_out) != set(EDGES):
         raise SidecarError(f"edges must be rise and fall, written or left out, found {', '.join(edges) or 'none'} "
                            f"written and {', '.join(left_out) or 'none'} left out")
+
+    # an edge is written only while its τ lies within 5% of τ_loop
+    for edge, record in edges.items():
+        if not agrees(record["tau_loop_error"]):
+            raise SidecarError(f"sidecar.edges.{edge}: τ is {100 * record['tau_loop_error']:+.2f}% from τ_loop, "
+                               f"so the edge must be left out")
+    for edge, record in left_out.items():
+        if agrees(record["tau_loop_error"]):
+            raise SidecarError(f"sidecar.left_out.{edge}: τ is {100 * record['tau_loop_error']:+.2f}% from τ_loop, "
+                               f"so the edge must be written")
 
     # an edge's figures must agree with its own sides
     for edge, record in edges.items():

@@ -136,10 +136,9 @@ def figures(edge_plan: Plan, record: dict, found: Found, runs: dict, t_nom: floa
     for side, deltas, sign in (("new", edge_plan.new, 1), ("old", edge_plan.old, -1)):
         times = [decided(s0 + sign * delta, side).t_res for delta in deltas]
         guess = (times[-1] - times[0]) / math.log(deltas[0] / deltas[-1])
-        tau, intercept, _ = fit.line(deltas, times, guess)
-        sides[side] = (tau, fit.window(tau, intercept, offset, t_nom))
-    tau = 0.5 * (sides["new"][0] + sides["old"][0])
-    tw = sides["new"][1] + sides["old"][1]
+        sides[side] = fit.side_fit(deltas, times, offset, t_nom, guess)
+    tau = 0.5 * (sides["new"].tau + sides["old"].tau)
+    tw = sides["new"].tw + sides["old"].tw
     return {
         f"{edge}_old_below_s0": float(found.below == "old"),
         f"{edge}_new_above_s0": float(found.above == "new"),
@@ -192,12 +191,12 @@ def environment() -> dict[str, str]:
 
 
 def run_from_signoff(cell: str, sidecar_path: Path | None = None, jobs: int | None = None) -> list[str]:
-    """The bench as signoff starts it: corner, header and netlist from the environment, run in SIGNOFF_DIR."""
+    """The bench as signoff starts it, with corner, header and netlist from the environment and its runs in SIGNOFF_DIR."""
     given = environment()
     corner = corner_named(given["SIGNOFF_CORNER"])
     if not (math.isclose(float(given["SIGNOFF_VDD"]), corner.vdd) and math.isclose(float(given["SIGNOFF_TEMP"]), corner.temp)):
         raise BenchError(f"signoff's {given['SIGNOFF_VDD']} V and {given['SIGNOFF_TEMP']} °C are not those of {corner.name}")
-    path = sidecar_path or sidecar.path_for(Path("build/lib") / corner.name, cell)
+    path = sidecar_path or sidecar.path_for(sim.build_dir() / "lib" / corner.name, cell)
     data = sidecar.read(path)
     if (data["cell"], data["corner"]) != (cell, corner.name):
         raise BenchError(f"{path} holds {data['cell']} at {data['corner']}, not {cell} at {corner.name}")

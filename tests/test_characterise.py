@@ -2,10 +2,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from pamet import characterise, constraints, fit, sidecar
+from pamet import characterise, constraints, fit, metastable, sidecar
 from pamet.bisect import Balance
 from pamet.loop import LoopPoint
-from pamet.measure import Timing
+from pamet.measure import MeasureError, SkewRun, Timing
 from pamet.metastable import EdgeResult
 
 PS = 1e-12
@@ -35,14 +35,20 @@ def written(tau_rise, tau_fall):
     return data
 
 
-@pytest.mark.parametrize("factor,kept", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
-def test_an_edge_whose_tau_misses_tau_loop_is_left_out(factor, kept):
+@pytest.mark.parametrize("factor,kept", [(1.049, True), (1.051, False), (0.951, True), (0.949, False),
+                                         (1.0500004, True), (0.9499995, True), (1.0500051, False)])
+def test_an_edge_whose_tau_misses_tau_loop_is_left_out_of_sidecar_and_liberty_alike(factor, kept):
     data = written(TAU_LOOP * factor, TAU_LOOP)
     assert ("rise" in data["edges"]) == kept
     assert ("rise" in data["left_out"]) != kept
     assert "fall" in data["edges"]
+    notes = characterise.sidecar_notes({"rise": characterise.tau_loop_error(TAU_LOOP * factor, TAU_LOOP),
+                                        "fall": 0.0})
+    assert notes[0].endswith("data edges rise and fall." if kept else "data edges fall.")
     if not kept:
         assert data["left_out"]["rise"]["tau_loop_error"] == pytest.approx(factor - 1, rel=1e-3)
+        assert notes[1] == f"Metastability sidecar: data edge rise left out, its tau is {100 * (factor - 1):+.2f}% " \
+                           "from the loop's tau_loop."
 
 
 def test_each_edge_is_judged_on_its_own():
@@ -73,3 +79,18 @@ def test_one_constraint_that_moves_fails_the_step():
     pairs = {("setup", "rise"): (constraint(98.33 * PS, 0.1), constraint(98.34 * PS, 0.05)),
              ("hold", "fall"): (constraint(-141.04 * PS, 0.1), constraint(-140.5 * PS, 0.05))}
     assert [row["holds"] for row in characterise.constraint_steps_hold(pairs)] == [True, False]
+
+
+def old_run(offset, excursion):
+    return SkewRun(76 * PS - offset, "old", -1.7, 900 * PS, None, excursion)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_excursion_is_taken_from_the_old_run_closest_to_s0(order):
+    runs = [old_run(1e-12, 0.001), old_run(3.16e-19, 0.038), old_run(1e-15, 0.01)][::order]
+    assert metastable.deepest_old(runs, 76 * PS).q_excursion == 0.038
+
+
+def test_excursion_with_no_old_run_fails():
+    with pytest.raises(MeasureError, match="kept the old value"):
+        metastable.deepest_old([SkewRun(76 * PS + 1e-15, "new", 1.7, 900 * PS, 1000 * PS)], 76 * PS)

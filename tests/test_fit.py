@@ -119,6 +119,8 @@ def test_no_point_two_tau_above_t_nom_fails():
 @pytest.mark.parametrize("deltas,times,message", [
     ([1e-12, 1e-13], [5e-10], "differ in length"),
     ([1e-12, float("nan")], [5e-10, 6e-10], "positive"),
+    ([1e-12, float("inf")], [5e-10, 6e-10], "positive"),
+    ([float("-inf"), 1e-13], [5e-10, 6e-10], "positive"),
     ([1e-12, -1e-13], [5e-10, 6e-10], "positive"),
     ([-1e-12, 1e-13], [5e-10, 6e-10], "positive"),
     ([1e-12, 1e-13], [5e-10, float("inf")], "number"),

@@ -29,7 +29,7 @@ def sample():
             "reltol": 1e-6,
             "max_step_ps": 0.5,
             "window_ps": 400.0,
-            "tau_loop_ps": 21.7,
+            "tau_loop_ps": 23.9,
             "tau_r_ps": 20.9,
             "decision_fraction": 0.8,
             "clock_slew_ps": 500.0,
@@ -42,7 +42,7 @@ def sample():
                 "t_nom_ps": 312.4,
                 "tau_ps": (23.1 + 22.4) / 2,
                 "tau_difference_ps": 23.1 - 22.4,
-                "tau_loop_error": 0.0251,
+                "tau_loop_error": -0.04812,
                 "tw_ps": 0.0031 + 0.0027,
                 "tw_reference": "t_nom",
                 "offset_ps": 106.4,
@@ -60,7 +60,7 @@ def sample():
                 "t_nom_ps": 298.9,
                 "tau_ps": (24.5 + 25.2) / 2,
                 "tau_difference_ps": 24.5 - 25.2,
-                "tau_loop_error": 0.1244,
+                "tau_loop_error": 0.03975,
                 "tw_ps": 0.0044 + 0.0049,
                 "tw_reference": "t_nom",
                 "offset_ps": 0.78,
@@ -81,7 +81,7 @@ def sample():
 def one_edge_left_out(edge="fall"):
     data = sample()
     record = data["edges"].pop(edge)
-    data["left_out"][edge] = {"tau_ps": record["tau_ps"], "tau_loop_error": record["tau_loop_error"],
+    data["left_out"][edge] = {"tau_ps": record["tau_ps"], "tau_loop_error": 0.1244,
                               "reason": "tau is +12.44% from tau_loop, past 5%"}
     return data
 
@@ -142,6 +142,30 @@ def test_an_edge_both_written_and_left_out_is_rejected(target):
     data["edges"]["fall"] = sample()["edges"]["fall"]
     with pytest.raises(sidecar.SidecarError, match="both written and left out"):
         sidecar.read(write_raw(target, data))
+
+
+@pytest.mark.parametrize("error,accepted", [(0.05, True), (-0.05, True), (0.0501, False), (-0.0501, False)])
+def test_a_written_edge_must_lie_within_five_percent_of_tau_loop(target, error, accepted):
+    data = sample()
+    data["edges"]["rise"]["tau_loop_error"] = error
+    write_raw(target, data)
+    if accepted:
+        assert sidecar.read(target)["edges"]["rise"]["tau_loop_error"] == error
+    else:
+        with pytest.raises(sidecar.SidecarError, match="must be left out"):
+            sidecar.read(target)
+
+
+@pytest.mark.parametrize("error,accepted", [(0.0501, True), (-0.0501, True), (0.05, False), (-0.05, False)])
+def test_a_left_out_edge_must_lie_past_five_percent_of_tau_loop(target, error, accepted):
+    data = one_edge_left_out()
+    data["left_out"]["fall"]["tau_loop_error"] = error
+    write_raw(target, data)
+    if accepted:
+        assert sidecar.read(target)["left_out"]["fall"]["tau_loop_error"] == error
+    else:
+        with pytest.raises(sidecar.SidecarError, match="must be written"):
+            sidecar.read(target)
 
 
 def test_a_left_out_edge_without_its_reason_is_rejected(target):
