@@ -46,8 +46,8 @@ referenced to t_nom.
 | fall | 211.50 | 411.23 | 70.85 | 14.28 | −0.7% |
 
 In the CI run recorded in `reports/ci-budget.md`, signoff's `reference` check put our clock-to-Q delays and slews
-MEDIAN from the kit's tables at the median (196 entries, bound 10%), and the τ and Tw bench on signoff's netlist
-agreed with the sidecar within BENCH.
+5.57% from the kit's tables at the median (196 entries, bound 10%). Our τ and Tw bench on signoff's own netlist
+found τ within 0.06% and Tw within 0.76% of the sidecar (bound 5%).
 
 ## Documents
 
