@@ -92,7 +92,7 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
 
     # loop and nominal conditions
     master = loop.analyse(bench, "loop")
-    slave = loop.analyse(bench, "slave") if "slave" in info else None
+    slave = loop.analyse(bench, "slave") if "slave" in info and not sidecar_only else None
     timing = Timing(master.tau_loop, _middle(setup.index_1), _middle(setup.index_2), delay.index_2[0], STEP_FRACTION)
     layout = None if sidecar_only else nldm.plan(bench, master.tau_loop, delay.index_1, delay.index_2,
                                                  timing.data_slew_ns)

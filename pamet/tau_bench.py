@@ -1,9 +1,4 @@
-"""The τ and Tw bench that signoff runs on its own netlist and model header, against the sidecar we wrote.
-
-For each data edge it checks that runs 0.5 ps either side of the written s0 decide old and new, finds its own
-balance point from there, and measures τ and Tw again by the sidecar's definition from fresh runs at offsets
-that the sweep never used.
-"""
+"""The τ and Tw bench that signoff runs on its own netlist and header, against the sidecar we wrote."""
 
 from __future__ import annotations
 
