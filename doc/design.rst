@@ -22,20 +22,20 @@ then runs ``pamet characterise``, which does the following for each cell.
 2. Find the trip point of the master loop and of the slave loop, and τ_loop and the memo's τr of each (see
    ``doc/method.rst``).
 3. Run, in one pool: the balance point, nominal delay, skew sweep and fit of each data edge at the chosen step and
-   at half of it, a setup and a hold search at every point of the constraint grid, a clock-to-Q run at every point
+   at half of it, the same for the slave loop with a short CLK high phase, a setup and a hold search at every point of the constraint grid, a clock-to-Q run at every point
    of the delay grid, and a charge run for each input edge.
-4. Refuse the result if the step does not hold τ within 0.15% and Tw within 1% of the half-step run, or if a
-   setup or hold search at the grid centre moves by more than 0.2 ps at half its step.
-5. Leave out of the sidecar any data edge whose τ lies more than 5% from τ_loop.
+4. Refuse the result if the step does not hold τ within 0.15% and Tw within 1% of the half-step run (the slave's
+   τ within 0.15%), or if a setup or hold search at the grid centre moves by more than 0.2 ps at half its step.
+5. Leave out of the sidecar any data edge whose τ lies more than 5% from its loop's τ_loop.
 6. Write ``build/lib/CORNER/CELL.lib``, ``build/lib/CORNER/CELL.metastability.json`` and a record of the runs in
    ``build/records``.
 
 ``make sidecar`` remakes the sidecar alone from the netlists already extracted: the loop analysis and the metastable
-runs, with their step proof, and no tables. The planted faults rebuild with it. It leaves the Liberty file and the
+runs of both loops, with their step proof, and no tables. The planted faults rebuild with it. It leaves the Liberty file and the
 record of the last full run as they were, so ``make report`` still describes that run.
 
 ``make check`` runs pytest and then ``signoff run signoff/pamet.toml``, which simulates the Liberty tables again
-and compares them with the kit's own, and runs our τ and Tw bench on its own netlist. Only SIGNOFF PASS on its
+and compares them with the kit's own, and runs our τ and Tw bench and our slave bench on its own netlist. Only SIGNOFF PASS on its
 last line is signed off.
 
 The τ and Tw bench
@@ -46,7 +46,8 @@ reads the sidecar that ``make characterise`` wrote and makes fresh runs of each 
 settings, in a cache of its own inside signoff's run folder, so none of our runs is reused.
 
 The bench first decides runs 0.5 ps either side of the written s0. From that bracket, widened by doublings if it
-does not hold the balance, it bisects to its own s0 on signoff's netlist, and places the fit runs around that.
+does not hold the balance, it searches its own s0 on signoff's netlist as characterisation does, and places the
+fit runs around that.
 A sidecar with a wrong s0 therefore fails the decision rows and still gets a measured τ and Tw, which is how the
 ``master_length`` fault below is caught on τ.
 
@@ -60,7 +61,7 @@ A sidecar with a wrong s0 therefore fails the decision rows and still gets a mea
      - one each, 0.5 ps after and before the written s0; 1 when they keep the old and take the new value
      - ``old_EDGE``, ``new_EDGE``: at least 1
    * - ``EDGE_s0_shift_ps``
-     - the balance search, about 30 runs to a bracket below 1e-21 s
+     - the balance search, about 25 runs to a bracket below 1e-21 s
      - none, printed for the record
    * - ``EDGE_tau_error_pct``
      - one per decade on each side, a quarter decade off the sweep's offsets, inside the written fit range;
@@ -70,9 +71,17 @@ A sidecar with a wrong s0 therefore fails the decision rows and still gets a mea
      - the same runs, with t_nom from its own doubling runs and the offset from one run at the written shallow end
      - ``tw_EDGE``: at most 5
 
-At tt_025C_1v80 the bench makes 98 runs for both edges, 30 of them in each balance search
-(``signoff sim signoff/pamet.toml tau_bench`` at commit 79a6e79). Its own s0 lay 3.6e-20 s (falling data) and
-2.9e-20 s (rising data) below the written ones, τ within 0.06% and Tw within 0.8% of the sidecar.
+At tt_025C_1v80 the bench makes 82 runs for both edges (``signoff sim signoff/pamet.toml tau_bench`` on the
+working tree that became the slave loop's commit). Its own s0 lay 3.6e-20 s (falling data) and 2.9e-20 s (rising
+data) below the written ones, τ within 0.06% and Tw within 0.75% of the sidecar.
+
+The slave bench (``pamet tau-bench --slave CELL``) does the same for the slave loop with the sidecar's high phase
+and CLK slew. It decides runs 0.5 ps·exp(−H/τ_loop) either side of the written s0, searches its own s0, and fits
+τ of each side on one run per decade, a quarter decade off the slave sweep's offsets, inside the written range.
+It prints ``slave_EDGE_old_below_s0``, ``slave_EDGE_new_above_s0``, ``slave_EDGE_s0_shift_ps``,
+``slave_EDGE_tau_ps`` and ``slave_EDGE_tau_error_pct``, and the rows ``slave_tau_EDGE`` hold the last at most 5%.
+It is a bench of its own so that the faults on the master's rows do not run it. At tt_025C_1v80 it made 47 runs,
+and τ lay within 0.006% of the sidecar for both edges.
 
 Files
 -----
@@ -92,7 +101,7 @@ Files
    * - ``pamet/measure.py``, ``pamet/stimulus.py``
      - single runs of a cell, and input waveforms from the driver waveform
    * - ``pamet/bisect.py``, ``pamet/fit.py``
-     - balance-point bisection and root searches, and the τ and Tw fit
+     - balance-point search and root searches, and the τ and Tw fits
    * - ``pamet/loop.py``
      - trip point, G and C, τ_loop
    * - ``pamet/metastable.py``, ``pamet/constraints.py``, ``pamet/nldm.py``
@@ -102,7 +111,7 @@ Files
    * - ``pamet/liberty.py``, ``pamet/sidecar.py``, ``pamet/files.py``
      - writers, and readers for what they write, each file written whole or not at all
    * - ``pamet/tau_bench.py``
-     - the τ and Tw bench that signoff runs on its own netlist
+     - the τ and Tw bench and the slave bench that signoff runs on its own netlist
    * - ``pamet/report.py``, ``pamet/cli.py``
      - the Markdown summary under ``reports/``, and the ``pamet`` command
    * - ``pamet/kit.py``, ``pamet/corners.py``
@@ -116,7 +125,9 @@ Simulation engine
 Every run is ``ngspice -b`` with one thread, in a fresh folder under ``build/runs`` named by the run's cache key,
 which is removed once its output is read. The cache is joblib's ``Memory`` on ``build/cache``. Its key is the deck
 text with every included path replaced by the SHA-256 of the file's content and of everything it includes, so a
-copy of the project in another folder reuses every run whose content is unchanged. The key also covers the code of
+copy of the project in another folder reuses every run whose content is unchanged. The loop analysis includes a copy of the
+cell with the loop's two nodes brought out as ports. That copy is named by the SHA-256 of its content, so a file that
+a running deck includes never changes under its path, even with corners analysed side by side. The key also covers the code of
 ``pamet/ngspice.py``, so a change to the parser reruns every deck.
 
 A run with an ngspice error line, a non-zero exit, "timestep too small", an unparsed measure line or a measure that
@@ -128,7 +139,7 @@ The deck header includes the files of the process section of ``libs.tech/combine
 and ``.spiceinit`` sets ``ngbehavior=hsa`` and ``num_threads=1``. Times and levels in PWL sources are written with
 ``repr()`` of a Python float, so the skew keeps every digit down to the 1e-21 s bracket.
 
-Limits are counts: 60 halvings or a 1e-21 s bracket for a bisection, 40 runs for a root search, 8 doublings for a
+Limits are counts: 60 steps or a 1e-21 s bracket for a balance search, 40 runs for a root search, 8 doublings for a
 nominal delay, 20 frequency iterations for τ_loop. There is no time-out.
 
 Rules for parts not built yet
@@ -137,7 +148,7 @@ Rules for parts not built yet
 These come from the second review and bind the parts they name.
 
 - The MTBF exponent is the sum over stages and clock phases of the time spent in each loop divided by that loop's
-  own τ, so the slave loop's τ is characterised with the master's.
+  own τ, taken from the sidecar, which carries the slave loop's τ beside the master's.
 - A synchroniser chain ends at the first Q that has any load other than the next flop's D. No resolution time is
   counted past it, and the tap is named in the report.
 - Each CLK pin of a chain is traced to its SDC clock with its polarity. An inverted flop is timed from an inverted
@@ -154,8 +165,8 @@ Planted faults
 --------------
 
 Each fault is a patch in ``tests/faults`` that signoff applies to a copy of the project. Its build is
-``make sidecar``, which remakes only dfxtp_1's sidecar, and the τ and Tw bench then runs on signoff's own netlist,
-which no patch reaches. The patch's first lines say it is a deliberate test bug.
+``make sidecar``, which remakes only dfxtp_1's sidecar, and the bench that the fault names then runs on signoff's
+own netlist, which no patch reaches. The patch's first lines say it is a deliberate test bug.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +175,7 @@ which no patch reaches. The patch's first lines say it is a deliberate test bug.
      - Planted as
      - Caught by
    * - ``tau_in_ns``
-     - every fitted τ written in ns under the sidecar's ``_ps`` keys
+     - every fitted τ of the master loop written in ns under the sidecar's ``_ps`` keys
      - bench row ``tau_rise``
    * - ``swapped_edges``
      - each data edge's figures filed under the other edge
@@ -173,5 +184,8 @@ which no patch reaches. The patch's first lines say it is a deliberate test bug.
      - the channel length of X10, the n-channel device of the master's forward inverter (gate ``a_466_413``,
        drain ``a_634_159``), doubled from 0.15 to 0.3 µm in ``build/netlists``
      - bench row ``tau_rise``
+   * - ``slave_tau_in_ns``
+     - the slave loop's τ written in ns under its ``_ps`` keys
+     - slave bench row ``slave_tau_rise``
 
 The last fault of the plan, the least τ taken in the MTBF checker, waits for the checker.

@@ -197,10 +197,15 @@ listed first.
        least 833 ps, and at ff_n40C_1v95 the slave's window shrinks to about 3e-21 s, below the bisection's
        floor.
      - high
-     - Not built yet. A fast CLK edge and a high phase of two to three master τ, or a source that sets the
-       slave's imbalance at CLK fall, with sweep offsets scaled by exp(−H/τ).
-     - The slave fit at tt_025C_1v80 and at an ff anchor comes with the slave loop's issue; ``review:T3``
-       stands until then.
+     - Fixed. CLK rises with the grid's fastest slew (10 ps) and falls 3·τ_loop later, and the slave's sweep
+       offsets are the decades 10 ps to 1 as scaled by exp(−H/τ_loop). The runs are decided and timed on the
+       slave's own nodes from the CLK fall, fitted as the master's are, and proven at half the step. A high phase
+       that pushes the deepest offset below 1e-20 s is refused with the cell, corner and loop named.
+     - ``tests/test_dfxtp_metastability.py`` (the slave's τ of each side from two runs three decades apart, the
+       step, τ against the slave's τ_loop), ``tests/test_characterise.py`` (the high phase just inside and past its
+       limit), ``tests/test_sidecar.py`` (a missing or garbled slave entry), signoff's ``slave_tau_EDGE`` rows and
+       the ``slave_tau_in_ns`` fault. Runs at tt_025C_1v80 and ff_n40C_1v95 in
+       ``reports/metastability-dfxtp_1-tt_025C_1v80.md`` and ``reports/metastability-dfxtp_1-ff_n40C_1v95.md``.
    * - T4
      - With the step bounded by the edges throughout, a run at ss_n40C_1v10 (τ_loop about 2 µs, 90·τ_loop of
        simulated time) takes about 200 s, and the corner about 26 CPU-hours per cell.
@@ -267,6 +272,36 @@ Found while building
      - ``tests/test_fit.py`` (the message of each garbled sweep), ``tests/test_measure.py`` (an output edge just
        past half its segment), ``tests/test_loop.py`` (τ_loop against a hand calculation through
        ``loop.analyse``), ``tests/test_sidecar.py`` (decision fractions of 0.999, 1 and 1.5).
+   * - B5
+     - At ff_n40C_1v95 a high phase of 2.5·τ_loop (95 ps) is shorter than the slave needs to follow the master
+       at all. Even a clean capture of new data, 804 ps before the edge, left the slave at the old value, so the
+       slave's search had no bracket. At 3·τ_loop both edges were captured.
+     - high
+     - The high phase is 3·τ_loop, the top of the plan's range, at every corner. A corner where the bracket's
+       new end still leaves the slave at the old value stops with the cell, corner, loop and data edge named.
+     - The slave runs at ff_n40C_1v95 in ``reports/metastability-dfxtp_1-ff_n40C_1v95.md``.
+   * - B6
+     - The slave's s0 moves with the high phase, because the master has partly resolved when the slave closes
+       (s0 of 156 ps for the slave against 76 ps for the master with rising data at tt_025C_1v80). With H
+       rounded to six digits in the sidecar (a change of 0.2 fs), runs 1.6e-17 s from the written s0 gave a
+       slope of 48.9 ps against the fitted 70.3 ps.
+     - medium
+     - The sidecar gives the high phase with every digit, as it gives s0.
+     - The slave hand calculation in ``tests/test_dfxtp_metastability.py``, which failed with the rounded phase.
+   * - B7
+     - The master's and the slave's loop netlists were written to one file, ``build/netlists/CELL.loop.spice``,
+       so two loop analyses running at once could read each other's ports.
+     - high
+     - Each loop netlist is named by the SHA-256 of its content and never rewritten.
+     - ``tests/test_loop.py`` (two loops' netlists side by side).
+   * - B8
+     - The balance search halved its bracket 42 times from ±1.14 ns to 1e-21 s, for the master, the slave and
+       the bench alike, which the CI budget could not carry with the slave added.
+     - low
+     - Once two runs on one side have a t_res, the search places s0 from them with τ_loop and steps a quarter of
+       the distance past it. The closing bracket and the 1e-21 s limit are unchanged.
+     - ``tests/test_bisect.py`` (unequal windows on the two sides in both orders, τ 5% off either way, a hand
+       calculation of one estimate, runs without t_res). The sample's balance searches took 22 to 29 steps.
 
 Planted faults
 --------------

@@ -66,8 +66,12 @@ corner's normalised driver waveform, at the centre of the constraint grid (500 p
 with the smallest load of the delay grid on Q. The maximum step is τ_loop/40, reltol is 1e-4, and vntol and abstol
 keep their defaults.
 
-The bisection starts from a bracket of ±(half of both edges plus 10·τ_loop) and changes nothing but the data
-source's breakpoints between runs. The sweep then takes 16 runs on each side of s0, at offsets 10^−11 s to
+The balance search starts from a bracket of ±(half of both edges plus 10·τ_loop) and changes nothing but the data
+source's breakpoints between runs. It closes the bracket to 1e-21 s. Once two runs on one side have a t_res, the law
+t_res = c − τ·ln|s − s0| with τ = τ_loop places s0 from those two alone, and the next run goes a quarter of the
+distance past that estimate, so that it lands on the other side and both ends of the bracket close in. Where that
+point does not fall inside the bracket, the step halves it. On dfxtp_1 at tt_025C_1v80 this takes 22 to 29 steps
+where halving takes 42. The sweep then takes 16 runs on each side of s0, at offsets 10^−11 s to
 10^−18.5 s in half decades. The fit uses the points from 2τ above t_nom down to the first run whose slope against
 ln(1/Δ) leaves the running median of the slopes so far by more than 20%, which marks numerical noise.
 
@@ -76,6 +80,29 @@ extrapolated about 7τ back from the centre of the fit.
 
 Each edge's τ must lie within 5% of τ_loop. An edge that misses is left out of the sidecar, which names it under
 ``left_out`` with its error, and out of the Liberty comment, and it stands in ``signoff/pending``.
+
+The slave loop
+--------------
+
+The MTBF checker adds the time that each loop spends over its own τ, so the slave's τ is measured by transient
+too. The master is made metastable as above, but CLK rises with the grid's fastest slew (10 ps) and falls again a
+high phase H = 3·τ_loop later, while the master is still hovering. The slave closes on that fall with an imbalance
+that the master has grown by about exp(H/τ) since the rising edge. Runs are decided and timed on the slave's own
+nodes (``a_891_413``, which follows D, and ``a_1059_315``), with t_res counted from the CLK fall.
+
+H is a compromise. A long high phase leaves the slave a window too small for the search: with the nominal 500 ps
+slews H is at least 833 ps and the slave's window at ff_n40C_1v95 falls to about 3e-21 s. A short one leaves the
+slave no time to follow the master: at ff_n40C_1v95, with 2.5·τ_loop (95 ps), even a clean capture of new data
+left the slave at the old value, and at 3·τ_loop it was captured. With 3·τ_loop both corners that we ran work.
+
+The slave's balance point is searched as the master's, and it lies tens of picoseconds of skew from the master's
+(156 ps against 76 ps with rising data at tt_025C_1v80), because the master has partly resolved by the time the slave
+closes. s0 then moves with H, so the sidecar gives H with every digit. The sweep takes 8 runs on each side, at the
+decades 10^−11 s to 10^−18 s scaled by exp(−H/τ_loop). A high phase that would push the deepest offset below
+1e-20 s (ten bisection brackets) is refused with the cell, corner and loop named. No clock-to-Q marks a clean
+capture here, so the fit starts at the first offset whose t_res lies 2τ past that of the shallowest run, and
+runs down to the first noisy point as the master's does. The step is proven at τ_loop/80 with the same 0.15%, and the
+slave's τ must lie within 5% of the slave's own τ_loop, or that edge is left out of the slave's part of the sidecar.
 
 Why the loop and not the output
 -------------------------------

@@ -2,11 +2,13 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 from typing import Callable
 
-MAX_HALVINGS = 60
+MAX_STEPS = 60
 MIN_BRACKET = 1e-21
+OVERSHOOT = 0.25
 
 
 class Unresolved(RuntimeError):
@@ -22,18 +24,38 @@ class Balance:
     s0: float
     s_old: float
     s_new: float
-    halvings: int
+    steps: int
     runs: list[tuple[float, str]] = field(default_factory=list)
 
 
-def balance(decide: Callable[[float], str], s_old: float, s_new: float, max_halvings: int = MAX_HALVINGS,
-            min_bracket: float = MIN_BRACKET) -> Balance:
-    """Halve the bracket between the last old and the first new decision until it is below min_bracket."""
+def estimate(runs: list[tuple[float, float]], tau: float) -> float | None:
+    """s0 from two decided runs on one side of it, (skew, t_res) each, with t_res = c - τ·ln|skew - s0|."""
+    (s1, t1), (s2, t2) = runs
+    ratio = math.exp((t1 - t2) / tau)
+    if not math.isfinite(ratio) or ratio == 1 or s1 == s2:
+        return None
+    return (s2 - ratio * s1) / (1 - ratio)
+
+
+def balance(decide: Callable[[float], object], s_old: float, s_new: float, max_steps: int = MAX_STEPS,
+            min_bracket: float = MIN_BRACKET, tau: float | None = None) -> Balance:
+    """Narrow the bracket between the last old and the first new decision until it is below min_bracket.
+
+    decide gives the decision, or with tau a run with decision and t_res. Without tau every step halves the
+    bracket. With tau a step goes past the s0 that the two runs nearest the other end give on one side, by a
+    quarter of the distance from the nearer of them, so that it lands on the other side. A step halves
+    wherever that point does not lie inside the bracket.
+    """
     runs = []
+    timed: dict[str, list[tuple[float, float]]] = {"old": [], "new": []}
 
     def judged(skew: float) -> str:
-        decision = decide(skew)
+        result = decide(skew)
+        decision = result if isinstance(result, str) else result.decision
         runs.append((skew, decision))
+        t_res = None if isinstance(result, str) else result.t_res
+        if decision in timed and t_res is not None:
+            timed[decision].append((skew, t_res))
         return decision
 
     for skew, expected in ((s_old, "old"), (s_new, "new")):
@@ -41,22 +63,45 @@ def balance(decide: Callable[[float], str], s_old: float, s_new: float, max_halv
         if decision != expected:
             raise Unresolved(f"bracket end {skew!r} s gave {decision}, not {expected}", [s for s, d in runs if d == "unresolved"])
 
-    halvings = 0
+    steps = 0
     while abs(s_new - s_old) >= min_bracket:
-        if halvings == max_halvings:
-            raise Unresolved(f"bracket still {abs(s_new - s_old)!r} s wide after {max_halvings} halvings", [])
+        if steps == max_steps:
+            raise Unresolved(f"bracket still {abs(s_new - s_old)!r} s wide after {max_steps} steps", [])
         middle = 0.5 * (s_old + s_new)
         if middle in (s_old, s_new):
             raise Unresolved(f"bracket [{s_old!r}, {s_new!r}] s can't be halved in double precision", [])
-        decision = judged(middle)
-        halvings += 1
+        jump = None if tau is None else _jump(timed, s_old, s_new, tau)
+        trial = middle if jump is None else jump
+        decision = judged(trial)
+        steps += 1
         if decision == "old":
-            s_old = middle
+            s_old = trial
         elif decision == "new":
-            s_new = middle
+            s_new = trial
         else:
-            raise Unresolved(f"skew {middle!r} s stayed unresolved, so it can't close the bracket", [middle])
-    return Balance(0.5 * (s_old + s_new), s_old, s_new, halvings, runs)
+            raise Unresolved(f"skew {trial!r} s stayed unresolved, so it can't close the bracket", [trial])
+    return Balance(0.5 * (s_old + s_new), s_old, s_new, steps, runs)
+
+
+def _jump(timed: dict, s_old: float, s_new: float, tau: float) -> float | None:
+    low, high = min(s_old, s_new), max(s_old, s_new)
+    best = None
+    for side, other in (("old", s_new), ("new", s_old)):
+        if len(timed[side]) < 2:
+            continue
+        nearest = sorted(timed[side], key=lambda run: abs(run[0] - other))[:2]
+        found = estimate(nearest, tau)
+        if found is None:
+            continue
+        near = min((run[0] for run in nearest), key=lambda skew: abs(skew - found))
+        if best is None or abs(near - found) < best[0]:
+            best = (abs(near - found), found, near)
+    if best is None:
+        return None
+    _, found, near = best
+    trial = found + OVERSHOOT * (found - near)
+    span = high - low
+    return trial if low + 1e-3 * span < trial < high - 1e-3 * span else None
 
 
 def root_search(evaluate: Callable[[float], float | None], s_pass: float, s_fail: float, tolerance: float,

@@ -11,7 +11,7 @@ from pamet.cellmodel import Arc, CellModel, Pin
 from pamet.corners import corner as corner_named
 from pamet.files import write_atomic
 from pamet.measure import DECISION_FRACTION, RELTOL, Bench, Timing
-from pamet.metastable import EdgeResult, characterise_edge
+from pamet.metastable import EdgeResult, SlaveResult, characterise_edge, characterise_slave
 from pamet.tables import Table
 
 STEP_FRACTION = 1 / 40
@@ -32,6 +32,13 @@ class Context:
     timing: Timing
     layout: nldm.Plan
     degrade_pct: float
+    slave_timing: Timing | None = None
+    slave_tau_loop: float | None = None
+
+
+def slave_timing(timing: Timing, clock_slews: tuple[float, ...], fraction: float) -> Timing:
+    """The slave's runs: the grid's fastest clock edge, so the high phase can be short, and the data slew as given."""
+    return Timing(timing.tau_loop, min(clock_slews), timing.data_slew_ns, timing.load_pf, fraction)
 
 
 def _job(item):
@@ -42,6 +49,11 @@ def _job(item):
         timing = Timing(context.timing.tau_loop, context.timing.clock_slew_ns, context.timing.data_slew_ns,
                         context.timing.load_pf, fraction)
         return characterise_edge(context.bench, timing, edge)
+    if kind == "slave":
+        _, edge, fraction = job
+        timing = Timing(context.slave_timing.tau_loop, context.slave_timing.clock_slew_ns,
+                        context.slave_timing.data_slew_ns, context.slave_timing.load_pf, fraction)
+        return characterise_slave(context.bench, timing, edge, context.slave_tau_loop)
     if kind in ("setup", "hold"):
         _, edge, clock_slew, data_slew, fraction = job
         return constraints.search(context.bench, context.timing, kind, edge, clock_slew, data_slew, context.degrade_pct,
@@ -92,16 +104,18 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
 
     # loop and nominal conditions
     master = loop.analyse(bench, "loop")
-    slave = loop.analyse(bench, "slave") if "slave" in info and not sidecar_only else None
+    slave = loop.analyse(bench, "slave")
     timing = Timing(master.tau_loop, _middle(setup.index_1), _middle(setup.index_2), delay.index_2[0], STEP_FRACTION)
     layout = None if sidecar_only else nldm.plan(bench, master.tau_loop, delay.index_1, delay.index_2,
                                                  timing.data_slew_ns)
-    context = Context(bench, timing, layout, degrade)
+    context = Context(bench, timing, layout, degrade, slave_timing(timing, setup.index_1, STEP_FRACTION),
+                      slave.tau_loop)
 
     # the constraint step is proven at the grid centre only
     centre = (timing.clock_slew_ns, timing.data_slew_ns)
     constraint_steps = (constraints.STEP_FRACTION, constraints.STEP_FRACTION / 2)
-    work = [("edge", edge, fraction) for fraction in (STEP_FRACTION, STEP_FRACTION / 2) for edge in EDGES]
+    work = [(kind, edge, fraction) for kind in ("edge", "slave") for fraction in (STEP_FRACTION, STEP_FRACTION / 2)
+            for edge in EDGES]
     if not sidecar_only:
         work += [(kind, edge, c, d, constraint_steps[0]) for kind in ("setup", "hold") for edge in EDGES
                  for c in setup.index_1 for d in setup.index_2]
@@ -115,6 +129,11 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
     convergence = _convergence(edges, halves)
     if not all(row["holds"] for row in convergence):
         raise CharacteriseError(f"{cell} at {corner_name}: the step does not hold τ and Tw against half of it: {convergence}")
+    slaves = {edge: results[("slave", edge, STEP_FRACTION)] for edge in EDGES}
+    slave_convergence = slave_steps_hold(slaves, {edge: results[("slave", edge, STEP_FRACTION / 2)] for edge in EDGES})
+    if not all(row["holds"] for row in slave_convergence):
+        raise CharacteriseError(f"{cell} at {corner_name}: the step does not hold the slave loop's τ against half of it: "
+                                f"{slave_convergence}")
 
     constraint_convergence = []
     if not sidecar_only:
@@ -127,17 +146,19 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
                                     f"against half of it: {constraint_convergence}")
 
     agreement = {edge: tau_loop_error(result.fit.tau, master.tau_loop) for edge, result in edges.items()}
-    model = None if sidecar_only else _model(bench, context, delay, setup, results, agreement)
+    slave_agreement = {edge: tau_loop_error(result.fit.tau, slave.tau_loop) for edge, result in slaves.items()}
+    model = None if sidecar_only else _model(bench, context, delay, setup, results, agreement, slave_agreement)
     data = _sidecar(bench, timing, master, edges, agreement, generator)
+    data["slave"] = _slave_sidecar(bench, slave, slaves, slave_agreement)
     if sidecar_only:
         return Outcome(None, data, None)
     record = {"cell": cell, "corner": corner_name, "command": generator, "commit": report.commit(),
               "loop": asdict(master), "slave": asdict(slave) if slave else None,
-              "timing": asdict(timing), "convergence": convergence,
+              "timing": asdict(timing), "convergence": convergence, "slave_convergence": slave_convergence,
               "constraint_convergence": constraint_convergence,
               "constraints": [asdict(results[job]) for job in work
                               if job[0] in ("setup", "hold") and job[4] == constraint_steps[0]],
-              "runs": {edge: {"balance_runs": len(result.balance.runs), "halvings": result.balance.halvings,
+              "runs": {edge: {"balance_runs": len(result.balance.runs), "balance_steps": result.balance.steps,
                               "sweep": [asdict(run) for run in result.sweep]}
                        for edge, result in edges.items()},
               "sides": {edge: {"t_nom_ps": result.t_nom / PS, "offset_ps": result.fit.offset / PS,
@@ -148,7 +169,16 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
                                "tau_loop_error": agreement[edge],
                                "q_excursion_v": result.q_excursion,
                                "q_excursion_delta_ps": result.q_excursion_delta / PS}
-                        for edge, result in edges.items()}}
+                        for edge, result in edges.items()},
+              "slave_runs": {edge: {"high_phase_ps": result.high_phase / PS,
+                                    "clock_slew_ns": result.timing.clock_slew_ns,
+                                    "balance_runs": len(result.balance.runs), "balance_steps": result.balance.steps,
+                                    "sweep": [asdict(run) for run in result.sweep]}
+                             for edge, result in slaves.items()},
+              "slave_sides": {edge: {"tau_ps": result.fit.tau / PS, "new_tau_ps": result.fit.new.tau / PS,
+                                     "old_tau_ps": result.fit.old.tau / PS, "start_ps": result.fit.start / PS,
+                                     "tau_loop_error": slave_agreement[edge]}
+                              for edge, result in slaves.items()}}
     return Outcome(model, data, record)
 
 
@@ -170,6 +200,18 @@ def constraint_steps_hold(pairs: dict) -> list[dict]:
     return rows
 
 
+def slave_steps_hold(full: dict[str, SlaveResult], half: dict[str, SlaveResult]) -> list[dict]:
+    """The slave's τ at the step and at half of it must agree as the master's do."""
+    rows = []
+    for edge in EDGES:
+        change = abs(full[edge].fit.tau - half[edge].fit.tau) / half[edge].fit.tau
+        rows.append({"edge": edge, "max_step_ps": full[edge].timing.max_step / PS,
+                     "tau_ps": full[edge].fit.tau / PS, "tau_half_ps": half[edge].fit.tau / PS, "tau_change": change,
+                     "s0_ps": full[edge].balance.s0 / PS, "s0_half_ps": half[edge].balance.s0 / PS,
+                     "holds": bool(change <= TAU_AGREEMENT)})
+    return rows
+
+
 def _convergence(edges: dict[str, EdgeResult], halves: dict[str, EdgeResult]) -> list[dict]:
     rows = []
     for edge in EDGES:
@@ -184,7 +226,8 @@ def _convergence(edges: dict[str, EdgeResult], halves: dict[str, EdgeResult]) ->
     return rows
 
 
-def _model(bench: Bench, context: Context, delay, setup, results, agreement: dict[str, float]) -> CellModel:
+def _model(bench: Bench, context: Context, delay, setup, results, agreement: dict[str, float],
+           slave_agreement: dict[str, float]) -> CellModel:
     info = bench.info
     scale = bench.conventions.time_scale
     clock, data, output = info["clock"], info["data"], info["output"]
@@ -219,18 +262,21 @@ def _model(bench: Bench, context: Context, delay, setup, results, agreement: dic
     notes = ["Every value is measured directly with ngspice on the netlist that signoff extract writes.",
              f"Setup and hold: skew at which clock-to-output is pushed out by {context.degrade_pct:g}% over a clean capture.",
              "Classes: clock-to-output measured, setup measured, hold measured."]
-    notes += sidecar_notes(agreement)
+    notes += sidecar_notes(agreement, slave_agreement)
     return CellModel(bench.cell, bench.corner.name, kit.cell_area(bench.cell), pins, dict(info["ff"]), arcs, notes)
 
 
-def sidecar_notes(agreement: dict[str, float]) -> list[str]:
-    """The Liberty comment on the sidecar: which data edges it writes, and why any is left out."""
-    written = [edge for edge in EDGES if sidecar.agrees(agreement[edge])]
-    notes = ["Metastability sidecar: measured tau and Tw of data edges " + (" and ".join(written) or "none") + "."]
-    for edge in EDGES:
-        if edge not in written:
-            notes.append(f"Metastability sidecar: data edge {edge} left out, its tau is "
-                         f"{100 * agreement[edge]:+.2f}% from the loop's tau_loop.")
+def sidecar_notes(agreement: dict[str, float], slave_agreement: dict[str, float]) -> list[str]:
+    """The Liberty comment on the sidecar: which data edges it writes for each loop, and why any is left out."""
+    notes = []
+    for loop_name, errors, what in (("master", agreement, "tau and Tw"), ("slave", slave_agreement, "tau")):
+        written = [edge for edge in EDGES if sidecar.agrees(errors[edge])]
+        notes.append(f"Metastability sidecar: measured {what} of the {loop_name} loop for data edges "
+                     + (" and ".join(written) or "none") + ".")
+        for edge in EDGES:
+            if edge not in written:
+                notes.append(f"Metastability sidecar: {loop_name} loop, data edge {edge} left out, its tau is "
+                             f"{100 * errors[edge]:+.2f}% from the loop's tau_loop.")
     return notes
 
 
@@ -294,6 +340,47 @@ def _sidecar(bench: Bench, timing: Timing, master: loop.LoopPoint, edges: dict[s
         "edges": record,
         "left_out": left_out,
     }
+
+
+def _slave_sidecar(bench: Bench, slave: loop.LoopPoint, results: dict[str, SlaveResult],
+                   agreement: dict[str, float]) -> dict:
+    info = bench.info
+
+    def ps(value: float) -> float:
+        return float(f"{value / PS:.6g}")
+
+    def side(fitted: fit.SideFit) -> dict:
+        return {"tau_ps": ps(fitted.tau), "points": fitted.points, "residual_ps": ps(fitted.residual),
+                "shallow_ps": ps(max(fitted.deltas)), "deep_ps": ps(min(fitted.deltas))}
+
+    record, left_out = {}, {}
+    for edge, result in results.items():
+        error = agreement[edge]
+        if not sidecar.agrees(error):
+            left_out[edge] = {"tau_ps": ps(result.fit.tau), "tau_loop_error": error,
+                              "reason": f"tau is {100 * error:+.2f}% from the slave's tau_loop, past "
+                                        f"{100 * sidecar.TAU_LOOP_AGREEMENT:g}%"}
+            continue
+        new, old = side(result.fit.new), side(result.fit.old)
+        record[edge] = {"s0_ps": result.balance.s0 / PS,
+                        "tau_ps": (new["tau_ps"] + old["tau_ps"]) / 2,
+                        "tau_difference_ps": new["tau_ps"] - old["tau_ps"],
+                        "tau_loop_error": error,
+                        "source": "measured",
+                        "new": new,
+                        "old": old,
+                        "unresolved": [{"skew_ps": ps(skew)} for skew in result.unresolved]}
+    # the slave's s0 moves with the high phase, so the phase keeps every digit as s0 does
+    any_result = next(iter(results.values()))
+    closing = "fall" if info["closing_edge"] == "rise" else "rise"
+    return {"loop": slave.loop,
+            "closing_edge": f"{info['clock']} {closing}",
+            "tau_loop_ps": ps(slave.tau_loop),
+            "tau_r_ps": ps(slave.tau_r),
+            "high_phase_ps": any_result.high_phase / PS,
+            "clock_slew_ps": ps(any_result.timing.clock_slew_ns * bench.conventions.time_scale),
+            "edges": record,
+            "left_out": left_out}
 
 
 def write(outcome: Outcome, folder: Path, records: Path, generator: str) -> list[Path]:

@@ -33,7 +33,7 @@ def _tau_bench(arguments) -> int:
     from pamet import tau_bench
 
     lines = tau_bench.run_from_signoff(arguments.cell, Path(arguments.sidecar) if arguments.sidecar else None,
-                                       arguments.jobs)
+                                       arguments.jobs, "slave" if arguments.slave else "master")
     print("\n".join(lines))
     return 0
 
@@ -67,6 +67,7 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("cell")
     command.add_argument("--sidecar", default=None, help="default: build/lib/CORNER/CELL.metastability.json")
     command.add_argument("--jobs", type=int, default=None)
+    command.add_argument("--slave", action="store_true", help="the slave loop's τ instead of the master's τ and Tw")
     command.set_defaults(run=_tau_bench)
 
     command = commands.add_parser("report", help="short reports from the characterisation records")

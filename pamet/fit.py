@@ -137,6 +137,33 @@ class EdgeFit:
         return self.new.tau - self.old.tau
 
 
+def _both_sides(new_deltas, new_tres, old_deltas, old_tres, marks, floor: float, what: str, shift_at, t_nom: float):
+    """Fit both sides from the largest offset whose mark lies 2τ above floor, iterating τ until the points settle.
+
+    Gives τ, the first offset's index, the two masks and the two side fits.
+    """
+    slopes = _slopes(new_deltas, new_tres)
+    if len(slopes) == 0:
+        raise FitError("a fit needs more than one point")
+    tau = float(np.median(slopes[len(slopes) // 2:]))
+
+    chosen = None
+    for _ in range(10):
+        above = np.flatnonzero(marks >= floor + 2 * tau)
+        if len(above) == 0:
+            raise FitError(f"no {what}")
+        first = int(above[0])
+        masks = (_fit_range(new_deltas, new_tres, new_deltas[first]), _fit_range(old_deltas, old_tres, new_deltas[first]))
+        if chosen is not None and all(np.array_equal(a, b) for a, b in zip(masks, chosen)):
+            return tau, first, masks, new, old
+        chosen = masks
+        shift = shift_at(first)
+        new = side_fit(new_deltas[masks[0]], new_tres[masks[0]], shift, t_nom, tau)
+        old = side_fit(old_deltas[masks[1]], old_tres[masks[1]], shift, t_nom, tau)
+        tau = 0.5 * (new.tau + old.tau)
+    raise FitError("point selection did not settle")
+
+
 def fit_edge(new_deltas, new_cq, new_tres, old_deltas, old_tres, t_nom: float) -> EdgeFit:
     """τ and Tw of one data edge from the loop's resolution times on both sides of s0.
 
@@ -146,26 +173,33 @@ def fit_edge(new_deltas, new_cq, new_tres, old_deltas, old_tres, t_nom: float) -
     """
     new_deltas, new_cq, new_tres = _ordered(new_deltas, new_cq, new_tres)
     old_deltas, old_tres = _ordered(old_deltas, old_tres)
-    slopes = _slopes(new_deltas, new_tres)
-    if len(slopes) == 0:
-        raise FitError("a fit needs more than one point")
-    tau = float(np.median(slopes[len(slopes) // 2:]))
+    tau, first, masks, new, old = _both_sides(new_deltas, new_tres, old_deltas, old_tres, new_cq, t_nom,
+                                              "clock-to-output lies 2τ above t_nom",
+                                              lambda k: float(new_cq[k] - new_tres[k]), t_nom)
+    offset = float(new_cq[first] - new_tres[first])
+    clock_to_q = side_fit(new_deltas[masks[0]], new_cq[masks[0]], 0.0, t_nom, tau)
+    return EdgeFit(tau, new.tw + old.tw, t_nom, offset, float(new_deltas[first]), new, old, clock_to_q)
 
-    chosen = None
-    for _ in range(10):
-        above = np.flatnonzero(new_cq >= t_nom + 2 * tau)
-        if len(above) == 0:
-            raise FitError("no clock-to-output lies 2τ above t_nom")
-        start = new_deltas[above[0]]
-        masks = (_fit_range(new_deltas, new_tres, start), _fit_range(old_deltas, old_tres, start))
-        if chosen is not None and all(np.array_equal(a, b) for a, b in zip(masks, chosen)):
-            break
-        chosen = masks
-        offset = float(new_cq[above[0]] - new_tres[above[0]])
-        new = side_fit(new_deltas[masks[0]], new_tres[masks[0]], offset, t_nom, tau)
-        old = side_fit(old_deltas[masks[1]], old_tres[masks[1]], offset, t_nom, tau)
-        tau = 0.5 * (new.tau + old.tau)
-    else:
-        raise FitError("point selection did not settle")
-    clock_to_q = side_fit(new_deltas[chosen[0]], new_cq[chosen[0]], 0.0, t_nom, tau)
-    return EdgeFit(tau, new.tw + old.tw, t_nom, offset, float(start), new, old, clock_to_q)
+
+@dataclass(frozen=True)
+class LoopFit:
+    tau: float
+    start: float
+    new: SideFit
+    old: SideFit
+
+
+def loop_fit(new_deltas, new_tres, old_deltas, old_tres) -> LoopFit:
+    """τ of a loop from its own resolution times on both sides of s0, where no output edge marks a clean capture.
+
+    The fit starts at the largest offset whose t_res on the new side lies 2τ above that of the shallowest run,
+    and runs on each side down to the first noisy point.
+    """
+    new_deltas, new_tres = _ordered(new_deltas, new_tres)
+    old_deltas, old_tres = _ordered(old_deltas, old_tres)
+    if len(new_deltas) < 2:
+        raise FitError("a fit needs more than one point")
+    tau, first, _, new, old = _both_sides(new_deltas, new_tres, old_deltas, old_tres, new_tres, float(new_tres[0]),
+                                          "resolution time lies 2τ above that of the shallowest run",
+                                          lambda k: 0.0, 0.0)
+    return LoopFit(tau, float(new_deltas[first]), new, old)

@@ -126,9 +126,14 @@ def _timeline(bench: Bench, timing: Timing, lead: float | None):
 
 
 def skew_deck(bench: Bench, timing: Timing, capture: str, data: list[tuple[float, bool]], lead: float | None = None,
-              window: float | None = None, purpose: str = "metastable") -> tuple[str, float]:
+              window: float | None = None, purpose: str = "metastable",
+              high_phase: float | None = None) -> tuple[str, float]:
     """An earlier edge stores the old value, then data makes its edges (offsets from the closing edge, s) and the
-    loop captures the value named by capture ("rise" for new data high)."""
+    loop captures the value named by capture ("rise" for new data high).
+
+    With high_phase the clock turns back that long after the closing edge, and the slave loop is decided and
+    timed from that second edge, which the deck's reference time then is.
+    """
     info = bench.info
     closing_rise = info["closing_edge"] == "rise"
     rising = capture == "rise"
@@ -138,29 +143,35 @@ def skew_deck(bench: Bench, timing: Timing, capture: str, data: list[tuple[float
         raise MeasureError(f"data at {data[0][0]!r} s from the edge runs into the preset edge; give a longer lead")
 
     conventions = bench.conventions
-    clock = waveform(conventions, bench.vdd, not closing_rise, [
-        Edge(preset, closing_rise, timing.clock_slew_ns),
-        Edge(reopen, not closing_rise, timing.clock_slew_ns),
-        Edge(closing, closing_rise, timing.clock_slew_ns)])
+    clock_edges = [Edge(preset, closing_rise, timing.clock_slew_ns),
+                   Edge(reopen, not closing_rise, timing.clock_slew_ns),
+                   Edge(closing, closing_rise, timing.clock_slew_ns)]
+    loop, reference = info["loop"], closing
+    if high_phase is not None:
+        if "slave" not in info:
+            raise MeasureError(f"{bench.cell} has no slave loop")
+        loop, reference = info["slave"], closing + high_phase
+        clock_edges.append(Edge(reference, not closing_rise, timing.clock_slew_ns))
+    clock = waveform(conventions, bench.vdd, not closing_rise, clock_edges)
     data_wave = waveform(conventions, bench.vdd, not data[0][1],
                          [Edge(closing + offset, up, timing.data_slew_ns) for offset, up in data])
 
     key = "output_threshold_pct_rise" if rising else "output_threshold_pct_fall"
-    loop = info["loop"]
     true_node, complement_node = (loop["true"], loop["complement"]) if rising else (loop["complement"], loop["true"])
-    window_end = closing + (window if window is not None else timing.window)
+    window_end = reference + (window if window is not None else timing.window)
     deck = sim.render("skew.sp", **bench.deck_values(
         edge=capture, purpose=purpose, clock_pwl=sim.pwl(clock), data_pwl=sim.pwl(data_wave),
         load=timing.load_pf * 1e-12, max_step=timing.max_step, stop=window_end + 2 * timing.max_step,
         window_end=window_end, true_node=true_node, complement_node=complement_node,
         half=RESOLVED_FRACTION * bench.vdd, output_level=bench.conventions.thresholds[key] / 100 * bench.vdd,
-        output_direction="RISE" if rising else "FALL", edge_time=closing))
-    return deck, closing
+        output_direction="RISE" if rising else "FALL", edge_time=reference))
+    return deck, reference
 
 
 def transient(bench: Bench, timing: Timing, capture: str, data: list[tuple[float, bool]], skew: float,
-              lead: float | None = None, window: float | None = None, purpose: str = "metastable") -> SkewRun:
-    deck, closing = skew_deck(bench, timing, capture, data, lead, window, purpose)
+              lead: float | None = None, window: float | None = None, purpose: str = "metastable",
+              high_phase: float | None = None) -> SkewRun:
+    deck, closing = skew_deck(bench, timing, capture, data, lead, window, purpose, high_phase)
     result = sim.run(deck, needs=("vd_end", "q_high", "q_low"))
     vd_end = result.value("vd_end")
     decision = decide(vd_end, bench.vdd)
@@ -183,6 +194,12 @@ def skew_run(bench: Bench, timing: Timing, edge: str, skew: float, lead: float |
              window: float | None = None, purpose: str = "metastable") -> SkewRun:
     """Data moves from the old to the new value (edge "rise" is new data high) skew before the closing edge."""
     return transient(bench, timing, edge, [(-skew, edge == "rise")], skew, lead, window, purpose)
+
+
+def slave_run(bench: Bench, timing: Timing, edge: str, skew: float, high_phase: float,
+              lead: float | None = None) -> SkewRun:
+    """As skew_run, with the clock reopening high_phase after the closing edge; decided and timed on the slave."""
+    return transient(bench, timing, edge, [(-skew, edge == "rise")], skew, lead, purpose="slave", high_phase=high_phase)
 
 
 def hold_run(bench: Bench, timing: Timing, edge: str, hold: float, clean: float, lead: float | None = None,

@@ -2,15 +2,23 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 from pamet import fit
-from pamet.bisect import Balance, Unresolved, balance
-from pamet.measure import Bench, MeasureError, SkewRun, Timing, skew_run
+from pamet.bisect import MIN_BRACKET, Balance, Unresolved, balance
+from pamet.measure import Bench, MeasureError, SkewRun, Timing, skew_run, slave_run
 from pamet.stimulus import edge_length
 
 # half-decade offsets from the balance point, 10 ps down to 0.32 as
 SWEEP_EXPONENTS = tuple(k / 2 for k in range(22, 38))
+
+# The slave closes a high phase after the master, which has grown the skew's imbalance by exp(H/τ) by then,
+# so its offsets are the decades 10 ps to 1 as scaled down by that factor, and none may fall below ten
+# bisection brackets.
+HIGH_PHASE_TAUS = 3
+SLAVE_EXPONENTS = tuple(range(11, 19))
+SLAVE_FLOOR = 10 * MIN_BRACKET
 
 
 @dataclass(frozen=True)
@@ -74,24 +82,12 @@ def lead_for(bench: Bench, timing: Timing, skew: float) -> float | None:
 
 def characterise_edge(bench: Bench, timing: Timing, edge: str) -> EdgeResult:
     s_old, s_new = bracket(bench, timing)
-    found = balance(lambda skew: skew_run(bench, timing, edge, skew).decision, s_old, s_new)
+    found = balance(lambda skew: skew_run(bench, timing, edge, skew), s_old, s_new, tau=timing.tau_loop)
     t_nom, nominal_runs = nominal(bench, timing, edge, found.s0)
 
-    sweep = []
-    unresolved = [skew for skew, decision in found.runs if decision == "unresolved"]
-    for exponent in SWEEP_EXPONENTS:
-        delta = 10 ** -exponent
-        for skew, side in ((found.s0 + delta, "new"), (found.s0 - delta, "old")):
-            run = skew_run(bench, timing, edge, skew)
-            if run.decision == "unresolved":
-                unresolved.append(skew)
-            elif run.decision != side:
-                raise Unresolved(f"{bench.cell} {edge}: skew {skew!r} s gave {run.decision} on the {side} side of s0", [skew])
-            sweep.append(run)
-
-    new = [run for run in sweep if run.skew > found.s0 and run.decision == "new"]
-    old = [run for run in sweep if run.skew < found.s0 and run.decision == "old"]
-    if any(run.t_cq is None or run.t_res is None for run in new) or any(run.t_res is None for run in old):
+    sweep, new, old, unresolved = _sweep(lambda skew: skew_run(bench, timing, edge, skew), found,
+                                         [10 ** -exponent for exponent in SWEEP_EXPONENTS], f"{bench.cell} {edge}")
+    if any(run.t_cq is None for run in new):
         raise MeasureError(f"{bench.cell} {edge}: a decided sweep run has no resolution time")
     result = fit.fit_edge([run.skew - found.s0 for run in new], [run.t_cq for run in new], [run.t_res for run in new],
                           [found.s0 - run.skew for run in old], [run.t_res for run in old], t_nom)
@@ -101,9 +97,76 @@ def characterise_edge(bench: Bench, timing: Timing, edge: str) -> EdgeResult:
                       deepest.q_excursion, found.s0 - deepest.skew)
 
 
+def _sweep(run, found: Balance, offsets: list[float], where: str):
+    """Runs at each offset either side of s0: gives them all, the new and the old side's, and the unresolved skews."""
+    sweep = []
+    unresolved = [skew for skew, decision in found.runs if decision == "unresolved"]
+    for delta in offsets:
+        for skew, side in ((found.s0 + delta, "new"), (found.s0 - delta, "old")):
+            result = run(skew)
+            if result.decision == "unresolved":
+                unresolved.append(skew)
+            elif result.decision != side:
+                raise Unresolved(f"{where}: skew {skew!r} s gave {result.decision} on the {side} side of s0", [skew])
+            sweep.append(result)
+    new = [item for item in sweep if item.skew > found.s0 and item.decision == "new"]
+    old = [item for item in sweep if item.skew < found.s0 and item.decision == "old"]
+    if any(item.t_res is None for item in new + old):
+        raise MeasureError(f"{where}: a decided sweep run has no resolution time")
+    return sweep, new, old, unresolved
+
+
 def deepest_old(old: list[SkewRun], s0: float) -> SkewRun:
     """The run that kept the old value closest to s0, where the output drifts furthest while the loop hovers."""
     kept = [run for run in old if run.decision == "old" and run.skew < s0 and run.q_excursion is not None]
     if not kept:
         raise MeasureError("no sweep run kept the old value")
     return max(kept, key=lambda run: run.skew)
+
+
+@dataclass(frozen=True)
+class SlaveResult:
+    edge: str
+    timing: Timing
+    high_phase: float
+    balance: Balance
+    sweep: tuple[SkewRun, ...]
+    fit: fit.LoopFit
+    unresolved: tuple[float, ...]
+
+
+def slave_offsets(bench: Bench, timing: Timing, high_phase: float) -> list[float]:
+    """The slave's sweep offsets; a high phase that pushes the deepest below the floor is refused."""
+    scale = math.exp(-high_phase / timing.tau_loop)
+    offsets = [10.0 ** -exponent * scale for exponent in SLAVE_EXPONENTS]
+    if offsets[-1] < SLAVE_FLOOR:
+        raise MeasureError(f"{bench.cell} at {bench.corner.name}, slave loop: a high phase of {high_phase!r} s "
+                           f"({high_phase / timing.tau_loop:.3g} master τ_loop) scales the deepest sweep offset to "
+                           f"{offsets[-1]!r} s, below the floor of {SLAVE_FLOOR!r} s")
+    return offsets
+
+
+def characterise_slave(bench: Bench, timing: Timing, edge: str, slave_tau_loop: float,
+                       high_phase: float | None = None) -> SlaveResult:
+    """Balance point and sweep of the slave loop, with the master held metastable for a short high phase."""
+    if high_phase is None:
+        high_phase = HIGH_PHASE_TAUS * timing.tau_loop
+    offsets = slave_offsets(bench, timing, high_phase)
+    where = f"{bench.cell} at {bench.corner.name}, slave loop, data {edge}"
+
+    def run(skew: float) -> SkewRun:
+        return slave_run(bench, timing, edge, skew, high_phase, lead_for(bench, timing, skew))
+
+    s_old, s_new = bracket(bench, timing)
+    try:
+        found = balance(run, s_old, s_new, tau=slave_tau_loop)
+    except Unresolved as error:
+        raise Unresolved(f"{where}: {error}", error.skews) from None
+
+    sweep, new, old, unresolved = _sweep(run, found, offsets, where)
+    try:
+        fitted = fit.loop_fit([item.skew - found.s0 for item in new], [item.t_res for item in new],
+                              [found.s0 - item.skew for item in old], [item.t_res for item in old])
+    except fit.FitError as error:
+        raise MeasureError(f"{where}: {error}") from None
+    return SlaveResult(edge, timing, high_phase, found, tuple(sweep), fitted, tuple(unresolved))

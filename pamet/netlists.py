@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import hashlib
 import re
 from pathlib import Path
 
@@ -65,7 +66,10 @@ def loop_netlist(cell: str, nodes: tuple[str, str]) -> Path:
     opened = f".subckt {cell}__loop {header.group(2)} {' '.join(nodes)}"
     derived = text[:header.start()] + opened + text[header.end():]
     derived = re.sub(rf"^\.ends\s+{re.escape(cell)}\s*$", f".ends {cell}__loop", derived, flags=re.MULTILINE | re.IGNORECASE)
-    target = path.with_name(f"{cell}.loop.spice")
+
+    # named by content, so a file that a running deck includes never changes under its path
+    digest = hashlib.sha256(derived.encode()).hexdigest()[:16]
+    target = path.with_name(f"{cell}.loop.{digest}.spice")
     if not target.is_file() or target.read_text() != derived:
         write_atomic(target, derived)
     return target

@@ -57,6 +57,22 @@ def _metastability(record: dict) -> str:
         if point:
             lines.append(f"| {name} | {point['trip']:.4f} | {point['complement']:.4f} | {point['frequency'] / 1e9:.3f} | "
                          f"{point['tau_loop'] * 1e12:.2f} | {point['tau_r'] * 1e12:.2f} |")
+    if record.get("slave_sides"):
+        runs = record["slave_runs"]
+        first = runs["rise"]
+        lines += ["", "## Slave loop", "",
+                  f"The slave's τ is fitted on its own t_res, timed from the CLK fall that closes it. CLK rises with the "
+                  f"grid's fastest slew ({first['clock_slew_ns'] * 1000:g} ps) and falls {first['high_phase_ps']:.2f} ps "
+                  f"later, {first['high_phase_ps'] * 1e-12 / loop['tau_loop']:.3g} master τ_loop, while the master is still metastable. The sweep offsets are the decades "
+                  f"from 10 ps to 1 as scaled down by exp(−H/τ_loop).", "",
+                  "| data edge | s0 (ps) | τ (ps) | τ new, old (ps) | fit from (s) | τ against the slave's τ_loop | "
+                  "balance runs | all runs |", "|---|---|---|---|---|---|---|---|"]
+        for edge in ("rise", "fall"):
+            side = record["slave_sides"][edge]
+            row = next(row for row in record["slave_convergence"] if row["edge"] == edge)
+            lines.append(f"| {edge} | {row['s0_ps']:.3f} | {side['tau_ps']:.2f} | {side['new_tau_ps']:.2f}, "
+                         f"{side['old_tau_ps']:.2f} | {side['start_ps'] * 1e-12:.3g} | {100 * side['tau_loop_error']:+.2f}% | "
+                         f"{runs[edge]['balance_runs']} | {runs[edge]['balance_runs'] + len(runs[edge]['sweep'])} |")
     lines += ["", "## Step convergence", "",
               "The metastable runs use a maximum step of τ_loop/40. Each edge was characterised again at half that step, "
               "and τ must hold within 0.15% and Tw within 1%.", "",
@@ -66,6 +82,12 @@ def _metastability(record: dict) -> str:
         lines.append(f"| {row['edge']} | {row['max_step_ps']:.3f} | {row['tau_ps']:.3f} | {row['tau_half_ps']:.3f} | "
                      f"{100 * row['tau_change']:.4f}% | {row['tw_ps']:.4f} | {row['tw_half_ps']:.4f} | "
                      f"{100 * row['tw_change']:.4f}% | {'yes' if row['holds'] else 'no'} |")
+    if record.get("slave_convergence"):
+        lines += ["", "The slave's τ was measured again at half the step as well, and must hold within 0.15%.", "",
+                  "| data edge | step (ps) | slave τ (ps) | at half step (ps) | change | holds |", "|---|---|---|---|---|---|"]
+        for row in record["slave_convergence"]:
+            lines.append(f"| {row['edge']} | {row['max_step_ps']:.3f} | {row['tau_ps']:.3f} | {row['tau_half_ps']:.3f} | "
+                         f"{100 * row['tau_change']:.4f}% | {'yes' if row['holds'] else 'no'} |")
     lines += ["", "The setup and hold searches use a maximum step of τ_loop/10. At the grid centre each was searched again "
               "at half that step, and each value must hold within 0.2 ps.", "",
               "| constraint | data edge | step (ps) | value (ps) | at half step (ps) | change (ps) | holds |",

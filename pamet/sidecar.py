@@ -10,7 +10,7 @@ from pathlib import Path
 from pamet.files import write_atomic
 
 SCHEMA = "pamet-metastability"
-VERSION = 2
+VERSION = 3
 SUFFIX = ".metastability.json"
 
 TAU_LOOP_AGREEMENT = 0.05
@@ -154,6 +154,36 @@ _SETTINGS = {
     "load_ff": _not_negative,
 }
 
+_SLAVE_SIDE = {
+    "tau_ps": _not_negative,
+    "points": _count,
+    "residual_ps": _not_negative,
+    "shallow_ps": _positive,
+    "deep_ps": _positive,
+}
+
+_SLAVE_EDGE = {
+    "s0_ps": _number,
+    "tau_ps": _not_negative,
+    "tau_difference_ps": _number,
+    "tau_loop_error": _number,
+    "source": _choice(*SOURCES),
+    "new": _SLAVE_SIDE,
+    "old": _SLAVE_SIDE,
+    "unresolved": _records({"skew_ps": _number}),
+}
+
+_SLAVE = {
+    "loop": _text,
+    "closing_edge": _closing_edge,
+    "tau_loop_ps": _positive,
+    "tau_r_ps": _positive,
+    "high_phase_ps": _positive,
+    "clock_slew_ps": _positive,
+    "edges": _some(_SLAVE_EDGE),
+    "left_out": _some(_LEFT_OUT),
+}
+
 _TOP = {
     "schema": _text,
     "version": _count,
@@ -165,6 +195,7 @@ _TOP = {
     "settings": _SETTINGS,
     "edges": _some(_EDGE),
     "left_out": _some(_LEFT_OUT),
+    "slave": _SLAVE,
 }
 
 
@@ -197,35 +228,40 @@ def check(data) -> None:
 
     _object(data, _TOP, "sidecar")
 
-    # every data edge is written or left out with its reason, never both and never neither
-    edges, left_out = data["edges"], data["left_out"]
+    _loop_edges(data, "sidecar", ("new", "old", "clock_to_q"), with_window=True)
+    _loop_edges(data["slave"], "sidecar.slave", ("new", "old"), with_window=False)
+
+
+def _loop_edges(section: dict, where: str, sides: tuple[str, ...], with_window: bool) -> None:
+    """One loop's data edges: each written or left out by the 5% rule, and each written one equal to its sides."""
+    edges, left_out = section["edges"], section["left_out"]
     if set(edges) & set(left_out):
-        raise SidecarError(f"edges {', '.join(sorted(set(edges) & set(left_out)))} are both written and left out")
+        raise SidecarError(f"{where}: edges {', '.join(sorted(set(edges) & set(left_out)))} are both written and left out")
     if set(edges) | set(left_out) != set(EDGES):
-        raise SidecarError(f"edges must be rise and fall, written or left out, found {', '.join(edges) or 'none'} "
-                           f"written and {', '.join(left_out) or 'none'} left out")
+        raise SidecarError(f"{where}: edges must be rise and fall, written or left out, found "
+                           f"{', '.join(edges) or 'none'} written and {', '.join(left_out) or 'none'} left out")
 
     # an edge is written only while its τ lies within 5% of τ_loop
     for edge, record in edges.items():
         if not agrees(record["tau_loop_error"]):
-            raise SidecarError(f"sidecar.edges.{edge}: τ is {100 * record['tau_loop_error']:+.2f}% from τ_loop, "
+            raise SidecarError(f"{where}.edges.{edge}: τ is {100 * record['tau_loop_error']:+.2f}% from τ_loop, "
                                f"so the edge must be left out")
     for edge, record in left_out.items():
         if agrees(record["tau_loop_error"]):
-            raise SidecarError(f"sidecar.left_out.{edge}: τ is {100 * record['tau_loop_error']:+.2f}% from τ_loop, "
+            raise SidecarError(f"{where}.left_out.{edge}: τ is {100 * record['tau_loop_error']:+.2f}% from τ_loop, "
                                f"so the edge must be written")
 
-    # an edge's figures must agree with its own sides
     for edge, record in edges.items():
         new, old = record["new"], record["old"]
-        for name in ("new", "old", "clock_to_q"):
+        for name in sides:
             if record[name]["shallow_ps"] < record[name]["deep_ps"]:
-                raise SidecarError(f"sidecar.edges.{edge}.{name}: the shallow end lies below the deep one")
-        for key, expected in (("tau_difference_ps", new["tau_ps"] - old["tau_ps"]),
-                              ("tau_ps", (new["tau_ps"] + old["tau_ps"]) / 2),
-                              ("tw_ps", new["tw_ps"] + old["tw_ps"])):
-            if not math.isclose(record[key], expected, rel_tol=1e-9, abs_tol=1e-12):
-                raise SidecarError(f"sidecar.edges.{edge}.{key} is {record[key]!r}, but its sides give {expected!r}")
+                raise SidecarError(f"{where}.edges.{edge}.{name}: the shallow end lies below the deep one")
+        expected = [("tau_difference_ps", new["tau_ps"] - old["tau_ps"]), ("tau_ps", (new["tau_ps"] + old["tau_ps"]) / 2)]
+        if with_window:
+            expected.append(("tw_ps", new["tw_ps"] + old["tw_ps"]))
+        for key, value in expected:
+            if not math.isclose(record[key], value, rel_tol=1e-9, abs_tol=1e-12):
+                raise SidecarError(f"{where}.edges.{edge}.{key} is {record[key]!r}, but its sides give {value!r}")
 
 
 # Files

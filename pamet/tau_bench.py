@@ -10,8 +10,8 @@ from pathlib import Path
 from pamet import fit, sidecar, sim
 from pamet.bisect import Balance, balance
 from pamet.corners import corner as corner_named
-from pamet.measure import Bench, SkewRun, Timing, skew_run
-from pamet.metastable import SWEEP_EXPONENTS, nominal
+from pamet.measure import Bench, SkewRun, Timing, skew_run, slave_run
+from pamet.metastable import SWEEP_EXPONENTS, lead_for, nominal
 
 PS = 1e-12
 DECISION_OFFSET = 0.5e-12
@@ -23,9 +23,12 @@ class BenchError(RuntimeError):
     pass
 
 
-def between_offsets(shallow: float, deep: float) -> list[float]:
-    """Offsets a quarter decade off the sweep's half decades, one per decade, inside [deep, shallow]."""
-    quarters = [10 ** -(exponent + 0.25) for exponent in SWEEP_EXPONENTS[:-1]]
+def between_offsets(shallow: float, deep: float, scale: float = 1.0) -> list[float]:
+    """Offsets a quarter decade off the sweep's half decades, one per decade, inside [deep, shallow].
+
+    The slave's sweep is scaled down from the master's decades, and so are its fresh offsets.
+    """
+    quarters = [10 ** -(exponent + 0.25) * scale for exponent in SWEEP_EXPONENTS[:-1]]
     inside = [delta for delta in quarters if deep < delta < shallow]
     picked = inside[::2]
     if len(picked) < fit.MIN_POINTS:
@@ -63,31 +66,41 @@ class Found:
     runs: int
 
 
-def find_balance(decide, written: float) -> Found:
-    """Decide at the written s0 ± 0.5 ps, widen that bracket by doublings until it holds s0, then bisect it."""
-    seen: dict[float, str] = {}
+def find_balance(decide, written: float, tau: float | None = None, offset: float = DECISION_OFFSET) -> Found:
+    """Decide at the written s0 ± offset (0.5 ps), widen that bracket by doublings until it holds s0, then close it.
 
-    def judged(skew: float) -> str:
+    decide gives a decision, or with tau a run whose t_res lets the search jump (bisect.balance).
+    """
+    seen: dict[float, object] = {}
+
+    def judged(skew: float):
         if skew not in seen:
             seen[skew] = decide(skew)
-            if seen[skew] == "unresolved":
+            if _decision(seen[skew]) == "unresolved":
                 raise BenchError(f"the run {skew - written!r} s from the written s0 stayed unresolved")
         return seen[skew]
 
-    s_old, s_new = written - DECISION_OFFSET, written + DECISION_OFFSET
-    below, above = judged(s_old), judged(s_new)
+    def decision(skew: float) -> str:
+        return _decision(judged(skew))
+
+    s_old, s_new = written - offset, written + offset
+    below, above = decision(s_old), decision(s_new)
     for widening in range(1, MAX_WIDENINGS + 2):
-        if judged(s_old) == "old" and judged(s_new) == "new":
+        if decision(s_old) == "old" and decision(s_new) == "new":
             break
         if widening > MAX_WIDENINGS:
-            raise BenchError(f"no bracket within {DECISION_OFFSET * 2 ** MAX_WIDENINGS!r} s of the written s0")
-        step = DECISION_OFFSET * 2 ** widening
-        if judged(s_old) == "new":
+            raise BenchError(f"no bracket within {offset * 2 ** MAX_WIDENINGS!r} s of the written s0")
+        step = offset * 2 ** widening
+        if decision(s_old) == "new":
             s_old, s_new = written - step, s_old
         else:
             s_old, s_new = s_new, written + step
-    found = balance(judged, s_old, s_new)
+    found = balance(judged, s_old, s_new, tau=tau)
     return Found(below, above, found, len(seen))
+
+
+def _decision(result) -> str:
+    return result if isinstance(result, str) else result.decision
 
 
 @dataclass(frozen=True)
@@ -149,7 +162,7 @@ def _job(item):
     bench, timing, job = item
     kind, edge, skew = job
     if kind == "balance":
-        return find_balance(lambda at: skew_run(bench, timing, edge, at).decision, skew)
+        return find_balance(lambda at: skew_run(bench, timing, edge, at), skew, timing.tau_loop)
     if kind == "nominal":
         return nominal(bench, timing, edge, skew)
     return skew_run(bench, timing, edge, skew)
@@ -178,6 +191,81 @@ def measure(bench: Bench, data: dict, jobs: int | None = None) -> tuple[dict[str
     return printed, count
 
 
+# The slave loop
+
+def slave_timing_of(data: dict) -> tuple[Timing, float]:
+    """The slave's runs as the sidecar records them: the master's settings with the slave's clock slew."""
+    timing = timing_of(data)
+    slave = data["slave"]
+    return (Timing(timing.tau_loop, slave["clock_slew_ps"] / 1000, timing.data_slew_ns, timing.load_pf,
+                   timing.step_fraction), slave["high_phase_ps"] * PS)
+
+
+def slave_scale(timing: Timing, high_phase: float) -> float:
+    return math.exp(-high_phase / timing.tau_loop)
+
+
+def _slave_job(item):
+    bench, timing, high_phase, tau_loop, job = item
+    kind, edge, skew = job
+
+    def run(at: float) -> SkewRun:
+        return slave_run(bench, timing, edge, at, high_phase, lead_for(bench, timing, at))
+
+    if kind == "balance":
+        return find_balance(run, skew, tau_loop, DECISION_OFFSET * slave_scale(timing, high_phase))
+    return run(skew)
+
+
+def slave_figures(edge: str, record: dict, found: Found, s0: float, runs: dict, scale: float) -> dict[str, float]:
+    """The slave's printed figures of one edge: its decisions either side of the written s0, and τ from fresh runs."""
+    sides = {}
+    for side, sign in (("new", 1), ("old", -1)):
+        deltas = between_offsets(record[side]["shallow_ps"] * PS, record[side]["deep_ps"] * PS, scale)
+        times = []
+        for delta in deltas:
+            result = runs[(edge, s0 + sign * delta)]
+            if result.decision != side or result.t_res is None:
+                raise BenchError(f"slave {edge}: the run {delta!r} s from s0 decided {result.decision} with no "
+                                 f"resolution time on the {side} side")
+            times.append(result.t_res)
+        guess = (times[-1] - times[0]) / math.log(deltas[0] / deltas[-1])
+        sides[side] = fit.side_fit(deltas, times, 0.0, 0.0, guess)
+    tau = 0.5 * (sides["new"].tau + sides["old"].tau)
+    return {
+        f"slave_{edge}_old_below_s0": float(found.below == "old"),
+        f"slave_{edge}_new_above_s0": float(found.above == "new"),
+        f"slave_{edge}_s0_shift_ps": (s0 - record["s0_ps"] * PS) / PS,
+        f"slave_{edge}_tau_ps": tau / PS,
+        f"slave_{edge}_tau_error_pct": error_pct(tau, record["tau_ps"] * PS),
+    }
+
+
+def measure_slave(bench: Bench, data: dict, jobs: int | None = None) -> tuple[dict[str, float], int]:
+    """τ of the slave loop for every data edge that the sidecar writes, and the number of runs made."""
+    timing, high_phase = slave_timing_of(data)
+    tau_loop = data["slave"]["tau_loop_ps"] * PS
+    scale = slave_scale(timing, high_phase)
+    records = data["slave"]["edges"]
+    edges = sorted(records)
+    if not edges:
+        raise BenchError("the sidecar writes no slave edge to measure")
+
+    first = [("balance", edge, records[edge]["s0_ps"] * PS) for edge in edges]
+    found = dict(zip(edges, sim.pmap(_slave_job, [(bench, timing, high_phase, tau_loop, job) for job in first], jobs)))
+    s0 = {edge: found[edge].balance.s0 for edge in edges}
+    second = [("run", edge, s0[edge] + sign * delta) for edge in edges for side, sign in (("new", 1), ("old", -1))
+              for delta in between_offsets(records[edge][side]["shallow_ps"] * PS, records[edge][side]["deep_ps"] * PS,
+                                           scale)]
+    runs = {(edge, skew): result for (_, edge, skew), result in
+            zip(second, sim.pmap(_slave_job, [(bench, timing, high_phase, tau_loop, job) for job in second], jobs))}
+
+    printed = {}
+    for edge in edges:
+        printed.update(slave_figures(edge, records[edge], found[edge], s0[edge], runs, scale))
+    return printed, len(second) + sum(item.runs for item in found.values())
+
+
 def environment() -> dict[str, str]:
     missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
     if missing:
@@ -185,7 +273,8 @@ def environment() -> dict[str, str]:
     return {name: os.environ[name] for name in ENVIRONMENT}
 
 
-def run_from_signoff(cell: str, sidecar_path: Path | None = None, jobs: int | None = None) -> list[str]:
+def run_from_signoff(cell: str, sidecar_path: Path | None = None, jobs: int | None = None,
+                     loop: str = "master") -> list[str]:
     """The bench as signoff starts it, with corner, header and netlist from the environment and its runs in SIGNOFF_DIR."""
     given = environment()
     corner = corner_named(given["SIGNOFF_CORNER"])
@@ -199,7 +288,9 @@ def run_from_signoff(cell: str, sidecar_path: Path | None = None, jobs: int | No
     # our cache and run folders go inside signoff's, which it empties before every run
     os.environ["PAMET_BUILD"] = str(Path(given["SIGNOFF_DIR"]) / "pamet")
     bench = Bench.make(cell, corner, Path(given["SIGNOFF_NETLIST"]), (f'.include "{given["SIGNOFF_HEADER"]}"',))
-    printed, count = measure(bench, data, jobs)
+    if loop not in ("master", "slave"):
+        raise BenchError(f"no bench for a {loop} loop")
+    printed, count = (measure if loop == "master" else measure_slave)(bench, data, jobs)
     lines = [f"{name} = {value!r}" for name, value in printed.items()]
     lines.append(f"runs = {count}")
     return lines

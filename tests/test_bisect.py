@@ -1,6 +1,8 @@
+import math
+
 import pytest
 
-from pamet.bisect import MAX_HALVINGS, MIN_BRACKET, Unresolved, balance, root_search
+from pamet.bisect import MAX_STEPS, MIN_BRACKET, Unresolved, balance, estimate, root_search
 
 
 def threshold(s0):
@@ -11,7 +13,7 @@ def test_balance_closes_on_the_threshold():
     found = balance(threshold(76.0625e-12), -300e-12, 300e-12)
     assert abs(found.s_new - found.s_old) < MIN_BRACKET
     assert found.s_old <= 76.0625e-12 <= found.s_new
-    assert found.halvings <= MAX_HALVINGS
+    assert found.steps <= MAX_STEPS
 
 
 def test_balance_with_the_bracket_given_the_other_way_round():
@@ -21,16 +23,16 @@ def test_balance_with_the_bracket_given_the_other_way_round():
 
 def test_bracket_that_never_closes_is_unresolved():
     # 1 s halved 60 times is still 8.7e-19 s wide
-    with pytest.raises(Unresolved, match="60 halvings"):
+    with pytest.raises(Unresolved, match="60 steps"):
         balance(threshold(1e-30), -0.5, 0.5)
 
 
 def test_bracket_one_halving_short_is_unresolved_and_one_more_closes():
     width = MIN_BRACKET * 2 ** 10 * 1.5
     with pytest.raises(Unresolved):
-        balance(threshold(0.1 * width), -width / 2, width / 2, max_halvings=10)
-    found = balance(threshold(0.1 * width), -width / 2, width / 2, max_halvings=11)
-    assert found.halvings == 11
+        balance(threshold(0.1 * width), -width / 2, width / 2, max_steps=10)
+    found = balance(threshold(0.1 * width), -width / 2, width / 2, max_steps=11)
+    assert found.steps == 11
 
 
 def test_unresolved_bracket_end_is_reported_not_used():
@@ -91,3 +93,53 @@ def test_root_search_end_that_passes_is_refused():
 def test_root_search_run_count_is_a_limit():
     with pytest.raises(Unresolved, match="runs"):
         root_search(rising(1e-12), 200e-12, -100e-12, 1e-30, max_runs=12)
+
+
+class Run:
+    def __init__(self, decision, t_res):
+        self.decision, self.t_res = decision, t_res
+
+
+def loop_runs(s0, tau, c_new=415e-12, c_old=465e-12):
+    """t_res = c - τ·ln(|skew - s0| / 1 ps) on each side, flattened far out as a clean capture is."""
+    def run(skew):
+        distance = skew - s0
+        side = "new" if distance > 0 else "old"
+        t_res = (c_new if distance > 0 else c_old) - tau * math.log(abs(distance) / 1e-12)
+        if distance > 300e-12:
+            return Run(side, None)
+        return Run(side, max(t_res, 80e-12))
+    return run
+
+
+@pytest.mark.parametrize("c_new,c_old", [(415e-12, 465e-12), (465e-12, 415e-12), (415e-12, 700e-12)])
+@pytest.mark.parametrize("tau_true", [68e-12, 71.33e-12, 75e-12])
+def test_jumping_balance_closes_on_s0_in_fewer_steps(c_new, c_old, tau_true):
+    s0 = 182.5597e-12
+    found = balance(loop_runs(s0, tau_true, c_new, c_old), -1.1383e-9, 1.1383e-9, tau=71.33e-12)
+    halved = balance(lambda skew: loop_runs(s0, tau_true, c_new, c_old)(skew).decision, -1.1383e-9, 1.1383e-9)
+    assert found.s_old <= s0 <= found.s_new and found.s_new - found.s_old < MIN_BRACKET
+    assert found.steps < halved.steps == 42
+
+
+def test_jump_estimate_by_hand():
+    # two new runs a decade apart in distance, τ·ln 10 apart in t_res, put s0 where the line says
+    s0, tau = 76e-12, 70e-12
+    runs = [(s0 + 1e-15, 500e-12), (s0 + 1e-16, 500e-12 + tau * math.log(10))]
+    assert estimate(runs, tau) == pytest.approx(s0, abs=1e-24)
+    assert estimate([(s0 + 1e-15, 500e-12), (s0 + 2e-15, 500e-12)], tau) is None
+
+
+def test_runs_without_resolution_time_fall_back_to_halving():
+    found = balance(lambda skew: Run("new" if skew > 5e-12 else "old", None), -1e-10, 1e-10, tau=70e-12)
+    halved = balance(threshold(5e-12), -1e-10, 1e-10)
+    assert found.steps == halved.steps and found.s0 == halved.s0
+
+
+def test_an_unresolved_jump_stops_the_search():
+    def run(skew):
+        if abs(skew - 76e-12) < 1e-18:
+            return Run("unresolved", None)
+        return loop_runs(76e-12, 70e-12)(skew)
+    with pytest.raises(Unresolved, match="stayed unresolved"):
+        balance(run, -1e-9, 1e-9, tau=70e-12)

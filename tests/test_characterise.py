@@ -6,10 +6,11 @@ from pamet import characterise, constraints, fit, metastable, sidecar
 from pamet.bisect import Balance
 from pamet.loop import LoopPoint
 from pamet.measure import MeasureError, SkewRun, Timing
-from pamet.metastable import EdgeResult
+from pamet.metastable import EdgeResult, SlaveResult
 
 PS = 1e-12
 TAU_LOOP = 71.33 * PS
+SLAVE_TAU_LOOP = 69.67 * PS
 
 
 def side(tau):
@@ -23,14 +24,27 @@ def edge_result(edge, tau):
                       0.02, 3.16e-19)
 
 
-def written(tau_rise, tau_fall):
+def slave_result(edge, tau, fraction=characterise.STEP_FRACTION):
+    deltas = (4.98e-14, 4.98e-17, 4.98e-20)
+    fitted = fit.LoopFit(tau, 4.98e-14, fit.SideFit(tau, 1 * PS, 7, 1 * PS, deltas),
+                         fit.SideFit(tau, 1 * PS, 7, 1 * PS, deltas))
+    timing = Timing(TAU_LOOP, 0.01, 0.5, 0.0005, fraction)
+    return SlaveResult(edge, timing, 3 * TAU_LOOP, Balance(156 * PS, 156 * PS, 156 * PS, 25), (), fitted, ())
+
+
+def written(tau_rise, tau_fall, slave_rise=SLAVE_TAU_LOOP, slave_fall=SLAVE_TAU_LOOP):
     bench = SimpleNamespace(cell="sky130_fd_sc_hd__dfxtp_1", corner=SimpleNamespace(name="tt_025C_1v80"),
                             info={"clock": "CLK", "closing_edge": "rise"},
                             conventions=SimpleNamespace(time_scale=1e-9, cap_scale=1e-12))
     master = LoopPoint("master", 0.78, 0.79, 2.2e9, ((0, 0), (0, 0)), ((0, 0), (0, 0)), TAU_LOOP, 69.3 * PS, 3)
+    slave = LoopPoint("slave", 0.80, 0.78, 2.3e9, ((0, 0), (0, 0)), ((0, 0), (0, 0)), SLAVE_TAU_LOOP, 66.8 * PS, 4)
     edges = {"rise": edge_result("rise", tau_rise), "fall": edge_result("fall", tau_fall)}
     agreement = {edge: characterise.tau_loop_error(result.fit.tau, TAU_LOOP) for edge, result in edges.items()}
     data = characterise._sidecar(bench, edges["rise"].timing, master, edges, agreement, "test")
+    slaves = {"rise": slave_result("rise", slave_rise), "fall": slave_result("fall", slave_fall)}
+    slave_agreement = {edge: characterise.tau_loop_error(result.fit.tau, SLAVE_TAU_LOOP)
+                       for edge, result in slaves.items()}
+    data["slave"] = characterise._slave_sidecar(bench, slave, slaves, slave_agreement)
     sidecar.check(data)
     return data
 
@@ -43,12 +57,12 @@ def test_an_edge_whose_tau_misses_tau_loop_is_left_out_of_sidecar_and_liberty_al
     assert ("rise" in data["left_out"]) != kept
     assert "fall" in data["edges"]
     notes = characterise.sidecar_notes({"rise": characterise.tau_loop_error(TAU_LOOP * factor, TAU_LOOP),
-                                        "fall": 0.0})
+                                        "fall": 0.0}, {"rise": 0.0, "fall": 0.0})
     assert notes[0].endswith("data edges rise and fall." if kept else "data edges fall.")
     if not kept:
         assert data["left_out"]["rise"]["tau_loop_error"] == pytest.approx(factor - 1, rel=1e-3)
-        assert notes[1] == f"Metastability sidecar: data edge rise left out, its tau is {100 * (factor - 1):+.2f}% " \
-                           "from the loop's tau_loop."
+        assert notes[1] == f"Metastability sidecar: master loop, data edge rise left out, its tau is " \
+                           f"{100 * (factor - 1):+.2f}% from the loop's tau_loop."
 
 
 def test_each_edge_is_judged_on_its_own():
@@ -94,3 +108,65 @@ def test_excursion_is_taken_from_the_old_run_closest_to_s0(order):
 def test_excursion_with_no_old_run_fails():
     with pytest.raises(MeasureError, match="kept the old value"):
         metastable.deepest_old([SkewRun(76 * PS + 1e-15, "new", 1.7, 900 * PS, 1000 * PS)], 76 * PS)
+
+
+@pytest.mark.parametrize("factor,kept", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
+def test_a_slave_edge_whose_tau_misses_its_own_tau_loop_is_left_out(factor, kept):
+    data = written(TAU_LOOP, TAU_LOOP, slave_fall=SLAVE_TAU_LOOP * factor)
+    assert ("fall" in data["slave"]["edges"]) == kept
+    assert ("fall" in data["slave"]["left_out"]) != kept
+    assert list(data["edges"]) == ["rise", "fall"] and "rise" in data["slave"]["edges"]
+    notes = characterise.sidecar_notes({"rise": 0.0, "fall": 0.0},
+                                       {"rise": 0.0, "fall": characterise.tau_loop_error(SLAVE_TAU_LOOP * factor,
+                                                                                        SLAVE_TAU_LOOP)})
+    assert notes[-1].endswith("data edges rise and fall." if kept else "left out, its tau is "
+                              f"{100 * (factor - 1):+.2f}% from the loop's tau_loop.")
+
+
+def test_the_slave_is_judged_against_its_own_tau_loop_not_the_masters():
+    # 72.9 ps lies within 5% of the master's 71.33 ps and 4.6% past the slave's 69.67 ps
+    data = written(TAU_LOOP, TAU_LOOP, slave_rise=72.9 * PS)
+    assert "rise" in data["slave"]["edges"]
+    data = written(TAU_LOOP, TAU_LOOP, slave_rise=73.2 * PS)
+    assert "rise" in data["slave"]["left_out"]
+
+
+@pytest.mark.parametrize("full,half,holds", [(70.38, 70.38 * 1.0015 - 0.0001, True),
+                                             (70.38, 70.38 * 1.0015 + 0.001, False),
+                                             (70.38 * 1.0015 + 0.001, 70.38, False),
+                                             (70.38 * 1.0015 - 0.001, 70.38, True)])
+def test_slave_step_holds_within_the_masters_agreement(full, half, holds):
+    rows = characterise.slave_steps_hold({"rise": slave_result("rise", full * PS), "fall": slave_result("fall", 70.5 * PS)},
+                                         {"rise": slave_result("rise", half * PS, characterise.STEP_FRACTION / 2),
+                                          "fall": slave_result("fall", 70.5 * PS, characterise.STEP_FRACTION / 2)})
+    assert rows[0]["holds"] == holds and rows[1]["holds"]
+
+
+@pytest.mark.parametrize("slews", [(0.01, 0.5, 1.5), (1.5, 0.5, 0.01)])
+def test_the_slave_runs_take_the_fastest_clock_edge_of_the_grid(slews):
+    timing = Timing(TAU_LOOP, 0.5, 0.5, 0.0005, characterise.STEP_FRACTION)
+    chosen = characterise.slave_timing(timing, slews, characterise.STEP_FRACTION / 2)
+    assert chosen.clock_slew_ns == 0.01 and chosen.data_slew_ns == 0.5
+    assert chosen.max_step == pytest.approx(TAU_LOOP / 80)
+
+
+def fake_bench():
+    return SimpleNamespace(cell="sky130_fd_sc_hd__dfxtp_1", corner=SimpleNamespace(name="ff_n40C_1v95"))
+
+
+def test_a_high_phase_too_long_for_the_sweep_names_cell_corner_and_loop():
+    timing = Timing(37.92 * PS, 0.01, 0.5, 0.0005, characterise.STEP_FRACTION)
+    with pytest.raises(MeasureError, match=r"sky130_fd_sc_hd__dfxtp_1 at ff_n40C_1v95, slave loop: a high phase"):
+        metastable.characterise_slave(fake_bench(), timing, "rise", 36.17 * PS, high_phase=20 * timing.tau_loop)
+
+
+@pytest.mark.parametrize("taus,refused", [(4.6, False), (4.61, True)])
+def test_the_high_phase_limit_lies_where_the_deepest_offset_meets_the_floor(taus, refused):
+    # the deepest offset is 1 as scaled by exp(-H/τ), against a floor of 1e-20 s: H = ln(100)·τ = 4.605τ
+    timing = Timing(37.92 * PS, 0.01, 0.5, 0.0005, characterise.STEP_FRACTION)
+    if refused:
+        with pytest.raises(MeasureError, match="below the floor"):
+            metastable.slave_offsets(fake_bench(), timing, taus * timing.tau_loop)
+    else:
+        offsets = metastable.slave_offsets(fake_bench(), timing, taus * timing.tau_loop)
+        assert len(offsets) == 8 and offsets[-1] >= metastable.SLAVE_FLOOR

@@ -148,3 +148,65 @@ def test_nominal_change_just_past_the_limit_is_not_settled():
 def test_nominal_refuses_garbage():
     with pytest.raises(fit.FitError):
         fit.nominal([400e-12, float("nan"), 400e-12])
+
+
+SLAVE_DELTAS = [10.0 ** -k * math.exp(-3) for k in range(11, 19)]
+
+
+def slave_side(tau, tw, deltas, bend=0.0, bent=1):
+    """t_res of the slave, from its own edge, with the first points pulled short as a large imbalance does."""
+    return [tau * math.log(tw / delta) - (bend if k < bent else 0.0) for k, delta in enumerate(deltas)]
+
+
+@pytest.mark.parametrize("tau_new,tau_old", [(35.6e-12, 36.1e-12), (36.1e-12, 35.6e-12)])
+def test_loop_fit_recovers_both_sides(tau_new, tau_old):
+    result = fit.loop_fit(SLAVE_DELTAS, slave_side(tau_new, 0.3e-12, SLAVE_DELTAS),
+                          SLAVE_DELTAS, slave_side(tau_old, 0.5e-12, SLAVE_DELTAS))
+    assert result.new.tau == pytest.approx(tau_new, rel=1e-6)
+    assert result.old.tau == pytest.approx(tau_old, rel=1e-6)
+    assert result.tau == pytest.approx((tau_new + tau_old) / 2, rel=1e-6)
+
+
+def test_loop_fit_starts_two_tau_past_the_shallowest_run():
+    tau = 70.4e-12
+    # the shallowest run resolves early, and a decade is 2.3τ, so the fit starts at the second offset
+    times = slave_side(tau, 0.3e-12, SLAVE_DELTAS, bend=60e-12, bent=1)
+    result = fit.loop_fit(SLAVE_DELTAS, times, SLAVE_DELTAS, times)
+    assert result.start == SLAVE_DELTAS[1]
+    assert max(result.new.deltas) == max(result.old.deltas) == SLAVE_DELTAS[1]
+    assert result.tau == pytest.approx(tau, rel=1e-6)
+
+
+def test_loop_fit_start_moves_with_a_shallow_run_that_resolves_late():
+    # a shallowest run 30 ps late leaves the second offset 1.87τ past it, short of 2τ
+    tau = 70.4e-12
+    times = slave_side(tau, 0.3e-12, SLAVE_DELTAS, bend=-30e-12, bent=1)
+    result = fit.loop_fit(SLAVE_DELTAS, times, SLAVE_DELTAS, times)
+    assert result.start == SLAVE_DELTAS[2]
+    assert result.tau == pytest.approx(tau, rel=1e-6)
+
+
+def test_loop_fit_hand_calculation_of_two_points():
+    # τ is the rise of t_res over one decade of offset, divided by ln 10
+    times = slave_side(70.4e-12, 0.3e-12, SLAVE_DELTAS)
+    by_hand = (times[5] - times[4]) / math.log(10)
+    assert fit.loop_fit(SLAVE_DELTAS, times, SLAVE_DELTAS, times).tau == pytest.approx(by_hand, rel=1e-9)
+    assert by_hand == pytest.approx(70.4e-12, rel=1e-9)
+
+
+def test_loop_fit_with_too_few_clean_points_fails():
+    times = slave_side(70.4e-12, 0.3e-12, SLAVE_DELTAS)
+    stalled = times[:4] + [times[3]] * 4
+    with pytest.raises(fit.FitError, match="only 3 clean points"):
+        fit.loop_fit(SLAVE_DELTAS, times, SLAVE_DELTAS, stalled)
+
+
+@pytest.mark.parametrize("deltas,times,message", [
+    ([1e-13], [5e-10], "more than one point"),
+    ([1e-13, 1e-14], [5e-10], "differ in length"),
+    ([1e-13, float("nan")], [5e-10, 6e-10], "positive"),
+    ([1e-13, 1e-14], [5e-10, float("nan")], "number"),
+])
+def test_loop_fit_refuses_garbled_sweeps(deltas, times, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.loop_fit(deltas, times, deltas, times)

@@ -1,6 +1,12 @@
+import os
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
+from conftest import CELL
 
+from pamet import corners, loop, measure, netlists, sim
 from pamet.loop import LoopError, memo_time_constant, time_constant
 
 
@@ -108,3 +114,46 @@ def test_analyse_takes_conductance_at_one_megahertz_against_a_hand_calculation(m
     assert point.tau_loop == pytest.approx(expected, rel=1e-9)
     assert fake.frequencies[:2] == [1e6, 1e6]
     assert point.frequency == pytest.approx(1 / (2 * np.pi * expected), rel=0.01)
+
+
+def netlist_copy(tmp_path, monkeypatch):
+    source = Path("build/netlists") / f"{CELL}.spice"
+    (tmp_path / "netlists").mkdir()
+    shutil.copy(source, tmp_path / "netlists" / source.name)
+    monkeypatch.setenv("PAMET_BUILD", str(tmp_path))
+    return source.read_text()
+
+
+def test_each_loop_gets_a_netlist_file_of_its_own_that_never_changes(tmp_path, monkeypatch):
+    netlist_copy(tmp_path, monkeypatch)
+    info = measure.cell_info(CELL)
+    master = netlists.loop_netlist(CELL, (info["loop"]["true"], info["loop"]["complement"]))
+    before = master.read_text()
+    slave = netlists.loop_netlist(CELL, (info["slave"]["true"], info["slave"]["complement"]))
+    assert master != slave and master.read_text() == before
+    assert f"{info['slave']['true']} {info['slave']['complement']}" in slave.read_text()
+    assert f"{info['loop']['true']} {info['loop']['complement']}" in before
+    assert netlists.loop_netlist(CELL, (info["loop"]["true"], info["loop"]["complement"])) == master
+
+
+def _analyse(job):
+    # pool workers outlive a test, so each job sets its build folder itself
+    which, folder = job
+    os.environ["PAMET_BUILD"] = folder
+    return loop.analyse(measure.Bench.make(CELL, corners.corner("tt_025C_1v80")), which)
+
+
+@pytest.mark.spice
+def test_two_loops_analysed_at_once_give_what_each_gives_alone(tmp_path, monkeypatch):
+    # a fresh build folder, so neither analysis is answered from the cache of the other
+    netlist_copy(tmp_path, monkeypatch)
+    together = sim.pmap(_analyse, [("loop", str(tmp_path)), ("slave", str(tmp_path))], jobs=2)
+    for point in together:
+        assert point.tau_loop > 0
+    (tmp_path / "alone" / "netlists").mkdir(parents=True)
+    shutil.copy(tmp_path / "netlists" / f"{CELL}.spice", tmp_path / "alone" / "netlists")
+    alone = [_analyse((which, str(tmp_path / "alone"))) for which in ("loop", "slave")]
+    monkeypatch.setenv("PAMET_BUILD", str(tmp_path))
+    assert [point.trip for point in together] == [point.trip for point in alone]
+    assert [point.tau_loop for point in together] == [point.tau_loop for point in alone]
+    assert together[0].trip != together[1].trip

@@ -75,6 +75,32 @@ def sample():
             },
         },
         "left_out": {},
+        "slave": {
+            "loop": "slave",
+            "closing_edge": "CLK fall",
+            "tau_loop_ps": 22.8,
+            "tau_r_ps": 21.7,
+            "high_phase_ps": 59.75,
+            "clock_slew_ps": 10.0,
+            "edges": {
+                "rise": slave_edge(43.7, 22.9, 23.3),
+                "fall": slave_edge(61.2, 23.8, 23.4),
+            },
+            "left_out": {},
+        },
+    }
+
+
+def slave_edge(s0, new_tau, old_tau):
+    return {
+        "s0_ps": s0,
+        "tau_ps": (new_tau + old_tau) / 2,
+        "tau_difference_ps": new_tau - old_tau,
+        "tau_loop_error": (new_tau + old_tau) / 2 / 22.8 - 1,
+        "source": "measured",
+        "new": {"tau_ps": new_tau, "points": 7, "residual_ps": 0.3, "shallow_ps": 0.082, "deep_ps": 8.2e-8},
+        "old": {"tau_ps": old_tau, "points": 6, "residual_ps": 0.4, "shallow_ps": 0.082, "deep_ps": 8.2e-7},
+        "unresolved": [],
     }
 
 
@@ -187,7 +213,7 @@ def test_decision_fraction_must_lie_inside_the_supply(target, fraction, accepted
             sidecar.read(target)
 
 
-@pytest.mark.parametrize("version", [1, 3])
+@pytest.mark.parametrize("version", [2, 4])
 def test_other_versions_are_rejected(target, version):
     data = sample()
     data["version"] = version
@@ -280,3 +306,49 @@ def test_edge_figure_that_disagrees_with_its_sides_is_refused(target, key, value
     target.write_text(json.dumps(data))
     with pytest.raises(sidecar.SidecarError, match="its sides give"):
         sidecar.read(target)
+
+
+def test_a_sidecar_without_its_slave_is_rejected(target):
+    data = sample()
+    del data["slave"]
+    target.write_text(json.dumps(data))
+    with pytest.raises(sidecar.SidecarError, match="required field slave is missing"):
+        sidecar.read(target)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda slave: slave.update(tau_loop_ps="22.8"), "tau_loop_ps must be a number"),
+    (lambda slave: slave.update(high_phase_ps=0.0), "high_phase_ps must be positive"),
+    (lambda slave: slave["edges"]["rise"]["new"].pop("points"), "required field points is missing"),
+    (lambda slave: slave["edges"]["rise"].update(tau_ps=46.2), "its sides give"),
+    (lambda slave: slave["edges"].pop("fall"), "edges must be rise and fall"),
+    (lambda slave: slave.update(closing_edge="fall"), "closing_edge must be a pin"),
+    (lambda slave: slave["edges"]["fall"]["old"].update(deep_ps=1.0), "shallow end lies below"),
+])
+def test_a_garbled_slave_entry_is_rejected(target, change, message):
+    data = sample()
+    change(data["slave"])
+    target.write_text(json.dumps(data))
+    with pytest.raises(sidecar.SidecarError, match=message):
+        sidecar.read(target)
+
+
+@pytest.mark.parametrize("error, accepted", [(0.0499, True), (0.0501, False), (-0.0501, False)])
+def test_a_written_slave_edge_must_lie_within_five_percent_of_its_tau_loop(target, error, accepted):
+    data = sample()
+    data["slave"]["edges"]["fall"]["tau_loop_error"] = error
+    target.write_text(json.dumps(data))
+    if accepted:
+        sidecar.read(target)
+    else:
+        with pytest.raises(sidecar.SidecarError, match="sidecar.slave.edges.fall"):
+            sidecar.read(target)
+
+
+def test_a_slave_edge_left_out_with_its_reason_is_read(target):
+    data = sample()
+    del data["slave"]["edges"]["rise"]
+    data["slave"]["left_out"]["rise"] = {"tau_ps": 24.6, "tau_loop_error": 0.0789,
+                                         "reason": "tau is +7.89% from the slave's tau_loop, past 5%"}
+    target.write_text(json.dumps(data))
+    assert sidecar.read(target)["slave"]["left_out"]["rise"]["tau_loop_error"] == 0.0789

@@ -202,3 +202,64 @@ def test_command_exits_non_zero_on_a_missing_sidecar(signoff_environment):
                               str(signoff_environment / "nothing.json")], capture_output=True, text=True)
     assert process.returncode != 0
     assert "SidecarError" in process.stderr and "=" not in process.stdout
+
+
+def slave_sample():
+    data = sample()
+    data["settings"]["window_ps"] = 60 * data["settings"]["tau_loop_ps"]
+    return data
+
+
+def slave_runs(data, edge, s0, tau_new, tau_old):
+    """Exact slave lines t_res = τ·ln(Tw/Δ) at the bench's fresh offsets."""
+    timing, high_phase = tau_bench.slave_timing_of(data)
+    scale = tau_bench.slave_scale(timing, high_phase)
+    record = data["slave"]["edges"][edge]
+    runs = {}
+    for side, sign, tau in (("new", 1, tau_new), ("old", -1, tau_old)):
+        for delta in tau_bench.between_offsets(record[side]["shallow_ps"] * PS, record[side]["deep_ps"] * PS, scale):
+            runs[(edge, s0 + sign * delta)] = SkewRun(s0 + sign * delta, side, 1.7, tau * math.log(0.4e-12 / delta), None)
+    return runs, scale
+
+
+@pytest.mark.parametrize("tau_new,tau_old", [(22.7e-12, 23.5e-12), (23.5e-12, 22.7e-12)])
+def test_slave_figures_recover_tau_of_exact_lines(tau_new, tau_old):
+    data = slave_sample()
+    record = data["slave"]["edges"]["rise"]
+    s0 = record["s0_ps"] * PS + 2e-21
+    runs, scale = slave_runs(data, "rise", s0, tau_new, tau_old)
+    found = tau_bench.Found("old", "new", Balance(s0, s0 - 5e-22, s0 + 5e-22, 20), 22)
+    printed = tau_bench.slave_figures("rise", record, found, s0, runs, scale)
+    assert printed["slave_rise_tau_ps"] == pytest.approx((tau_new + tau_old) / 2 / PS, rel=1e-9)
+    assert printed["slave_rise_tau_error_pct"] == pytest.approx(
+        100 * abs(record["tau_ps"] / ((tau_new + tau_old) / 2 / PS) - 1), rel=1e-9)
+    assert printed["slave_rise_s0_shift_ps"] == pytest.approx(2e-9, rel=1e-6)
+    assert printed["slave_rise_old_below_s0"] == 1.0 and printed["slave_rise_new_above_s0"] == 1.0
+
+
+def test_slave_offsets_are_scaled_by_the_high_phase():
+    data = slave_sample()
+    timing, high_phase = tau_bench.slave_timing_of(data)
+    assert timing.clock_slew_ns == 0.01 and high_phase == pytest.approx(59.75e-12)
+    assert tau_bench.slave_scale(timing, high_phase) == pytest.approx(math.exp(-59.75 / 23.9), rel=1e-12)
+
+
+def test_an_undecided_slave_run_fails():
+    data = slave_sample()
+    record = data["slave"]["edges"]["fall"]
+    s0 = record["s0_ps"] * PS
+    runs, scale = slave_runs(data, "fall", s0, 23e-12, 23e-12)
+    key = next(key for key in runs if key[1] < s0)
+    runs[key] = SkewRun(key[1], "new", 1.7, 300e-12, None)
+    found = tau_bench.Found("old", "new", Balance(s0, s0, s0, 20), 22)
+    with pytest.raises(tau_bench.BenchError, match="slave fall"):
+        tau_bench.slave_figures("fall", record, found, s0, runs, scale)
+
+
+def test_a_sidecar_with_no_slave_edge_has_nothing_to_bench():
+    data = slave_sample()
+    for edge in ("rise", "fall"):
+        record = data["slave"]["edges"].pop(edge)
+        data["slave"]["left_out"][edge] = {"tau_ps": record["tau_ps"], "tau_loop_error": 0.08, "reason": "test"}
+    with pytest.raises(tau_bench.BenchError, match="no slave edge"):
+        tau_bench.measure_slave(None, data)

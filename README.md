@@ -2,7 +2,7 @@
 
 pamet characterises how metastable the sky130_fd_sc_hd flip-flops, latches and clock gates are. For each cell and
 corner it writes a Liberty file with clock-to-Q, setup and hold tables, and a sidecar with the resolution time
-constant τ and the window Tw of each data edge. Every number comes from our own ngspice runs on the cell's
+constant τ and the window Tw of each data edge, and the slave loop's own τ. Every number comes from our own ngspice runs on the cell's
 extracted netlist and the kit's device models.
 
 This release characterises sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80. Everything the plan still needs is listed in
@@ -19,7 +19,7 @@ make check
 
 `make characterise` creates `.venv`, installs the Python dependencies, extracts the netlists and characterises the
 default sample. `make check` runs pytest and then `signoff run signoff/pamet.toml`, which also runs our τ and Tw
-bench (`pamet tau-bench`) on signoff's own netlist. `make sidecar` remakes the sidecar alone.
+bench and our slave bench (`pamet tau-bench`, `pamet tau-bench --slave`) on signoff's own netlist. `make sidecar` remakes the sidecar alone.
 
 ## Tools
 
@@ -36,14 +36,18 @@ bench (`pamet tau-bench`) on signoff's own netlist. `make sidecar` remakes the s
 
 ## Results
 
-From `make characterise` at tt_025C_1v80 (commit 87eaded0c21f), as written in
+From `make characterise` at tt_025C_1v80 (commit COMMIT), as written in
 `reports/metastability-dfxtp_1-tt_025C_1v80.md`. τ is fitted on the master loop's resolution time, and Tw is
-referenced to t_nom.
+referenced to t_nom. The slave's τ is fitted on the slave loop's resolution time after CLK falls, 3·τ_loop after a
+10 ps CLK rise.
 
-| data edge | s0 (ps) | t_nom (ps) | τ (ps) | Tw (ps) | τ against τ_loop (71.33 ps) |
-|---|---|---|---|---|---|
-| rise | 76.06 | 399.71 | 72.63 | 25.43 | +1.8% |
-| fall | 211.50 | 411.23 | 70.85 | 14.28 | −0.7% |
+| data edge | s0 (ps) | t_nom (ps) | τ (ps) | Tw (ps) | τ against τ_loop (71.33 ps) | slave τ (ps) | against the slave's τ_loop (69.67 ps) |
+|---|---|---|---|---|---|---|---|
+| rise | 76.06 | 399.71 | 72.63 | 25.43 | +1.8% | 70.38 | +1.0% |
+| fall | 211.50 | 411.23 | 70.85 | 14.28 | −0.7% | 70.54 | +1.3% |
+
+A flow run at ff_n40C_1v95 (`reports/metastability-dfxtp_1-ff_n40C_1v95.md`, not part of CI) gave τ of 38.42 and
+37.29 ps against τ_loop of 37.92 ps, and slave τ of 35.79 and 35.85 ps against the slave's 36.17 ps.
 
 In the CI run recorded in `reports/ci-budget.md`, signoff's `reference` check put our clock-to-Q delays and slews
 5.57% from the kit's tables at the median (196 entries, bound 10%). Our τ and Tw bench on signoff's own netlist
