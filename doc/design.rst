@@ -31,8 +31,9 @@ then runs ``pamet characterise``, which does the following for each cell.
    ``build/records``.
 
 ``make sidecar`` remakes the sidecar alone from the netlists already extracted: the loop analysis and the metastable
-runs of both loops, with their step proof, and no tables. The planted faults rebuild with it. It leaves the Liberty file and the
-record of the last full run as they were, so ``make report`` still describes that run.
+runs of both loops, with their step proof, and no tables. The planted faults rebuild with it, and so do the anchor
+corners. It leaves the Liberty file as it was and writes a record of its own runs, which ``make report`` marks as
+having no tables.
 
 ``make check`` runs pytest and then ``signoff run signoff/pamet.toml``, which simulates the Liberty tables again
 and compares them with the kit's own, and runs our τ and Tw bench and our slave bench on its own netlist. Only SIGNOFF PASS on its

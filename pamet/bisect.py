@@ -18,6 +18,10 @@ class Unresolved(RuntimeError):
         super().__init__(message)
         self.skews = skews
 
+    def __reduce__(self):
+        # rebuilt whole when it comes back from a pool worker
+        return Unresolved, (str(self), self.skews)
+
 
 @dataclass
 class Balance:

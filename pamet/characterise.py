@@ -7,6 +7,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from pamet import constraints, fit, kit, liberty, loop, nldm, report, sidecar, sim
+from pamet.bisect import Unresolved
 from pamet.cellmodel import Arc, CellModel, Pin
 from pamet.corners import corner as corner_named
 from pamet.files import write_atomic
@@ -41,8 +42,36 @@ def slave_timing(timing: Timing, clock_slews: tuple[float, ...], fraction: float
     return Timing(timing.tau_loop, min(clock_slews), timing.data_slew_ns, timing.load_pf, fraction)
 
 
+def describe(job: tuple) -> str:
+    """A job in the words of an error message."""
+    kind = job[0]
+    if kind in ("edge", "slave"):
+        return f"{'master' if kind == 'edge' else 'slave'} loop, data {job[1]}, step τ_loop·{job[2]:g}"
+    if kind in ("setup", "hold"):
+        return f"{kind}, data {job[1]}, CLK slew {job[2]:g} ns, D slew {job[3]:g} ns"
+    if kind == "nldm":
+        return f"clock-to-Q, CLK slew {job[1]:g} ns, load {job[2]:g} pF"
+    if kind == "pincap":
+        return f"capacitance of pin {job[1]}, {'rising' if job[2] else 'falling'}"
+    return f"job {job!r}"
+
+
 def _job(item):
+    """One job in a pool worker. Whatever fails comes back as an error that pickles and names the cell, corner and job."""
     context, job = item
+    where = f"{context.bench.cell} at {context.bench.corner.name}, {describe(job)}"
+    runs, seconds = sim.spent()
+    try:
+        value = _run_job(context, job)
+        after = sim.spent()
+        return value, after[0] - runs, after[1] - seconds
+    except Unresolved as error:
+        raise Unresolved(f"{where}: {error}", error.skews) from None
+    except Exception as error:
+        raise CharacteriseError(f"{where}: {type(error).__name__}: {error}") from None
+
+
+def _run_job(context: Context, job: tuple):
     kind = job[0]
     if kind == "edge":
         _, edge, fraction = job
@@ -122,7 +151,9 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
         work += [(kind, edge, *centre, constraint_steps[1]) for kind in ("setup", "hold") for edge in EDGES]
         work += [("nldm", c, load) for c in delay.index_1 for load in delay.index_2]
         work += [("pincap", pin, rising) for pin in (info["clock"], info["data"]) for rising in (True, False)]
-    results = dict(zip(work, sim.pmap(_job, [(context, job) for job in work], jobs)))
+    done = sim.pmap(_job, [(context, job) for job in work], jobs)
+    results = {job: value for job, (value, _, _) in zip(work, done)}
+    cost = [{"job": describe(job), "runs": runs, "seconds": seconds} for job, (_, runs, seconds) in zip(work, done)]
 
     edges = {edge: results[("edge", edge, STEP_FRACTION)] for edge in EDGES}
     halves = {edge: results[("edge", edge, STEP_FRACTION / 2)] for edge in EDGES}
@@ -150,9 +181,8 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
     model = None if sidecar_only else _model(bench, context, delay, setup, results, agreement, slave_agreement)
     data = _sidecar(bench, timing, master, edges, agreement, generator)
     data["slave"] = _slave_sidecar(bench, slave, slaves, slave_agreement)
-    if sidecar_only:
-        return Outcome(None, data, None)
     record = {"cell": cell, "corner": corner_name, "command": generator, "commit": report.commit(),
+              "tables": not sidecar_only,
               "loop": asdict(master), "slave": asdict(slave) if slave else None,
               "timing": asdict(timing), "convergence": convergence, "slave_convergence": slave_convergence,
               "constraint_convergence": constraint_convergence,
@@ -178,7 +208,8 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
               "slave_sides": {edge: {"tau_ps": result.fit.tau / PS, "new_tau_ps": result.fit.new.tau / PS,
                                      "old_tau_ps": result.fit.old.tau / PS, "start_ps": result.fit.start / PS,
                                      "tau_loop_error": slave_agreement[edge]}
-                              for edge, result in slaves.items()}}
+                              for edge, result in slaves.items()},
+              "cost": cost}
     return Outcome(model, data, record)
 
 

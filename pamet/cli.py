@@ -1,4 +1,4 @@
-"""pamet netlists, characterise, tau-bench and report."""
+"""pamet netlists, characterise, tau-bench, loops and report."""
 
 from __future__ import annotations
 
@@ -38,6 +38,19 @@ def _tau_bench(arguments) -> int:
     return 0
 
 
+def _loops(arguments) -> int:
+    from pamet import loops
+    from pamet.corners import corner_table
+
+    names = [entry.name for entry in corner_table()] if arguments.all else arguments.corners
+    if not names:
+        raise SystemExit("pamet loops: give --corners or --all")
+    command = f"pamet loops {arguments.cell} " + ("--all" if arguments.all else "--corners " + " ".join(names))
+    rows = loops.analyse(arguments.cell, names, arguments.jobs)
+    print(f"wrote {loops.write(arguments.cell, rows, command, Path(arguments.out))}")
+    return 0
+
+
 def _report(arguments) -> int:
     from pamet import report
 
@@ -69,6 +82,14 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--jobs", type=int, default=None)
     command.add_argument("--slave", action="store_true", help="the slave loop's τ instead of the master's τ and Tw")
     command.set_defaults(run=_tau_bench)
+
+    command = commands.add_parser("loops", help="trip point, G, C, τ_loop and τr of both loops at a list of corners")
+    command.add_argument("cell")
+    command.add_argument("--corners", nargs="+", default=[])
+    command.add_argument("--all", action="store_true", help="every shipped corner and ours")
+    command.add_argument("--jobs", type=int, default=None)
+    command.add_argument("--out", default="reports")
+    command.set_defaults(run=_loops)
 
     command = commands.add_parser("report", help="short reports from the characterisation records")
     command.add_argument("--out", default="reports")

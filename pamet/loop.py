@@ -11,7 +11,7 @@ from pamet import netlists, sim
 from pamet.measure import Bench, MeasureError
 
 START_FREQUENCY = 1e9
-CONDUCTANCE_FREQUENCY = 1e6
+CONDUCTANCE_DIVISOR = 100
 FREQUENCY_SETTLE = 0.01
 MAX_ITERATIONS = 20
 SWEEP_POINTS = 1000
@@ -47,7 +47,7 @@ def trip_point(bench: Bench, loop: dict) -> tuple[float, float]:
     deck = sim.render("loop_op.sp", **_values(bench, loop), low=low, high=high, step=(high - low) / SWEEP_POINTS)
     result = sim.run(deck, needs=("trip", "complement"))
     if result.get("trip_second") is not None:
-        raise LoopError(f"{bench.cell} {loop['name']} loop has more than one trip point between 5% and 95% of the supply")
+        raise LoopError("more than one trip point between 5% and 95% of the supply")
     return result.value("trip"), result.value("complement")
 
 
@@ -92,22 +92,30 @@ def memo_time_constant(conductance: np.ndarray, capacitance: np.ndarray) -> floa
 
 
 def analyse(bench: Bench, which: str = "loop") -> LoopPoint:
-    """τ_loop with G at the operating point and C at f = 1/(2π·τ_loop), iterated from 1 GHz until f moves by less than 1%.
+    """τ_loop with C at f = 1/(2π·τ_loop) and G at f/100, iterated from 1 GHz until f moves by less than 1%.
 
-    G comes from a 1 MHz analysis. At the regeneration rate the real part of Y also holds the loss of the
-    RC branch through the slave's transmission gate, which a growing exponential does not see.
+    G is taken well below the loop's rate because at the rate itself the real part of Y also holds the loss of
+    the RC branch through the slave's transmission gate, which a growing exponential does not see. A fixed
+    frequency can't serve every corner, since the rate runs from about 4 GHz to 80 kHz over ours.
     """
     loop = bench.info[which]
-    trip, complement = trip_point(bench, loop)
-    conductance = admittance(bench, loop, trip, complement, CONDUCTANCE_FREQUENCY).real
+    where = f"{bench.cell} at {bench.corner.name}, {loop['name']} loop"
+    try:
+        trip, complement = trip_point(bench, loop)
+    except LoopError as error:
+        raise LoopError(f"{where}: {error}") from None
     frequency = START_FREQUENCY
     for iteration in range(1, MAX_ITERATIONS + 1):
+        conductance = admittance(bench, loop, trip, complement, frequency / CONDUCTANCE_DIVISOR).real
         capacitance = admittance(bench, loop, trip, complement, frequency).imag / (2 * math.pi * frequency)
-        tau = time_constant(conductance, capacitance)
+        try:
+            tau = time_constant(conductance, capacitance)
+        except LoopError as error:
+            raise LoopError(f"{where}, at {frequency:.4g} Hz: {error}") from None
         following = 1 / (2 * math.pi * tau)
         if abs(following - frequency) < FREQUENCY_SETTLE * frequency:
             return LoopPoint(loop["name"], trip, complement, frequency,
                              tuple(map(tuple, conductance.tolist())), tuple(map(tuple, capacitance.tolist())),
                              tau, memo_time_constant(conductance, capacitance), iteration)
         frequency = following
-    raise LoopError(f"{bench.cell} {loop['name']} loop: frequency did not settle within {MAX_ITERATIONS} iterations")
+    raise LoopError(f"{where}: frequency did not settle within {MAX_ITERATIONS} iterations")

@@ -10,7 +10,7 @@ from importlib import resources
 from pathlib import Path
 
 from pamet import kit, netlists, sim
-from pamet.stimulus import Edge, edge_length, waveform
+from pamet.stimulus import Edge, densify, edge_length, waveform
 
 DECISION_FRACTION = 0.8
 RESOLVED_FRACTION = 0.5
@@ -103,6 +103,15 @@ class Timing:
     def window(self) -> float:
         return WINDOW_TAUS * self.tau_loop
 
+    def edge_step(self, conventions, slew_ns: float) -> float:
+        """The step while an input edge moves: the same fraction of the edge's length as max_step is of τ_loop."""
+        return self.step_fraction * edge_length(conventions, slew_ns)
+
+    def bounded(self, conventions, points: list[tuple[float, float]], slew_ns: float) -> list[tuple[float, float]]:
+        """PWL points of an input, with breakpoints through each edge wherever max_step alone is coarser than its bound."""
+        spacing = self.edge_step(conventions, slew_ns)
+        return points if spacing >= self.max_step else densify(points, spacing)
+
 
 @dataclass(frozen=True)
 class SkewRun:
@@ -152,9 +161,11 @@ def skew_deck(bench: Bench, timing: Timing, capture: str, data: list[tuple[float
             raise MeasureError(f"{bench.cell} has no slave loop")
         loop, reference = info["slave"], closing + high_phase
         clock_edges.append(Edge(reference, not closing_rise, timing.clock_slew_ns))
-    clock = waveform(conventions, bench.vdd, not closing_rise, clock_edges)
-    data_wave = waveform(conventions, bench.vdd, not data[0][1],
-                         [Edge(closing + offset, up, timing.data_slew_ns) for offset, up in data])
+    clock = timing.bounded(conventions, waveform(conventions, bench.vdd, not closing_rise, clock_edges),
+                           timing.clock_slew_ns)
+    data_wave = timing.bounded(conventions, waveform(conventions, bench.vdd, not data[0][1],
+                                                     [Edge(closing + offset, up, timing.data_slew_ns)
+                                                      for offset, up in data]), timing.data_slew_ns)
 
     key = "output_threshold_pct_rise" if rising else "output_threshold_pct_fall"
     true_node, complement_node = (loop["true"], loop["complement"]) if rising else (loop["complement"], loop["true"])

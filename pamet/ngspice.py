@@ -8,6 +8,7 @@ from __future__ import annotations
 import hashlib
 import os
 import re
+import resource
 import shutil
 import subprocess
 from dataclasses import dataclass, field
@@ -27,10 +28,13 @@ def simulate(key: str, deck: str, runs: str) -> Result:
         (folder / ".spiceinit").write_text(SPICEINIT)
         (folder / "deck.sp").write_text(deck)
         environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder.resolve()))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
                                  capture_output=True, text=True, errors="replace")
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         declared = {name.lower() for pair in DECLARED.findall(deck) for name in pair if name}
-        return parse_output(process.stdout + "\n" + process.stderr, declared, process.returncode, key)
+        return parse_output(process.stdout + "\n" + process.stderr, declared, process.returncode, key, seconds)
     finally:
         shutil.rmtree(folder, ignore_errors=True)
 
@@ -60,6 +64,7 @@ class Result:
     measures: dict[str, float] = field(default_factory=dict)
     failed_measures: tuple[str, ...] = ()
     errors: tuple[str, ...] = ()
+    seconds: float = 0.0
 
     @property
     def name(self) -> str:
@@ -84,7 +89,7 @@ class Result:
         return self.measures.get(name)
 
 
-def parse_output(text: str, declared: set[str], status: int, key: str = "") -> Result:
+def parse_output(text: str, declared: set[str], status: int, key: str = "", seconds: float = 0.0) -> Result:
     measures: dict[str, float] = {}
     failed: set[str] = set()
     errors: list[str] = []
@@ -111,4 +116,4 @@ def parse_output(text: str, declared: set[str], status: int, key: str = "") -> R
     missing = declared - set(measures) - failed
     if missing and status == 0:
         errors.append(f"output garbled: no result and no failure for {', '.join(sorted(missing))}")
-    return Result(key, status, measures, tuple(sorted(failed)), tuple(errors))
+    return Result(key, status, measures, tuple(sorted(failed)), tuple(errors), seconds)

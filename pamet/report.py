@@ -88,6 +88,10 @@ def _metastability(record: dict) -> str:
         for row in record["slave_convergence"]:
             lines.append(f"| {row['edge']} | {row['max_step_ps']:.3f} | {row['tau_ps']:.3f} | {row['tau_half_ps']:.3f} | "
                          f"{100 * row['tau_change']:.4f}% | {'yes' if row['holds'] else 'no'} |")
+    if not record.get("tables", True):
+        lines += ["", "The record is of a run that made the sidecar alone, so no setup, hold or clock-to-Q table was "
+                  "searched."]
+        return "\n".join(lines + _cost(record)) + "\n"
     lines += ["", "The setup and hold searches use a maximum step of τ_loop/10. At the grid centre each was searched again "
               "at half that step, and each value must hold within 0.2 ps.", "",
               "| constraint | data edge | step (ps) | value (ps) | at half step (ps) | change (ps) | holds |",
@@ -102,7 +106,29 @@ def _metastability(record: dict) -> str:
         if row["clock_slew_ns"] == record["timing"]["clock_slew_ns"] and row["data_slew_ns"] == record["timing"]["data_slew_ns"]:
             lines.append(f"| {row['kind']} | {row['edge']} | {row['clock_slew_ns'] * 1000:g} | {row['data_slew_ns'] * 1000:g} | "
                          f"{row['value'] * 1e12:.2f} | {row['t_nom'] * 1e12:.2f} | {row['runs']} |")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + _cost(record)) + "\n"
+
+
+def _cost(record: dict) -> list[str]:
+    """Runs and simulator CPU seconds of each kind of job, as each run measured itself."""
+    if "cost" not in record:
+        return []
+    kinds: dict[str, list[float]] = {}
+    for item in record["cost"]:
+        kind = item["job"].split(",")[0]
+        if item["job"].startswith(("master loop", "slave loop")):
+            kind = ", ".join(item["job"].split(", ")[:2])
+        runs, seconds = kinds.setdefault(kind, [0, 0.0])
+        kinds[kind] = [runs + item["runs"], seconds + item["seconds"]]
+    lines = ["", "## Run cost", "", "Simulator CPU seconds are each run's own, summed over the jobs of each kind, "
+             "at the step and at half of it where both were run.", "",
+             "| jobs | runs | simulator CPU (s) |", "|---|---|---|"]
+    for kind, (runs, seconds) in kinds.items():
+        lines.append(f"| {kind} | {runs} | {seconds:.1f} |")
+    total_runs = sum(runs for runs, _ in kinds.values())
+    total_seconds = sum(seconds for _, seconds in kinds.values())
+    lines.append(f"| all | {total_runs} | {total_seconds:.1f} |")
+    return lines
 
 
 def write(records: Path, out: Path) -> list[Path]:

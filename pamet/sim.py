@@ -93,6 +93,15 @@ def _memory(location: str) -> joblib.Memory:
     return joblib.Memory(location=location, verbose=0)
 
 
+# CPU seconds of every run asked for in this process, as each run measured itself when it was simulated
+_ledger: list[float] = []
+
+
+def spent() -> tuple[int, float]:
+    """Runs asked for in this process so far, and their simulator CPU seconds (a cached run counts its own)."""
+    return len(_ledger), sum(_ledger)
+
+
 def run(deck: str, needs: tuple[str, ...] = ()) -> Result:
     """Run one deck through the cache. A failed run comes back cached as failed; needed measures are checked."""
     if not deck.lstrip().startswith("*"):
@@ -102,6 +111,7 @@ def run(deck: str, needs: tuple[str, ...] = ()) -> Result:
     key = cache_key(deck)
     cached = _memory(str(build_dir() / "cache")).cache(simulate, ignore=["deck", "runs"])
     result = cached(key, deck, str(build_dir() / "runs"))
+    _ledger.append(result.seconds)
     for name in needs:
         result.value(name)
     return result

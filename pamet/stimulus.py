@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 
@@ -56,3 +57,20 @@ def waveform(conventions, vdd: float, start_high: bool, edges: list[Edge]) -> li
         points += [(start + t, v * vdd) for t, v in shape]
         level = edge.rising
     return points
+
+
+def densify(points: list[tuple[float, float]], spacing: float) -> list[tuple[float, float]]:
+    """The same waveform with extra points on every moving segment, none of them more than spacing apart.
+
+    ngspice breaks its time step at each PWL point, so this bounds the step while an edge moves and leaves it
+    free on the flat stretches between edges.
+    """
+    if not spacing > 0:
+        raise StimulusError(f"a point spacing of {spacing!r} s can't bound a step")
+    dense = [points[0]]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v1 != v0 and t1 - t0 > spacing:
+            pieces = math.ceil((t1 - t0) / spacing)
+            dense += [(t0 + (t1 - t0) * k / pieces, v0 + (v1 - v0) * k / pieces) for k in range(1, pieces)]
+        dense.append((t1, v1))
+    return dense

@@ -5,7 +5,8 @@ import stat
 import pytest
 from conftest import CELL, CORNER
 
-from pamet import characterise, kit, netlists
+from pamet import characterise, corners, kit, measure, netlists, sim
+from pamet.bisect import Unresolved
 from pamet.ngspice import SimError
 
 
@@ -55,3 +56,39 @@ def test_garbled_ngspice_output_fails_and_writes_nothing(build, netlist, tmp_pat
     with pytest.raises(SimError, match="garbled|unparsed"):
         attempt(build)
     assert nothing_written(build)
+
+
+def raise_unresolved(skew):
+    raise Unresolved(f"{CELL} at {CORNER}, master loop, data rise: skew {skew!r} s stayed unresolved", [skew])
+
+
+def test_an_unresolved_search_in_a_worker_arrives_whole():
+    with pytest.raises(Unresolved) as raised:
+        sim.pmap(raise_unresolved, [76e-12, 77e-12], jobs=2)
+    assert raised.value.skews in ([76e-12], [77e-12])
+    assert f"{CELL} at {CORNER}, master loop, data rise" in str(raised.value)
+
+
+def pool_context():
+    bench = measure.Bench.make(CELL, corners.corner(CORNER))
+    timing = measure.Timing(71.33e-12, 0.5, 0.5, 0.0005, characterise.STEP_FRACTION)
+    return characterise.Context(bench, timing, None, 10.0, timing, 69.67e-12)
+
+
+def test_a_job_that_fails_in_a_worker_names_cell_corner_and_job():
+    # no delay plan was made, so the clock-to-Q job fails in the worker before any run
+    with pytest.raises(characterise.CharacteriseError) as raised:
+        sim.pmap(characterise._job, [(pool_context(), ("nldm", 0.5, 0.0005))] * 2, jobs=2)
+    assert str(raised.value).startswith(f"{CELL} at {CORNER}, clock-to-Q, CLK slew 0.5 ns, load 0.0005 pF: "
+                                        "AttributeError")
+
+
+def test_an_unresolved_job_keeps_its_type_and_skews_with_the_job_named(monkeypatch):
+    def stuck(context, job):
+        raise Unresolved("skew 1.8e-10 s stayed unresolved, so it can't close the bracket", [1.8e-10])
+
+    monkeypatch.setattr(characterise, "_run_job", stuck)
+    with pytest.raises(Unresolved) as raised:
+        characterise._job((pool_context(), ("slave", "fall", characterise.STEP_FRACTION / 2)))
+    assert raised.value.skews == [1.8e-10]
+    assert str(raised.value).startswith(f"{CELL} at {CORNER}, slave loop, data fall, step τ_loop·0.0125: skew")

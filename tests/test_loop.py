@@ -71,7 +71,7 @@ class FakeLoop:
 
     @staticmethod
     def output_conductance(frequency):
-        return 5e-6 * (1 + frequency / 1e6)
+        return 5e-6 * (1 + frequency / 2e7)
 
     def admittance(self, frequency):
         g0 = self.output_conductance(frequency)
@@ -94,26 +94,56 @@ class FakeLoop:
                                 "complement_re": -column[1].real, "complement_im": -column[1].imag})
 
 
-def test_analyse_takes_conductance_at_one_megahertz_against_a_hand_calculation(monkeypatch):
+def fake_bench():
     from types import SimpleNamespace
 
-    from pamet import loop
+    return SimpleNamespace(cell="sky130_fd_sc_hd__dfxtp_1", vdd=1.8, corner=SimpleNamespace(name="ss_n40C_1v10"),
+                           info={"loop": {"name": "master"}})
 
-    fake = FakeLoop()
+
+def patched(monkeypatch, fake):
     monkeypatch.setattr(loop, "_values", lambda bench, which: {})
     monkeypatch.setattr(loop.sim, "render", fake.render)
     monkeypatch.setattr(loop.sim, "run", fake.run)
-    bench = SimpleNamespace(cell="nokit_cell", vdd=1.8, info={"loop": {"name": "master"}})
-    point = loop.analyse(bench, "loop")
 
-    # G at 1 MHz has g0 = 1e-5 S; the same quadratic as the hand calculation above
-    g0 = 1e-5
+
+def test_analyse_takes_conductance_at_a_hundredth_of_the_rate_against_a_hand_calculation(monkeypatch):
+    fake = FakeLoop()
+    patched(monkeypatch, fake)
+    point = loop.analyse(fake_bench(), "loop")
+
+    # the last G was taken at f/100 and the last C at f; the same quadratic as the hand calculation above
+    g0 = fake.output_conductance(point.frequency / 100)
     b = g0 * (1 / fake.c1 + 1 / fake.c2)
     c = (g0 ** 2 - fake.g1 * fake.g2) / (fake.c1 * fake.c2)
     expected = 2 / (-b + np.sqrt(b * b - 4 * c))
     assert point.tau_loop == pytest.approx(expected, rel=1e-9)
-    assert fake.frequencies[:2] == [1e6, 1e6]
+    assert fake.frequencies[:4] == [1e7, 1e7, 1e9, 1e9]
+    assert fake.frequencies[-4] == pytest.approx(point.frequency / 100, rel=1e-12)
     assert point.frequency == pytest.approx(1 / (2 * np.pi * expected), rel=0.01)
+    # G at a fixed 1 MHz would have given another τ_loop for this loop
+    g0 = fake.output_conductance(1e6)
+    b, c = g0 * (1 / fake.c1 + 1 / fake.c2), (g0 ** 2 - fake.g1 * fake.g2) / (fake.c1 * fake.c2)
+    assert abs(2 / (-b + np.sqrt(b * b - 4 * c)) / point.tau_loop - 1) > 0.05
+
+
+def test_a_loop_that_does_not_regenerate_is_an_error_naming_the_corner(monkeypatch):
+    fake = FakeLoop(g1=1e-6, g2=1e-6)
+    patched(monkeypatch, fake)
+    with pytest.raises(LoopError, match="ss_n40C_1v10, master loop, at 1e.09 Hz: the loop should have one real "
+                                        "positive eigenvalue"):
+        loop.analyse(fake_bench(), "loop")
+
+
+def test_a_second_trip_point_is_an_error_naming_the_corner(monkeypatch):
+    from pamet.ngspice import Result
+
+    fake = FakeLoop()
+    patched(monkeypatch, fake)
+    monkeypatch.setattr(loop.sim, "run", lambda deck, needs=(): Result("trip", 0, {"trip": 0.3, "complement": 1.5,
+                                                                                   "trip_second": 1.2}))
+    with pytest.raises(LoopError, match="ss_n40C_1v10, master loop: more than one trip point"):
+        loop.analyse(fake_bench(), "loop")
 
 
 def netlist_copy(tmp_path, monkeypatch):

@@ -2,7 +2,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from pamet.stimulus import Edge, StimulusError, edge_length, edge_shape, waveform
+from pamet.stimulus import Edge, StimulusError, densify, edge_length, edge_shape, waveform
 
 
 def ramp(threshold=50.0):
@@ -47,3 +47,39 @@ def test_a_waveform_that_never_reaches_the_threshold_is_refused():
     broken.driver_edge = lambda slew: [(0.0, 0.0), (1.0, 0.4), (2.0, 0.45)]
     with pytest.raises(StimulusError):
         edge_shape(broken, 0.1, True)
+
+
+def test_densify_splits_a_moving_segment_just_longer_than_the_spacing():
+    points = [(0.0, 0.0), (1e-9, 0.0), (1.0e-9 + 100.001e-12, 1.8), (3e-9, 1.8)]
+    dense = densify(points, 50e-12)
+    assert dense[:2] == points[:2] and dense[-2:] == points[-2:]
+    assert len(dense) == len(points) + 2
+    assert all(b[0] - a[0] <= 50e-12 for a, b in zip(dense[1:-1], dense[2:-1]))
+    assert dense[2][1] == pytest.approx(0.6, rel=1e-9)
+
+
+def test_densify_leaves_a_segment_of_exactly_the_spacing_and_every_flat_one():
+    points = [(0.0, 0.0), (1e-9, 0.0), (1.05e-9, 1.8), (4e-9, 1.8)]
+    assert densify(points, points[2][0] - points[1][0]) == points
+
+
+def test_densify_refuses_a_spacing_of_nothing():
+    with pytest.raises(StimulusError):
+        densify([(0.0, 0.0), (1e-9, 1.8)], 0.0)
+
+
+@pytest.mark.parametrize("dense", [False, True])
+def test_edges_get_breakpoints_only_where_the_loop_step_is_coarser(dense):
+    # an edge 1 ns long and τ_loop of 1 ns: at τ_loop/40 the two bounds are equal, and a step a hair longer
+    # than the edge's 1/40 puts breakpoints through it
+    from types import SimpleNamespace
+
+    from pamet.measure import Timing
+
+    conventions = SimpleNamespace(time_scale=1e-9, driver_edge=lambda slew: [(0.0, 0.0), (1.0, 1.0)])
+    points = [(0.0, 0.0), (2e-9, 0.0), (3e-9, 1.8), (6e-9, 1.8)]
+    timing = Timing(1e-9 if not dense else 1.0001e-9, 0.5, 0.5, 0.0005, 1 / 40)
+    bounded = timing.bounded(conventions, points, 0.5)
+    assert (bounded != points) == dense
+    if dense:
+        assert max(b[0] - a[0] for a, b in zip(bounded[1:], bounded[2:-1])) <= 1e-9 / 40 * (1 + 1e-12)
