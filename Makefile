@@ -6,7 +6,10 @@ PY := $(VENV)/bin/python
 SAMPLE_CORNER := tt_025C_1v80
 SAMPLE_CELLS := sky130_fd_sc_hd__dfxtp_1
 
-.PHONY: venv netlists characterise sidecar test check report
+ANCHOR_CORNERS := ss_n40C_1v10 ss_100C_1v40 tt_025C_1v10 tt_025C_1v80 ff_125C_1v10 ff_n40C_1v95
+PAIR_CORNERS := ss_100C_1v40 tt_025C_1v80
+
+.PHONY: venv netlists characterise sidecar anchors loops test check report
 
 venv: $(VENV)/installed
 
@@ -27,6 +30,19 @@ characterise: netlists
 sidecar: venv
 	$(PY) -m pamet.cli netlists $(SAMPLE_CELLS)
 	$(PY) -m pamet.cli characterise --sidecar-only --corner $(SAMPLE_CORNER) $(SAMPLE_CELLS)
+
+# Flow runs, not CI: the reference at the anchor corners, with the slew pairs at two of them, and the loop
+# features at every corner. A corner that fails leaves its reason in build/anchors/records and the rest go on.
+anchors: netlists
+	for corner in $(ANCHOR_CORNERS); do \
+	    pairs=; case " $(PAIR_CORNERS) " in *" $$corner "*) pairs=--slew-pairs;; esac; \
+	    $(PY) -m pamet.cli characterise --sidecar-only $$pairs --out build/anchors --corner $$corner \
+	        $(SAMPLE_CELLS) || true; \
+	done
+	$(PY) -m pamet.cli anchors $(SAMPLE_CELLS) --corners $(ANCHOR_CORNERS)
+
+loops: netlists
+	$(PY) -m pamet.cli loops $(SAMPLE_CELLS) --all
 
 test: venv
 	$(PY) -m pytest -q

@@ -47,6 +47,8 @@ def describe(job: tuple) -> str:
     kind = job[0]
     if kind in ("edge", "slave"):
         return f"{'master' if kind == 'edge' else 'slave'} loop, data {job[1]}, step τ_loop·{job[2]:g}"
+    if kind == "pair":
+        return f"master loop, data {job[1]}, CLK slew {job[2]:g} ns, D slew {job[3]:g} ns"
     if kind in ("setup", "hold"):
         return f"{kind}, data {job[1]}, CLK slew {job[2]:g} ns, D slew {job[3]:g} ns"
     if kind == "nldm":
@@ -78,6 +80,11 @@ def _run_job(context: Context, job: tuple):
         timing = Timing(context.timing.tau_loop, context.timing.clock_slew_ns, context.timing.data_slew_ns,
                         context.timing.load_pf, fraction)
         return characterise_edge(context.bench, timing, edge)
+    if kind == "pair":
+        _, edge, clock_slew, data_slew = job
+        base = context.timing
+        return characterise_edge(context.bench, Timing(base.tau_loop, clock_slew, data_slew, base.load_pf, STEP_FRACTION),
+                                 edge)
     if kind == "slave":
         _, edge, fraction = job
         timing = Timing(context.slave_timing.tau_loop, context.slave_timing.clock_slew_ns,
@@ -114,9 +121,19 @@ class Outcome:
     record: dict | None
 
 
+def slew_pairs(clock_slews: tuple[float, ...], data_slews: tuple[float, ...]) -> list[tuple[float, float]]:
+    """The grid's corners: smallest and largest on both inputs, and both pairs off the diagonal."""
+    low_clock, high_clock = min(clock_slews), max(clock_slews)
+    low_data, high_data = min(data_slews), max(data_slews)
+    return [(low_clock, low_data), (high_clock, high_data), (low_clock, high_data), (high_clock, low_data)]
+
+
 def characterise(cell: str, corner_name: str, generator: str, jobs: int | None = None,
-                 sidecar_only: bool = False) -> Outcome:
-    """Every table and the sidecar, or with sidecar_only the loop analysis and the metastable runs alone."""
+                 sidecar_only: bool = False, pairs: bool = False) -> Outcome:
+    """Every table and the sidecar, or with sidecar_only the loop analysis and the metastable runs alone.
+
+    With pairs both data edges are also characterised at the four corners of the constraint grid's slews.
+    """
     corner = corner_named(corner_name)
     bench = Bench.make(cell, corner)
     info = bench.info
@@ -145,6 +162,8 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
     constraint_steps = (constraints.STEP_FRACTION, constraints.STEP_FRACTION / 2)
     work = [(kind, edge, fraction) for kind in ("edge", "slave") for fraction in (STEP_FRACTION, STEP_FRACTION / 2)
             for edge in EDGES]
+    if pairs:
+        work += [("pair", edge, c, d) for c, d in slew_pairs(setup.index_1, setup.index_2) for edge in EDGES]
     if not sidecar_only:
         work += [(kind, edge, c, d, constraint_steps[0]) for kind in ("setup", "hold") for edge in EDGES
                  for c in setup.index_1 for d in setup.index_2]
@@ -209,6 +228,11 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
                                      "old_tau_ps": result.fit.old.tau / PS, "start_ps": result.fit.start / PS,
                                      "tau_loop_error": slave_agreement[edge]}
                               for edge, result in slaves.items()},
+              "slew_pairs": [{"edge": job[1], "clock_slew_ns": job[2], "data_slew_ns": job[3],
+                              "s0_ps": results[job].balance.s0 / PS, "t_nom_ps": results[job].t_nom / PS,
+                              "tau_ps": results[job].fit.tau / PS, "tw_ps": results[job].fit.tw / PS,
+                              "tau_loop_error": tau_loop_error(results[job].fit.tau, master.tau_loop)}
+                             for job in work if job[0] == "pair"],
               "cost": cost}
     return Outcome(model, data, record)
 

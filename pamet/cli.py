@@ -19,11 +19,23 @@ def _netlists(arguments) -> int:
 def _characterise(arguments) -> int:
     from pamet import characterise
 
-    generator = "pamet characterise --corner " + " ".join([arguments.corner] + arguments.cells)
+    options = (["--sidecar-only"] if arguments.sidecar_only else []) + (["--slew-pairs"] if arguments.slew_pairs else [])
+    generator = " ".join(["pamet characterise"] + options + ["--corner", arguments.corner] + arguments.cells)
+    root = Path(arguments.out) if arguments.out else build_dir()
+    records = root / "records" / arguments.corner
     for cell in arguments.cells:
-        outcome = characterise.characterise(cell, arguments.corner, generator, arguments.jobs, arguments.sidecar_only)
-        folder = build_dir() / "lib" / arguments.corner
-        written = characterise.write(outcome, folder, build_dir() / "records" / arguments.corner, generator)
+        # a corner that can't be measured leaves its reason beside the records, so the anchor table can name it
+        failed = records / f"{cell}.failed"
+        try:
+            outcome = characterise.characterise(cell, arguments.corner, generator, arguments.jobs,
+                                                arguments.sidecar_only, arguments.slew_pairs)
+        except Exception as error:
+            records.mkdir(parents=True, exist_ok=True)
+            failed.write_text(f"{type(error).__name__}: {error}\n")
+            raise
+        failed.unlink(missing_ok=True)
+        folder = root / "lib" / arguments.corner
+        written = characterise.write(outcome, folder, records, generator)
         for path in written:
             print(f"wrote {path}")
     return 0
@@ -51,6 +63,14 @@ def _loops(arguments) -> int:
     return 0
 
 
+def _anchors(arguments) -> int:
+    from pamet import anchors
+
+    for path in anchors.write(Path(arguments.records), arguments.cell, arguments.corners, Path(arguments.out)):
+        print(f"wrote {path}")
+    return 0
+
+
 def _report(arguments) -> int:
     from pamet import report
 
@@ -74,6 +94,9 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--jobs", type=int, default=None)
     command.add_argument("--sidecar-only", action="store_true",
                          help="remake only the sidecar: loop analysis and metastable runs, no tables")
+    command.add_argument("--slew-pairs", action="store_true",
+                         help="also both data edges at the four corners of the constraint grid's slews")
+    command.add_argument("--out", default=None, help="folder for lib/ and records/ (default: the build folder)")
     command.set_defaults(run=_characterise)
 
     command = commands.add_parser("tau-bench", help="τ and Tw against the sidecar, on signoff's netlist and header")
@@ -90,6 +113,13 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--jobs", type=int, default=None)
     command.add_argument("--out", default="reports")
     command.set_defaults(run=_loops)
+
+    command = commands.add_parser("anchors", help="the anchor corners' reference runs as a table and a plot of τ")
+    command.add_argument("cell")
+    command.add_argument("--corners", nargs="+", required=True)
+    command.add_argument("--records", default="build/anchors/records")
+    command.add_argument("--out", default="reports")
+    command.set_defaults(run=_anchors)
 
     command = commands.add_parser("report", help="short reports from the characterisation records")
     command.add_argument("--out", default="reports")

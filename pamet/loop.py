@@ -11,6 +11,7 @@ from pamet import netlists, sim
 from pamet.measure import Bench, MeasureError
 
 START_FREQUENCY = 1e9
+LOWEST_FREQUENCY = 100.0
 CONDUCTANCE_DIVISOR = 100
 FREQUENCY_SETTLE = 0.01
 MAX_ITERATIONS = 20
@@ -96,7 +97,9 @@ def analyse(bench: Bench, which: str = "loop") -> LoopPoint:
 
     G is taken well below the loop's rate because at the rate itself the real part of Y also holds the loss of
     the RC branch through the slave's transmission gate, which a growing exponential does not see. A fixed
-    frequency can't serve every corner, since the rate runs from about 4 GHz to 80 kHz over ours.
+    frequency can't serve every corner, since the rate runs from about 4 GHz to 80 kHz over ours. Where G at
+    f/100 still lies above a slow loop's rate, no eigenvalue is positive, and f is divided by 100 and tried
+    again, down to 100 Hz.
     """
     loop = bench.info[which]
     where = f"{bench.cell} at {bench.corner.name}, {loop['name']} loop"
@@ -111,7 +114,10 @@ def analyse(bench: Bench, which: str = "loop") -> LoopPoint:
         try:
             tau = time_constant(conductance, capacitance)
         except LoopError as error:
-            raise LoopError(f"{where}, at {frequency:.4g} Hz: {error}") from None
+            if frequency / CONDUCTANCE_DIVISOR >= LOWEST_FREQUENCY:
+                frequency /= CONDUCTANCE_DIVISOR
+                continue
+            raise LoopError(f"{where}, down to {frequency:.4g} Hz: {error}") from None
         following = 1 / (2 * math.pi * tau)
         if abs(following - frequency) < FREQUENCY_SETTLE * frequency:
             return LoopPoint(loop["name"], trip, complement, frequency,

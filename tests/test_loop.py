@@ -130,9 +130,23 @@ def test_analyse_takes_conductance_at_a_hundredth_of_the_rate_against_a_hand_cal
 def test_a_loop_that_does_not_regenerate_is_an_error_naming_the_corner(monkeypatch):
     fake = FakeLoop(g1=1e-6, g2=1e-6)
     patched(monkeypatch, fake)
-    with pytest.raises(LoopError, match="ss_n40C_1v10, master loop, at 1e.09 Hz: the loop should have one real "
+    with pytest.raises(LoopError, match="ss_n40C_1v10, master loop, down to 1000 Hz: the loop should have one real "
                                         "positive eigenvalue"):
         loop.analyse(fake_bench(), "loop")
+    assert fake.frequencies[::4] == [1e7, 1e5, 1e3, 10.0]
+
+
+def test_a_slow_loop_is_found_by_lowering_the_frequency(monkeypatch):
+    # output conductance that grows past the loop's gain above 1 MHz, so the first G at 10 MHz finds no regeneration
+    fake = FakeLoop(c1=5e-12, c2=4e-12)
+    monkeypatch.setattr(FakeLoop, "output_conductance", staticmethod(lambda frequency: 5e-6 * (1 + frequency / 1e5)))
+    patched(monkeypatch, fake)
+    point = loop.analyse(fake_bench(), "loop")
+    assert fake.frequencies[:2] == [1e7, 1e7] and fake.frequencies[4] == 1e5
+    g0 = 5e-6 * (1 + point.frequency / 100 / 1e5)
+    b = g0 * (1 / fake.c1 + 1 / fake.c2)
+    c = (g0 ** 2 - fake.g1 * fake.g2) / (fake.c1 * fake.c2)
+    assert point.tau_loop == pytest.approx(2 / (-b + np.sqrt(b * b - 4 * c)), rel=1e-9)
 
 
 def test_a_second_trip_point_is_an_error_naming_the_corner(monkeypatch):
@@ -187,3 +201,17 @@ def test_two_loops_analysed_at_once_give_what_each_gives_alone(tmp_path, monkeyp
     assert [point.trip for point in together] == [point.trip for point in alone]
     assert [point.tau_loop for point in together] == [point.tau_loop for point in alone]
     assert together[0].trip != together[1].trip
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "ss_n40C_1v10"])
+def test_conductance_at_a_hundredth_of_the_rate_agrees_with_one_at_one_hertz(corner_name):
+    # At ss_n40C_1v10 the loop's rate is about 80 kHz, where G at 1 MHz left no positive eigenvalue. G taken at
+    # 1 Hz with the same C is a second look at the iteration's answer.
+    bench = measure.Bench.make(CELL, corners.corner(corner_name))
+    point = loop.analyse(bench, "loop")
+    assert point.frequency == pytest.approx(1 / (2 * np.pi * point.tau_loop), rel=0.01)
+    info = bench.info["loop"]
+    conductance = loop.admittance(bench, info, point.trip, point.complement, 1.0).real
+    capacitance = np.array(point.capacitance)
+    assert loop.time_constant(conductance, capacitance) == pytest.approx(point.tau_loop, rel=0.01)
