@@ -127,13 +127,35 @@ Loop analysis
 A copy of the cell's netlist brings the two loop nodes out as ports. A DC sweep forces the true node from 5% to
 95% of the supply, with the clock held at its closing level, and the trip point is where the loop's own current
 into the forced node is zero. There must be exactly one such point. With both nodes held at their trip voltages,
-an AC analysis at 1 MHz gives G as the real part of the admittance matrix, and one at f gives C as its imaginary part
-over 2πf. τ_loop is iterated from f = 1 GHz with f = 1/(2π·τ_loop) until f moves by less than 1%.
+an AC analysis at f gives C as the imaginary part of the admittance matrix over 2πf, and one at f/100 gives G as its
+real part. τ_loop is the inverse of the one positive eigenvalue of C·dv/dt = −G·v, and it is iterated from
+f = 1 GHz with f = 1/(2π·τ_loop) until f moves by less than 1%. A corner with a second trip point, or with no
+positive eigenvalue even with G at 1 Hz, is an error that names the corner and the loop.
 
-G is taken at 1 MHz because, at the regeneration rate, the real part of the master node's admittance also carries
-the loss of the RC branch through the slave's transmission gate, which a growing exponential does not see. With G at
-the regeneration rate τ_loop of dfxtp_1 came out at 83 ps, against 71 ps from the transient fit. With G at 1 MHz
-it is 71.3 ps.
+G is taken well below the loop's rate because, at the rate itself, the real part of the master node's admittance
+also carries the loss of the RC branch through the slave's transmission gate, which a growing exponential does not
+see. With G at the rate, τ_loop of dfxtp_1 at tt_025C_1v80 came out at 83 ps, against 71 ps from the transient fit.
+A fixed low frequency does not serve every corner either. The loop's rate runs from 4.6 GHz at ff_100C_1v95 down to
+79 kHz at ss_n40C_1v10, where G at 1 MHz left both eigenvalues negative. Where G at f/100 finds no positive
+eigenvalue (the first iteration at the slow corners), f is divided by 100 and the iteration goes on.
+
+``pamet loops CELL --all`` runs both loops at every corner, and ``reports/loops-dfxtp_1.md`` holds the table of
+that run. With G at f/100, τ_loop of dfxtp_1's master at tt_025C_1v80 is 71.38 ps, against 71.33 ps with G at
+1 MHz. Over our corners it runs from 34.3 ps (ff_100C_1v95) to 2.02 µs (ss_n40C_1v10), more than four decades.
+
+Step while the inputs move
+--------------------------
+
+The maximum step τ_loop/40 is far too coarse for the input edges at our lowest supplies. At tt_025C_1v10,
+τ_loop is 11.6 ns and the step 290 ps, against 833 ps edges at 500 ps slew. Falling data at 786, 790 and 796 ps
+decided new, old and new there, all of them after the balance point, and characterisation stopped.
+
+Every input edge therefore gets PWL breakpoints spaced 1/40 of its length apart (the same fraction as the step is
+of τ_loop), wherever τ_loop/40 is the longer of the two. ngspice breaks its step at each breakpoint, so the step is
+bounded while an edge moves and is τ_loop/40 on the flat stretches between edges. At tt_025C_1v80 the 500 ps edges
+get no extra points (21 ps against 1.8 ps), while the slave's 10 ps clock edges do. The step proof at τ_loop/80
+halves both bounds. Bounding the step by the edges for the whole run is not affordable, because a run at
+ss_n40C_1v10 covers about 90·τ_loop of simulated time, 180 µs.
 
 Setup and hold
 --------------

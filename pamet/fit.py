@@ -19,12 +19,16 @@ class FitError(RuntimeError):
     pass
 
 
-def nominal(delays: list[float]) -> tuple[int, float]:
-    """The first delay of a doubling sequence that the next doubling moves by less than 0.1%."""
+def nominal(delays: list[float], tau: float = 0.0) -> tuple[int, float]:
+    """The first delay of a doubling sequence that the next doubling moves by less than 0.1% of itself or of τ.
+
+    Tw is referenced to t_nom through exp(t_nom/τ), so 0.1% of τ moves it by 0.1%. That matters at our slowest
+    corners, where t_nom still drifts by tenths of a percent over hundreds of microseconds of settled data.
+    """
     if any(not math.isfinite(delay) or delay <= 0 for delay in delays):
         raise FitError(f"clock-to-output delays must be positive numbers: {delays}")
     for k, (this, following) in enumerate(zip(delays, delays[1:])):
-        if abs(following - this) < NOMINAL_CHANGE * this:
+        if abs(following - this) < NOMINAL_CHANGE * max(this, tau):
             return k, this
     raise FitError(f"clock-to-output delay did not settle to 0.1% within {len(delays)} doublings: {delays}")
 

@@ -15,6 +15,7 @@ from pamet.stimulus import Edge, densify, edge_length, waveform
 DECISION_FRACTION = 0.8
 RESOLVED_FRACTION = 0.5
 WINDOW_TAUS = 60
+EDGE_TAIL = 3.0
 RELTOL = 1e-4
 
 
@@ -110,7 +111,9 @@ class Timing:
     def bounded(self, conventions, points: list[tuple[float, float]], slew_ns: float) -> list[tuple[float, float]]:
         """PWL points of an input, with breakpoints through each edge wherever max_step alone is coarser than its bound."""
         spacing = self.edge_step(conventions, slew_ns)
-        return points if spacing >= self.max_step else densify(points, spacing)
+        if spacing >= self.max_step:
+            return points
+        return densify(points, spacing, EDGE_TAIL * edge_length(conventions, slew_ns))
 
 
 @dataclass(frozen=True)
@@ -182,7 +185,7 @@ def skew_deck(bench: Bench, timing: Timing, capture: str, data: list[tuple[float
 def transient(bench: Bench, timing: Timing, capture: str, data: list[tuple[float, bool]], skew: float,
               lead: float | None = None, window: float | None = None, purpose: str = "metastable",
               high_phase: float | None = None) -> SkewRun:
-    deck, closing = skew_deck(bench, timing, capture, data, lead, window, purpose, high_phase)
+    deck, _ = skew_deck(bench, timing, capture, data, lead, window, purpose, high_phase)
     result = sim.run(deck, needs=("vd_end", "q_high", "q_low"))
     vd_end = result.value("vd_end")
     decision = decide(vd_end, bench.vdd)
@@ -190,9 +193,9 @@ def transient(bench: Bench, timing: Timing, capture: str, data: list[tuple[float
     # The loop may pass 0.5 VDD on its way into balance while a slow clock edge is still rising,
     # so resolution is the last crossing, after which the loop stays decided.
     crossing = {"new": result.get("vd_up"), "old": result.get("vd_down")}.get(decision)
-    t_res = crossing - closing if crossing is not None and crossing > closing else None
+    t_res = crossing if crossing is not None and crossing > 0 else None
     q_cross = result.get("q_cross")
-    t_cq = q_cross - closing if q_cross is not None and decision == "new" else None
+    t_cq = q_cross if q_cross is not None and decision == "new" else None
 
     # on the kept side the output should stay at its rail; a drift towards the other one is a hazard
     excursion = None

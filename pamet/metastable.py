@@ -42,8 +42,9 @@ def bracket(bench: Bench, timing: Timing) -> tuple[float, float]:
     return -reach, reach
 
 
-def settled_delay(delay_at, start: float, what: str) -> tuple[float, float, list[SkewRun]]:
-    """Clock-to-output of a clean capture: the first of the offsets start·2^k that a further doubling moves by under 0.1%.
+def settled_delay(delay_at, start: float, what: str, tau: float = 0.0) -> tuple[float, float, list[SkewRun]]:
+    """Clock-to-output of a clean capture: the first of the offsets start·2^k that a further doubling moves by
+    under 0.1% of itself, or of τ where that is longer (fit.nominal).
 
     Gives the delay, its offset and the runs made.
     """
@@ -55,7 +56,7 @@ def settled_delay(delay_at, start: float, what: str) -> tuple[float, float, list
         runs.append(run)
         if len(runs) >= 2:
             try:
-                index, value = fit.nominal([run.t_cq for run in runs])
+                index, value = fit.nominal([run.t_cq for run in runs], tau)
             except fit.FitError:
                 continue
             return value, start * 2 ** index, runs
@@ -67,7 +68,7 @@ def nominal(bench: Bench, timing: Timing, edge: str, s0: float) -> tuple[float, 
     def delay_at(offset: float) -> SkewRun:
         return skew_run(bench, timing, edge, s0 + offset, lead=lead_for(bench, timing, s0 + offset))
 
-    value, _, runs = settled_delay(delay_at, 10 * timing.tau_loop, f"{bench.cell} {edge}")
+    value, _, runs = settled_delay(delay_at, 10 * timing.tau_loop, f"{bench.cell} {edge}", timing.tau_loop)
     return value, runs
 
 

@@ -59,18 +59,33 @@ def waveform(conventions, vdd: float, start_high: bool, edges: list[Edge]) -> li
     return points
 
 
-def densify(points: list[tuple[float, float]], spacing: float) -> list[tuple[float, float]]:
-    """The same waveform with extra points on every moving segment, none of them more than spacing apart.
+def densify(points: list[tuple[float, float]], spacing: float, tail: float = 0.0) -> list[tuple[float, float]]:
+    """The same waveform with extra points on every moving segment and for tail after it, none more than spacing apart.
 
-    ngspice breaks its time step at each PWL point, so this bounds the step while an edge moves and leaves it
-    free on the flat stretches between edges.
+    ngspice breaks its time step at each PWL point, so this bounds the step while an edge moves and while the
+    cell answers it, and leaves it free on the rest of the flat stretches between edges.
     """
     if not spacing > 0:
         raise StimulusError(f"a point spacing of {spacing!r} s can't bound a step")
     dense = [points[0]]
+    moved = False
     for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if v1 != v0 and t1 - t0 > spacing:
-            pieces = math.ceil((t1 - t0) / spacing)
-            dense += [(t0 + (t1 - t0) * k / pieces, v0 + (v1 - v0) * k / pieces) for k in range(1, pieces)]
+        if v1 != v0:
+            end = t1
+        else:
+            end = min(t1, t0 + tail) if moved else t0
+        if end - t0 > spacing:
+            pieces = math.ceil((end - t0) / spacing)
+            dense += [(t0 + (end - t0) * k / pieces, v0 + (v1 - v0) * (end - t0) / (t1 - t0) * k / pieces)
+                      for k in range(1, pieces)]
+            if end < t1:
+                dense.append((end, v0 + (v1 - v0) * (end - t0) / (t1 - t0)))
         dense.append((t1, v1))
+        moved = v1 != v0
+
+    # a waveform that ends on an edge holds its level past the last point, so its tail is added here
+    if moved and tail > spacing:
+        t_last, level = dense[-1]
+        pieces = math.ceil(tail / spacing)
+        dense += [(t_last + tail * k / pieces, level) for k in range(1, pieces + 1)]
     return dense

@@ -145,6 +145,28 @@ def test_nominal_change_just_past_the_limit_is_not_settled():
             fit.nominal([400e-12, just_past])
 
 
+@pytest.mark.parametrize("tau,settled", [(2.0e-6, True), (1.9e-9, False)])
+def test_a_slow_loop_takes_its_tolerance_from_tau(tau, settled):
+    # at ss_n40C_1v10 t_nom still moved by 1.1 ps a doubling at 20 µs of settled data; 0.1% of τ is 2 ns
+    delays = [9.408898e-9, 9.397822e-9]
+    if settled:
+        assert fit.nominal(delays, tau) == (0, 9.408898e-9)
+    else:
+        with pytest.raises(fit.FitError):
+            fit.nominal(delays, tau)
+
+
+@pytest.mark.parametrize("tau", [11.0e-9, 11.2e-9])
+def test_tolerance_from_tau_just_inside_and_past(tau):
+    # a change of 11.1 ps settles against 0.1% of 11.2 ns and not of 11.0 ns, nor of the 9.4 ns delay
+    delays = [9.4e-9, 9.4e-9 + 11.1e-12]
+    if tau > 11.1e-9:
+        assert fit.nominal(delays, tau)[0] == 0
+    else:
+        with pytest.raises(fit.FitError):
+            fit.nominal(delays, tau)
+
+
 def test_nominal_refuses_garbage():
     with pytest.raises(fit.FitError):
         fit.nominal([400e-12, float("nan"), 400e-12])

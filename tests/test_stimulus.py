@@ -83,3 +83,16 @@ def test_edges_get_breakpoints_only_where_the_loop_step_is_coarser(dense):
     assert (bounded != points) == dense
     if dense:
         assert max(b[0] - a[0] for a, b in zip(bounded[1:], bounded[2:-1])) <= 1e-9 / 40 * (1 + 1e-12)
+
+
+def test_densify_carries_its_points_a_tail_past_each_edge_and_no_further():
+    points = [(0.0, 0.0), (1e-9, 0.0), (2e-9, 1.8), (10e-9, 1.8), (11e-9, 0.0)]
+    dense = densify(points, 0.25e-9, tail=1e-9)
+    flat = [2e-9] + [t for t, v in dense if 2e-9 < t < 10e-9]
+    assert flat[-1] == pytest.approx(3e-9, rel=1e-12) and len(flat) >= 5
+    assert max(b - a for a, b in zip(flat, flat[1:])) <= 0.25e-9 * (1 + 1e-9)
+    # the waveform ends on an edge, so the tail runs past its last point at the final level
+    assert [t for t, v in dense if t > 11e-9] == pytest.approx([11.25e-9, 11.5e-9, 11.75e-9, 12e-9], rel=1e-12)
+    assert all(v == 0.0 for t, v in dense if t > 11e-9)
+    # nothing is added before the first edge
+    assert [t for t, v in dense if t < 1e-9] == [0.0]
