@@ -113,6 +113,8 @@ Files
      - writers, and readers for what they write, each file written whole or not at all
    * - ``pamet/tau_bench.py``
      - the τ and Tw bench and the slave bench that signoff runs on its own netlist
+   * - ``pamet/loops.py``, ``pamet/anchors.py``
+     - both loops at a list of corners and their table, and the anchor corners' table and plot of τ
    * - ``pamet/report.py``, ``pamet/cli.py``
      - the Markdown summary under ``reports/``, and the ``pamet`` command
    * - ``pamet/kit.py``, ``pamet/corners.py``
@@ -161,6 +163,23 @@ These come from the second review and bind the parts they name.
   temperature.
 - A predicted class is judged at 5% and 2 ps with no wider bound for any class. Where the reference's own scatter is
   too large for that, its step or fit is tightened.
+
+Flow runs
+---------
+
+Two targets run outside CI, on as many cores as the machine gives them, and their reports are committed with
+the command and commit that made them.
+
+``make loops`` runs ``pamet loops CELL --all``, the loop analysis of both loops at all 22 corners, and writes
+``reports/loops-dfxtp_1.md``.
+
+``make anchors`` runs ``pamet characterise --sidecar-only --out build/anchors`` at each anchor corner (both data
+edges, the master and the slave, at the step and at half of it), with ``--slew-pairs`` at ss_100C_1v40 and
+tt_025C_1v80 for the four corners of the constraint grid's slews. A corner that can't be measured leaves its
+reason in ``build/anchors/records/CORNER/CELL.failed`` and the others go on. ``pamet anchors`` then writes
+``reports/anchors-dfxtp_1.md`` and the plot ``reports/anchors-dfxtp_1-tau.png``. Each record carries the run
+count and the simulator CPU seconds of every job, as each run measured them itself (the CPU time of the ngspice
+process), so a run answered from the cache still counts what it cost when it was made.
 
 Planted faults
 --------------

@@ -9,6 +9,7 @@ from typing import Callable
 MAX_STEPS = 60
 MIN_BRACKET = 1e-21
 OVERSHOOT = 0.25
+MAX_MISSES = 4
 
 
 class Unresolved(RuntimeError):
@@ -42,13 +43,13 @@ def estimate(runs: list[tuple[float, float]], tau: float) -> float | None:
 
 
 def balance(decide: Callable[[float], object], s_old: float, s_new: float, max_steps: int = MAX_STEPS,
-            min_bracket: float = MIN_BRACKET, tau: float | None = None) -> Balance:
+            min_bracket: float = MIN_BRACKET, tau: float | None = None, unit: str = "s") -> Balance:
     """Narrow the bracket between the last old and the first new decision until it is below min_bracket.
 
     decide gives the decision, or with tau a run with decision and t_res. Without tau every step halves the
     bracket. With tau a step goes past the s0 that the two runs nearest the other end give on one side, by a
-    quarter of the distance from the nearer of them, so that it lands on the other side. A step halves
-    wherever that point does not lie inside the bracket.
+    quarter of the distance from the nearer of them, so that it lands on the other side. A step halves wherever
+    that point does not lie inside the bracket.
     """
     runs = []
     timed: dict[str, list[tuple[float, float]]] = {"old": [], "new": []}
@@ -65,16 +66,25 @@ def balance(decide: Callable[[float], object], s_old: float, s_new: float, max_s
     for skew, expected in ((s_old, "old"), (s_new, "new")):
         decision = judged(skew)
         if decision != expected:
-            raise Unresolved(f"bracket end {skew!r} s gave {decision}, not {expected}", [s for s, d in runs if d == "unresolved"])
+            raise Unresolved(f"bracket end {skew!r} {unit} gave {decision}, not {expected}",
+                             [s for s, d in runs if d == "unresolved"])
 
     steps = 0
+    misses = 0
+    last_missed = False
     while abs(s_new - s_old) >= min_bracket:
         if steps == max_steps:
-            raise Unresolved(f"bracket still {abs(s_new - s_old)!r} s wide after {max_steps} steps", [])
+            raise Unresolved(f"bracket still {abs(s_new - s_old)!r} {unit} wide after {max_steps} steps", [])
         middle = 0.5 * (s_old + s_new)
         if middle in (s_old, s_new):
-            raise Unresolved(f"bracket [{s_old!r}, {s_new!r}] s can't be halved in double precision", [])
-        jump = None if tau is None else _jump(timed, s_old, s_new, tau)
+            raise Unresolved(f"bracket [{s_old!r}, {s_new!r}] {unit} can't be halved in double precision", [])
+
+        # A jump that does not halve the bracket (runs still far from s0, or τ_loop off the loop's own τ) is
+        # followed by a halving, and after four such misses the search only halves, so it never takes more than
+        # four steps beyond halving alone.
+        width = abs(s_new - s_old)
+        missed = bool(misses) and last_missed
+        jump = None if tau is None or missed or misses >= MAX_MISSES else _jump(timed, s_old, s_new, tau)
         trial = middle if jump is None else jump
         decision = judged(trial)
         steps += 1
@@ -83,11 +93,14 @@ def balance(decide: Callable[[float], object], s_old: float, s_new: float, max_s
         elif decision == "new":
             s_new = trial
         else:
-            raise Unresolved(f"skew {trial!r} s stayed unresolved, so it can't close the bracket", [trial])
+            raise Unresolved(f"{trial!r} {unit} stayed unresolved, so it can't close the bracket", [trial])
+        last_missed = jump is not None and abs(s_new - s_old) > 0.5 * width
+        misses += last_missed
     return Balance(0.5 * (s_old + s_new), s_old, s_new, steps, runs)
 
 
 def _jump(timed: dict, s_old: float, s_new: float, tau: float) -> float | None:
+    """The next trial, or None where no estimate lies inside the bracket."""
     low, high = min(s_old, s_new), max(s_old, s_new)
     best = None
     for side, other in (("old", s_new), ("new", s_old)):

@@ -33,13 +33,12 @@ class Context:
     timing: Timing
     layout: nldm.Plan
     degrade_pct: float
-    slave_timing: Timing | None = None
-    slave_tau_loop: float | None = None
+    slave: loop.LoopPoint | None = None
 
 
-def slave_timing(timing: Timing, clock_slews: tuple[float, ...], fraction: float) -> Timing:
-    """The slave's runs: the grid's fastest clock edge, so the high phase can be short, and the data slew as given."""
-    return Timing(timing.tau_loop, min(clock_slews), timing.data_slew_ns, timing.load_pf, fraction)
+def slave_timing(timing: Timing, slave: loop.LoopPoint, fraction: float) -> Timing:
+    """The slave's runs: its own τ_loop sets the step and the window, with the master's load on Q."""
+    return Timing(slave.tau_loop, timing.clock_slew_ns, timing.data_slew_ns, timing.load_pf, fraction)
 
 
 def describe(job: tuple) -> str:
@@ -87,9 +86,8 @@ def _run_job(context: Context, job: tuple):
                                  edge)
     if kind == "slave":
         _, edge, fraction = job
-        timing = Timing(context.slave_timing.tau_loop, context.slave_timing.clock_slew_ns,
-                        context.slave_timing.data_slew_ns, context.slave_timing.load_pf, fraction)
-        return characterise_slave(context.bench, timing, edge, context.slave_tau_loop)
+        return characterise_slave(context.bench, slave_timing(context.timing, context.slave, fraction), edge,
+                                  context.slave.trip, context.slave.complement)
     if kind in ("setup", "hold"):
         _, edge, clock_slew, data_slew, fraction = job
         return constraints.search(context.bench, context.timing, kind, edge, clock_slew, data_slew, context.degrade_pct,
@@ -154,8 +152,7 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
     timing = Timing(master.tau_loop, _middle(setup.index_1), _middle(setup.index_2), delay.index_2[0], STEP_FRACTION)
     layout = None if sidecar_only else nldm.plan(bench, master.tau_loop, delay.index_1, delay.index_2,
                                                  timing.data_slew_ns)
-    context = Context(bench, timing, layout, degrade, slave_timing(timing, setup.index_1, STEP_FRACTION),
-                      slave.tau_loop)
+    context = Context(bench, timing, layout, degrade, slave)
 
     # the constraint step is proven at the grid centre only
     centre = (timing.clock_slew_ns, timing.data_slew_ns)
@@ -217,15 +214,16 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
                                "clock_to_q_tau_ps": result.fit.clock_to_q.tau / PS,
                                "tau_loop_error": agreement[edge],
                                "q_excursion_v": result.q_excursion,
-                               "q_excursion_delta_ps": result.q_excursion_delta / PS}
+                               "q_excursion_delta_ps": result.q_excursion_delta / PS,
+                               "noise_floor_s": result.floors}
                         for edge, result in edges.items()},
-              "slave_runs": {edge: {"high_phase_ps": result.high_phase / PS,
-                                    "clock_slew_ns": result.timing.clock_slew_ns,
+              "slave_runs": {edge: {"balance_v": result.balance.s0,
                                     "balance_runs": len(result.balance.runs), "balance_steps": result.balance.steps,
                                     "sweep": [asdict(run) for run in result.sweep]}
                              for edge, result in slaves.items()},
               "slave_sides": {edge: {"tau_ps": result.fit.tau / PS, "new_tau_ps": result.fit.new.tau / PS,
-                                     "old_tau_ps": result.fit.old.tau / PS, "start_ps": result.fit.start / PS,
+                                     "old_tau_ps": result.fit.old.tau / PS, "start_v": result.fit.start,
+                                     "noise_floor_v": result.floors,
                                      "tau_loop_error": slave_agreement[edge]}
                               for edge, result in slaves.items()},
               "slew_pairs": [{"edge": job[1], "clock_slew_ns": job[2], "data_slew_ns": job[3],
@@ -262,7 +260,7 @@ def slave_steps_hold(full: dict[str, SlaveResult], half: dict[str, SlaveResult])
         change = abs(full[edge].fit.tau - half[edge].fit.tau) / half[edge].fit.tau
         rows.append({"edge": edge, "max_step_ps": full[edge].timing.max_step / PS,
                      "tau_ps": full[edge].fit.tau / PS, "tau_half_ps": half[edge].fit.tau / PS, "tau_change": change,
-                     "s0_ps": full[edge].balance.s0 / PS, "s0_half_ps": half[edge].balance.s0 / PS,
+                     "balance_v": full[edge].balance.s0, "balance_half_v": half[edge].balance.s0,
                      "holds": bool(change <= TAU_AGREEMENT)})
     return rows
 
@@ -406,7 +404,7 @@ def _slave_sidecar(bench: Bench, slave: loop.LoopPoint, results: dict[str, Slave
 
     def side(fitted: fit.SideFit) -> dict:
         return {"tau_ps": ps(fitted.tau), "points": fitted.points, "residual_ps": ps(fitted.residual),
-                "shallow_ps": ps(max(fitted.deltas)), "deep_ps": ps(min(fitted.deltas))}
+                "shallow_v": float(f"{max(fitted.deltas):.6g}"), "deep_v": float(f"{min(fitted.deltas):.6g}")}
 
     record, left_out = {}, {}
     for edge, result in results.items():
@@ -417,23 +415,26 @@ def _slave_sidecar(bench: Bench, slave: loop.LoopPoint, results: dict[str, Slave
                                         f"{100 * sidecar.TAU_LOOP_AGREEMENT:g}%"}
             continue
         new, old = side(result.fit.new), side(result.fit.old)
-        record[edge] = {"s0_ps": result.balance.s0 / PS,
+        record[edge] = {"balance_v": result.balance.s0,
                         "tau_ps": (new["tau_ps"] + old["tau_ps"]) / 2,
                         "tau_difference_ps": new["tau_ps"] - old["tau_ps"],
                         "tau_loop_error": error,
                         "source": "measured",
                         "new": new,
                         "old": old,
-                        "unresolved": [{"skew_ps": ps(skew)} for skew in result.unresolved]}
-    # the slave's s0 moves with the high phase, so the phase keeps every digit as s0 does
+                        "unresolved": [{"imbalance_v": imbalance} for imbalance in result.unresolved]}
+
+    # the runs start from the trip point, so it keeps every digit as the balance does
     any_result = next(iter(results.values()))
     closing = "fall" if info["closing_edge"] == "rise" else "rise"
     return {"loop": slave.loop,
             "closing_edge": f"{info['clock']} {closing}",
             "tau_loop_ps": ps(slave.tau_loop),
             "tau_r_ps": ps(slave.tau_r),
-            "high_phase_ps": any_result.high_phase / PS,
-            "clock_slew_ps": ps(any_result.timing.clock_slew_ns * bench.conventions.time_scale),
+            "trip_v": slave.trip,
+            "complement_v": slave.complement,
+            "max_step_ps": ps(any_result.timing.max_step),
+            "window_ps": ps(any_result.timing.window),
             "edges": record,
             "left_out": left_out}
 

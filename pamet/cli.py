@@ -45,7 +45,7 @@ def _tau_bench(arguments) -> int:
     from pamet import tau_bench
 
     lines = tau_bench.run_from_signoff(arguments.cell, Path(arguments.sidecar) if arguments.sidecar else None,
-                                       arguments.jobs, "slave" if arguments.slave else "master")
+                                       arguments.jobs, arguments.loop)
     print("\n".join(lines))
     return 0
 
@@ -103,7 +103,10 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("cell")
     command.add_argument("--sidecar", default=None, help="default: build/lib/CORNER/CELL.metastability.json")
     command.add_argument("--jobs", type=int, default=None)
-    command.add_argument("--slave", action="store_true", help="the slave loop's τ instead of the master's τ and Tw")
+    command.add_argument("--slave", dest="loop", action="store_const", const="slave", default="master",
+                         help="the slave loop's τ instead of the master's τ and Tw")
+    command.add_argument("--decisions", dest="loop", action="store_const", const="decisions",
+                         help="only one run either side of each written s0, master and slave")
     command.set_defaults(run=_tau_bench)
 
     command = commands.add_parser("loops", help="trip point, G, C, τ_loop and τr of both loops at a list of corners")

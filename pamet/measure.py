@@ -138,14 +138,9 @@ def _timeline(bench: Bench, timing: Timing, lead: float | None):
 
 
 def skew_deck(bench: Bench, timing: Timing, capture: str, data: list[tuple[float, bool]], lead: float | None = None,
-              window: float | None = None, purpose: str = "metastable",
-              high_phase: float | None = None) -> tuple[str, float]:
+              window: float | None = None, purpose: str = "metastable") -> tuple[str, float]:
     """An earlier edge stores the old value, then data makes its edges (offsets from the closing edge, s) and the
-    loop captures the value named by capture ("rise" for new data high).
-
-    With high_phase the clock turns back that long after the closing edge, and the slave loop is decided and
-    timed from that second edge, which the deck's reference time then is.
-    """
+    loop captures the value named by capture ("rise" for new data high)."""
     info = bench.info
     closing_rise = info["closing_edge"] == "rise"
     rising = capture == "rise"
@@ -159,11 +154,6 @@ def skew_deck(bench: Bench, timing: Timing, capture: str, data: list[tuple[float
                    Edge(reopen, not closing_rise, timing.clock_slew_ns),
                    Edge(closing, closing_rise, timing.clock_slew_ns)]
     loop, reference = info["loop"], closing
-    if high_phase is not None:
-        if "slave" not in info:
-            raise MeasureError(f"{bench.cell} has no slave loop")
-        loop, reference = info["slave"], closing + high_phase
-        clock_edges.append(Edge(reference, not closing_rise, timing.clock_slew_ns))
     clock = timing.bounded(conventions, waveform(conventions, bench.vdd, not closing_rise, clock_edges),
                            timing.clock_slew_ns)
     data_wave = timing.bounded(conventions, waveform(conventions, bench.vdd, not data[0][1],
@@ -183,9 +173,8 @@ def skew_deck(bench: Bench, timing: Timing, capture: str, data: list[tuple[float
 
 
 def transient(bench: Bench, timing: Timing, capture: str, data: list[tuple[float, bool]], skew: float,
-              lead: float | None = None, window: float | None = None, purpose: str = "metastable",
-              high_phase: float | None = None) -> SkewRun:
-    deck, _ = skew_deck(bench, timing, capture, data, lead, window, purpose, high_phase)
+              lead: float | None = None, window: float | None = None, purpose: str = "metastable") -> SkewRun:
+    deck, _ = skew_deck(bench, timing, capture, data, lead, window, purpose)
     result = sim.run(deck, needs=("vd_end", "q_high", "q_low"))
     vd_end = result.value("vd_end")
     decision = decide(vd_end, bench.vdd)
@@ -210,10 +199,31 @@ def skew_run(bench: Bench, timing: Timing, edge: str, skew: float, lead: float |
     return transient(bench, timing, edge, [(-skew, edge == "rise")], skew, lead, window, purpose)
 
 
-def slave_run(bench: Bench, timing: Timing, edge: str, skew: float, high_phase: float,
-              lead: float | None = None) -> SkewRun:
-    """As skew_run, with the clock reopening high_phase after the closing edge; decided and timed on the slave."""
-    return transient(bench, timing, edge, [(-skew, edge == "rise")], skew, lead, purpose="slave", high_phase=high_phase)
+def release_run(bench: Bench, timing: Timing, edge: str, imbalance: float, trip: float, complement: float) -> SkewRun:
+    """The slave loop let go from its trip point, moved by imbalance (V) towards the new value, with CLK held at
+    the level that keeps the slave closed and D at the new value ("rise" for new data high).
+
+    The SkewRun's skew is the imbalance.
+    """
+    info = bench.info
+    loop = info["slave"]
+    rising = edge == "rise"
+    true_node, complement_node = (loop["true"], loop["complement"]) if rising else (loop["complement"], loop["true"])
+    true_trip, complement_trip = (trip, complement) if rising else (complement, trip)
+    slave_closed_high = info["closing_edge"] == "fall"
+    deck = sim.render("release.sp", **bench.deck_values(
+        edge=edge, imbalance=imbalance, clock_level=bench.vdd if slave_closed_high else 0.0,
+        data_level=bench.vdd if rising else 0.0, load=timing.load_pf * 1e-12,
+        true_node=true_node, complement_node=complement_node,
+        true_level=true_trip + imbalance, complement_level=complement_trip - imbalance,
+        max_step=timing.max_step, stop=timing.window + 2 * timing.max_step, window_end=timing.window,
+        half=RESOLVED_FRACTION * bench.vdd))
+    result = sim.run(deck, needs=("vd_end",))
+    vd_end = result.value("vd_end")
+    decision = decide(vd_end, bench.vdd)
+    crossing = {"new": result.get("vd_up"), "old": result.get("vd_down")}.get(decision)
+    t_res = crossing if crossing is not None and crossing > 0 else None
+    return SkewRun(imbalance, decision, vd_end, t_res, None)
 
 
 def hold_run(bench: Bench, timing: Timing, edge: str, hold: float, clean: float, lead: float | None = None,

@@ -2,23 +2,21 @@
 
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass
 
 from pamet import fit
-from pamet.bisect import MIN_BRACKET, Balance, Unresolved, balance
-from pamet.measure import Bench, MeasureError, SkewRun, Timing, skew_run, slave_run
+from pamet.bisect import Balance, Unresolved, balance
+from pamet.measure import Bench, MeasureError, SkewRun, Timing, release_run, skew_run
 from pamet.stimulus import edge_length
 
 # half-decade offsets from the balance point, 10 ps down to 0.32 as
 SWEEP_EXPONENTS = tuple(k / 2 for k in range(22, 38))
 
-# The slave closes a high phase after the master, which has grown the skew's imbalance by exp(H/τ) by then,
-# so its offsets are the decades 10 ps to 1 as scaled down by that factor, and none may fall below ten
-# bisection brackets.
-HIGH_PHASE_TAUS = 3
-SLAVE_EXPONENTS = tuple(range(11, 19))
-SLAVE_FLOOR = 10 * MIN_BRACKET
+# The slave is let go from an imbalance (V) about its trip point. Its sweep takes the decades 1 mV to 0.1 nV,
+# and the balance search closes to a thousandth of the deepest of them.
+IMBALANCE_REACH = 0.05
+SLAVE_EXPONENTS = tuple(range(3, 11))
+SLAVE_BRACKET = 1e-13
 
 
 @dataclass(frozen=True)
@@ -33,6 +31,7 @@ class EdgeResult:
     unresolved: tuple[float, ...]
     q_excursion: float
     q_excursion_delta: float
+    floors: dict | None = None
 
 
 def bracket(bench: Bench, timing: Timing) -> tuple[float, float]:
@@ -86,7 +85,7 @@ def characterise_edge(bench: Bench, timing: Timing, edge: str) -> EdgeResult:
     found = balance(lambda skew: skew_run(bench, timing, edge, skew), s_old, s_new, tau=timing.tau_loop)
     t_nom, nominal_runs = nominal(bench, timing, edge, found.s0)
 
-    sweep, new, old, unresolved = _sweep(lambda skew: skew_run(bench, timing, edge, skew), found,
+    sweep, new, old, unresolved, floors = _sweep(lambda skew: skew_run(bench, timing, edge, skew), found,
                                          [10 ** -exponent for exponent in SWEEP_EXPONENTS], f"{bench.cell} {edge}")
     if any(run.t_cq is None for run in new):
         raise MeasureError(f"{bench.cell} {edge}: a decided sweep run has no resolution time")
@@ -95,26 +94,37 @@ def characterise_edge(bench: Bench, timing: Timing, edge: str) -> EdgeResult:
 
     deepest = deepest_old(old, found.s0)
     return EdgeResult(edge, timing, found, tuple(nominal_runs), t_nom, tuple(sweep), result, tuple(unresolved),
-                      deepest.q_excursion, found.s0 - deepest.skew)
+                      deepest.q_excursion, found.s0 - deepest.skew, floors)
 
 
 def _sweep(run, found: Balance, offsets: list[float], where: str):
-    """Runs at each offset either side of s0: gives them all, the new and the old side's, and the unresolved skews."""
+    """Runs at each offset either side of s0, from the largest: gives them all, the new and the old side's, the
+    unresolved skews and the offset on each side where numerical noise took over.
+
+    A run deeper than the first that decides for the other side marks that side's noise floor, and the side
+    goes no deeper. At the first offset the same decision means s0 itself is wrong, which is an error.
+    """
     sweep = []
     unresolved = [skew for skew, decision in found.runs if decision == "unresolved"]
-    for delta in offsets:
+    floors: dict[str, float] = {}
+    for number, delta in enumerate(offsets):
         for skew, side in ((found.s0 + delta, "new"), (found.s0 - delta, "old")):
+            if side in floors:
+                continue
             result = run(skew)
             if result.decision == "unresolved":
                 unresolved.append(skew)
             elif result.decision != side:
-                raise Unresolved(f"{where}: skew {skew!r} s gave {result.decision} on the {side} side of s0", [skew])
+                if number == 0:
+                    raise Unresolved(f"{where}: {skew!r} gave {result.decision} on the {side} side of s0", [skew])
+                floors[side] = delta
+                continue
             sweep.append(result)
     new = [item for item in sweep if item.skew > found.s0 and item.decision == "new"]
     old = [item for item in sweep if item.skew < found.s0 and item.decision == "old"]
     if any(item.t_res is None for item in new + old):
         raise MeasureError(f"{where}: a decided sweep run has no resolution time")
-    return sweep, new, old, unresolved
+    return sweep, new, old, unresolved, floors
 
 
 def deepest_old(old: list[SkewRun], s0: float) -> SkewRun:
@@ -129,45 +139,34 @@ def deepest_old(old: list[SkewRun], s0: float) -> SkewRun:
 class SlaveResult:
     edge: str
     timing: Timing
-    high_phase: float
     balance: Balance
     sweep: tuple[SkewRun, ...]
     fit: fit.LoopFit
     unresolved: tuple[float, ...]
+    floors: dict | None = None
 
 
-def slave_offsets(bench: Bench, timing: Timing, high_phase: float) -> list[float]:
-    """The slave's sweep offsets; a high phase that pushes the deepest below the floor is refused."""
-    scale = math.exp(-high_phase / timing.tau_loop)
-    offsets = [10.0 ** -exponent * scale for exponent in SLAVE_EXPONENTS]
-    if offsets[-1] < SLAVE_FLOOR:
-        raise MeasureError(f"{bench.cell} at {bench.corner.name}, slave loop: a high phase of {high_phase!r} s "
-                           f"({high_phase / timing.tau_loop:.3g} master τ_loop) scales the deepest sweep offset to "
-                           f"{offsets[-1]!r} s, below the floor of {SLAVE_FLOOR!r} s")
-    return offsets
+def characterise_slave(bench: Bench, timing: Timing, edge: str, trip: float, complement: float,
+                       reach: float = IMBALANCE_REACH) -> SlaveResult:
+    """Balance point and sweep of the slave loop let go from an imbalance about its trip point.
 
-
-def characterise_slave(bench: Bench, timing: Timing, edge: str, slave_tau_loop: float,
-                       high_phase: float | None = None) -> SlaveResult:
-    """Balance point and sweep of the slave loop, with the master held metastable for a short high phase."""
-    if high_phase is None:
-        high_phase = HIGH_PHASE_TAUS * timing.tau_loop
-    offsets = slave_offsets(bench, timing, high_phase)
+    timing carries the slave's own τ_loop. The balance is searched between imbalances of ±reach (V), and the
+    sweep takes the decades 1 mV to 0.1 nV either side of it.
+    """
     where = f"{bench.cell} at {bench.corner.name}, slave loop, data {edge}"
 
-    def run(skew: float) -> SkewRun:
-        return slave_run(bench, timing, edge, skew, high_phase, lead_for(bench, timing, skew))
+    def run(imbalance: float) -> SkewRun:
+        return release_run(bench, timing, edge, imbalance, trip, complement)
 
-    s_old, s_new = bracket(bench, timing)
     try:
-        found = balance(run, s_old, s_new, tau=slave_tau_loop)
+        found = balance(run, -reach, reach, min_bracket=SLAVE_BRACKET, tau=timing.tau_loop, unit="V")
     except Unresolved as error:
         raise Unresolved(f"{where}: {error}", error.skews) from None
-
-    sweep, new, old, unresolved = _sweep(run, found, offsets, where)
+    sweep, new, old, unresolved, floors = _sweep(run, found, [10.0 ** -exponent for exponent in SLAVE_EXPONENTS],
+                                                 where)
     try:
         fitted = fit.loop_fit([item.skew - found.s0 for item in new], [item.t_res for item in new],
                               [found.s0 - item.skew for item in old], [item.t_res for item in old])
     except fit.FitError as error:
         raise MeasureError(f"{where}: {error}") from None
-    return SlaveResult(edge, timing, high_phase, found, tuple(sweep), fitted, tuple(unresolved))
+    return SlaveResult(edge, timing, found, tuple(sweep), fitted, tuple(unresolved), floors)

@@ -59,19 +59,16 @@ def _metastability(record: dict) -> str:
                          f"{point['tau_loop'] * 1e12:.2f} | {point['tau_r'] * 1e12:.2f} |")
     if record.get("slave_sides"):
         runs = record["slave_runs"]
-        first = runs["rise"]
         lines += ["", "## Slave loop", "",
-                  f"The slave's τ is fitted on its own t_res, timed from the CLK fall that closes it. CLK rises with the "
-                  f"grid's fastest slew ({first['clock_slew_ns'] * 1000:g} ps) and falls {first['high_phase_ps']:.2f} ps "
-                  f"later, {first['high_phase_ps'] * 1e-12 / loop['tau_loop']:.3g} master τ_loop, while the master is still metastable. The sweep offsets are the decades "
-                  f"from 10 ps to 1 as scaled down by exp(−H/τ_loop).", "",
-                  "| data edge | s0 (ps) | τ (ps) | τ new, old (ps) | fit from (s) | τ against the slave's τ_loop | "
+                  "The slave's τ is fitted on its own t_res after it is let go from an imbalance about its trip point, "
+                  "with CLK held low so that the slave is closed and D at the new value. The sweep takes the decades "
+                  "1 mV to 0.1 nV of imbalance either side of the balance.", "",
+                  "| data edge | balance (V) | τ (ps) | τ new, old (ps) | fit from (V) | τ against the slave's τ_loop | "
                   "balance runs | all runs |", "|---|---|---|---|---|---|---|---|"]
         for edge in ("rise", "fall"):
             side = record["slave_sides"][edge]
-            row = next(row for row in record["slave_convergence"] if row["edge"] == edge)
-            lines.append(f"| {edge} | {row['s0_ps']:.3f} | {side['tau_ps']:.2f} | {side['new_tau_ps']:.2f}, "
-                         f"{side['old_tau_ps']:.2f} | {side['start_ps'] * 1e-12:.3g} | {100 * side['tau_loop_error']:+.2f}% | "
+            lines.append(f"| {edge} | {runs[edge]['balance_v']:.4g} | {side['tau_ps']:.2f} | {side['new_tau_ps']:.2f}, "
+                         f"{side['old_tau_ps']:.2f} | {side['start_v']:.3g} | {100 * side['tau_loop_error']:+.2f}% | "
                          f"{runs[edge]['balance_runs']} | {runs[edge]['balance_runs'] + len(runs[edge]['sweep'])} |")
     lines += ["", "## Step convergence", "",
               "The metastable runs use a maximum step of τ_loop/40. Each edge was characterised again at half that step, "

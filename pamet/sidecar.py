@@ -158,19 +158,19 @@ _SLAVE_SIDE = {
     "tau_ps": _not_negative,
     "points": _count,
     "residual_ps": _not_negative,
-    "shallow_ps": _positive,
-    "deep_ps": _positive,
+    "shallow_v": _positive,
+    "deep_v": _positive,
 }
 
 _SLAVE_EDGE = {
-    "s0_ps": _number,
+    "balance_v": _number,
     "tau_ps": _not_negative,
     "tau_difference_ps": _number,
     "tau_loop_error": _number,
     "source": _choice(*SOURCES),
     "new": _SLAVE_SIDE,
     "old": _SLAVE_SIDE,
-    "unresolved": _records({"skew_ps": _number}),
+    "unresolved": _records({"imbalance_v": _number}),
 }
 
 _SLAVE = {
@@ -178,8 +178,10 @@ _SLAVE = {
     "closing_edge": _closing_edge,
     "tau_loop_ps": _positive,
     "tau_r_ps": _positive,
-    "high_phase_ps": _positive,
-    "clock_slew_ps": _positive,
+    "trip_v": _positive,
+    "complement_v": _positive,
+    "max_step_ps": _positive,
+    "window_ps": _positive,
     "edges": _some(_SLAVE_EDGE),
     "left_out": _some(_LEFT_OUT),
 }
@@ -228,11 +230,11 @@ def check(data) -> None:
 
     _object(data, _TOP, "sidecar")
 
-    _loop_edges(data, "sidecar", ("new", "old", "clock_to_q"), with_window=True)
-    _loop_edges(data["slave"], "sidecar.slave", ("new", "old"), with_window=False)
+    _loop_edges(data, "sidecar", ("new", "old", "clock_to_q"), "ps", with_window=True)
+    _loop_edges(data["slave"], "sidecar.slave", ("new", "old"), "v", with_window=False)
 
 
-def _loop_edges(section: dict, where: str, sides: tuple[str, ...], with_window: bool) -> None:
+def _loop_edges(section: dict, where: str, sides: tuple[str, ...], unit: str, with_window: bool) -> None:
     """One loop's data edges: each written or left out by the 5% rule, and each written one equal to its sides."""
     edges, left_out = section["edges"], section["left_out"]
     if set(edges) & set(left_out):
@@ -254,7 +256,7 @@ def _loop_edges(section: dict, where: str, sides: tuple[str, ...], with_window: 
     for edge, record in edges.items():
         new, old = record["new"], record["old"]
         for name in sides:
-            if record[name]["shallow_ps"] < record[name]["deep_ps"]:
+            if record[name][f"shallow_{unit}"] < record[name][f"deep_{unit}"]:
                 raise SidecarError(f"{where}.edges.{edge}.{name}: the shallow end lies below the deep one")
         expected = [("tau_difference_ps", new["tau_ps"] - old["tau_ps"]), ("tau_ps", (new["tau_ps"] + old["tau_ps"]) / 2)]
         if with_window:

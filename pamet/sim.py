@@ -110,7 +110,8 @@ def run(deck: str, needs: tuple[str, ...] = ()) -> Result:
         raise SimError("ngspice is not on PATH")
     key = cache_key(deck)
     cached = _memory(str(build_dir() / "cache")).cache(simulate, ignore=["deck", "runs"])
-    result = cached(key, deck, str(build_dir() / "runs"))
+    # a folder per process, so two processes that run one deck at once never share its folder
+    result = cached(key, deck, str(build_dir() / "runs" / str(os.getpid())))
     _ledger.append(result.seconds)
     for name in needs:
         result.value(name)

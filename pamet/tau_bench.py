@@ -8,10 +8,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from pamet import fit, sidecar, sim
-from pamet.bisect import Balance, balance
+from pamet.bisect import MIN_BRACKET, Balance, balance
 from pamet.corners import corner as corner_named
-from pamet.measure import Bench, SkewRun, Timing, skew_run, slave_run
-from pamet.metastable import SWEEP_EXPONENTS, lead_for, nominal
+from pamet.measure import Bench, SkewRun, Timing, release_run, skew_run
+from pamet.metastable import SLAVE_BRACKET, SLAVE_EXPONENTS, SWEEP_EXPONENTS, nominal
 
 PS = 1e-12
 DECISION_OFFSET = 0.5e-12
@@ -23,14 +23,13 @@ class BenchError(RuntimeError):
     pass
 
 
-def between_offsets(shallow: float, deep: float, scale: float = 1.0) -> list[float]:
-    """Offsets a quarter decade off the sweep's half decades, one per decade, inside [deep, shallow].
-
-    The slave's sweep is scaled down from the master's decades, and so are its fresh offsets.
-    """
-    quarters = [10 ** -(exponent + 0.25) * scale for exponent in SWEEP_EXPONENTS[:-1]]
+def between_offsets(shallow: float, deep: float, levels: tuple[float, ...] = SWEEP_EXPONENTS,
+                    between: float = 0.25) -> list[float]:
+    """Offsets between the sweep's levels (a quarter decade off its half decades), one per decade, inside
+    [deep, shallow]."""
+    quarters = [10 ** -(exponent + between) for exponent in levels[:-1]]
     inside = [delta for delta in quarters if deep < delta < shallow]
-    picked = inside[::2]
+    picked = inside[::2] if levels == SWEEP_EXPONENTS else inside
     if len(picked) < fit.MIN_POINTS:
         raise BenchError(f"the fitted range {shallow!r} to {deep!r} s leaves {len(picked)} fresh offsets, "
                          f"{fit.MIN_POINTS} are needed")
@@ -66,7 +65,8 @@ class Found:
     runs: int
 
 
-def find_balance(decide, written: float, tau: float | None = None, offset: float = DECISION_OFFSET) -> Found:
+def find_balance(decide, written: float, tau: float | None = None, offset: float = DECISION_OFFSET,
+                 min_bracket: float = MIN_BRACKET, unit: str = "s") -> Found:
     """Decide at the written s0 ± offset (0.5 ps), widen that bracket by doublings until it holds s0, then close it.
 
     decide gives a decision, or with tau a run whose t_res lets the search jump (bisect.balance).
@@ -77,7 +77,7 @@ def find_balance(decide, written: float, tau: float | None = None, offset: float
         if skew not in seen:
             seen[skew] = decide(skew)
             if _decision(seen[skew]) == "unresolved":
-                raise BenchError(f"the run {skew - written!r} s from the written s0 stayed unresolved")
+                raise BenchError(f"the run {skew - written!r} {unit} from the written balance stayed unresolved")
         return seen[skew]
 
     def decision(skew: float) -> str:
@@ -95,7 +95,7 @@ def find_balance(decide, written: float, tau: float | None = None, offset: float
             s_old, s_new = written - step, s_old
         else:
             s_old, s_new = s_new, written + step
-    found = balance(judged, s_old, s_new, tau=tau)
+    found = balance(judged, s_old, s_new, min_bracket=min_bracket, tau=tau, unit=unit)
     return Found(below, above, found, len(seen))
 
 
@@ -193,41 +193,48 @@ def measure(bench: Bench, data: dict, jobs: int | None = None) -> tuple[dict[str
 
 # The slave loop
 
-def slave_timing_of(data: dict) -> tuple[Timing, float]:
-    """The slave's runs as the sidecar records them: the master's settings with the slave's clock slew."""
+SLAVE_DECISION_OFFSET = 1e-4
+
+
+def slave_timing_of(data: dict) -> Timing:
+    """The slave's runs as the sidecar records them: its own τ_loop, step and window, the master's load."""
     timing = timing_of(data)
     slave = data["slave"]
-    return (Timing(timing.tau_loop, slave["clock_slew_ps"] / 1000, timing.data_slew_ns, timing.load_pf,
-                   timing.step_fraction), slave["high_phase_ps"] * PS)
+    result = Timing(slave["tau_loop_ps"] * PS, timing.clock_slew_ns, timing.data_slew_ns, timing.load_pf,
+                    slave["max_step_ps"] / slave["tau_loop_ps"])
+    if not math.isclose(result.window, slave["window_ps"] * PS, rel_tol=1e-5):
+        raise BenchError(f"the slave's window of {slave['window_ps']} ps is not the one its τ_loop gives")
+    return result
 
 
-def slave_scale(timing: Timing, high_phase: float) -> float:
-    return math.exp(-high_phase / timing.tau_loop)
+def slave_offsets(record: dict, side: str) -> list[float]:
+    """Fresh imbalances half a decade off the slave sweep's decades, inside the written range."""
+    return between_offsets(record[side]["shallow_v"], record[side]["deep_v"], SLAVE_EXPONENTS, 0.5)
 
 
 def _slave_job(item):
-    bench, timing, high_phase, tau_loop, job = item
-    kind, edge, skew = job
+    bench, timing, slave, job = item
+    kind, edge, imbalance = job
 
     def run(at: float) -> SkewRun:
-        return slave_run(bench, timing, edge, at, high_phase, lead_for(bench, timing, at))
+        return release_run(bench, timing, edge, at, slave["trip_v"], slave["complement_v"])
 
     if kind == "balance":
-        return find_balance(run, skew, tau_loop, DECISION_OFFSET * slave_scale(timing, high_phase))
-    return run(skew)
+        return find_balance(run, imbalance, timing.tau_loop, SLAVE_DECISION_OFFSET, SLAVE_BRACKET, "V")
+    return run(imbalance)
 
 
-def slave_figures(edge: str, record: dict, found: Found, s0: float, runs: dict, scale: float) -> dict[str, float]:
-    """The slave's printed figures of one edge: its decisions either side of the written s0, and τ from fresh runs."""
+def slave_figures(edge: str, record: dict, found: Found, s0: float, runs: dict) -> dict[str, float]:
+    """The slave's printed figures of one edge: its decisions either side of the written balance, and τ from fresh runs."""
     sides = {}
     for side, sign in (("new", 1), ("old", -1)):
-        deltas = between_offsets(record[side]["shallow_ps"] * PS, record[side]["deep_ps"] * PS, scale)
+        deltas = slave_offsets(record, side)
         times = []
         for delta in deltas:
             result = runs[(edge, s0 + sign * delta)]
             if result.decision != side or result.t_res is None:
-                raise BenchError(f"slave {edge}: the run {delta!r} s from s0 decided {result.decision} with no "
-                                 f"resolution time on the {side} side")
+                raise BenchError(f"slave {edge}: the run {delta!r} V from the balance decided {result.decision} with "
+                                 f"no resolution time on the {side} side")
             times.append(result.t_res)
         guess = (times[-1] - times[0]) / math.log(deltas[0] / deltas[-1])
         sides[side] = fit.side_fit(deltas, times, 0.0, 0.0, guess)
@@ -235,7 +242,7 @@ def slave_figures(edge: str, record: dict, found: Found, s0: float, runs: dict, 
     return {
         f"slave_{edge}_old_below_s0": float(found.below == "old"),
         f"slave_{edge}_new_above_s0": float(found.above == "new"),
-        f"slave_{edge}_s0_shift_ps": (s0 - record["s0_ps"] * PS) / PS,
+        f"slave_{edge}_balance_shift_v": s0 - record["balance_v"],
         f"slave_{edge}_tau_ps": tau / PS,
         f"slave_{edge}_tau_error_pct": error_pct(tau, record["tau_ps"] * PS),
     }
@@ -243,26 +250,24 @@ def slave_figures(edge: str, record: dict, found: Found, s0: float, runs: dict, 
 
 def measure_slave(bench: Bench, data: dict, jobs: int | None = None) -> tuple[dict[str, float], int]:
     """τ of the slave loop for every data edge that the sidecar writes, and the number of runs made."""
-    timing, high_phase = slave_timing_of(data)
-    tau_loop = data["slave"]["tau_loop_ps"] * PS
-    scale = slave_scale(timing, high_phase)
-    records = data["slave"]["edges"]
+    timing = slave_timing_of(data)
+    slave = data["slave"]
+    records = slave["edges"]
     edges = sorted(records)
     if not edges:
         raise BenchError("the sidecar writes no slave edge to measure")
 
-    first = [("balance", edge, records[edge]["s0_ps"] * PS) for edge in edges]
-    found = dict(zip(edges, sim.pmap(_slave_job, [(bench, timing, high_phase, tau_loop, job) for job in first], jobs)))
+    first = [("balance", edge, records[edge]["balance_v"]) for edge in edges]
+    found = dict(zip(edges, sim.pmap(_slave_job, [(bench, timing, slave, job) for job in first], jobs)))
     s0 = {edge: found[edge].balance.s0 for edge in edges}
     second = [("run", edge, s0[edge] + sign * delta) for edge in edges for side, sign in (("new", 1), ("old", -1))
-              for delta in between_offsets(records[edge][side]["shallow_ps"] * PS, records[edge][side]["deep_ps"] * PS,
-                                           scale)]
-    runs = {(edge, skew): result for (_, edge, skew), result in
-            zip(second, sim.pmap(_slave_job, [(bench, timing, high_phase, tau_loop, job) for job in second], jobs))}
+              for delta in slave_offsets(records[edge], side)]
+    runs = {(edge, imbalance): result for (_, edge, imbalance), result in
+            zip(second, sim.pmap(_slave_job, [(bench, timing, slave, job) for job in second], jobs))}
 
     printed = {}
     for edge in edges:
-        printed.update(slave_figures(edge, records[edge], found[edge], s0[edge], runs, scale))
+        printed.update(slave_figures(edge, records[edge], found[edge], s0[edge], runs))
     return printed, len(second) + sum(item.runs for item in found.values())
 
 
@@ -273,9 +278,41 @@ def environment() -> dict[str, str]:
     return {name: os.environ[name] for name in ENVIRONMENT}
 
 
+def decisions(bench: Bench, data: dict, jobs: int | None = None) -> tuple[dict[str, float], int]:
+    """One run 0.5 ps either side of each written s0 of the master, and 0.1 mV either side of each written
+    balance of the slave, and nothing else."""
+    timing = timing_of(data)
+    slave = slave_timing_of(data)
+    work = [("master", edge, data["edges"][edge]["s0_ps"] * PS + sign * DECISION_OFFSET, side)
+            for edge in sorted(data["edges"]) for sign, side in ((-1, "old"), (1, "new"))]
+    work += [("slave", edge, data["slave"]["edges"][edge]["balance_v"] + sign * SLAVE_DECISION_OFFSET, side)
+             for edge in sorted(data["slave"]["edges"]) for sign, side in ((-1, "old"), (1, "new"))]
+    done = sim.pmap(_decision_job, [(bench, timing, slave, data["slave"], job) for job in work], jobs)
+    printed = {}
+    for (loop_name, edge, _, side), decided in zip(work, done):
+        prefix = "" if loop_name == "master" else "slave_"
+        name = f"{prefix}{edge}_old_below_s0" if side == "old" else f"{prefix}{edge}_new_above_s0"
+        printed[name] = float(decided == side)
+    return printed, len(work)
+
+
+def _decision_job(item):
+    bench, timing, slave, written, (loop_name, edge, at, _) = item
+    if loop_name == "master":
+        return skew_run(bench, timing, edge, at).decision
+    return release_run(bench, slave, edge, at, written["trip_v"], written["complement_v"]).decision
+
+
+MEASURES = {"master": measure, "slave": measure_slave, "decisions": decisions}
+
+
 def run_from_signoff(cell: str, sidecar_path: Path | None = None, jobs: int | None = None,
                      loop: str = "master") -> list[str]:
-    """The bench as signoff starts it, with corner, header and netlist from the environment and its runs in SIGNOFF_DIR."""
+    """The bench as signoff starts it, with corner, header and netlist from the environment.
+
+    Its runs go through the project's own cache, which is keyed by content: a deck that includes signoff's
+    netlist is keyed by that netlist's digest, so nothing made on our netlist or on an older one answers it.
+    """
     given = environment()
     corner = corner_named(given["SIGNOFF_CORNER"])
     if not (math.isclose(float(given["SIGNOFF_VDD"]), corner.vdd) and math.isclose(float(given["SIGNOFF_TEMP"]), corner.temp)):
@@ -285,12 +322,10 @@ def run_from_signoff(cell: str, sidecar_path: Path | None = None, jobs: int | No
     if (data["cell"], data["corner"]) != (cell, corner.name):
         raise BenchError(f"{path} holds {data['cell']} at {data['corner']}, not {cell} at {corner.name}")
 
-    # our cache and run folders go inside signoff's, which it empties before every run
-    os.environ["PAMET_BUILD"] = str(Path(given["SIGNOFF_DIR"]) / "pamet")
     bench = Bench.make(cell, corner, Path(given["SIGNOFF_NETLIST"]), (f'.include "{given["SIGNOFF_HEADER"]}"',))
-    if loop not in ("master", "slave"):
-        raise BenchError(f"no bench for a {loop} loop")
-    printed, count = (measure if loop == "master" else measure_slave)(bench, data, jobs)
+    if loop not in MEASURES:
+        raise BenchError(f"no bench for {loop}")
+    printed, count = MEASURES[loop](bench, data, jobs)
     lines = [f"{name} = {value!r}" for name, value in printed.items()]
     lines.append(f"runs = {count}")
     return lines

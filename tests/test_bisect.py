@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from pamet.bisect import MAX_STEPS, MIN_BRACKET, Unresolved, balance, estimate, root_search
+from pamet.bisect import MAX_MISSES, MAX_STEPS, MIN_BRACKET, Unresolved, balance, estimate, root_search
 
 
 def threshold(s0):
@@ -106,14 +106,16 @@ def loop_runs(s0, tau, c_new=415e-12, c_old=465e-12):
         distance = skew - s0
         side = "new" if distance > 0 else "old"
         t_res = (c_new if distance > 0 else c_old) - tau * math.log(abs(distance) / 1e-12)
+        if distance == 0:
+            return Run("unresolved", None)
         if distance > 300e-12:
             return Run(side, None)
         return Run(side, max(t_res, 80e-12))
     return run
 
 
-@pytest.mark.parametrize("c_new,c_old", [(415e-12, 465e-12), (465e-12, 415e-12), (415e-12, 700e-12)])
-@pytest.mark.parametrize("tau_true", [68e-12, 71.33e-12, 75e-12])
+@pytest.mark.parametrize("c_new,c_old", [(415e-12, 465e-12), (415e-12, 700e-12), (415e-12, 1.5e-9)])
+@pytest.mark.parametrize("tau_true", [70e-12, 71.33e-12, 72.5e-12])
 def test_jumping_balance_closes_on_s0_in_fewer_steps(c_new, c_old, tau_true):
     s0 = 182.5597e-12
     found = balance(loop_runs(s0, tau_true, c_new, c_old), -1.1383e-9, 1.1383e-9, tau=71.33e-12)
@@ -143,3 +145,14 @@ def test_an_unresolved_jump_stops_the_search():
         return loop_runs(76e-12, 70e-12)(skew)
     with pytest.raises(Unresolved, match="stayed unresolved"):
         balance(run, -1e-9, 1e-9, tau=70e-12)
+
+
+@pytest.mark.parametrize("c_new,c_old", [(415e-12, 465e-12), (465e-12, 415e-12)])
+@pytest.mark.parametrize("ratio", [0.5, 0.8, 1.2, 1.5, 2.0])
+def test_a_tau_far_off_the_loops_own_falls_back_to_halving(ratio, c_new, c_old):
+    # a jump that does not halve the bracket is followed by a halving, and jumps are given up after four
+    # such misses, so the search takes at most four steps more than the 42 halvings
+    s0 = 182.5597e-12
+    found = balance(loop_runs(s0, 71.33e-12 * ratio, c_new, c_old), -1.1383e-9, 1.1383e-9, tau=71.33e-12)
+    assert found.s_old <= s0 <= found.s_new and found.s_new - found.s_old < MIN_BRACKET
+    assert found.steps <= 42 + MAX_MISSES

@@ -25,11 +25,11 @@ def edge_result(edge, tau):
 
 
 def slave_result(edge, tau, fraction=characterise.STEP_FRACTION):
-    deltas = (4.98e-14, 4.98e-17, 4.98e-20)
-    fitted = fit.LoopFit(tau, 4.98e-14, fit.SideFit(tau, 1 * PS, 7, 1 * PS, deltas),
+    deltas = (1e-4, 1e-7, 1e-10)
+    fitted = fit.LoopFit(tau, 1e-4, fit.SideFit(tau, 1 * PS, 7, 1 * PS, deltas),
                          fit.SideFit(tau, 1 * PS, 7, 1 * PS, deltas))
-    timing = Timing(TAU_LOOP, 0.01, 0.5, 0.0005, fraction)
-    return SlaveResult(edge, timing, 3 * TAU_LOOP, Balance(156 * PS, 156 * PS, 156 * PS, 25), (), fitted, ())
+    timing = Timing(SLAVE_TAU_LOOP, 0.5, 0.5, 0.0005, fraction)
+    return SlaveResult(edge, timing, Balance(-1.59e-4, -1.59e-4, -1.59e-4, 15), (), fitted, ())
 
 
 def written(tau_rise, tau_fall, slave_rise=SLAVE_TAU_LOOP, slave_fall=SLAVE_TAU_LOOP):
@@ -142,31 +142,23 @@ def test_slave_step_holds_within_the_masters_agreement(full, half, holds):
     assert rows[0]["holds"] == holds and rows[1]["holds"]
 
 
-@pytest.mark.parametrize("slews", [(0.01, 0.5, 1.5), (1.5, 0.5, 0.01)])
-def test_the_slave_runs_take_the_fastest_clock_edge_of_the_grid(slews):
+def test_the_slave_runs_take_the_slaves_own_tau_loop_for_step_and_window():
     timing = Timing(TAU_LOOP, 0.5, 0.5, 0.0005, characterise.STEP_FRACTION)
-    chosen = characterise.slave_timing(timing, slews, characterise.STEP_FRACTION / 2)
-    assert chosen.clock_slew_ns == 0.01 and chosen.data_slew_ns == 0.5
-    assert chosen.max_step == pytest.approx(TAU_LOOP / 80)
+    slave = LoopPoint("slave", 0.80, 0.78, 2.3e9, ((0, 0), (0, 0)), ((0, 0), (0, 0)), SLAVE_TAU_LOOP, 66.8 * PS, 4)
+    chosen = characterise.slave_timing(timing, slave, characterise.STEP_FRACTION / 2)
+    assert chosen.max_step == pytest.approx(SLAVE_TAU_LOOP / 80)
+    assert chosen.window == pytest.approx(60 * SLAVE_TAU_LOOP) and chosen.load_pf == 0.0005
 
 
-def fake_bench():
-    return SimpleNamespace(cell="sky130_fd_sc_hd__dfxtp_1", corner=SimpleNamespace(name="ff_n40C_1v95"))
+def test_a_slave_whose_bracket_does_not_hold_names_cell_corner_and_loop(monkeypatch):
+    # both ends of the imbalance bracket keep the old value, as a slave that never leaves its state would
+    from types import SimpleNamespace
 
+    from pamet.bisect import Unresolved
 
-def test_a_high_phase_too_long_for_the_sweep_names_cell_corner_and_loop():
-    timing = Timing(37.92 * PS, 0.01, 0.5, 0.0005, characterise.STEP_FRACTION)
-    with pytest.raises(MeasureError, match=r"sky130_fd_sc_hd__dfxtp_1 at ff_n40C_1v95, slave loop: a high phase"):
-        metastable.characterise_slave(fake_bench(), timing, "rise", 36.17 * PS, high_phase=20 * timing.tau_loop)
-
-
-@pytest.mark.parametrize("taus,refused", [(4.6, False), (4.61, True)])
-def test_the_high_phase_limit_lies_where_the_deepest_offset_meets_the_floor(taus, refused):
-    # the deepest offset is 1 as scaled by exp(-H/τ), against a floor of 1e-20 s: H = ln(100)·τ = 4.605τ
-    timing = Timing(37.92 * PS, 0.01, 0.5, 0.0005, characterise.STEP_FRACTION)
-    if refused:
-        with pytest.raises(MeasureError, match="below the floor"):
-            metastable.slave_offsets(fake_bench(), timing, taus * timing.tau_loop)
-    else:
-        offsets = metastable.slave_offsets(fake_bench(), timing, taus * timing.tau_loop)
-        assert len(offsets) == 8 and offsets[-1] >= metastable.SLAVE_FLOOR
+    bench = SimpleNamespace(cell="sky130_fd_sc_hd__dfxtp_1", corner=SimpleNamespace(name="ff_100C_1v95"))
+    monkeypatch.setattr(metastable, "release_run", lambda *args: SkewRun(args[3], "old", -1.9, 4e-10, None))
+    timing = Timing(33.95 * PS, 0.5, 0.5, 0.0005, characterise.STEP_FRACTION)
+    with pytest.raises(Unresolved, match=r"sky130_fd_sc_hd__dfxtp_1 at ff_100C_1v95, slave loop, data rise: "
+                                         r"bracket end 0.05 V gave old, not new"):
+        metastable.characterise_slave(bench, timing, "rise", 0.83, 0.89)

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 from conftest import CELL, CORNER, PS
 
-from pamet import characterise, measure, metastable, sim
+from pamet import characterise, measure, sim
 from pamet.tau_bench import slave_timing_of, timing_of
 
 pytestmark = pytest.mark.spice
@@ -105,25 +105,17 @@ def test_loop_time_constant_agrees_with_the_fitted_tau(record, edge):
                                                            + record["sides"][edge]["old_tau_ps"] / 2, rel=0.05)
 
 
-def slave_timing(data):
-    timing, high_phase = slave_timing_of(data)
-    return measure.Timing(timing.tau_loop, timing.clock_slew_ns, timing.data_slew_ns, timing.load_pf,
-                          characterise.STEP_FRACTION), high_phase
-
-
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_slave_tau_against_a_hand_calculation_from_two_runs(bench, data, edge):
-    # each side's τ is the slope of the slave's t_res over three decades inside the written range; the slave
-    # is timed from the clock's reopening edge, so a run timed on the master would not give these crossings
-    timing, high_phase = slave_timing(data)
-    record = data["slave"]["edges"][edge]
-    s0 = record["s0_ps"] * PS
+    # each side's τ is the slope of the slave's t_res over three decades of imbalance inside the written range;
+    # the runs are timed on the slave's own nodes, let go at 0 with CLK low, so no master run enters them
+    timing = slave_timing_of(data)
+    slave = data["slave"]
+    record = slave["edges"][edge]
     for side, sign in (("new", 1), ("old", -1)):
-        shallow_delta = record[side]["shallow_ps"] * PS / 10 ** 0.5
-        deep_delta = shallow_delta / 1e3
-        runs = [measure.slave_run(bench, timing, edge, s0 + sign * delta, high_phase,
-                                  metastable.lead_for(bench, timing, s0 + sign * delta))
-                for delta in (shallow_delta, deep_delta)]
+        shallow = record[side]["shallow_v"] / 10 ** 0.5
+        runs = [measure.release_run(bench, timing, edge, record["balance_v"] + sign * delta, slave["trip_v"],
+                                    slave["complement_v"]) for delta in (shallow, shallow / 1e3)]
         assert [run.decision for run in runs] == [side, side]
         tau = (runs[1].t_res - runs[0].t_res) / math.log(1e3)
         assert tau == pytest.approx(record[side]["tau_ps"] * PS, rel=0.03)

@@ -5,7 +5,7 @@ import stat
 import pytest
 from conftest import CELL, CORNER
 
-from pamet import characterise, corners, kit, measure, netlists, sim
+from pamet import characterise, corners, kit, loop, measure, netlists, sim
 from pamet.bisect import Unresolved
 from pamet.ngspice import SimError
 
@@ -72,7 +72,8 @@ def test_an_unresolved_search_in_a_worker_arrives_whole():
 def pool_context():
     bench = measure.Bench.make(CELL, corners.corner(CORNER))
     timing = measure.Timing(71.33e-12, 0.5, 0.5, 0.0005, characterise.STEP_FRACTION)
-    return characterise.Context(bench, timing, None, 10.0, timing, 69.67e-12)
+    slave = loop.LoopPoint("slave", 0.7983, 0.7784, 2.28e9, ((0, 0), (0, 0)), ((0, 0), (0, 0)), 69.67e-12, 66.8e-12, 4)
+    return characterise.Context(bench, timing, None, 10.0, slave)
 
 
 def test_a_job_that_fails_in_a_worker_names_cell_corner_and_job():

@@ -80,26 +80,28 @@ def sample():
             "closing_edge": "CLK fall",
             "tau_loop_ps": 22.8,
             "tau_r_ps": 21.7,
-            "high_phase_ps": 59.75,
-            "clock_slew_ps": 10.0,
+            "trip_v": 0.7983,
+            "complement_v": 0.7784,
+            "max_step_ps": 0.57,
+            "window_ps": 1368.0,
             "edges": {
-                "rise": slave_edge(43.7, 22.9, 23.3),
-                "fall": slave_edge(61.2, 23.8, 23.4),
+                "rise": slave_edge(-1.59e-4, 22.9, 23.3),
+                "fall": slave_edge(1.59e-4, 23.8, 23.4),
             },
             "left_out": {},
         },
     }
 
 
-def slave_edge(s0, new_tau, old_tau):
+def slave_edge(balance, new_tau, old_tau):
     return {
-        "s0_ps": s0,
+        "balance_v": balance,
         "tau_ps": (new_tau + old_tau) / 2,
         "tau_difference_ps": new_tau - old_tau,
         "tau_loop_error": (new_tau + old_tau) / 2 / 22.8 - 1,
         "source": "measured",
-        "new": {"tau_ps": new_tau, "points": 7, "residual_ps": 0.3, "shallow_ps": 0.082, "deep_ps": 8.2e-8},
-        "old": {"tau_ps": old_tau, "points": 6, "residual_ps": 0.4, "shallow_ps": 0.082, "deep_ps": 8.2e-7},
+        "new": {"tau_ps": new_tau, "points": 7, "residual_ps": 0.3, "shallow_v": 1e-4, "deep_v": 1e-10},
+        "old": {"tau_ps": old_tau, "points": 6, "residual_ps": 0.4, "shallow_v": 1e-4, "deep_v": 1e-9},
         "unresolved": [],
     }
 
@@ -318,12 +320,14 @@ def test_a_sidecar_without_its_slave_is_rejected(target):
 
 @pytest.mark.parametrize("change, message", [
     (lambda slave: slave.update(tau_loop_ps="22.8"), "tau_loop_ps must be a number"),
-    (lambda slave: slave.update(high_phase_ps=0.0), "high_phase_ps must be positive"),
+    (lambda slave: slave.update(trip_v=0.0), "trip_v must be positive"),
+    (lambda slave: slave.update(high_phase_ps=59.75), "unknown key 'high_phase_ps'"),
+    (lambda slave: slave["edges"]["rise"].update(balance_v=None), "balance_v must be a number"),
     (lambda slave: slave["edges"]["rise"]["new"].pop("points"), "required field points is missing"),
     (lambda slave: slave["edges"]["rise"].update(tau_ps=46.2), "its sides give"),
     (lambda slave: slave["edges"].pop("fall"), "edges must be rise and fall"),
     (lambda slave: slave.update(closing_edge="fall"), "closing_edge must be a pin"),
-    (lambda slave: slave["edges"]["fall"]["old"].update(deep_ps=1.0), "shallow end lies below"),
+    (lambda slave: slave["edges"]["fall"]["old"].update(deep_v=1e-3), "shallow end lies below"),
 ])
 def test_a_garbled_slave_entry_is_rejected(target, change, message):
     data = sample()

@@ -67,7 +67,7 @@ def test_garbled_output_fails_and_leaves_no_run_folder(build, monkeypatch):
     monkeypatch.setenv("PATH", f"{fake_ngspice(tools, 'c#u%r%r%e%n%t 1.0')}:{os.environ['PATH']}")
     with pytest.raises(sim.SimError, match="garbled"):
         sim.run(deck, needs=("current",))
-    assert not any((folder / "build" / "runs").iterdir())
+    assert not any(path.is_file() for path in (folder / "build" / "runs").rglob("*"))
 
 
 def test_missing_model_file_fails_before_running(build):
@@ -106,5 +106,5 @@ def test_real_run_through_the_cache(build):
     folder, deck = build
     first = sim.run(deck, needs=("current",))
     assert first.value("current") == pytest.approx(-1e-3, rel=1e-6)
-    assert not any((folder / "build" / "runs").iterdir())
+    assert not any(path.is_file() for path in (folder / "build" / "runs").rglob("*"))
     assert sim.run(deck).measures == first.measures

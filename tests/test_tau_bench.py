@@ -211,49 +211,56 @@ def slave_sample():
 
 
 def slave_runs(data, edge, s0, tau_new, tau_old):
-    """Exact slave lines t_res = τ·ln(Tw/Δ) at the bench's fresh offsets."""
-    timing, high_phase = tau_bench.slave_timing_of(data)
-    scale = tau_bench.slave_scale(timing, high_phase)
+    """Exact slave lines t_res = τ·ln(0.4 V/ΔV) at the bench's fresh imbalances."""
     record = data["slave"]["edges"][edge]
     runs = {}
     for side, sign, tau in (("new", 1, tau_new), ("old", -1, tau_old)):
-        for delta in tau_bench.between_offsets(record[side]["shallow_ps"] * PS, record[side]["deep_ps"] * PS, scale):
-            runs[(edge, s0 + sign * delta)] = SkewRun(s0 + sign * delta, side, 1.7, tau * math.log(0.4e-12 / delta), None)
-    return runs, scale
+        for delta in tau_bench.slave_offsets(record, side):
+            runs[(edge, s0 + sign * delta)] = SkewRun(s0 + sign * delta, side, 1.7, tau * math.log(0.4 / delta), None)
+    return runs
+
+
+def test_slave_fresh_offsets_lie_between_the_sweeps_decades_inside_the_range():
+    record = slave_sample()["slave"]["edges"]["rise"]
+    offsets = tau_bench.slave_offsets(record, "new")
+    assert offsets == pytest.approx([10 ** -(k + 0.5) for k in range(4, 10)], rel=1e-12)
+    assert tau_bench.slave_offsets(record, "old") == pytest.approx([10 ** -(k + 0.5) for k in range(4, 9)], rel=1e-12)
 
 
 @pytest.mark.parametrize("tau_new,tau_old", [(22.7e-12, 23.5e-12), (23.5e-12, 22.7e-12)])
 def test_slave_figures_recover_tau_of_exact_lines(tau_new, tau_old):
     data = slave_sample()
     record = data["slave"]["edges"]["rise"]
-    s0 = record["s0_ps"] * PS + 2e-21
-    runs, scale = slave_runs(data, "rise", s0, tau_new, tau_old)
-    found = tau_bench.Found("old", "new", Balance(s0, s0 - 5e-22, s0 + 5e-22, 20), 22)
-    printed = tau_bench.slave_figures("rise", record, found, s0, runs, scale)
+    s0 = record["balance_v"] + 2e-12
+    runs = slave_runs(data, "rise", s0, tau_new, tau_old)
+    found = tau_bench.Found("old", "new", Balance(s0, s0 - 5e-14, s0 + 5e-14, 20), 22)
+    printed = tau_bench.slave_figures("rise", record, found, s0, runs)
     assert printed["slave_rise_tau_ps"] == pytest.approx((tau_new + tau_old) / 2 / PS, rel=1e-9)
     assert printed["slave_rise_tau_error_pct"] == pytest.approx(
         100 * abs(record["tau_ps"] / ((tau_new + tau_old) / 2 / PS) - 1), rel=1e-9)
-    assert printed["slave_rise_s0_shift_ps"] == pytest.approx(2e-9, rel=1e-6)
+    assert printed["slave_rise_balance_shift_v"] == pytest.approx(2e-12, rel=1e-3)
     assert printed["slave_rise_old_below_s0"] == 1.0 and printed["slave_rise_new_above_s0"] == 1.0
 
 
-def test_slave_offsets_are_scaled_by_the_high_phase():
+def test_slave_timing_takes_the_slaves_own_step_and_window():
     data = slave_sample()
-    timing, high_phase = tau_bench.slave_timing_of(data)
-    assert timing.clock_slew_ns == 0.01 and high_phase == pytest.approx(59.75e-12)
-    assert tau_bench.slave_scale(timing, high_phase) == pytest.approx(math.exp(-59.75 / 23.9), rel=1e-12)
+    timing = tau_bench.slave_timing_of(data)
+    assert timing.tau_loop == pytest.approx(22.8e-12) and timing.max_step == pytest.approx(0.57e-12)
+    data["slave"]["window_ps"] *= 1.01
+    with pytest.raises(tau_bench.BenchError, match="slave's window"):
+        tau_bench.slave_timing_of(data)
 
 
 def test_an_undecided_slave_run_fails():
     data = slave_sample()
     record = data["slave"]["edges"]["fall"]
-    s0 = record["s0_ps"] * PS
-    runs, scale = slave_runs(data, "fall", s0, 23e-12, 23e-12)
+    s0 = record["balance_v"]
+    runs = slave_runs(data, "fall", s0, 23e-12, 23e-12)
     key = next(key for key in runs if key[1] < s0)
     runs[key] = SkewRun(key[1], "new", 1.7, 300e-12, None)
     found = tau_bench.Found("old", "new", Balance(s0, s0, s0, 20), 22)
     with pytest.raises(tau_bench.BenchError, match="slave fall"):
-        tau_bench.slave_figures("fall", record, found, s0, runs, scale)
+        tau_bench.slave_figures("fall", record, found, s0, runs)
 
 
 def test_a_sidecar_with_no_slave_edge_has_nothing_to_bench():

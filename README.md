@@ -30,7 +30,7 @@ bench and our slave bench (`pamet tau-bench`, `pamet tau-bench --slave`) on sign
 | Magic and Netgen | `signoff extract` |
 | OpenSTA (`sta`) and Yosys | reading the Liberty files, in the tests and in signoff |
 | sky130A in `$PDK_ROOT` | device models, the shipped Liberty conventions and LEF areas |
-| Python 3.11 | joblib, lmfit, numpy, scipy, Jinja2, liberty-parser and pytest, pinned in `pyproject.toml` |
+| Python 3.11 | joblib, lmfit, numpy, scipy, Jinja2, liberty-parser, matplotlib, scikit-learn and pytest, pinned in `pyproject.toml` |
 
 `.ci/run` installs the Debian packages it uses and calls `make check`, then prints `signoff/pending`.
 
