@@ -22,7 +22,7 @@ then runs ``pamet characterise``, which does the following for each cell.
 2. Find the trip point of the master loop and of the slave loop, and τ_loop and the memo's τr of each (see
    ``doc/method.rst``).
 3. Run, in one pool: the balance point, nominal delay, skew sweep and fit of each data edge at the chosen step and
-   at half of it, the same for the slave loop with a short CLK high phase, a setup and a hold search at every point of the constraint grid, a clock-to-Q run at every point
+   at half of it, the same for the slave loop let go from an imbalance, a setup and a hold search at every point of the constraint grid, a clock-to-Q run at every point
    of the delay grid, and a charge run for each input edge.
 4. Refuse the result if the step does not hold τ within 0.15% and Tw within 1% of the half-step run (the slave's
    τ within 0.15%), or if a setup or hold search at the grid centre moves by more than 0.2 ps at half its step.
@@ -44,13 +44,11 @@ The τ and Tw bench
 
 signoff starts ``pamet tau-bench CELL`` once per corner with its own extracted netlist and model header. The bench
 reads the sidecar that ``make characterise`` wrote and makes fresh runs of each data edge with the sidecar's own
-settings, in a cache of its own inside signoff's run folder, so none of our runs is reused.
+settings.
 
-The bench first decides runs 0.5 ps either side of the written s0. From that bracket, widened by doublings if it
-does not hold the balance, it searches its own s0 on signoff's netlist as characterisation does, and places the
-fit runs around that.
-A sidecar with a wrong s0 therefore fails the decision rows and still gets a measured τ and Tw, which is how the
-``master_length`` fault below is caught on τ.
+The bench searches its own s0 on signoff's netlist from a bracket of the written s0 ± 0.5 ps, widened by doublings
+if it does not hold the balance, as characterisation does, and places the fit runs around that. A sidecar with a
+wrong s0 therefore still gets a measured τ and Tw, which is how the ``master_length`` fault below is caught on τ.
 
 .. list-table::
    :header-rows: 1
@@ -58,9 +56,6 @@ A sidecar with a wrong s0 therefore fails the decision rows and still gets a mea
    * - Figure
      - Runs
      - signoff row
-   * - ``EDGE_old_below_s0``, ``EDGE_new_above_s0``
-     - one each, 0.5 ps after and before the written s0; 1 when they keep the old and take the new value
-     - ``old_EDGE``, ``new_EDGE``: at least 1
    * - ``EDGE_s0_shift_ps``
      - the balance search, about 25 runs to a bracket below 1e-21 s
      - none, printed for the record
@@ -72,17 +67,23 @@ A sidecar with a wrong s0 therefore fails the decision rows and still gets a mea
      - the same runs, with t_nom from its own doubling runs and the offset from one run at the written shallow end
      - ``tw_EDGE``: at most 5
 
-At tt_025C_1v80 the bench makes 82 runs for both edges (``signoff sim signoff/pamet.toml tau_bench`` on the
-working tree that became the slave loop's commit). Its own s0 lay 3.6e-20 s (falling data) and 2.9e-20 s (rising
-data) below the written ones, τ within 0.06% and Tw within 0.75% of the sidecar.
+Two smaller benches sit beside it, each its own ``[[bench]]`` so that a fault on one bench's rows runs that bench
+alone.
 
-The slave bench (``pamet tau-bench --slave CELL``) does the same for the slave loop with the sidecar's high phase
-and CLK slew. It decides runs 0.5 ps·exp(−H/τ_loop) either side of the written s0, searches its own s0, and fits
-τ of each side on one run per decade, a quarter decade off the slave sweep's offsets, inside the written range.
-It prints ``slave_EDGE_old_below_s0``, ``slave_EDGE_new_above_s0``, ``slave_EDGE_s0_shift_ps``,
-``slave_EDGE_tau_ps`` and ``slave_EDGE_tau_error_pct``, and the rows ``slave_tau_EDGE`` hold the last at most 5%.
-It is a bench of its own so that the faults on the master's rows do not run it. At tt_025C_1v80 it made 47 runs,
-and τ lay within 0.006% of the sidecar for both edges.
+``pamet tau-bench --decisions CELL`` makes one run 0.5 ps after and one 0.5 ps before each written s0 of the
+master, and one 0.1 mV below and one above each written balance of the slave. It prints ``EDGE_old_below_s0``,
+``EDGE_new_above_s0`` and the same with ``slave_`` in front, 1 where the run keeps the old or takes the new value,
+and the rows ``old_EDGE``, ``new_EDGE``, ``slave_old_EDGE`` and ``slave_new_EDGE`` need at least 1.
+
+``pamet tau-bench --slave CELL`` measures the slave loop's τ as characterisation does, with the sidecar's trip
+point, step and window. It searches its own balance from the written one ± 0.1 mV, and fits τ of each side on
+one run per decade, half a decade off the slave sweep's offsets, inside the written range. It prints
+``slave_EDGE_balance_shift_v``, ``slave_EDGE_tau_ps`` and ``slave_EDGE_tau_error_pct``, and the rows
+``slave_tau_EDGE`` hold the last at most 5%.
+
+Every bench runs through the project's own run cache. The cache is keyed by content, and a deck that includes
+signoff's netlist and header is keyed by their digests, so no run made on our own netlist answers a bench run, and
+a planted fault's copy reuses a bench run only where its deck is the very same.
 
 Files
 -----
@@ -115,6 +116,8 @@ Files
      - the τ and Tw bench and the slave bench that signoff runs on its own netlist
    * - ``pamet/loops.py``, ``pamet/anchors.py``
      - both loops at a list of corners and their table, and the anchor corners' table and plot of τ
+   * - ``pamet/surrogate.py``, ``pamet/validate.py``
+     - the surrogate's classes and their cross-validation, and ``pamet validate`` with its histograms
    * - ``pamet/report.py``, ``pamet/cli.py``
      - the Markdown summary under ``reports/``, and the ``pamet`` command
    * - ``pamet/kit.py``, ``pamet/corners.py``
@@ -181,6 +184,23 @@ reason in ``build/anchors/records/CORNER/CELL.failed`` and the others go on. ``p
 count and the simulator CPU seconds of every job, as each run measured them itself (the CPU time of the ngspice
 process), so a run answered from the cache still counts what it cost when it was made.
 
+Surrogate and validation
+------------------------
+
+The surrogate predicts τ of each loop as k(V, T)·τ_loop, with k linear in supply and temperature and fitted by
+least squares (lmfit), and ln Tw of each data edge as a linear function of ln τ_loop and, where the anchors vary
+them, the logarithms of the CLK and D slews (scikit-learn). There are six classes: τ of the master and of the slave
+for each data edge, and Tw of each data edge. Each class is judged by leaving one anchor corner out at a time,
+fitting the rest and predicting it, and is written as predicted only where every left-out corner holds 5%.
+A class needs four anchor corners, no three of them on one line in supply and temperature.
+
+``pamet validate --anchors CORNER... --holdout FILE`` fits every class on the anchors' records, runs the reference
+at every point of the held-out list (the master at the point's slews, the slave at the nominal ones) and prints
+each class's worst error with its point. It fails when a predicted class misses 5%, and when it tested no
+predicted class. ``tests/cases/holdout.toml`` is the release list, and the fitting code never reads it.
+``pamet report`` turns the result in ``build/validate`` into a CSV and a histogram of the signed errors per
+quantity in ``build/reports``.
+
 Planted faults
 --------------
 
@@ -199,7 +219,7 @@ own netlist, which no patch reaches. The patch's first lines say it is a deliber
      - bench row ``tau_rise``
    * - ``swapped_edges``
      - each data edge's figures filed under the other edge
-     - bench row ``old_rise``
+     - decisions bench row ``old_rise``
    * - ``master_length``
      - the channel length of X10, the n-channel device of the master's forward inverter (gate ``a_466_413``,
        drain ``a_634_159``), doubled from 0.15 to 0.3 µm in ``build/netlists``

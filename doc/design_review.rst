@@ -197,15 +197,13 @@ listed first.
        least 833 ps, and at ff_n40C_1v95 the slave's window shrinks to about 3e-21 s, below the bisection's
        floor.
      - high
-     - Fixed. CLK rises with the grid's fastest slew (10 ps) and falls 3·τ_loop later, and the slave's sweep
-       offsets are the decades 10 ps to 1 as scaled by exp(−H/τ_loop). The runs are decided and timed on the
-       slave's own nodes from the CLK fall, fitted as the master's are, and proven at half the step. A high phase
-       that pushes the deepest offset below 1e-20 s is refused with the cell, corner and loop named.
+     - Fixed with the plan's second choice. The slave is let go from an imbalance about its trip point with CLK
+       held low, decided and timed on its own nodes, fitted as the master's is and proven at half the step. The
+       first build, a 10 ps CLK edge and a high phase of three master τ_loop, failed at ff_100C_1v95 (finding R1).
      - ``tests/test_dfxtp_metastability.py`` (the slave's τ of each side from two runs three decades apart, the
-       step, τ against the slave's τ_loop), ``tests/test_characterise.py`` (the high phase just inside and past its
-       limit), ``tests/test_sidecar.py`` (a missing or garbled slave entry), signoff's ``slave_tau_EDGE`` rows and
-       the ``slave_tau_in_ns`` fault. Runs at tt_025C_1v80 and ff_n40C_1v95 in
-       ``reports/metastability-dfxtp_1-tt_025C_1v80.md`` and ``reports/metastability-dfxtp_1-ff_n40C_1v95.md``.
+       step, τ against the slave's τ_loop), ``tests/test_sidecar.py`` (a missing or garbled slave entry),
+       signoff's ``slave_tau_EDGE`` and ``slave_old_EDGE`` rows and the ``slave_tau_in_ns`` fault, and the runs in
+       ``reports/metastability-dfxtp_1-tt_025C_1v80.md`` and ``reports/anchors-dfxtp_1.md``.
    * - T4
      - With the step bounded by the edges throughout, a run at ss_n40C_1v10 (τ_loop about 2 µs, 90·τ_loop of
        simulated time) takes about 200 s, and the corner about 26 CPU-hours per cell.
@@ -220,6 +218,83 @@ listed first.
      - high
      - Not built yet. Slew anchors also off the diagonal, and an off-diagonal held-out pair.
      - ``pamet validate`` at that pair comes with the surrogate; ``review:T5`` stands until then.
+
+Fourth review
+-------------
+
+One reviewer worked the first slave build (a 10 ps CLK edge and a high phase of three master τ_loop) through
+corners we had not run, added loads, and the jumping balance search. The reviewer ran loop analyses at 15 corners,
+clean captures at 11, and the slave's characterisation in 11 configurations, and reasoned findings R4 and R6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+   * - R1
+     - At ff_100C_1v95 (τ_loop 34.3 ps, high phase 102.9 ps) a clean capture of rising data left the slave at
+       the old value for high phases of 2 to 3.25·τ_loop, so the slave's search had no bracket and the corner
+       failed. With 1 fF on the slave's nodes ff_n40C_1v95 failed the same way.
+     - high
+     - The slave is now let go from an imbalance about its trip point with CLK held low, so no master edge races
+       it (method, "The slave loop"). At ff_100C_1v95 both data levels gave τ of 32.79 ps (−3.4% from τ_loop)
+       within 0.003% at half the step.
+     - ``metastable.characterise_slave`` at ff_100C_1v95 and tt_025C_1v80, both edges and both steps, at commit
+       8a5c2d4 (the table in "The slave loop" of the method).
+   * - R2
+     - With a high phase of 3.25 or 3.5·τ_loop, or 1 fF on either loop, decisions alternated below an offset of
+       about 1e-16 s at ff_n40C_1v95, and the sweep stopped with a run on the wrong side.
+     - high
+     - Gone with the release, which has no master in it. Sweeps of both loops now stop at a noise floor instead of
+       failing (finding B7).
+     - As R1.
+   * - R3
+     - The method said the master still hovers when the slave closes. With rising data it had resolved 25 ps
+       (ff) and 133 ps (tt) into the high phase, and the doc compared s0 values taken at different CLK slews.
+     - medium
+     - The method now describes the release, and the first build only as the reason for it.
+     - None needed.
+   * - R4
+     - At tt_025C_1v80 the master's τ_loop (71.38 ps) and the slave's (69.68 ps) lie 2.4% apart, so the 5% gate
+       can't tell a slave fit from a master fit there.
+     - medium
+     - Not built. A run on a netlist copy with 1 fF on the slave's nodes (slave τ_loop +17%, master +4%) would
+       show the fit following the slave. The release runs hold CLK low, so the master's loop is open and can't
+       be fitted by them.
+     - ``review:R4`` in ``signoff/pending``.
+   * - R5
+     - The jumping search stalled when τ_loop lay 20 to 30% from the loop's true τ: with true/given of 0.8, 1.3,
+       1.5, 1.75 or 2 it was still open after 60 steps.
+     - medium
+     - A jump that does not halve the bracket is followed by a halving, and after four misses the search only
+       halves.
+     - ``tests/test_bisect.py::test_a_tau_far_off_the_loops_own_falls_back_to_halving``.
+   * - R6
+     - The MTBF checker needs more than τ from the slave's part: the time the slave loses while CLK falls (the
+       release starts it closed), what to do when one of a loop's edges is left out, and the conditions of the
+       runs.
+     - medium
+     - Rules for the checker, which is not built: it counts the slave's time from the end of the CLK fall, and
+       it refuses a loop with an edge left out rather than take the other edge's τ. The slave's part gives its
+       trip point, step and window; the load on Q is the master's, in ``settings``.
+     - ``review:R6`` in ``signoff/pending``, until the checker is built.
+   * - R7
+     - The sidecar reader checks that τ is the mean of its sides and that the written error passes 5%, but does
+       not recompute the error from τ and τ_loop, so a writer that scales both sides passes the reader.
+     - low
+     - Not fixed. The check would stop the ``tau_in_ns`` and ``slave_tau_in_ns`` builds before the benches that
+       the faults are meant to exercise.
+     - ``review:R7`` in ``signoff/pending``.
+   * - R8
+     - No test covered a slave bracket end that fails, or noise in the sweep.
+     - low
+     - ``tests/test_characterise.py`` gives a slave whose bracket ends both keep the old value, and the error
+       names cell, corner and loop.
+     - ``tests/test_characterise.py::test_a_slave_whose_bracket_does_not_hold_names_cell_corner_and_loop``.
 
 Found while building
 --------------------
@@ -273,35 +348,30 @@ Found while building
        past half its segment), ``tests/test_loop.py`` (τ_loop against a hand calculation through
        ``loop.analyse``), ``tests/test_sidecar.py`` (decision fractions of 0.999, 1 and 1.5).
    * - B5
-     - At ff_n40C_1v95 a high phase of 2.5·τ_loop (95 ps) is shorter than the slave needs to follow the master
-       at all. Even a clean capture of new data, 804 ps before the edge, left the slave at the old value, so the
-       slave's search had no bracket. At 3·τ_loop both edges were captured.
-     - high
-     - The high phase is 3·τ_loop, the top of the plan's range, at every corner. A corner where the bracket's
-       new end still leaves the slave at the old value stops with the cell, corner, loop and data edge named.
-     - The slave runs at ff_n40C_1v95 in ``reports/metastability-dfxtp_1-ff_n40C_1v95.md``.
-   * - B6
-     - The slave's s0 moves with the high phase, because the master has partly resolved when the slave closes
-       (s0 of 156 ps for the slave against 76 ps for the master with rising data at tt_025C_1v80). With H
-       rounded to six digits in the sidecar (a change of 0.2 fs), runs 1.6e-17 s from the written s0 gave a
-       slope of 48.9 ps against the fitted 70.3 ps.
-     - medium
-     - The sidecar gives the high phase with every digit, as it gives s0.
-     - The slave hand calculation in ``tests/test_dfxtp_metastability.py``, which failed with the rounded phase.
-   * - B7
      - The master's and the slave's loop netlists were written to one file, ``build/netlists/CELL.loop.spice``,
        so two loop analyses running at once could read each other's ports.
      - high
      - Each loop netlist is named by the SHA-256 of its content and never rewritten.
      - ``tests/test_loop.py`` (two loops' netlists side by side).
-   * - B8
+   * - B6
      - The balance search halved its bracket 42 times from ±1.14 ns to 1e-21 s, for the master, the slave and
        the bench alike, which the CI budget could not carry with the slave added.
      - low
      - Once two runs on one side have a t_res, the search places s0 from them with τ_loop and steps a quarter of
-       the distance past it. The closing bracket and the 1e-21 s limit are unchanged.
-     - ``tests/test_bisect.py`` (unequal windows on the two sides in both orders, τ 5% off either way, a hand
-       calculation of one estimate, runs without t_res). The sample's balance searches took 22 to 29 steps.
+       the distance past it. The closing bracket and the 1e-21 s limit are unchanged. A jump that does not halve
+       the bracket is followed by a halving, and after four misses the search only halves (finding R5).
+     - ``tests/test_bisect.py`` (unequal windows on the two sides in both orders, τ from half to twice τ_loop, a
+       hand calculation of one estimate, runs without t_res). The sample's balance searches took 22 to 31 steps.
+   * - B7
+     - At tt_025C_1v10 the falling edge's sweep stopped at s0 + 10 ps with a run that kept the old value, after
+       the step rule of finding T0 had been built. Runs within 1e-14 s of s0 decided both ways with t_res of
+       80 to 100 ns (about 8·τ_loop): the numerical noise floor lies near 1e-14 s there, against below 3e-19 s at
+       tt_025C_1v80.
+     - medium
+     - A sweep run below the first offset that decides for the other side now marks that side's noise floor, and
+       the side goes no deeper. The fit runs on the points above it, and a side with fewer than four clean points
+       fails. The floor is written into the record.
+     - The anchor runs in ``reports/anchors-dfxtp_1.md``.
 
 Planted faults
 --------------

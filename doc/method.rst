@@ -70,10 +70,13 @@ The balance search starts from a bracket of ±(half of both edges plus 10·τ_lo
 source's breakpoints between runs. It closes the bracket to 1e-21 s. Once two runs on one side have a t_res, the law
 t_res = c − τ·ln|s − s0| with τ = τ_loop places s0 from those two alone, and the next run goes a quarter of the
 distance past that estimate, so that it lands on the other side and both ends of the bracket close in. Where that
-point does not fall inside the bracket, the step halves it. On dfxtp_1 at tt_025C_1v80 this takes 22 to 29 steps
-where halving takes 42. The sweep then takes 16 runs on each side of s0, at offsets 10^−11 s to
+point does not fall inside the bracket, the step halves it. A jump that does not halve the bracket is followed by
+a halving, and after four such misses the search only halves, so a τ_loop far from the loop's own τ costs at most
+four steps more than halving (42 steps from ±1.14 ns). On dfxtp_1 at tt_025C_1v80 it takes 22 to 29 steps. The sweep then takes 16 runs on each side of s0, at offsets 10^−11 s to
 10^−18.5 s in half decades. The fit uses the points from 2τ above t_nom down to the first run whose slope against
-ln(1/Δ) leaves the running median of the slopes so far by more than 20%, which marks numerical noise.
+ln(1/Δ) leaves the running median of the slopes so far by more than 20%, which marks numerical noise. A run below
+the first offset that decides for the other side marks the noise floor of that side, which goes no deeper. The
+floor is recorded; at our low supplies it lies far higher than at tt_025C_1v80, where the whole sweep is clean.
 
 The step is proven by repeating both edges at τ_loop/80. τ must hold within 0.15% and Tw within 1%, because Tw is
 extrapolated about 7τ back from the centre of the fit.
@@ -85,24 +88,25 @@ The slave loop
 --------------
 
 The MTBF checker adds the time that each loop spends over its own τ, so the slave's τ is measured by transient
-too. The master is made metastable as above, but CLK rises with the grid's fastest slew (10 ps) and falls again a
-high phase H = 3·τ_loop later, while the master is still hovering. The slave closes on that fall with an imbalance
-that the master has grown by about exp(H/τ) since the rising edge. Runs are decided and timed on the slave's own
-nodes (``a_891_413``, which follows D, and ``a_1059_315``), with t_res counted from the CLK fall.
+too. The slave is let go from an imbalance about its own trip point: the operating point holds its two nodes
+(``a_891_413``, which follows D, and ``a_1059_315``) at the trip voltages of the loop analysis, moved apart by
+the imbalance, and the transient releases them at time 0. CLK is held low, so the slave is closed exactly as it is
+after CLK falls, and D is held at the new value. Each run is decided and timed on the slave's own nodes, with the
+same 80% decision band and the same last crossing of 50% as the master's, so t_res counts from the release.
 
-H is a compromise. A long high phase leaves the slave a window too small for the search: with the nominal 500 ps
-slews H is at least 833 ps and the slave's window at ff_n40C_1v95 falls to about 3e-21 s. A short one leaves the
-slave no time to follow the master: at ff_n40C_1v95, with 2.5·τ_loop (95 ps), even a clean capture of new data
-left the slave at the old value, and at 3·τ_loop it was captured. With 3·τ_loop both corners that we ran work.
+The balance search runs on the imbalance, between ±50 mV, and closes to 1e-13 V. The sweep takes 8 runs on each
+side, at the decades 1 mV to 0.1 nV from the balance. No clock-to-Q marks a clean capture, so the fit starts at the
+first offset whose t_res lies 2τ past that of the shallowest run and runs down to the first noisy point as the
+master's does. The step is the slave's own τ_loop/40, and it is proven at τ_loop/80 with the same 0.15%. The slave's
+τ must lie within 5% of the slave's own τ_loop, or that edge is left out of the slave's part of the sidecar.
 
-The slave's balance point is searched as the master's, and it lies tens of picoseconds of skew from the master's
-(156 ps against 76 ps with rising data at tt_025C_1v80), because the master has partly resolved by the time the slave
-closes. s0 then moves with H, so the sidecar gives H with every digit. The sweep takes 8 runs on each side, at the
-decades 10^−11 s to 10^−18 s scaled by exp(−H/τ_loop). A high phase that would push the deepest offset below
-1e-20 s (ten bisection brackets) is refused with the cell, corner and loop named. No clock-to-Q marks a clean
-capture here, so the fit starts at the first offset whose t_res lies 2τ past that of the shallowest run, and
-runs down to the first noisy point as the master's does. The step is proven at τ_loop/80 with the same 0.15%, and the
-slave's τ must lie within 5% of the slave's own τ_loop, or that edge is left out of the slave's part of the sidecar.
+We first made the master metastable and closed the slave a short CLK high phase later, as the plan suggested. That
+works at tt_025C_1v80 and ff_n40C_1v95 with a 10 ps CLK edge and a high phase of three master τ_loop, but not
+at ff_100C_1v95, where a clean capture of new data 768 ps before the edge left the slave at the old value until the
+high phase reached 3.5·τ_loop. With a high phase a quarter τ longer, decisions at ff_n40C_1v95 alternated below an
+offset of about 1e-16 s, because with rising data the master has already resolved by the CLK fall and the slave
+then races its edge. The release has no race and no master in it. At tt_025C_1v80 and ff_100C_1v95 it gave a τ
+within 0.01% at half the step and a balance within ±0.16 mV.
 
 Why the loop and not the output
 -------------------------------

@@ -1,4 +1,4 @@
-"""pamet netlists, characterise, tau-bench, loops and report."""
+"""pamet netlists, characterise, tau-bench, loops, slave-check, anchors, validate and report."""
 
 from __future__ import annotations
 
@@ -63,6 +63,18 @@ def _loops(arguments) -> int:
     return 0
 
 
+def _slave_check(arguments) -> int:
+    from pamet import loops
+    from pamet.files import write_atomic
+
+    command = f"pamet slave-check {arguments.cell} --corners " + " ".join(arguments.corners)
+    target = Path(arguments.out) / f"slave-{arguments.cell.split('__')[-1]}.md"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    write_atomic(target, loops.slave_check(arguments.cell, arguments.corners, command, arguments.jobs))
+    print(f"wrote {target}")
+    return 0
+
+
 def _anchors(arguments) -> int:
     from pamet import anchors
 
@@ -71,11 +83,24 @@ def _anchors(arguments) -> int:
     return 0
 
 
+def _validate(arguments) -> int:
+    from pamet import validate
+
+    passed, lines = validate.run(Path(arguments.records), arguments.anchors, Path(arguments.holdout),
+                                 build_dir() / "validate", arguments.jobs)
+    print("\n".join(lines))
+    print("validate: PASS" if passed else "validate: FAIL")
+    return 0 if passed else 1
+
+
 def _report(arguments) -> int:
-    from pamet import report
+    from pamet import report, validate
 
     for path in report.write(build_dir() / "records", Path(arguments.out)):
         print(f"wrote {path}")
+    for result in sorted((build_dir() / "validate").glob("validate-*.json")):
+        for path in validate.histograms(result, build_dir() / "reports"):
+            print(f"wrote {path}")
     return 0
 
 
@@ -117,12 +142,26 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--out", default="reports")
     command.set_defaults(run=_loops)
 
+    command = commands.add_parser("slave-check", help="the slave's release τ at both steps at a few corners")
+    command.add_argument("cell")
+    command.add_argument("--corners", nargs="+", required=True)
+    command.add_argument("--jobs", type=int, default=None)
+    command.add_argument("--out", default="reports")
+    command.set_defaults(run=_slave_check)
+
     command = commands.add_parser("anchors", help="the anchor corners' reference runs as a table and a plot of τ")
     command.add_argument("cell")
     command.add_argument("--corners", nargs="+", required=True)
     command.add_argument("--records", default="build/anchors/records")
     command.add_argument("--out", default="reports")
     command.set_defaults(run=_anchors)
+
+    command = commands.add_parser("validate", help="the surrogate against the reference at the held-out points")
+    command.add_argument("--anchors", nargs="+", required=True)
+    command.add_argument("--records", default="build/anchors/records")
+    command.add_argument("--holdout", default="tests/cases/holdout.toml")
+    command.add_argument("--jobs", type=int, default=None)
+    command.set_defaults(run=_validate)
 
     command = commands.add_parser("report", help="short reports from the characterisation records")
     command.add_argument("--out", default="reports")

@@ -50,7 +50,7 @@ def _metastability(record: dict) -> str:
         lines.append(f"| {edge} | {'low' if edge == 'rise' else 'high'} | {side['q_excursion_delta_ps'] * 1e-12:.3g} | "
                      f"{side['q_excursion_v']:.4f} |")
     lines += ["", "## Loops", "",
-              "τ_loop is 1/λ of the linearised loop, with G at 1 MHz and C at f = 1/(2π·τ_loop). "
+              "τ_loop is 1/λ of the linearised loop, with C at f = 1/(2π·τ_loop) and G at f/100. "
               "τr is the memo's C_tot/(g_d(A0 − 1)) from the same G and C, reported and never gated.", "",
               "| loop | trip (V) | other node (V) | f (GHz) | τ_loop (ps) | τr (ps) |", "|---|---|---|---|---|---|"]
     for name, point in (("master", loop), ("slave", slave)):

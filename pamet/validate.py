@@ -1,0 +1,195 @@
+"""pamet validate: the surrogate against the reference at held-out corners and slew pairs."""
+
+from __future__ import annotations
+
+import json
+import tomllib
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from pamet import characterise, kit, loop, sim, surrogate
+from pamet.corners import corner as corner_named
+from pamet.files import write_atomic
+from pamet.measure import Bench, Timing
+
+PS = 1e-12
+
+
+class ValidateError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class HeldOut:
+    corner: str
+    clock_slew_ns: float | None = None
+    data_slew_ns: float | None = None
+
+
+def read_holdout(path: Path) -> tuple[str, list[HeldOut]]:
+    """The held-out list: its cell, and each point as a corner with or without a slew pair."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise ValidateError(f"{path} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ValidateError(f"{path} is not TOML: {error}") from None
+    if set(table) != {"cell", "point"} or not isinstance(table["point"], list) or not table["point"]:
+        raise ValidateError(f"{path} must give cell and at least one [[point]], and nothing else")
+    found = []
+    for number, entry in enumerate(table["point"], 1):
+        if not isinstance(entry, dict) or "corner" not in entry or set(entry) - {"corner", "clock_slew_ns",
+                                                                                "data_slew_ns"}:
+            raise ValidateError(f"{path}: point {number} must give corner, and may give clock_slew_ns and data_slew_ns")
+        slews = (entry.get("clock_slew_ns"), entry.get("data_slew_ns"))
+        if (slews[0] is None) != (slews[1] is None):
+            raise ValidateError(f"{path}: point {number} gives one slew without the other")
+        if slews[0] is not None and not all(isinstance(value, (int, float)) and value > 0 for value in slews):
+            raise ValidateError(f"{path}: point {number} has a slew that is not a positive number")
+        found.append(HeldOut(corner_named(entry["corner"]).name, *(None if value is None else float(value)
+                                                                     for value in slews)))
+    if len(set(found)) != len(found):
+        raise ValidateError(f"{path} names a point twice")
+    return table["cell"], found
+
+
+def reference(cell: str, point: HeldOut, jobs: int | None = None) -> list[surrogate.Point]:
+    """The reference method at one held-out point: the master at its slews, and the slave at the nominal ones."""
+    entry = corner_named(point.corner)
+    bench = Bench.make(cell, entry)
+    grids = kit.shipped_grids(entry, cell)
+    setup = characterise._grid(grids, "setup_rising", "rise_constraint")
+    delay = characterise._grid(grids, "rising_edge", "cell_rise")
+    master = loop.analyse(bench, "loop")
+    slave = loop.analyse(bench, "slave")
+    timing = Timing(master.tau_loop, characterise._middle(setup.index_1), characterise._middle(setup.index_2),
+                    delay.index_2[0], characterise.STEP_FRACTION)
+    nominal = point.clock_slew_ns is None
+    clock, data = (timing.clock_slew_ns, timing.data_slew_ns) if nominal else (point.clock_slew_ns, point.data_slew_ns)
+    context = characterise.Context(bench, timing, None, 0.0, slave)
+    work = [("edge", edge, characterise.STEP_FRACTION) if nominal else ("pair", edge, clock, data)
+            for edge in characterise.EDGES]
+    if nominal:
+        work += [("slave", edge, characterise.STEP_FRACTION) for edge in characterise.EDGES]
+    done = sim.pmap(characterise._job, [(context, job) for job in work], jobs)
+    found = []
+    for job, (result, _, _) in zip(work, done):
+        edge = job[1]
+        if job[0] == "slave":
+            found.append(surrogate.Point(f"tau:slave:{edge}", entry.name, entry.vdd, entry.temp, slave.tau_loop,
+                                         clock, data, result.fit.tau))
+            continue
+        found.append(surrogate.Point(f"tau:master:{edge}", entry.name, entry.vdd, entry.temp, master.tau_loop,
+                                     clock, data, result.fit.tau))
+        found.append(surrogate.Point(f"tw:{edge}", entry.name, entry.vdd, entry.temp, master.tau_loop, clock, data,
+                                     result.fit.tw))
+    return found
+
+
+@dataclass(frozen=True)
+class Error:
+    name: str
+    corner: str
+    clock_slew_ns: float
+    data_slew_ns: float
+    measured: float
+    predicted: float
+    error: float
+
+
+def compare(models: dict, measured: list[surrogate.Point]) -> list[Error]:
+    rows = []
+    for point in measured:
+        if point.name not in models:
+            continue
+        predicted = models[point.name].predict(point.vdd, point.temp, point.tau_loop, point.clock_slew_ns,
+                                               point.data_slew_ns)
+        rows.append(Error(point.name, point.corner, point.clock_slew_ns, point.data_slew_ns, point.value, predicted,
+                          surrogate.relative_error(predicted, point.value)))
+    return rows
+
+
+def judge(errors: list[Error], predicted: set[str]) -> tuple[bool, list[str]]:
+    """Worst error per class with its point; fails where a predicted class misses 5% or no predicted class was tested."""
+    lines, passed = [], True
+    for name in surrogate.CLASSES:
+        mine = [row for row in errors if row.name == name]
+        if not mine:
+            continue
+        worst = max(mine, key=lambda row: abs(row.error))
+        verdict = "predicted" if name in predicted else "not predicted, not judged"
+        if name in predicted and abs(worst.error) > surrogate.BOUND:
+            passed = False
+            verdict = f"predicted, MISSES {100 * surrogate.BOUND:g}%"
+        lines.append(f"{name}: worst {100 * worst.error:+.2f}% at {worst.corner}, CLK {worst.clock_slew_ns:g} ns, "
+                     f"D {worst.data_slew_ns:g} ns ({len(mine)} points; {verdict})")
+    tested = {row.name for row in errors} & predicted
+    if not tested:
+        passed = False
+        lines.append("no predicted class was tested at any held-out point")
+    return passed, lines
+
+
+def run(cell_records: Path, anchors: list[str], holdout: Path, out: Path, jobs: int | None = None) -> tuple[bool, list[str]]:
+    cell, held = read_holdout(holdout)
+    anchored = {corner_named(name).name for name in anchors}
+    inside = sorted({point.corner for point in held if point.clock_slew_ns is None} & anchored)
+    if inside:
+        raise ValidateError(f"held-out corners {', '.join(inside)} are also anchors")
+    records = surrogate.load_records(cell_records, cell, anchors)
+    points = surrogate.points(records)
+    verdicts = {name: surrogate.cross_validate(name, points) for name in surrogate.CLASSES}
+    predicted = {name for name, verdict in verdicts.items() if verdict.predicted}
+    models = surrogate.fit_all(points)
+
+    measured = []
+    for point in held:
+        measured += reference(cell, point, jobs)
+    errors = compare(models, measured)
+    passed, lines = judge(errors, predicted)
+    cross = [f"cross-validation {name}: " + ("predicted" if verdict.predicted else f"not predicted ({verdict.reason})")
+             + ("" if not verdict.errors else f", worst {100 * verdict.worst_error:+.2f}% at {verdict.worst_corner}")
+             for name, verdict in verdicts.items()]
+    out.mkdir(parents=True, exist_ok=True)
+    write_atomic(out / f"validate-{cell.split('__')[-1]}.json", json.dumps(
+        {"cell": cell, "anchors": anchors, "holdout": str(holdout), "predicted": sorted(predicted),
+         "cross_validation": {name: {"predicted": verdict.predicted, "reason": verdict.reason,
+                                     "errors": verdict.errors} for name, verdict in verdicts.items()},
+         "errors": [asdict(row) for row in errors], "passed": passed}, indent=1, default=float) + "\n")
+    return passed, cross + lines
+
+
+def histograms(result: Path, out: Path) -> list[Path]:
+    """The signed error of every held-out point per quantity, as CSV and PNG."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    data = json.loads(Path(result).read_text())
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for quantity in ("tau", "tw"):
+        rows = [row for row in data["errors"] if row["name"].startswith(quantity + ":")]
+        if not rows:
+            continue
+        csv = out / f"errors-{quantity}.csv"
+        lines = ["class,corner,clock_slew_ns,data_slew_ns,measured,predicted,error_pct"]
+        lines += [f"{row['name']},{row['corner']},{row['clock_slew_ns']:g},{row['data_slew_ns']:g},"
+                  f"{row['measured']:.6g},{row['predicted']:.6g},{100 * row['error']:.4f}" for row in rows]
+        write_atomic(csv, "\n".join(lines) + "\n")
+        figure, axes = pyplot.subplots(figsize=(5.5, 3.5))
+        axes.hist([100 * row["error"] for row in rows], bins=max(5, len(rows)), color="grey", edgecolor="black")
+        axes.axvline(-100 * surrogate.BOUND, color="red")
+        axes.axvline(100 * surrogate.BOUND, color="red")
+        axes.set_xlabel(f"signed error of {'τ' if quantity == 'tau' else 'Tw'} at held-out points (%)")
+        axes.set_ylabel("points")
+        figure.tight_layout()
+        png = out / f"errors-{quantity}.png"
+        figure.savefig(png, dpi=110, metadata={"Software": None})
+        pyplot.close(figure)
+        written += [csv, png]
+    if not written:
+        raise ValidateError(f"{result} holds no held-out error")
+    return written
+

@@ -1,0 +1,95 @@
+import math
+
+import pytest
+
+from pamet import surrogate
+from pamet.surrogate import Point
+
+PS = 1e-12
+
+# made-up anchors, no three on one line in supply and temperature
+CORNERS = [("ss_100C_1v40", 1.40, 100.0), ("tt_025C_1v80", 1.80, 25.0), ("ff_n40C_1v95", 1.95, -40.0),
+           ("ff_125C_1v10", 1.10, 125.0), ("tt_025C_1v20", 1.20, 25.0)]
+
+
+def k_of(vdd, temp):
+    return 1.02 - 0.05 * (vdd - 1.8) + 0.01 * (temp - 25) / 100
+
+
+def tau_points(outlier=None, factor=1.0):
+    found = []
+    for name, vdd, temp in CORNERS:
+        tau_loop = 71.3 * PS * math.exp(3 * (1.8 - vdd))
+        value = k_of(vdd, temp) * tau_loop * (factor if name == outlier else 1.0)
+        found.append(Point("tau:master:rise", name, vdd, temp, tau_loop, 0.5, 0.5, value))
+    return found
+
+
+def test_a_predicted_tau_against_a_hand_calculation():
+    model = surrogate.fit_tau(tau_points())
+    # k = 1.02 - 0.05·(1.2 - 1.8) + 0.01·(25 - 25)/100 = 1.05, and τ_loop 4462 ps at tt_025C_1v20
+    assert model.predict(1.2, 25.0, 4462 * PS) == pytest.approx(1.05 * 4462 * PS, rel=1e-6)
+    assert (model.k0, model.kv, model.kt) == pytest.approx((1.02, -0.05, 0.01), abs=1e-9)
+
+
+def test_cross_validation_of_exact_anchors_predicts_the_class():
+    verdict = surrogate.cross_validate("tau:master:rise", tau_points())
+    assert verdict.predicted and abs(verdict.worst_error) < 1e-9
+
+
+def test_one_outlier_corner_fails_the_class():
+    # the outlier is predicted 10.7% low from the others, and it pulls the fit of every other corner it is in
+    verdict = surrogate.cross_validate("tau:master:rise", tau_points("ff_125C_1v10", 1.12))
+    assert not verdict.predicted and "past 5%" in verdict.reason
+    own = next(error for corner, _, _, error in verdict.errors if corner == "ff_125C_1v10")
+    assert own == pytest.approx(1 / 1.12 - 1, rel=1e-6)
+
+
+@pytest.mark.parametrize("factor,predicted", [(1.049, True), (1.051, False)])
+def test_an_error_just_under_five_percent_passes_and_just_past_fails(factor, predicted):
+    # with the other four exact, leaving the outlier out predicts it exactly, so its error is the factor
+    verdict = surrogate.cross_validate("tau:master:rise", tau_points("ff_125C_1v10", factor))
+    errors = [error for corner, _, _, error in verdict.errors if corner == "ff_125C_1v10"]
+    assert errors[0] == pytest.approx(1 / factor - 1, rel=1e-6)
+    assert verdict.predicted == (abs(1 / factor - 1) <= 0.05 and all(abs(e[3]) <= 0.05 for e in verdict.errors))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_takes_the_largest_size_in_either_order(order):
+    errors = [("a", 0.5, 0.5, 0.031), ("b", 0.5, 0.5, -0.047), ("c", 0.5, 0.5, 0.046)][::order]
+    assert surrogate.worst(errors)[0] == "b"
+
+
+def test_fewer_than_four_anchor_corners_are_not_enough():
+    verdict = surrogate.cross_validate("tau:master:rise", tau_points()[:3])
+    assert not verdict.predicted and "four are needed" in verdict.reason
+
+
+def window_points(pairs=True):
+    found = []
+    for name, vdd, temp in CORNERS:
+        tau_loop = 71.3 * PS * math.exp(3 * (1.8 - vdd))
+        slews = [(0.5, 0.5)] + ([(0.01, 0.01), (1.5, 1.5), (0.01, 1.5), (1.5, 0.01)] if pairs and name in
+                                ("tt_025C_1v80", "ss_100C_1v40") else [])
+        for clock, data in slews:
+            value = math.exp(0.3 + 0.9 * math.log(tau_loop / PS) + 0.2 * math.log(clock) - 0.1 * math.log(data)) * PS
+            found.append(Point("tw:rise", name, vdd, temp, tau_loop, clock, data, value))
+    return found
+
+
+def test_window_model_recovers_its_coefficients_and_is_predicted():
+    model = surrogate.fit_window(window_points())
+    assert model.slews and model.coefficients == pytest.approx((0.9, 0.2, -0.1), abs=1e-6)
+    assert surrogate.cross_validate("tw:rise", window_points()).predicted
+
+
+def test_window_without_slew_pairs_is_not_predicted_off_its_slews():
+    model = surrogate.fit_window(window_points(pairs=False))
+    assert not model.slews
+
+
+def test_garbled_comparisons_fail():
+    with pytest.raises(surrogate.SurrogateError):
+        surrogate.relative_error(1.0, 0.0)
+    with pytest.raises(surrogate.SurrogateError):
+        surrogate.relative_error(float("nan"), 1.0)

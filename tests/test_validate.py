@@ -1,0 +1,84 @@
+import shutil
+from pathlib import Path
+
+import pytest
+from test_surrogate import tau_points, window_points
+
+from pamet import surrogate, validate
+from pamet.corners import CornerError
+
+HOLDOUT = Path("tests/cases/holdout.toml")
+
+
+def write(tmp_path, text):
+    path = tmp_path / "holdout.toml"
+    path.write_text(text)
+    return path
+
+
+def test_the_committed_list_reads_and_holds_an_off_diagonal_pair():
+    cell, points = validate.read_holdout(HOLDOUT)
+    assert cell == "sky130_fd_sc_hd__dfxtp_1"
+    pairs = [(point.clock_slew_ns, point.data_slew_ns) for point in points if point.clock_slew_ns is not None]
+    assert any(max(pair) / min(pair) >= 10 for pair in pairs)
+    assert {point.corner[:2] for point in points if point.clock_slew_ns is None} == {"tt", "ff", "ss"}
+
+
+def test_a_missing_list_fails(tmp_path):
+    with pytest.raises(validate.ValidateError, match="missing"):
+        validate.read_holdout(tmp_path / "nothing.toml")
+
+
+@pytest.mark.parametrize("text,message", [
+    ("cell = \"x\"\n[[point]\ncorner = 1\n", "not TOML"),
+    ("cell = \"x\"\n", "at least one"),
+    ("cell = \"x\"\n[[point]]\nclock_slew_ns = 0.5\n", "must give corner"),
+    ("cell = \"x\"\n[[point]]\ncorner = \"tt_025C_1v80\"\nclock_slew_ns = 0.5\n", "one slew without the other"),
+    ("cell = \"x\"\n[[point]]\ncorner = \"tt_025C_1v80\"\nclock_slew_ns = -0.5\ndata_slew_ns = 0.5\n", "positive"),
+    ("cell = \"x\"\n[[point]]\ncorner = \"tt_025C_1v80\"\n[[point]]\ncorner = \"tt_025C_1v80\"\n", "twice"),
+])
+def test_a_garbled_list_fails(tmp_path, text, message):
+    with pytest.raises(validate.ValidateError, match=message):
+        validate.read_holdout(write(tmp_path, text))
+
+
+def test_a_list_naming_nokit_fails(tmp_path):
+    with pytest.raises(CornerError, match="nokit_025C_1v80"):
+        validate.read_holdout(write(tmp_path, "cell = \"x\"\n[[point]]\ncorner = \"nokit_025C_1v80\"\n"))
+
+
+def test_deleting_the_list_changes_no_fitted_coefficient(tmp_path, monkeypatch):
+    shutil.copytree("tests/cases", tmp_path / "tests" / "cases")
+    monkeypatch.chdir(tmp_path)
+    points = tau_points() + window_points()
+    before = surrogate.fit_all(points)
+    (tmp_path / HOLDOUT).unlink()
+    after = surrogate.fit_all(points)
+    assert before == after and set(before) == {"tau:master:rise", "tw:rise"}
+
+
+def error(name, value, corner="tt_025C_1v80"):
+    return validate.Error(name, corner, 0.5, 0.5, 1.0, 1.0 + value, value)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_judge_reports_the_worst_of_unequal_errors_in_either_order(order):
+    rows = [error("tau:master:rise", 0.012, "tt_100C_1v80"), error("tau:master:rise", -0.031, "ff_100C_1v65"),
+            error("tau:master:rise", 0.02, "ss_n40C_1v60")][::order]
+    passed, lines = validate.judge(rows, {"tau:master:rise"})
+    assert passed and lines[0].startswith("tau:master:rise: worst -3.10% at ff_100C_1v65")
+
+
+@pytest.mark.parametrize("value,passed", [(0.0499, True), (0.0501, False), (-0.0501, False)])
+def test_an_error_just_past_five_percent_fails_and_just_under_passes(value, passed):
+    assert validate.judge([error("tw:fall", value)], {"tw:fall"})[0] == passed
+
+
+def test_a_class_that_is_not_predicted_is_shown_and_not_judged():
+    passed, lines = validate.judge([error("tw:fall", 0.2), error("tau:slave:rise", 0.01)], {"tau:slave:rise"})
+    assert passed and any(line.startswith("tw:fall") and "not predicted, not judged" in line for line in lines)
+
+
+def test_validate_that_tested_no_predicted_class_fails():
+    passed, lines = validate.judge([error("tw:fall", 0.01)], {"tau:master:rise"})
+    assert not passed and lines[-1] == "no predicted class was tested at any held-out point"

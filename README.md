@@ -36,18 +36,18 @@ bench and our slave bench (`pamet tau-bench`, `pamet tau-bench --slave`) on sign
 
 ## Results
 
-From `make characterise` at tt_025C_1v80 (commit 86a6ac9975dd), as written in
+From `make characterise` at tt_025C_1v80 (commit COMMIT), as written in
 `reports/metastability-dfxtp_1-tt_025C_1v80.md`. τ is fitted on the master loop's resolution time, and Tw is
-referenced to t_nom. The slave's τ is fitted on the slave loop's resolution time after CLK falls, 3·τ_loop after a
-10 ps CLK rise.
+referenced to t_nom. The slave's τ is fitted on the slave loop's resolution time after it is let go from an
+imbalance about its trip point with CLK low, and D held at the new value (high for rising data).
 
-| data edge | s0 (ps) | t_nom (ps) | τ (ps) | Tw (ps) | τ against τ_loop (71.33 ps) | slave τ (ps) | against the slave's τ_loop (69.67 ps) |
+| data edge | s0 (ps) | t_nom (ps) | τ (ps) | Tw (ps) | τ against τ_loop (71.38 ps) | slave τ (ps) | against the slave's τ_loop (69.68 ps) |
 |---|---|---|---|---|---|---|---|
-| rise | 76.06 | 399.71 | 72.63 | 25.43 | +1.8% | 70.38 | +1.0% |
-| fall | 211.50 | 411.23 | 70.85 | 14.28 | −0.7% | 70.54 | +1.3% |
+| rise | 76.06 | 399.71 | 72.63 | 25.43 | +1.7% | 70.43 | +1.1% |
+| fall | 211.50 | 411.23 | 70.85 | 14.26 | −0.7% | 70.43 | +1.1% |
 
-A flow run at ff_n40C_1v95 (`reports/metastability-dfxtp_1-ff_n40C_1v95.md`, not part of CI) gave τ of 38.42 and
-37.29 ps against τ_loop of 37.92 ps, and slave τ of 35.79 and 35.85 ps against the slave's 36.17 ps.
+The loop features of both loops at all 22 corners are in `reports/loops-dfxtp_1.md`, and the reference runs at
+the anchor corners in `reports/anchors-dfxtp_1.md`. Both are flow runs, not part of CI.
 
 In the CI run recorded in `reports/ci-budget.md`, signoff's `reference` check put our clock-to-Q delays and slews
 5.57% from the kit's tables at the median (196 entries, bound 10%). Our τ and Tw bench on signoff's own netlist
