@@ -36,7 +36,7 @@ bench and our slave bench (`pamet tau-bench`, `pamet tau-bench --slave`) on sign
 
 ## Results
 
-From `make characterise` at tt_025C_1v80 (commit COMMIT), as written in
+From `make characterise` at tt_025C_1v80 (commit 8eec07d161a1), as written in
 `reports/metastability-dfxtp_1-tt_025C_1v80.md`. τ is fitted on the master loop's resolution time, and Tw is
 referenced to t_nom. The slave's τ is fitted on the slave loop's resolution time after it is let go from an
 imbalance about its trip point with CLK low, and D held at the new value (high for rising data).
