@@ -80,12 +80,26 @@ def lead_for(bench: Bench, timing: Timing, skew: float) -> float | None:
     return None if needed <= standard else needed
 
 
+def lead_if_needed(bench: Bench, timing: Timing, skew: float) -> float | None:
+    """A longer lead only where the standard one would move data into the preset edge (very slow data edges)."""
+    clock_edge = edge_length(bench.conventions, timing.clock_slew_ns)
+    data_edge = edge_length(bench.conventions, timing.data_slew_ns)
+    settle = 15 * timing.tau_loop
+    # the standard timeline keeps data clear of the preset (skew_deck) up to this skew
+    if skew <= 1.5 * clock_edge + 2 * settle - 10 * timing.tau_loop:
+        return None
+    return skew + data_edge + settle
+
+
 def characterise_edge(bench: Bench, timing: Timing, edge: str) -> EdgeResult:
     s_old, s_new = bracket(bench, timing)
-    found = balance(lambda skew: skew_run(bench, timing, edge, skew), s_old, s_new, tau=timing.tau_loop)
+    def run(skew: float) -> SkewRun:
+        return skew_run(bench, timing, edge, skew, lead=lead_if_needed(bench, timing, skew))
+
+    found = balance(run, s_old, s_new, tau=timing.tau_loop)
     t_nom, nominal_runs = nominal(bench, timing, edge, found.s0)
 
-    sweep, new, old, unresolved, floors = _sweep(lambda skew: skew_run(bench, timing, edge, skew), found,
+    sweep, new, old, unresolved, floors = _sweep(run, found,
                                          [10 ** -exponent for exponent in SWEEP_EXPONENTS], f"{bench.cell} {edge}")
     if any(run.t_cq is None for run in new):
         raise MeasureError(f"{bench.cell} {edge}: a decided sweep run has no resolution time")

@@ -11,7 +11,7 @@ from pamet import fit, sidecar, sim
 from pamet.bisect import MIN_BRACKET, Balance, balance
 from pamet.corners import corner as corner_named
 from pamet.measure import Bench, SkewRun, Timing, release_run, skew_run
-from pamet.metastable import SLAVE_BRACKET, SLAVE_EXPONENTS, SWEEP_EXPONENTS, nominal
+from pamet.metastable import SLAVE_BRACKET, SLAVE_EXPONENTS, SWEEP_EXPONENTS, lead_if_needed, nominal
 
 PS = 1e-12
 DECISION_OFFSET = 0.5e-12
@@ -162,10 +162,11 @@ def _job(item):
     bench, timing, job = item
     kind, edge, skew = job
     if kind == "balance":
-        return find_balance(lambda at: skew_run(bench, timing, edge, at), skew, timing.tau_loop)
+        return find_balance(lambda at: skew_run(bench, timing, edge, at, lead=lead_if_needed(bench, timing, at)), skew,
+                            timing.tau_loop)
     if kind == "nominal":
         return nominal(bench, timing, edge, skew)
-    return skew_run(bench, timing, edge, skew)
+    return skew_run(bench, timing, edge, skew, lead=lead_if_needed(bench, timing, skew))
 
 
 def measure(bench: Bench, data: dict, jobs: int | None = None) -> tuple[dict[str, float], int]:

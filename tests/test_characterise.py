@@ -162,3 +162,21 @@ def test_a_slave_whose_bracket_does_not_hold_names_cell_corner_and_loop(monkeypa
     with pytest.raises(Unresolved, match=r"sky130_fd_sc_hd__dfxtp_1 at ff_100C_1v95, slave loop, data rise: "
                                          r"bracket end 0.05 V gave old, not new"):
         metastable.characterise_slave(bench, timing, "rise", 0.83, 0.89)
+
+
+@pytest.mark.parametrize("corner_name,clock,data,tau", [("ss_100C_1v40", 0.01, 10.0, 543.6 * PS),
+                                                         ("tt_025C_1v80", 0.5, 0.5, 71.38 * PS)])
+def test_a_longer_lead_is_given_just_where_the_standard_one_fails(corner_name, clock, data, tau):
+    # the grid's 10 ns data edge at ss_100C_1v40 reaches back past the preset with the standard lead
+    from pamet import corners, measure
+    from pamet.stimulus import edge_length
+
+    bench = measure.Bench.make("sky130_fd_sc_hd__dfxtp_1", corners.corner(corner_name))
+    timing = Timing(tau, clock, data, 0.0005, characterise.STEP_FRACTION)
+    limit = 1.5 * edge_length(bench.conventions, clock) + 20 * tau
+    inside, past = limit - 1e-15, limit + 1e-15
+    assert metastable.lead_if_needed(bench, timing, inside) is None
+    measure.skew_deck(bench, timing, "rise", [(-inside, True)])
+    with pytest.raises(MeasureError, match="runs into the preset edge"):
+        measure.skew_deck(bench, timing, "rise", [(-past, True)])
+    measure.skew_deck(bench, timing, "rise", [(-past, True)], lead=metastable.lead_if_needed(bench, timing, past))
