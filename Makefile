@@ -8,8 +8,9 @@ SAMPLE_CELLS := sky130_fd_sc_hd__dfxtp_1
 
 ANCHOR_CORNERS := ss_n40C_1v10 ss_100C_1v40 tt_025C_1v10 tt_025C_1v80 ff_125C_1v10 ff_n40C_1v95
 PAIR_CORNERS := ss_100C_1v40 tt_025C_1v80
+CI_ANCHORS := ff_n40C_1v95 tt_100C_1v80 ss_n40C_1v76 ff_125C_1v20
 
-.PHONY: venv netlists characterise sidecar anchors loops test check report
+.PHONY: venv netlists characterise sidecar anchors loops bench-surrogate validate-ci test check report
 
 venv: $(VENV)/installed
 
@@ -44,12 +45,29 @@ anchors: netlists
 loops: netlists
 	$(PY) -m pamet.cli loops $(SAMPLE_CELLS) --all
 
+# a benchmark, not a test: the reference at every corner against the loops and the anchors
+bench-surrogate: loops
+	for corner in $$($(PY) -c 'from pamet.corners import corner_table; print(" ".join(c.name for c in corner_table()))'); do \
+	    $(PY) -m pamet.cli characterise --sidecar-only --single-step --out build/reference --corner $$corner \
+	        $(SAMPLE_CELLS) || true; \
+	done
+	$(PY) -m pamet.cli bench-surrogate $(SAMPLE_CELLS) --anchors $(ANCHOR_CORNERS)
+
 test: venv
 	$(PY) -m pytest -q
 
-check: characterise
+check: characterise validate-ci
 	$(PY) -m pytest -q
 	signoff run signoff/pamet.toml
+
+# the CI's own anchors, the slave loop alone at four corners, and validate at the sample's corner against the
+# reference that make characterise already ran there
+validate-ci: characterise
+	for corner in $(CI_ANCHORS); do \
+	    $(PY) -m pamet.cli slave-anchor --out build/ci-anchors --corner $$corner $(SAMPLE_CELLS) || exit 1; \
+	done
+	$(PY) -m pamet.cli validate --records build/ci-anchors/records --anchors $(CI_ANCHORS) \
+	    --holdout tests/cases/holdout-ci.toml
 
 report: venv
 	$(PY) -m pamet.cli report --out reports

@@ -199,7 +199,16 @@ at every point of the held-out list (the master at the point's slews, the slave 
 each class's worst error with its point. It fails when a predicted class misses 5%, and when it tested no
 predicted class. ``tests/cases/holdout.toml`` is the release list, and the fitting code never reads it.
 ``pamet report`` turns the result in ``build/validate`` into a CSV and a histogram of the signed errors per
-quantity in ``build/reports``.
+quantity in ``build/reports``. ``pamet surrogate CELL --anchors CORNER...`` writes, for every corner of the loop
+table, a sidecar ``build/surrogate/CORNER/CELL.surrogate.json`` with τ of each loop and data edge and a Tw table
+over the corner's constraint template for each data edge, each marked predicted or measured, and the classes
+left out with their reason. Its reader refuses a table whose index is not the corner's template.
+
+CI has anchors of its own. ``make check`` first runs ``make validate-ci``: ``pamet slave-anchor`` measures the
+slave loop alone at ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v76 and ff_125C_1v20 (both data levels, at the step
+alone), and ``pamet validate`` then judges the slave's τ classes at tt_025C_1v80, which is no CI anchor, against the
+reference that ``make characterise`` already ran there. The master's classes have no CI anchor, because their
+runs cost more than CI's budget can carry, so CI does not predict or judge them.
 
 Planted faults
 --------------

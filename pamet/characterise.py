@@ -18,6 +18,7 @@ from pamet.tables import Table
 STEP_FRACTION = 1 / 40
 TAU_AGREEMENT = 0.0015
 TW_AGREEMENT = 0.01
+MAX_STEP_HALVINGS = 2
 CONSTRAINT_AGREEMENT = 0.2e-12
 EDGES = ("rise", "fall")
 PS = 1e-12
@@ -127,11 +128,14 @@ def slew_pairs(clock_slews: tuple[float, ...], data_slews: tuple[float, ...]) ->
 
 
 def characterise(cell: str, corner_name: str, generator: str, jobs: int | None = None,
-                 sidecar_only: bool = False, pairs: bool = False) -> Outcome:
+                 sidecar_only: bool = False, pairs: bool = False, step_proof: bool = True) -> Outcome:
     """Every table and the sidecar, or with sidecar_only the loop analysis and the metastable runs alone.
 
-    With pairs both data edges are also characterised at the four corners of the constraint grid's slews.
+    With pairs both data edges are also characterised at the four corners of the constraint grid's slews. Without
+    step_proof (a sidecar-only run at a corner whose process and supply have had it) nothing runs at half the step.
     """
+    if not step_proof and not sidecar_only:
+        raise CharacteriseError("tables are written only with their step proven")
     corner = corner_named(corner_name)
     bench = Bench.make(cell, corner)
     info = bench.info
@@ -157,8 +161,8 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
     # the constraint step is proven at the grid centre only
     centre = (timing.clock_slew_ns, timing.data_slew_ns)
     constraint_steps = (constraints.STEP_FRACTION, constraints.STEP_FRACTION / 2)
-    work = [(kind, edge, fraction) for kind in ("edge", "slave") for fraction in (STEP_FRACTION, STEP_FRACTION / 2)
-            for edge in EDGES]
+    fractions = (STEP_FRACTION, STEP_FRACTION / 2) if step_proof else (STEP_FRACTION,)
+    work = [(kind, edge, fraction) for kind in ("edge", "slave") for fraction in fractions for edge in EDGES]
     if pairs:
         work += [("pair", edge, c, d) for c, d in slew_pairs(setup.index_1, setup.index_2) for edge in EDGES]
     if not sidecar_only:
@@ -171,16 +175,32 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
     results = {job: value for job, (value, _, _) in zip(work, done)}
     cost = [{"job": describe(job), "runs": runs, "seconds": seconds} for job, (_, runs, seconds) in zip(work, done)]
 
-    edges = {edge: results[("edge", edge, STEP_FRACTION)] for edge in EDGES}
-    halves = {edge: results[("edge", edge, STEP_FRACTION / 2)] for edge in EDGES}
-    convergence = _convergence(edges, halves)
-    if not all(row["holds"] for row in convergence):
-        raise CharacteriseError(f"{cell} at {corner_name}: the step does not hold τ and Tw against half of it: {convergence}")
-    slaves = {edge: results[("slave", edge, STEP_FRACTION)] for edge in EDGES}
-    slave_convergence = slave_steps_hold(slaves, {edge: results[("slave", edge, STEP_FRACTION / 2)] for edge in EDGES})
-    if not all(row["holds"] for row in slave_convergence):
-        raise CharacteriseError(f"{cell} at {corner_name}: the step does not hold the slave loop's τ against half of it: "
-                                f"{slave_convergence}")
+    # A loop whose step does not hold against half of it is run again at half the step, up to twice; the runs at
+    # the old half step come back from the cache.
+    fraction = {"edge": STEP_FRACTION, "slave": STEP_FRACTION}
+    for halving in range(MAX_STEP_HALVINGS + 1):
+        edges = {edge: results[("edge", edge, fraction["edge"])] for edge in EDGES}
+        convergence = _convergence(edges, {edge: results.get(("edge", edge, fraction["edge"] / 2)) for edge in EDGES})
+        slaves = {edge: results[("slave", edge, fraction["slave"])] for edge in EDGES}
+        slave_convergence = slave_steps_hold(slaves, {edge: results.get(("slave", edge, fraction["slave"] / 2))
+                                                      for edge in EDGES})
+        failing = [kind for kind, rows in (("edge", convergence), ("slave", slave_convergence))
+                   if not all(row["holds"] in (True, None) for row in rows)]
+        if not failing or halving == MAX_STEP_HALVINGS:
+            break
+        for kind in failing:
+            fraction[kind] /= 2
+        again = [(kind, edge, fraction[kind] * factor) for kind in failing for factor in (1, 0.5) for edge in EDGES]
+        more = sim.pmap(_job, [(context, job) for job in again], jobs)
+        results.update({job: value for job, (value, _, _) in zip(again, more)})
+        cost += [{"job": describe(job), "runs": runs, "seconds": seconds} for job, (_, runs, seconds) in zip(again, more)]
+    if "edge" in failing:
+        raise CharacteriseError(f"{cell} at {corner_name}: the step does not hold τ and Tw against half of it, down to "
+                                f"τ_loop·{fraction['edge']:g}: {convergence}")
+    if "slave" in failing:
+        raise CharacteriseError(f"{cell} at {corner_name}: the step does not hold the slave loop's τ against half of it, "
+                                f"down to τ_loop·{fraction['slave']:g}: {slave_convergence}")
+    timing = Timing(timing.tau_loop, timing.clock_slew_ns, timing.data_slew_ns, timing.load_pf, fraction["edge"])
 
     constraint_convergence = []
     if not sidecar_only:
@@ -198,7 +218,7 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
     data = _sidecar(bench, timing, master, edges, agreement, generator)
     data["slave"] = _slave_sidecar(bench, slave, slaves, slave_agreement)
     record = {"cell": cell, "corner": corner_name, "command": generator, "commit": report.commit(),
-              "tables": not sidecar_only,
+              "tables": not sidecar_only, "step_proof": step_proof,
               "loop": asdict(master), "slave": asdict(slave) if slave else None,
               "timing": asdict(timing), "convergence": convergence, "slave_convergence": slave_convergence,
               "constraint_convergence": constraint_convergence,
@@ -257,25 +277,32 @@ def slave_steps_hold(full: dict[str, SlaveResult], half: dict[str, SlaveResult])
     """The slave's τ at the step and at half of it must agree as the master's do."""
     rows = []
     for edge in EDGES:
-        change = abs(full[edge].fit.tau - half[edge].fit.tau) / half[edge].fit.tau
-        rows.append({"edge": edge, "max_step_ps": full[edge].timing.max_step / PS,
-                     "tau_ps": full[edge].fit.tau / PS, "tau_half_ps": half[edge].fit.tau / PS, "tau_change": change,
-                     "balance_v": full[edge].balance.s0, "balance_half_v": half[edge].balance.s0,
-                     "holds": bool(change <= TAU_AGREEMENT)})
+        row = {"edge": edge, "max_step_ps": full[edge].timing.max_step / PS, "tau_ps": full[edge].fit.tau / PS,
+               "balance_v": full[edge].balance.s0, "tau_half_ps": None, "tau_change": None, "balance_half_v": None,
+               "holds": None}
+        if half.get(edge) is not None:
+            change = abs(full[edge].fit.tau - half[edge].fit.tau) / half[edge].fit.tau
+            row.update(tau_half_ps=half[edge].fit.tau / PS, tau_change=change, balance_half_v=half[edge].balance.s0,
+                       holds=bool(change <= TAU_AGREEMENT))
+        rows.append(row)
     return rows
 
 
-def _convergence(edges: dict[str, EdgeResult], halves: dict[str, EdgeResult]) -> list[dict]:
+def _convergence(edges: dict[str, EdgeResult], halves: dict[str, EdgeResult | None]) -> list[dict]:
+    """τ and Tw at the step against half of it; the half-step figures are None where no step proof was run."""
     rows = []
     for edge in EDGES:
-        full, half = edges[edge].fit, halves[edge].fit
-        tau_change = abs(full.tau - half.tau) / half.tau
-        tw_change = abs(full.tw - half.tw) / half.tw
-        rows.append({"edge": edge, "max_step_ps": edges[edge].timing.max_step / PS,
-                     "tau_ps": full.tau / PS, "tau_half_ps": half.tau / PS, "tau_change": tau_change,
-                     "tw_ps": full.tw / PS, "tw_half_ps": half.tw / PS, "tw_change": tw_change,
-                     "s0_ps": edges[edge].balance.s0 / PS, "s0_half_ps": halves[edge].balance.s0 / PS,
-                     "holds": tau_change <= TAU_AGREEMENT and tw_change <= TW_AGREEMENT})
+        full, half = edges[edge].fit, halves.get(edge)
+        row = {"edge": edge, "max_step_ps": edges[edge].timing.max_step / PS, "tau_ps": full.tau / PS,
+               "tw_ps": full.tw / PS, "s0_ps": edges[edge].balance.s0 / PS, "tau_half_ps": None, "tau_change": None,
+               "tw_half_ps": None, "tw_change": None, "s0_half_ps": None, "holds": None}
+        if half is not None:
+            tau_change = abs(full.tau - half.fit.tau) / half.fit.tau
+            tw_change = abs(full.tw - half.fit.tw) / half.fit.tw
+            row.update(tau_half_ps=half.fit.tau / PS, tau_change=tau_change, tw_half_ps=half.fit.tw / PS,
+                       tw_change=tw_change, s0_half_ps=half.balance.s0 / PS,
+                       holds=tau_change <= TAU_AGREEMENT and tw_change <= TW_AGREEMENT)
+        rows.append(row)
     return rows
 
 
@@ -458,3 +485,25 @@ def write(outcome: Outcome, folder: Path, records: Path, generator: str) -> list
         write_atomic(record, json.dumps(outcome.record, indent=1, default=float) + "\n")
         written.append(record)
     return written
+
+
+def slave_anchor(cell: str, corner_name: str, generator: str, jobs: int | None = None) -> dict:
+    """A record of the slave loop alone at one corner, at the step alone: the CI's cheap anchors for the slave's τ."""
+    corner = corner_named(corner_name)
+    bench = Bench.make(cell, corner)
+    master = loop.analyse(bench, "loop")
+    slave = loop.analyse(bench, "slave")
+    timing = Timing(master.tau_loop, 0.5, 0.5, 0.0005, STEP_FRACTION)
+    context = Context(bench, timing, None, 0.0, slave)
+    work = [("slave", edge, STEP_FRACTION) for edge in EDGES]
+    done = sim.pmap(_job, [(context, job) for job in work], jobs)
+    results = {job[1]: value for job, (value, _, _) in zip(work, done)}
+    return {"cell": cell, "corner": corner_name, "command": generator, "commit": report.commit(), "tables": False,
+            "step_proof": False, "loop": asdict(master), "slave": asdict(slave), "timing": asdict(timing),
+            "convergence": [], "sides": {},
+            "slave_sides": {edge: {"tau_ps": result.fit.tau / PS, "new_tau_ps": result.fit.new.tau / PS,
+                                   "old_tau_ps": result.fit.old.tau / PS, "start_v": result.fit.start,
+                                   "noise_floor_v": result.floors,
+                                   "tau_loop_error": tau_loop_error(result.fit.tau, slave.tau_loop)}
+                            for edge, result in results.items()},
+            "cost": [{"job": describe(job), "runs": runs, "seconds": seconds} for job, (_, runs, seconds) in zip(work, done)]}

@@ -19,7 +19,8 @@ def _netlists(arguments) -> int:
 def _characterise(arguments) -> int:
     from pamet import characterise
 
-    options = (["--sidecar-only"] if arguments.sidecar_only else []) + (["--slew-pairs"] if arguments.slew_pairs else [])
+    options = ((["--sidecar-only"] if arguments.sidecar_only else []) + (["--slew-pairs"] if arguments.slew_pairs else [])
+               + (["--single-step"] if arguments.single_step else []))
     generator = " ".join(["pamet characterise"] + options + ["--corner", arguments.corner] + arguments.cells)
     root = Path(arguments.out) if arguments.out else build_dir()
     records = root / "records" / arguments.corner
@@ -28,7 +29,7 @@ def _characterise(arguments) -> int:
         failed = records / f"{cell}.failed"
         try:
             outcome = characterise.characterise(cell, arguments.corner, generator, arguments.jobs,
-                                                arguments.sidecar_only, arguments.slew_pairs)
+                                                arguments.sidecar_only, arguments.slew_pairs, not arguments.single_step)
         except Exception as error:
             records.mkdir(parents=True, exist_ok=True)
             failed.write_text(f"{type(error).__name__}: {error}\n")
@@ -60,6 +61,22 @@ def _loops(arguments) -> int:
     command = f"pamet loops {arguments.cell} " + ("--all" if arguments.all else "--corners " + " ".join(names))
     rows = loops.analyse(arguments.cell, names, arguments.jobs)
     print(f"wrote {loops.write(arguments.cell, rows, command, Path(arguments.out))}")
+    print(f"wrote {loops.save(arguments.cell, rows, command, build_dir() / 'loops')}")
+    return 0
+
+
+def _slave_anchor(arguments) -> int:
+    import json
+
+    from pamet import characterise
+    from pamet.files import write_atomic
+
+    generator = f"pamet slave-anchor --out {arguments.out} --corner {arguments.corner} {arguments.cell}"
+    record = characterise.slave_anchor(arguments.cell, arguments.corner, generator, arguments.jobs)
+    target = Path(arguments.out) / "records" / arguments.corner / f"{arguments.cell}.json"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    write_atomic(target, json.dumps(record, indent=1, default=float) + "\n")
+    print(f"wrote {target}")
     return 0
 
 
@@ -75,11 +92,41 @@ def _slave_check(arguments) -> int:
     return 0
 
 
+def _bench_surrogate(arguments) -> int:
+    import json
+
+    from pamet import anchors
+
+    loops_data = json.loads((build_dir() / "loops" / f"{arguments.cell}.json").read_text())
+    text = anchors.benchmark(arguments.cell, loops_data, Path(arguments.records), arguments.anchors,
+                             Path(arguments.reference))
+    target = Path(arguments.out) / f"bench-surrogate-{arguments.cell.split('__')[-1]}.md"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    print(text)
+    return 0
+
+
 def _anchors(arguments) -> int:
     from pamet import anchors
 
     for path in anchors.write(Path(arguments.records), arguments.cell, arguments.corners, Path(arguments.out)):
         print(f"wrote {path}")
+    return 0
+
+
+def _surrogate(arguments) -> int:
+    from pamet import loops, surrogate
+
+    command = f"pamet surrogate {arguments.cell} --anchors " + " ".join(arguments.anchors)
+    rows = loops.load(arguments.cell, build_dir() / "loops")
+    written, verdicts = surrogate.write_sidecars(arguments.cell, Path(arguments.records), arguments.anchors, rows,
+                                                 build_dir() / "surrogate", command)
+    for name, verdict in verdicts.items():
+        state = "predicted" if verdict.predicted else f"not predicted: {verdict.reason}"
+        worst = f", worst {100 * verdict.worst_error:+.2f}% at {verdict.worst_corner}" if verdict.errors else ""
+        print(f"{name}: {state}{worst}")
+    print(f"wrote {len(written)} sidecars under {build_dir() / 'surrogate'}")
     return 0
 
 
@@ -122,6 +169,9 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--slew-pairs", action="store_true",
                          help="also both data edges at the four corners of the constraint grid's slews")
     command.add_argument("--out", default=None, help="folder for lib/ and records/ (default: the build folder)")
+    command.add_argument("--single-step", action="store_true",
+                         help="with --sidecar-only: no runs at half the step, where the corner's process and supply "
+                              "have had their step proven")
     command.set_defaults(run=_characterise)
 
     command = commands.add_parser("tau-bench", help="τ and Tw against the sidecar, on signoff's netlist and header")
@@ -142,6 +192,13 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--out", default="reports")
     command.set_defaults(run=_loops)
 
+    command = commands.add_parser("slave-anchor", help="a record of the slave loop alone at one corner")
+    command.add_argument("cell")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--out", default="build/ci-anchors")
+    command.add_argument("--jobs", type=int, default=None)
+    command.set_defaults(run=_slave_anchor)
+
     command = commands.add_parser("slave-check", help="the slave's release τ at both steps at a few corners")
     command.add_argument("cell")
     command.add_argument("--corners", nargs="+", required=True)
@@ -149,12 +206,26 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--out", default="reports")
     command.set_defaults(run=_slave_check)
 
+    command = commands.add_parser("bench-surrogate", help="simulator CPU seconds of the surrogate and the reference")
+    command.add_argument("cell")
+    command.add_argument("--anchors", nargs="+", required=True)
+    command.add_argument("--records", default="build/anchors/records")
+    command.add_argument("--reference", default="build/reference/records")
+    command.add_argument("--out", default="reports")
+    command.set_defaults(run=_bench_surrogate)
+
     command = commands.add_parser("anchors", help="the anchor corners' reference runs as a table and a plot of τ")
     command.add_argument("cell")
     command.add_argument("--corners", nargs="+", required=True)
     command.add_argument("--records", default="build/anchors/records")
     command.add_argument("--out", default="reports")
     command.set_defaults(run=_anchors)
+
+    command = commands.add_parser("surrogate", help="cross-validate the classes and write a sidecar at every corner")
+    command.add_argument("cell")
+    command.add_argument("--anchors", nargs="+", required=True)
+    command.add_argument("--records", default="build/anchors/records")
+    command.set_defaults(run=_surrogate)
 
     command = commands.add_parser("validate", help="the surrogate against the reference at the held-out points")
     command.add_argument("--anchors", nargs="+", required=True)

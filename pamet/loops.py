@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import json
 import os
 from dataclasses import asdict
 from pathlib import Path
@@ -94,6 +95,26 @@ def table(cell: str, rows: list[dict], command: str) -> str:
 
 def _matrix(rows) -> str:
     return "[" + "; ".join(" ".join(f"{value:.4g}" for value in row) for row in rows) + "]"
+
+
+def save(cell: str, rows: list[dict], command: str, folder: Path) -> Path:
+    """The rows as JSON, for the surrogate to read."""
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / f"{cell}.json"
+    write_atomic(target, json.dumps({"cell": cell, "command": command, "commit": report.commit(), "rows": rows},
+                                    indent=1) + "\n")
+    return target
+
+
+def load(cell: str, folder: Path) -> dict[str, dict]:
+    """The saved rows by corner."""
+    path = Path(folder) / f"{cell}.json"
+    if not path.is_file():
+        raise LoopsError(f"{path} is missing; run pamet loops first")
+    data = json.loads(path.read_text())
+    if data.get("cell") != cell:
+        raise LoopsError(f"{path} holds {data.get('cell')}")
+    return {row["corner"]: row for row in data["rows"]}
 
 
 def write(cell: str, rows: list[dict], command: str, out: Path) -> Path:

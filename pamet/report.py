@@ -70,21 +70,25 @@ def _metastability(record: dict) -> str:
             lines.append(f"| {edge} | {runs[edge]['balance_v']:.4g} | {side['tau_ps']:.2f} | {side['new_tau_ps']:.2f}, "
                          f"{side['old_tau_ps']:.2f} | {side['start_v']:.3g} | {100 * side['tau_loop_error']:+.2f}% | "
                          f"{runs[edge]['balance_runs']} | {runs[edge]['balance_runs'] + len(runs[edge]['sweep'])} |")
-    lines += ["", "## Step convergence", "",
-              "The metastable runs use a maximum step of τ_loop/40. Each edge was characterised again at half that step, "
-              "and τ must hold within 0.15% and Tw within 1%.", "",
-              "| data edge | step (ps) | τ (ps) | τ at half step (ps) | change | Tw (ps) | Tw at half step (ps) | change | holds |",
-              "|---|---|---|---|---|---|---|---|---|"]
-    for row in record["convergence"]:
-        lines.append(f"| {row['edge']} | {row['max_step_ps']:.3f} | {row['tau_ps']:.3f} | {row['tau_half_ps']:.3f} | "
-                     f"{100 * row['tau_change']:.4f}% | {row['tw_ps']:.4f} | {row['tw_half_ps']:.4f} | "
-                     f"{100 * row['tw_change']:.4f}% | {'yes' if row['holds'] else 'no'} |")
-    if record.get("slave_convergence"):
-        lines += ["", "The slave's τ was measured again at half the step as well, and must hold within 0.15%.", "",
-                  "| data edge | step (ps) | slave τ (ps) | at half step (ps) | change | holds |", "|---|---|---|---|---|---|"]
-        for row in record["slave_convergence"]:
+    if not record.get("step_proof", True):
+        lines += ["", "## Step convergence", "", "Not run here: the runs were made at τ_loop/40 alone, at a corner whose "
+                  "process and supply have had their step proven elsewhere."]
+    else:
+        lines += ["", "## Step convergence", "",
+                  "The metastable runs use a maximum step of τ_loop/40. Each edge was characterised again at half that step, "
+                  "and τ must hold within 0.15% and Tw within 1%.", "",
+                  "| data edge | step (ps) | τ (ps) | τ at half step (ps) | change | Tw (ps) | Tw at half step (ps) | change | holds |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for row in record["convergence"]:
             lines.append(f"| {row['edge']} | {row['max_step_ps']:.3f} | {row['tau_ps']:.3f} | {row['tau_half_ps']:.3f} | "
-                         f"{100 * row['tau_change']:.4f}% | {'yes' if row['holds'] else 'no'} |")
+                         f"{100 * row['tau_change']:.4f}% | {row['tw_ps']:.4f} | {row['tw_half_ps']:.4f} | "
+                         f"{100 * row['tw_change']:.4f}% | {'yes' if row['holds'] else 'no'} |")
+        if record.get("slave_convergence"):
+            lines += ["", "The slave's τ was measured again at half the step as well, and must hold within 0.15%.", "",
+                      "| data edge | step (ps) | slave τ (ps) | at half step (ps) | change | holds |", "|---|---|---|---|---|---|"]
+            for row in record["slave_convergence"]:
+                lines.append(f"| {row['edge']} | {row['max_step_ps']:.3f} | {row['tau_ps']:.3f} | {row['tau_half_ps']:.3f} | "
+                             f"{100 * row['tau_change']:.4f}% | {'yes' if row['holds'] else 'no'} |")
     if not record.get("tables", True):
         lines += ["", "The record is of a run that made the sidecar alone, so no setup, hold or clock-to-Q table was "
                   "searched."]

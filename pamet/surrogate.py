@@ -215,3 +215,131 @@ def fit_all(all_points: list[Point]) -> dict[str, object]:
     """Every class fitted on every anchor."""
     return {name: fit_class(name, [point for point in all_points if point.name == name]) for name in CLASSES
             if any(point.name == name for point in all_points)}
+
+
+# The sidecar at every corner
+
+SCHEMA = "pamet-surrogate"
+VERSION = 1
+
+
+def template(corner_name: str, cell: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
+    """The corner's constraint template: CLK slews by D slews (ns), from the shipped library of its conventions."""
+    from pamet import kit
+
+    entry = corner_named(corner_name)
+    found = [grid for grid in kit.shipped_grids(entry, cell)
+             if grid.timing_type == "setup_rising" and grid.table == "rise_constraint"]
+    if len(found) != 1:
+        raise SurrogateError(f"{cell} at {corner_name} has {len(found)} setup templates, not one")
+    return tuple(found[0].index_1), tuple(found[0].index_2)
+
+
+def corner_sidecar(cell: str, corner_name: str, loops_row: dict, models: dict, predicted: set[str],
+                   anchors: dict[str, list[Point]], generator: str) -> dict:
+    """τ per loop and data edge, and Tw per data edge over the corner's template, each predicted or measured."""
+    entry = corner_named(corner_name)
+    index_1, index_2 = template(corner_name, cell)
+    taus = {"master": loops_row["master"]["tau_loop"], "slave": loops_row["slave"]["tau_loop"]}
+    measured = {point.name: point for point in anchors.get(corner_name, [])
+                if point.name.startswith("tau:")}
+    tau, tw, left_out = {}, {}, {}
+    for loop_name in LOOPS:
+        for edge in EDGES:
+            name = f"tau:{loop_name}:{edge}"
+            if name in measured:
+                value, source = measured[name].value, "measured"
+            elif name in predicted:
+                value, source = models[name].predict(entry.vdd, entry.temp, taus[loop_name]), "predicted"
+            else:
+                left_out[name] = "the class failed cross-validation and was not measured here"
+                continue
+            tau.setdefault(loop_name, {})[edge] = {"tau_ps": float(f"{value / PS:.6g}"), "source": source}
+    for edge in EDGES:
+        name = f"tw:{edge}"
+        if name not in predicted:
+            left_out[name] = "the class failed cross-validation, and a table can't be measured at every slew pair"
+            continue
+        rows = [[float(f"{models[name].predict(entry.vdd, entry.temp, taus['master'], clock, data) / PS:.6g}")
+                 for data in index_2] for clock in index_1]
+        tw[edge] = {"index_1": list(index_1), "index_2": list(index_2), "values_ps": rows, "source": "predicted"}
+    return {"schema": SCHEMA, "version": VERSION, "generator": generator, "cell": cell, "corner": corner_name,
+            "tau_loop_ps": {loop_name: float(f"{value / PS:.6g}") for loop_name, value in taus.items()},
+            "tau": tau, "tw": tw, "left_out": left_out}
+
+
+def check_sidecar(data: dict) -> None:
+    """The surrogate's sidecar, with each Tw table on its corner's own template."""
+    if not isinstance(data, dict) or data.get("schema") != SCHEMA or data.get("version") != VERSION:
+        raise SurrogateError(f"not a {SCHEMA} version {VERSION} sidecar")
+    for key in ("cell", "corner", "tau", "tw", "left_out", "tau_loop_ps", "generator"):
+        if key not in data:
+            raise SurrogateError(f"the sidecar has no {key}")
+    index_1, index_2 = template(data["corner"], data["cell"])
+    named = set(data["left_out"])
+    for loop_name in LOOPS:
+        for edge in EDGES:
+            name = f"tau:{loop_name}:{edge}"
+            entry = data["tau"].get(loop_name, {}).get(edge)
+            if (entry is None) == (name not in named):
+                raise SurrogateError(f"{name} must be written or left out, and not both")
+            if entry is not None and (entry.get("source") not in ("predicted", "measured")
+                                      or not isinstance(entry.get("tau_ps"), (int, float)) or entry["tau_ps"] <= 0):
+                raise SurrogateError(f"{name} is garbled: {entry!r}")
+    for edge in EDGES:
+        name = f"tw:{edge}"
+        table = data["tw"].get(edge)
+        if (table is None) == (name not in named):
+            raise SurrogateError(f"{name} must be written or left out, and not both")
+        if table is None:
+            continue
+        if (tuple(table.get("index_1", ())), tuple(table.get("index_2", ()))) != (index_1, index_2):
+            raise SurrogateError(f"{name} is indexed {table.get('index_1')} by {table.get('index_2')}, not by the "
+                                 f"template of {data['corner']}, {list(index_1)} by {list(index_2)}")
+        values = table.get("values_ps")
+        if (not isinstance(values, list) or len(values) != len(index_1)
+                or any(not isinstance(row, list) or len(row) != len(index_2) for row in values)
+                or any(not isinstance(value, (int, float)) or not value > 0 for row in values for value in row)):
+            raise SurrogateError(f"{name} has a garbled table")
+
+
+def lookup(table: dict, clock_slew_ns: float, data_slew_ns: float) -> float:
+    """Tw (ps) at a slew pair: ln Tw bilinear in the logarithms of the slews, as the model is, inside the table only."""
+    index_1, index_2, values = table["index_1"], table["index_2"], table["values_ps"]
+    if not (index_1[0] <= clock_slew_ns <= index_1[-1] and index_2[0] <= data_slew_ns <= index_2[-1]):
+        raise SurrogateError(f"slews {clock_slew_ns} and {data_slew_ns} ns lie outside the table")
+
+    def position(index, value):
+        for k in range(len(index) - 1):
+            if index[k] <= value <= index[k + 1]:
+                return k, (math.log(value) - math.log(index[k])) / (math.log(index[k + 1]) - math.log(index[k]))
+        raise SurrogateError(f"{value} is not inside {index}")
+
+    i, u = position(index_1, clock_slew_ns)
+    j, v = position(index_2, data_slew_ns)
+    logs = [[math.log(values[a][b]) for b in (j, j + 1)] for a in (i, i + 1)]
+    return math.exp((1 - u) * (1 - v) * logs[0][0] + u * (1 - v) * logs[1][0] + (1 - u) * v * logs[0][1]
+                    + u * v * logs[1][1])
+
+
+def write_sidecars(cell: str, records_dir: Path, anchors: list[str], loops_rows: dict[str, dict], out: Path,
+                   generator: str) -> tuple[list[Path], dict[str, Verdict]]:
+    from pamet.files import write_atomic
+
+    records = load_records(records_dir, cell, anchors)
+    all_points = points(records)
+    verdicts = {name: cross_validate(name, all_points) for name in CLASSES}
+    predicted = {name for name, verdict in verdicts.items() if verdict.predicted}
+    models = fit_all(all_points)
+    by_corner: dict[str, list[Point]] = {}
+    for point in all_points:
+        by_corner.setdefault(point.corner, []).append(point)
+    written = []
+    for corner_name, row in loops_rows.items():
+        data = corner_sidecar(cell, corner_name, row, models, predicted, by_corner, generator)
+        check_sidecar(data)
+        target = Path(out) / corner_name / f"{cell}.surrogate.json"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        write_atomic(target, json.dumps(data, indent=1, sort_keys=True) + "\n")
+        written.append(target)
+    return written, verdicts

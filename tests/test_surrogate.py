@@ -93,3 +93,62 @@ def test_garbled_comparisons_fail():
         surrogate.relative_error(1.0, 0.0)
     with pytest.raises(surrogate.SurrogateError):
         surrogate.relative_error(float("nan"), 1.0)
+
+
+TABLE = {"index_1": [0.01, 0.5, 1.5], "index_2": [0.01, 0.5, 1.5],
+         "values_ps": [[11.0, 13.0, 17.0], [19.0, 23.0, 29.0], [31.0, 37.0, 41.0]]}
+
+
+def by_hand(clock, data, i, j):
+    u = (math.log(clock) - math.log(TABLE["index_1"][i])) / (math.log(TABLE["index_1"][i + 1]) - math.log(TABLE["index_1"][i]))
+    v = (math.log(data) - math.log(TABLE["index_2"][j])) / (math.log(TABLE["index_2"][j + 1]) - math.log(TABLE["index_2"][j]))
+    corners = TABLE["values_ps"]
+    return math.exp((1 - u) * (1 - v) * math.log(corners[i][j]) + u * (1 - v) * math.log(corners[i + 1][j])
+                    + (1 - u) * v * math.log(corners[i][j + 1]) + u * v * math.log(corners[i + 1][j + 1]))
+
+
+@pytest.mark.parametrize("clock,data,i,j", [(0.1, 0.05, 0, 0), (1.2, 0.9, 1, 1), (0.02, 1.3, 0, 1), (1.4, 0.02, 1, 0)])
+def test_tw_lookup_off_the_grid_in_both_axes_and_in_the_last_interval(clock, data, i, j):
+    assert surrogate.lookup(TABLE, clock, data) == pytest.approx(by_hand(clock, data, i, j), rel=1e-12)
+
+
+def test_tw_lookup_on_a_grid_point_and_outside():
+    assert surrogate.lookup(TABLE, 0.5, 1.5) == pytest.approx(29.0, rel=1e-12)
+    with pytest.raises(surrogate.SurrogateError):
+        surrogate.lookup(TABLE, 1.6, 0.5)
+    with pytest.raises(surrogate.SurrogateError):
+        surrogate.lookup(TABLE, 0.5, 0.005)
+
+
+def sidecar_data(index_1=(0.01, 0.5, 1.5)):
+    return {"schema": surrogate.SCHEMA, "version": surrogate.VERSION, "generator": "test",
+            "cell": "sky130_fd_sc_hd__dfxtp_1", "corner": "tt_025C_1v80",
+            "tau_loop_ps": {"master": 71.38, "slave": 69.68},
+            "tau": {"master": {"rise": {"tau_ps": 72.6, "source": "measured"},
+                               "fall": {"tau_ps": 70.9, "source": "predicted"}},
+                    "slave": {"rise": {"tau_ps": 70.4, "source": "predicted"}}},
+            "tw": {"rise": dict(TABLE, index_1=list(index_1), source="predicted")},
+            "left_out": {"tau:slave:fall": "test", "tw:fall": "test"}}
+
+
+def test_a_surrogate_sidecar_on_its_corners_template_reads():
+    surrogate.check_sidecar(sidecar_data())
+
+
+def test_a_table_whose_index_differs_from_the_corners_template_is_refused():
+    with pytest.raises(surrogate.SurrogateError, match="not by the template of tt_025C_1v80"):
+        surrogate.check_sidecar(sidecar_data((0.01, 0.5, 1.0)))
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data["left_out"].pop("tw:fall"),
+    lambda data: data["tau"]["slave"].update(fall={"tau_ps": 70.4, "source": "predicted"}),
+    lambda data: data["tau"]["master"]["rise"].update(source="guessed"),
+    lambda data: data["tw"]["rise"]["values_ps"][1].pop(),
+    lambda data: data.pop("tau_loop_ps"),
+])
+def test_a_garbled_surrogate_sidecar_is_refused(change):
+    data = sidecar_data()
+    change(data)
+    with pytest.raises(surrogate.SurrogateError):
+        surrogate.check_sidecar(data)
