@@ -27,10 +27,11 @@ netlists: venv
 characterise: netlists
 	$(PY) -m pamet.cli characterise --corner $(SAMPLE_CORNER) $(SAMPLE_CELLS)
 
-# the sidecar alone, from the netlists already extracted; the planted faults rebuild with this
+# The sidecar alone, from the netlists already extracted; the planted faults rebuild with this. It runs at the
+# step alone, because make characterise proves the step at this very corner.
 sidecar: venv
 	$(PY) -m pamet.cli netlists $(SAMPLE_CELLS)
-	$(PY) -m pamet.cli characterise --sidecar-only --corner $(SAMPLE_CORNER) $(SAMPLE_CELLS)
+	$(PY) -m pamet.cli characterise --sidecar-only --single-step --corner $(SAMPLE_CORNER) $(SAMPLE_CELLS)
 
 # Flow runs, not CI: the reference at the anchor corners, with the slew pairs at two of them, and the loop
 # features at every corner. A corner that fails leaves its reason in build/anchors/records and the rest go on.

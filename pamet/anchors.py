@@ -109,6 +109,10 @@ def table(cell: str, records: list[dict], missing: dict[str, str], plot_name: st
         lines += ["", "## Slew pairs", "", "| corner | data edge | CLK slew (ns) | D slew (ns) | s0 (ps) | t_nom (ps) | "
                   "τ (ps) | Tw (ps) | τ against τ_loop |", "|---|---|---|---|---|---|---|---|---|"]
         for corner, pair in pairs:
+            if "failed" in pair:
+                lines.append(f"| {corner} | {pair['edge']} | {pair['clock_slew_ns']:g} | {pair['data_slew_ns']:g} | "
+                             f"not measured: {pair['failed']} | | | | |")
+                continue
             lines.append(f"| {corner} | {pair['edge']} | {pair['clock_slew_ns']:g} | {pair['data_slew_ns']:g} | "
                          f"{pair['s0_ps']:.4g} | {pair['t_nom_ps']:.5g} | {pair['tau_ps']:.5g} | {pair['tw_ps']:.4g} | "
                          f"{100 * pair['tau_loop_error']:+.2f}% |")

@@ -11,7 +11,7 @@ from pamet.bisect import Unresolved
 from pamet.cellmodel import Arc, CellModel, Pin
 from pamet.corners import corner as corner_named
 from pamet.files import write_atomic
-from pamet.measure import DECISION_FRACTION, RELTOL, Bench, Timing
+from pamet.measure import DECISION_FRACTION, RELTOL, Bench, MeasureError, Timing
 from pamet.metastable import EdgeResult, SlaveResult, characterise_edge, characterise_slave
 from pamet.tables import Table
 
@@ -81,10 +81,14 @@ def _run_job(context: Context, job: tuple):
                         context.timing.load_pf, fraction)
         return characterise_edge(context.bench, timing, edge)
     if kind == "pair":
+        # a slew pair that can't be measured is kept with its reason, and the corner's other figures still stand
         _, edge, clock_slew, data_slew = job
         base = context.timing
-        return characterise_edge(context.bench, Timing(base.tau_loop, clock_slew, data_slew, base.load_pf, STEP_FRACTION),
-                                 edge)
+        try:
+            return characterise_edge(context.bench, Timing(base.tau_loop, clock_slew, data_slew, base.load_pf,
+                                                           STEP_FRACTION), edge)
+        except (Unresolved, MeasureError, fit.FitError) as error:
+            return f"{type(error).__name__}: {error}"
     if kind == "slave":
         _, edge, fraction = job
         return characterise_slave(context.bench, slave_timing(context.timing, context.slave, fraction), edge,
@@ -246,13 +250,17 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
                                      "noise_floor_v": result.floors,
                                      "tau_loop_error": slave_agreement[edge]}
                               for edge, result in slaves.items()},
-              "slew_pairs": [{"edge": job[1], "clock_slew_ns": job[2], "data_slew_ns": job[3],
-                              "s0_ps": results[job].balance.s0 / PS, "t_nom_ps": results[job].t_nom / PS,
-                              "tau_ps": results[job].fit.tau / PS, "tw_ps": results[job].fit.tw / PS,
-                              "tau_loop_error": tau_loop_error(results[job].fit.tau, master.tau_loop)}
-                             for job in work if job[0] == "pair"],
+              "slew_pairs": [_pair_row(job, results[job], master.tau_loop) for job in work if job[0] == "pair"],
               "cost": cost}
     return Outcome(model, data, record)
+
+
+def _pair_row(job: tuple, result, tau_loop: float) -> dict:
+    row = {"edge": job[1], "clock_slew_ns": job[2], "data_slew_ns": job[3]}
+    if isinstance(result, str):
+        return dict(row, failed=result)
+    return dict(row, s0_ps=result.balance.s0 / PS, t_nom_ps=result.t_nom / PS, tau_ps=result.fit.tau / PS,
+                tw_ps=result.fit.tw / PS, tau_loop_error=tau_loop_error(result.fit.tau, tau_loop))
 
 
 def tau_loop_error(tau: float, tau_loop: float) -> float:

@@ -62,6 +62,8 @@ def points(records: list[dict]) -> list[Point]:
             found.append(Point(f"tau:slave:{edge}", entry.name, entry.vdd, entry.temp, taus["slave"], *nominal,
                                side["tau_ps"] * PS))
         for pair in record.get("slew_pairs", []):
+            if "failed" in pair:
+                continue
             found.append(Point(f"tw:{pair['edge']}", entry.name, entry.vdd, entry.temp, taus["master"],
                                pair["clock_slew_ns"], pair["data_slew_ns"], pair["tw_ps"] * PS))
     return found
