@@ -31,8 +31,8 @@ then runs ``pamet characterise``, which does the following for each cell.
    ``build/records``.
 
 ``make sidecar`` remakes the sidecar alone from the netlists already extracted: the loop analysis and the metastable
-runs of both loops, with their step proof, and no tables. The planted faults rebuild with it, and so do the anchor
-corners. It leaves the Liberty file as it was and writes a record of its own runs, which ``make report`` marks as
+runs of both loops at the step alone, which ``make characterise`` proves at this corner, and no tables. The planted
+faults rebuild with it. It leaves the Liberty file as it was and writes a record of its own runs, which ``make report`` marks as
 having no tables.
 
 ``make check`` runs pytest and then ``signoff run signoff/pamet.toml``, which simulates the Liberty tables again

@@ -79,7 +79,10 @@ the first offset that decides for the other side marks the noise floor of that s
 floor is recorded; at our low supplies it lies far higher than at tt_025C_1v80, where the whole sweep is clean.
 
 The step is proven by repeating both edges at τ_loop/80. τ must hold within 0.15% and Tw within 1%, because Tw is
-extrapolated about 7τ back from the centre of the fit.
+extrapolated about 7τ back from the centre of the fit. Where a loop's step does not hold, that loop is run again at
+half the step and proven against a quarter, and once more at a quarter against an eighth; the runs at the old half
+step come from the cache. The step used is written in the sidecar. A sidecar-only run at a corner whose step a
+full run has proven (``make sidecar``, and the reference runs of ``make bench-surrogate``) runs at the step alone.
 
 Each edge's τ must lie within 5% of τ_loop. An edge that misses is left out of the sidecar, which names it under
 ``left_out`` with its error, and out of the Liberty comment, and it stands in ``signoff/pending``.

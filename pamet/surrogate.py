@@ -22,6 +22,7 @@ EDGES = ("rise", "fall")
 LOOPS = ("master", "slave")
 CLASSES = tuple(f"tau:{loop}:{edge}" for loop in LOOPS for edge in EDGES) + tuple(f"tw:{edge}" for edge in EDGES)
 BOUND = 0.05
+SLOPE_CORNERS = 5
 SUPPLY = 1.8
 TEMPERATURE = 25.0
 PS = 1e-12
@@ -88,6 +89,9 @@ class TauModel:
 
 
 def fit_tau(training: list[Point]) -> TauModel:
+    """k(V, T) by least squares. Its supply and temperature terms are fitted only from five corners up; with
+    fewer, three points would fix three coefficients exactly and their slopes would carry every small difference
+    of k out to the corner left out (0.028 over 0.19 V became +7.9% at 1.2 V in CI), so k is a constant."""
     corners = {point.corner for point in training}
     if len(corners) < 3:
         raise SurrogateError(f"k(V, T) needs three corners, and {len(corners)} were given")
@@ -99,10 +103,11 @@ def fit_tau(training: list[Point]) -> TauModel:
         values = parameters.valuesdict()
         return values["k0"] + values["kv"] * (vdd - SUPPLY) + values["kt"] * (temp - TEMPERATURE) / 100 - ratio
 
+    slopes = len(corners) >= SLOPE_CORNERS
     parameters = lmfit.Parameters()
     parameters.add("k0", 1.0)
-    parameters.add("kv", 0.0)
-    parameters.add("kt", 0.0)
+    parameters.add("kv", 0.0, vary=slopes)
+    parameters.add("kt", 0.0, vary=slopes)
     result = lmfit.minimize(residual, parameters, method="leastsq")
     if not result.success:
         raise SurrogateError(f"k(V, T) did not converge: {result.message}")

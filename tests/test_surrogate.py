@@ -12,15 +12,15 @@ CORNERS = [("ss_100C_1v40", 1.40, 100.0), ("tt_025C_1v80", 1.80, 25.0), ("ff_n40
            ("ff_125C_1v10", 1.10, 125.0), ("tt_025C_1v20", 1.20, 25.0)]
 
 
-def k_of(vdd, temp):
-    return 1.02 - 0.05 * (vdd - 1.8) + 0.01 * (temp - 25) / 100
+def k_of(vdd, temp, slopes=True):
+    return 1.02 - (0.05 * (vdd - 1.8) - 0.01 * (temp - 25) / 100 if slopes else 0.0)
 
 
-def tau_points(outlier=None, factor=1.0):
+def tau_points(outlier=None, factor=1.0, slopes=True):
     found = []
     for name, vdd, temp in CORNERS:
         tau_loop = 71.3 * PS * math.exp(3 * (1.8 - vdd))
-        value = k_of(vdd, temp) * tau_loop * (factor if name == outlier else 1.0)
+        value = k_of(vdd, temp, slopes) * tau_loop * (factor if name == outlier else 1.0)
         found.append(Point("tau:master:rise", name, vdd, temp, tau_loop, 0.5, 0.5, value))
     return found
 
@@ -33,25 +33,35 @@ def test_a_predicted_tau_against_a_hand_calculation():
 
 
 def test_cross_validation_of_exact_anchors_predicts_the_class():
-    verdict = surrogate.cross_validate("tau:master:rise", tau_points())
+    verdict = surrogate.cross_validate("tau:master:rise", tau_points(slopes=False))
     assert verdict.predicted and abs(verdict.worst_error) < 1e-9
 
 
+def test_with_four_corners_left_in_k_is_a_constant():
+    # k's slopes are fitted from five corners up, so leaving one of five out fits the mean of the other four
+    points = tau_points()
+    model = surrogate.fit_tau(points[:4])
+    assert (model.kv, model.kt) == (0.0, 0.0)
+    assert model.k0 == pytest.approx(sum(p.value / p.tau_loop for p in points[:4]) / 4, rel=1e-9)
+
+
 def test_one_outlier_corner_fails_the_class():
-    # the outlier is predicted 10.7% low from the others, and it pulls the fit of every other corner it is in
-    verdict = surrogate.cross_validate("tau:master:rise", tau_points("ff_125C_1v10", 1.12))
+    # the outlier is predicted 10.7% low from the others, and it pulls the mean of every other fold it is in
+    verdict = surrogate.cross_validate("tau:master:rise", tau_points("ff_125C_1v10", 1.12, slopes=False))
     assert not verdict.predicted and "past 5%" in verdict.reason
     own = next(error for corner, _, _, error in verdict.errors if corner == "ff_125C_1v10")
     assert own == pytest.approx(1 / 1.12 - 1, rel=1e-6)
 
 
-@pytest.mark.parametrize("factor,predicted", [(1.049, True), (1.051, False)])
-def test_an_error_just_under_five_percent_passes_and_just_past_fails(factor, predicted):
-    # with the other four exact, leaving the outlier out predicts it exactly, so its error is the factor
-    verdict = surrogate.cross_validate("tau:master:rise", tau_points("ff_125C_1v10", factor))
-    errors = [error for corner, _, _, error in verdict.errors if corner == "ff_125C_1v10"]
-    assert errors[0] == pytest.approx(1 / factor - 1, rel=1e-6)
-    assert verdict.predicted == (abs(1 / factor - 1) <= 0.05 and all(abs(e[3]) <= 0.05 for e in verdict.errors))
+@pytest.mark.parametrize("own,predicted", [(-0.0499, True), (-0.0501, False)])
+def test_an_error_just_under_five_percent_passes_and_just_past_fails(own, predicted):
+    # with the other four exact and k a constant, leaving the outlier out predicts it at 1/factor of its value
+    factor = 1 / (1 + own)
+    verdict = surrogate.cross_validate("tau:master:rise", tau_points("ff_125C_1v10", factor, slopes=False))
+    errors = dict((corner, error) for corner, _, _, error in verdict.errors)
+    assert errors["ff_125C_1v10"] == pytest.approx(own, rel=1e-6)
+    assert max(abs(error) for corner, error in errors.items() if corner != "ff_125C_1v10") < 0.02
+    assert verdict.predicted == predicted
 
 
 @pytest.mark.parametrize("order", [1, -1])
