@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 SAMPLE_CORNER := tt_025C_1v80
 SAMPLE_CELLS := sky130_fd_sc_hd__dfxtp_1
 
-ANCHOR_CORNERS := ss_n40C_1v10 ss_100C_1v40 tt_025C_1v10 tt_025C_1v80 ff_125C_1v10 ff_n40C_1v95
+ANCHOR_CORNERS := ff_125C_1v10 ff_125C_1v20 ss_100C_1v40 tt_025C_1v80 ff_n40C_1v95 ss_100C_1v60
 PAIR_CORNERS := ss_100C_1v40 tt_025C_1v80
 CI_ANCHORS := ff_n40C_1v95 tt_100C_1v80 ss_n40C_1v76 ff_125C_1v20
 

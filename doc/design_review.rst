@@ -167,10 +167,11 @@ listed first.
        edge's decisions alternate (786 ps new, 790 ps old, 796 ps new) and characterisation stops. At a tenth of
        the step every run from 770 to 806 ps keeps the old value.
      - high
-     - Not built yet. The step is to be bounded by the input edges while they move, by PWL breakpoints through
-       each edge, and τ_loop/40 elsewhere.
-     - The alternating case as a test at tt_025C_1v10 and the step proof at the lowest supply come with the issue
-       that takes dfxtp_1 down to our lowest supplies; ``review:T0`` stands until then.
+     - Fixed. Each input edge gets PWL breakpoints 1/40 of its length apart wherever τ_loop/40 is the longer, and
+       for three edge lengths after it, so the step is bounded while the cell answers the edge. The three runs now
+       keep the old value. The corner is still not measured, for another reason (finding B7).
+     - ``tests/test_low_supply.py`` (the three runs), ``tests/test_stimulus.py`` (breakpoints just past and
+       inside each bound).
    * - T1
      - A fit range "where clock-to-Q less t_res stays within 0.1·τ" leaves one point per edge in the sample
        (rising data: 137.1 then 124.1 ps; falling data: +94.6 to −71.0 ps in steps of 8 to 21 ps).
@@ -187,11 +188,10 @@ listed first.
        eigenvalues are negative (−3.3e5 and −5.9e5 s⁻¹). G at 1 MHz and at 1 Hz differ by 48% at ss_n40C_1v20
        and 15% at ss_n40C_1v28.
      - high
-     - Not built yet. G is to be taken at f/100 and C at f, in one iteration. Today G is taken at 1 MHz, which
-       serves the sample's corner.
-     - ``tests/test_loop.py`` checks the iteration against a hand calculation with G at 1 MHz. The tests at
-       ss_n40C_1v10 and tt_025C_1v80 come with the issue that runs the loop analysis at every corner;
-       ``review:T2`` stands until then.
+     - Fixed. G is taken at f/100 and C at f in one iteration, and f is divided by 100 where G still finds no
+       regeneration. Every one of the 22 corners now gives one trip point and τ_loop for both loops.
+     - ``tests/test_loop.py`` (the iteration against a hand calculation, G at 1 Hz against the iteration at
+       ss_n40C_1v10 and tt_025C_1v80), and ``reports/loops-dfxtp_1.md``.
    * - T3
      - The slave's τ can't be measured with a short CLK high phase at 500 ps slews. The high phase is then at
        least 833 ps, and at ff_n40C_1v95 the slave's window shrinks to about 3e-21 s, below the bisection's
@@ -208,9 +208,9 @@ listed first.
      - With the step bounded by the edges throughout, a run at ss_n40C_1v10 (τ_loop about 2 µs, 90·τ_loop of
        simulated time) takes about 200 s, and the corner about 26 CPU-hours per cell.
      - high
-     - Not built yet. The edge bound holds only while the edges move, the preset settles over a few t_nom, and a
-       run is timed at a slow corner before that corner is chosen as an anchor.
-     - The run-cost report per anchor comes with the low-supply issue; ``review:T4`` stands until then.
+     - Fixed. The edge bound holds only while the edges move and three edge lengths after them. A run at
+       ss_n40C_1v10 was timed before the corner was tried as an anchor: 2.0 s of CPU at 2.5 ns slews.
+     - The run count and simulator CPU seconds of every anchor in ``reports/anchors-dfxtp_1.md``.
    * - T5
      - With diagonal slew anchors only, the design matrix for ln Tw has rank 3, so the split between CLK and D
        slew is arbitrary. The kit's setup at tt runs from 243 ps (CLK 10 ps, D 1.5 ns) to −45 ps (CLK 1.5 ns,
@@ -372,6 +372,18 @@ Found while building
        the side goes no deeper. The fit runs on the points above it, and a side with fewer than four clean points
        fails. The floor is written into the record.
      - The anchor runs in ``reports/anchors-dfxtp_1.md``.
+   * - B8
+     - The reference can't be measured at most of our low-supply corners, nor at one slow shipped corner. With the
+       step rule of T0 and the noise floor of B7: at ss_n40C_1v10 and ss_n40C_1v20 a sweep run 10 ps from the
+       falling edge's balance point decided for the other side; at tt_025C_1v10 and ss_n40C_1v76 the falling
+       edge had only three clean points above the noise floor; at tt_025C_1v20 and ff_125C_1v20 the step did not
+       hold τ within 0.15% (0.67% and 1.7% at tt_025C_1v20, 0.33% with falling data at ff_125C_1v20). At
+       tt_025C_1v80 the slew pair CLK 1.5 ns, D 10 ps with falling data had three clean points.
+     - high
+     - A loop whose step does not hold is now run at half the step, up to twice, which brought ff_125C_1v20 in.
+       The others stand in ``signoff/pending`` by name, and no figure is filled in for them. The anchors are the
+       six that could be measured; our 1.10 V and 1.20 V corners are each represented by ff_125C.
+     - ``reports/anchors-dfxtp_1.md`` (measured anchors and the reasons for the rest).
 
 Planted faults
 --------------

@@ -142,11 +142,19 @@ def run(cell_records: Path, anchors: list[str], holdout: Path, out: Path, jobs: 
     predicted = {name for name, verdict in verdicts.items() if verdict.predicted}
     models = surrogate.fit_all(points)
 
-    measured = []
+    # a held-out point whose reference can't be measured is named, and validate fails on it
+    measured, unmeasured = [], []
     for point in held:
-        measured += reference(cell, point, jobs)
+        try:
+            measured += reference(cell, point, jobs)
+        except Exception as error:
+            unmeasured.append((point, f"{type(error).__name__}: {error}"))
     errors = compare(models, measured)
     passed, lines = judge(errors, predicted)
+    for point, reason in unmeasured:
+        passed = False
+        lines.append(f"held-out point {point.corner}" + ("" if point.clock_slew_ns is None else
+                     f", CLK {point.clock_slew_ns:g} ns, D {point.data_slew_ns:g} ns") + f" not measured: {reason}")
     cross = [f"cross-validation {name}: " + ("predicted" if verdict.predicted else f"not predicted ({verdict.reason})")
              + ("" if not verdict.errors else f", worst {100 * verdict.worst_error:+.2f}% at {verdict.worst_corner}")
              for name, verdict in verdicts.items()]
@@ -155,7 +163,9 @@ def run(cell_records: Path, anchors: list[str], holdout: Path, out: Path, jobs: 
         {"cell": cell, "anchors": anchors, "holdout": str(holdout), "predicted": sorted(predicted),
          "cross_validation": {name: {"predicted": verdict.predicted, "reason": verdict.reason,
                                      "errors": verdict.errors} for name, verdict in verdicts.items()},
-         "errors": [asdict(row) for row in errors], "passed": passed}, indent=1, default=float) + "\n")
+         "errors": [asdict(row) for row in errors],
+         "unmeasured": [{"point": asdict(point), "reason": reason} for point, reason in unmeasured],
+         "passed": passed}, indent=1, default=float) + "\n")
     return passed, cross + lines
 
 

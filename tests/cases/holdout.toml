@@ -1,5 +1,5 @@
 # Held-out points of pamet validate for the release flow. The fitting code never reads this file.
-# One whole corner per process that has no anchor there, one of our low-supply corners, and two slew pairs
+# One whole corner of each process at a corner that is no anchor, one of our low-supply corners, and two slew pairs
 # off the constraint grid at tt_025C_1v80, far off the diagonal as a synchroniser's first stage sees them.
 cell = "sky130_fd_sc_hd__dfxtp_1"
 
@@ -13,7 +13,7 @@ corner = "ff_100C_1v65"
 corner = "ss_n40C_1v60"
 
 [[point]]
-corner = "ff_125C_1v20"
+corner = "tt_025C_1v20"
 
 [[point]]
 corner = "tt_025C_1v80"

@@ -20,6 +20,12 @@ make check
 `make characterise` creates `.venv`, installs the Python dependencies, extracts the netlists and characterises the
 default sample. `make check` runs pytest and then `signoff run signoff/pamet.toml`, which also runs our τ and Tw
 bench and our slave bench (`pamet tau-bench`, `pamet tau-bench --slave`) on signoff's own netlist. `make sidecar` remakes the sidecar alone.
+`make check` also runs `make validate-ci`, which measures the slave loop at four corners of its own and runs
+`pamet validate` on the slave's τ at tt_025C_1v80.
+
+Flow runs outside CI: `make loops` (both loops at all 22 corners), `make anchors` (the reference at the six anchor
+corners), then `pamet surrogate` and `pamet validate` (the surrogate and its held-out check), and
+`make bench-surrogate` (the reference at every corner, for the cost ratio).
 
 ## Tools
 
