@@ -81,6 +81,23 @@ def table(cell: str, records: list[dict], missing: dict[str, str], plot_name: st
                          f"{record['loop']['tau_r'] / PS:.5g} | {100 * row['tau_loop_error']:+.2f}% | "
                          f"{row['slave_tau_ps']:.5g} | {record['slave']['tau_loop'] / PS:.5g} | "
                          f"{100 * row['slave_tau_loop_error']:+.2f}% | {row['runs']} | {row['seconds']:.0f} |")
+    lines += ["", "The step of each loop, as τ_loop over the step, and the change of τ and Tw at half of it (bound 0.15% "
+              "and 1%). A step that did not hold was halved, up to twice.", "",
+              "| corner | data edge | master step | τ change | Tw change | slave step | slave τ change |",
+              "|---|---|---|---|---|---|---|"]
+    for record in records:
+        for edge in EDGES:
+            master = next(row for row in record["convergence"] if row["edge"] == edge)
+            slave = next(row for row in record.get("slave_convergence", []) if row["edge"] == edge)
+            master_tau = record["loop"]["tau_loop"] / PS
+            slave_tau = record["slave"]["tau_loop"] / PS
+
+            def pct(value):
+                return "not run" if value is None else f"{100 * value:.3f}%"
+
+            lines.append(f"| {record['corner']} | {edge} | τ_loop/{master_tau / master['max_step_ps']:.0f} | "
+                         f"{pct(master['tau_change'])} | {pct(master['tw_change'])} | "
+                         f"τ_loop/{slave_tau / slave['max_step_ps']:.0f} | {pct(slave['tau_change'])} |")
     lines += ["", "The clock-to-Q slope over the same sweep is a second look at τ, and the excursion is how far Q strays "
               "from its rail in the deepest run that keeps the old value.", "",
               "| corner | data edge | clock-to-Q slope (ps) | against τ | Q excursion (V) |", "|---|---|---|---|---|"]

@@ -133,8 +133,10 @@ def _surrogate(arguments) -> int:
 def _validate(arguments) -> int:
     from pamet import validate
 
+    command = (f"pamet validate --records {arguments.records} --anchors {' '.join(arguments.anchors)} "
+               f"--holdout {arguments.holdout}")
     passed, lines = validate.run(Path(arguments.records), arguments.anchors, Path(arguments.holdout),
-                                 build_dir() / "validate", arguments.jobs)
+                                 build_dir() / "validate", arguments.jobs, command)
     print("\n".join(lines))
     print("validate: PASS" if passed else "validate: FAIL")
     return 0 if passed else 1
@@ -148,6 +150,9 @@ def _report(arguments) -> int:
     for result in sorted((build_dir() / "validate").glob("validate-*.json")):
         for path in validate.histograms(result, build_dir() / "reports"):
             print(f"wrote {path}")
+        target = Path(arguments.out) / result.with_suffix(".md").name
+        target.write_text(validate.summary(result))
+        print(f"wrote {target}")
     return 0
 
 

@@ -82,3 +82,38 @@ def test_a_class_that_is_not_predicted_is_shown_and_not_judged():
 def test_validate_that_tested_no_predicted_class_fails():
     passed, lines = validate.judge([error("tw:fall", 0.01)], {"tau:master:rise"})
     assert not passed and lines[-1] == "no predicted class was tested at any held-out point"
+
+
+def result_file(tmp_path, errors):
+    import json
+
+    path = tmp_path / "validate-dfxtp_1-holdout.json"
+    path.write_text(json.dumps({"cell": "sky130_fd_sc_hd__dfxtp_1", "command": "test", "commit": "0000000",
+                                "anchors": ["tt_025C_1v80"], "holdout": "tests/cases/holdout.toml",
+                                "predicted": ["tau:master:rise"], "passed": True, "unmeasured": [],
+                                "cross_validation": {name: {"predicted": name == "tau:master:rise", "reason": "",
+                                                            "errors": [["tt_025C_1v80", 0.5, 0.5, 0.01]]}
+                                                     for name in ("tau:master:rise", "tau:master:fall",
+                                                                  "tau:slave:rise", "tau:slave:fall", "tw:rise",
+                                                                  "tw:fall")},
+                                "errors": errors}))
+    return path
+
+
+def test_histograms_write_every_signed_error_per_quantity(tmp_path):
+    rows = [{"name": "tau:master:rise", "corner": "tt_100C_1v80", "clock_slew_ns": 0.5, "data_slew_ns": 0.5,
+             "measured": 5.3e-11, "predicted": 5.4e-11, "error": 0.0189},
+            {"name": "tw:fall", "corner": "ff_100C_1v65", "clock_slew_ns": 0.5, "data_slew_ns": 0.5,
+             "measured": 1e-11, "predicted": 0.7e-11, "error": -0.3}]
+    written = validate.histograms(result_file(tmp_path, rows), tmp_path / "reports")
+    names = sorted(path.name for path in written)
+    assert names == ["validate-dfxtp_1-holdout-errors-tau.csv", "validate-dfxtp_1-holdout-errors-tau.png",
+                     "validate-dfxtp_1-holdout-errors-tw.csv", "validate-dfxtp_1-holdout-errors-tw.png"]
+    tau = (tmp_path / "reports" / "validate-dfxtp_1-holdout-errors-tau.csv").read_text().splitlines()
+    assert tau[1] == "tau:master:rise,tt_100C_1v80,0.5,0.5,5.3e-11,5.4e-11,1.8900"
+    assert "worst held-out error" in validate.summary(result_file(tmp_path, rows))
+
+
+def test_histograms_of_a_result_with_no_error_fail(tmp_path):
+    with pytest.raises(validate.ValidateError):
+        validate.histograms(result_file(tmp_path, []), tmp_path / "reports")
