@@ -48,9 +48,12 @@ def test_slew_pairs_are_the_grid_corners_with_both_off_diagonals(clock, data):
 def record(corner, master_errors, slave_errors):
     sides = {edge: {"t_nom_ps": 400.0, "tau_loop_error": error} for edge, error in zip(("rise", "fall"), master_errors)}
     slave_sides = {edge: {"tau_ps": 70.0, "tau_loop_error": error} for edge, error in zip(("rise", "fall"), slave_errors)}
-    convergence = [{"edge": edge, "s0_ps": 76.0, "tau_ps": 72.0, "tw_ps": 25.0} for edge in ("rise", "fall")]
+    convergence = [{"edge": edge, "s0_ps": 76.0, "tau_ps": 72.0, "tw_ps": 25.0, "max_step_ps": 71.3 / 40,
+                    "tau_change": 0.0001, "tw_change": 0.002} for edge in ("rise", "fall")]
+    slave_convergence = [{"edge": edge, "max_step_ps": 69.7 / 40, "tau_change": None} for edge in ("rise", "fall")]
     return {"cell": CELL, "corner": corner, "command": "test", "commit": "0000000", "loop": point(71.3),
-            "slave": point(69.7), "convergence": convergence, "sides": sides, "slave_sides": slave_sides,
+            "slave": point(69.7), "convergence": convergence, "slave_convergence": slave_convergence, "sides": sides,
+            "slave_sides": slave_sides,
             "cost": [{"job": "master loop, data rise, step τ_loop·0.025", "runs": 60, "seconds": 90.0},
                      {"job": "slave loop, data rise, step τ_loop·0.025", "runs": 40, "seconds": 50.0},
                      {"job": "master loop, data fall, step τ_loop·0.025", "runs": 62, "seconds": 95.0}]}
@@ -64,6 +67,7 @@ def test_the_widest_gap_to_tau_loop_is_found_in_either_order(order):
     text = anchors.table(CELL, records, {}, "plot.png")
     assert "Finding: at ff_n40C_1v95 the slave loop's τ with data fall lies -6.10% from its τ_loop, past 5%." in text
     assert text.count("Finding:") == 1
+    assert "| tt_025C_1v80 | rise | τ_loop/40 | 0.010% | 0.200% | τ_loop/40 | not run |" in text
 
 
 def test_summary_counts_the_runs_and_seconds_of_each_edge():
