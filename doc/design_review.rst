@@ -296,6 +296,75 @@ clean captures at 11, and the slave's characterisation in 11 configurations, and
        names cell, corner and loop.
      - ``tests/test_characterise.py::test_a_slave_whose_bracket_does_not_hold_names_cell_corner_and_loop``.
 
+Fifth review
+------------
+
+One reviewer worked the surrogate, the anchors and validate through the real records in pure Python, with no
+simulation, and reproduced the six-anchor cross-validation exactly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+   * - V1
+     - The slave's τ written at ff_100C_1v95 is 34.61 ps against 32.79 ps measured there (+5.5%), though
+       cross-validation promised 2.7%. The six anchors lie on a band in supply and temperature (correlation
+       −0.92), every other corner lies outside their hull, and k has no process term.
+     - high
+     - Not fixed. A seventh anchor off the band, or k clamped to the anchors' hull, is the likely fix.
+     - ``miss:surrogate:dfxtp_1:tau:slave:ff_100C_1v95`` in ``signoff/pending``.
+   * - V2
+     - With five anchors every fold fitted a constant k while the written fit had slopes, so the model judged was
+       not the model written (k of 1.121 against 1.019 at ss_n40C_1v10). The rule that k is a constant below five
+       corners was chosen after the CI's first cross-validation had failed, so CI's check is not independent of
+       it.
+     - high
+     - Fixed. The number of anchors decides the family, for the folds and the written fit alike.
+     - ``tests/test_surrogate.py::test_the_folds_and_the_written_fit_share_one_family``.
+   * - V3
+     - The CI validate passes a slave τ doubled in every measurement and a trivial k of 1, because it judges one
+       number twice (both data levels give 70.429 ps) against a constant k.
+     - medium
+     - Not fixed. Each CI anchor's slave τ should meet its own τ_loop within 5% as the sample's does, and the
+       surrogate's own sidecar for tt_025C_1v80 should be compared with the sample's.
+     - ``review:V3`` in ``signoff/pending``.
+   * - V4
+     - No feature in the records predicts Tw within 5%: the best of every combination of one to three of twelve
+       candidates left out 72% (rising data) and 43% (falling data). Tw = exp((t0 − t_nom)/τ) needs the offset to
+       0.05·τ, which is 1.9 ps at ff_n40C_1v95.
+     - high
+     - Not fixed. Tw would be measured at each corner with τ from the surrogate (a balance search, t_nom and a
+       run each side), which is not built.
+     - ``miss:surrogate:dfxtp_1:tw:rise`` and ``tw:fall`` in ``signoff/pending``.
+   * - V5
+     - The off-diagonal held-out pairs judge only τ, because Tw is not predicted; validate's reference runs at
+       τ_loop/40 with no step proof, although the step did not hold there at tt_025C_1v20 (up to 1.7 points of
+       the bound); and a pair that could not be fitted threw away the other data edge.
+     - high
+     - The pair's other edge is now kept and the failed one named. The step proof of the reference is not built.
+     - ``review:V5`` in ``signoff/pending``.
+   * - V6
+     - The surrogate sidecar's reader can't catch a Tw table written with CLK and D swapped (every template has
+       equal indices), master and slave τ swapped, or a file under another corner's folder.
+     - medium
+     - Not fixed.
+     - ``review:V6`` in ``signoff/pending``.
+   * - V7
+     - The rule that no three anchors lie on one line in supply and temperature is not in the code.
+     - low
+     - Not fixed; the release set meets it (the nearest triple has slopes of −375 and −433 °C/V).
+     - ``review:V7`` in ``signoff/pending``.
+   * - V8
+     - The CI validate result on disk predated the change that names results by their held-out list.
+     - low
+     - Made again by the final runs.
+     - ``make validate-ci``.
+
 Found while building
 --------------------
 

@@ -88,10 +88,19 @@ class TauModel:
         return self.k(vdd, temp) * tau_loop
 
 
-def fit_tau(training: list[Point]) -> TauModel:
-    """k(V, T) by least squares. Its supply and temperature terms are fitted only from five corners up; with
-    fewer, three points would fix three coefficients exactly and their slopes would carry every small difference
-    of k out to the corner left out (0.028 over 0.19 V became +7.9% at 1.2 V in CI), so k is a constant."""
+def slopes_for(anchor_corners: int) -> bool:
+    """Whether k gets supply and temperature terms: only where every fold of the cross-validation, one anchor
+    short, still has five corners. The folds and the written fit then always share one model."""
+    return anchor_corners - 1 >= SLOPE_CORNERS
+
+
+def fit_tau(training: list[Point], slopes: bool | None = None) -> TauModel:
+    """k(V, T) by least squares, with its slopes as slopes_for decides for the anchors given, or as told.
+
+    With three or four corners, three coefficients would be fixed exactly and the slopes would carry every small
+    difference of k out to the corner left out, so k is then a constant. We chose this rule after the CI's first
+    cross-validation, in which 0.028 of k over 0.19 V became +7.9% at 1.2 V.
+    """
     corners = {point.corner for point in training}
     if len(corners) < 3:
         raise SurrogateError(f"k(V, T) needs three corners, and {len(corners)} were given")
@@ -103,7 +112,8 @@ def fit_tau(training: list[Point]) -> TauModel:
         values = parameters.valuesdict()
         return values["k0"] + values["kv"] * (vdd - SUPPLY) + values["kt"] * (temp - TEMPERATURE) / 100 - ratio
 
-    slopes = len(corners) >= SLOPE_CORNERS
+    if slopes is None:
+        slopes = slopes_for(len(corners))
     parameters = lmfit.Parameters()
     parameters.add("k0", 1.0)
     parameters.add("kv", 0.0, vary=slopes)
@@ -146,8 +156,12 @@ def fit_window(training: list[Point]) -> WindowModel:
     return WindowModel(float(regression.intercept_), tuple(float(value) for value in regression.coef_), slews)
 
 
-def fit_class(name: str, training: list[Point]):
-    return fit_tau(training) if name.startswith("tau:") else fit_window(training)
+def fit_class(name: str, training: list[Point], anchor_corners: int | None = None):
+    """One class's model; anchor_corners (all of them, in a cross-validation fold too) sets k's family."""
+    if name.startswith("tau:"):
+        corners = anchor_corners if anchor_corners is not None else len({point.corner for point in training})
+        return fit_tau(training, slopes_for(corners))
+    return fit_window(training)
 
 
 # Cross-validation
@@ -185,7 +199,7 @@ def cross_validate(name: str, all_points: list[Point]) -> Verdict:
     for left in corners:
         training = [point for point in mine if point.corner != left]
         try:
-            model = fit_class(name, training)
+            model = fit_class(name, training, len(corners))
         except SurrogateError as error:
             return Verdict(name, False, math.inf, left, errors, f"without {left}: {error}")
         if isinstance(model, WindowModel) and not model.slews and any(

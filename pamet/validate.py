@@ -53,7 +53,7 @@ def read_holdout(path: Path) -> tuple[str, list[HeldOut]]:
     return table["cell"], found
 
 
-def reference(cell: str, point: HeldOut, jobs: int | None = None) -> list[surrogate.Point]:
+def reference(cell: str, point: HeldOut, jobs: int | None = None) -> list:
     """The reference method at one held-out point: the master at its slews, and the slave at the nominal ones."""
     entry = corner_named(point.corner)
     bench = Bench.make(cell, entry)
@@ -75,6 +75,10 @@ def reference(cell: str, point: HeldOut, jobs: int | None = None) -> list[surrog
     found = []
     for job, (result, _, _) in zip(work, done):
         edge = job[1]
+        if isinstance(result, str):
+            # a pair that can't be measured comes back as its reason; the other edge stands
+            found.append(Unmeasured(f"data {edge}: {result}"))
+            continue
         if job[0] == "slave":
             found.append(surrogate.Point(f"tau:slave:{edge}", entry.name, entry.vdd, entry.temp, slave.tau_loop,
                                          clock, data, result.fit.tau))
@@ -84,6 +88,11 @@ def reference(cell: str, point: HeldOut, jobs: int | None = None) -> list[surrog
         found.append(surrogate.Point(f"tw:{edge}", entry.name, entry.vdd, entry.temp, master.tau_loop, clock, data,
                                      result.fit.tw))
     return found
+
+
+@dataclass(frozen=True)
+class Unmeasured:
+    reason: str
 
 
 @dataclass(frozen=True)
@@ -147,9 +156,12 @@ def run(cell_records: Path, anchors: list[str], holdout: Path, out: Path, jobs: 
     measured, unmeasured = [], []
     for point in held:
         try:
-            measured += reference(cell, point, jobs)
+            found = reference(cell, point, jobs)
         except Exception as error:
             unmeasured.append((point, f"{type(error).__name__}: {error}"))
+            continue
+        measured += [item for item in found if not isinstance(item, Unmeasured)]
+        unmeasured += [(point, item.reason) for item in found if isinstance(item, Unmeasured)]
     errors = compare(models, measured)
     passed, lines = judge(errors, predicted)
     for point, reason in unmeasured:

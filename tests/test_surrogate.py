@@ -26,7 +26,7 @@ def tau_points(outlier=None, factor=1.0, slopes=True):
 
 
 def test_a_predicted_tau_against_a_hand_calculation():
-    model = surrogate.fit_tau(tau_points())
+    model = surrogate.fit_tau(tau_points(), slopes=True)
     # k = 1.02 - 0.05·(1.2 - 1.8) + 0.01·(25 - 25)/100 = 1.05, and τ_loop 4462 ps at tt_025C_1v20
     assert model.predict(1.2, 25.0, 4462 * PS) == pytest.approx(1.05 * 4462 * PS, rel=1e-6)
     assert (model.k0, model.kv, model.kt) == pytest.approx((1.02, -0.05, 0.01), abs=1e-9)
@@ -35,6 +35,16 @@ def test_a_predicted_tau_against_a_hand_calculation():
 def test_cross_validation_of_exact_anchors_predicts_the_class():
     verdict = surrogate.cross_validate("tau:master:rise", tau_points(slopes=False))
     assert verdict.predicted and abs(verdict.worst_error) < 1e-9
+
+
+@pytest.mark.parametrize("anchors,slopes", [(5, False), (6, True)])
+def test_the_folds_and_the_written_fit_share_one_family(anchors, slopes):
+    # six anchors leave five in every fold, the least that fits k's slopes; five anchors leave four
+    assert surrogate.slopes_for(anchors) == slopes
+    points = tau_points() + ([Point("tau:master:rise", "ss_100C_1v60", 1.6, 100.0, 164e-12, 0.5, 0.5,
+                                    k_of(1.6, 100.0) * 164e-12)] if anchors == 6 else [])
+    model = surrogate.fit_all(points)["tau:master:rise"]
+    assert (model.kv != 0.0) == slopes
 
 
 def test_with_four_corners_left_in_k_is_a_constant():

@@ -53,7 +53,11 @@ imbalance about its trip point with CLK low, and D held at the new value (high f
 | fall | 211.50 | 411.23 | 70.85 | 14.26 | −0.7% | 70.43 | +1.1% |
 
 The loop features of both loops at all 22 corners are in `reports/loops-dfxtp_1.md`, and the reference runs at
-the anchor corners in `reports/anchors-dfxtp_1.md`. Both are flow runs, not part of CI.
+the anchor corners in `reports/anchors-dfxtp_1.md`. Both are flow runs, not part of CI. Over six anchors, τ of both
+loops and both data edges holds 5% when each anchor is left out in turn (worst 3.7%), and Tw does not (106%
+with rising data), so the surrogate writes τ at every corner and leaves Tw out; `reports/validate-dfxtp_1-holdout.md`
+gives the held-out check. The reference can't be measured at five of our corners and at one slow shipped corner;
+`signoff/pending` names them with the reasons.
 
 In the CI run recorded in `reports/ci-budget.md`, signoff's `reference` check put our clock-to-Q delays and slews
 5.57% from the kit's tables at the median (196 entries, bound 10%). Our τ and Tw bench on signoff's own netlist
