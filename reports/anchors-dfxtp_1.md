@@ -53,12 +53,12 @@ The clock-to-Q slope over the same sweep is a second look at τ, and the excursi
 
 | corner | command | commit |
 |---|---|---|
-| ff_125C_1v10 | `pamet characterise --sidecar-only --corner ff_125C_1v10 sky130_fd_sc_hd__dfxtp_1` | 28c1a28834d4-dirty |
-| ff_125C_1v20 | `pamet characterise --sidecar-only --corner ff_125C_1v20 sky130_fd_sc_hd__dfxtp_1` | 28c1a28834d4-dirty |
-| ss_100C_1v40 | `pamet characterise --sidecar-only --slew-pairs --corner ss_100C_1v40 sky130_fd_sc_hd__dfxtp_1` | 28c1a28834d4-dirty |
-| tt_025C_1v80 | `pamet characterise --sidecar-only --slew-pairs --corner tt_025C_1v80 sky130_fd_sc_hd__dfxtp_1` | 28c1a28834d4-dirty |
-| ff_n40C_1v95 | `pamet characterise --sidecar-only --corner ff_n40C_1v95 sky130_fd_sc_hd__dfxtp_1` | 28c1a28834d4-dirty |
-| ss_100C_1v60 | `pamet characterise --sidecar-only --corner ss_100C_1v60 sky130_fd_sc_hd__dfxtp_1` | 28c1a28834d4-dirty |
+| ff_125C_1v10 | `pamet characterise --sidecar-only --corner ff_125C_1v10 sky130_fd_sc_hd__dfxtp_1` | 4a16d04b3b92 |
+| ff_125C_1v20 | `pamet characterise --sidecar-only --corner ff_125C_1v20 sky130_fd_sc_hd__dfxtp_1` | 4a16d04b3b92 |
+| ss_100C_1v40 | `pamet characterise --sidecar-only --slew-pairs --corner ss_100C_1v40 sky130_fd_sc_hd__dfxtp_1` | 4a16d04b3b92 |
+| tt_025C_1v80 | `pamet characterise --sidecar-only --slew-pairs --corner tt_025C_1v80 sky130_fd_sc_hd__dfxtp_1` | 4a16d04b3b92 |
+| ff_n40C_1v95 | `pamet characterise --sidecar-only --corner ff_n40C_1v95 sky130_fd_sc_hd__dfxtp_1` | 4a16d04b3b92 |
+| ss_100C_1v60 | `pamet characterise --sidecar-only --corner ss_100C_1v60 sky130_fd_sc_hd__dfxtp_1` | 4a16d04b3b92 |
 
 The widest gap between a fitted τ and its loop's τ_loop is +4.01% (master loop, data rise, at ff_125C_1v10).
 
