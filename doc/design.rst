@@ -174,7 +174,8 @@ Two targets run outside CI, on as many cores as the machine gives them, and thei
 the command and commit that made them.
 
 ``make loops`` runs ``pamet loops CELL --all``, the loop analysis of both loops at all 22 corners, and writes
-``reports/loops-dfxtp_1.md``.
+``reports/loops-dfxtp_1.md``. ``pamet slave-check CELL --corners ...`` runs the slave's release at both steps at a
+few corners and writes ``reports/slave-dfxtp_1.md``.
 
 ``make anchors`` runs ``pamet characterise --sidecar-only --out build/anchors`` at each anchor corner (both data
 edges, the master and the slave, at the step and at half of it), with ``--slew-pairs`` at ss_100C_1v40 and

@@ -243,8 +243,8 @@ clean captures at 11, and the slave's characterisation in 11 configurations, and
      - The slave is now let go from an imbalance about its trip point with CLK held low, so no master edge races
        it (method, "The slave loop"). At ff_100C_1v95 both data levels gave τ of 32.79 ps (−3.4% from τ_loop)
        within 0.003% at half the step.
-     - ``metastable.characterise_slave`` at ff_100C_1v95 and tt_025C_1v80, both edges and both steps, at commit
-       8a5c2d4 (the table in "The slave loop" of the method).
+     - ``reports/slave-dfxtp_1.md`` (``pamet slave-check`` at tt_025C_1v80 and ff_100C_1v95, both data levels and
+       both steps).
    * - R2
      - With a high phase of 3.25 or 3.5·τ_loop, or 1 fF on either loop, decisions alternated below an offset of
        about 1e-16 s at ff_n40C_1v95, and the sweep stopped with a run on the wrong side.

@@ -109,7 +109,7 @@ at ff_100C_1v95, where a clean capture of new data 768 ps before the edge left t
 high phase reached 3.5·τ_loop. With a high phase a quarter τ longer, decisions at ff_n40C_1v95 alternated below an
 offset of about 1e-16 s, because with rising data the master has already resolved by the CLK fall and the slave
 then races its edge. The release has no race and no master in it. At tt_025C_1v80 and ff_100C_1v95 it gave a τ
-within 0.01% at half the step and a balance within ±0.16 mV.
+within 0.01% at half the step and a balance within ±0.16 mV (``reports/slave-dfxtp_1.md``).
 
 Why the loop and not the output
 -------------------------------
