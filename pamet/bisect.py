@@ -83,8 +83,7 @@ def balance(decide: Callable[[float], object], s_old: float, s_new: float, max_s
         # followed by a halving, and after four such misses the search only halves, so it never takes more than
         # four steps beyond halving alone.
         width = abs(s_new - s_old)
-        missed = bool(misses) and last_missed
-        jump = None if tau is None or missed or misses >= MAX_MISSES else _jump(timed, s_old, s_new, tau)
+        jump = None if tau is None or last_missed or misses >= MAX_MISSES else _jump(timed, s_old, s_new, tau)
         trial = middle if jump is None else jump
         decision = judged(trial)
         steps += 1

@@ -245,14 +245,18 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
                                     "balance_runs": len(result.balance.runs), "balance_steps": result.balance.steps,
                                     "sweep": [asdict(run) for run in result.sweep]}
                              for edge, result in slaves.items()},
-              "slave_sides": {edge: {"tau_ps": result.fit.tau / PS, "new_tau_ps": result.fit.new.tau / PS,
-                                     "old_tau_ps": result.fit.old.tau / PS, "start_v": result.fit.start,
-                                     "noise_floor_v": result.floors,
-                                     "tau_loop_error": slave_agreement[edge]}
-                              for edge, result in slaves.items()},
+              "slave_sides": _slave_sides(slaves, slave),
               "slew_pairs": [_pair_row(job, results[job], master.tau_loop) for job in work if job[0] == "pair"],
               "cost": cost}
     return Outcome(model, data, record)
+
+
+def _slave_sides(results: dict[str, SlaveResult], slave: loop.LoopPoint) -> dict:
+    """The record's figures of the slave's fit for each data edge."""
+    return {edge: {"tau_ps": result.fit.tau / PS, "new_tau_ps": result.fit.new.tau / PS,
+                   "old_tau_ps": result.fit.old.tau / PS, "start_v": result.fit.start, "noise_floor_v": result.floors,
+                   "tau_loop_error": tau_loop_error(result.fit.tau, slave.tau_loop)}
+            for edge, result in results.items()}
 
 
 def _pair_row(job: tuple, result, tau_loop: float) -> dict:
@@ -508,10 +512,5 @@ def slave_anchor(cell: str, corner_name: str, generator: str, jobs: int | None =
     results = {job[1]: value for job, (value, _, _) in zip(work, done)}
     return {"cell": cell, "corner": corner_name, "command": generator, "commit": report.commit(), "tables": False,
             "step_proof": False, "loop": asdict(master), "slave": asdict(slave), "timing": asdict(timing),
-            "convergence": [], "sides": {},
-            "slave_sides": {edge: {"tau_ps": result.fit.tau / PS, "new_tau_ps": result.fit.new.tau / PS,
-                                   "old_tau_ps": result.fit.old.tau / PS, "start_v": result.fit.start,
-                                   "noise_floor_v": result.floors,
-                                   "tau_loop_error": tau_loop_error(result.fit.tau, slave.tau_loop)}
-                            for edge, result in results.items()},
+            "convergence": [], "sides": {}, "slave_sides": _slave_sides(results, slave),
             "cost": [{"job": describe(job), "runs": runs, "seconds": seconds} for job, (_, runs, seconds) in zip(work, done)]}

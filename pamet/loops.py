@@ -127,18 +127,16 @@ def write(cell: str, rows: list[dict], command: str, out: Path) -> Path:
 def _slave(job):
     cell, corner_name, edge, fraction, folder = job
     os.environ["PAMET_BUILD"] = folder
-    from pamet import characterise, metastable
+    from pamet import characterise
     from pamet.measure import Timing
 
     bench = Bench.make(cell, corner_named(corner_name))
     point = loop.analyse(bench, "slave")
-    timing = characterise.slave_timing(Timing(point.tau_loop, 0.5, 0.5, 0.0005, fraction), point, fraction)
-    runs, seconds = sim.spent()
-    result = metastable.characterise_slave(bench, timing, edge, point.trip, point.complement)
-    after = sim.spent()
+    context = characterise.Context(bench, Timing(point.tau_loop, 0.5, 0.5, 0.0005, fraction), None, 0.0, point)
+    result, runs, seconds = characterise._job((context, ("slave", edge, fraction)))
     return {"corner": corner_name, "edge": edge, "fraction": fraction, "tau_loop": point.tau_loop,
             "tau": result.fit.tau, "new": result.fit.new.tau, "old": result.fit.old.tau,
-            "balance_v": result.balance.s0, "runs": after[0] - runs, "seconds": after[1] - seconds}
+            "balance_v": result.balance.s0, "runs": runs, "seconds": seconds}
 
 
 def slave_check(cell: str, corner_names: list[str], command: str, jobs: int | None = None) -> str:

@@ -153,7 +153,7 @@ def skew_deck(bench: Bench, timing: Timing, capture: str, data: list[tuple[float
     clock_edges = [Edge(preset, closing_rise, timing.clock_slew_ns),
                    Edge(reopen, not closing_rise, timing.clock_slew_ns),
                    Edge(closing, closing_rise, timing.clock_slew_ns)]
-    loop, reference = info["loop"], closing
+    loop = info["loop"]
     clock = timing.bounded(conventions, waveform(conventions, bench.vdd, not closing_rise, clock_edges),
                            timing.clock_slew_ns)
     data_wave = timing.bounded(conventions, waveform(conventions, bench.vdd, not data[0][1],
@@ -162,14 +162,14 @@ def skew_deck(bench: Bench, timing: Timing, capture: str, data: list[tuple[float
 
     key = "output_threshold_pct_rise" if rising else "output_threshold_pct_fall"
     true_node, complement_node = (loop["true"], loop["complement"]) if rising else (loop["complement"], loop["true"])
-    window_end = reference + (window if window is not None else timing.window)
+    window_end = closing + (window if window is not None else timing.window)
     deck = sim.render("skew.sp", **bench.deck_values(
         edge=capture, purpose=purpose, clock_pwl=sim.pwl(clock), data_pwl=sim.pwl(data_wave),
         load=timing.load_pf * 1e-12, max_step=timing.max_step, stop=window_end + 2 * timing.max_step,
         window_end=window_end, true_node=true_node, complement_node=complement_node,
         half=RESOLVED_FRACTION * bench.vdd, output_level=bench.conventions.thresholds[key] / 100 * bench.vdd,
-        output_direction="RISE" if rising else "FALL", edge_time=reference))
-    return deck, reference
+        output_direction="RISE" if rising else "FALL", edge_time=closing))
+    return deck, closing
 
 
 def transient(bench: Bench, timing: Timing, capture: str, data: list[tuple[float, bool]], skew: float,

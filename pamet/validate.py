@@ -12,9 +12,6 @@ from pamet.corners import corner as corner_named
 from pamet.files import write_atomic
 from pamet.measure import Bench, Timing
 
-PS = 1e-12
-
-
 class ValidateError(RuntimeError):
     pass
 
