@@ -1,3 +1,4 @@
+import math
 from types import SimpleNamespace
 
 import pytest
@@ -180,3 +181,28 @@ def test_a_longer_lead_is_given_just_where_the_standard_one_fails(corner_name, c
     with pytest.raises(MeasureError, match="runs into the preset edge"):
         measure.skew_deck(bench, timing, "rise", [(-past, True)])
     measure.skew_deck(bench, timing, "rise", [(-past, True)], lead=metastable.lead_if_needed(bench, timing, past))
+
+
+def sweep_runs(s0, wrong):
+    """Runs on both sides of s0, each deciding its own side, except those at the offsets in wrong."""
+    def run(skew):
+        side = "new" if skew > s0 else "old"
+        if abs(abs(skew - s0) / wrong - 1) < 1e-3:
+            side = "old" if side == "new" else "new"
+        return SkewRun(skew, side, 1.7, 500 * PS + 70 * PS * math.log(1e-12 / abs(skew - s0)), 600 * PS)
+    return run
+
+
+def test_a_wrong_side_run_below_the_first_offset_marks_the_noise_floor():
+    s0, offsets = 76 * PS, [10.0 ** -k for k in range(11, 19)]
+    sweep, new, old, _, floors = metastable._sweep(sweep_runs(s0, 1e-16), Balance(s0, s0, s0, 20), offsets, "test")
+    assert floors == {"new": 1e-16, "old": 1e-16}
+    assert max(run.skew - s0 for run in new) == pytest.approx(1e-11) and len(new) == len(old) == 5
+
+
+def test_a_wrong_side_run_at_the_first_offset_is_an_error():
+    from pamet.bisect import Unresolved
+
+    s0, offsets = 76 * PS, [10.0 ** -k for k in range(11, 19)]
+    with pytest.raises(Unresolved, match="on the new side of s0"):
+        metastable._sweep(sweep_runs(s0, 1e-11), Balance(s0, s0, s0, 20), offsets, "test")
