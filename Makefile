@@ -9,8 +9,10 @@ SAMPLE_CELLS := sky130_fd_sc_hd__dfxtp_1
 ANCHOR_CORNERS := ff_125C_1v10 ff_125C_1v20 ss_100C_1v40 tt_025C_1v80 ff_n40C_1v95 ss_100C_1v60
 PAIR_CORNERS := ss_100C_1v40 tt_025C_1v80
 CI_ANCHORS := ff_n40C_1v95 tt_100C_1v80 ss_n40C_1v76 ff_125C_1v20
+LOW_SUPPLY_CORNERS := ss_n40C_1v10 ss_n40C_1v20 tt_025C_1v10 tt_025C_1v20 ss_n40C_1v28 ss_n40C_1v35 ss_n40C_1v40 \
+    ss_n40C_1v60 ss_n40C_1v76
 
-.PHONY: venv netlists characterise sidecar anchors loops bench-surrogate validate-ci test check report
+.PHONY: venv netlists characterise sidecar anchors loops low-supply bench-surrogate validate-ci test check report
 
 venv: $(VENV)/installed
 
@@ -45,6 +47,21 @@ anchors: netlists
 
 loops: netlists
 	$(PY) -m pamet.cli loops $(SAMPLE_CELLS) --all
+
+# Flow run, not CI: the reference with its step and tolerance proofs at the corners where the default tolerances
+# could not measure it, and at the sample's corner beside them. A corner that fails leaves its reason in
+# build/low-supply/records and the rest go on. The settled rungs go into pamet/settings.toml.
+low-supply: netlists
+	total=$(words $(LOW_SUPPLY_CORNERS) $(SAMPLE_CORNER)); done=0; \
+	for corner in $(LOW_SUPPLY_CORNERS) $(SAMPLE_CORNER); do \
+	    $(PY) -m pamet.cli characterise --sidecar-only --out build/low-supply --corner $$corner \
+	        $(SAMPLE_CELLS) || true; \
+	    done=$$((done + 1)); echo "low-supply: $$done of $$total corners done"; \
+	done
+	$(PY) -m pamet.cli reference $(SAMPLE_CELLS) --corners $(LOW_SUPPLY_CORNERS) $(SAMPLE_CORNER) \
+	    --records build/low-supply/records \
+	    --name low-supply --title "The reference of sky130_fd_sc_hd__dfxtp_1 at the low-supply corners" \
+	    --settings pamet/settings.toml
 
 # a benchmark, not a test: the reference at every corner against the loops and the anchors
 bench-surrogate: loops

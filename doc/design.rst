@@ -21,17 +21,22 @@ then runs ``pamet characterise``, which does the following for each cell.
    violation_delay_degrade_pct.
 2. Find the trip point of the master loop and of the slave loop, and τ_loop and the memo's τr of each (see
    ``doc/method.rst``).
-3. Run, in one pool: the balance point, nominal delay, skew sweep and fit of each data edge at the chosen step and
-   at half of it, the same for the slave loop let go from an imbalance, a setup and a hold search at every point of the constraint grid, a clock-to-Q run at every point
-   of the delay grid, and a charge run for each input edge.
-4. Refuse the result if the step does not hold τ within 0.15% and Tw within 1% of the half-step run (the slave's
-   τ within 0.15%), or if a setup or hold search at the grid centre moves by more than 0.2 ps at half its step.
+3. Run, in one pool: the balance point, nominal delay, skew sweep and fit of each data edge at the loop's step
+   and tolerance and at half the step, the same for the slave loop let go from an imbalance, a setup and a hold
+   search at every point of the constraint grid, a clock-to-Q run at every point of the delay grid, and a charge
+   run for each input edge. Each fit's offsets are then run again at the next tighter tolerance.
+4. Settle each loop's step and tolerance on the ladder (``doc/method.rst``, "Numerical settings"): a setting
+   whose runs fail, or whose τ and Tw do not hold against the next tighter tolerance, gives way to that
+   tolerance, and a step that does not hold τ within 0.15% and Tw within 1% of half of it is halved. Each loop
+   starts where ``pamet/settings.toml`` says it settled at that corner in the last flow run. Refuse the result if
+   no setting serves, or if a setup or hold search at the grid centre moves by more than 0.2 ps at half its step.
 5. Leave out of the sidecar any data edge whose τ lies more than 5% from its loop's τ_loop.
 6. Write ``build/lib/CORNER/CELL.lib``, ``build/lib/CORNER/CELL.metastability.json`` and a record of the runs in
    ``build/records``.
 
 ``make sidecar`` remakes the sidecar alone from the netlists already extracted: the loop analysis and the metastable
-runs of both loops at the step alone, which ``make characterise`` proves at this corner, and no tables. The planted
+runs of both loops at the first setting whose runs succeed, with no proof, because ``make characterise`` proves
+that setting at this corner, and no tables. The planted
 faults rebuild with it. It leaves the Liberty file as it was and writes a record of its own runs, which ``make report`` marks as
 having no tables.
 
@@ -44,7 +49,8 @@ The τ and Tw bench
 
 signoff starts ``pamet tau-bench CELL`` once per corner with its own extracted netlist and model header. The bench
 reads the sidecar that ``make characterise`` wrote and makes fresh runs of each data edge with the sidecar's own
-settings.
+settings, its step and its rung of the tolerance ladder among them. A sidecar naming a tolerance that the ladder
+does not hold, or holding other values for it, fails the bench.
 
 The bench searches its own s0 on signoff's netlist from a bracket of the written s0 ± 0.5 ps, widened by doublings
 if it does not hold the balance, as characterisation does, and places the fit runs around that. A sidecar with a
@@ -64,7 +70,7 @@ wrong s0 therefore still gets a measured τ and Tw, which is how the ``master_le
        τ of each side by least squares on those runs alone
      - ``tau_EDGE``: at most 5
    * - ``EDGE_tw_error_pct``
-     - the same runs, with t_nom from its own doubling runs and the offset from one run at the written shallow end
+     - the same runs, with t_nom from its own doubling runs and the offset from one run at the written tie
      - ``tw_EDGE``: at most 5
 
 Two smaller benches sit beside it, each its own ``[[bench]]`` so that a fault on one bench's rows runs that bench
@@ -114,8 +120,11 @@ Files
      - writers, and readers for what they write, each file written whole or not at all
    * - ``pamet/tau_bench.py``
      - the τ and Tw bench and the slave bench that signoff runs on its own netlist
-   * - ``pamet/loops.py``, ``pamet/anchors.py``
-     - both loops at a list of corners and their table, and the anchor corners' table and plot of τ
+   * - ``pamet/loops.py``, ``pamet/anchors.py``, ``pamet/reference.py``
+     - both loops at a list of corners and their table, the anchor corners' table and plot of τ, and the
+       reference runs at a list of corners with their settings, proofs and floors
+   * - ``pamet/settings.toml``
+     - the tolerance rung each loop starts from at each corner, written by ``pamet reference --settings``
    * - ``pamet/surrogate.py``, ``pamet/validate.py``
      - the surrogate's classes and their cross-validation, and ``pamet validate`` with its histograms
    * - ``pamet/report.py``, ``pamet/cli.py``
@@ -146,7 +155,14 @@ and ``.spiceinit`` sets ``ngbehavior=hsa`` and ``num_threads=1``. Times and leve
 ``repr()`` of a Python float, so the skew keeps every digit down to the 1e-21 s bracket.
 
 Limits are counts: 60 steps or a 1e-21 s bracket for a balance search, 40 runs for a root search, 8 doublings for a
-nominal delay, 20 frequency iterations for τ_loop. There is no time-out.
+nominal delay, 20 frequency iterations for τ_loop, three rungs of tolerance in use and two halvings of the step on
+each. There is no time-out.
+
+CLK and D stay ideal voltage sources on every rung of the tolerance ladder. A Norton drive (a PWL current source
+across 1 Ω) was tried while the ladder still tightened chgtol to 1e-20 C, where a voltage source's branch current
+failed to converge at ss_n40C_1v44. With chgtol at its default the voltage source runs on every rung, and at the
+default rung the Norton drive itself moved deep t_res by about 0.018·τ at tt_025C_1v80, so it was dropped
+(finding W1 in ``doc/design_review.rst``).
 
 Rules for parts not built yet
 -----------------------------
@@ -174,7 +190,14 @@ Two targets run outside CI, on as many cores as the machine gives them, and thei
 the command and commit that made them.
 
 ``make loops`` runs ``pamet loops CELL --all``, the loop analysis of both loops at all 22 corners, and writes
-``reports/loops-dfxtp_1.md``. ``pamet slave-check CELL --corners ...`` runs the slave's release at both steps at a
+``reports/loops-dfxtp_1.md``.
+
+``make low-supply`` runs ``pamet characterise --sidecar-only --out build/low-supply`` at the nine corners where the
+default tolerances could not measure the reference, and at the sample's corner beside them, one corner after
+another, each printing its jobs done of their total and each loop's settings as they are settled. A corner that
+can't be measured leaves its reason in ``build/low-supply/records/CORNER/CELL.failed``. ``pamet reference`` then
+writes ``reports/low-supply-dfxtp_1.md`` and puts each measured corner's settled tolerances into
+``pamet/settings.toml``. ``pamet slave-check CELL --corners ...`` runs the slave's release at both steps at a
 few corners and writes ``reports/slave-dfxtp_1.md``.
 
 ``make anchors`` runs ``pamet characterise --sidecar-only --out build/anchors`` at each anchor corner (both data

@@ -365,6 +365,177 @@ simulation, and reproduced the six-anchor cross-validation exactly.
      - Made again by the final runs.
      - ``make validate-ci``.
 
+Sixth review
+------------
+
+The plan's own fourth review worked the tolerance proof, the fit's start and the Tw model through the low supplies.
+Its first row was measured before the review by running the reference at tt_025C_1v10 with four tolerance
+settings. The rows keep the plan's numbers (U0 to U7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+   * - U0
+     - At tt_025C_1v10 the default tolerances leave clean t_res only from 3e-13 to 3e-14 s with falling data, three
+       points where a fit needs four. reltol 1e-6 with vntol 1 nV, abstol 1 fA and chgtol 1e-20 C gives three
+       decades on the old side but fails at ss_n40C_1v44 with "timestep too small" on the data source's branch.
+     - high
+     - Fixed. Tolerances are settled per corner and loop on a ladder of four rungs and proven at the next rung
+       (``doc/method.rst``, "Numerical settings"). chgtol stays at its default, because at 1e-20 C and below the
+       step control failed on the data source's branch (ss_n40C_1v44) and on the supply's (tt_025C_1v80).
+     - ``make low-supply`` and ``reports/low-supply-dfxtp_1.md`` (settings, proofs and floors at nine corners),
+       ``tests/test_ladder.py`` (the climb).
+   * - U1
+     - A proof that compares fits over different ranges can't pass: at tt_025C_1v10 a four-point and a five-point
+       fit differ by 1.8% through the range alone, and the tightest setting has nothing above it.
+     - high
+     - Fixed. The proof runs the fit's own offsets and the two runs of its tie at the next rung, about that rung's
+       own balance point, and compares τ (0.15%), each Tw (1%) and each t_res (a hundredth of τ). The top rung is
+       run only for proofs.
+     - ``tests/test_ladder.py``: the same offsets are run, τ, each window and one t_res just inside and past their
+       bounds, the worst taken in both orders, the proof rung never in use.
+   * - U2
+     - Tw extrapolated with the predicted τ carries τ's error about six times at tt_025C_1v10.
+     - high
+     - Not built. Tw from the sampling gain, with the runs' own growth rate, comes with the issue that brings Tw at
+       every corner.
+     - ``review:U2`` in ``signoff/pending``.
+   * - U3
+     - The tie of Tw to t_nom was taken at the fit's first point; with falling data clock-to-Q less t_res drifts
+       0.14·τ per half decade, so a start moved by one point moves Tw by 15%.
+     - medium
+     - Fixed. The tie is clock-to-Q less t_res where clock-to-Q crosses t_nom + 5τ, interpolated in ln offset, or at
+       the deepest clean run where the sweep ends short of it; the sidecar's ``tie`` names which.
+     - ``tests/test_fit.py``: the start moved by one point holds Tw, and the first-point rule moves it by exp(−0.14);
+       the tie in the last clean interval and at the deepest clean run.
+   * - U4
+     - Low-supply anchors in CI with their proofs add about 78 CPU-minutes.
+     - medium
+     - Not built. The anchors move with the issue that runs the reference at every corner.
+     - ``review:U4`` in ``signoff/pending``.
+   * - U5
+     - The short-window runs at non-anchor corners had no proof, and the benchmark charged neither proofs nor the
+       slave's anchors.
+     - medium
+     - Not built. Comes with the short-window search and its proof at the next rung.
+     - ``review:U5`` in ``signoff/pending``.
+   * - U6
+     - Three anchors at 1.10 V lie on one line in supply and temperature.
+     - low
+     - Not built. The anchor rule in code comes with the anchors' move (finding V7).
+     - ``review:V7`` in ``signoff/pending``.
+   * - U7
+     - Reads a few τ_loop after the CLK crossing still see the clock edge, and the loop's metastable level is not
+       Vd = 0.
+     - high
+     - Not built. Comes with the short-window search.
+     - ``review:U7`` in ``signoff/pending``.
+
+Seventh review
+--------------
+
+One reviewer worked the tolerance ladder, the settled fit start and the tie at t_nom + 5τ through the first
+flow run of ``make low-supply`` while it ran, from its logs, the run cache and probe sweeps, with four comparison
+runs of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+   * - W1
+     - The Norton drive (a current source across 1 Ω, in the first flow run) was what failed the sample's default
+       proof. At tt_025C_1v80 with falling data at the default rung, voltage sources put s0 2.6e-15 s later and deep
+       t_res 0.018·τ lower than the Norton drive; at the fine rung the two agreed within 0.0006·τ. The drive's own
+       test compared only a clean capture, where they differ by under 10 ppm.
+     - high
+     - Fixed. CLK and D are voltage sources again on every rung. The Norton drive had come in for chgtol of 1e-20 C
+       and below, which the ladder no longer uses, and with chgtol at its default the voltage source runs on every
+       rung at ss_n40C_1v44.
+     - The sample's own tolerance proof in CI (``tests/test_dfxtp_metastability.py``) and
+       ``reports/low-supply-dfxtp_1.md``.
+   * - W2
+     - Gating every t_res at a hundredth of τ failed proofs on a single glitch: fine against finer at tt_025C_1v80,
+       falling data, moved τ 0.002% and Tw 0.3% with one point 0.04·τ off; the slave, with no Tw, failed on one point.
+     - high
+     - Fixed. τ and Tw gate as the plan says; the largest change of one t_res is written beside the proof.
+     - ``tests/test_ladder.py::test_one_resolution_time_off_is_reported_and_does_not_fail_a_proof_whose_tau_and_tw_hold``.
+   * - W3
+     - The ladder climbs onto the rung that failed the proof, also where that rung could not run.
+     - high
+     - Fixed for a rung that can't run: the proof is not made and the loop fails there, as the plan says. A rung
+       that runs and disagrees is still climbed onto, since its own fit then has to prove against the rung above.
+     - ``tests/test_ladder.py::test_a_proof_whose_next_rung_can_not_run_is_not_made_and_the_loop_stops``.
+   * - W4
+     - The start could move into the floor: at ss_n40C_1v28 (falling data, old side) the runs below 1e-15 s
+       saturate with slopes near half the deep slope that agree among themselves, and the fit gave τ of
+       0.71·τ_loop with no error.
+     - high
+     - Fixed. The start may move only above the side's floor, its first slope that is not positive or falls more
+       than 20% below the one above.
+     - ``tests/test_fit.py::test_a_start_never_moves_below_the_floor`` and the overshooting case that must still fit.
+   * - W5
+     - At ss_n40C_1v60 with falling data Tw moved 7.9% from default to fine and 6.3% from fine to finer in the
+       first flow run, so the ladder may not prove it.
+     - high
+     - Measured, not fixed: the outcome at that corner is in the report and, where it fails, in ``signoff/pending``
+       with its cause.
+     - ``reports/low-supply-dfxtp_1.md``.
+   * - W6
+     - Runs without a proof (``make sidecar``, validate's reference) started at the default rung, which the full
+       run had rejected at the sample's corner.
+     - high
+     - Fixed for every proven corner: ``pamet reference --settings`` writes each proven corner's rungs into
+       ``pamet/settings.toml``, and every run starts there; a record whose proofs did not all hold is not taken.
+       A corner with no entry still starts at the default.
+     - ``tests/test_reference.py::test_settings_take_no_corner_whose_proofs_are_missing_or_failed``,
+       ``tests/test_dfxtp_metastability.py`` (the sample's sidecar is at the rung its settings give).
+   * - W7
+     - The tolerance proof ran before the step was judged, and a climb reset the step to τ_loop/40.
+     - medium
+     - Fixed. The step is judged first, the tolerance proof runs only at a step that holds, and a climb keeps the
+       step.
+     - ``tests/test_ladder.py::test_the_tolerance_proof_runs_only_at_a_step_that_holds`` and the climb after two
+       halvings.
+   * - W8
+     - A fit more than 5% from τ_loop counts as a setting that succeeded.
+     - medium
+     - Not changed. Climbing until τ agrees with τ_loop would pull the reference towards the surrogate's own
+       feature; such an edge is left out of the sidecar and listed, as before.
+     - ``tests/test_characterise.py`` (an edge just past 5% is left out).
+   * - W9
+     - CI grows by about 19 minutes on two cores if the sample's corner climbs to finer.
+     - medium
+     - Measured on two cores with the sample at the rung it settles on.
+     - ``reports/ci-budget.md``.
+   * - W10
+     - The sidecar reader and the bench accept the proof rung as a setting, a proof against another rung, and
+       proof figures past their bounds.
+     - low
+     - Fixed in the reader, which the bench reads through.
+     - ``tests/test_sidecar.py`` (each of these garbled).
+   * - W11
+     - An unresolved run just below the fit was written as no floor.
+     - low
+     - Fixed.
+     - ``tests/test_ladder.py::test_an_unresolved_run_just_below_the_fit_is_the_floor``.
+   * - W12
+     - Where the tie falls back to the deepest clean run, Tw depends on where the floor lies (about 15% a point
+       with falling data), and the proof, which keeps the looser rung's tie place, can't see it.
+     - low
+     - Not fixed; no sweep of the flow fell back. The sidecar names the fallback in ``tie``.
+     - ``review:W12`` in ``signoff/pending``.
+
 Found while building
 --------------------
 

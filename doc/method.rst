@@ -31,11 +31,14 @@ master's, nets ``a_634_159`` (follows D) and ``a_466_413`` of the extracted netl
    * - t_nom
      - Clock-to-Q at the first skew s0 + 10·τ_loop·2^k at which a further doubling moves it by less than 0.1%.
    * - τ, Tw
-     - τ is fitted on t_res of both sides as t_res = t0 + τ·ln(1/abs(s − s0)), over the offsets from the first
-       whose clock-to-Q lies 2τ or more above t_nom down to the first run that shows numerical noise. τ of the
-       edge is the mean of the two sides, and their difference is written beside it. Clock-to-Q less t_res, taken
-       once at the shallowest offset of the fit on the new side, shifts each side's line onto t_nom, which gives
-       Tw_new and Tw_old of t_nom + τ·ln(Tw_side/abs(s − s0)). Tw = Tw_new + Tw_old, referenced to t_nom.
+     - τ is fitted on t_res of both sides as t_res = t0 + τ·ln(1/abs(s − s0)). Each side's fit starts at the
+       first offset whose clock-to-Q lies 2τ or more above t_nom and whose slope to the next offset lies within
+       5% of the median slope below it, and runs down to the first run that shows numerical noise. τ of the edge
+       is the mean of the two sides, and their difference is written beside it. Clock-to-Q less t_res, taken
+       once on the new side where clock-to-Q crosses t_nom + 5τ (interpolated in ln offset between the two runs
+       around that level, or at the deepest clean run where the sweep ends short of it), shifts each side's line
+       onto t_nom, which gives Tw_new and Tw_old of t_nom + τ·ln(Tw_side/abs(s − s0)). Tw = Tw_new + Tw_old,
+       referenced to t_nom. The sidecar's ``tie`` says which of the two places the tie came from.
    * - clock-to-Q slope
      - The slope of clock-to-Q against ln(1/abs(s − s0)) over the new side's fit points. It is a second look at
        τ, written beside it, and must agree with τ within 5%.
@@ -63,8 +66,9 @@ Metastable runs
 Each run starts with CLK low and D at the old value. A first CLK rise stores the old value in both latches, CLK
 falls and the master follows D again, then D moves to the new value and CLK rises a second time. All slews use the
 corner's normalised driver waveform, at the centre of the constraint grid (500 ps on CLK and D at tt_025C_1v80),
-with the smallest load of the delay grid on Q. The maximum step is τ_loop/40, reltol is 1e-4, and vntol and abstol
-keep their defaults.
+with the smallest load of the delay grid on Q. The maximum step starts at τ_loop/40 and the solver tolerances at
+ngspice's defaults, unless ``pamet/settings.toml`` starts the corner higher; both are settled per corner and loop
+as the next section describes.
 
 The balance search starts from a bracket of ±(half of both edges plus 10·τ_loop) and changes nothing but the data
 source's breakpoints between runs. It closes the bracket to 1e-21 s. Once two runs on one side have a t_res, the law
@@ -73,16 +77,97 @@ distance past that estimate, so that it lands on the other side and both ends of
 point does not fall inside the bracket, the step halves it. A jump that does not halve the bracket is followed by
 a halving, and after four such misses the search only halves, so a τ_loop far from the loop's own τ costs at most
 four steps more than halving (42 steps from ±1.14 ns). On dfxtp_1 at tt_025C_1v80 it takes 22 to 29 steps. The sweep then takes 16 runs on each side of s0, at offsets 10^−11 s to
-10^−18.5 s in half decades. The fit uses the points from 2τ above t_nom down to the first run whose slope against
-ln(1/Δ) leaves the running median of the slopes so far by more than 20%, which marks numerical noise. A run below
-the first offset that decides for the other side marks the noise floor of that side, which goes no deeper. The
-floor is recorded; at our low supplies it lies far higher than at tt_025C_1v80, where the whole sweep is clean.
+10^−18.5 s in half decades. The fit uses the points from its start (see the τ, Tw row above) down to the first run
+whose slope against ln(1/Δ) leaves the running median of the slopes so far by more than 20%, which marks numerical
+noise. A run below the first offset that decides for the other side marks the noise floor of that side, which goes
+no deeper.
 
-The step is proven by repeating both edges at τ_loop/80. τ must hold within 0.15% and Tw within 1%, because Tw is
+The start may move down only above the side's floor, the first point whose slope is not positive or falls more
+than 20% below the slope above it, because runs in the floor can agree among themselves: at ss_n40C_1v28 the old
+side's slopes below 1e-15 s lay near half the deep slope and within 5% of each other. The fit's start waits for
+the slope to settle because at low supply the 2τ rule alone starts in the large-signal regime. At tt_025C_1v10 t_nom is about 1.7 ns against τ of about 12 ns, so clock-to-Q is 2τ above t_nom already at
+1e-12 s, where the slope per half decade is 11.8 ns against about 13.8 ns deeper down. Points there pull τ low, and
+the noise cut, whose median starts from them, ends the range early. The tie is taken at a fixed level for a like
+reason: with falling data clock-to-Q less t_res drifts by 0.14·τ per half decade of offset, so a tie at the fit's
+first point moved Tw by 15% whenever the start moved by one point.
+
+Numerical settings
+------------------
+
+The step and the solver tolerances are numerical settings of each corner and loop, and each is proven against a
+tighter one before anything is written.
+
+The step is proven by repeating both edges at half of it. τ must hold within 0.15% and Tw within 1%, because Tw is
 extrapolated about 7τ back from the centre of the fit. Where a loop's step does not hold, that loop is run again at
 half the step and proven against a quarter, and once more at a quarter against an eighth; the runs at the old half
-step come from the cache. The step used is written in the sidecar. A sidecar-only run at a corner whose step a
-full run has proven (``make sidecar``, and the reference runs of ``make bench-surrogate``) runs at the step alone.
+step come from the cache.
+
+The tolerances come from a ladder of four rungs. Each rung above the default tightens reltol by a decade, and the
+first of them also brings vntol to 1 nV and abstol to 1 fA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rung
+     - reltol
+     - vntol (V)
+     - abstol (A)
+     - chgtol (C)
+   * - default
+     - 1e-4
+     - 1e-6
+     - 1e-12
+     - 1e-14
+   * - fine
+     - 1e-5
+     - 1e-9
+     - 1e-15
+     - 1e-14
+   * - finer
+     - 1e-6
+     - 1e-9
+     - 1e-15
+     - 1e-14
+   * - proof
+     - 1e-7
+     - 1e-10
+     - 1e-16
+     - 1e-14
+
+The absolute tolerances matter most at our lowest supplies, where the loop's currents near balance are
+picoamperes. At ss_n40C_1v10 the master loop's transconductances are 1.0 and 5.5 nS (``pamet loops``), so the
+default abstol of 1 pA is the current of 0.2 to 1 mV of imbalance, and decisions near s0 are no longer monotonic
+in the skew. chgtol keeps
+its default on every rung, because at 1e-20 C the step control of a run at tt_025C_1v80 rejected steps until
+"timestep too small" on the supply's branch.
+
+A setting is proven as the step is, but on the same offsets. The fit's own offsets on both sides, and the two runs
+of its tie, are run again at the next rung, about that rung's own balance point and with its own t_nom. τ over
+those offsets must hold 0.15%, and each of Tw, Tw_new and Tw_old 1% (the slave has no Tw, so τ alone). Each t_res
+is compared with its pair as well, and the largest change, in units of τ, is written beside the proof; it does not
+gate, because a single glitch of one rung (0.04·τ at one offset at tt_025C_1v80, with τ holding 0.002% and Tw
+0.3%) would otherwise fail a proof whose fit agrees. Comparing two fits over different ranges would judge the
+ranges and not the tolerance: at tt_025C_1v10 a four-point and a five-point fit differ by 1.8% through the range
+alone.
+
+Each loop starts at the rung that ``pamet/settings.toml`` gives for the corner, or at the default, and at
+τ_loop/40. Each round runs both data edges at the setting and at half its step:
+
+1. A setting whose runs fail, whose search can't close or whose fit has fewer than four clean points gives way to
+   the next rung at the same step.
+2. A step that does not hold against half of it is halved, up to twice in all, and after that the rung climbs
+   instead.
+3. At a step that holds, the tolerance proof runs. A proof that does not hold gives way to the next rung, whose own
+   fit is then proven against the rung above it. A next rung that can't run (ngspice stops, as with "timestep too
+   small") leaves the proof not made, and the loop fails there.
+
+The proof rung is never a setting in use, so a loop that can't be proven at ``finer`` fails, and the corner is
+written nowhere. The record keeps every setting tried and why it gave way, and the sidecar keeps the setting
+used, both proofs of each edge and the floor of each side: the sweep offset just below the fit where the runs stop
+being clean.
+
+A sidecar-only run at a corner whose settings a full run has proven (``make sidecar``, and the reference runs of
+``make bench-surrogate``) runs with no proof, at the first setting whose runs and fits succeed.
 
 Each edge's τ must lie within 5% of τ_loop. An edge that misses is left out of the sidecar, which names it under
 ``left_out`` with its error, and out of the Liberty comment, and it stands in ``signoff/pending``.

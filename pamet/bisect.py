@@ -98,6 +98,36 @@ def balance(decide: Callable[[float], object], s_old: float, s_new: float, max_s
     return Balance(0.5 * (s_old + s_new), s_old, s_new, steps, runs)
 
 
+def widen(decide: Callable[[float], object], centre: float, half: float, limit: float,
+          unit: str = "s") -> tuple[float, float]:
+    """A bracket about centre whose ends decide old and new: centre ± half first, then moved outwards by
+    doublings on the side that does not hold, while its ends stay within limit of centre.
+
+    decide gives the decision, or a run with one. A run that stays unresolved stops the search.
+    """
+    def decision(skew: float) -> str:
+        result = decide(skew)
+        found = result if isinstance(result, str) else result.decision
+        if found == "unresolved":
+            raise Unresolved(f"{skew!r} {unit} stayed unresolved while the bracket was widened", [skew])
+        return found
+
+    s_old, s_new = centre - half, centre + half
+    old_end, new_end = decision(s_old), decision(s_new)
+    width = half
+    while not (old_end == "old" and new_end == "new"):
+        width *= 2
+        if width > limit:
+            raise Unresolved(f"no bracket within {limit!r} {unit} of {centre!r} {unit}", [])
+        if old_end == "new":
+            s_old, s_new, new_end = centre - width, s_old, old_end
+            old_end = decision(s_old)
+        else:
+            s_old, s_new, old_end = s_new, centre + width, new_end
+            new_end = decision(s_new)
+    return s_old, s_new
+
+
 def _jump(timed: dict, s_old: float, s_new: float, tau: float) -> float | None:
     """The next trial, or None where no estimate lies inside the bracket."""
     low, high = min(s_old, s_new), max(s_old, s_new)

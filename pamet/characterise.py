@@ -3,7 +3,10 @@
 from __future__ import annotations
 
 import json
-from dataclasses import asdict, dataclass
+import sys
+import tomllib
+from dataclasses import asdict, dataclass, field
+from importlib import resources
 from pathlib import Path
 
 from pamet import constraints, fit, kit, liberty, loop, nldm, report, sidecar, sim
@@ -11,8 +14,10 @@ from pamet.bisect import Unresolved
 from pamet.cellmodel import Arc, CellModel, Pin
 from pamet.corners import corner as corner_named
 from pamet.files import write_atomic
-from pamet.measure import DECISION_FRACTION, RELTOL, Bench, MeasureError, Timing
-from pamet.metastable import EdgeResult, SlaveResult, characterise_edge, characterise_slave
+from pamet.measure import DECISION_FRACTION, LADDER, Bench, MeasureError, Timing
+from pamet.metastable import (EdgeResult, Proof, SlaveResult, characterise_edge, characterise_slave, edge_floors,
+                              prove_edge, prove_slave, slave_floors)
+from pamet.ngspice import SimError
 from pamet.tables import Table
 
 STEP_FRACTION = 1 / 40
@@ -39,16 +44,21 @@ class Context:
 
 def slave_timing(timing: Timing, slave: loop.LoopPoint, fraction: float) -> Timing:
     """The slave's runs: its own τ_loop sets the step and the window, with the master's load on Q."""
-    return Timing(slave.tau_loop, timing.clock_slew_ns, timing.data_slew_ns, timing.load_pf, fraction)
+    return Timing(slave.tau_loop, timing.clock_slew_ns, timing.data_slew_ns, timing.load_pf, fraction, timing.tolerance)
 
 
 def describe(job: tuple) -> str:
     """A job in the words of an error message."""
     kind = job[0]
     if kind in ("edge", "slave"):
-        return f"{'master' if kind == 'edge' else 'slave'} loop, data {job[1]}, step τ_loop·{job[2]:g}"
+        return (f"{'master' if kind == 'edge' else 'slave'} loop, data {job[1]}, step τ_loop·{job[2]:g}, "
+                f"{LADDER[job[3]].name} tolerance")
+    if kind in ("edge-proof", "slave-proof"):
+        return (f"{'master' if kind == 'edge-proof' else 'slave'} loop, data {job[1]}, step τ_loop·{job[2]:g}, "
+                f"{LADDER[job[3]].name} tolerance proven at {LADDER[job[3] + 1].name}")
     if kind == "pair":
-        return f"master loop, data {job[1]}, CLK slew {job[2]:g} ns, D slew {job[3]:g} ns"
+        return (f"master loop, data {job[1]}, CLK slew {job[2]:g} ns, D slew {job[3]:g} ns, step τ_loop·{job[4]:g}, "
+                f"{LADDER[job[5]].name} tolerance")
     if kind in ("setup", "hold"):
         return f"{kind}, data {job[1]}, CLK slew {job[2]:g} ns, D slew {job[3]:g} ns"
     if kind == "nldm":
@@ -58,13 +68,26 @@ def describe(job: tuple) -> str:
     return f"job {job!r}"
 
 
+@dataclass(frozen=True)
+class Failed:
+    """A metastable job whose runs or fit failed at its setting, kept so that the ladder can climb."""
+
+    reason: str
+    ran: bool = True
+
+    @classmethod
+    def of(cls, error: Exception) -> "Failed":
+        # a run that ngspice could not finish is a setting that can't run; the others ran and decided
+        return cls(f"{type(error).__name__}: {error}", not isinstance(error, SimError))
+
+
 def _job(item):
     """One job in a pool worker. Whatever fails comes back as an error that pickles and names the cell, corner and job."""
-    context, job = item
+    context, job, payload = item if len(item) == 3 else (*item, None)
     where = f"{context.bench.cell} at {context.bench.corner.name}, {describe(job)}"
     runs, seconds = sim.spent()
     try:
-        value = _run_job(context, job)
+        value = _run_job(context, job, payload)
         after = sim.spent()
         return value, after[0] - runs, after[1] - seconds
     except Unresolved as error:
@@ -73,26 +96,42 @@ def _job(item):
         raise CharacteriseError(f"{where}: {type(error).__name__}: {error}") from None
 
 
-def _run_job(context: Context, job: tuple):
+def _timing(base: Timing, fraction: float, rung: int) -> Timing:
+    return Timing(base.tau_loop, base.clock_slew_ns, base.data_slew_ns, base.load_pf, fraction, LADDER[rung])
+
+
+# a run that fails, a search that can't close or a fit short of points is a failed setting, never a value
+SETTING_FAILURES = (Unresolved, MeasureError, fit.FitError, SimError)
+
+
+def _run_job(context: Context, job: tuple, payload=None):
     kind = job[0]
-    if kind == "edge":
-        _, edge, fraction = job
-        timing = Timing(context.timing.tau_loop, context.timing.clock_slew_ns, context.timing.data_slew_ns,
-                        context.timing.load_pf, fraction)
-        return characterise_edge(context.bench, timing, edge)
+    if kind in ("edge", "slave"):
+        _, edge, fraction, rung = job
+        timing = _timing(context.timing, fraction, rung)
+        try:
+            if kind == "edge":
+                return characterise_edge(context.bench, timing, edge)
+            return characterise_slave(context.bench, slave_timing(timing, context.slave, fraction), edge,
+                                      context.slave.trip, context.slave.complement)
+        except SETTING_FAILURES as error:
+            return Failed.of(error)
+    if kind in ("edge-proof", "slave-proof"):
+        try:
+            if kind == "edge-proof":
+                return prove_edge(context.bench, payload)
+            return prove_slave(context.bench, payload, context.slave.trip, context.slave.complement)
+        except SETTING_FAILURES as error:
+            return Failed.of(error)
     if kind == "pair":
         # a slew pair that can't be measured is kept with its reason, and the corner's other figures still stand
-        _, edge, clock_slew, data_slew = job
+        _, edge, clock_slew, data_slew, fraction, rung = job
         base = context.timing
         try:
             return characterise_edge(context.bench, Timing(base.tau_loop, clock_slew, data_slew, base.load_pf,
-                                                           STEP_FRACTION), edge)
-        except (Unresolved, MeasureError, fit.FitError) as error:
+                                                           fraction, LADDER[rung]), edge)
+        except SETTING_FAILURES as error:
             return f"{type(error).__name__}: {error}"
-    if kind == "slave":
-        _, edge, fraction = job
-        return characterise_slave(context.bench, slave_timing(context.timing, context.slave, fraction), edge,
-                                  context.slave.trip, context.slave.complement)
     if kind in ("setup", "hold"):
         _, edge, clock_slew, data_slew, fraction = job
         return constraints.search(context.bench, context.timing, kind, edge, clock_slew, data_slew, context.degrade_pct,
@@ -131,6 +170,183 @@ def slew_pairs(clock_slews: tuple[float, ...], data_slews: tuple[float, ...]) ->
     return [(low_clock, low_data), (high_clock, high_data), (low_clock, high_data), (high_clock, low_data)]
 
 
+LOOP_NAMES = {"edge": "master", "slave": "slave"}
+TOP_RUNG = len(LADDER) - 2
+
+
+@dataclass
+class Ladder:
+    """Where one loop stands on the step and tolerance ladder, and how it got there."""
+
+    fraction: float = STEP_FRACTION
+    rung: int = 0
+    halvings: int = 0
+    done: bool = False
+    failure: str | None = None
+    history: list = field(default_factory=list)
+    label: str = ""
+
+    def note(self, outcome: str) -> None:
+        self.history.append({"step_fraction": self.fraction, "tolerance": LADDER[self.rung].name, "outcome": outcome})
+        if self.label:
+            print(f"{self.label}: {LADDER[self.rung].name} tolerance at τ_loop/{1 / self.fraction:.0f}: {outcome}",
+                  file=sys.stderr, flush=True)
+
+    def climb(self, reason: str) -> None:
+        """The next tighter tolerance at the same step; past the top rung in use the loop has failed."""
+        self.note(reason)
+        if self.rung == TOP_RUNG:
+            self.fail()
+            return
+        self.rung += 1
+
+    def halve(self, reason: str) -> None:
+        """Half the step, up to twice in all; after that the tolerance climbs instead."""
+        if self.halvings == MAX_STEP_HALVINGS:
+            self.climb(reason)
+            return
+        self.note(reason)
+        self.fraction /= 2
+        self.halvings += 1
+
+    def fail(self, reason: str | None = None) -> None:
+        if reason is not None:
+            self.note(reason)
+        self.failure = " / ".join(f"{entry['tolerance']} at τ_loop·{entry['step_fraction']:g}: {entry['outcome']}"
+                                  for entry in self.history)
+
+
+@dataclass
+class Settled:
+    results: dict
+    cost: list
+    ladders: dict[str, Ladder]
+
+
+SETTINGS = "settings.toml"
+
+
+def starting_rungs(corner_name: str, table: dict | None = None) -> dict[str, int]:
+    """Where each loop's ladder starts at a corner: the rung the last flow run settled on, or the default."""
+    if table is None:
+        table = tomllib.loads(resources.files("pamet").joinpath(SETTINGS).read_text())
+    names = [rung.name for rung in LADDER[:TOP_RUNG + 1]]
+    starts = {}
+    for kind, loop_name in LOOP_NAMES.items():
+        name = table.get(corner_name, {}).get(loop_name, LADDER[0].name)
+        if name not in names:
+            raise CharacteriseError(f"pamet/{SETTINGS}: {corner_name} {loop_name} starts at {name!r}, which is not "
+                                    f"a rung in use ({', '.join(names)})")
+        starts[kind] = names.index(name)
+    return starts
+
+
+def settle(context: Context, proofs: bool, jobs: int | None, tables: list, progress: str,
+           starts: dict[str, int] | None = None) -> Settled:
+    """Both loops' metastable runs on the ladder of steps and tolerances, with the tables run beside the first round.
+
+    Each loop starts at its rung of starts (the default where none is given). Each round runs both data edges at
+    the loop's setting and at half its step. A setting whose runs or fits fail gives way to the next tighter
+    tolerance at the same step. A step that does not hold against half of it is halved, up to twice in all, and
+    then the tolerance climbs instead. At a step that holds, the setting's fit is proven at the next tighter
+    tolerance: a proof that does not hold gives way to that tolerance, and one whose runs can't be made stops the
+    loop. Without proofs the setting is the first whose runs and fits succeed.
+    """
+    starts = starts or {}
+    ladders = {kind: Ladder(rung=starts.get(kind, 0), label=f"{progress}, {name} loop")
+               for kind, name in LOOP_NAMES.items()}
+    results: dict = {}
+    cost: list = []
+
+    def run(work: list, payloads: dict, label: str) -> None:
+        fresh = [job for job in work if job not in results]
+        done = sim.pmap(_job, [(context, job, payloads.get(job)) for job in fresh], jobs, label)
+        results.update({job: value for job, (value, _, _) in zip(fresh, done)})
+        cost.extend({"job": describe(job), "runs": runs, "seconds": seconds}
+                    for job, (_, runs, seconds) in zip(fresh, done))
+
+    rounds = 0
+    extra = list(tables)
+    while pending := [kind for kind, ladder in ladders.items() if not ladder.done and ladder.failure is None]:
+        rounds += 1
+        work = []
+        for kind in pending:
+            ladder = ladders[kind]
+            fractions = (ladder.fraction, ladder.fraction / 2) if proofs else (ladder.fraction,)
+            work += [(kind, edge, fraction, ladder.rung) for fraction in fractions for edge in EDGES]
+        run(work + extra, {}, f"{progress}, round {rounds}")
+        extra = []
+
+        # the step first, at the setting's own tolerance, and the tolerance proof only at a step that holds
+        proof_work, payloads = [], {}
+        for kind in pending:
+            ladder = ladders[kind]
+            main = {edge: results[(kind, edge, ladder.fraction, ladder.rung)] for edge in EDGES}
+            failed = [f"data {edge}: {result.reason}" for edge, result in main.items() if isinstance(result, Failed)]
+            if failed:
+                ladder.climb("; ".join(failed))
+                continue
+            if not proofs:
+                ladder.note("runs and fits succeed; not proven")
+                ladder.done = True
+                continue
+            halves = {edge: results[(kind, edge, ladder.fraction / 2, ladder.rung)] for edge in EDGES}
+            failed = [f"data {edge}: {half.reason}" for edge, half in halves.items() if isinstance(half, Failed)]
+            if failed:
+                ladder.halve("the run at half the step failed: " + "; ".join(failed))
+                continue
+            rows = _convergence(main, halves) if kind == "edge" else slave_steps_hold(main, halves)
+            if not all(row["holds"] for row in rows):
+                ladder.halve(f"the step does not hold against half of it: {_step_words(rows)}")
+                continue
+            for edge in EDGES:
+                job = (f"{kind}-proof", edge, ladder.fraction, ladder.rung)
+                proof_work.append(job)
+                payloads[job] = main[edge]
+        if proof_work:
+            run(proof_work, payloads, f"{progress}, round {rounds}, tolerance proofs")
+
+        # A next rung that can't run leaves the proof not made, and the loop stops there; one that runs and does
+        # not agree gives way to it.
+        for kind in {job[0].removesuffix("-proof") for job in proof_work}:
+            ladder = ladders[kind]
+            proven = {edge: results[(f"{kind}-proof", edge, ladder.fraction, ladder.rung)] for edge in EDGES}
+            unmade = [f"data {edge}: {proof.reason}" for edge, proof in proven.items()
+                      if isinstance(proof, Failed) and not proof.ran]
+            if unmade:
+                ladder.fail(f"the proof at {LADDER[ladder.rung + 1].name} was not made: " + "; ".join(unmade))
+                continue
+            weak = [f"data {edge}: {_proof_words(proof)}" for edge, proof in proven.items()
+                    if isinstance(proof, Failed) or not proof.holds]
+            if weak:
+                ladder.climb("the tolerance proof does not hold: " + "; ".join(weak))
+                continue
+            ladder.note("proven: " + "; ".join(f"data {edge}: {_proof_words(proof)}" for edge, proof in proven.items()))
+            ladder.done = True
+    return Settled(results, cost, ladders)
+
+
+def _proof_words(proof) -> str:
+    if isinstance(proof, Failed):
+        return proof.reason
+    if proof.failure:
+        return proof.failure
+    words = f"τ {100 * proof.tau_change:.3g}%, worst t_res {proof.point_change:.3g}·τ"
+    if proof.tw_change is not None:
+        words += f", Tw {100 * proof.tw_change:.3g}%"
+    return words
+
+
+def _step_words(rows: list[dict]) -> str:
+    words = []
+    for row in rows:
+        text = f"data {row['edge']}: τ {100 * row['tau_change']:.3g}%"
+        if row.get("tw_change") is not None:
+            text += f", Tw {100 * row['tw_change']:.3g}%"
+        words.append(text)
+    return "; ".join(words)
+
+
 def characterise(cell: str, corner_name: str, generator: str, jobs: int | None = None,
                  sidecar_only: bool = False, pairs: bool = False, step_proof: bool = True) -> Outcome:
     """Every table and the sidecar, or with sidecar_only the loop analysis and the metastable runs alone.
@@ -165,46 +381,38 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
     # the constraint step is proven at the grid centre only
     centre = (timing.clock_slew_ns, timing.data_slew_ns)
     constraint_steps = (constraints.STEP_FRACTION, constraints.STEP_FRACTION / 2)
-    fractions = (STEP_FRACTION, STEP_FRACTION / 2) if step_proof else (STEP_FRACTION,)
-    work = [(kind, edge, fraction) for kind in ("edge", "slave") for fraction in fractions for edge in EDGES]
-    if pairs:
-        work += [("pair", edge, c, d) for c, d in slew_pairs(setup.index_1, setup.index_2) for edge in EDGES]
+    tables = []
     if not sidecar_only:
-        work += [(kind, edge, c, d, constraint_steps[0]) for kind in ("setup", "hold") for edge in EDGES
-                 for c in setup.index_1 for d in setup.index_2]
-        work += [(kind, edge, *centre, constraint_steps[1]) for kind in ("setup", "hold") for edge in EDGES]
-        work += [("nldm", c, load) for c in delay.index_1 for load in delay.index_2]
-        work += [("pincap", pin, rising) for pin in (info["clock"], info["data"]) for rising in (True, False)]
-    done = sim.pmap(_job, [(context, job) for job in work], jobs)
-    results = {job: value for job, (value, _, _) in zip(work, done)}
-    cost = [{"job": describe(job), "runs": runs, "seconds": seconds} for job, (_, runs, seconds) in zip(work, done)]
+        tables += [(kind, edge, c, d, constraint_steps[0]) for kind in ("setup", "hold") for edge in EDGES
+                   for c in setup.index_1 for d in setup.index_2]
+        tables += [(kind, edge, *centre, constraint_steps[1]) for kind in ("setup", "hold") for edge in EDGES]
+        tables += [("nldm", c, load) for c in delay.index_1 for load in delay.index_2]
+        tables += [("pincap", pin, rising) for pin in (info["clock"], info["data"]) for rising in (True, False)]
+    progress = f"{cell} at {corner_name}"
+    settled = settle(context, step_proof, jobs, tables, progress, starting_rungs(corner_name))
+    results, cost, ladders = settled.results, settled.cost, settled.ladders
+    failing = [f"{LOOP_NAMES[kind]} loop: {ladder.failure}" for kind, ladder in ladders.items() if ladder.failure]
+    if failing:
+        raise CharacteriseError(f"{cell} at {corner_name}: no setting of the ladder serves: " + "; ".join(failing))
 
-    # A loop whose step does not hold against half of it is run again at half the step, up to twice; the runs at
-    # the old half step come back from the cache.
-    fraction = {"edge": STEP_FRACTION, "slave": STEP_FRACTION}
-    for halving in range(MAX_STEP_HALVINGS + 1):
-        edges = {edge: results[("edge", edge, fraction["edge"])] for edge in EDGES}
-        convergence = _convergence(edges, {edge: results.get(("edge", edge, fraction["edge"] / 2)) for edge in EDGES})
-        slaves = {edge: results[("slave", edge, fraction["slave"])] for edge in EDGES}
-        slave_convergence = slave_steps_hold(slaves, {edge: results.get(("slave", edge, fraction["slave"] / 2))
-                                                      for edge in EDGES})
-        failing = [kind for kind, rows in (("edge", convergence), ("slave", slave_convergence))
-                   if not all(row["holds"] in (True, None) for row in rows)]
-        if not failing or halving == MAX_STEP_HALVINGS:
-            break
-        for kind in failing:
-            fraction[kind] /= 2
-        again = [(kind, edge, fraction[kind] * factor) for kind in failing for factor in (1, 0.5) for edge in EDGES]
-        more = sim.pmap(_job, [(context, job) for job in again], jobs)
-        results.update({job: value for job, (value, _, _) in zip(again, more)})
-        cost += [{"job": describe(job), "runs": runs, "seconds": seconds} for job, (_, runs, seconds) in zip(again, more)]
-    if "edge" in failing:
-        raise CharacteriseError(f"{cell} at {corner_name}: the step does not hold τ and Tw against half of it, down to "
-                                f"τ_loop·{fraction['edge']:g}: {convergence}")
-    if "slave" in failing:
-        raise CharacteriseError(f"{cell} at {corner_name}: the step does not hold the slave loop's τ against half of it, "
-                                f"down to τ_loop·{fraction['slave']:g}: {slave_convergence}")
-    timing = Timing(timing.tau_loop, timing.clock_slew_ns, timing.data_slew_ns, timing.load_pf, fraction["edge"])
+    master_ladder, slave_ladder = ladders["edge"], ladders["slave"]
+    edges = {edge: results[("edge", edge, master_ladder.fraction, master_ladder.rung)] for edge in EDGES}
+    slaves = {edge: results[("slave", edge, slave_ladder.fraction, slave_ladder.rung)] for edge in EDGES}
+    convergence = _convergence(edges, {edge: results.get(("edge", edge, master_ladder.fraction / 2, master_ladder.rung))
+                                       for edge in EDGES})
+    slave_convergence = slave_steps_hold(slaves, {edge: results.get(("slave", edge, slave_ladder.fraction / 2,
+                                                                     slave_ladder.rung)) for edge in EDGES})
+    proofs = {kind: {edge: results.get((f"{kind}-proof", edge, ladder.fraction, ladder.rung)) for edge in EDGES}
+              for kind, ladder in ladders.items()}
+    timing = _timing(timing, master_ladder.fraction, master_ladder.rung)
+
+    if pairs:
+        pair_work = [("pair", edge, c, d, master_ladder.fraction, master_ladder.rung)
+                     for c, d in slew_pairs(setup.index_1, setup.index_2) for edge in EDGES]
+        done = sim.pmap(_job, [(context, job) for job in pair_work], jobs, f"{progress}, slew pairs")
+        results.update({job: value for job, (value, _, _) in zip(pair_work, done)})
+        cost += [{"job": describe(job), "runs": runs, "seconds": seconds} for job, (_, runs, seconds) in zip(pair_work, done)]
+    work = list(results)
 
     constraint_convergence = []
     if not sidecar_only:
@@ -219,8 +427,8 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
     agreement = {edge: tau_loop_error(result.fit.tau, master.tau_loop) for edge, result in edges.items()}
     slave_agreement = {edge: tau_loop_error(result.fit.tau, slave.tau_loop) for edge, result in slaves.items()}
     model = None if sidecar_only else _model(bench, context, delay, setup, results, agreement, slave_agreement)
-    data = _sidecar(bench, timing, master, edges, agreement, generator)
-    data["slave"] = _slave_sidecar(bench, slave, slaves, slave_agreement)
+    data = _sidecar(bench, timing, master, edges, agreement, generator, convergence, proofs["edge"])
+    data["slave"] = _slave_sidecar(bench, slave, slaves, slave_agreement, slave_convergence, proofs["slave"])
     record = {"cell": cell, "corner": corner_name, "command": generator, "commit": report.commit(),
               "tables": not sidecar_only, "step_proof": step_proof,
               "loop": asdict(master), "slave": asdict(slave) if slave else None,
@@ -239,16 +447,56 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
                                "tau_loop_error": agreement[edge],
                                "q_excursion_v": result.q_excursion,
                                "q_excursion_delta_ps": result.q_excursion_delta / PS,
-                               "noise_floor_s": result.floors}
+                               "noise_floor_s": result.floors, "tie": result.fit.tie}
                         for edge, result in edges.items()},
               "slave_runs": {edge: {"balance_v": result.balance.s0,
                                     "balance_runs": len(result.balance.runs), "balance_steps": result.balance.steps,
                                     "sweep": [asdict(run) for run in result.sweep]}
                              for edge, result in slaves.items()},
               "slave_sides": _slave_sides(slaves, slave),
+              "ladder": {LOOP_NAMES[kind]: ladder.history for kind, ladder in ladders.items()},
+              "tolerances": {LOOP_NAMES[kind]: asdict(LADDER[ladder.rung]) for kind, ladder in ladders.items()},
+              "tolerance_proofs": {LOOP_NAMES[kind]: {edge: proof_row(proof) for edge, proof in rows.items()}
+                                   for kind, rows in proofs.items()},
+              "floors": {edge: edge_floors(result) for edge, result in edges.items()},
+              "slave_floors": {edge: slave_floors(result) for edge, result in slaves.items()},
+              "first_point_rule": {edge: first_point_rule(result) for edge, result in edges.items()},
               "slew_pairs": [_pair_row(job, results[job], master.tau_loop) for job in work if job[0] == "pair"],
               "cost": cost}
     return Outcome(model, data, record)
+
+
+def proof_row(proof: Proof | Failed | None) -> dict | None:
+    """A tolerance proof as the record keeps it."""
+    if proof is None:
+        return None
+    if isinstance(proof, Failed):
+        return {"failure": proof.reason, "holds": False}
+    row = {"tolerance": proof.tolerance, "against": proof.tight, "s0": proof.s0, "s0_tight": proof.s0_tight,
+           "tau_ps": proof.tau / PS, "tau_tight_ps": proof.tau_tight / PS, "failure": proof.failure,
+           "holds": proof.holds}
+    if proof.failure is None:
+        row.update(tau_change=proof.tau_change, tw_change=proof.tw_change, point_change_tau=proof.point_change,
+                   tw_ps=None if proof.tw is None else [value / PS for value in proof.tw],
+                   tw_tight_ps=None if proof.tw_tight is None else [value / PS for value in proof.tw_tight],
+                   points=[asdict(point) for point in proof.points])
+    return row
+
+
+def first_point_rule(result: EdgeResult) -> dict:
+    """The edge fitted by the rule before the low-supply runs, for the report's comparison."""
+    s0 = result.balance.s0
+    new = [run for run in result.sweep if run.skew > s0 and run.decision == "new"]
+    old = [run for run in result.sweep if run.skew < s0 and run.decision == "old"]
+    try:
+        fitted = fit.fit_edge_from_first_point([run.skew - s0 for run in new], [run.t_cq for run in new],
+                                               [run.t_res for run in new], [s0 - run.skew for run in old],
+                                               [run.t_res for run in old], result.t_nom)
+    except fit.FitError as error:
+        return {"failure": str(error)}
+    return {"tau_ps": fitted.tau / PS, "tw_ps": fitted.tw / PS, "new_tw_ps": fitted.new.tw / PS,
+            "old_tw_ps": fitted.old.tw / PS, "offset_delta_ps": fitted.offset_delta / PS,
+            "new_from_s": max(fitted.new.deltas), "old_from_s": max(fitted.old.deltas)}
 
 
 def _slave_sides(results: dict[str, SlaveResult], slave: loop.LoopPoint) -> dict:
@@ -372,9 +620,35 @@ def sidecar_notes(agreement: dict[str, float], slave_agreement: dict[str, float]
     return notes
 
 
+def _figure(value: float | None) -> float | None:
+    return None if value is None else float(f"{value:.4g}")
+
+
+def _tolerance(timing: Timing) -> dict:
+    tolerance = timing.tolerance
+    return {"tolerance": tolerance.name, "reltol": tolerance.reltol, "vntol_v": tolerance.vntol,
+            "abstol_a": tolerance.abstol, "chgtol_c": tolerance.chgtol}
+
+
+def _proofs(step: dict | None, proof: Proof | None, unit: float) -> dict:
+    """The step and tolerance proofs of one data edge as the sidecar keeps them; None where none was run."""
+    step_part = None
+    if step is not None and step["holds"] is not None:
+        step_part = {"half_step_ps": float(f"{step['max_step_ps'] / 2:.6g}"), "tau_change": _figure(step["tau_change"]),
+                     "tw_change": _figure(step.get("tw_change"))}
+    tolerance_part = None
+    if proof is not None:
+        tolerance_part = {"against": proof.tight, "tau_change": _figure(proof.tau_change),
+                          "tw_change": _figure(proof.tw_change), "t_res_change_tau": _figure(proof.point_change)}
+    return {"step": step_part, "tolerance": tolerance_part}
+
+
 def _sidecar(bench: Bench, timing: Timing, master: loop.LoopPoint, edges: dict[str, EdgeResult],
-             agreement: dict[str, float], generator: str) -> dict:
+             agreement: dict[str, float], generator: str, convergence: list[dict] | None = None,
+             proofs: dict | None = None) -> dict:
     info = bench.info
+    steps = {row["edge"]: row for row in convergence or []}
+    proofs = proofs or {}
 
     # Fitted figures keep six digits, which is well past their accuracy and keeps the file equal between
     # rebuilds on machines whose last floating-point digits differ. s0 keeps every digit, because the sweep
@@ -382,10 +656,13 @@ def _sidecar(bench: Bench, timing: Timing, master: loop.LoopPoint, edges: dict[s
     def ps(value: float) -> float:
         return float(f"{value / PS:.6g}")
 
-    def side(fitted: fit.SideFit) -> dict:
-        return {"tau_ps": ps(fitted.tau), "tw_ps": ps(fitted.tw), "points": fitted.points,
-                "residual_ps": ps(fitted.residual), "shallow_ps": ps(max(fitted.deltas)),
-                "deep_ps": ps(min(fitted.deltas))}
+    def side(fitted: fit.SideFit, floor: dict | None = None) -> dict:
+        row = {"tau_ps": ps(fitted.tau), "tw_ps": ps(fitted.tw), "points": fitted.points,
+               "residual_ps": ps(fitted.residual), "shallow_ps": ps(max(fitted.deltas)),
+               "deep_ps": ps(min(fitted.deltas))}
+        if floor is not None:
+            row["floor_ps"] = None if floor["floor"] is None else ps(floor["floor"])
+        return row
 
     record, left_out = {}, {}
     for edge, result in edges.items():
@@ -396,7 +673,8 @@ def _sidecar(bench: Bench, timing: Timing, master: loop.LoopPoint, edges: dict[s
                               "reason": f"tau is {100 * error:+.2f}% from tau_loop, past "
                                         f"{100 * sidecar.TAU_LOOP_AGREEMENT:g}%"}
             continue
-        new, old = side(fitted.new), side(fitted.old)
+        floors = edge_floors(result)
+        new, old = side(fitted.new, floors["new"]), side(fitted.old, floors["old"])
         record[edge] = {
             "s0_ps": result.balance.s0 / PS,
             "t_nom_ps": result.t_nom / PS,
@@ -407,6 +685,7 @@ def _sidecar(bench: Bench, timing: Timing, master: loop.LoopPoint, edges: dict[s
             "tw_reference": "t_nom",
             "offset_ps": ps(fitted.offset),
             "offset_delta_ps": ps(fitted.offset_delta),
+            "tie": fitted.tie,
             "source": "measured",
             "new": new,
             "old": old,
@@ -414,6 +693,7 @@ def _sidecar(bench: Bench, timing: Timing, master: loop.LoopPoint, edges: dict[s
             "q_excursion_v": float(f"{result.q_excursion:.4g}"),
             "q_excursion_delta_ps": ps(result.q_excursion_delta),
             "unresolved": [{"skew_ps": ps(skew)} for skew in result.unresolved],
+            "proof": _proofs(steps.get(edge), proofs.get(edge), PS),
         }
     return {
         "schema": sidecar.SCHEMA,
@@ -423,7 +703,7 @@ def _sidecar(bench: Bench, timing: Timing, master: loop.LoopPoint, edges: dict[s
         "corner": bench.corner.name,
         "loop": master.loop,
         "closing_edge": f"{info['clock']} {info['closing_edge']}",
-        "settings": {"reltol": RELTOL, "max_step_ps": ps(timing.max_step), "window_ps": ps(timing.window),
+        "settings": {**_tolerance(timing), "max_step_ps": ps(timing.max_step), "window_ps": ps(timing.window),
                      "tau_loop_ps": ps(master.tau_loop), "tau_r_ps": ps(master.tau_r),
                      "decision_fraction": DECISION_FRACTION,
                      "clock_slew_ps": ps(timing.clock_slew_ns * bench.conventions.time_scale),
@@ -435,15 +715,19 @@ def _sidecar(bench: Bench, timing: Timing, master: loop.LoopPoint, edges: dict[s
 
 
 def _slave_sidecar(bench: Bench, slave: loop.LoopPoint, results: dict[str, SlaveResult],
-                   agreement: dict[str, float]) -> dict:
+                   agreement: dict[str, float], convergence: list[dict] | None = None,
+                   proofs: dict | None = None) -> dict:
     info = bench.info
+    steps = {row["edge"]: row for row in convergence or []}
+    proofs = proofs or {}
 
     def ps(value: float) -> float:
         return float(f"{value / PS:.6g}")
 
-    def side(fitted: fit.SideFit) -> dict:
+    def side(fitted: fit.SideFit, floor: dict) -> dict:
         return {"tau_ps": ps(fitted.tau), "points": fitted.points, "residual_ps": ps(fitted.residual),
-                "shallow_v": float(f"{max(fitted.deltas):.6g}"), "deep_v": float(f"{min(fitted.deltas):.6g}")}
+                "shallow_v": float(f"{max(fitted.deltas):.6g}"), "deep_v": float(f"{min(fitted.deltas):.6g}"),
+                "floor_v": None if floor["floor"] is None else float(f"{floor['floor']:.6g}")}
 
     record, left_out = {}, {}
     for edge, result in results.items():
@@ -453,7 +737,8 @@ def _slave_sidecar(bench: Bench, slave: loop.LoopPoint, results: dict[str, Slave
                               "reason": f"tau is {100 * error:+.2f}% from the slave's tau_loop, past "
                                         f"{100 * sidecar.TAU_LOOP_AGREEMENT:g}%"}
             continue
-        new, old = side(result.fit.new), side(result.fit.old)
+        floors = slave_floors(result)
+        new, old = side(result.fit.new, floors["new"]), side(result.fit.old, floors["old"])
         record[edge] = {"balance_v": result.balance.s0,
                         "tau_ps": (new["tau_ps"] + old["tau_ps"]) / 2,
                         "tau_difference_ps": new["tau_ps"] - old["tau_ps"],
@@ -461,7 +746,8 @@ def _slave_sidecar(bench: Bench, slave: loop.LoopPoint, results: dict[str, Slave
                         "source": "measured",
                         "new": new,
                         "old": old,
-                        "unresolved": [{"imbalance_v": imbalance} for imbalance in result.unresolved]}
+                        "unresolved": [{"imbalance_v": imbalance} for imbalance in result.unresolved],
+                        "proof": _proofs(steps.get(edge), proofs.get(edge), PS)}
 
     # the runs start from the trip point, so it keeps every digit as the balance does
     any_result = next(iter(results.values()))
@@ -472,6 +758,7 @@ def _slave_sidecar(bench: Bench, slave: loop.LoopPoint, results: dict[str, Slave
             "tau_r_ps": ps(slave.tau_r),
             "trip_v": slave.trip,
             "complement_v": slave.complement,
+            **_tolerance(any_result.timing),
             "max_step_ps": ps(any_result.timing.max_step),
             "window_ps": ps(any_result.timing.window),
             "edges": record,
@@ -500,16 +787,22 @@ def write(outcome: Outcome, folder: Path, records: Path, generator: str) -> list
 
 
 def slave_anchor(cell: str, corner_name: str, generator: str, jobs: int | None = None) -> dict:
-    """A record of the slave loop alone at one corner, at the step alone: the CI's cheap anchors for the slave's τ."""
+    """A record of the slave loop alone at one corner, at the step alone and the corner's starting rung, with no
+    proof: the CI's cheap anchors for the slave's τ."""
     corner = corner_named(corner_name)
     bench = Bench.make(cell, corner)
     master = loop.analyse(bench, "loop")
     slave = loop.analyse(bench, "slave")
     timing = Timing(master.tau_loop, 0.5, 0.5, 0.0005, STEP_FRACTION)
     context = Context(bench, timing, None, 0.0, slave)
-    work = [("slave", edge, STEP_FRACTION) for edge in EDGES]
-    done = sim.pmap(_job, [(context, job) for job in work], jobs)
+    rung = starting_rungs(corner_name)["slave"]
+    work = [("slave", edge, STEP_FRACTION, rung) for edge in EDGES]
+    done = sim.pmap(_job, [(context, job) for job in work], jobs, f"{cell} at {corner_name}, slave anchor")
     results = {job[1]: value for job, (value, _, _) in zip(work, done)}
+    failed = [f"data {edge}: {result.reason}" for edge, result in results.items() if isinstance(result, Failed)]
+    if failed:
+        raise CharacteriseError(f"{cell} at {corner_name}, slave loop at the {LADDER[rung].name} tolerance: "
+                                + "; ".join(failed))
     return {"cell": cell, "corner": corner_name, "command": generator, "commit": report.commit(), "tables": False,
             "step_proof": False, "loop": asdict(master), "slave": asdict(slave), "timing": asdict(timing),
             "convergence": [], "sides": {}, "slave_sides": _slave_sides(results, slave),

@@ -1,4 +1,4 @@
-"""pamet netlists, characterise, tau-bench, loops, slave-check, anchors, validate and report."""
+"""pamet netlists, characterise, tau-bench, loops, slave-check, anchors, reference, validate and report."""
 
 from __future__ import annotations
 
@@ -115,6 +115,19 @@ def _anchors(arguments) -> int:
     return 0
 
 
+def _reference(arguments) -> int:
+    from pamet import reference
+
+    command = (f"pamet reference {arguments.cell} --corners {' '.join(arguments.corners)} --records "
+               f"{arguments.records} --name {arguments.name}"
+               + (f" --settings {arguments.settings}" if arguments.settings else ""))
+    path = reference.write(Path(arguments.records), arguments.cell, arguments.corners, Path(arguments.out),
+                           arguments.name, arguments.title, command,
+                           Path(arguments.settings) if arguments.settings else None)
+    print(f"wrote {path}")
+    return 0
+
+
 def _surrogate(arguments) -> int:
     from pamet import loops, surrogate
 
@@ -175,8 +188,8 @@ def main(argv: list[str] | None = None) -> int:
                          help="also both data edges at the four corners of the constraint grid's slews")
     command.add_argument("--out", default=None, help="folder for lib/ and records/ (default: the build folder)")
     command.add_argument("--single-step", action="store_true",
-                         help="with --sidecar-only: no runs at half the step, where the corner's process and supply "
-                              "have had their step proven")
+                         help="with --sidecar-only: no step or tolerance proof, where a full run has proven the "
+                              "corner's settings")
     command.set_defaults(run=_characterise)
 
     command = commands.add_parser("tau-bench", help="τ and Tw against the sidecar, on signoff's netlist and header")
@@ -225,6 +238,17 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--records", default="build/anchors/records")
     command.add_argument("--out", default="reports")
     command.set_defaults(run=_anchors)
+
+    command = commands.add_parser("reference", help="the reference runs at a list of corners as one report")
+    command.add_argument("cell")
+    command.add_argument("--corners", nargs="+", required=True)
+    command.add_argument("--records", default="build/reference/records")
+    command.add_argument("--name", default="reference", help="the report is reports/NAME-CELL.md")
+    command.add_argument("--title", default="Reference runs")
+    command.add_argument("--settings", default=None,
+                         help="also put each measured corner's settled tolerances into this table (pamet/settings.toml)")
+    command.add_argument("--out", default="reports")
+    command.set_defaults(run=_reference)
 
     command = commands.add_parser("surrogate", help="cross-validate the classes and write a sidecar at every corner")
     command.add_argument("cell")

@@ -11,8 +11,14 @@ import numpy as np
 NOMINAL_CHANGE = 1e-3
 MAX_DOUBLINGS = 8
 SLOPE_SPREAD = 0.2
+SETTLED_SLOPE = 0.05
 MIN_POINTS = 4
+TIE_TAUS = 5
 PS = 1e-12
+
+TIE_LEVEL = "t_nom + 5 tau"
+TIE_DEEPEST = "deepest clean run"
+TIE_FIRST = "first fit point"
 
 
 class FitError(RuntimeError):
@@ -114,15 +120,43 @@ def side_fit(deltas, times, shift: float, t_nom: float, tau_guess: float) -> Sid
     return SideFit(tau, window(tau, intercept, shift, t_nom), len(deltas), residual, tuple(deltas))
 
 
+def _settled(slopes: np.ndarray) -> bool:
+    """Whether the first slope lies within 5% of the median of the slopes below it."""
+    deeper = float(np.median(slopes[1:]))
+    return abs(slopes[0] - deeper) <= SETTLED_SLOPE * deeper
+
+
+def _floor(deltas: np.ndarray, times: np.ndarray, first: int) -> int:
+    """How many points, from the largest offset, come before the floor below first: the first point whose slope
+    from the one above is not positive, or falls more than 20% below the slope above that."""
+    slopes = _slopes(deltas, times)
+    for k in range(first, len(slopes)):
+        if slopes[k] <= 0 or (k > first and slopes[k] < (1 - SLOPE_SPREAD) * slopes[k - 1]):
+            return k + 1
+    return len(deltas)
+
+
 def _fit_range(deltas: np.ndarray, times: np.ndarray, start: float) -> np.ndarray:
-    """The points from start down to the first noisy one."""
+    """The points from the first at or below start whose slope has settled, down to the first noisy one.
+
+    The start may move down only above the floor, because the runs below it can look settled among themselves.
+    """
     first = int(np.searchsorted(-deltas, -start))
-    last = first + _noise_cut(deltas[first:], times[first:])
-    mask = np.zeros(len(deltas), dtype=bool)
-    mask[first:last] = True
-    if mask.sum() < MIN_POINTS:
-        raise FitError(f"only {int(mask.sum())} clean points from {start!r} s down; {MIN_POINTS} are needed")
-    return mask
+    limit = _floor(deltas, times, first)
+    best = 0
+    for begin in range(first, limit):
+        end = begin + _noise_cut(deltas[begin:limit], times[begin:limit])
+        best = max(best, end - begin)
+        if end - begin < MIN_POINTS:
+            continue
+        if _settled(_slopes(deltas[begin:end], times[begin:end])):
+            mask = np.zeros(len(deltas), dtype=bool)
+            mask[begin:end] = True
+            return mask
+    if best < MIN_POINTS:
+        raise FitError(f"only {best} clean points from {start!r} s down; {MIN_POINTS} are needed")
+    raise FitError(f"the slope does not settle within {100 * SETTLED_SLOPE:g}% over {MIN_POINTS} clean points "
+                   f"from {start!r} s down")
 
 
 @dataclass(frozen=True)
@@ -135,17 +169,22 @@ class EdgeFit:
     new: SideFit
     old: SideFit
     clock_to_q: SideFit
+    tie: str = TIE_LEVEL
+    tie_pair: tuple[float, float] = (0.0, 0.0)
 
     @property
     def tau_difference(self) -> float:
         return self.new.tau - self.old.tau
 
 
-def _both_sides(new_deltas, new_tres, old_deltas, old_tres, marks, floor: float, what: str, shift_at, t_nom: float):
-    """Fit both sides from the largest offset whose mark lies 2τ above floor, iterating τ until the points settle.
+def _both_sides(new_deltas, new_tres, old_deltas, old_tres, marks, floor: float, what: str, shift_at, t_nom: float,
+                ranged=None):
+    """Fit both sides from the largest offset whose mark lies 2τ above floor and whose slope has settled (or as
+    ranged picks each side's points from there), iterating τ until the points settle.
 
     Gives τ, the first offset's index, the two masks and the two side fits.
     """
+    ranged = ranged or _fit_range
     slopes = _slopes(new_deltas, new_tres)
     if len(slopes) == 0:
         raise FitError("a fit needs more than one point")
@@ -157,32 +196,117 @@ def _both_sides(new_deltas, new_tres, old_deltas, old_tres, marks, floor: float,
         if len(above) == 0:
             raise FitError(f"no {what}")
         first = int(above[0])
-        masks = (_fit_range(new_deltas, new_tres, new_deltas[first]), _fit_range(old_deltas, old_tres, new_deltas[first]))
+        masks = (ranged(new_deltas, new_tres, new_deltas[first]), ranged(old_deltas, old_tres, new_deltas[first]))
         if chosen is not None and all(np.array_equal(a, b) for a, b in zip(masks, chosen)):
             return tau, first, masks, new, old
         chosen = masks
-        shift = shift_at(first)
+        shift = shift_at(first, masks, tau)
         new = side_fit(new_deltas[masks[0]], new_tres[masks[0]], shift, t_nom, tau)
         old = side_fit(old_deltas[masks[1]], old_tres[masks[1]], shift, t_nom, tau)
         tau = 0.5 * (new.tau + old.tau)
     raise FitError("point selection did not settle")
 
 
+def tie(deltas: np.ndarray, clock_to_q: np.ndarray, tres: np.ndarray, end: int,
+        level: float) -> tuple[float, float, str, tuple[float, float]]:
+    """Clock-to-output less t_res where clock-to-output crosses level, interpolated in ln offset between the two
+    runs around it, or at the deepest of the first end runs where none of them reaches it.
+
+    Gives the offset, the sweep offset it is taken at, which of the two it is, and the two runs' offsets.
+    """
+    if clock_to_q[0] >= level:
+        raise FitError(f"clock-to-output is {clock_to_q[0]!r} s at the shallowest run, already past the tie level "
+                       f"{level!r} s")
+    for k in range(end - 1):
+        if clock_to_q[k] < level <= clock_to_q[k + 1]:
+            part = (level - clock_to_q[k]) / (clock_to_q[k + 1] - clock_to_q[k])
+            at = math.exp(math.log(deltas[k]) + part * (math.log(deltas[k + 1]) - math.log(deltas[k])))
+            pair = (float(deltas[k]), float(deltas[k + 1]))
+            return lead_at(pair, (clock_to_q[k] - tres[k], clock_to_q[k + 1] - tres[k + 1]), at), at, TIE_LEVEL, pair
+    deepest = float(deltas[end - 1])
+    return float(clock_to_q[end - 1] - tres[end - 1]), deepest, TIE_DEEPEST, (deepest, deepest)
+
+
+def lead_at(pair: tuple[float, float], leads: tuple[float, float], at: float) -> float:
+    """Clock-to-output less t_res at offset at, interpolated in ln offset between two runs (one, where both are
+    the same run)."""
+    if pair[0] == pair[1]:
+        if at != pair[0]:
+            raise FitError(f"a tie at {at!r} s can't be taken from the one run at {pair[0]!r} s")
+        return float(leads[0])
+    part = math.log(at / pair[0]) / math.log(pair[1] / pair[0])
+    if not 0 <= part <= 1:
+        raise FitError(f"the tie at {at!r} s lies outside the runs at {pair[0]!r} and {pair[1]!r} s")
+    return float(leads[0] + part * (leads[1] - leads[0]))
+
+
+@dataclass(frozen=True)
+class FixedFit:
+    """τ and Tw of one data edge over given offsets, with the tie at a given offset: the fit a proof compares."""
+
+    tau: float
+    tw: float
+    new: SideFit
+    old: SideFit
+
+
+def fixed_fit(new_deltas, new_tres, old_deltas, old_tres, lead: float, t_nom: float, tau_guess: float) -> FixedFit:
+    """Each side's line over exactly the offsets given, shifted by lead and written against t_nom."""
+    new_deltas, new_tres = _ordered(new_deltas, new_tres)
+    old_deltas, old_tres = _ordered(old_deltas, old_tres)
+    if min(len(new_deltas), len(old_deltas)) < 2:
+        raise FitError("a fit needs more than one point")
+    new = side_fit(new_deltas, new_tres, lead, t_nom, tau_guess)
+    old = side_fit(old_deltas, old_tres, lead, t_nom, tau_guess)
+    return FixedFit(0.5 * (new.tau + old.tau), new.tw + old.tw, new, old)
+
+
 def fit_edge(new_deltas, new_cq, new_tres, old_deltas, old_tres, t_nom: float) -> EdgeFit:
     """τ and Tw of one data edge from the loop's resolution times on both sides of s0.
 
-    The fit starts at the largest offset whose clock-to-output lies 2τ above t_nom and runs on each side down
-    to the first noisy point. Clock-to-output less t_res at that first offset ties both sides to t_nom, and the
-    clock-to-output line over the new side's points is kept as a second look at τ.
+    The fit starts at the largest offset whose clock-to-output lies 2τ above t_nom and from which the slope
+    between neighbouring offsets has settled, and runs on each side down to the first noisy point. Clock-to-output
+    less t_res where clock-to-output crosses t_nom + 5τ ties both sides to t_nom, and the clock-to-output line
+    over the new side's points is kept as a second look at τ.
     """
+    new_deltas, new_cq, new_tres = _ordered(new_deltas, new_cq, new_tres)
+    old_deltas, old_tres = _ordered(old_deltas, old_tres)
+
+    def shift_at(first, masks, tau):
+        end = int(np.flatnonzero(masks[0])[-1]) + 1
+        return tie(new_deltas, new_cq, new_tres, end, t_nom + TIE_TAUS * tau)[0]
+
+    tau, first, masks, new, old = _both_sides(new_deltas, new_tres, old_deltas, old_tres, new_cq, t_nom,
+                                              "clock-to-output lies 2τ above t_nom", shift_at, t_nom)
+    end = int(np.flatnonzero(masks[0])[-1]) + 1
+    offset, at, where, pair = tie(new_deltas, new_cq, new_tres, end, t_nom + TIE_TAUS * tau)
+    clock_to_q = side_fit(new_deltas[masks[0]], new_cq[masks[0]], 0.0, t_nom, tau)
+    return EdgeFit(tau, new.tw + old.tw, t_nom, offset, at, new, old, clock_to_q, where, pair)
+
+
+def fit_edge_from_first_point(new_deltas, new_cq, new_tres, old_deltas, old_tres, t_nom: float) -> EdgeFit:
+    """The rule before the low-supply runs, kept for the comparison in their report: the fit starts 2τ above
+    t_nom whether or not the slope has settled, and the tie is taken at its first point."""
     new_deltas, new_cq, new_tres = _ordered(new_deltas, new_cq, new_tres)
     old_deltas, old_tres = _ordered(old_deltas, old_tres)
     tau, first, masks, new, old = _both_sides(new_deltas, new_tres, old_deltas, old_tres, new_cq, t_nom,
                                               "clock-to-output lies 2τ above t_nom",
-                                              lambda k: float(new_cq[k] - new_tres[k]), t_nom)
-    offset = float(new_cq[first] - new_tres[first])
+                                              lambda first, *_: float(new_cq[first] - new_tres[first]), t_nom,
+                                              _first_point_range)
     clock_to_q = side_fit(new_deltas[masks[0]], new_cq[masks[0]], 0.0, t_nom, tau)
-    return EdgeFit(tau, new.tw + old.tw, t_nom, offset, float(new_deltas[first]), new, old, clock_to_q)
+    shallow = float(new_deltas[first])
+    return EdgeFit(tau, new.tw + old.tw, t_nom, float(new_cq[first] - new_tres[first]), shallow,
+                   new, old, clock_to_q, TIE_FIRST, (shallow, shallow))
+
+
+def _first_point_range(deltas: np.ndarray, times: np.ndarray, start: float) -> np.ndarray:
+    first = int(np.searchsorted(-deltas, -start))
+    last = first + _noise_cut(deltas[first:], times[first:])
+    mask = np.zeros(len(deltas), dtype=bool)
+    mask[first:last] = True
+    if mask.sum() < MIN_POINTS:
+        raise FitError(f"only {int(mask.sum())} clean points from {start!r} s down; {MIN_POINTS} are needed")
+    return mask
 
 
 @dataclass(frozen=True)
@@ -196,8 +320,8 @@ class LoopFit:
 def loop_fit(new_deltas, new_tres, old_deltas, old_tres) -> LoopFit:
     """τ of a loop from its own resolution times on both sides of s0, where no output edge marks a clean capture.
 
-    The fit starts at the largest offset whose t_res on the new side lies 2τ above that of the shallowest run,
-    and runs on each side down to the first noisy point.
+    The fit starts at the largest offset whose t_res on the new side lies 2τ above that of the shallowest run and
+    from which the slope has settled, and runs on each side down to the first noisy point.
     """
     new_deltas, new_tres = _ordered(new_deltas, new_tres)
     old_deltas, old_tres = _ordered(old_deltas, old_tres)
@@ -205,5 +329,5 @@ def loop_fit(new_deltas, new_tres, old_deltas, old_tres) -> LoopFit:
         raise FitError("a fit needs more than one point")
     tau, first, _, new, old = _both_sides(new_deltas, new_tres, old_deltas, old_tres, new_tres, float(new_tres[0]),
                                           "resolution time lies 2τ above that of the shallowest run",
-                                          lambda k: 0.0, 0.0)
+                                          lambda *_: 0.0, 0.0)
     return LoopFit(tau, float(new_deltas[first]), new, old)

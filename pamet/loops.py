@@ -133,7 +133,9 @@ def _slave(job):
     bench = Bench.make(cell, corner_named(corner_name))
     point = loop.analyse(bench, "slave")
     context = characterise.Context(bench, Timing(point.tau_loop, 0.5, 0.5, 0.0005, fraction), None, 0.0, point)
-    result, runs, seconds = characterise._job((context, ("slave", edge, fraction)))
+    result, runs, seconds = characterise._job((context, ("slave", edge, fraction, 0)))
+    if isinstance(result, characterise.Failed):
+        raise characterise.CharacteriseError(f"{cell} at {corner_name}, slave loop, data {edge}: {result.reason}")
     return {"corner": corner_name, "edge": edge, "fraction": fraction, "tau_loop": point.tau_loop,
             "tau": result.fit.tau, "new": result.fit.new.tau, "old": result.fit.old.tau,
             "balance_v": result.balance.s0, "runs": runs, "seconds": seconds}

@@ -16,7 +16,33 @@ DECISION_FRACTION = 0.8
 RESOLVED_FRACTION = 0.5
 WINDOW_TAUS = 60
 EDGE_TAIL = 3.0
-RELTOL = 1e-4
+
+
+@dataclass(frozen=True)
+class Tolerance:
+    """One rung of the solver tolerance ladder: reltol, vntol (V), abstol (A) and chgtol (C)."""
+
+    name: str
+    reltol: float
+    vntol: float
+    abstol: float
+    chgtol: float
+
+    def options(self) -> dict[str, float]:
+        return {"reltol": self.reltol, "vntol": self.vntol, "abstol": self.abstol, "chgtol": self.chgtol}
+
+
+# The first rung is ngspice's own default. Each rung above tightens reltol by a decade, and the first of them
+# also the absolute tolerances, to suit the loop's nanoampere currents at our lowest supplies. chgtol keeps its
+# default on every rung: at 1e-20 C the step control rejected steps down to "timestep too small" on the supply's
+# branch at tt_025C_1v80. The last rung is run only to prove the one below it.
+LADDER = (
+    Tolerance("default", 1e-4, 1e-6, 1e-12, 1e-14),
+    Tolerance("fine", 1e-5, 1e-9, 1e-15, 1e-14),
+    Tolerance("finer", 1e-6, 1e-9, 1e-15, 1e-14),
+    Tolerance("proof", 1e-7, 1e-10, 1e-16, 1e-14),
+)
+DEFAULT = LADDER[0]
 
 
 class MeasureError(RuntimeError):
@@ -66,8 +92,8 @@ class Bench:
     def deck_values(self, **values) -> dict:
         info = self.info
         side = [(pin.lower(), self.vdd if high else 0.0) for pin, high in sorted(info["side_inputs"].items())]
-        base = dict(cell=self.cell, corner=self.corner.name, models=self.models, reltol=RELTOL, temp=self.corner.temp,
-                    vdd=self.vdd, netlist=self.netlist, ports=self.connections, clock_net=info["clock"].lower(),
+        base = dict(cell=self.cell, corner=self.corner.name, models=self.models, temp=self.corner.temp, vdd=self.vdd,
+                    **DEFAULT.options(), netlist=self.netlist, ports=self.connections, clock_net=info["clock"].lower(),
                     data_net=info["data"].lower(), output_net=info["output"].lower(), side_inputs=side)
         base.update(values)
         return base
@@ -95,6 +121,11 @@ class Timing:
     data_slew_ns: float
     load_pf: float
     step_fraction: float
+    tolerance: Tolerance = DEFAULT
+
+    @property
+    def rung(self) -> int:
+        return LADDER.index(self.tolerance)
 
     @property
     def max_step(self) -> float:
@@ -168,7 +199,7 @@ def skew_deck(bench: Bench, timing: Timing, capture: str, data: list[tuple[float
         load=timing.load_pf * 1e-12, max_step=timing.max_step, stop=window_end + 2 * timing.max_step,
         window_end=window_end, true_node=true_node, complement_node=complement_node,
         half=RESOLVED_FRACTION * bench.vdd, output_level=bench.conventions.thresholds[key] / 100 * bench.vdd,
-        output_direction="RISE" if rising else "FALL", edge_time=closing))
+        output_direction="RISE" if rising else "FALL", edge_time=closing, **timing.tolerance.options()))
     return deck, closing
 
 
@@ -217,7 +248,7 @@ def release_run(bench: Bench, timing: Timing, edge: str, imbalance: float, trip:
         true_node=true_node, complement_node=complement_node,
         true_level=true_trip + imbalance, complement_level=complement_trip - imbalance,
         max_step=timing.max_step, stop=timing.window + 2 * timing.max_step, window_end=timing.window,
-        half=RESOLVED_FRACTION * bench.vdd))
+        half=RESOLVED_FRACTION * bench.vdd, **timing.tolerance.options()))
     result = sim.run(deck, needs=("vd_end",))
     vd_end = result.value("vd_end")
     decision = decide(vd_end, bench.vdd)

@@ -4,9 +4,12 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+import math
+from dataclasses import field
+
 from pamet import fit
-from pamet.bisect import Balance, Unresolved, balance
-from pamet.measure import Bench, MeasureError, SkewRun, Timing, release_run, skew_run
+from pamet.bisect import Balance, Unresolved, balance, widen
+from pamet.measure import LADDER, Bench, MeasureError, SkewRun, Timing, release_run, skew_run
 from pamet.stimulus import edge_length
 
 # half-decade offsets from the balance point, 10 ps down to 0.32 as
@@ -17,6 +20,13 @@ SWEEP_EXPONENTS = tuple(k / 2 for k in range(22, 38))
 IMBALANCE_REACH = 0.05
 SLAVE_EXPONENTS = tuple(range(3, 11))
 SLAVE_BRACKET = 1e-13
+
+# A proof at the next tighter tolerance searches its own balance from the looser one's, ± this, widened by doublings.
+PROOF_BRACKET = 1e-12
+PROOF_IMBALANCE = 1e-6
+# τ over the same offsets must hold 0.15% and each Tw 1%; each t_res is compared too, and the worst change reported
+PROOF_TAU = 0.0015
+PROOF_TW = 0.01
 
 
 @dataclass(frozen=True)
@@ -184,3 +194,203 @@ def characterise_slave(bench: Bench, timing: Timing, edge: str, trip: float, com
     except fit.FitError as error:
         raise MeasureError(f"{where}: {error}") from None
     return SlaveResult(edge, timing, found, tuple(sweep), fitted, tuple(unresolved), floors)
+
+
+# Tolerance proofs
+
+def nominal_offset(delta: float, levels: tuple[float, ...]) -> float:
+    """The sweep's own offset that a fitted offset (a skew less s0, rounded in double precision) stands for."""
+    return min(levels, key=lambda level: abs(math.log(level / delta)))
+
+
+@dataclass(frozen=True)
+class ProofPoint:
+    side: str
+    offset: float
+    t_res: float
+    t_res_tight: float
+
+
+@dataclass(frozen=True)
+class Proof:
+    """One data edge's fit at its setting against the same offsets run at the next tighter tolerance."""
+
+    edge: str
+    tolerance: str
+    tight: str
+    s0: float
+    s0_tight: float
+    tau: float
+    tau_tight: float
+    tw: tuple[float, float, float] | None
+    tw_tight: tuple[float, float, float] | None
+    points: tuple[ProofPoint, ...]
+    failure: str | None = None
+
+    @property
+    def tau_change(self) -> float:
+        return abs(self.tau - self.tau_tight) / self.tau_tight
+
+    @property
+    def tw_change(self) -> float | None:
+        """The largest change of Tw, Tw_new and Tw_old."""
+        if self.tw is None:
+            return None
+        return max(abs(a - b) / b for a, b in zip(self.tw, self.tw_tight))
+
+    @property
+    def point_change(self) -> float:
+        """The largest change of one t_res, in units of τ."""
+        if not self.points:
+            return math.nan
+        return max(abs(point.t_res - point.t_res_tight) for point in self.points) / self.tau_tight
+
+    @property
+    def holds(self) -> bool:
+        if self.failure is not None:
+            return False
+        tw = self.tw_change
+        return self.tau_change <= PROOF_TAU and (tw is None or tw <= PROOF_TW)
+
+
+def tighter(timing: Timing) -> Timing:
+    rung = timing.rung + 1
+    if rung >= len(LADDER):
+        raise MeasureError(f"the {timing.tolerance.name} tolerance has no tighter setting to be proven against")
+    return Timing(timing.tau_loop, timing.clock_slew_ns, timing.data_slew_ns, timing.load_pf, timing.step_fraction,
+                  LADDER[rung])
+
+
+def _by_offset(runs, s0: float, levels: tuple[float, ...]) -> dict[tuple[str, float], SkewRun]:
+    """Decided runs keyed by side and the sweep offset they were made at."""
+    keyed = {}
+    for run in runs:
+        side = "new" if run.skew > s0 else "old"
+        if run.decision == side and run.t_res is not None:
+            keyed[(side, nominal_offset(abs(run.skew - s0), levels))] = run
+    return keyed
+
+
+def _fixed(runs: dict, s0: float, t_nom: float, fitted: fit.EdgeFit, new, old, pair) -> fit.FixedFit:
+    """The fit over the given offsets, with the tie at the same share of its two runs' ln interval."""
+    lead = [runs[("new", offset)].t_cq - runs[("new", offset)].t_res for offset in pair]
+    part = 0.0
+    if pair[0] != pair[1]:
+        part = math.log(fitted.offset_delta / fitted.tie_pair[0]) / math.log(fitted.tie_pair[1] / fitted.tie_pair[0])
+    shift = lead[0] + part * (lead[1] - lead[0])
+    return fit.fixed_fit([abs(runs[("new", d)].skew - s0) for d in new], [runs[("new", d)].t_res for d in new],
+                         [abs(runs[("old", d)].skew - s0) for d in old], [runs[("old", d)].t_res for d in old],
+                         shift, t_nom, fitted.tau)
+
+
+def prove_edge(bench: Bench, loose: EdgeResult) -> Proof:
+    """The edge's fit offsets, and the two runs of its tie, run again at the next tighter tolerance about that
+    setting's own balance point, and fitted over the same offsets with the tie at the same place."""
+    timing = tighter(loose.timing)
+    levels = tuple(10 ** -exponent for exponent in SWEEP_EXPONENTS)
+    fitted = loose.fit
+    where = f"{bench.cell} {loose.edge}"
+
+    def run(skew: float) -> SkewRun:
+        return skew_run(bench, timing, loose.edge, skew, lead=lead_if_needed(bench, timing, skew))
+
+    before = _by_offset(loose.sweep, loose.balance.s0, levels)
+    new = sorted({nominal_offset(delta, levels) for delta in fitted.new.deltas}, reverse=True)
+    old = sorted({nominal_offset(delta, levels) for delta in fitted.old.deltas}, reverse=True)
+    pair = tuple(nominal_offset(delta, levels) for delta in fitted.tie_pair)
+    wanted = [("new", offset) for offset in sorted(set(new) | set(pair), reverse=True)] + [("old", o) for o in old]
+    for key in wanted:
+        if key not in before:
+            raise MeasureError(f"{where}: the fitted offset {key[1]!r} s on the {key[0]} side has no decided run")
+
+    s_old, s_new = widen(run, loose.balance.s0, PROOF_BRACKET, bracket(bench, timing)[1])
+    found = balance(run, s_old, s_new, tau=timing.tau_loop)
+    t_nom, _ = nominal(bench, timing, loose.edge, found.s0)
+    after = {}
+    for side, offset in wanted:
+        result = run(found.s0 + (offset if side == "new" else -offset))
+        if result.decision != side or result.t_res is None or (side == "new" and result.t_cq is None):
+            return Proof(loose.edge, loose.timing.tolerance.name, timing.tolerance.name, loose.balance.s0, found.s0,
+                         fitted.tau, math.nan, None, None, (),
+                         f"{where}: the run {offset!r} s on the {side} side decided {result.decision} at the "
+                         f"{timing.tolerance.name} tolerance")
+        after[(side, offset)] = result
+
+    first = _fixed(before, loose.balance.s0, loose.t_nom, fitted, new, old, pair)
+    second = _fixed(after, found.s0, t_nom, fitted, new, old, pair)
+    points = tuple(ProofPoint(side, offset, before[(side, offset)].t_res, after[(side, offset)].t_res)
+                   for side, offsets in (("new", new), ("old", old)) for offset in offsets)
+    return Proof(loose.edge, loose.timing.tolerance.name, timing.tolerance.name, loose.balance.s0, found.s0,
+                 first.tau, second.tau, (first.tw, first.new.tw, first.old.tw),
+                 (second.tw, second.new.tw, second.old.tw), points)
+
+
+def prove_slave(bench: Bench, loose: SlaveResult, trip: float, complement: float) -> Proof:
+    """The slave's fit imbalances run again at the next tighter tolerance about that setting's own balance."""
+    timing = tighter(loose.timing)
+    levels = tuple(10.0 ** -exponent for exponent in SLAVE_EXPONENTS)
+    fitted = loose.fit
+    where = f"{bench.cell} slave {loose.edge}"
+
+    def run(imbalance: float) -> SkewRun:
+        return release_run(bench, timing, loose.edge, imbalance, trip, complement)
+
+    before = _by_offset(loose.sweep, loose.balance.s0, levels)
+    new = sorted({nominal_offset(delta, levels) for delta in fitted.new.deltas}, reverse=True)
+    old = sorted({nominal_offset(delta, levels) for delta in fitted.old.deltas}, reverse=True)
+    for key in [("new", offset) for offset in new] + [("old", offset) for offset in old]:
+        if key not in before:
+            raise MeasureError(f"{where}: the fitted imbalance {key[1]!r} V on the {key[0]} side has no decided run")
+    limit = min(trip, complement, bench.vdd - trip, bench.vdd - complement)
+    s_old, s_new = widen(run, loose.balance.s0, PROOF_IMBALANCE, limit, "V")
+    found = balance(run, s_old, s_new, min_bracket=SLAVE_BRACKET, tau=timing.tau_loop, unit="V")
+    after = {}
+    for side, offsets in (("new", new), ("old", old)):
+        for offset in offsets:
+            result = run(found.s0 + (offset if side == "new" else -offset))
+            if result.decision != side or result.t_res is None:
+                return Proof(loose.edge, loose.timing.tolerance.name, timing.tolerance.name, loose.balance.s0,
+                             found.s0, fitted.tau, math.nan, None, None, (),
+                             f"{where}: the run {offset!r} V on the {side} side decided {result.decision} at the "
+                             f"{timing.tolerance.name} tolerance")
+            after[(side, offset)] = result
+
+    def tau_of(runs, s0):
+        return fit.fixed_fit([abs(runs[("new", d)].skew - s0) for d in new], [runs[("new", d)].t_res for d in new],
+                             [abs(runs[("old", d)].skew - s0) for d in old], [runs[("old", d)].t_res for d in old],
+                             0.0, 0.0, fitted.tau).tau
+
+    points = tuple(ProofPoint(side, offset, before[(side, offset)].t_res, after[(side, offset)].t_res)
+                   for side, offsets in (("new", new), ("old", old)) for offset in offsets)
+    return Proof(loose.edge, loose.timing.tolerance.name, timing.tolerance.name, loose.balance.s0, found.s0,
+                 tau_of(before, loose.balance.s0), tau_of(after, found.s0), None, None, points)
+
+
+def side_floors(sweep, s0: float, fitted: dict[str, tuple[float, ...]], wrong_side: dict | None,
+                levels: tuple[float, ...]) -> dict[str, dict]:
+    """Each side's fit range and floor: the sweep offset just below the fit where its runs stop being clean (a
+    run cut as noisy, one that stayed unresolved, or one that decided for the other side), or None where the
+    sweep is clean to its end."""
+    made = {("new" if run.skew > s0 else "old", nominal_offset(abs(run.skew - s0), levels))
+            for run in sweep if run.skew != s0}
+    rows = {}
+    for side, deltas in fitted.items():
+        deepest = nominal_offset(min(deltas), levels)
+        below = [level for level in levels if level < deepest]
+        floor = None
+        if below and ((side, below[0]) in made or side in (wrong_side or {})):
+            floor = below[0]
+        rows[side] = {"fit_from": nominal_offset(max(deltas), levels), "fit_to": deepest, "floor": floor}
+    return rows
+
+
+def edge_floors(result: EdgeResult) -> dict[str, dict]:
+    levels = tuple(10 ** -exponent for exponent in SWEEP_EXPONENTS)
+    return side_floors(result.sweep, result.balance.s0, {"new": result.fit.new.deltas, "old": result.fit.old.deltas},
+                       result.floors, levels)
+
+
+def slave_floors(result: SlaveResult) -> dict[str, dict]:
+    levels = tuple(10.0 ** -exponent for exponent in SLAVE_EXPONENTS)
+    return side_floors(result.sweep, result.balance.s0, {"new": result.fit.new.deltas, "old": result.fit.old.deltas},
+                       result.floors, levels)

@@ -29,9 +29,10 @@ def _metastability(record: dict) -> str:
              f"{record['commit']}. Every value comes from that command's own ngspice runs on the extracted netlist. "
              f"Slews are {record['timing']['clock_slew_ns'] * 1000:g} ps on CLK and "
              f"{record['timing']['data_slew_ns'] * 1000:g} ps on D, with {record['timing']['load_pf'] * 1000:g} fF on Q.", "",
-             "τ is fitted on the master loop's resolution time t_res on both sides of s0, and each side's window is "
-             "tied to t_nom by clock-to-Q less t_res at the shallow end of the fit. The clock-to-Q slope over the same "
-             "runs is a second look at τ, and τ_loop is the loop's small-signal time constant.", "",
+             "τ is fitted on the master loop's resolution time t_res on both sides of s0, from the first offset whose "
+             "slope has settled 2τ above t_nom, and each side's window is tied to t_nom by clock-to-Q less t_res "
+             "where clock-to-Q crosses t_nom + 5τ. The clock-to-Q slope over the same runs is a second look at τ, "
+             "and τ_loop is the loop's small-signal time constant.", "",
              "| data edge | s0 (ps) | t_nom (ps) | τ (ps) | τ new, old (ps) | Tw (ps) | Tw new, old (ps) | "
              "clock-to-Q slope (ps) | τ against τ_loop |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -74,9 +75,11 @@ def _metastability(record: dict) -> str:
         lines += ["", "## Step convergence", "", "Not run here: the runs were made at τ_loop/40 alone, at a corner whose "
                   "process and supply have had their step proven elsewhere."]
     else:
+        lines += _tolerances(record)
+        steps = sorted({round(loop["tau_loop"] * 1e12 / row["max_step_ps"]) for row in record["convergence"]})
         lines += ["", "## Step convergence", "",
-                  "The metastable runs use a maximum step of τ_loop/40. Each edge was characterised again at half that step, "
-                  "and τ must hold within 0.15% and Tw within 1%.", "",
+                  f"The master's metastable runs use a maximum step of τ_loop/{steps[0]}. Each edge was characterised "
+                  "again at half that step, and τ must hold within 0.15% and Tw within 1%.", "",
                   "| data edge | step (ps) | τ (ps) | τ at half step (ps) | change | Tw (ps) | Tw at half step (ps) | change | holds |",
                   "|---|---|---|---|---|---|---|---|---|"]
         for row in record["convergence"]:
@@ -110,6 +113,39 @@ def _metastability(record: dict) -> str:
     return "\n".join(lines + _cost(record)) + "\n"
 
 
+def _tolerances(record: dict) -> list[str]:
+    """Each loop's rung of the tolerance ladder, the settings it tried, and its proof at the next rung."""
+    if "tolerances" not in record:
+        return []
+    lines = ["", "## Solver tolerances", "",
+             "Each loop starts on the ladder of solver tolerances where `pamet/settings.toml` says, and its setting "
+             "is proven by running the fit's offsets again at the next rung: τ must hold within 0.15% and each of Tw, "
+             "Tw_new and Tw_old within 1%. The largest change of one t_res is shown in units of τ.", "",
+             "| loop | tolerance | reltol | vntol (V) | abstol (A) | chgtol (C) |", "|---|---|---|---|---|---|"]
+    for name, rung in record["tolerances"].items():
+        lines.append(f"| {name} | {rung['name']} | {rung['reltol']:g} | {rung['vntol']:g} | {rung['abstol']:g} | "
+                     f"{rung['chgtol']:g} |")
+    lines += ["", "| loop | data edge | proven against | τ change | Tw change | worst t_res change (τ) | holds |",
+              "|---|---|---|---|---|---|---|"]
+    for name, rows in record["tolerance_proofs"].items():
+        for edge, row in rows.items():
+            if row is None:
+                lines.append(f"| {name} | {edge} | not run | | | | |")
+                continue
+            if row.get("failure"):
+                lines.append(f"| {name} | {edge} | {row.get('against', '')} | {row['failure']} | | | no |")
+                continue
+            tw = "none" if row["tw_change"] is None else f"{100 * row['tw_change']:.3f}%"
+            lines.append(f"| {name} | {edge} | {row['against']} | {100 * row['tau_change']:.4f}% | {tw} | "
+                         f"{row['point_change_tau']:.4f} | {'yes' if row['holds'] else 'no'} |")
+    lines += ["", "| loop | tolerance | step | outcome |", "|---|---|---|---|"]
+    for name, history in record["ladder"].items():
+        for entry in history:
+            lines.append(f"| {name} | {entry['tolerance']} | τ_loop/{1 / entry['step_fraction']:.0f} | "
+                         f"{entry['outcome'].replace('|', '/')} |")
+    return lines
+
+
 def _cost(record: dict) -> list[str]:
     """Runs and simulator CPU seconds of each kind of job, as each run measured itself."""
     if "cost" not in record:
@@ -119,10 +155,12 @@ def _cost(record: dict) -> list[str]:
         kind = item["job"].split(",")[0]
         if item["job"].startswith(("master loop", "slave loop")):
             kind = ", ".join(item["job"].split(", ")[:2])
+            if "proven at" in item["job"]:
+                kind += ", tolerance proof"
         runs, seconds = kinds.setdefault(kind, [0, 0.0])
         kinds[kind] = [runs + item["runs"], seconds + item["seconds"]]
     lines = ["", "## Run cost", "", "Simulator CPU seconds are each run's own, summed over the jobs of each kind, "
-             "at the step and at half of it where both were run.", "",
+             "over every setting tried, at the step and at half of it where both were run.", "",
              "| jobs | runs | simulator CPU (s) |", "|---|---|---|"]
     for kind, (runs, seconds) in kinds.items():
         lines.append(f"| {kind} | {runs} | {seconds:.1f} |")

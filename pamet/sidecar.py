@@ -10,12 +10,15 @@ from pathlib import Path
 from pamet.files import write_atomic
 
 SCHEMA = "pamet-metastability"
-VERSION = 3
+VERSION = 4
 SUFFIX = ".metastability.json"
 
 TAU_LOOP_AGREEMENT = 0.05
+PROOF_TAU = 0.0015
+PROOF_TW = 0.01
 SOURCES = ("measured", "predicted")
 TW_REFERENCES = ("t_nom", "closing_edge")
+TIES = ("t_nom + 5 tau", "deepest clean run")
 EDGES = ("rise", "fall")
 
 _OTHER_TIME_UNIT = re.compile(r"_(s|ms|us|ns|fs|sec|seconds?)$")
@@ -59,6 +62,22 @@ def _positive(value, where: str) -> None:
     _number(value, where)
     if value <= 0:
         raise SidecarError(f"{where} must be positive, found {value!r}")
+
+
+def _optional(check):
+    """A field that may be null where the run had nothing to give, such as a floor below the whole sweep."""
+    def optional(value, where: str) -> None:
+        if value is not None:
+            check(value, where)
+    return optional
+
+
+def _maybe(fields: dict):
+    """An object, or null where its part was not run."""
+    def check(value, where: str) -> None:
+        if value is not None:
+            _object(value, fields, where)
+    return check
 
 
 def _fraction(value, where: str) -> None:
@@ -117,6 +136,26 @@ _SIDE = {
     "deep_ps": _positive,
 }
 
+_FIT_SIDE = dict(_SIDE, floor_ps=_optional(_positive))
+
+_STEP_PROOF = {
+    "half_step_ps": _positive,
+    "tau_change": _not_negative,
+    "tw_change": _optional(_not_negative),
+}
+
+_TOLERANCE_PROOF = {
+    "against": _text,
+    "tau_change": _not_negative,
+    "tw_change": _optional(_not_negative),
+    "t_res_change_tau": _not_negative,
+}
+
+_PROOF = {
+    "step": _maybe(_STEP_PROOF),
+    "tolerance": _maybe(_TOLERANCE_PROOF),
+}
+
 _EDGE = {
     "s0_ps": _number,
     "t_nom_ps": _number,
@@ -127,13 +166,15 @@ _EDGE = {
     "tw_reference": _choice(*TW_REFERENCES),
     "offset_ps": _number,
     "offset_delta_ps": _positive,
+    "tie": _choice(*TIES),
     "source": _choice(*SOURCES),
-    "new": _SIDE,
-    "old": _SIDE,
+    "new": _FIT_SIDE,
+    "old": _FIT_SIDE,
     "clock_to_q": _SIDE,
     "q_excursion_v": _not_negative,
     "q_excursion_delta_ps": _positive,
     "unresolved": _records({"skew_ps": _number}),
+    "proof": _PROOF,
 }
 
 _LEFT_OUT = {
@@ -142,8 +183,16 @@ _LEFT_OUT = {
     "reason": _text,
 }
 
-_SETTINGS = {
+_TOLERANCES = {
+    "tolerance": _text,
     "reltol": _positive,
+    "vntol_v": _positive,
+    "abstol_a": _positive,
+    "chgtol_c": _positive,
+}
+
+_SETTINGS = {
+    **_TOLERANCES,
     "max_step_ps": _positive,
     "window_ps": _positive,
     "tau_loop_ps": _not_negative,
@@ -160,6 +209,7 @@ _SLAVE_SIDE = {
     "residual_ps": _not_negative,
     "shallow_v": _positive,
     "deep_v": _positive,
+    "floor_v": _optional(_positive),
 }
 
 _SLAVE_EDGE = {
@@ -171,6 +221,7 @@ _SLAVE_EDGE = {
     "new": _SLAVE_SIDE,
     "old": _SLAVE_SIDE,
     "unresolved": _records({"imbalance_v": _number}),
+    "proof": _PROOF,
 }
 
 _SLAVE = {
@@ -180,6 +231,7 @@ _SLAVE = {
     "tau_r_ps": _positive,
     "trip_v": _positive,
     "complement_v": _positive,
+    **_TOLERANCES,
     "max_step_ps": _positive,
     "window_ps": _positive,
     "edges": _some(_SLAVE_EDGE),
@@ -219,6 +271,32 @@ def _object(value, fields: dict, where: str) -> None:
             check(value[key], f"{where}.{key}")
 
 
+def _ladder(section: dict, where: str) -> None:
+    """A setting in use names a rung below the top, which is run only for proofs, and each proof the rung above."""
+    from pamet.measure import LADDER
+
+    names = [rung.name for rung in LADDER]
+    name = section["tolerance"]
+    if name not in names[:-1]:
+        raise SidecarError(f"{where}.tolerance {name!r} is not a rung in use ({', '.join(names[:-1])})")
+    above = names[names.index(name) + 1]
+    for edge, record in section["edges"].items():
+        proof = record["proof"]["tolerance"]
+        if proof is not None and proof["against"] != above:
+            raise SidecarError(f"{where}.edges.{edge}: the {name} tolerance is proven against {proof['against']!r}, "
+                               f"not the rung above it ({above})")
+
+        # a written edge's proofs must have held
+        for part in ("step", "tolerance"):
+            figures = record["proof"][part]
+            if figures is None:
+                continue
+            tw = figures["tw_change"]
+            if figures["tau_change"] > PROOF_TAU or (tw is not None and tw > PROOF_TW):
+                raise SidecarError(f"{where}.edges.{edge}: its {part} proof moved τ by {figures['tau_change']!r} and "
+                                   f"Tw by {tw!r}, past {PROOF_TAU} and {PROOF_TW}")
+
+
 def check(data) -> None:
     if not isinstance(data, dict):
         raise SidecarError(f"the sidecar must be a JSON object, found {type(data).__name__}")
@@ -232,6 +310,8 @@ def check(data) -> None:
 
     _loop_edges(data, "sidecar", ("new", "old", "clock_to_q"), "ps", with_window=True)
     _loop_edges(data["slave"], "sidecar.slave", ("new", "old"), "v", with_window=False)
+    _ladder({**data["settings"], "edges": data["edges"]}, "sidecar.settings")
+    _ladder(data["slave"], "sidecar.slave")
 
 
 def _loop_edges(section: dict, where: str, sides: tuple[str, ...], unit: str, with_window: bool) -> None:
@@ -258,6 +338,9 @@ def _loop_edges(section: dict, where: str, sides: tuple[str, ...], unit: str, wi
         for name in sides:
             if record[name][f"shallow_{unit}"] < record[name][f"deep_{unit}"]:
                 raise SidecarError(f"{where}.edges.{edge}.{name}: the shallow end lies below the deep one")
+            floor = record[name].get(f"floor_{unit}")
+            if floor is not None and floor >= record[name][f"deep_{unit}"]:
+                raise SidecarError(f"{where}.edges.{edge}.{name}: the floor lies at or above the fit's deep end")
         expected = [("tau_difference_ps", new["tau_ps"] - old["tau_ps"]), ("tau_ps", (new["tau_ps"] + old["tau_ps"]) / 2)]
         if with_window:
             expected.append(("tw_ps", new["tw_ps"] + old["tw_ps"]))

@@ -7,6 +7,7 @@ import math
 import os
 import re
 import shutil
+import sys
 from functools import lru_cache
 from pathlib import Path
 
@@ -120,13 +121,32 @@ def run(deck: str, needs: tuple[str, ...] = ()) -> Result:
 
 # Pool
 
-def pmap(function, items, jobs: int | None = None) -> list:
-    """Run function over items in the pool, one worker per core; results keep the order of items."""
+def _indexed(function, index: int, item):
+    return index, function(item)
+
+
+def pmap(function, items, jobs: int | None = None, progress: str | None = None) -> list:
+    """Run function over items in the pool, one worker per core; results keep the order of items.
+
+    With progress, a line on standard error tells how many of the jobs are done as each one ends, and how many
+    runs they made where a job's result carries its run count second (as characterisation's jobs do).
+    """
     items = list(items)
     if not items:
         return []
     jobs = jobs or min(cores(), len(items))
     if jobs == 1:
-        return [function(item) for item in items]
-    backend = os.environ.get("PAMET_BACKEND", "loky")
-    return joblib.Parallel(n_jobs=jobs, backend=backend)(joblib.delayed(function)(item) for item in items)
+        finished = ((index, function(item)) for index, item in enumerate(items))
+    else:
+        backend = os.environ.get("PAMET_BACKEND", "loky")
+        finished = joblib.Parallel(n_jobs=jobs, backend=backend, return_as="generator_unordered")(
+            joblib.delayed(_indexed)(function, index, item) for index, item in enumerate(items))
+    results: list = [None] * len(items)
+    runs = 0
+    for done, (index, result) in enumerate(finished, start=1):
+        results[index] = result
+        if progress is not None:
+            if isinstance(result, tuple) and len(result) == 3 and isinstance(result[1], int):
+                runs += result[1]
+            print(f"{progress}: {done} of {len(items)} jobs done, {runs} runs", file=sys.stderr, flush=True)
+    return results

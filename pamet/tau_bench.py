@@ -10,7 +10,7 @@ from pathlib import Path
 from pamet import fit, sidecar, sim
 from pamet.bisect import MIN_BRACKET, Balance, balance
 from pamet.corners import corner as corner_named
-from pamet.measure import Bench, SkewRun, Timing, release_run, skew_run
+from pamet.measure import LADDER, Bench, SkewRun, Timing, Tolerance, release_run, skew_run
 from pamet.metastable import SLAVE_BRACKET, SLAVE_EXPONENTS, SWEEP_EXPONENTS, lead_if_needed, nominal
 
 PS = 1e-12
@@ -43,13 +43,25 @@ def error_pct(measured: float, written: float) -> float:
     return 100 * abs(written / measured - 1)
 
 
+def tolerance_of(section: dict) -> Tolerance:
+    """The rung of the tolerance ladder that a sidecar's part names, with the options it records."""
+    found = [rung for rung in LADDER if rung.name == section["tolerance"]]
+    if not found:
+        raise BenchError(f"the sidecar names a tolerance {section['tolerance']!r} that the ladder does not have")
+    rung = found[0]
+    written = (section["reltol"], section["vntol_v"], section["abstol_a"], section["chgtol_c"])
+    if written != (rung.reltol, rung.vntol, rung.abstol, rung.chgtol):
+        raise BenchError(f"the sidecar's {rung.name} tolerance {written} is not the ladder's {rung.options()}")
+    return rung
+
+
 def timing_of(data: dict, step_fraction: float | None = None) -> Timing:
     """The metastable runs' settings as the sidecar records them, or with another step."""
     settings = data["settings"]
     if step_fraction is None:
         step_fraction = settings["max_step_ps"] / settings["tau_loop_ps"]
     timing = Timing(settings["tau_loop_ps"] * PS, settings["clock_slew_ps"] / 1000, settings["data_slew_ps"] / 1000,
-                    settings["load_ff"] / 1000, step_fraction)
+                    settings["load_ff"] / 1000, step_fraction, tolerance_of(settings))
     if not math.isclose(timing.window, settings["window_ps"] * PS, rel_tol=1e-5):
         raise BenchError(f"the sidecar's window of {settings['window_ps']} ps is not the one its τ_loop gives")
     return timing
@@ -202,7 +214,7 @@ def slave_timing_of(data: dict) -> Timing:
     timing = timing_of(data)
     slave = data["slave"]
     result = Timing(slave["tau_loop_ps"] * PS, timing.clock_slew_ns, timing.data_slew_ns, timing.load_pf,
-                    slave["max_step_ps"] / slave["tau_loop_ps"])
+                    slave["max_step_ps"] / slave["tau_loop_ps"], tolerance_of(slave))
     if not math.isclose(result.window, slave["window_ps"] * PS, rel_tol=1e-5):
         raise BenchError(f"the slave's window of {slave['window_ps']} ps is not the one its τ_loop gives")
     return result

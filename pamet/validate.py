@@ -64,11 +64,22 @@ def reference(cell: str, point: HeldOut, jobs: int | None = None) -> list:
     nominal = point.clock_slew_ns is None
     clock, data = (timing.clock_slew_ns, timing.data_slew_ns) if nominal else (point.clock_slew_ns, point.data_slew_ns)
     context = characterise.Context(bench, timing, None, 0.0, slave)
-    work = [("edge", edge, characterise.STEP_FRACTION) if nominal else ("pair", edge, clock, data)
-            for edge in characterise.EDGES]
+
+    # both loops on the tolerance ladder, with no proof, as the anchors' sidecar-only runs at the step alone
+    label = f"{cell} at {entry.name}"
+    settled = characterise.settle(context, False, jobs, [], label, characterise.starting_rungs(entry.name))
+    failing = [f"{characterise.LOOP_NAMES[kind]} loop: {ladder.failure}"
+               for kind, ladder in settled.ladders.items() if ladder.failure]
+    if failing:
+        return [Unmeasured("; ".join(failing))]
+    master_ladder, slave_ladder = settled.ladders["edge"], settled.ladders["slave"]
     if nominal:
-        work += [("slave", edge, characterise.STEP_FRACTION) for edge in characterise.EDGES]
-    done = sim.pmap(characterise._job, [(context, job) for job in work], jobs)
+        work = [("edge", edge, master_ladder.fraction, master_ladder.rung) for edge in characterise.EDGES]
+        work += [("slave", edge, slave_ladder.fraction, slave_ladder.rung) for edge in characterise.EDGES]
+        done = [(settled.results[job], 0, 0.0) for job in work]
+    else:
+        work = [("pair", edge, clock, data, master_ladder.fraction, master_ladder.rung) for edge in characterise.EDGES]
+        done = sim.pmap(characterise._job, [(context, job) for job in work], jobs, f"{label}, held-out pair")
     found = []
     for job, (result, _, _) in zip(work, done):
         edge = job[1]

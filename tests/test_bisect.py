@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+from pamet import bisect
 from pamet.bisect import MAX_MISSES, MAX_STEPS, MIN_BRACKET, Unresolved, balance, estimate, root_search
 
 
@@ -156,3 +157,35 @@ def test_a_tau_far_off_the_loops_own_falls_back_to_halving(ratio, c_new, c_old):
     found = balance(loop_runs(s0, 71.33e-12 * ratio, c_new, c_old), -1.1383e-9, 1.1383e-9, tau=71.33e-12)
     assert found.s_old <= s0 <= found.s_new and found.s_new - found.s_old < MIN_BRACKET
     assert found.steps <= 42 + MAX_MISSES
+
+
+def balance_at(s0):
+    return lambda skew: "new" if skew > s0 else "old"
+
+
+@pytest.mark.parametrize("s0", [0.15, -0.15])
+def test_widen_moves_the_bracket_out_to_a_balance_on_either_side(s0):
+    # a slave balance 0.15 V from its trip point, as at ss_n40C_1v10 with D high, lies past the first ±0.05 V
+    s_old, s_new = bisect.widen(balance_at(s0), 0.0, 0.05, 0.5, "V")
+    assert s_old < s0 < s_new
+    assert abs(s_new - s_old) <= 0.2 + 1e-12
+
+
+def test_widen_keeps_a_bracket_that_already_holds():
+    assert bisect.widen(balance_at(0.01), 0.0, 0.05, 0.5, "V") == (-0.05, 0.05)
+
+
+@pytest.mark.parametrize("limit,found", [(0.4, True), (0.39, False)])
+def test_widen_stops_at_its_limit(limit, found):
+    # a balance at 0.35 needs the bracket widened to 0.4, which a limit just below forbids
+    decide = balance_at(0.35)
+    if found:
+        assert bisect.widen(decide, 0.0, 0.05, limit)[1] == pytest.approx(0.4)
+    else:
+        with pytest.raises(bisect.Unresolved, match="no bracket within"):
+            bisect.widen(decide, 0.0, 0.05, limit)
+
+
+def test_widen_stops_at_an_unresolved_run():
+    with pytest.raises(bisect.Unresolved, match="unresolved"):
+        bisect.widen(lambda skew: "unresolved" if skew > 0 else "old", 0.0, 0.05, 0.5)

@@ -131,3 +131,20 @@ def test_slave_step_holds_tau_against_half_of_it(record, data, edge):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_slave_loop_time_constant_agrees_with_its_fitted_tau(record, edge):
     assert record["slave"]["tau_loop"] / PS == pytest.approx(record["slave_sides"][edge]["tau_ps"], rel=0.05)
+
+
+def test_the_sample_is_proven_at_the_rung_its_settings_give(data, record):
+    # make characterise proves both loops' tolerance at this corner, and every other run starts from that rung
+    from pamet.measure import LADDER
+
+    starts = characterise.starting_rungs(CORNER)
+    for section, kind in ((data["settings"], "edge"), (data["slave"], "slave")):
+        assert section["tolerance"] == LADDER[starts[kind]].name
+    for loop_name, edges in (("master", data["edges"]), ("slave", data["slave"]["edges"])):
+        assert set(edges) == {"rise", "fall"}
+        for edge, written in edges.items():
+            proof = written["proof"]
+            assert proof["step"] is not None and proof["tolerance"] is not None
+            assert proof["tolerance"]["tau_change"] <= 0.0015
+            assert record["tolerance_proofs"][loop_name][edge]["holds"]
+        assert record["ladder"][loop_name][-1]["outcome"].startswith("proven")

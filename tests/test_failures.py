@@ -85,11 +85,12 @@ def test_a_job_that_fails_in_a_worker_names_cell_corner_and_job():
 
 
 def test_an_unresolved_job_keeps_its_type_and_skews_with_the_job_named(monkeypatch):
-    def stuck(context, job):
+    def stuck(context, job, payload):
         raise Unresolved("skew 1.8e-10 s stayed unresolved, so it can't close the bracket", [1.8e-10])
 
     monkeypatch.setattr(characterise, "_run_job", stuck)
     with pytest.raises(Unresolved) as raised:
-        characterise._job((pool_context(), ("slave", "fall", characterise.STEP_FRACTION / 2)))
+        characterise._job((pool_context(), ("slave", "fall", characterise.STEP_FRACTION / 2, 1)))
     assert raised.value.skews == [1.8e-10]
-    assert str(raised.value).startswith(f"{CELL} at {CORNER}, slave loop, data fall, step τ_loop·0.0125: skew")
+    assert str(raised.value).startswith(f"{CELL} at {CORNER}, slave loop, data fall, step τ_loop·0.0125, "
+                                        "fine tolerance: skew")

@@ -47,23 +47,125 @@ def test_the_fit_starts_where_clock_to_output_is_two_tau_above_t_nom():
     # points above the start bend away from the line and must not move τ
     bent = [t + (30e-12 if k < first else 0.0) for k, t in enumerate(tres_new)]
     result = fit.fit_edge(DELTAS, cq, bent, DELTAS, tres_old, T_NOM)
-    assert result.offset_delta == DELTAS[first]
     assert max(result.new.deltas) == max(result.old.deltas) == DELTAS[first]
     assert result.tau == pytest.approx(tau, rel=1e-6)
 
 
-def test_offset_is_taken_once_at_the_shallow_end():
+def crossing(level, deltas, cq):
+    """ln-interpolated offset where clock-to-output reaches level, and the fraction of its interval."""
+    k = next(k for k in range(len(cq) - 1) if cq[k] < level <= cq[k + 1])
+    part = (level - cq[k]) / (cq[k + 1] - cq[k])
+    return k, part, math.exp(math.log(deltas[k]) + part * math.log(deltas[k + 1] / deltas[k]))
+
+
+def test_the_tie_is_taken_where_clock_to_output_crosses_five_tau():
     # clock-to-output drifts ahead of the loop deeper in the sweep, as the falling edge of dfxtp_1 does
     tau, tw = 70e-12, 8e-12
     cq, tres_new, tres_old = sweep(tau, tw, tau, tw)
-    start = next(k for k, t in enumerate(cq) if t >= T_NOM + 2 * tau)
-    drifted = [t - 4e-12 * max(0, k - start) for k, t in enumerate(cq)]
+    drifted = [t - 4e-12 * k for k, t in enumerate(cq)]
     result = fit.fit_edge(DELTAS, drifted, tres_new, DELTAS, tres_old, T_NOM)
-    assert result.offset == pytest.approx(OFFSET, rel=1e-9)
+    k, part, at = crossing(T_NOM + 5 * tau, DELTAS, drifted)
+    lead = OFFSET - 4e-12 * (k + part)
+    assert result.tie == fit.TIE_LEVEL
+    assert result.offset_delta == pytest.approx(at, rel=1e-9)
+    assert result.offset == pytest.approx(lead, rel=1e-9)
     assert result.tau == pytest.approx(tau, rel=1e-6)
-    assert result.tw == pytest.approx(2 * tw, rel=1e-6)
+    assert result.new.tw == pytest.approx(tw * math.exp((lead - OFFSET) / tau), rel=1e-6)
     # the second look sees the drift: 4 ps less per half decade
     assert result.clock_to_q.tau == pytest.approx(tau - 4e-12 / math.log(10 ** 0.5), rel=1e-6)
+
+
+def test_the_tie_in_the_last_clean_interval():
+    # the new side turns noisy below 1e-17 s, and clock-to-output reaches t_nom + 5τ between its last two runs;
+    # clock-to-output less t_res drifts by half a τ per half decade, so five clean points lie past 2τ
+    tau, tw = 70e-12, 8e-12
+    cq, tres_new, tres_old = sweep(tau, tw, tau, tw)
+    drifted = [t - 0.5 * tau * k for k, t in enumerate(cq)]
+    t_nom = drifted[12] - 5 * tau - 0.5e-12
+    noisy = tres_new[:13] + [tres_new[12]] * 3
+    result = fit.fit_edge(DELTAS, drifted, noisy, DELTAS, tres_old, t_nom)
+    assert min(result.new.deltas) == DELTAS[12]
+    k, part, at = crossing(t_nom + 5 * tau, DELTAS, drifted)
+    assert k == 11
+    assert result.tie == fit.TIE_LEVEL
+    assert result.offset_delta == pytest.approx(at, rel=1e-9)
+    assert result.offset == pytest.approx(OFFSET - 0.5 * tau * (k + part), rel=1e-9)
+
+
+def test_a_sweep_that_ends_short_of_five_tau_ties_at_its_deepest_clean_run():
+    tau, tw = 70e-12, 8e-12
+    cq, tres_new, tres_old = sweep(tau, tw, tau, tw)
+    drifted = [t - 0.5 * tau * k for k, t in enumerate(cq)]
+    t_nom = drifted[12] - 5 * tau - 0.5e-12
+    noisy = tres_new[:12] + [tres_new[11]] * 4
+    result = fit.fit_edge(DELTAS, drifted, noisy, DELTAS, tres_old, t_nom)
+    assert result.tie == fit.TIE_DEEPEST
+    assert result.offset_delta == DELTAS[11]
+    assert result.offset == pytest.approx(OFFSET - 0.5 * tau * 11, rel=1e-9)
+
+
+def test_clock_to_output_past_the_tie_level_at_the_shallowest_run_fails():
+    cq, tres_new, tres_old = sweep(70e-12, 8e-12, 70e-12, 8e-12)
+    with pytest.raises(fit.FitError):
+        fit.tie(np.array(DELTAS), np.array(cq), np.array(tres_new), len(DELTAS), cq[0])
+
+
+LOW_TAU, LOW_TW, FIRST = 12e-9, 8e-12, 4
+STEP = math.log(10 ** 0.5)
+
+
+def low_supply_sweep(short=0.0):
+    """Falling data at a low supply: t_nom far below τ, clock-to-output less t_res drifting by 0.14·τ per half
+    decade, and the fit's first 2τ point (index FIRST) raised so that its slope to the next falls short of the
+    deep slope by short."""
+    tres_new = [LOW_TAU * math.log(LOW_TW / delta) for delta in DELTAS]
+    tres_old = [LOW_TAU * math.log(1.5 * LOW_TW / delta) for delta in DELTAS]
+    for series in (tres_new, tres_old):
+        for k in range(FIRST + 1):
+            series[k] += short * LOW_TAU * STEP
+    cq = [t + 0.3 * LOW_TAU - 0.14 * LOW_TAU * k for k, t in enumerate(tres_new)]
+    t_nom = cq[FIRST] - 2.1 * LOW_TAU
+    return cq, tres_new, tres_old, t_nom
+
+
+@pytest.mark.parametrize("short,moves", [(0.049, False), (0.051, True)])
+def test_the_start_waits_for_a_settled_slope(short, moves):
+    # a first slope just inside 5% of the deeper ones starts the fit, and one just past moves it a point down
+    cq, tres_new, tres_old, t_nom = low_supply_sweep(short)
+    result = fit.fit_edge(DELTAS, cq, tres_new, DELTAS, tres_old, t_nom)
+    start = DELTAS[FIRST + 1 if moves else FIRST]
+    assert max(result.new.deltas) == max(result.old.deltas) == start
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_slope_off_by_more_than_five_percent_either_way_is_not_settled(sign):
+    assert not fit._settled(np.array([1 + sign * 0.051, 1.0, 1.0, 1.0]))
+    assert fit._settled(np.array([1 + sign * 0.049, 1.0, 1.0, 1.0]))
+
+
+def test_tw_holds_when_the_start_moves_by_one_point():
+    # an unsettled first slope moves the start a point down, and the tie at t_nom + 5τ does not follow it
+    cq, tres_new, tres_old, t_nom = low_supply_sweep(0.0)
+    settled = fit.fit_edge(DELTAS, cq, tres_new, DELTAS, tres_old, t_nom)
+    cq, tres_new, tres_old, t_nom = low_supply_sweep(0.2)
+    moved = fit.fit_edge(DELTAS, cq, tres_new, DELTAS, tres_old, t_nom)
+    assert max(settled.new.deltas) == DELTAS[FIRST] and max(moved.new.deltas) == DELTAS[FIRST + 1]
+    assert moved.tau == pytest.approx(settled.tau, rel=1e-9)
+    assert moved.tw == pytest.approx(settled.tw, rel=1e-6)
+
+
+def test_a_missing_first_point_moves_tw_by_the_drift_under_the_first_point_tie_only():
+    # without the run at the first 2τ offset, the fit starts a point lower: the tie at the first fit point
+    # moves Tw by exp(-0.14) (13%), and the tie at t_nom + 5τ holds it
+    cq, tres_new, tres_old, t_nom = low_supply_sweep()
+    kept = [k for k in range(len(DELTAS)) if k != FIRST]
+    short = [[series[k] for k in kept] for series in (DELTAS, cq, tres_new, tres_old)]
+    for rule, change in ((fit.fit_edge, 1.0), (fit.fit_edge_from_first_point, math.exp(-0.14))):
+        whole = rule(DELTAS, cq, tres_new, DELTAS, tres_old, t_nom)
+        less = rule(short[0], short[1], short[2], short[0], short[3], t_nom)
+        assert max(less.new.deltas) == DELTAS[FIRST + 1]
+        assert less.tau == pytest.approx(whole.tau, rel=1e-9)
+        assert less.tw / whole.tw == pytest.approx(change, rel=1e-6)
 
 
 def test_tw_by_hand_from_two_points():
@@ -232,3 +334,23 @@ def test_loop_fit_with_too_few_clean_points_fails():
 def test_loop_fit_refuses_garbled_sweeps(deltas, times, message):
     with pytest.raises(fit.FitError, match=message):
         fit.loop_fit(deltas, times, deltas, times)
+
+
+def test_a_start_never_moves_below_the_floor():
+    # falling data at ss_n40C_1v28 (old side, t_res over τ_loop from 1e-14 s down in half decades): the one clean
+    # stretch is three points long, and below 1e-15 s the runs saturate with slopes near 0.5 that agree among
+    # themselves; a start moved down there would fit the floor
+    deltas = np.array([10 ** -(14 + k / 2) for k in range(8)])
+    times = np.array([3.102, 4.296, 5.503, 5.983, 6.401, 6.907, 7.491, 6.802]) * 133e-9
+    with pytest.raises(fit.FitError, match="only 3 clean points"):
+        fit._fit_range(deltas, times, deltas[0])
+
+
+def test_a_slope_that_comes_down_onto_the_deep_one_is_no_floor():
+    # a side whose first slopes overshoot (1.54 and 1.41 of the deep slope) before settling, as the old side with
+    # falling data at ss_n40C_1v60 did, still fits from where the slope has settled
+    deltas = np.array([10 ** -(12 + k / 2) for k in range(12)])
+    slopes = [1.54, 1.41] + [1.18] * 9
+    times = np.concatenate([[0.0], np.cumsum(slopes)]) * 3e-9
+    mask = fit._fit_range(deltas, times, deltas[0])
+    assert deltas[mask][0] == deltas[2] and mask.sum() == 10

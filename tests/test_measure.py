@@ -43,3 +43,37 @@ def test_output_edge_just_past_half_its_segment_fails(monkeypatch, after, inside
 def test_output_edge_before_its_capture_fails(monkeypatch):
     with pytest.raises(measure.MeasureError, match="outside its capture segment"):
         fake_nldm(monkeypatch, 300 * PS, fall_after=-10 * PS)
+
+
+def pwl_times(deck, source):
+    line = next(line for line in deck.splitlines() if line.startswith(source))
+    values = [float(word) for word in line.split("PWL(", 1)[1].rstrip(")").split()]
+    return values[0::2], values[1::2]
+
+
+def test_the_clock_to_output_deck_stores_then_captures_one_then_zero_in_order():
+    from pamet import corners
+
+    bench = measure.Bench.make("sky130_fd_sc_hd__dfxtp_1", corners.corner("tt_025C_1v80"))
+    deck, captures = measure.nldm_deck(bench, 0.5, 0.01, 0.5, SEGMENT, 1 * PS)
+    clock_times, clock_levels = pwl_times(deck, "Vclock")
+    data_times, data_levels = pwl_times(deck, "Vdata")
+    assert all(later > earlier for earlier, later in zip(clock_times, clock_times[1:]))
+    assert all(later > earlier for earlier, later in zip(data_times, data_times[1:]))
+
+    # three rising CLK edges a segment apart: the store, then the two captures that the deck returns
+    rising = [time for time, level, previous in zip(clock_times[1:], clock_levels[1:], clock_levels)
+              if previous < 0.9 <= level]
+    assert len(rising) == 3
+    assert captures[0] > rising[0] and captures[1] - captures[0] == pytest.approx(SEGMENT)
+    assert captures[0] - rising[0] == pytest.approx(SEGMENT, rel=0.05)
+
+    # D rises between the store and the first capture, and falls between the two captures
+    up = next(time for time, level, previous in zip(data_times[1:], data_levels[1:], data_levels) if previous < 0.9 <= level)
+    down = next(time for time, level, previous in zip(data_times[1:], data_levels[1:], data_levels)
+                if previous > 0.9 >= level)
+    assert rising[0] < up < captures[0] < down < captures[1]
+
+    # the output's rise is timed after the first capture and its fall after the second
+    assert f"TD={captures[0]!r}" in next(line for line in deck.splitlines() if "rise_mid" in line)
+    assert f"TD={captures[1]!r}" in next(line for line in deck.splitlines() if "fall_mid" in line)

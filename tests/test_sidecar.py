@@ -16,6 +16,18 @@ def side(tau, tw, points, residual, shallow=3.16228, deep=1e-6):
     }
 
 
+def fit_side(tau, tw, points, residual, floor=None):
+    return dict(side(tau, tw, points, residual), floor_ps=floor)
+
+
+def proof(tw_change=0.0012):
+    return {"step": {"half_step_ps": 0.25, "tau_change": 0.00031, "tw_change": tw_change},
+            "tolerance": {"against": "fine", "tau_change": 0.0004, "tw_change": tw_change, "t_res_change_tau": 0.002}}
+
+
+TOLERANCE = {"tolerance": "default", "reltol": 1e-4, "vntol_v": 1e-6, "abstol_a": 1e-12, "chgtol_c": 1e-14}
+
+
 def sample():
     return {
         "schema": sidecar.SCHEMA,
@@ -26,7 +38,7 @@ def sample():
         "loop": "master",
         "closing_edge": "CLK rise",
         "settings": {
-            "reltol": 1e-6,
+            **TOLERANCE,
             "max_step_ps": 0.5,
             "window_ps": 400.0,
             "tau_loop_ps": 23.9,
@@ -47,13 +59,15 @@ def sample():
                 "tw_reference": "t_nom",
                 "offset_ps": 106.4,
                 "offset_delta_ps": 3.16228,
+                "tie": "t_nom + 5 tau",
                 "source": "measured",
-                "new": side(23.1, 0.0031, 14, 0.42),
-                "old": side(22.4, 0.0027, 12, 0.38),
+                "new": fit_side(23.1, 0.0031, 14, 0.42),
+                "old": fit_side(22.4, 0.0027, 12, 0.38, 3.16228e-7),
                 "clock_to_q": side(22.9, 0.0030, 14, 0.51),
                 "q_excursion_v": 0.012,
                 "q_excursion_delta_ps": 3.16228e-7,
                 "unresolved": [{"skew_ps": -41.2500001}],
+                "proof": proof(),
             },
             "fall": {
                 "s0_ps": -58.6,
@@ -65,13 +79,15 @@ def sample():
                 "tw_reference": "t_nom",
                 "offset_ps": 0.78,
                 "offset_delta_ps": 1.0,
+                "tie": "deepest clean run",
                 "source": "predicted",
-                "new": side(24.5, 0.0044, 0, 0.0),
-                "old": side(25.2, 0.0049, 0, 0.0),
+                "new": fit_side(24.5, 0.0044, 0, 0.0),
+                "old": fit_side(25.2, 0.0049, 0, 0.0),
                 "clock_to_q": side(21.3, 0.0052, 0, 0.0),
                 "q_excursion_v": 0.4,
                 "q_excursion_delta_ps": 1e-6,
                 "unresolved": [],
+                "proof": {"step": None, "tolerance": None},
             },
         },
         "left_out": {},
@@ -82,6 +98,7 @@ def sample():
             "tau_r_ps": 21.7,
             "trip_v": 0.7983,
             "complement_v": 0.7784,
+            **TOLERANCE,
             "max_step_ps": 0.57,
             "window_ps": 1368.0,
             "edges": {
@@ -100,9 +117,12 @@ def slave_edge(balance, new_tau, old_tau):
         "tau_difference_ps": new_tau - old_tau,
         "tau_loop_error": (new_tau + old_tau) / 2 / 22.8 - 1,
         "source": "measured",
-        "new": {"tau_ps": new_tau, "points": 7, "residual_ps": 0.3, "shallow_v": 1e-4, "deep_v": 1e-10},
-        "old": {"tau_ps": old_tau, "points": 6, "residual_ps": 0.4, "shallow_v": 1e-4, "deep_v": 1e-9},
+        "new": {"tau_ps": new_tau, "points": 7, "residual_ps": 0.3, "shallow_v": 1e-4, "deep_v": 1e-10,
+                "floor_v": None},
+        "old": {"tau_ps": old_tau, "points": 6, "residual_ps": 0.4, "shallow_v": 1e-4, "deep_v": 1e-9,
+                "floor_v": 1e-10},
         "unresolved": [],
+        "proof": {"step": None, "tolerance": None},
     }
 
 
@@ -215,7 +235,7 @@ def test_decision_fraction_must_lie_inside_the_supply(target, fraction, accepted
             sidecar.read(target)
 
 
-@pytest.mark.parametrize("version", [2, 4])
+@pytest.mark.parametrize("version", [3, 5])
 def test_other_versions_are_rejected(target, version):
     data = sample()
     data["version"] = version
@@ -356,3 +376,65 @@ def test_a_slave_edge_left_out_with_its_reason_is_read(target):
                                          "reason": "tau is +7.89% from the slave's tau_loop, past 5%"}
     target.write_text(json.dumps(data))
     assert sidecar.read(target)["slave"]["left_out"]["rise"]["tau_loop_error"] == 0.0789
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["settings"].pop("abstol_a"), "required field abstol_a is missing"),
+    (lambda data: data["settings"].update(vntol_v=0.0), "vntol_v must be positive"),
+    (lambda data: data["settings"].update(tolerance=""), "tolerance must be a non-empty string"),
+    (lambda data: data["slave"].update(chgtol_c="1e-14"), "chgtol_c must be a number"),
+    (lambda data: data["edges"]["rise"].update(tie="first fit point"), "tie must be one of"),
+    (lambda data: data["edges"]["rise"]["old"].update(floor_ps=3.16228e-6), "floor lies at or above"),
+    (lambda data: data["edges"]["rise"]["old"].update(floor_ps=1e-6), "floor lies at or above"),
+    (lambda data: data["edges"]["rise"]["new"].pop("floor_ps"), "required field floor_ps is missing"),
+    (lambda data: data["slave"]["edges"]["fall"]["old"].update(floor_v=1e-9), "floor lies at or above"),
+    (lambda data: data["edges"]["rise"]["proof"]["tolerance"].pop("against"), "required field against is missing"),
+    (lambda data: data["edges"]["rise"]["proof"]["step"].update(tau_change=-0.001), "must not be negative"),
+    (lambda data: data["edges"]["rise"]["proof"].update(tolerance="fine"), "must be an object"),
+    (lambda data: data["slave"]["edges"]["rise"].pop("proof"), "required field proof is missing"),
+])
+def test_a_garbled_setting_floor_tie_or_proof_is_rejected(target, change, message):
+    data = sample()
+    change(data)
+    target.write_text(json.dumps(data))
+    with pytest.raises(sidecar.SidecarError, match=message):
+        sidecar.read(target)
+
+
+def test_a_floor_just_below_the_deep_end_is_read(target):
+    data = sample()
+    data["edges"]["rise"]["old"]["floor_ps"] = 0.999e-6
+    data["slave"]["edges"]["fall"]["old"]["floor_v"] = 0.999e-9
+    target.write_text(json.dumps(data))
+    assert sidecar.read(target)["edges"]["rise"]["old"]["floor_ps"] == 0.999e-6
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["settings"].update(tolerance="proof", reltol=1e-7, vntol_v=1e-10, abstol_a=1e-16),
+     "is not a rung in use"),
+    (lambda data: data["slave"].update(tolerance="nokit_rung"), "is not a rung in use"),
+    (lambda data: data["edges"]["rise"]["proof"]["tolerance"].update(against="finer"), "not the rung above it"),
+    (lambda data: data["edges"]["rise"]["proof"]["tolerance"].update(against="default"), "not the rung above it"),
+])
+def test_a_setting_off_the_ladder_or_a_proof_against_another_rung_is_rejected(target, change, message):
+    data = sample()
+    change(data)
+    target.write_text(json.dumps(data))
+    with pytest.raises(sidecar.SidecarError, match=message):
+        sidecar.read(target)
+
+
+@pytest.mark.parametrize("part, key, value, accepted", [
+    ("tolerance", "tau_change", 0.00149, True), ("tolerance", "tau_change", 0.00151, False),
+    ("tolerance", "tw_change", 0.0099, True), ("tolerance", "tw_change", 0.0101, False),
+    ("step", "tau_change", 0.00151, False), ("step", "tw_change", 0.0101, False),
+])
+def test_a_written_edge_whose_proof_did_not_hold_is_rejected(target, part, key, value, accepted):
+    data = sample()
+    data["edges"]["rise"]["proof"][part][key] = value
+    target.write_text(json.dumps(data))
+    if accepted:
+        sidecar.read(target)
+    else:
+        with pytest.raises(sidecar.SidecarError, match="proof moved"):
+            sidecar.read(target)

@@ -108,3 +108,22 @@ def test_real_run_through_the_cache(build):
     assert first.value("current") == pytest.approx(-1e-3, rel=1e-6)
     assert not any(path.is_file() for path in (folder / "build" / "runs").rglob("*"))
     assert sim.run(deck).measures == first.measures
+
+
+def counted(value):
+    return value, value + 1, 0.5
+
+
+@pytest.mark.parametrize("jobs", [1, 2])
+def test_the_pool_prints_jobs_done_of_total_and_their_runs(capsys, jobs):
+    results = sim.pmap(counted, [3, 1, 2], jobs, "nokit_cell at nokit")
+    assert results == [(3, 4, 0.5), (1, 2, 0.5), (2, 3, 0.5)]
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 3
+    assert lines[-1] == "nokit_cell at nokit: 3 of 3 jobs done, 9 runs"
+    assert all(line.startswith("nokit_cell at nokit: ") for line in lines)
+
+
+def test_the_pool_is_quiet_without_a_label(capsys):
+    assert sim.pmap(counted, [1], 1) == [(1, 2, 0.5)]
+    assert capsys.readouterr().err == ""

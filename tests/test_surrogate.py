@@ -172,3 +172,24 @@ def test_a_garbled_surrogate_sidecar_is_refused(change):
     change(data)
     with pytest.raises(surrogate.SurrogateError):
         surrogate.check_sidecar(data)
+
+
+def test_points_from_a_record_carry_each_loops_own_values_in_seconds():
+    # an anchor record with unequal master and slave figures, as characterise writes it
+    record = {"corner": "ss_100C_1v40", "loop": {"tau_loop": 543.6e-12}, "slave": {"tau_loop": 498.2e-12},
+              "timing": {"clock_slew_ns": 1.5, "data_slew_ns": 0.5},
+              "convergence": [{"edge": "rise", "tau_ps": 551.3, "tw_ps": 21.7},
+                              {"edge": "fall", "tau_ps": 547.9, "tw_ps": 12.4}],
+              "slave_sides": {"rise": {"tau_ps": 503.1}, "fall": {"tau_ps": 505.6}},
+              "slew_pairs": [{"edge": "rise", "clock_slew_ns": 0.01, "data_slew_ns": 5.0, "tw_ps": 33.2},
+                             {"edge": "fall", "clock_slew_ns": 5.0, "data_slew_ns": 0.01, "failed": "FitError"}]}
+    found = {(point.name, point.clock_slew_ns, point.data_slew_ns): point for point in surrogate.points([record])}
+    assert len(found) == 7
+    assert found[("tau:master:rise", 1.5, 0.5)].value == pytest.approx(551.3e-12)
+    assert found[("tw:fall", 1.5, 0.5)].value == pytest.approx(12.4e-12)
+    assert found[("tau:slave:rise", 1.5, 0.5)].value == pytest.approx(503.1e-12)
+    assert found[("tau:slave:fall", 1.5, 0.5)].value == pytest.approx(505.6e-12)
+    assert found[("tau:slave:fall", 1.5, 0.5)].tau_loop == pytest.approx(498.2e-12)
+    assert found[("tau:master:fall", 1.5, 0.5)].tau_loop == pytest.approx(543.6e-12)
+    assert found[("tw:rise", 0.01, 5.0)].value == pytest.approx(33.2e-12)
+    assert (found[("tau:slave:rise", 1.5, 0.5)].vdd, found[("tau:slave:rise", 1.5, 0.5)].temp) == (1.4, 100.0)

@@ -45,6 +45,34 @@ def test_window_that_its_tau_loop_does_not_give_fails():
         tau_bench.timing_of(data)
 
 
+@pytest.mark.parametrize("name", ["default", "finer"])
+def test_the_bench_runs_at_the_tolerance_the_sidecar_names(name):
+    from pamet.measure import LADDER
+
+    rung = next(rung for rung in LADDER if rung.name == name)
+    data = sample()
+    data["settings"]["window_ps"] = 60 * data["settings"]["tau_loop_ps"]
+    data["settings"].update(tolerance=name, reltol=rung.reltol, vntol_v=rung.vntol, abstol_a=rung.abstol,
+                            chgtol_c=rung.chgtol)
+    data["slave"].update(tolerance=name, reltol=rung.reltol, vntol_v=rung.vntol, abstol_a=rung.abstol,
+                         chgtol_c=rung.chgtol)
+    assert tau_bench.timing_of(data).tolerance == rung
+    assert tau_bench.slave_timing_of(data).tolerance == rung
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(tolerance="nokit_rung"), "does not have"),
+    (dict(reltol=1e-5), "is not the ladder's"),
+    (dict(abstol_a=1e-15), "is not the ladder's"),
+])
+def test_a_tolerance_off_the_ladder_fails(change, message):
+    data = sample()
+    data["settings"]["window_ps"] = 60 * data["settings"]["tau_loop_ps"]
+    data["settings"].update(change)
+    with pytest.raises(tau_bench.BenchError, match=message):
+        tau_bench.timing_of(data)
+
+
 def plan_and_found(record, s0=None, below="old", above="new"):
     s0 = record["s0_ps"] * PS if s0 is None else s0
     found = tau_bench.Found(below, above, Balance(s0, s0 - 5e-22, s0 + 5e-22, 30), 32)

@@ -1,0 +1,97 @@
+import tomllib
+
+import pytest
+
+from pamet import reference
+
+PS = 1e-12
+
+
+def record(corner="tt_025C_1v10", master="fine", slave="default", tie="t_nom + 5 tau", before=None):
+    """A reference record as characterise writes it, cut down to what the report reads."""
+    def step(edge, tau):
+        return {"edge": edge, "max_step_ps": 289.4, "tau_ps": tau, "tw_ps": 18.2, "s0_ps": 801.3,
+                "tau_change": 0.0004, "tw_change": 0.002}
+
+    def proof(tight):
+        return {"against": tight, "s0": 801.3e-12, "s0_tight": 801.4e-12, "tau_change": 0.0009, "tw_change": 0.004,
+                "point_change_tau": 0.006, "holds": True}
+
+    def floors(unit):
+        return {"new": {"fit_from": 3.16e-13 if unit == "s" else 1e-4, "fit_to": 1e-15 if unit == "s" else 1e-10,
+                        "floor": 3.16e-16 if unit == "s" else None},
+                "old": {"fit_from": 1e-13 if unit == "s" else 1e-4, "fit_to": 1e-16 if unit == "s" else 1e-10,
+                        "floor": None}}
+
+    first = before or {edge: {"tau_ps": 11890.0, "tw_ps": 14.6, "new_tw_ps": 9.1, "old_tw_ps": 5.5,
+                              "offset_delta_ps": 1.0, "new_from_s": 1e-12, "old_from_s": 1e-12}
+                       for edge in ("rise", "fall")}
+    return {
+        "corner": corner, "command": f"pamet characterise --sidecar-only --corner {corner} nokit_cell",
+        "step_proof": True,
+        "commit": "0123456789ab", "loop": {"tau_loop": 11577e-12}, "slave": {"tau_loop": 12790e-12},
+        "tolerances": {"master": {"name": master}, "slave": {"name": slave}},
+        "convergence": [step("rise", 11600.0), step("fall", 11890.0)],
+        "slave_convergence": [dict(step(edge, 13030.0), max_step_ps=319.8, tw_change=None) for edge in ("rise", "fall")],
+        "sides": {edge: {"t_nom_ps": 1719.0, "tau_loop_error": 0.0272, "new_tw_ps": 10.3, "old_tw_ps": 7.9, "tie": tie}
+                  for edge in ("rise", "fall")},
+        "slave_sides": {edge: {"tau_ps": 13030.0, "tau_loop_error": 0.0194} for edge in ("rise", "fall")},
+        "tolerance_proofs": {"master": {edge: proof("finer") for edge in ("rise", "fall")},
+                             "slave": {edge: proof("fine") for edge in ("rise", "fall")}},
+        "floors": {edge: floors("s") for edge in ("rise", "fall")},
+        "slave_floors": {edge: floors("V") for edge in ("rise", "fall")},
+        "ladder": {"master": [{"step_fraction": 0.025, "tolerance": "default", "outcome": "data fall: FitError"},
+                              {"step_fraction": 0.025, "tolerance": "fine", "outcome": "proven"}],
+                   "slave": [{"step_fraction": 0.025, "tolerance": "default", "outcome": "proven"}]},
+        "first_point_rule": first,
+        "cost": [{"job": "master loop, data rise, step τ_loop·0.025, default tolerance", "runs": 90, "seconds": 140.0},
+                 {"job": "slave loop, data rise, step τ_loop·0.025, default tolerance", "runs": 60, "seconds": 40.0}],
+    }
+
+
+def test_the_report_names_settings_proofs_floors_and_cost():
+    text = reference.table("nokit_cell", [record()], {"ss_n40C_1v10": "CharacteriseError: no setting serves"},
+                           "pamet reference nokit_cell", "Reference runs")
+    assert "| tt_025C_1v10 | rise | fine | τ_loop/40 |" in text
+    assert "| tt_025C_1v10 | master | fall | 0.040% | 0.200% | finer | 0.090% | 0.400% | 0.0060 | +0.1 ps |" in text
+    assert "| tt_025C_1v10 | master | rise | 3.2e-13 to 1e-15 s | 3.2e-16 s | 1e-13 to 1e-16 s | below the sweep |" in text
+    assert "| tt_025C_1v10 | master | default | τ_loop/40 | data fall: FitError |" in text
+    assert "| tt_025C_1v10 | 90 | 140 | 60 | 40 | 150 | 180 |" in text
+    assert "| ss_n40C_1v10 | CharacteriseError: no setting serves |" in text
+    assert "| tt_025C_1v10 | rise | 11600 | 11890 |" in text
+
+
+def test_an_unchanged_first_point_rule_is_not_listed():
+    same = {edge: {"tau_ps": tau, "tw_ps": 18.2, "new_tw_ps": 9.1, "old_tw_ps": 9.1, "offset_delta_ps": 1.0,
+                   "new_from_s": 1e-12, "old_from_s": 1e-12} for edge, tau in (("rise", 11600.0), ("fall", 11890.0))}
+    text = reference.table("nokit_cell", [record(before=same)], {}, "pamet reference nokit_cell", "Reference runs")
+    assert "| none | | | | | | | |" in text
+
+
+def test_a_record_without_its_proofs_fails():
+    broken = record()
+    del broken["tolerance_proofs"]
+    with pytest.raises(KeyError):
+        reference.table("nokit_cell", [broken], {}, "pamet reference nokit_cell", "Reference runs")
+
+
+def test_settings_take_each_measured_corner_and_keep_the_others():
+    existing = {"tt_025C_1v80": {"master": "fine", "slave": "fine"}, "tt_025C_1v10": {"master": "finer", "slave": "finer"}}
+    text = reference.settings_text(existing, [record(master="fine", slave="default")], "pamet reference nokit_cell")
+    table = tomllib.loads(text)
+    assert table == {"tt_025C_1v80": {"master": "fine", "slave": "fine"},
+                     "tt_025C_1v10": {"master": "fine", "slave": "default"}}
+    assert "Generated by `pamet reference nokit_cell`" in text
+
+
+@pytest.mark.parametrize("change", [
+    lambda record: record.update(step_proof=False),
+    lambda record: record["tolerance_proofs"]["slave"]["fall"].update(holds=False),
+    lambda record: record["tolerance_proofs"]["master"].update(rise=None),
+])
+def test_settings_take_no_corner_whose_proofs_are_missing_or_failed(change):
+    unproven = record(master="finer")
+    change(unproven)
+    existing = {"tt_025C_1v10": {"master": "fine", "slave": "fine"}}
+    table = tomllib.loads(reference.settings_text(existing, [unproven], "pamet reference nokit_cell"))
+    assert table == existing

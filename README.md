@@ -24,8 +24,11 @@ bench and our slave bench (`pamet tau-bench`, `pamet tau-bench --slave`) on sign
 `pamet validate` on the slave's τ at tt_025C_1v80.
 
 Flow runs outside CI: `make loops` (both loops at all 22 corners), `make anchors` (the reference at the six anchor
-corners), then `pamet surrogate` and `pamet validate` (the surrogate and its held-out check), and
-`make bench-surrogate` (the reference at every corner, for the cost ratio).
+corners), then `pamet surrogate` and `pamet validate` (the surrogate and its held-out check),
+`make bench-surrogate` (the reference at every corner, for the cost ratio) and `make low-supply` (the reference with
+its step and tolerance proofs at the nine corners where the default solver tolerances could not measure it, and at
+the sample's corner). Each loop's solver tolerance is settled on a ladder and proven at the next rung; the rung each
+corner settled on is kept in `pamet/settings.toml`, which `make low-supply` writes.
 
 ## Tools
 
