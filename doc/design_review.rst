@@ -387,8 +387,9 @@ settings. The rows keep the plan's numbers (U0 to U7).
        decades on the old side but fails at ss_n40C_1v44 with "timestep too small" on the data source's branch.
      - high
      - Fixed. Tolerances are settled per corner and loop on a ladder of four rungs and proven at the next rung
-       (``doc/method.rst``, "Numerical settings"). chgtol stays at its default, because at 1e-20 C and below the
-       step control failed on the data source's branch (ss_n40C_1v44) and on the supply's (tt_025C_1v80).
+       (``doc/method.rst``, "Numerical settings"). chgtol keeps its default: at 1e-16 C it moved single t_res at
+       tt_025C_1v80 by up to 0.19·τ, and below 1e-17 C the step control failed on the data source's branch
+       (ss_n40C_1v44, tt_025C_1v80, tt_025C_1v10) and at 1e-20 C on the supply's.
      - ``make low-supply`` and ``reports/low-supply-dfxtp_1.md`` (settings, proofs and floors at nine corners),
        ``tests/test_ladder.py`` (the climb).
    * - U1
@@ -460,13 +461,14 @@ runs of its own.
        test compared only a clean capture, where they differ by under 10 ppm.
      - high
      - Fixed. CLK and D are voltage sources again on every rung. The Norton drive had come in for chgtol of 1e-20 C
-       and below, which the ladder no longer uses, and with chgtol at its default the voltage source runs on every
-       rung at ss_n40C_1v44.
+       and below, which the ladder no longer uses; with chgtol at its default the voltage source runs on every rung
+       at ss_n40C_1v44.
      - The sample's own tolerance proof in CI (``tests/test_dfxtp_metastability.py``) and
        ``reports/low-supply-dfxtp_1.md``.
    * - W2
-     - Gating every t_res at a hundredth of τ failed proofs on a single glitch: fine against finer at tt_025C_1v80,
-       falling data, moved τ 0.002% and Tw 0.3% with one point 0.04·τ off; the slave, with no Tw, failed on one point.
+     - Gating every t_res at a hundredth of τ failed proofs on a single glitch: in the first flow run, fine against
+       finer at tt_025C_1v80 with falling data moved τ 0.002% and Tw 0.3% with one point 0.04·τ off, and the slave,
+       with no Tw, failed on one point.
      - high
      - Fixed. τ and Tw gate as the plan says; the largest change of one t_res is written beside the proof.
      - ``tests/test_ladder.py::test_one_resolution_time_off_is_reported_and_does_not_fail_a_proof_whose_tau_and_tw_hold``.
@@ -624,6 +626,52 @@ Found while building
        The others stand in ``signoff/pending`` by name, and no figure is filled in for them. The anchors are the
        six that could be measured; our 1.10 V and 1.20 V corners are each represented by ff_125C.
      - ``reports/anchors-dfxtp_1.md`` (measured anchors and the reasons for the rest).
+
+   * - B9
+     - A run that a signal stopped (exit status −15 when a flow was stopped by hand) was cached as a failed run,
+       and the next flow took it as the slave's half-step run failing at ss_n40C_1v20 and ss_n40C_1v28.
+     - high
+     - A cached run stopped by a signal is run again, and one stopped twice is an error, never a failed run.
+     - ``tests/test_sim.py`` (a stand-in ngspice that kills itself once, and one that always does).
+   * - B10
+     - At ss_n40C_1v10 and ss_n40C_1v20 the first sweep run, 10 ps from s0, decided for the wrong side at the
+       default tolerances: with falling data the run 10 ps before s0 (8.0518 ns) took the new value at
+       ss_n40C_1v10, and the run 10 ps after it (2.3314 ns) kept the old one at ss_n40C_1v20. The loop's
+       transconductances at ss_n40C_1v10 are 1.0 and 5.5 nS, so the default abstol of 1 pA is the current of 0.2
+       to 1 mV of imbalance, and the decisions near s0 are not monotonic in the skew.
+     - high
+     - The ladder: such a setting fails and gives way to the next rung, whose abstol is 1 fA.
+     - ``reports/low-supply-dfxtp_1.md`` (the default rung's reason and the rung settled on at each corner).
+   * - B11
+     - The slave's bracket of ±50 mV gave the new value at −50 mV at ss_n40C_1v28 (and at ss_n40C_1v10). At the
+       default tolerances the slave at ss_n40C_1v10 with rising data kept the old value at +0.1 V and took the new
+       one at +0.2 V, while in a probe at reltol 1e-6, vntol 1 nV, abstol 1 fA and chgtol 1e-20 C its balance lay
+       97.5 µV from the trip point.
+       The release's own numerical error at 1 pA, not leakage, moved the balance.
+     - high
+     - The ladder, as B10. The bracket is not widened, because a wider bracket found a balance made of that error.
+     - As B10.
+   * - B12
+     - At ss_n40C_1v35 the slave's sweep had two clean points from 1e-5 V down at the default tolerances: its
+       floors lay at 1e-7 V and 1e-6 V, about the default vntol of 1 µV. With vntol at 1 nV (probes at reltol 1e-5
+       and 1e-6) the sweep was clean to its deepest decade, 1e-10 V, for both data levels.
+     - medium
+     - The ladder, as B10.
+     - As B10.
+   * - B13
+     - A draw of ten one-line mutants left two alive: in ``surrogate.points`` the slave's τ divided by PS instead of
+       multiplied, and in ``nldm_deck`` the second capture placed before the first.
+     - medium
+     - Each now has a test that kills it, run against the mutant.
+     - ``tests/test_surrogate.py::test_points_from_a_record_carry_each_loops_own_values_in_seconds``,
+       ``tests/test_measure.py::test_the_clock_to_output_deck_stores_then_captures_one_then_zero_in_order``.
+   * - B14
+     - The fit's start and τ can swing between two offsets: a first slope 8% steep lifts τ enough to move the 2τ
+       point one offset down, and the fit from there moves it back. The first flow with the 10% settling bound
+       stopped at ss_n40C_1v60 with "point selection did not settle".
+     - medium
+     - Where the start swings, the deepest of its places is taken.
+     - ``tests/test_fit.py::test_a_start_that_swings_between_two_offsets_ends_at_the_deeper``.
 
 Planted faults
 --------------

@@ -33,7 +33,7 @@ master's, nets ``a_634_159`` (follows D) and ``a_466_413`` of the extracted netl
    * - τ, Tw
      - τ is fitted on t_res of both sides as t_res = t0 + τ·ln(1/abs(s − s0)). Each side's fit starts at the
        first offset whose clock-to-Q lies 2τ or more above t_nom and whose slope to the next offset lies within
-       5% of the median slope below it, and runs down to the first run that shows numerical noise. τ of the edge
+       10% of the median slope below it, and runs down to the first run that shows numerical noise. τ of the edge
        is the mean of the two sides, and their difference is written beside it. Clock-to-Q less t_res, taken
        once on the new side where clock-to-Q crosses t_nom + 5τ (interpolated in ln offset between the two runs
        around that level, or at the deepest clean run where the sweep ends short of it), shifts each side's line
@@ -87,7 +87,8 @@ than 20% below the slope above it, because runs in the floor can agree among the
 side's slopes below 1e-15 s lay near half the deep slope and within 5% of each other. The fit's start waits for
 the slope to settle because at low supply the 2τ rule alone starts in the large-signal regime. At tt_025C_1v10 t_nom is about 1.7 ns against τ of about 12 ns, so clock-to-Q is 2τ above t_nom already at
 1e-12 s, where the slope per half decade is 11.8 ns against about 13.8 ns deeper down. Points there pull τ low, and
-the noise cut, whose median starts from them, ends the range early. The tie is taken at a fixed level for a like
+the noise cut, whose median starts from them, ends the range early. The bound is 10% because clean slopes between
+neighbouring offsets scatter by about 5% there. The tie is taken at a fixed level for a like
 reason: with falling data clock-to-Q less t_res drifts by 0.14·τ per half decade of offset, so a tie at the fit's
 first point moved Tw by 15% whenever the start moved by one point.
 
@@ -137,16 +138,18 @@ first of them also brings vntol to 1 nV and abstol to 1 fA:
 The absolute tolerances matter most at our lowest supplies, where the loop's currents near balance are
 picoamperes. At ss_n40C_1v10 the master loop's transconductances are 1.0 and 5.5 nS (``pamet loops``), so the
 default abstol of 1 pA is the current of 0.2 to 1 mV of imbalance, and decisions near s0 are no longer monotonic
-in the skew. chgtol keeps
-its default on every rung, because at 1e-20 C the step control of a run at tt_025C_1v80 rejected steps until
-"timestep too small" on the supply's branch.
+in the skew. chgtol keeps its default on every rung. Tightened to 1e-16 C at the fine rung it brought the step
+control onto the loop's own node charges, and single t_res at tt_025C_1v80 moved by up to 0.19·τ against the
+default rung (Tw 2.3%, falling data), where with chgtol at its default the two rungs agree within 0.01·τ. Below
+1e-17 C the data source's branch failed with "timestep too small" at reltol 1e-7 (tt_025C_1v80, ss_n40C_1v44 and
+tt_025C_1v10), and at 1e-20 C with reltol 1e-5 the supply's did at tt_025C_1v80.
 
 A setting is proven as the step is, but on the same offsets. The fit's own offsets on both sides, and the two runs
 of its tie, are run again at the next rung, about that rung's own balance point and with its own t_nom. τ over
 those offsets must hold 0.15%, and each of Tw, Tw_new and Tw_old 1% (the slave has no Tw, so τ alone). Each t_res
 is compared with its pair as well, and the largest change, in units of τ, is written beside the proof; it does not
-gate, because a single glitch of one rung (0.04·τ at one offset at tt_025C_1v80, with τ holding 0.002% and Tw
-0.3%) would otherwise fail a proof whose fit agrees. Comparing two fits over different ranges would judge the
+gate, because a single glitch of one rung would otherwise fail a proof whose fit agrees (finding W2 in
+``doc/design_review.rst``). Comparing two fits over different ranges would judge the
 ranges and not the tolerance: at tt_025C_1v10 a four-point and a five-point fit differ by 1.8% through the range
 alone.
 

@@ -11,7 +11,7 @@ import numpy as np
 NOMINAL_CHANGE = 1e-3
 MAX_DOUBLINGS = 8
 SLOPE_SPREAD = 0.2
-SETTLED_SLOPE = 0.05
+SETTLED_SLOPE = 0.10
 MIN_POINTS = 4
 TIE_TAUS = 5
 PS = 1e-12
@@ -121,7 +121,11 @@ def side_fit(deltas, times, shift: float, t_nom: float, tau_guess: float) -> Sid
 
 
 def _settled(slopes: np.ndarray) -> bool:
-    """Whether the first slope lies within 5% of the median of the slopes below it."""
+    """Whether the first slope lies within 10% of the median of the slopes below it.
+
+    Clean slopes scatter by about 5% between neighbouring offsets at our low supplies, so a tighter bound would
+    turn on that scatter; an unsettled slope lies 12 to 14% short at tt_025C_1v10.
+    """
     deeper = float(np.median(slopes[1:]))
     return abs(slopes[0] - deeper) <= SETTLED_SLOPE * deeper
 
@@ -177,12 +181,12 @@ class EdgeFit:
         return self.new.tau - self.old.tau
 
 
-def _both_sides(new_deltas, new_tres, old_deltas, old_tres, marks, floor: float, what: str, shift_at, t_nom: float,
-                ranged=None):
+def _both_sides(new_deltas, new_tres, old_deltas, old_tres, marks, floor: float, what: str, ranged=None):
     """Fit both sides from the largest offset whose mark lies 2τ above floor and whose slope has settled (or as
     ranged picks each side's points from there), iterating τ until the points settle.
 
-    Gives τ, the first offset's index, the two masks and the two side fits.
+    Gives τ, the first offset's index and the two masks. τ does not depend on the windows, so they are left to
+    the caller.
     """
     ranged = ranged or _fit_range
     slopes = _slopes(new_deltas, new_tres)
@@ -190,19 +194,26 @@ def _both_sides(new_deltas, new_tres, old_deltas, old_tres, marks, floor: float,
         raise FitError("a fit needs more than one point")
     tau = float(np.median(slopes[len(slopes) // 2:]))
 
-    chosen = None
+    # Where τ and the start swing between two or more places, the deepest of them is taken and the fit is ended
+    # there, because a deeper start lies further from the large-signal regime.
+    seen: list[int] = []
+    forced = None
     for _ in range(10):
         above = np.flatnonzero(marks >= floor + 2 * tau)
         if len(above) == 0:
             raise FitError(f"no {what}")
-        first = int(above[0])
+        first = int(above[0]) if forced is None else forced
         masks = (ranged(new_deltas, new_tres, new_deltas[first]), ranged(old_deltas, old_tres, new_deltas[first]))
-        if chosen is not None and all(np.array_equal(a, b) for a, b in zip(masks, chosen)):
-            return tau, first, masks, new, old
-        chosen = masks
-        shift = shift_at(first, masks, tau)
-        new = side_fit(new_deltas[masks[0]], new_tres[masks[0]], shift, t_nom, tau)
-        old = side_fit(old_deltas[masks[1]], old_tres[masks[1]], shift, t_nom, tau)
+        if seen and first == seen[-1]:
+            return tau, first, masks
+        if first in seen:
+            forced = max(seen[seen.index(first):])
+            if forced != first:
+                seen.append(first)
+                continue
+        seen.append(first)
+        new = side_fit(new_deltas[masks[0]], new_tres[masks[0]], 0.0, 0.0, tau)
+        old = side_fit(old_deltas[masks[1]], old_tres[masks[1]], 0.0, 0.0, tau)
         tau = 0.5 * (new.tau + old.tau)
     raise FitError("point selection did not settle")
 
@@ -271,17 +282,18 @@ def fit_edge(new_deltas, new_cq, new_tres, old_deltas, old_tres, t_nom: float) -
     """
     new_deltas, new_cq, new_tres = _ordered(new_deltas, new_cq, new_tres)
     old_deltas, old_tres = _ordered(old_deltas, old_tres)
-
-    def shift_at(first, masks, tau):
-        end = int(np.flatnonzero(masks[0])[-1]) + 1
-        return tie(new_deltas, new_cq, new_tres, end, t_nom + TIE_TAUS * tau)[0]
-
-    tau, first, masks, new, old = _both_sides(new_deltas, new_tres, old_deltas, old_tres, new_cq, t_nom,
-                                              "clock-to-output lies 2τ above t_nom", shift_at, t_nom)
+    tau, first, masks = _both_sides(new_deltas, new_tres, old_deltas, old_tres, new_cq, t_nom,
+                                    "clock-to-output lies 2τ above t_nom")
     end = int(np.flatnonzero(masks[0])[-1]) + 1
     offset, at, where, pair = tie(new_deltas, new_cq, new_tres, end, t_nom + TIE_TAUS * tau)
+    return _edge(new_deltas, new_cq, new_tres, old_deltas, old_tres, masks, offset, t_nom, tau, at, where, pair)
+
+
+def _edge(new_deltas, new_cq, new_tres, old_deltas, old_tres, masks, offset, t_nom, tau, at, where, pair) -> EdgeFit:
+    new = side_fit(new_deltas[masks[0]], new_tres[masks[0]], offset, t_nom, tau)
+    old = side_fit(old_deltas[masks[1]], old_tres[masks[1]], offset, t_nom, tau)
     clock_to_q = side_fit(new_deltas[masks[0]], new_cq[masks[0]], 0.0, t_nom, tau)
-    return EdgeFit(tau, new.tw + old.tw, t_nom, offset, at, new, old, clock_to_q, where, pair)
+    return EdgeFit(0.5 * (new.tau + old.tau), new.tw + old.tw, t_nom, offset, at, new, old, clock_to_q, where, pair)
 
 
 def fit_edge_from_first_point(new_deltas, new_cq, new_tres, old_deltas, old_tres, t_nom: float) -> EdgeFit:
@@ -289,14 +301,11 @@ def fit_edge_from_first_point(new_deltas, new_cq, new_tres, old_deltas, old_tres
     t_nom whether or not the slope has settled, and the tie is taken at its first point."""
     new_deltas, new_cq, new_tres = _ordered(new_deltas, new_cq, new_tres)
     old_deltas, old_tres = _ordered(old_deltas, old_tres)
-    tau, first, masks, new, old = _both_sides(new_deltas, new_tres, old_deltas, old_tres, new_cq, t_nom,
-                                              "clock-to-output lies 2τ above t_nom",
-                                              lambda first, *_: float(new_cq[first] - new_tres[first]), t_nom,
-                                              _first_point_range)
-    clock_to_q = side_fit(new_deltas[masks[0]], new_cq[masks[0]], 0.0, t_nom, tau)
+    tau, first, masks = _both_sides(new_deltas, new_tres, old_deltas, old_tres, new_cq, t_nom,
+                                    "clock-to-output lies 2τ above t_nom", _first_point_range)
     shallow = float(new_deltas[first])
-    return EdgeFit(tau, new.tw + old.tw, t_nom, float(new_cq[first] - new_tres[first]), shallow,
-                   new, old, clock_to_q, TIE_FIRST, (shallow, shallow))
+    return _edge(new_deltas, new_cq, new_tres, old_deltas, old_tres, masks, float(new_cq[first] - new_tres[first]),
+                 t_nom, tau, shallow, TIE_FIRST, (shallow, shallow))
 
 
 def _first_point_range(deltas: np.ndarray, times: np.ndarray, start: float) -> np.ndarray:
@@ -327,7 +336,8 @@ def loop_fit(new_deltas, new_tres, old_deltas, old_tres) -> LoopFit:
     old_deltas, old_tres = _ordered(old_deltas, old_tres)
     if len(new_deltas) < 2:
         raise FitError("a fit needs more than one point")
-    tau, first, _, new, old = _both_sides(new_deltas, new_tres, old_deltas, old_tres, new_tres, float(new_tres[0]),
-                                          "resolution time lies 2τ above that of the shallowest run",
-                                          lambda *_: 0.0, 0.0)
-    return LoopFit(tau, float(new_deltas[first]), new, old)
+    tau, first, masks = _both_sides(new_deltas, new_tres, old_deltas, old_tres, new_tres, float(new_tres[0]),
+                                    "resolution time lies 2τ above that of the shallowest run")
+    new = side_fit(new_deltas[masks[0]], new_tres[masks[0]], 0.0, 0.0, tau)
+    old = side_fit(old_deltas[masks[1]], old_tres[masks[1]], 0.0, 0.0, tau)
+    return LoopFit(0.5 * (new.tau + old.tau), float(new_deltas[first]), new, old)

@@ -32,10 +32,10 @@ class Tolerance:
         return {"reltol": self.reltol, "vntol": self.vntol, "abstol": self.abstol, "chgtol": self.chgtol}
 
 
-# The first rung is ngspice's own default. Each rung above tightens reltol by a decade, and the first of them
-# also the absolute tolerances, to suit the loop's nanoampere currents at our lowest supplies. chgtol keeps its
-# default on every rung: at 1e-20 C the step control rejected steps down to "timestep too small" on the supply's
-# branch at tt_025C_1v80. The last rung is run only to prove the one below it.
+# The first rung is ngspice's own default. Each rung above tightens reltol by a decade, and the first of them also
+# brings vntol and abstol down to suit the loop's nanoampere currents at our lowest supplies. chgtol keeps its
+# default: tightened to 1e-16 C it moved single t_res at tt_025C_1v80 by up to 0.19·τ, and below 1e-17 C the data
+# source's branch failed with "timestep too small". The last rung is run only to prove the one below it.
 LADDER = (
     Tolerance("default", 1e-4, 1e-6, 1e-12, 1e-14),
     Tolerance("fine", 1e-5, 1e-9, 1e-15, 1e-14),

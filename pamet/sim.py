@@ -112,7 +112,14 @@ def run(deck: str, needs: tuple[str, ...] = ()) -> Result:
     key = cache_key(deck)
     cached = _memory(str(build_dir() / "cache")).cache(simulate, ignore=["deck", "runs"])
     # a folder per process, so two processes that run one deck at once never share its folder
-    result = cached(key, deck, str(build_dir() / "runs" / str(os.getpid())))
+    folder = str(build_dir() / "runs" / str(os.getpid()))
+    result = cached(key, deck, folder)
+
+    # A run stopped by a signal says nothing of its deck, so it is run again and never taken as a failed run.
+    if result.status < 0:
+        result, _ = cached.call(key, deck, folder)
+        if result.status < 0:
+            raise SimError(f"run {result.name} was stopped by signal {-result.status}")
     _ledger.append(result.seconds)
     for name in needs:
         result.value(name)

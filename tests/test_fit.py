@@ -128,9 +128,9 @@ def low_supply_sweep(short=0.0):
     return cq, tres_new, tres_old, t_nom
 
 
-@pytest.mark.parametrize("short,moves", [(0.049, False), (0.051, True)])
+@pytest.mark.parametrize("short,moves", [(0.099, False), (0.101, True)])
 def test_the_start_waits_for_a_settled_slope(short, moves):
-    # a first slope just inside 5% of the deeper ones starts the fit, and one just past moves it a point down
+    # a first slope just inside 10% of the deeper ones starts the fit, and one just past moves it a point down
     cq, tres_new, tres_old, t_nom = low_supply_sweep(short)
     result = fit.fit_edge(DELTAS, cq, tres_new, DELTAS, tres_old, t_nom)
     start = DELTAS[FIRST + 1 if moves else FIRST]
@@ -138,9 +138,9 @@ def test_the_start_waits_for_a_settled_slope(short, moves):
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_a_slope_off_by_more_than_five_percent_either_way_is_not_settled(sign):
-    assert not fit._settled(np.array([1 + sign * 0.051, 1.0, 1.0, 1.0]))
-    assert fit._settled(np.array([1 + sign * 0.049, 1.0, 1.0, 1.0]))
+def test_a_slope_off_by_more_than_ten_percent_either_way_is_not_settled(sign):
+    assert not fit._settled(np.array([1 + sign * 0.101, 1.0, 1.0, 1.0]))
+    assert fit._settled(np.array([1 + sign * 0.099, 1.0, 1.0, 1.0]))
 
 
 def test_tw_holds_when_the_start_moves_by_one_point():
@@ -354,3 +354,19 @@ def test_a_slope_that_comes_down_onto_the_deep_one_is_no_floor():
     times = np.concatenate([[0.0], np.cumsum(slopes)]) * 3e-9
     mask = fit._fit_range(deltas, times, deltas[0])
     assert deltas[mask][0] == deltas[2] and mask.sum() == 10
+
+
+def test_a_start_that_swings_between_two_offsets_ends_at_the_deeper():
+    # a first slope 8% steep (settled at 10%) lifts τ enough to move the 2τ point one offset down, and the fit
+    # from there lowers τ enough to move it back; the deeper start is taken
+    step = math.log(10 ** 0.5)
+    slopes = [0.5, 0.8, 1.08] + [1.0] * 9
+    times = np.concatenate([[0.0], np.cumsum(np.array(slopes) * step)]) * 1e-9
+    deltas = np.array(DELTAS[:13])
+    taus = {start: fit.side_fit(deltas[start:], times[start:], 0.0, 0.0, 1e-9).tau for start in (2, 3)}
+    assert taus[2] > taus[3]
+    cq = times + 0.2e-9
+    t_nom = cq[2] - (taus[2] + taus[3])
+    result = fit.fit_edge(deltas, cq, times, deltas, times, t_nom)
+    assert max(result.new.deltas) == deltas[3]
+    assert result.tau == pytest.approx(taus[3], rel=1e-9)
