@@ -158,11 +158,10 @@ Limits are counts: 60 steps or a 1e-21 s bracket for a balance search, 40 runs f
 nominal delay, 20 frequency iterations for τ_loop, three rungs of tolerance in use and two halvings of the step on
 each. There is no time-out.
 
-CLK and D stay ideal voltage sources on every rung of the tolerance ladder. A Norton drive (a PWL current source
-across 1 Ω) was tried while the ladder tightened chgtol to 1e-20 C and below, where a voltage source's branch
-current failed to converge. The ladder keeps chgtol at its default, where the voltage source runs on every rung at
-ss_n40C_1v44, and at the default rung the Norton drive itself moved deep t_res by about 0.018·τ at tt_025C_1v80,
-so it was dropped (finding W1 in ``doc/design_review.rst``).
+The drive of CLK and D belongs to the rung of the tolerance ladder: voltage sources on the default rung and Norton
+sources (a PWL current source across 1 Ω) above it (``doc/method.rst``, "Numerical settings"). The Norton drive
+was first tried on every rung, and at the default rung it moved deep t_res by about 0.018·τ at tt_025C_1v80
+(finding W1 in ``doc/design_review.rst``).
 
 Rules for parts not built yet
 -----------------------------
