@@ -113,8 +113,12 @@ def characterise_edge(bench: Bench, timing: Timing, edge: str) -> EdgeResult:
                                          [10 ** -exponent for exponent in SWEEP_EXPONENTS], f"{bench.cell} {edge}")
     if any(run.t_cq is None for run in new):
         raise MeasureError(f"{bench.cell} {edge}: a decided sweep run has no resolution time")
-    result = fit.fit_edge([run.skew - found.s0 for run in new], [run.t_cq for run in new], [run.t_res for run in new],
-                          [found.s0 - run.skew for run in old], [run.t_res for run in old], t_nom)
+    try:
+        result = fit.fit_edge([run.skew - found.s0 for run in new], [run.t_cq for run in new],
+                              [run.t_res for run in new], [found.s0 - run.skew for run in old],
+                              [run.t_res for run in old], t_nom)
+    except fit.FitError as error:
+        raise fit.FitError(f"{error} ({sweep_words(new, old, floors, found.s0, 's')})") from None
 
     deepest = deepest_old(old, found.s0)
     return EdgeResult(edge, timing, found, tuple(nominal_runs), t_nom, tuple(sweep), result, tuple(unresolved),
@@ -192,8 +196,20 @@ def characterise_slave(bench: Bench, timing: Timing, edge: str, trip: float, com
         fitted = fit.loop_fit([item.skew - found.s0 for item in new], [item.t_res for item in new],
                               [found.s0 - item.skew for item in old], [item.t_res for item in old])
     except fit.FitError as error:
-        raise MeasureError(f"{where}: {error}") from None
+        raise MeasureError(f"{where}: {error} ({sweep_words(new, old, floors, found.s0, 'V')})") from None
     return SlaveResult(edge, timing, found, tuple(sweep), fitted, tuple(unresolved), floors)
+
+
+def sweep_words(new, old, floors: dict, s0: float, unit: str) -> str:
+    """Where a sweep that could not be fitted stopped: each side's deepest decided run and its floor."""
+    words = []
+    for side, runs in (("new", new), ("old", old)):
+        deepest = min((abs(run.skew - s0) for run in runs), default=None)
+        text = f"{side} side decided down to " + ("no offset" if deepest is None else f"{deepest:.2g} {unit}")
+        if side in floors:
+            text += f", floor at {floors[side]:.2g} {unit}"
+        words.append(text)
+    return "; ".join(words)
 
 
 # Tolerance proofs

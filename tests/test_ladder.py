@@ -312,3 +312,11 @@ def test_an_unresolved_run_just_below_the_fit_is_the_floor():
     sweep = [run(1e-10 + delta, "new") for delta in LEVELS[:3]] + [run(1e-10 + 1e-15, "unresolved", None)]
     rows = metastable.side_floors(sweep, 1e-10, {"new": (1e-12, 1e-13, 1e-14)}, {}, LEVELS)
     assert rows["new"]["floor"] == 1e-15
+
+
+def test_a_sweep_that_can_not_be_fitted_says_where_each_side_stopped():
+    new = [run(1e-10 + delta, "new") for delta in (1e-12, 1e-13)]
+    old = [run(1e-10 - 1e-12, "old")]
+    words = metastable.sweep_words(new, old, {"new": 1e-14}, 1e-10, "s")
+    assert words == "new side decided down to 1e-13 s, floor at 1e-14 s; old side decided down to 1e-12 s"
+    assert metastable.sweep_words([], old, {}, 1e-10, "V").startswith("new side decided down to no offset")

@@ -45,15 +45,20 @@ corner settled on is kept in `pamet/settings.toml`, which `make low-supply` writ
 
 ## Results
 
-From `make characterise` at tt_025C_1v80 (commit 8eec07d161a1), as written in
-`reports/metastability-dfxtp_1-tt_025C_1v80.md`. τ is fitted on the master loop's resolution time, and Tw is
-referenced to t_nom. The slave's τ is fitted on the slave loop's resolution time after it is let go from an
-imbalance about its trip point with CLK low, and D held at the new value (high for rising data).
+From `make characterise` at tt_025C_1v80 (commit e783b287830f), as written in
+`reports/metastability-dfxtp_1-tt_025C_1v80.md`. τ is fitted on the master loop's resolution time from where its
+slope has settled, and Tw is referenced to t_nom, tied where clock-to-Q crosses t_nom + 5τ. The slave's τ is fitted
+on the slave loop's resolution time after it is let go from an imbalance about its trip point with CLK low, and D
+held at the new value (high for rising data). Both loops run at ngspice's default tolerances, proven against the
+next rung of the ladder: τ moved at most 0.065% (the slave, falling data) and Tw at most 0.064%.
 
 | data edge | s0 (ps) | t_nom (ps) | τ (ps) | Tw (ps) | τ against τ_loop (71.38 ps) | slave τ (ps) | against the slave's τ_loop (69.68 ps) |
 |---|---|---|---|---|---|---|---|
-| rise | 76.06 | 399.71 | 72.63 | 25.43 | +1.7% | 70.43 | +1.1% |
-| fall | 211.50 | 411.23 | 70.85 | 14.26 | −0.7% | 70.43 | +1.1% |
+| rise | 76.06 | 399.71 | 72.47 | 19.23 | +1.5% | 70.43 | +1.1% |
+| fall | 211.50 | 411.23 | 70.85 | 9.89 | −0.7% | 70.43 | +1.1% |
+
+Tw was 25.43 and 14.26 ps before the fit's start and tie changed; `reports/low-supply-dfxtp_1.md` compares the two
+rules.
 
 The loop features of both loops at all 22 corners are in `reports/loops-dfxtp_1.md`, and the reference runs at
 the anchor corners in `reports/anchors-dfxtp_1.md`. Both are flow runs, not part of CI. Over six anchors, τ of both
