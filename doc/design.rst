@@ -158,10 +158,9 @@ Limits are counts: 60 steps or a 1e-21 s bracket for a balance search, 40 runs f
 nominal delay, 20 frequency iterations for τ_loop, three rungs of tolerance in use and two halvings of the step on
 each. There is no time-out.
 
-The drive of CLK and D belongs to the rung of the tolerance ladder: voltage sources on the default rung and Norton
-sources (a PWL current source across 1 Ω) above it (``doc/method.rst``, "Numerical settings"). The Norton drive
-was first tried on every rung, and at the default rung it moved deep t_res by about 0.018·τ at tt_025C_1v80
-(finding W1 in ``doc/design_review.rst``).
+CLK and D are ideal voltage sources on every rung of the tolerance ladder. A Norton drive (a PWL current source
+across 1 Ω) was tried on every rung and then above the default rung alone, and set aside (``doc/method.rst``,
+"Numerical settings", and finding W1 in ``doc/design_review.rst``).
 
 Rules for parts not built yet
 -----------------------------

@@ -460,12 +460,13 @@ runs of its own.
        t_res 0.018·τ lower than the Norton drive; at the fine rung the two agreed within 0.0006·τ. The drive's own
        test compared only a clean capture, where they differ by under 10 ppm.
      - high
-     - Fixed. The default rung drives CLK and D from voltage sources, and only the rungs above it, where a voltage
-       source's branch failed (reltol 1e-5 at ss_n40C_1v35, 1e-6 at tt_025C_1v10), use the Norton drive. A Norton
-       node settles to reltol of its 1 A current, which is 0.18 mV at the default reltol. At the fine rung the two
-       drives agree within 7 ppm on clock-to-Q and 0.0007·τ on t_res 1 ps either side of s0 at tt_025C_1v80.
-     - ``tests/test_drive.py`` (clean capture and both sides near s0, Norton against voltage at the fine rung), the
-       sample's own tolerance proof in CI (``tests/test_dfxtp_metastability.py``) and
+     - Fixed. CLK and D are voltage sources on every rung. A Norton node settles to reltol of its 1 A current, 0.18 mV
+       at the default reltol. Used only above the default rung, where a voltage source's branch failed (reltol 1e-5
+       at ss_n40C_1v35, 1e-6 at tt_025C_1v10), the Norton drive agreed with voltage sources at the fine rung within
+       7 ppm on clock-to-Q and 0.0007·τ on t_res 1 ps either side of s0 at tt_025C_1v80, but the default rung's proof
+       then compared two drives as well as two tolerances and failed at ss_n40C_1v76 (Tw 2.3%, against 0.3% with
+       voltage sources on both rungs). A corner where the voltage source fails stays on the list with that cause.
+     - The sample's own tolerance proof in CI (``tests/test_dfxtp_metastability.py``) and
        ``reports/low-supply-dfxtp_1.md``.
    * - W2
      - Gating every t_res at a hundredth of τ failed proofs on a single glitch: in the first flow run, fine against

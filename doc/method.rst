@@ -67,8 +67,8 @@ Each run starts with CLK low and D at the old value. A first CLK rise stores the
 falls and the master follows D again, then D moves to the new value and CLK rises a second time. All slews use the
 corner's normalised driver waveform, at the centre of the constraint grid (500 ps on CLK and D at tt_025C_1v80),
 with the smallest load of the delay grid on Q. The maximum step starts at τ_loop/40 and the solver tolerances at
-ngspice's defaults, unless ``pamet/settings.toml`` starts the corner higher; both are settled per corner and loop,
-with the drive of CLK and D, as the next section describes.
+ngspice's defaults, unless ``pamet/settings.toml`` starts the corner higher; both are settled per corner and loop
+as the next section describes.
 
 The balance search starts from a bracket of ±(half of both edges plus 10·τ_loop) and changes nothing but the data
 source's breakpoints between runs. It closes the bracket to 1e-21 s. Once two runs on one side have a t_res, the law
@@ -114,38 +114,34 @@ first of them also brings vntol to 1 nV and abstol to 1 fA:
      - vntol (V)
      - abstol (A)
      - chgtol (C)
-     - CLK and D
    * - default
      - 1e-4
      - 1e-6
      - 1e-12
      - 1e-14
-     - voltage sources
    * - fine
      - 1e-5
      - 1e-9
      - 1e-15
      - 1e-14
-     - Norton
    * - finer
      - 1e-6
      - 1e-9
      - 1e-15
      - 1e-14
-     - Norton
    * - proof
      - 1e-7
      - 1e-10
      - 1e-16
      - 1e-14
-     - Norton
 
-Above the default rung CLK and D are Norton drives, a PWL current source across 1 Ω, because a voltage source's
-branch current failed to converge ("timestep too small" on ``vdata#branch``) at reltol 1e-5 at ss_n40C_1v35 and at
-1e-6 at tt_025C_1v10. A Norton node has no branch, but it settles only to reltol of its current of about 1 A, so at
-reltol 1e-4 it moved deep t_res by 0.018·τ at tt_025C_1v80, and the default rung keeps voltage sources. At the fine
-rung the two drives agree at tt_025C_1v80 within 7 ppm on clock-to-Q and 0.0007·τ on t_res 1 ps either side of s0
-(``tests/test_drive.py``).
+CLK and D are voltage sources on every rung. Their branch current failed to converge ("timestep too small" on
+``vdata#branch``) at reltol 1e-5 at ss_n40C_1v35 and at 1e-6 at tt_025C_1v10; such a run is a failed run, and a
+corner whose proof needs it stays on the list with that cause. A Norton drive (a PWL current source across 1 Ω)
+has no branch, but its node settles only to reltol of its current of about 1 A, which moved deep t_res by 0.018·τ
+at the default rung at tt_025C_1v80. Used only above the default rung, it made the default rung's proof compare two
+drives as well as two tolerances: at ss_n40C_1v76 the default rung held against the fine rung with voltage
+sources (Tw 0.3%, falling data) and failed against it with Norton sources (Tw 2.3%).
 
 The absolute tolerances matter most at our lowest supplies, where the loop's currents near balance are
 picoamperes. At ss_n40C_1v10 the master loop's transconductances are 1.0 and 5.5 nS (``pamet loops``), so the

@@ -20,15 +20,13 @@ EDGE_TAIL = 3.0
 
 @dataclass(frozen=True)
 class Tolerance:
-    """One rung of the solver tolerance ladder: reltol, vntol (V), abstol (A) and chgtol (C), and how CLK and D
-    are driven in the metastable runs."""
+    """One rung of the solver tolerance ladder: reltol, vntol (V), abstol (A) and chgtol (C)."""
 
     name: str
     reltol: float
     vntol: float
     abstol: float
     chgtol: float
-    drive: str = "voltage"
 
     def options(self) -> dict[str, float]:
         return {"reltol": self.reltol, "vntol": self.vntol, "abstol": self.abstol, "chgtol": self.chgtol}
@@ -37,17 +35,13 @@ class Tolerance:
 # The first rung is ngspice's own default. Each rung above tightens reltol by a decade, and the first of them also
 # brings vntol and abstol down to suit the loop's nanoampere currents at our lowest supplies. chgtol keeps its
 # default: tightened to 1e-16 C it moved single t_res at tt_025C_1v80 by up to 0.19·τ, and below 1e-17 C the data
-# source's branch failed with "timestep too small". That branch also failed at reltol 1e-5 and 1e-6 at some low
-# supplies, so the rungs above the default drive CLK and D through Norton sources, which have no branch. The
-# default rung keeps voltage sources, because a Norton node settles only to reltol of its 1 A current and at 1e-4
-# that moved deep t_res by 0.018·τ at tt_025C_1v80. The last rung is run only to prove the one below it.
+# source's branch failed with "timestep too small". The last rung is run only to prove the one below it.
 LADDER = (
     Tolerance("default", 1e-4, 1e-6, 1e-12, 1e-14),
-    Tolerance("fine", 1e-5, 1e-9, 1e-15, 1e-14, "norton"),
-    Tolerance("finer", 1e-6, 1e-9, 1e-15, 1e-14, "norton"),
-    Tolerance("proof", 1e-7, 1e-10, 1e-16, 1e-14, "norton"),
+    Tolerance("fine", 1e-5, 1e-9, 1e-15, 1e-14),
+    Tolerance("finer", 1e-6, 1e-9, 1e-15, 1e-14),
+    Tolerance("proof", 1e-7, 1e-10, 1e-16, 1e-14),
 )
-DRIVE_OHMS = 1.0
 DEFAULT = LADDER[0]
 
 
@@ -174,15 +168,6 @@ def _timeline(bench: Bench, timing: Timing, lead: float | None):
     return preset, reopen, reopen + lead, clock_edge, data_edge
 
 
-def drive_pwl(points: list[tuple[float, float]], tolerance: Tolerance) -> str:
-    """The PWL body of an input: its voltages, or for a Norton drive the currents that give them across DRIVE_OHMS."""
-    if tolerance.drive == "norton":
-        return sim.pwl([(time, level / DRIVE_OHMS) for time, level in points])
-    if tolerance.drive != "voltage":
-        raise MeasureError(f"no drive {tolerance.drive!r}")
-    return sim.pwl(points)
-
-
 def skew_deck(bench: Bench, timing: Timing, capture: str, data: list[tuple[float, bool]], lead: float | None = None,
               window: float | None = None, purpose: str = "metastable") -> tuple[str, float]:
     """An earlier edge stores the old value, then data makes its edges (offsets from the closing edge, s) and the
@@ -210,8 +195,7 @@ def skew_deck(bench: Bench, timing: Timing, capture: str, data: list[tuple[float
     true_node, complement_node = (loop["true"], loop["complement"]) if rising else (loop["complement"], loop["true"])
     window_end = closing + (window if window is not None else timing.window)
     deck = sim.render("skew.sp", **bench.deck_values(
-        edge=capture, purpose=purpose, clock_pwl=drive_pwl(clock, timing.tolerance), data_pwl=drive_pwl(data_wave, timing.tolerance),
-        drive=timing.tolerance.drive, drive_ohms=DRIVE_OHMS,
+        edge=capture, purpose=purpose, clock_pwl=sim.pwl(clock), data_pwl=sim.pwl(data_wave),
         load=timing.load_pf * 1e-12, max_step=timing.max_step, stop=window_end + 2 * timing.max_step,
         window_end=window_end, true_node=true_node, complement_node=complement_node,
         half=RESOLVED_FRACTION * bench.vdd, output_level=bench.conventions.thresholds[key] / 100 * bench.vdd,

@@ -1,15 +1,7 @@
 * pamet skew run: {{ cell }} at {{ corner }}, data {{ edge }}, {{ purpose }}
 {% include "header.sp" %}
-{% if drive == "norton" %}
-* Norton drives: a current source across a small resistor has no branch current for the solver to converge
-Iclock 0 {{ clock_net }} {{ clock_pwl }}
-Rclock {{ clock_net }} 0 {{ drive_ohms|num }}
-Idata 0 {{ data_net }} {{ data_pwl }}
-Rdata {{ data_net }} 0 {{ drive_ohms|num }}
-{% else %}
 Vclock {{ clock_net }} 0 {{ clock_pwl }}
 Vdata {{ data_net }} 0 {{ data_pwl }}
-{% endif %}
 {% for net, level in side_inputs %}
 Vside_{{ net }} {{ net }} 0 {{ level|num }}
 {% endfor %}
