@@ -45,12 +45,12 @@ corner settled on is kept in `pamet/settings.toml`, which `make low-supply` writ
 
 ## Results
 
-From `make characterise` at tt_025C_1v80 (commit e783b287830f), as written in
+From `make characterise` at tt_025C_1v80 (commit b39bd1e), as written in
 `reports/metastability-dfxtp_1-tt_025C_1v80.md`. τ is fitted on the master loop's resolution time from where its
 slope has settled, and Tw is referenced to t_nom, tied where clock-to-Q crosses t_nom + 5τ. The slave's τ is fitted
 on the slave loop's resolution time after it is let go from an imbalance about its trip point with CLK low, and D
 held at the new value (high for rising data). Both loops run at ngspice's default tolerances, proven against the
-next rung of the ladder: τ moved at most 0.065% (the slave, falling data) and Tw at most 0.064%.
+next rung of the ladder: τ moved at most 0.065% (the slave, falling data) and Tw at most 0.093%.
 
 | data edge | s0 (ps) | t_nom (ps) | τ (ps) | Tw (ps) | τ against τ_loop (71.38 ps) | slave τ (ps) | against the slave's τ_loop (69.68 ps) |
 |---|---|---|---|---|---|---|---|
