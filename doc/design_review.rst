@@ -508,10 +508,12 @@ runs of its own.
    * - W7
      - The tolerance proof ran before the step was judged, and a climb reset the step to τ_loop/40.
      - medium
-     - Fixed. The step is judged first, the tolerance proof runs only at a step that holds, and a climb keeps the
-       step.
-     - ``tests/test_ladder.py::test_the_tolerance_proof_runs_only_at_a_step_that_holds`` and the climb after two
-       halvings.
+     - Fixed. The step is judged first, the tolerance proof runs only at a step that holds, and a climb after a
+       proof that does not hold keeps that step. A climb for any other reason starts again at τ_loop/40: at
+       tt_025C_1v20 two halvings moved τ more, not less (0.6%, 1.7% and 2.6% with rising data), and the next rungs
+       at τ_loop/160 stopped on the sources' branches.
+     - ``tests/test_ladder.py``: the tolerance proof only at a step that holds, the climb at the held step, and
+       the climbs from τ_loop/40 after two halvings and after a failed run.
    * - W8
      - A fit more than 5% from τ_loop counts as a setting that succeeded.
      - medium

@@ -165,12 +165,12 @@ Each loop starts at the rung that ``pamet/settings.toml`` gives for the corner, 
 τ_loop/40. Each round runs both data edges at the setting and at half its step:
 
 1. A setting whose runs fail, whose search can't close or whose fit has fewer than four clean points gives way to
-   the next rung at the same step.
-2. A step that does not hold against half of it is halved, up to twice in all, and after that the rung climbs
-   instead.
-3. At a step that holds, the tolerance proof runs. A proof that does not hold gives way to the next rung, whose own
-   fit is then proven against the rung above it. A next rung that can't run (ngspice stops, as with "timestep too
-   small") leaves the proof not made, and the loop fails there.
+   the next rung, from τ_loop/40.
+2. A step that does not hold against half of it is halved, up to twice. Where it still does not hold, the step
+   was not what moved τ, and the rung climbs instead, from τ_loop/40 again.
+3. At a step that holds, the tolerance proof runs. A proof that does not hold gives way to the next rung at the
+   same step, whose own fit is then proven against the rung above it. A next rung that can't run (ngspice stops,
+   as with "timestep too small") leaves the proof not made, and the loop fails there.
 
 The proof rung is never a setting in use, so a loop that can't be proven at ``finer`` fails, and the corner is
 written nowhere. The record keeps every setting tried and why it gave way, and the sidecar keeps the setting

@@ -192,16 +192,20 @@ class Ladder:
             print(f"{self.label}: {LADDER[self.rung].name} tolerance at τ_loop/{1 / self.fraction:.0f}: {outcome}",
                   file=sys.stderr, flush=True)
 
-    def climb(self, reason: str) -> None:
-        """The next tighter tolerance at the same step; past the top rung in use the loop has failed."""
+    def climb(self, reason: str, keep_step: bool = False) -> None:
+        """The next tighter tolerance, from τ_loop/40 again unless the step held at this rung; past the top rung in
+        use the loop has failed."""
         self.note(reason)
         if self.rung == TOP_RUNG:
             self.fail()
             return
         self.rung += 1
+        if not keep_step:
+            self.fraction = STEP_FRACTION
+            self.halvings = 0
 
     def halve(self, reason: str) -> None:
-        """Half the step, up to twice in all; after that the tolerance climbs instead."""
+        """Half the step, up to twice; after that the step was not what moved τ, and the tolerance climbs instead."""
         if self.halvings == MAX_STEP_HALVINGS:
             self.climb(reason)
             return
@@ -247,10 +251,10 @@ def settle(context: Context, proofs: bool, jobs: int | None, tables: list, progr
 
     Each loop starts at its rung of starts (the default where none is given). Each round runs both data edges at
     the loop's setting and at half its step. A setting whose runs or fits fail gives way to the next tighter
-    tolerance at the same step. A step that does not hold against half of it is halved, up to twice in all, and
-    then the tolerance climbs instead. At a step that holds, the setting's fit is proven at the next tighter
-    tolerance: a proof that does not hold gives way to that tolerance, and one whose runs can't be made stops the
-    loop. Without proofs the setting is the first whose runs and fits succeed.
+    tolerance, from τ_loop/40. A step that does not hold against half of it is halved, up to twice, and then the
+    tolerance climbs instead, from τ_loop/40 again. At a step that holds, the setting's fit is proven at the next
+    tighter tolerance: a proof that does not hold gives way to that tolerance at the same step, and one whose runs
+    can't be made stops the loop. Without proofs the setting is the first whose runs and fits succeed.
     """
     starts = starts or {}
     ladders = {kind: Ladder(rung=starts.get(kind, 0), label=f"{progress}, {name} loop")
@@ -319,7 +323,7 @@ def settle(context: Context, proofs: bool, jobs: int | None, tables: list, progr
             weak = [f"data {edge}: {_proof_words(proof)}" for edge, proof in proven.items()
                     if isinstance(proof, Failed) or not proof.holds]
             if weak:
-                ladder.climb("the tolerance proof does not hold: " + "; ".join(weak))
+                ladder.climb("the tolerance proof does not hold: " + "; ".join(weak), keep_step=True)
                 continue
             ladder.note("proven: " + "; ".join(f"data {edge}: {_proof_words(proof)}" for edge, proof in proven.items()))
             ladder.done = True

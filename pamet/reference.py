@@ -41,7 +41,9 @@ def table(cell: str, records: list[dict], missing: dict[str, str], command: str,
              "and the slave loop, each on the ladder of steps and solver tolerances with its step proof (half the "
              "step) and its tolerance proof (the fit's offsets run again at the next tighter tolerance). Runs and "
              "simulator CPU seconds count every run the corner needed, on every rung it tried; the seconds are each "
-             "run's own.", ""]
+             "run's own.", "",
+             f"{len(records)} of {len(records) + len(missing)} corners were measured; each of the others is named "
+             "under \"Corners not measured\" with every setting it tried and why that setting gave way.", ""]
 
     lines += ["## Figures", "",
               "| corner | data edge | tolerance | step | s0 (ps) | t_nom (ps) | τ (ps) | τ against τ_loop | Tw (ps) | "

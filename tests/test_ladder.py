@@ -119,7 +119,7 @@ class Script:
             failure = "made up" if (kind, rung) in self.proofs_failing else None
             return Proof(edge, LADDER[rung].name, LADDER[rung + 1].name, 0.0, 0.0, TAU, TAU, None, None,
                          (ProofPoint("new", 1e-13, 1e-8, 1e-8),), failure)
-        if (kind, rung) in self.failing:
+        if (kind, rung) in self.failing or (kind, rung, fraction) in self.failing:
             return characterise.Failed("FitError: only 3 clean points")
         # a step that does not hold moves τ by its own share of τ_loop
         moved = (kind, rung, fraction) in self.steps_failing
@@ -168,11 +168,26 @@ def test_a_step_that_does_not_hold_is_halved_before_the_tolerance_climbs(monkeyp
     assert ladders["edge"].rung == 0 and ladders["edge"].fraction == pytest.approx(1 / 80)
 
 
-def test_a_step_that_does_not_hold_after_two_halvings_climbs_at_that_step(monkeypatch):
+def test_a_step_that_does_not_hold_after_two_halvings_climbs_from_the_first_step(monkeypatch):
+    # halving did not bring τ to hold, so the step was not what moved it
     steps = {("edge", 0, fraction) for fraction in (1 / 40, 1 / 80, 1 / 160)}
     ladders = settle(monkeypatch, Script(steps_failing=steps))
-    assert ladders["edge"].rung == 1 and ladders["edge"].fraction == pytest.approx(1 / 160)
+    assert ladders["edge"].rung == 1 and ladders["edge"].fraction == pytest.approx(1 / 40)
     assert [entry["step_fraction"] for entry in ladders["edge"].history[:3]] == [1 / 40, 1 / 80, 1 / 160]
+
+
+def test_a_proof_that_does_not_hold_climbs_at_the_step_that_held(monkeypatch):
+    script = Script(steps_failing={("edge", 0, 1 / 40)}, proofs_failing={("edge-proof", 0)})
+    ladders = settle(monkeypatch, script)
+    assert ladders["edge"].rung == 1 and ladders["edge"].fraction == pytest.approx(1 / 80)
+
+
+def test_a_failed_run_climbs_from_the_first_step(monkeypatch):
+    # the step is halved once, and the run at that step then fails
+    script = Script(steps_failing={("edge", 0, 1 / 40)}, failing={("edge", 0, 1 / 80)})
+    ladders = settle(monkeypatch, script)
+    assert [entry["step_fraction"] for entry in ladders["edge"].history[:2]] == [1 / 40, 1 / 80]
+    assert ladders["edge"].rung == 1 and ladders["edge"].fraction == pytest.approx(1 / 40)
 
 
 def test_the_tolerance_proof_runs_only_at_a_step_that_holds(monkeypatch):

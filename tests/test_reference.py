@@ -58,6 +58,7 @@ def test_the_report_names_settings_proofs_floors_and_cost():
     assert "| tt_025C_1v10 | master | default | τ_loop/40 | data fall: FitError |" in text
     assert "| tt_025C_1v10 | 90 | 140 | 60 | 40 | 150 | 180 |" in text
     assert "| ss_n40C_1v10 | CharacteriseError: no setting serves |" in text
+    assert "1 of 2 corners were measured" in text
     assert "| tt_025C_1v10 | rise | 11600 | 11890 |" in text
 
 
