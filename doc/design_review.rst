@@ -493,9 +493,10 @@ runs of its own.
      - At ss_n40C_1v60 with falling data Tw moved 7.9% from default to fine and 6.3% from fine to finer in the
        first flow run, so the ladder may not prove it.
      - high
-     - Measured, not fixed: the outcome at that corner is in the report and, where it fails, in ``signoff/pending``
-       with its cause.
-     - ``reports/low-supply-dfxtp_1.md``.
+     - Resolved by judging the step first: the default rung's step did not hold at τ_loop/40 (Tw 19% with falling
+       data), and at τ_loop/80 it holds and proves against the fine rung (Tw 0.03% and 0.04%). The shift was the
+       coarse step's, not the tolerance's.
+     - ``reports/low-supply-dfxtp_1.md`` (ss_n40C_1v60 measured).
    * - W6
      - Runs without a proof (``make sidecar``, validate's reference) started at the default rung, which the full
        run had rejected at the sample's corner.
@@ -677,6 +678,25 @@ Found while building
      - medium
      - Where the start swings, the deepest of its places is taken.
      - ``tests/test_fit.py::test_a_start_that_swings_between_two_offsets_ends_at_the_deeper``.
+
+   * - B15
+     - At tt_025C_1v20 the step did not hold against half of it (τ 0.67% and 1.7% in the plan's run), and the run
+       at half the step was not repeated. Repeated on the ladder, two halvings at the default rung moved τ more, not
+       less (0.6%, 1.7% and 2.6% with rising data, Tw 14% at τ_loop/160), so the step is not what moves it. The fine
+       rung's step did not hold either (τ 0.6% and 2.1%), and the halved runs at fine and finer stopped with
+       "timestep too small" on the data source's branch.
+     - high
+     - Not fixed: the corner stands on the list with this cause.
+     - ``miss:dfxtp_1:tt_025C_1v20:unmeasured`` in ``signoff/pending``; ``reports/low-supply-dfxtp_1.md``.
+   * - B16
+     - With falling data at tt_025C_1v10, t_res stops growing at about 7·τ_loop (80 ns) from about 1e-14 s down at
+       every rung from reltol 1e-4 to 1e-6, while the slope is still settling down to 1e-13 s (0.87, 0.96 and 1.09
+       times τ_loop per unit of ln(1/Δ) above it at the default rung), so no rung leaves four settled
+       clean points. Rising data is clean to 3.2e-19 s at the same corner.
+     - high
+     - Not fixed; the cause of the ceiling is not found. It does not move with the solver tolerance, so it is not
+       the solver's floor.
+     - ``plan:anchor:tt_025C_1v10`` in ``signoff/pending``; ``reports/low-supply-dfxtp_1.md``.
 
 Planted faults
 --------------

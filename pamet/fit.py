@@ -158,9 +158,10 @@ def _fit_range(deltas: np.ndarray, times: np.ndarray, start: float) -> np.ndarra
             mask[begin:end] = True
             return mask
     if best < MIN_POINTS:
-        raise FitError(f"only {best} clean points from {start!r} s down; {MIN_POINTS} are needed")
+        raise FitError(f"only {best} clean points from an offset of {float(start):.2g} down; "
+                       f"{MIN_POINTS} are needed")
     raise FitError(f"the slope does not settle within {100 * SETTLED_SLOPE:g}% over {MIN_POINTS} clean points "
-                   f"from {start!r} s down")
+                   f"from an offset of {float(start):.2g} down")
 
 
 @dataclass(frozen=True)
@@ -314,7 +315,8 @@ def _first_point_range(deltas: np.ndarray, times: np.ndarray, start: float) -> n
     mask = np.zeros(len(deltas), dtype=bool)
     mask[first:last] = True
     if mask.sum() < MIN_POINTS:
-        raise FitError(f"only {int(mask.sum())} clean points from {start!r} s down; {MIN_POINTS} are needed")
+        raise FitError(f"only {int(mask.sum())} clean points from an offset of {float(start):.2g} down; "
+                       f"{MIN_POINTS} are needed")
     return mask
 
 

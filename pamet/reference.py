@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import re
 import tomllib
 from pathlib import Path
 
@@ -108,8 +109,9 @@ def table(cell: str, records: list[dict], missing: dict[str, str], command: str,
     lines += ["", "## Settings tried", "",
               "Every setting each loop ran, in order, and why it gave way. A loop starts at τ_loop/40 and at the rung "
               "that `pamet/settings.toml` gave when the run was made (the default where it gave none). A failed run "
-              "or fit, or a tolerance proof that does not hold, moves it to the next tighter tolerance at the same "
-              "step, and a step that does not hold is halved up to twice in all.", "",
+              "or fit moves it to the next tighter tolerance from τ_loop/40; a step that does not hold is halved up "
+              "to twice, and then the tolerance climbs from τ_loop/40; a tolerance proof that does not hold moves it "
+              "to the next tighter tolerance at the same step.", "",
               "| corner | loop | tolerance | step | outcome |", "|---|---|---|---|---|"]
     for record in records:
         for loop_name, *_ in LOOPS:
@@ -132,7 +134,7 @@ def table(cell: str, records: list[dict], missing: dict[str, str], command: str,
             now = f"{floors['new']['fit_from']:.2g}, {floors['old']['fit_from']:.2g}"
             if "failure" in before:
                 differ += 1
-                lines.append(f"| {record['corner']} | {edge} | {step['tau_ps']:.5g} | fails: {before['failure']} | "
+                lines.append(f"| {record['corner']} | {edge} | {step['tau_ps']:.5g} | fails: {_plain(before['failure'])} | "
                              f"{step['tw_ps']:.4g} | | {now} | |")
                 continue
             if abs(before["tau_ps"] / step["tau_ps"] - 1) < 1e-6 and abs(before["tw_ps"] / step["tw_ps"] - 1) < 1e-6:
@@ -158,14 +160,41 @@ def table(cell: str, records: list[dict], missing: dict[str, str], command: str,
     lines.append(f"| all | | | | | {total_runs} | {total_seconds:.0f} |")
 
     if missing:
-        lines += ["", "## Corners not measured", "", "| corner | reason |", "|---|---|"]
+        lines += ["", "## Corners not measured", "",
+                  "Each setting a loop tried, in order, with why it gave way; the floors in brackets are where each "
+                  "side of a sweep that could not be fitted stopped deciding cleanly."]
         for name, reason in missing.items():
-            lines.append(f"| {name} | {reason.replace('|', '/')} |")
+            lines += ["", f"### {name}", ""]
+            lines += [f"- {_plain(part)}" for part in _settings_of(reason)]
+    return "\n".join(lines + _runs(records)) + "\n"
 
-    lines += ["", "## Runs", "", "| corner | command | commit |", "|---|---|---|"]
+
+NUMBER = re.compile(r"np\.float64\(([^)]*)\)")
+
+
+def _plain(text: str) -> str:
+    """A reason as a reader wants it: numbers without their numpy wrapping, and no table bars."""
+    return NUMBER.sub(lambda match: f"{float(match.group(1)):.3g}", text).replace("|", "/")
+
+
+def _settings_of(reason: str) -> list[str]:
+    """The settings a failed corner tried, one per loop and rung, from the reason that characterise left."""
+    head, _, tail = reason.partition("no setting of the ladder serves: ")
+    if not tail:
+        return [reason.strip()]
+    parts = []
+    for loop_part in re.split(r"; (?=(?:master|slave) loop: )", tail.strip()):
+        loop_name, _, settings = loop_part.partition(" loop: ")
+        parts += [f"{loop_name} loop, {setting}" for setting in settings.split(" / ")]
+    return parts
+
+
+def _runs(records: list[dict]) -> list[str]:
+    lines = ["", "## Runs", "", "| corner | command | commit |", "|---|---|---|"]
+
     for record in records:
         lines.append(f"| {record['corner']} | `{record['command']}` | {record['commit']} |")
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 SETTINGS_HEADER = """\

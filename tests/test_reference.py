@@ -57,7 +57,7 @@ def test_the_report_names_settings_proofs_floors_and_cost():
     assert "| tt_025C_1v10 | master | rise | 3.2e-13 to 1e-15 s | 3.2e-16 s | 1e-13 to 1e-16 s | below the sweep |" in text
     assert "| tt_025C_1v10 | master | default | τ_loop/40 | data fall: FitError |" in text
     assert "| tt_025C_1v10 | 90 | 140 | 60 | 40 | 150 | 180 |" in text
-    assert "| ss_n40C_1v10 | CharacteriseError: no setting serves |" in text
+    assert "### ss_n40C_1v10\n\n- CharacteriseError: no setting serves" in text
     assert "1 of 2 corners were measured" in text
     assert "| tt_025C_1v10 | rise | 11600 | 11890 |" in text
 
@@ -96,3 +96,18 @@ def test_settings_take_no_corner_whose_proofs_are_missing_or_failed(change):
     existing = {"tt_025C_1v10": {"master": "fine", "slave": "fine"}}
     table = tomllib.loads(reference.settings_text(existing, [unproven], "pamet reference nokit_cell"))
     assert table == existing
+
+
+def test_a_failed_corner_is_listed_setting_by_setting_with_plain_numbers():
+    reason = ("CharacteriseError: nokit_cell at ss_n40C_1v10: no setting of the ladder serves: master loop: default at "
+              "τ_loop·0.025: data rise: FitError: only 3 clean points from np.float64(9.999999999999965e-12) s down "
+              "/ fine at τ_loop·0.025: data fall: Unresolved: np.float64(7.6e-09) gave old on the new side; slave loop: "
+              "default at τ_loop·0.025: data rise: Unresolved: bracket end 0.05 V gave old, not new")
+    parts = [reference._plain(part) for part in reference._settings_of(reason)]
+    assert parts == ["master loop, default at τ_loop·0.025: data rise: FitError: only 3 clean points from 1e-11 s down",
+                     "master loop, fine at τ_loop·0.025: data fall: Unresolved: 7.6e-09 gave old on the new side",
+                     "slave loop, default at τ_loop·0.025: data rise: Unresolved: bracket end 0.05 V gave old, not new"]
+
+
+def test_a_reason_from_elsewhere_is_kept_whole():
+    assert reference._settings_of("no record: the reference was not run\n") == ["no record: the reference was not run"]

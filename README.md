@@ -64,12 +64,17 @@ The loop features of both loops at all 22 corners are in `reports/loops-dfxtp_1.
 the anchor corners in `reports/anchors-dfxtp_1.md`. Both are flow runs, not part of CI. Over six anchors, τ of both
 loops and both data edges holds 5% when each anchor is left out in turn (worst 3.7%), and Tw does not (106%
 with rising data), so the surrogate writes τ at every corner and leaves Tw out; `reports/validate-dfxtp_1-holdout.md`
-gives the held-out check. The reference can't be measured at five of our corners and at one slow shipped corner;
-`signoff/pending` names them with the reasons.
+gives the held-out check.
+
+`make low-supply` ran the reference with its step and tolerance proofs at the nine corners where the default
+tolerances had failed (commit 3678c5f, `reports/low-supply-dfxtp_1.md`). It measured ss_n40C_1v60 and
+ss_n40C_1v76, both at the default tolerances with a step of τ_loop/80. At ss_n40C_1v10, ss_n40C_1v20, ss_n40C_1v28,
+ss_n40C_1v35, ss_n40C_1v40, tt_025C_1v10 and tt_025C_1v20 no rung of the ladder could be proven, and
+`signoff/pending` names each with its cause and floors.
 
 In the CI run recorded in `reports/ci-budget.md`, signoff's `reference` check put our clock-to-Q delays and slews
-5.57% from the kit's tables at the median (196 entries, bound 10%). Our τ and Tw bench on signoff's own netlist
-found τ within 0.06% and Tw within 0.76% of the sidecar (bound 5%).
+5.57% from the kit's tables at the median (bound 10%). Our τ and Tw bench on signoff's own netlist found τ within
+0.05% and Tw within 0.71% of the sidecar (bound 5%).
 
 ## Documents
 
