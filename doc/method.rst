@@ -157,9 +157,8 @@ of its tie, are run again at the next rung, about that rung's own balance point 
 those offsets must hold 0.15%, and each of Tw, Tw_new and Tw_old 1% (the slave has no Tw, so τ alone). Each t_res
 is compared with its pair as well, and the largest change, in units of τ, is written beside the proof; it does not
 gate, because a single glitch of one rung would otherwise fail a proof whose fit agrees (finding W2 in
-``doc/design_review.rst``). Comparing two fits over different ranges would judge the
-ranges and not the tolerance: at tt_025C_1v10 a four-point and a five-point fit differ by 1.8% through the range
-alone.
+``doc/design_review.rst``). Comparing two fits over different ranges would judge the ranges and not the
+tolerance: at tt_025C_1v10 a four-point and a five-point fit differ by 1.8% through the range alone.
 
 Each loop starts at the rung that ``pamet/settings.toml`` gives for the corner, or at the default, and at
 τ_loop/40. Each round runs both data edges at the setting and at half its step:
@@ -178,7 +177,8 @@ used, both proofs of each edge and the floor of each side: the sweep offset just
 being clean.
 
 A sidecar-only run at a corner whose settings a full run has proven (``make sidecar``, and the reference runs of
-``make bench-surrogate``) runs with no proof, at the first setting whose runs and fits succeed.
+``make bench-surrogate``) runs with no proof, at the first setting whose runs and fits succeed, from the rung that
+``pamet/settings.toml`` gives.
 
 Each edge's τ must lie within 5% of τ_loop. An edge that misses is left out of the sidecar, which names it under
 ``left_out`` with its error, and out of the Liberty comment, and it stands in ``signoff/pending``.
