@@ -634,7 +634,7 @@ Found while building
      - ``reports/anchors-dfxtp_1.md`` (measured anchors and the reasons for the rest).
 
    * - B9
-     - A run that a signal stopped (exit status −15 when a flow was stopped by hand) was cached as a failed run,
+     - A run that a signal stopped (exit status −15, from a flow run stopped part-way) was cached as a failed run,
        and the next flow took it as the slave's half-step run failing at ss_n40C_1v20 and ss_n40C_1v28.
      - high
      - A cached run stopped by a signal is run again, and one stopped twice is an error, never a failed run.

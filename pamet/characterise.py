@@ -15,14 +15,12 @@ from pamet.cellmodel import Arc, CellModel, Pin
 from pamet.corners import corner as corner_named
 from pamet.files import write_atomic
 from pamet.measure import DECISION_FRACTION, LADDER, Bench, MeasureError, Timing
-from pamet.metastable import (EdgeResult, Proof, SlaveResult, characterise_edge, characterise_slave, edge_floors,
+from pamet.metastable import (PROOF_TAU, PROOF_TW, EdgeResult, Proof, SlaveResult, characterise_edge, characterise_slave, edge_floors,
                               prove_edge, prove_slave, slave_floors)
 from pamet.ngspice import SimError
 from pamet.tables import Table
 
 STEP_FRACTION = 1 / 40
-TAU_AGREEMENT = 0.0015
-TW_AGREEMENT = 0.01
 MAX_STEP_HALVINGS = 2
 CONSTRAINT_AGREEMENT = 0.2e-12
 EDGES = ("rise", "fall")
@@ -547,7 +545,7 @@ def slave_steps_hold(full: dict[str, SlaveResult], half: dict[str, SlaveResult])
         if half.get(edge) is not None:
             change = abs(full[edge].fit.tau - half[edge].fit.tau) / half[edge].fit.tau
             row.update(tau_half_ps=half[edge].fit.tau / PS, tau_change=change, balance_half_v=half[edge].balance.s0,
-                       holds=bool(change <= TAU_AGREEMENT))
+                       holds=bool(change <= PROOF_TAU))
         rows.append(row)
     return rows
 
@@ -565,7 +563,7 @@ def _convergence(edges: dict[str, EdgeResult], halves: dict[str, EdgeResult | No
             tw_change = abs(full.tw - half.fit.tw) / half.fit.tw
             row.update(tau_half_ps=half.fit.tau / PS, tau_change=tau_change, tw_half_ps=half.fit.tw / PS,
                        tw_change=tw_change, s0_half_ps=half.balance.s0 / PS,
-                       holds=tau_change <= TAU_AGREEMENT and tw_change <= TW_AGREEMENT)
+                       holds=tau_change <= PROOF_TAU and tw_change <= PROOF_TW)
         rows.append(row)
     return rows
 

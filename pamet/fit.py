@@ -233,23 +233,23 @@ def tie(deltas: np.ndarray, clock_to_q: np.ndarray, tres: np.ndarray, end: int,
         if clock_to_q[k] < level <= clock_to_q[k + 1]:
             part = (level - clock_to_q[k]) / (clock_to_q[k + 1] - clock_to_q[k])
             at = math.exp(math.log(deltas[k]) + part * (math.log(deltas[k + 1]) - math.log(deltas[k])))
-            pair = (float(deltas[k]), float(deltas[k + 1]))
-            return lead_at(pair, (clock_to_q[k] - tres[k], clock_to_q[k + 1] - tres[k + 1]), at), at, TIE_LEVEL, pair
+            lead = clock_to_q[k] - tres[k] + part * ((clock_to_q[k + 1] - tres[k + 1]) - (clock_to_q[k] - tres[k]))
+            return float(lead), at, TIE_LEVEL, (float(deltas[k]), float(deltas[k + 1]))
     deepest = float(deltas[end - 1])
     return float(clock_to_q[end - 1] - tres[end - 1]), deepest, TIE_DEEPEST, (deepest, deepest)
 
 
-def lead_at(pair: tuple[float, float], leads: tuple[float, float], at: float) -> float:
-    """Clock-to-output less t_res at offset at, interpolated in ln offset between two runs (one, where both are
-    the same run)."""
+def tie_share(pair: tuple[float, float], at: float) -> float:
+    """Where a tie at offset at lies between its two runs, as a share of their ln interval (0 where the two are one
+    run)."""
     if pair[0] == pair[1]:
         if at != pair[0]:
             raise FitError(f"a tie at {at!r} s can't be taken from the one run at {pair[0]!r} s")
-        return float(leads[0])
+        return 0.0
     part = math.log(at / pair[0]) / math.log(pair[1] / pair[0])
     if not 0 <= part <= 1:
         raise FitError(f"the tie at {at!r} s lies outside the runs at {pair[0]!r} and {pair[1]!r} s")
-    return float(leads[0] + part * (leads[1] - leads[0]))
+    return part
 
 
 @dataclass(frozen=True)

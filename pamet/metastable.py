@@ -2,10 +2,9 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass
-
 import math
-from dataclasses import field
+from dataclasses import dataclass, replace
+from functools import cache
 
 from pamet import fit
 from pamet.bisect import Balance, Unresolved, balance, widen
@@ -24,7 +23,8 @@ SLAVE_BRACKET = 1e-13
 # A proof at the next tighter tolerance searches its own balance from the looser one's, ± this, widened by doublings.
 PROOF_BRACKET = 1e-12
 PROOF_IMBALANCE = 1e-6
-# τ over the same offsets must hold 0.15% and each Tw 1%; each t_res is compared too, and the worst change reported
+# A setting holds against half its step, or against the next tighter tolerance on the same offsets, when τ moves
+# 0.15% at most and each Tw 1%; in a tolerance proof each t_res is compared too, and the worst change reported.
 PROOF_TAU = 0.0015
 PROOF_TW = 0.01
 
@@ -273,8 +273,7 @@ def tighter(timing: Timing) -> Timing:
     rung = timing.rung + 1
     if rung >= len(LADDER):
         raise MeasureError(f"the {timing.tolerance.name} tolerance has no tighter setting to be proven against")
-    return Timing(timing.tau_loop, timing.clock_slew_ns, timing.data_slew_ns, timing.load_pf, timing.step_fraction,
-                  LADDER[rung])
+    return replace(timing, tolerance=LADDER[rung])
 
 
 def _by_offset(runs, s0: float, levels: tuple[float, ...]) -> dict[tuple[str, float], SkewRun]:
@@ -290,13 +289,42 @@ def _by_offset(runs, s0: float, levels: tuple[float, ...]) -> dict[tuple[str, fl
 def _fixed(runs: dict, s0: float, t_nom: float, fitted: fit.EdgeFit, new, old, pair) -> fit.FixedFit:
     """The fit over the given offsets, with the tie at the same share of its two runs' ln interval."""
     lead = [runs[("new", offset)].t_cq - runs[("new", offset)].t_res for offset in pair]
-    part = 0.0
-    if pair[0] != pair[1]:
-        part = math.log(fitted.offset_delta / fitted.tie_pair[0]) / math.log(fitted.tie_pair[1] / fitted.tie_pair[0])
+    part = fit.tie_share(fitted.tie_pair, fitted.offset_delta)
     shift = lead[0] + part * (lead[1] - lead[0])
     return fit.fixed_fit([abs(runs[("new", d)].skew - s0) for d in new], [runs[("new", d)].t_res for d in new],
                          [abs(runs[("old", d)].skew - s0) for d in old], [runs[("old", d)].t_res for d in old],
                          shift, t_nom, fitted.tau)
+
+
+def _fitted_offsets(loose, levels: tuple[float, ...], where: str, unit: str, extra=()) -> tuple[dict, list, list]:
+    """A looser setting's decided runs by side and sweep offset, and the offsets of its fit on each side (the new
+    side's with extra ones added), each checked to have a decided run of its own."""
+    before = _by_offset(loose.sweep, loose.balance.s0, levels)
+    new = sorted({nominal_offset(delta, levels) for delta in (*loose.fit.new.deltas, *extra)}, reverse=True)
+    old = sorted({nominal_offset(delta, levels) for delta in loose.fit.old.deltas}, reverse=True)
+    for key in [("new", offset) for offset in new] + [("old", offset) for offset in old]:
+        if key not in before:
+            raise MeasureError(f"{where}: the fitted offset {key[1]!r} {unit} on the {key[0]} side has no decided run")
+    return before, new, old
+
+
+def _again(run, s0: float, new: list, old: list, clock_to_q: bool, where: str, unit: str,
+           tight: str) -> tuple[dict, str | None]:
+    """Each offset run again about s0; gives the runs, or why the first run that decided otherwise fails the proof."""
+    after = {}
+    for side, offsets in (("new", new), ("old", old)):
+        for offset in offsets:
+            result = run(s0 + (offset if side == "new" else -offset))
+            if result.decision != side or result.t_res is None or (clock_to_q and side == "new" and result.t_cq is None):
+                return after, (f"{where}: the run {offset!r} {unit} on the {side} side decided {result.decision} at "
+                               f"the {tight} tolerance")
+            after[(side, offset)] = result
+    return after, None
+
+
+def _points(before: dict, after: dict, new: list, old: list) -> tuple[ProofPoint, ...]:
+    return tuple(ProofPoint(side, offset, before[(side, offset)].t_res, after[(side, offset)].t_res)
+                 for side, offsets in (("new", new), ("old", old)) for offset in offsets)
 
 
 def prove_edge(bench: Bench, loose: EdgeResult) -> Proof:
@@ -305,81 +333,57 @@ def prove_edge(bench: Bench, loose: EdgeResult) -> Proof:
     timing = tighter(loose.timing)
     levels = tuple(10 ** -exponent for exponent in SWEEP_EXPONENTS)
     fitted = loose.fit
-    where = f"{bench.cell} {loose.edge}"
+    names = (loose.edge, loose.timing.tolerance.name, timing.tolerance.name, loose.balance.s0)
 
+    # each skew once: balance asks again for the bracket ends that widen decided
+    @cache
     def run(skew: float) -> SkewRun:
         return skew_run(bench, timing, loose.edge, skew, lead=lead_if_needed(bench, timing, skew))
 
-    before = _by_offset(loose.sweep, loose.balance.s0, levels)
-    new = sorted({nominal_offset(delta, levels) for delta in fitted.new.deltas}, reverse=True)
-    old = sorted({nominal_offset(delta, levels) for delta in fitted.old.deltas}, reverse=True)
+    where = f"{bench.cell} {loose.edge}"
+    before, fit_new, old = _fitted_offsets(loose, levels, where, "s")
+    _, new, _ = _fitted_offsets(loose, levels, where, "s", fitted.tie_pair)
     pair = tuple(nominal_offset(delta, levels) for delta in fitted.tie_pair)
-    wanted = [("new", offset) for offset in sorted(set(new) | set(pair), reverse=True)] + [("old", o) for o in old]
-    for key in wanted:
-        if key not in before:
-            raise MeasureError(f"{where}: the fitted offset {key[1]!r} s on the {key[0]} side has no decided run")
 
     s_old, s_new = widen(run, loose.balance.s0, PROOF_BRACKET, bracket(bench, timing)[1])
     found = balance(run, s_old, s_new, tau=timing.tau_loop)
     t_nom, _ = nominal(bench, timing, loose.edge, found.s0)
-    after = {}
-    for side, offset in wanted:
-        result = run(found.s0 + (offset if side == "new" else -offset))
-        if result.decision != side or result.t_res is None or (side == "new" and result.t_cq is None):
-            return Proof(loose.edge, loose.timing.tolerance.name, timing.tolerance.name, loose.balance.s0, found.s0,
-                         fitted.tau, math.nan, None, None, (),
-                         f"{where}: the run {offset!r} s on the {side} side decided {result.decision} at the "
-                         f"{timing.tolerance.name} tolerance")
-        after[(side, offset)] = result
+    after, failure = _again(run, found.s0, new, old, True, where, "s", timing.tolerance.name)
+    if failure:
+        return Proof(*names, found.s0, fitted.tau, math.nan, None, None, (), failure)
 
-    first = _fixed(before, loose.balance.s0, loose.t_nom, fitted, new, old, pair)
-    second = _fixed(after, found.s0, t_nom, fitted, new, old, pair)
-    points = tuple(ProofPoint(side, offset, before[(side, offset)].t_res, after[(side, offset)].t_res)
-                   for side, offsets in (("new", new), ("old", old)) for offset in offsets)
-    return Proof(loose.edge, loose.timing.tolerance.name, timing.tolerance.name, loose.balance.s0, found.s0,
-                 first.tau, second.tau, (first.tw, first.new.tw, first.old.tw),
-                 (second.tw, second.new.tw, second.old.tw), points)
+    first = _fixed(before, loose.balance.s0, loose.t_nom, fitted, fit_new, old, pair)
+    second = _fixed(after, found.s0, t_nom, fitted, fit_new, old, pair)
+    return Proof(*names, found.s0, first.tau, second.tau, (first.tw, first.new.tw, first.old.tw),
+                 (second.tw, second.new.tw, second.old.tw), _points(before, after, fit_new, old))
 
 
 def prove_slave(bench: Bench, loose: SlaveResult, trip: float, complement: float) -> Proof:
     """The slave's fit imbalances run again at the next tighter tolerance about that setting's own balance."""
     timing = tighter(loose.timing)
     levels = tuple(10.0 ** -exponent for exponent in SLAVE_EXPONENTS)
-    fitted = loose.fit
-    where = f"{bench.cell} slave {loose.edge}"
+    names = (loose.edge, loose.timing.tolerance.name, timing.tolerance.name, loose.balance.s0)
 
+    @cache
     def run(imbalance: float) -> SkewRun:
         return release_run(bench, timing, loose.edge, imbalance, trip, complement)
 
-    before = _by_offset(loose.sweep, loose.balance.s0, levels)
-    new = sorted({nominal_offset(delta, levels) for delta in fitted.new.deltas}, reverse=True)
-    old = sorted({nominal_offset(delta, levels) for delta in fitted.old.deltas}, reverse=True)
-    for key in [("new", offset) for offset in new] + [("old", offset) for offset in old]:
-        if key not in before:
-            raise MeasureError(f"{where}: the fitted imbalance {key[1]!r} V on the {key[0]} side has no decided run")
+    where = f"{bench.cell} slave {loose.edge}"
+    before, new, old = _fitted_offsets(loose, levels, where, "V")
     limit = min(trip, complement, bench.vdd - trip, bench.vdd - complement)
     s_old, s_new = widen(run, loose.balance.s0, PROOF_IMBALANCE, limit, "V")
     found = balance(run, s_old, s_new, min_bracket=SLAVE_BRACKET, tau=timing.tau_loop, unit="V")
-    after = {}
-    for side, offsets in (("new", new), ("old", old)):
-        for offset in offsets:
-            result = run(found.s0 + (offset if side == "new" else -offset))
-            if result.decision != side or result.t_res is None:
-                return Proof(loose.edge, loose.timing.tolerance.name, timing.tolerance.name, loose.balance.s0,
-                             found.s0, fitted.tau, math.nan, None, None, (),
-                             f"{where}: the run {offset!r} V on the {side} side decided {result.decision} at the "
-                             f"{timing.tolerance.name} tolerance")
-            after[(side, offset)] = result
+    after, failure = _again(run, found.s0, new, old, False, where, "V", timing.tolerance.name)
+    if failure:
+        return Proof(*names, found.s0, loose.fit.tau, math.nan, None, None, (), failure)
 
     def tau_of(runs, s0):
         return fit.fixed_fit([abs(runs[("new", d)].skew - s0) for d in new], [runs[("new", d)].t_res for d in new],
                              [abs(runs[("old", d)].skew - s0) for d in old], [runs[("old", d)].t_res for d in old],
-                             0.0, 0.0, fitted.tau).tau
+                             0.0, 0.0, loose.fit.tau).tau
 
-    points = tuple(ProofPoint(side, offset, before[(side, offset)].t_res, after[(side, offset)].t_res)
-                   for side, offsets in (("new", new), ("old", old)) for offset in offsets)
-    return Proof(loose.edge, loose.timing.tolerance.name, timing.tolerance.name, loose.balance.s0, found.s0,
-                 tau_of(before, loose.balance.s0), tau_of(after, found.s0), None, None, points)
+    return Proof(*names, found.s0, tau_of(before, loose.balance.s0), tau_of(after, found.s0), None, None,
+                 _points(before, after, new, old))
 
 
 def side_floors(sweep, s0: float, fitted: dict[str, tuple[float, ...]], wrong_side: dict | None,

@@ -14,8 +14,6 @@ VERSION = 4
 SUFFIX = ".metastability.json"
 
 TAU_LOOP_AGREEMENT = 0.05
-PROOF_TAU = 0.0015
-PROOF_TW = 0.01
 SOURCES = ("measured", "predicted")
 TW_REFERENCES = ("t_nom", "closing_edge")
 TIES = ("t_nom + 5 tau", "deepest clean run")
@@ -274,6 +272,7 @@ def _object(value, fields: dict, where: str) -> None:
 def _ladder(section: dict, where: str) -> None:
     """A setting in use names a rung below the top, which is run only for proofs, and each proof the rung above."""
     from pamet.measure import LADDER
+    from pamet.metastable import PROOF_TAU, PROOF_TW
 
     names = [rung.name for rung in LADDER]
     name = section["tolerance"]

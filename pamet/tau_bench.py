@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from pamet import fit, sidecar, sim
-from pamet.bisect import MIN_BRACKET, Balance, balance
+from pamet.bisect import MIN_BRACKET, Balance, Unresolved, balance, widen
 from pamet.corners import corner as corner_named
 from pamet.measure import LADDER, Bench, SkewRun, Timing, Tolerance, release_run, skew_run
 from pamet.metastable import SLAVE_BRACKET, SLAVE_EXPONENTS, SWEEP_EXPONENTS, lead_if_needed, nominal
@@ -92,21 +92,11 @@ def find_balance(decide, written: float, tau: float | None = None, offset: float
                 raise BenchError(f"the run {skew - written!r} {unit} from the written balance stayed unresolved")
         return seen[skew]
 
-    def decision(skew: float) -> str:
-        return _decision(judged(skew))
-
-    s_old, s_new = written - offset, written + offset
-    below, above = decision(s_old), decision(s_new)
-    for widening in range(1, MAX_WIDENINGS + 2):
-        if decision(s_old) == "old" and decision(s_new) == "new":
-            break
-        if widening > MAX_WIDENINGS:
-            raise BenchError(f"no bracket within {offset * 2 ** MAX_WIDENINGS!r} s of the written s0")
-        step = offset * 2 ** widening
-        if decision(s_old) == "new":
-            s_old, s_new = written - step, s_old
-        else:
-            s_old, s_new = s_new, written + step
+    below, above = _decision(judged(written - offset)), _decision(judged(written + offset))
+    try:
+        s_old, s_new = widen(judged, written, offset, offset * 2 ** MAX_WIDENINGS, unit)
+    except Unresolved:
+        raise BenchError(f"no bracket within {offset * 2 ** MAX_WIDENINGS!r} s of the written s0") from None
     found = balance(judged, s_old, s_new, min_bracket=min_bracket, tau=tau, unit=unit)
     return Found(below, above, found, len(seen))
 

@@ -75,15 +75,19 @@ def test_the_tie_is_taken_where_clock_to_output_crosses_five_tau():
     assert result.clock_to_q.tau == pytest.approx(tau - 4e-12 / math.log(10 ** 0.5), rel=1e-6)
 
 
-def test_the_tie_in_the_last_clean_interval():
-    # the new side turns noisy below 1e-17 s, and clock-to-output reaches t_nom + 5τ between its last two runs;
-    # clock-to-output less t_res drifts by half a τ per half decade, so five clean points lie past 2τ
-    tau, tw = 70e-12, 8e-12
-    cq, tres_new, tres_old = sweep(tau, tw, tau, tw)
+def ending(clean: int, tau=70e-12):
+    """A sweep whose new side stops growing after its first clean runs, with clock-to-output less t_res drifting
+    by half a τ per half decade (so five clean points lie past 2τ) and t_nom + 5τ just short of run 12."""
+    cq, tres_new, tres_old = sweep(tau, 8e-12, tau, 8e-12)
     drifted = [t - 0.5 * tau * k for k, t in enumerate(cq)]
     t_nom = drifted[12] - 5 * tau - 0.5e-12
-    noisy = tres_new[:13] + [tres_new[12]] * 3
-    result = fit.fit_edge(DELTAS, drifted, noisy, DELTAS, tres_old, t_nom)
+    noisy = tres_new[:clean] + [tres_new[clean - 1]] * (len(DELTAS) - clean)
+    return fit.fit_edge(DELTAS, drifted, noisy, DELTAS, tres_old, t_nom), drifted, t_nom, tau
+
+
+def test_the_tie_in_the_last_clean_interval():
+    # the new side turns noisy below 1e-17 s, and clock-to-output reaches t_nom + 5τ between its last two runs
+    result, drifted, t_nom, tau = ending(13)
     assert min(result.new.deltas) == DELTAS[12]
     k, part, at = crossing(t_nom + 5 * tau, DELTAS, drifted)
     assert k == 11
@@ -93,12 +97,7 @@ def test_the_tie_in_the_last_clean_interval():
 
 
 def test_a_sweep_that_ends_short_of_five_tau_ties_at_its_deepest_clean_run():
-    tau, tw = 70e-12, 8e-12
-    cq, tres_new, tres_old = sweep(tau, tw, tau, tw)
-    drifted = [t - 0.5 * tau * k for k, t in enumerate(cq)]
-    t_nom = drifted[12] - 5 * tau - 0.5e-12
-    noisy = tres_new[:12] + [tres_new[11]] * 4
-    result = fit.fit_edge(DELTAS, drifted, noisy, DELTAS, tres_old, t_nom)
+    result, _, _, tau = ending(12)
     assert result.tie == fit.TIE_DEEPEST
     assert result.offset_delta == DELTAS[11]
     assert result.offset == pytest.approx(OFFSET - 0.5 * tau * 11, rel=1e-9)
@@ -370,3 +369,16 @@ def test_a_start_that_swings_between_two_offsets_ends_at_the_deeper():
     result = fit.fit_edge(deltas, cq, times, deltas, times, t_nom)
     assert max(result.new.deltas) == deltas[3]
     assert result.tau == pytest.approx(taus[3], rel=1e-9)
+
+
+@pytest.mark.parametrize("at,share", [(1e-13, 0.0), (10 ** -13.25, 0.5), (10 ** -13.5, 1.0)])
+def test_the_tie_share_is_its_place_in_ln_offset_between_its_two_runs(at, share):
+    assert fit.tie_share((1e-13, 10 ** -13.5), at) == pytest.approx(share, abs=1e-12)
+
+
+@pytest.mark.parametrize("pair,at", [((1e-13, 10 ** -13.5), 1.001e-13), ((1e-13, 10 ** -13.5), 0.999 * 10 ** -13.5),
+                                     ((1e-13, 1e-13), 1.001e-13)])
+def test_a_tie_outside_its_runs_fails(pair, at):
+    with pytest.raises(fit.FitError):
+        fit.tie_share(pair, at)
+    assert fit.tie_share((1e-13, 1e-13), 1e-13) == 0.0

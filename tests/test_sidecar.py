@@ -394,11 +394,7 @@ def test_a_slave_edge_left_out_with_its_reason_is_read(target):
     (lambda data: data["slave"]["edges"]["rise"].pop("proof"), "required field proof is missing"),
 ])
 def test_a_garbled_setting_floor_tie_or_proof_is_rejected(target, change, message):
-    data = sample()
-    change(data)
-    target.write_text(json.dumps(data))
-    with pytest.raises(sidecar.SidecarError, match=message):
-        sidecar.read(target)
+    refused(target, change, message)
 
 
 def test_a_floor_just_below_the_deep_end_is_read(target):
@@ -417,6 +413,11 @@ def test_a_floor_just_below_the_deep_end_is_read(target):
     (lambda data: data["edges"]["rise"]["proof"]["tolerance"].update(against="default"), "not the rung above it"),
 ])
 def test_a_setting_off_the_ladder_or_a_proof_against_another_rung_is_rejected(target, change, message):
+    refused(target, change, message)
+
+
+def refused(target, change, message):
+    """The sample with one change, which the reader must refuse with the message given."""
     data = sample()
     change(data)
     target.write_text(json.dumps(data))

@@ -129,32 +129,27 @@ def test_the_pool_is_quiet_without_a_label(capsys):
     assert capsys.readouterr().err == ""
 
 
-def counting_ngspice(folder, *lines):
-    """A stand-in ngspice that kills itself on its first call and prints the given lines after that."""
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n"
-                      f'if [ ! -e "{folder}/called" ]; then touch "{folder}/called"; kill -TERM $$; fi\n'
-                      + "".join(f"echo '{line}'\n" for line in lines))
+def ngspice_on_path(folder, monkeypatch, body: str) -> None:
+    """A stand-in ngspice of the given shell lines, put first on PATH."""
+    tools = folder / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text("#!/bin/sh\n" + body)
     script.chmod(script.stat().st_mode | stat.S_IXUSR)
-    return folder
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
 
 
 def test_a_run_stopped_by_a_signal_is_run_again_and_never_cached_as_failed(build, monkeypatch):
+    # the stand-in kills itself on its first call and answers on its second
     folder, deck = build
-    tools = folder / "tools"
-    tools.mkdir()
-    monkeypatch.setenv("PATH", f"{counting_ngspice(tools, 'current = 1.0')}:{os.environ['PATH']}")
+    ngspice_on_path(folder, monkeypatch, f'if [ ! -e "{folder}/called" ]; then touch "{folder}/called"; kill -TERM $$; fi\n'
+                                         "echo 'current = 1.0'\n")
     assert sim.run(deck, needs=("current",)).value("current") == 1.0
     assert sim.run(deck, needs=("current",)).value("current") == 1.0
 
 
 def test_a_run_stopped_by_a_signal_twice_fails(build, monkeypatch):
     folder, deck = build
-    tools = folder / "tools"
-    tools.mkdir()
-    script = tools / "ngspice"
-    script.write_text("#!/bin/sh\nkill -TERM $$\n")
-    script.chmod(script.stat().st_mode | stat.S_IXUSR)
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    ngspice_on_path(folder, monkeypatch, "kill -TERM $$\n")
     with pytest.raises(sim.SimError, match="stopped by signal 15"):
         sim.run(deck)
