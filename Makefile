@@ -11,8 +11,11 @@ PAIR_CORNERS := ss_100C_1v40 tt_025C_1v80
 CI_ANCHORS := ff_n40C_1v95 tt_100C_1v80 ss_n40C_1v76 ff_125C_1v20
 LOW_SUPPLY_CORNERS := ss_n40C_1v10 ss_n40C_1v20 tt_025C_1v10 tt_025C_1v20 ss_n40C_1v28 ss_n40C_1v35 ss_n40C_1v40 \
     ss_n40C_1v60 ss_n40C_1v76
+GRID_CORNERS := tt_025C_1v10 tt_025C_1v20
+# the last commit whose searches kept the inputs' own points, for the sample's before-and-after
+GRID_BEFORE := 876b499
 
-.PHONY: venv netlists characterise sidecar anchors loops low-supply bench-surrogate validate-ci test check report
+.PHONY: venv netlists characterise sidecar anchors loops low-supply grid bench-surrogate validate-ci test check report
 
 venv: $(VENV)/installed
 
@@ -62,6 +65,26 @@ low-supply: netlists
 	    --records build/low-supply/records \
 	    --name low-supply --title "The reference of sky130_fd_sc_hd__dfxtp_1 at the low-supply corners" \
 	    --settings pamet/settings.toml
+
+# Flow run, not CI: the reference on the time base at the two typical low-supply corners and at the sample's, and
+# the sample's sidecar-only run at GRID_BEFORE in a worktree of that commit, which shares the run cache.
+grid: netlists
+	total=$(words $(GRID_CORNERS) $(SAMPLE_CORNER)); done=0; \
+	for corner in $(GRID_CORNERS) $(SAMPLE_CORNER); do \
+	    $(PY) -m pamet.cli characterise --sidecar-only --out build/grid --corner $$corner $(SAMPLE_CELLS) || true; \
+	    done=$$((done + 1)); echo "grid: $$done of $$total corners done"; \
+	done
+	rm -rf build/grid/before && git worktree prune && git worktree add --detach build/grid/before $(GRID_BEFORE)
+	mkdir -p build/grid/before/build && ln -s $(CURDIR)/build/netlists $(CURDIR)/build/cache build/grid/before/build/
+	cd build/grid/before && PAMET_BUILD=build $(CURDIR)/$(PY) -m pamet.cli characterise --sidecar-only \
+	    --corner $(SAMPLE_CORNER) $(SAMPLE_CELLS)
+	$(PY) -m pamet.cli reference $(SAMPLE_CELLS) --corners $(GRID_CORNERS) $(SAMPLE_CORNER) --records build/grid/records \
+	    --name grid --title "The reference of sky130_fd_sc_hd__dfxtp_1 on one time base" \
+	    --compare build/grid/before/build/lib/$(SAMPLE_CORNER)/$(SAMPLE_CELLS).metastability.json \
+	    build/grid/before/build/records/$(SAMPLE_CORNER)/$(SAMPLE_CELLS).json \
+	    build/grid/lib/$(SAMPLE_CORNER)/$(SAMPLE_CELLS).metastability.json \
+	    build/grid/records/$(SAMPLE_CORNER)/$(SAMPLE_CELLS).json --before-name "commit $(GRID_BEFORE)"
+	git worktree remove --force build/grid/before
 
 # a benchmark, not a test: the reference at every corner against the loops and the anchors
 bench-surrogate: loops

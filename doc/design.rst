@@ -21,15 +21,19 @@ then runs ``pamet characterise``, which does the following for each cell.
    violation_delay_degrade_pct.
 2. Find the trip point of the master loop and of the slave loop, and τ_loop and the memo's τr of each (see
    ``doc/method.rst``).
-3. Run, in one pool: the balance point, nominal delay, skew sweep and fit of each data edge at the loop's step
-   and tolerance and at half the step, the same for the slave loop let go from an imbalance, a setup and a hold
-   search at every point of the constraint grid, a clock-to-Q run at every point of the delay grid, and a charge
-   run for each input edge. Each fit's offsets are then run again at the next tighter tolerance.
-4. Settle each loop's step and tolerance on the ladder (``doc/method.rst``, "Numerical settings"): a setting
-   whose runs fail, or whose τ and Tw do not hold against the next tighter tolerance, gives way to that
-   tolerance, and a step that does not hold τ within 0.15% and Tw within 1% of half of it is halved. Each loop
-   starts where ``pamet/settings.toml`` says it settled at that corner in the last flow run. Refuse the result if
-   no setting serves, or if a setup or hold search at the grid centre moves by more than 0.2 ps at half its step.
+3. Run, in one pool: the balance point, nominal delay, skew sweep and fit of each data edge at the master loop's
+   setting, the slave loop let go from an imbalance at its step and at half of it, a setup and a hold search at
+   every point of the constraint grid, a clock-to-Q run at every point of the delay grid, and a charge run for each
+   input edge. Each balance search halves on plain inputs to a 1 ps bracket and then lays one time base for CLK
+   and D over it (``doc/method.rst``, "Time base of the inputs").
+4. Settle each loop's step, spacing and tolerance on the ladder (``doc/method.rst``, "Numerical settings"): each
+   master edge runs again on its own time base at half the step and at half the spacing, and a step or spacing
+   that does not hold τ within 0.15% and Tw within 1% is halved. At a step and spacing that hold, the fit's offsets
+   run again at the next tighter tolerance, and a setting that does not hold gives way to that tolerance. Each
+   loop starts where ``pamet/settings.toml`` says it settled at that corner in the last flow run. The spacing is
+   then proven again at both slew pairs off the diagonal of the constraint template. Refuse the result if no
+   setting serves, if the spacing does not hold at those pairs, or if a setup or hold search at the grid centre
+   moves by more than 0.2 ps at half its step.
 5. Leave out of the sidecar any data edge whose τ lies more than 5% from its loop's τ_loop.
 6. Write ``build/lib/CORNER/CELL.lib``, ``build/lib/CORNER/CELL.metastability.json`` and a record of the runs in
    ``build/records``.
@@ -52,8 +56,9 @@ reads the sidecar that ``make characterise`` wrote and makes fresh runs of each 
 settings, its step and its rung of the tolerance ladder among them. A sidecar naming a tolerance that the ladder
 does not hold, or holding other values for it, fails the bench.
 
-The bench searches its own s0 on signoff's netlist from a bracket of the written s0 ± 0.5 ps, widened by doublings
-if it does not hold the balance, as characterisation does, and places the fit runs around that. A sidecar with a
+The bench lays the time base that the sidecar records for each data edge, point for point, and searches its own
+s0 on signoff's netlist from a bracket of the written s0 ± 0.5 ps, widened by doublings within that time base if
+it does not hold the balance, as characterisation does, and places the fit runs around that. A sidecar with a
 wrong s0 therefore still gets a measured τ and Tw, which is how the ``master_length`` fault below is caught on τ.
 
 .. list-table::
@@ -107,7 +112,7 @@ Files
    * - ``pamet/sim.py``
      - deck rendering, the cache key and the run cache, the pool
    * - ``pamet/measure.py``, ``pamet/stimulus.py``
-     - single runs of a cell, and input waveforms from the driver waveform
+     - single runs of a cell, and input waveforms from the driver waveform with the time base they are sampled on
    * - ``pamet/bisect.py``, ``pamet/fit.py``
      - balance-point search and root searches, and the τ and Tw fits
    * - ``pamet/loop.py``
@@ -155,12 +160,21 @@ and ``.spiceinit`` sets ``ngbehavior=hsa`` and ``num_threads=1``. Times and leve
 ``repr()`` of a Python float, so the skew keeps every digit down to the 1e-21 s bracket.
 
 Limits are counts: 60 steps or a 1e-21 s bracket for a balance search, 40 runs for a root search, 8 doublings for a
-nominal delay, 20 frequency iterations for τ_loop, three rungs of tolerance in use and two halvings of the step on
-each. There is no time-out.
+nominal delay or for moving a constraint search's first-stage ends onto its time base, 20 frequency iterations for
+τ_loop, three rungs of tolerance in use, two halvings of the step and two of the spacing on each, and 10000 points
+for an input on a time base. There is no time-out.
 
 CLK and D are ideal voltage sources on every rung of the tolerance ladder. A Norton drive (a PWL current source
 across 1 Ω) was tried on every rung and then above the default rung alone, and set aside (``doc/method.rst``,
 "Numerical settings", and finding W1 in ``doc/design_review.rst``).
+
+Every run of a balance search after its first stage puts its input points at the same times, and only the data
+source's levels change. The search checks each deck it renders against its first one and fails a run whose points
+lie elsewhere, and it fails a skew whose data edge would leave the time base's window. The sidecar keeps, for each
+data edge, each input's spacing and window from the closing edge with every digit, the lead of the timeline, the
+points an edge, the drive and its resistance and the rung with its four tolerances. ``pamet tau-bench`` builds its
+decks from those fields, and ``pamet validate`` starts its reference at a written sidecar's rung, step, spacing and
+drive. The reader refuses a sidecar that lacks any of them.
 
 Rules for parts not built yet
 -----------------------------

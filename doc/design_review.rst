@@ -544,6 +544,102 @@ runs of its own.
      - Not fixed; no sweep of the flow fell back. The sidecar names the fallback in ``tie``.
      - ``review:W12`` in ``signoff/pending``.
 
+Eighth review
+-------------
+
+The plan's fifth review worked the time base of the inputs against the requirements, after runs in copies of the
+project at 876b499 had traced the low-supply floor to input points that move with the skew. Its rows X0 to X8
+are answered here; X9 and X10 come with the cold ss corners, and each row that waits for that part stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+   * - X0
+     - The data's extra PWL points moved with the skew, so ngspice's step sequence through the edges differed from
+       run to run. At tt_025C_1v10 with falling data that acted as a skew error of about 3e-15 s at reltol 1e-4 and
+       1e-6 alike, and t_res stopped growing at about 7·τ_loop (finding B16); at ss_n40C_1v28 and ss_n40C_1v40 the
+       error reached 1e-14 s.
+     - high
+     - Fixed. After a first stage on plain inputs, both inputs are sampled on one time base with their own corner
+       points dropped inside its windows, so only the data's levels change between runs. Each run's deck is
+       checked against the first of its search.
+     - ``tests/test_stimulus.py`` (two skews' decks differ only in levels; a point moved by 1e-18 s fails) and
+       ``reports/grid-dfxtp_1.md`` at tt_025C_1v10 and tt_025C_1v20.
+   * - X1
+     - With the clock's points spaced at a fraction of the step, halving the step refined the clock edge too, and
+       Tw moved 1.9% to 6.8% against half the step while τ held.
+     - high
+     - Fixed. The spacing is a setting of its own, proven on the same windows at half of both spacings (τ 0.15%,
+       Tw 1%). The step proof halves the step alone on the edge's own time base, and a halved step or spacing takes
+       the proof's runs as its own.
+     - ``tests/test_characterise.py`` (Tw 0.99% and 1.01%, τ 0.149% and 0.151% against half the spacing; the
+       spacing proof keeps the windows and the step), ``tests/test_ladder.py`` (a spacing that does not hold is
+       halved, then the rung climbs), and the spacing table of ``reports/metastability-dfxtp_1-tt_025C_1v80.md``.
+   * - X2
+     - Clock points 0.14 to 0.2 fs from data points stopped runs at ss_n40C_1v10 and ss_n40C_1v20 with "timestep too
+       small" on ``vpwr#branch``.
+     - high
+     - Fixed. Each spacing is a whole number of 2^-60 s units and the coarser is a whole multiple of the finer, so
+       the data's times are a subset of the clock's or the other way round. Points outside the windows are moved to
+       multiples of the finer spacing.
+     - ``tests/test_stimulus.py`` (the smallest gap of a rendered deck at equal slews and at both off-diagonal
+       pairs). The runs at ss_n40C_1v10 and ss_n40C_1v20 come with the cold corners (``review:X3``).
+   * - X3
+     - At the cold ss corners the default rung's balance points lay 20 to 80 ps from the finer rung's; some corners
+       were clean only from the fine or the finer rung with a Norton drive.
+     - high
+     - Not built here. The ladder with the Norton drive and chgtol comes with the cold corners on the time base.
+     - ``review:X3`` in ``signoff/pending``.
+   * - X4
+     - A grid over the whole balance bracket (±20 µs at ss_n40C_1v10) is millions of points a run.
+     - high
+     - Fixed. The first stage halves on plain inputs to a 1 ps bracket, and the time base covers that bracket, a
+       margin of the larger of 20 ps and an eighth of the data edge, and both ramps. An input may take at most
+       10000 points, checked on every time base, a halved spacing's too.
+     - ``tests/test_stimulus.py`` (the limit at the last point and one past it) and the point counts and cost of
+       each corner in ``reports/grid-dfxtp_1.md``.
+   * - X5
+     - Setup and hold searches stayed on the delay runs' settings, so at the cold ss corners they would inherit
+       s0's 20 to 80 ps error.
+     - high
+     - In part. Setup and hold searches run in the same two stages, on a time base of their own, and the half-step
+       proof at the grid centre keeps it. They still run at the default rung with their own step of τ_loop/10; the
+       corner's proven rung and drive come with the cold corners.
+     - ``tests/test_dfxtp_constraints.py`` (the table value pushes clock-to-Q out by 10%) and ``review:X5`` in
+       ``signoff/pending``.
+   * - X6
+     - One spacing per corner can't serve a 10 ps edge; 5.2 ps gives a 10 ps ramp two or three samples.
+     - high
+     - Fixed. Each input's spacing comes from its own slew (its edge over the points an edge), and the spacing is
+       proven again at both slew pairs off the diagonal of the constraint template, where each input has its
+       smallest slew. A corner whose spacing does not hold there is not written.
+     - The pair rows of the spacing table in ``reports/metastability-dfxtp_1-tt_025C_1v80.md`` (CLK 10 ps with D
+       1.5 ns, CLK 1.5 ns with D 10 ps), run by ``make characterise`` in CI.
+   * - X7
+     - The sidecar kept the step but not the drive, the window or the rung's name, so a bench could re-measure a
+       corner on another drive or time base.
+     - medium
+     - Fixed. The sidecar records the drive and its resistance, the rung with its four tolerances, the points an
+       edge, and per data edge each input's spacing and window with every digit. ``pamet tau-bench`` lays the very
+       same time base, and ``pamet validate`` starts its reference at a written sidecar's rung, step, spacing and
+       drive. The reader refuses a sidecar missing any of them.
+     - ``tests/test_sidecar.py`` (each new field missing, garbled windows and spacings, an unknown drive),
+       ``tests/test_characterise.py`` (the bench's time base equals the written one), ``tests/test_ladder.py``
+       (validate's start at the written settings).
+   * - X8
+     - chgtol was kept at its default on every rung, but a 3 fF node holds less than 1e-14 C at every supply, so
+       chgtol sets the step's error bound at every corner.
+     - low
+     - Not built here. chgtol on each rung comes with the cold corners.
+     - ``review:X8`` in ``signoff/pending``.
+
 Found while building
 --------------------
 

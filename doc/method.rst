@@ -70,8 +70,10 @@ with the smallest load of the delay grid on Q. The maximum step starts at τ_loo
 ngspice's defaults, unless ``pamet/settings.toml`` starts the corner higher; both are settled per corner and loop
 as the next section describes.
 
-The balance search starts from a bracket of ±(half of both edges plus 10·τ_loop) and changes nothing but the data
-source's breakpoints between runs. It closes the bracket to 1e-21 s. Once two runs on one side have a t_res, the law
+The balance search starts from a bracket of ±(half of both edges plus 10·τ_loop). Its first stage halves on plain
+inputs to a bracket of 1 ps, and its second lays one time base for CLK and D over that bracket (see "Time base of
+the inputs" below), runs both ends again on it, widening by doublings where one decides the other way, and closes
+the bracket to 1e-21 s. Once two runs on one side have a t_res, the law
 t_res = c − τ·ln|s − s0| with τ = τ_loop places s0 from those two alone, and the next run goes a quarter of the
 distance past that estimate, so that it lands on the other side and both ends of the bracket close in. Where that
 point does not fall inside the bracket, the step halves it. A jump that does not halve the bracket is followed by
@@ -95,13 +97,14 @@ first point moved Tw by 15% whenever the start moved by one point.
 Numerical settings
 ------------------
 
-The step and the solver tolerances are numerical settings of each corner and loop, and each is proven against a
-tighter one before anything is written.
+The step, the spacing of the time base and the solver tolerances are numerical settings of each corner and loop,
+and each is proven against a tighter one before anything is written.
 
-The step is proven by repeating both edges at half of it. τ must hold within 0.15% and Tw within 1%, because Tw is
-extrapolated about 7τ back from the centre of the fit. Where a loop's step does not hold, that loop is run again at
-half the step and proven against a quarter, and once more at a quarter against an eighth; the runs at the old half
-step come from the cache.
+The step is proven by repeating both edges at half of it on their own time base. τ must hold within 0.15% and Tw
+within 1%, because Tw is extrapolated about 7τ back from the centre of the fit. Where a loop's step does not hold,
+the runs at half the step become the setting's own, and they are proven against a quarter, and once more at a
+quarter against an eighth. The spacing is proven and halved the same way, at most twice. The slave loop is let go
+with CLK and D held, so it has no input edge and no spacing.
 
 The tolerances come from a ladder of four rungs. Each rung above the default tightens reltol by a decade, and the
 first of them also brings vntol to 1 nV and abstol to 1 fA:
@@ -160,16 +163,19 @@ gate, because a single glitch of one rung would otherwise fail a proof whose fit
 ``doc/design_review.rst``). Comparing two fits over different ranges would judge the ranges and not the
 tolerance: at tt_025C_1v10 a four-point and a five-point fit differ by 1.8% through the range alone.
 
-Each loop starts at the rung that ``pamet/settings.toml`` gives for the corner, or at the default, and at
-τ_loop/40. Each round runs both data edges at the setting and at half its step:
+Each loop starts at the rung that ``pamet/settings.toml`` gives for the corner, or at the default, at τ_loop/40
+and at 160 points an edge. Each round runs both data edges at the setting, then at half its step and at half its
+spacing:
 
 1. A setting whose runs fail, whose search can't close or whose fit has fewer than four clean points gives way to
-   the next rung, from τ_loop/40.
+   the next rung, from τ_loop/40 and 160 points an edge.
 2. A step that does not hold against half of it is halved, up to twice. Where it still does not hold, the step
-   was not what moved τ, and the rung climbs instead, from τ_loop/40 again.
-3. At a step that holds, the tolerance proof runs. A proof that does not hold gives way to the next rung at the
-   same step, whose own fit is then proven against the rung above it. A next rung that can't run (ngspice stops,
-   as with "timestep too small") leaves the proof not made, and the loop fails there.
+   was not what moved τ, and the rung climbs instead, from τ_loop/40 again. The spacing is judged next, and halved
+   the same way.
+3. At a step and spacing that hold, the tolerance proof runs on the same time base. A proof that does not hold
+   gives way to the next rung at the same step and spacing, whose own fit is then proven against the rung above
+   it. A next rung that can't run (ngspice stops, as with "timestep too small") leaves the proof not made, and the
+   loop fails there.
 
 The proof rung is never a setting in use, so a loop that can't be proven at ``finer`` fails, and the corner is
 written nowhere. The record keeps every setting tried and why it gave way, and the sidecar keeps the setting
@@ -246,19 +252,53 @@ eigenvalue (the first iteration at the slow corners), f is divided by 100 and th
 that run. With G at f/100, τ_loop of dfxtp_1's master at tt_025C_1v80 is 71.38 ps, against 71.33 ps with G at
 1 MHz. Over our corners it runs from 34.3 ps (ff_100C_1v95) to 2.02 µs (ss_n40C_1v10), more than four decades.
 
-Step while the inputs move
---------------------------
+Time base of the inputs
+-----------------------
 
 The maximum step τ_loop/40 is far too coarse for the input edges at our lowest supplies. At tt_025C_1v10,
 τ_loop is 11.6 ns and the step 290 ps, against 833 ps edges at 500 ps slew. Falling data at 786, 790 and 796 ps
-decided new, old and new there, all of them after the balance point, and characterisation stopped.
+decided new, old and new there, all of them after the balance point, so the input points bound the step while
+the edges move.
 
-Every input edge therefore gets PWL breakpoints spaced 1/40 of its length apart (the same fraction as the step is
-of τ_loop), wherever τ_loop/40 is the longer of the two. ngspice breaks its step at each breakpoint, so the step is
-bounded while an edge moves and is τ_loop/40 on the flat stretches between edges. At tt_025C_1v80 the 500 ps edges
-get no extra points (21 ps against 1.8 ps), while the slave's 10 ps clock edges do. The step proof at τ_loop/80
-halves both bounds. Bounding the step by the edges for the whole run is not affordable, because a run at
-ss_n40C_1v10 covers about 90·τ_loop of simulated time, 180 µs.
+Those points must not move with the skew. ngspice breaks its step at every PWL point and restarts at a tenth of
+the gap to the next one, so a data edge whose points move with the skew gives every run its own step sequence
+through the edges and its own integration error. That error acts as an error in the skew, made before the loop
+closes: about 3e-15 s at tt_025C_1v10 with falling data at reltol 1e-4 and 1e-6 alike, which is where t_res
+stopped growing at about 7·τ_loop (finding B16), and up to 1e-14 s at ss_n40C_1v28 and ss_n40C_1v40 (finding X0).
+
+Each search therefore runs in two stages. The first halves on plain inputs: each input keeps its own corner points,
+with breakpoints 1/40 of an edge apart through each edge and three edge lengths past it wherever τ_loop/40 is the
+coarser. It stops at a bracket of 1 ps, well above that deck's floor. The second lays one time base over the
+bracket and keeps it for the rest of the bisection, t_nom, the sweep and every proof:
+
+- Each input is sampled at multiples of its own spacing in absolute time, over a window from the start of its
+  ramp to three edge lengths past its end. The data's window covers its ramp for every skew within a margin of
+  the larger of 20 ps and an eighth of the data edge beyond the first stage's bracket.
+- The spacing is the input's own edge length over the points an edge, 160 to begin with (5.2 ps for a 500 ps
+  slew, 0.10 ps for 10 ps). It is a whole number of time units of 2^-60 s, cut to a multiple of 256 units so it
+  can be halved, and the coarser input's spacing is cut to a whole multiple of the finer, so that one input's
+  times are a subset of the other's and no two points lie closer than the finer spacing (finding X2).
+- The inputs' own corner points inside the windows are dropped. Outside them each input keeps its points, moved
+  to the nearest multiple of the finer spacing, and the closing edge lies on a whole time unit.
+- An input may take at most 10000 points on a time base, wherever its closing edge lies. A 10 ps data edge with
+  its 20 ps margins takes about 1040 at 160 points an edge and 4150 after two halvings of the spacing, whose proof
+  at half that spacing takes about 8300.
+
+Between two runs of one search only the data source's levels change. Each deck is checked against the first of
+its search, and a run with a point at any other time fails, as does a skew whose data edge would leave the
+window. The driver waveform of every corner is a straight ramp, so the sampled edge crosses each level at the same
+time as the ramp itself, and only the ramp's two ends are rounded, by less than one spacing. A skew of 1e-21 s
+moves the data's levels by about 2e-12 V at 500 ps, which the levels' seventeen digits keep.
+
+Setup and hold searches run in the same two stages: a root search on plain inputs to a 1 ps bracket, then a time
+base over that bracket, on which the clean capture is taken again and the search closes to 0.05 ps.
+
+The spacing is a numerical setting of its own and is proven apart from the step (finding X1). Each edge is
+characterised again on its own windows at half of both spacings, and τ must hold within 0.15% and Tw within 1%,
+as for the step. The step proof halves the step alone on the same time base. A 10 ps edge needs a far finer
+spacing than a 500 ps one, so the rule is proven again at the two slew pairs off the diagonal of the constraint
+template (CLK at its smallest slew with D at its largest, and the other way round), where each input has its
+smallest slew (finding X6). A corner whose spacing does not hold there is not written.
 
 Setup and hold
 --------------
@@ -266,9 +306,12 @@ Setup and hold
 Each grid point is searched on its own. The clean capture is taken with data a full bracket away, doubled until
 clock-to-Q moves by less than 0.1%. The search then brackets the point where clock-to-Q reaches 1.1 times that
 value between the clean skew and one that keeps the old value, by regula falsi (Illinois) where both ends have a
-delay and by halving otherwise, to 0.05 ps. The passing end is written. The step is τ_loop/10, and a run still
+delay and by halving otherwise, to 1 ps on plain inputs. On the time base laid over that bracket the clean capture
+is taken again, the bracket's ends are run again (moved out by doublings where one gives the other verdict), and
+the search closes to 0.05 ps. The passing end is written. The step is τ_loop/10, and a run still
 undecided four target delays after the edge counts as failing. The step is proven at the grid centre, where every
-setup and hold search is repeated at τ_loop/20 and must give the same value within 0.2 ps, or nothing is written.
+setup and hold search is repeated at τ_loop/20 on the full step's time base and must give the same value within
+0.2 ps, or nothing is written.
 
 For hold, the preset stores the opposite of the value to keep, data settles at the kept value well before the edge
 and then makes the constrained edge h after it, so keeping it still gives an output edge. The hold_rising

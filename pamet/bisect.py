@@ -152,7 +152,13 @@ def _jump(timed: dict, s_old: float, s_new: float, tau: float) -> float | None:
 
 def root_search(evaluate: Callable[[float], float | None], s_pass: float, s_fail: float, tolerance: float,
                 max_runs: int = 40) -> float:
-    """The passing end of a bracket around the root of a monotonic figure, to within tolerance.
+    """The passing end of a bracket around the root of a monotonic figure, to within tolerance (root_bracket)."""
+    return root_bracket(evaluate, s_pass, s_fail, tolerance, max_runs)[0]
+
+
+def root_bracket(evaluate: Callable[[float], float | None], s_pass: float, s_fail: float, tolerance: float,
+                 max_runs: int = 40) -> tuple[float, float]:
+    """Both ends of a bracket around the root of a monotonic figure, closed to within tolerance.
 
     evaluate gives the figure less its limit (negative passes) or None where there is no figure at all
     (the wrong value was captured); None counts as a failing side with no slope. We step by regula falsi
@@ -187,4 +193,4 @@ def root_search(evaluate: Callable[[float], float | None], s_pass: float, s_fail
         else:
             s_fail, f_fail = trial, value
             f_pass *= 0.5
-    return s_pass
+    return s_pass, s_fail

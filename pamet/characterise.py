@@ -3,25 +3,30 @@
 from __future__ import annotations
 
 import json
+import math
 import sys
 import tomllib
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 from importlib import resources
 from pathlib import Path
 
-from pamet import constraints, fit, kit, liberty, loop, nldm, report, sidecar, sim
+from pamet import constraints, fit, kit, liberty, loop, measure, nldm, report, sidecar, sim
 from pamet.bisect import Unresolved
 from pamet.cellmodel import Arc, CellModel, Pin
 from pamet.corners import corner as corner_named
 from pamet.files import write_atomic
 from pamet.measure import DECISION_FRACTION, LADDER, Bench, MeasureError, Timing
-from pamet.metastable import (PROOF_TAU, PROOF_TW, EdgeResult, Proof, SlaveResult, characterise_edge, characterise_slave, edge_floors,
-                              prove_edge, prove_slave, slave_floors)
+from pamet.metastable import (PROOF_TAU, PROOF_TW, EdgeResult, Proof, SlaveResult, characterise_edge,
+                              characterise_slave, edge_floors, prove_edge, prove_slave, slave_floors, spacing_proof,
+                              step_proof)
+from pamet.stimulus import EDGE_POINTS, UNIT
 from pamet.ngspice import SimError
 from pamet.tables import Table
 
 STEP_FRACTION = 1 / 40
 MAX_STEP_HALVINGS = 2
+DRIVE = "voltage"
+MAX_SPACING_HALVINGS = 2
 CONSTRAINT_AGREEMENT = 0.2e-12
 EDGES = ("rise", "fall")
 PS = 1e-12
@@ -49,16 +54,24 @@ def describe(job: tuple) -> str:
     """A job in the words of an error message."""
     kind = job[0]
     if kind in ("edge", "slave"):
-        return (f"{'master' if kind == 'edge' else 'slave'} loop, data {job[1]}, step τ_loop·{job[2]:g}, "
-                f"{LADDER[job[3]].name} tolerance")
+        words = (f"{'master' if kind == 'edge' else 'slave'} loop, data {job[1]}, step τ_loop·{job[2]:g}, "
+                 f"{LADDER[job[3]].name} tolerance")
+        return words + (f", {job[4]} points an edge" if kind == "edge" else "")
+    if kind in ("edge-step", "edge-spacing"):
+        against = "half the step" if kind == "edge-step" else "half the spacing"
+        return (f"master loop, data {job[1]}, step τ_loop·{job[2]:g}, {LADDER[job[3]].name} tolerance, {job[4]} "
+                f"points an edge, against {against}")
     if kind in ("edge-proof", "slave-proof"):
-        return (f"{'master' if kind == 'edge-proof' else 'slave'} loop, data {job[1]}, step τ_loop·{job[2]:g}, "
-                f"{LADDER[job[3]].name} tolerance proven at {LADDER[job[3] + 1].name}")
-    if kind == "pair":
+        words = (f"{'master' if kind == 'edge-proof' else 'slave'} loop, data {job[1]}, step τ_loop·{job[2]:g}, "
+                 f"{LADDER[job[3]].name} tolerance proven at {LADDER[job[3] + 1].name}")
+        return words + (f", {job[4]} points an edge" if kind == "edge-proof" else "")
+    if kind in ("pair", "pair-spacing"):
         return (f"master loop, data {job[1]}, CLK slew {job[2]:g} ns, D slew {job[3]:g} ns, step τ_loop·{job[4]:g}, "
-                f"{LADDER[job[5]].name} tolerance")
+                f"{LADDER[job[5]].name} tolerance, {job[6]} points an edge"
+                + (", against half the spacing" if kind == "pair-spacing" else ""))
     if kind in ("setup", "hold"):
-        return f"{kind}, data {job[1]}, CLK slew {job[2]:g} ns, D slew {job[3]:g} ns"
+        return (f"{kind}, data {job[1]}, CLK slew {job[2]:g} ns, D slew {job[3]:g} ns, step τ_loop·{job[4]:g}, "
+                f"{job[5]} points an edge")
     if kind == "nldm":
         return f"clock-to-Q, CLK slew {job[1]:g} ns, load {job[2]:g} pF"
     if kind == "pincap":
@@ -94,8 +107,9 @@ def _job(item):
         raise CharacteriseError(f"{where}: {type(error).__name__}: {error}") from None
 
 
-def _timing(base: Timing, fraction: float, rung: int) -> Timing:
-    return Timing(base.tau_loop, base.clock_slew_ns, base.data_slew_ns, base.load_pf, fraction, LADDER[rung])
+def _timing(base: Timing, fraction: float, rung: int, points: int | None = None) -> Timing:
+    return Timing(base.tau_loop, base.clock_slew_ns, base.data_slew_ns, base.load_pf, fraction, LADDER[rung],
+                  base.edge_points if points is None else points)
 
 
 # a run that fails, a search that can't close or a fit short of points is a failed setting, never a value
@@ -105,8 +119,8 @@ SETTING_FAILURES = (Unresolved, MeasureError, fit.FitError, SimError)
 def _run_job(context: Context, job: tuple, payload=None):
     kind = job[0]
     if kind in ("edge", "slave"):
-        _, edge, fraction, rung = job
-        timing = _timing(context.timing, fraction, rung)
+        _, edge, fraction, rung, *points = job
+        timing = _timing(context.timing, fraction, rung, *points)
         try:
             if kind == "edge":
                 return characterise_edge(context.bench, timing, edge)
@@ -114,8 +128,12 @@ def _run_job(context: Context, job: tuple, payload=None):
                                       context.slave.trip, context.slave.complement)
         except SETTING_FAILURES as error:
             return Failed.of(error)
-    if kind in ("edge-proof", "slave-proof"):
+    if kind in ("edge-step", "edge-spacing", "pair-spacing", "edge-proof", "slave-proof"):
         try:
+            if kind == "edge-step":
+                return step_proof(context.bench, payload)
+            if kind in ("edge-spacing", "pair-spacing"):
+                return spacing_proof(context.bench, payload)
             if kind == "edge-proof":
                 return prove_edge(context.bench, payload)
             return prove_slave(context.bench, payload, context.slave.trip, context.slave.complement)
@@ -123,16 +141,20 @@ def _run_job(context: Context, job: tuple, payload=None):
             return Failed.of(error)
     if kind == "pair":
         # a slew pair that can't be measured is kept with its reason, and the corner's other figures still stand
-        _, edge, clock_slew, data_slew, fraction, rung = job
+        _, edge, clock_slew, data_slew, fraction, rung, points = job
         base = context.timing
         try:
             return characterise_edge(context.bench, Timing(base.tau_loop, clock_slew, data_slew, base.load_pf,
-                                                           fraction, LADDER[rung]), edge)
+                                                           fraction, LADDER[rung], points), edge)
         except SETTING_FAILURES as error:
             return f"{type(error).__name__}: {error}"
     if kind in ("setup", "hold"):
-        _, edge, clock_slew, data_slew, fraction = job
-        return constraints.search(context.bench, context.timing, kind, edge, clock_slew, data_slew, context.degrade_pct,
+        _, edge, clock_slew, data_slew, fraction, points = job
+        timing = replace(context.timing, edge_points=points)
+        if payload is not None:
+            return constraints.search(context.bench, timing, kind, edge, clock_slew, data_slew, context.degrade_pct,
+                                      fraction, payload.base, payload.value)
+        return constraints.search(context.bench, timing, kind, edge, clock_slew, data_slew, context.degrade_pct,
                                   fraction)
     if kind == "nldm":
         _, clock_slew, load = job
@@ -161,6 +183,16 @@ class Outcome:
     record: dict | None
 
 
+def constraint_jobs(setup, fraction: float, points: int) -> list[tuple]:
+    return [(kind, edge, c, d, fraction, points) for kind in ("setup", "hold") for edge in EDGES
+            for c in setup.index_1 for d in setup.index_2]
+
+
+def off_diagonal(clock_slews: tuple[float, ...], data_slews: tuple[float, ...]) -> list[tuple[float, float]]:
+    """The two slew pairs off the diagonal: each input at its smallest slew with the other at its largest."""
+    return slew_pairs(clock_slews, data_slews)[2:]
+
+
 def slew_pairs(clock_slews: tuple[float, ...], data_slews: tuple[float, ...]) -> list[tuple[float, float]]:
     """The grid's corners: smallest and largest on both inputs, and both pairs off the diagonal."""
     low_clock, high_clock = min(clock_slews), max(clock_slews)
@@ -183,16 +215,22 @@ class Ladder:
     failure: str | None = None
     history: list = field(default_factory=list)
     label: str = ""
+    points: int | None = EDGE_POINTS
+    refinements: int = 0
 
     def note(self, outcome: str) -> None:
-        self.history.append({"step_fraction": self.fraction, "tolerance": LADDER[self.rung].name, "outcome": outcome})
+        entry = {"step_fraction": self.fraction, "tolerance": LADDER[self.rung].name, "outcome": outcome}
+        if self.points is not None:
+            entry["edge_points"] = self.points
+        self.history.append(entry)
         if self.label:
-            print(f"{self.label}: {LADDER[self.rung].name} tolerance at τ_loop/{1 / self.fraction:.0f}: {outcome}",
-                  file=sys.stderr, flush=True)
+            spacing = "" if self.points is None else f", {self.points} points an edge"
+            print(f"{self.label}: {LADDER[self.rung].name} tolerance at τ_loop/{1 / self.fraction:.0f}{spacing}: "
+                  f"{outcome}", file=sys.stderr, flush=True)
 
     def climb(self, reason: str, keep_step: bool = False) -> None:
-        """The next tighter tolerance, from τ_loop/40 again unless the step held at this rung; past the top rung in
-        use the loop has failed."""
+        """The next tighter tolerance, from τ_loop/40 and the first spacing again unless the step held at this
+        rung; past the top rung in use the loop has failed."""
         self.note(reason)
         if self.rung == TOP_RUNG:
             self.fail()
@@ -201,6 +239,8 @@ class Ladder:
         if not keep_step:
             self.fraction = STEP_FRACTION
             self.halvings = 0
+            self.points = None if self.points is None else EDGE_POINTS
+            self.refinements = 0
 
     def halve(self, reason: str) -> None:
         """Half the step, up to twice; after that the step was not what moved τ, and the tolerance climbs instead."""
@@ -211,11 +251,21 @@ class Ladder:
         self.fraction /= 2
         self.halvings += 1
 
+    def refine(self, reason: str) -> None:
+        """Half the spacing of the inputs' time base, up to twice; after that the tolerance climbs instead."""
+        if self.refinements == MAX_SPACING_HALVINGS:
+            self.climb(reason)
+            return
+        self.note(reason)
+        self.points *= 2
+        self.refinements += 1
+
     def fail(self, reason: str | None = None) -> None:
         if reason is not None:
             self.note(reason)
-        self.failure = " / ".join(f"{entry['tolerance']} at τ_loop·{entry['step_fraction']:g}: {entry['outcome']}"
-                                  for entry in self.history)
+        self.failure = " / ".join(f"{entry['tolerance']} at τ_loop·{entry['step_fraction']:g}"
+                                  + (f", {entry['edge_points']} points an edge" if "edge_points" in entry else "")
+                                  + f": {entry['outcome']}" for entry in self.history)
 
 
 @dataclass
@@ -243,19 +293,63 @@ def starting_rungs(corner_name: str, table: dict | None = None) -> dict[str, int
     return starts
 
 
-def settle(context: Context, proofs: bool, jobs: int | None, tables: list, progress: str,
-           starts: dict[str, int] | None = None) -> Settled:
-    """Both loops' metastable runs on the ladder of steps and tolerances, with the tables run beside the first round.
+@dataclass(frozen=True)
+class Start:
+    """Where a loop's ladder starts: its rung, step (a fraction of τ_loop) and, for the master, points an edge."""
 
-    Each loop starts at its rung of starts (the default where none is given). Each round runs both data edges at
-    the loop's setting and at half its step. A setting whose runs or fits fail gives way to the next tighter
-    tolerance, from τ_loop/40. A step that does not hold against half of it is halved, up to twice, and then the
-    tolerance climbs instead, from τ_loop/40 again. At a step that holds, the setting's fit is proven at the next
-    tighter tolerance: a proof that does not hold gives way to that tolerance at the same step, and one whose runs
-    can't be made stops the loop. Without proofs the setting is the first whose runs and fits succeed.
+    rung: int = 0
+    fraction: float = STEP_FRACTION
+    points: int = EDGE_POINTS
+
+
+def written_step(max_step_ps: float, tau_loop_ps: float) -> float:
+    """The step fraction that a sidecar's six-digit step and τ_loop stand for: τ_loop/40 halved a whole number of
+    times, so that a run made again renders the very same step."""
+    ratio = max_step_ps / tau_loop_ps
+    if not (math.isfinite(ratio) and ratio > 0):
+        raise CharacteriseError(f"a step of {max_step_ps!r} ps against τ_loop of {tau_loop_ps!r} ps is not a step")
+    halvings = round(math.log2(STEP_FRACTION / ratio))
+    fraction = STEP_FRACTION / 2 ** halvings
+    if halvings < 0 or abs(ratio / fraction - 1) > 1e-4:
+        raise CharacteriseError(f"a step of τ_loop·{ratio:.6g} is not τ_loop/40 halved a whole number of times")
+    return fraction
+
+
+def written_starts(data: dict) -> dict[str, Start]:
+    """Each loop's start at the settings that a sidecar records, for runs that measure its corner again."""
+    names = [rung.name for rung in LADDER[:TOP_RUNG + 1]]
+    settings, slave = data["settings"], data["slave"]
+    for where, name in (("settings", settings["tolerance"]), ("slave", slave["tolerance"])):
+        if name not in names:
+            raise CharacteriseError(f"the sidecar's {where} name the {name!r} tolerance, which is not a rung in use")
+    if settings["drive"] != DRIVE:
+        raise CharacteriseError(f"the sidecar names a {settings['drive']!r} drive, which the runs do not build")
+    return {"edge": Start(names.index(settings["tolerance"]),
+                          written_step(settings["max_step_ps"], settings["tau_loop_ps"]), settings["edge_points"]),
+            "slave": Start(names.index(slave["tolerance"]), written_step(slave["max_step_ps"], slave["tau_loop_ps"]))}
+
+
+def settle(context: Context, proofs: bool, jobs: int | None, tables: list, progress: str,
+           starts: dict[str, int | Start] | None = None) -> Settled:
+    """Both loops' metastable runs on the ladder of steps, spacings and tolerances, with the tables run beside the
+    first round.
+
+    Each loop starts at its rung of starts, or at a Start's rung, step and spacing (the default where none is
+    given). A master round runs both data edges
+    at the setting, then on each edge's own time base at half the step and at half the spacing, and at a step and
+    spacing that hold, at the next tighter tolerance. The slave has no input edge, so its round runs both data edges
+    at the setting and at half its step, and then its tolerance proof. A setting whose runs or fits fail gives way to the next tighter tolerance,
+    from τ_loop/40 and the first spacing. A step that does not hold against half of it is halved, up to twice, and
+    then the tolerance climbs instead; a spacing that does not hold is halved the same way. A halved setting takes
+    the proof's runs as its own, so it keeps its time base. At a step and spacing that hold, a tolerance proof that
+    does not hold gives way to that tolerance at the same step and spacing, and one whose runs can't be made stops
+    the loop. Without proofs the setting is the first whose runs and fits succeed.
     """
-    starts = starts or {}
-    ladders = {kind: Ladder(rung=starts.get(kind, 0), label=f"{progress}, {name} loop")
+    starts = {kind: start if isinstance(start, Start) else Start(start) for kind, start in (starts or {}).items()}
+    # the slave is let go with CLK and D held, so it has no time base and no spacing
+    ladders = {kind: Ladder(fraction=starts.get(kind, Start()).fraction, rung=starts.get(kind, Start()).rung,
+                            points=starts.get(kind, Start()).points if kind == "edge" else None,
+                            label=f"{progress}, {name} loop")
                for kind, name in LOOP_NAMES.items()}
     results: dict = {}
     cost: list = []
@@ -267,6 +361,10 @@ def settle(context: Context, proofs: bool, jobs: int | None, tables: list, progr
         cost.extend({"job": describe(job), "runs": runs, "seconds": seconds}
                     for job, (_, runs, seconds) in zip(fresh, done))
 
+    def key(kind: str, edge: str, ladder: Ladder, fraction: float | None = None) -> tuple:
+        job = (kind, edge, ladder.fraction if fraction is None else fraction, ladder.rung)
+        return job + (ladder.points,) if kind.startswith("edge") else job
+
     rounds = 0
     extra = list(tables)
     while pending := [kind for kind, ladder in ladders.items() if not ladder.done and ladder.failure is None]:
@@ -274,16 +372,17 @@ def settle(context: Context, proofs: bool, jobs: int | None, tables: list, progr
         work = []
         for kind in pending:
             ladder = ladders[kind]
-            fractions = (ladder.fraction, ladder.fraction / 2) if proofs else (ladder.fraction,)
-            work += [(kind, edge, fraction, ladder.rung) for fraction in fractions for edge in EDGES]
+            work += [key(kind, edge, ladder) for edge in EDGES]
+            if kind == "slave" and proofs:
+                work += [key(kind, edge, ladder, ladder.fraction / 2) for edge in EDGES]
         run(work + extra, {}, f"{progress}, round {rounds}")
         extra = []
 
-        # the step first, at the setting's own tolerance, and the tolerance proof only at a step that holds
-        proof_work, payloads = [], {}
+        # the master's step and spacing proofs run on each edge's time base before any tolerance proof
+        proof_work, payloads, proving = [], {}, []
         for kind in pending:
             ladder = ladders[kind]
-            main = {edge: results[(kind, edge, ladder.fraction, ladder.rung)] for edge in EDGES}
+            main = {edge: results[key(kind, edge, ladder)] for edge in EDGES}
             failed = [f"data {edge}: {result.reason}" for edge, result in main.items() if isinstance(result, Failed)]
             if failed:
                 ladder.climb("; ".join(failed))
@@ -292,27 +391,62 @@ def settle(context: Context, proofs: bool, jobs: int | None, tables: list, progr
                 ladder.note("runs and fits succeed; not proven")
                 ladder.done = True
                 continue
-            halves = {edge: results[(kind, edge, ladder.fraction / 2, ladder.rung)] for edge in EDGES}
-            failed = [f"data {edge}: {half.reason}" for edge, half in halves.items() if isinstance(half, Failed)]
-            if failed:
-                ladder.halve("the run at half the step failed: " + "; ".join(failed))
-                continue
-            rows = _convergence(main, halves) if kind == "edge" else slave_steps_hold(main, halves)
-            if not all(row["holds"] for row in rows):
-                ladder.halve(f"the step does not hold against half of it: {_step_words(rows)}")
-                continue
-            for edge in EDGES:
-                job = (f"{kind}-proof", edge, ladder.fraction, ladder.rung)
-                proof_work.append(job)
-                payloads[job] = main[edge]
+            proving.append(kind)
+            if kind == "edge":
+                for proof in ("edge-step", "edge-spacing"):
+                    for edge in EDGES:
+                        job = key(proof, edge, ladder)
+                        proof_work.append(job)
+                        payloads[job] = main[edge]
         if proof_work:
-            run(proof_work, payloads, f"{progress}, round {rounds}, tolerance proofs")
+            run(proof_work, payloads, f"{progress}, round {rounds}, step and spacing proofs")
 
-        # A next rung that can't run leaves the proof not made, and the loop stops there; one that runs and does
-        # not agree gives way to it.
-        for kind in {job[0].removesuffix("-proof") for job in proof_work}:
+        tolerance_work, tolerance_payloads, tolerance_loops = [], {}, []
+        for kind in proving:
             ladder = ladders[kind]
-            proven = {edge: results[(f"{kind}-proof", edge, ladder.fraction, ladder.rung)] for edge in EDGES}
+            main = {edge: results[key(kind, edge, ladder)] for edge in EDGES}
+            if kind == "slave":
+                halves = {edge: results[key(kind, edge, ladder, ladder.fraction / 2)] for edge in EDGES}
+                failed = [f"data {edge}: {half.reason}" for edge, half in halves.items() if isinstance(half, Failed)]
+                if failed:
+                    ladder.halve("the run at half the step failed: " + "; ".join(failed))
+                    continue
+                rows = slave_steps_hold(main, halves)
+                if not all(row["holds"] for row in rows):
+                    ladder.halve(f"the step does not hold against half of it: {_step_words(rows)}")
+                    continue
+            else:
+                halves = {edge: results[key("edge-step", edge, ladder)] for edge in EDGES}
+                spaced = {edge: results[key("edge-spacing", edge, ladder)] for edge in EDGES}
+                failed = [f"data {edge}: {half.reason}" for edge, half in halves.items() if isinstance(half, Failed)]
+                rows = [] if failed else _convergence(main, halves)
+                if failed or not all(row["holds"] for row in rows):
+                    reason = ("the run at half the step failed: " + "; ".join(failed) if failed else
+                              f"the step does not hold against half of it: {_step_words(rows)}")
+                    _seed(results, halves, "edge", ladder.fraction / 2, ladder)
+                    ladder.halve(reason)
+                    continue
+                failed = [f"data {edge}: {run.reason}" for edge, run in spaced.items() if isinstance(run, Failed)]
+                rows = [] if failed else spacing_rows(main, spaced)
+                if failed or not all(row["holds"] for row in rows):
+                    reason = ("the run at half the spacing failed: " + "; ".join(failed) if failed else
+                              f"the spacing does not hold against half of it: {_step_words(rows)}")
+                    _seed(results, spaced, "edge", ladder.fraction, ladder, 2 * ladder.points)
+                    ladder.refine(reason)
+                    continue
+            tolerance_loops.append(kind)
+            for edge in EDGES:
+                job = key(f"{kind}-proof", edge, ladder)
+                tolerance_work.append(job)
+                tolerance_payloads[job] = main[edge]
+        if tolerance_work:
+            run(tolerance_work, tolerance_payloads, f"{progress}, round {rounds}, tolerance proofs")
+
+        for kind in tolerance_loops:
+            ladder = ladders[kind]
+            # A next rung that can't run leaves the proof not made, and the loop stops there; one that runs and does
+            # not agree gives way to it.
+            proven = {edge: results[key(f"{kind}-proof", edge, ladder)] for edge in EDGES}
             unmade = [f"data {edge}: {proof.reason}" for edge, proof in proven.items()
                       if isinstance(proof, Failed) and not proof.ran]
             if unmade:
@@ -326,6 +460,13 @@ def settle(context: Context, proofs: bool, jobs: int | None, tables: list, progr
             ladder.note("proven: " + "; ".join(f"data {edge}: {_proof_words(proof)}" for edge, proof in proven.items()))
             ladder.done = True
     return Settled(results, cost, ladders)
+
+
+def _seed(results: dict, found: dict, kind: str, fraction: float, ladder: Ladder, points: int | None = None) -> None:
+    """A proof's runs taken as the next setting's own, where they succeeded, so that it keeps its time base."""
+    for edge, result in found.items():
+        if not isinstance(result, Failed):
+            results.setdefault((kind, edge, fraction, ladder.rung, points or ladder.points), result)
 
 
 def _proof_words(proof) -> str:
@@ -380,14 +521,12 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
                                                  timing.data_slew_ns)
     context = Context(bench, timing, layout, degrade, slave)
 
-    # the constraint step is proven at the grid centre only
+    # setup and hold run beside the first round on the first spacing; the step is proven at the grid centre only
     centre = (timing.clock_slew_ns, timing.data_slew_ns)
     constraint_steps = (constraints.STEP_FRACTION, constraints.STEP_FRACTION / 2)
     tables = []
     if not sidecar_only:
-        tables += [(kind, edge, c, d, constraint_steps[0]) for kind in ("setup", "hold") for edge in EDGES
-                   for c in setup.index_1 for d in setup.index_2]
-        tables += [(kind, edge, *centre, constraint_steps[1]) for kind in ("setup", "hold") for edge in EDGES]
+        tables += constraint_jobs(setup, constraint_steps[0], timing.edge_points)
         tables += [("nldm", c, load) for c in delay.index_1 for load in delay.index_2]
         tables += [("pincap", pin, rising) for pin in (info["clock"], info["data"]) for rising in (True, False)]
     progress = f"{cell} at {corner_name}"
@@ -398,49 +537,80 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
         raise CharacteriseError(f"{cell} at {corner_name}: no setting of the ladder serves: " + "; ".join(failing))
 
     master_ladder, slave_ladder = ladders["edge"], ladders["slave"]
-    edges = {edge: results[("edge", edge, master_ladder.fraction, master_ladder.rung)] for edge in EDGES}
+    points = master_ladder.points
+    setting = (master_ladder.fraction, master_ladder.rung, points)
+    edges = {edge: results[("edge", edge, *setting)] for edge in EDGES}
     slaves = {edge: results[("slave", edge, slave_ladder.fraction, slave_ladder.rung)] for edge in EDGES}
-    convergence = _convergence(edges, {edge: results.get(("edge", edge, master_ladder.fraction / 2, master_ladder.rung))
-                                       for edge in EDGES})
+    convergence = _convergence(edges, {edge: results.get(("edge-step", edge, *setting)) for edge in EDGES})
+    spacing = (spacing_rows(edges, {edge: results[("edge-spacing", edge, *setting)] for edge in EDGES})
+               if step_proof else [])
     slave_convergence = slave_steps_hold(slaves, {edge: results.get(("slave", edge, slave_ladder.fraction / 2,
                                                                      slave_ladder.rung)) for edge in EDGES})
-    proofs = {kind: {edge: results.get((f"{kind}-proof", edge, ladder.fraction, ladder.rung)) for edge in EDGES}
-              for kind, ladder in ladders.items()}
-    timing = _timing(timing, master_ladder.fraction, master_ladder.rung)
+    proofs = {"edge": {edge: results.get(("edge-proof", edge, *setting)) for edge in EDGES},
+              "slave": {edge: results.get(("slave-proof", edge, slave_ladder.fraction, slave_ladder.rung))
+                        for edge in EDGES}}
+    timing = _timing(timing, master_ladder.fraction, master_ladder.rung, points)
 
-    if pairs:
-        pair_work = [("pair", edge, c, d, master_ladder.fraction, master_ladder.rung)
-                     for c, d in slew_pairs(setup.index_1, setup.index_2) for edge in EDGES]
-        done = sim.pmap(_job, [(context, job) for job in pair_work], jobs, f"{progress}, slew pairs")
-        results.update({job: value for job, (value, _, _) in zip(pair_work, done)})
-        cost += [{"job": describe(job), "runs": runs, "seconds": seconds} for job, (_, runs, seconds) in zip(pair_work, done)]
+    def more(work: list, payloads: dict, label: str) -> None:
+        fresh = [job for job in work if job not in results]
+        done = sim.pmap(_job, [(context, job, payloads.get(job)) for job in fresh], jobs, f"{progress}, {label}")
+        results.update({job: value for job, (value, _, _) in zip(fresh, done)})
+        cost.extend({"job": describe(job), "runs": runs, "seconds": seconds} for job, (_, runs, seconds) in zip(fresh, done))
+
+    # The spacing rule is proven again where each input has the template's smallest slew, at both pairs off the
+    # diagonal; the slew pairs of an anchor run beside them.
+    proof_pairs = off_diagonal(setup.index_1, setup.index_2) if step_proof else []
+    wanted = list(dict.fromkeys((slew_pairs(setup.index_1, setup.index_2) if pairs else []) + proof_pairs))
+    if wanted:
+        more([("pair", edge, c, d, *setting) for c, d in wanted for edge in EDGES], {}, "slew pairs")
+    if proof_pairs:
+        mains = {("pair-spacing", edge, c, d, *setting): results[("pair", edge, c, d, *setting)]
+                 for c, d in proof_pairs for edge in EDGES}
+        more([job for job, main in mains.items() if isinstance(main, EdgeResult)], mains, "spacing at the slew pairs")
+    pair_spacing = [pair_spacing_row(results, edge, c, d, setting) for c, d in proof_pairs for edge in EDGES]
+    unproven = [row for row in pair_spacing if not row["holds"]]
+    if unproven:
+        raise CharacteriseError(f"{cell} at {corner_name}: the spacing of {points} points an edge is not proven at "
+                                "the template's smallest slews: " + "; ".join(row["reason"] for row in unproven))
     work = list(results)
 
     constraint_convergence = []
     if not sidecar_only:
+        # the tables run again where the master's spacing settled finer than the one they ran on
+        if points != context.timing.edge_points:
+            more(constraint_jobs(setup, constraint_steps[0], points), {}, "setup and hold on the settled spacing")
+        halves = {(kind, edge, *centre, constraint_steps[1], points): results[(kind, edge, *centre,
+                                                                             constraint_steps[0], points)]
+                  for kind in ("setup", "hold") for edge in EDGES}
+        more(list(halves), halves, "setup and hold at half the step")
         constraint_convergence = constraint_steps_hold(
-            {(kind, edge): (results[(kind, edge, *centre, constraint_steps[0])],
-                            results[(kind, edge, *centre, constraint_steps[1])])
+            {(kind, edge): (results[(kind, edge, *centre, constraint_steps[0], points)],
+                            results[(kind, edge, *centre, constraint_steps[1], points)])
              for kind in ("setup", "hold") for edge in EDGES})
         if not all(row["holds"] for row in constraint_convergence):
             raise CharacteriseError(f"{cell} at {corner_name}: the constraint step does not hold setup and hold "
                                     f"against half of it: {constraint_convergence}")
+        work = list(results)
 
     agreement = {edge: tau_loop_error(result.fit.tau, master.tau_loop) for edge, result in edges.items()}
     slave_agreement = {edge: tau_loop_error(result.fit.tau, slave.tau_loop) for edge, result in slaves.items()}
-    model = None if sidecar_only else _model(bench, context, delay, setup, results, agreement, slave_agreement)
-    data = _sidecar(bench, timing, master, edges, agreement, generator, convergence, proofs["edge"])
+    model = None if sidecar_only else _model(bench, context, delay, setup, results, agreement, slave_agreement,
+                                             points)
+    data = _sidecar(bench, timing, master, edges, agreement, generator, convergence, proofs["edge"], spacing)
     data["slave"] = _slave_sidecar(bench, slave, slaves, slave_agreement, slave_convergence, proofs["slave"])
     record = {"cell": cell, "corner": corner_name, "command": generator, "commit": report.commit(),
               "tables": not sidecar_only, "step_proof": step_proof,
               "loop": asdict(master), "slave": asdict(slave) if slave else None,
               "timing": asdict(timing), "convergence": convergence, "slave_convergence": slave_convergence,
               "constraint_convergence": constraint_convergence,
-              "constraints": [asdict(results[job]) for job in work
-                              if job[0] in ("setup", "hold") and job[4] == constraint_steps[0]],
+              "spacing_convergence": spacing, "pair_spacing": pair_spacing,
+              "constraints": [constraint_row(results[job]) for job in work
+                              if job[0] in ("setup", "hold") and job[4] == constraint_steps[0] and job[5] == points],
               "runs": {edge: {"balance_runs": len(result.balance.runs), "balance_steps": result.balance.steps,
+                              "first_stage_runs": result.first_runs,
                               "sweep": [asdict(run) for run in result.sweep]}
                        for edge, result in edges.items()},
+              "time_base": {edge: time_base_row(result.base) for edge, result in edges.items()},
               "sides": {edge: {"t_nom_ps": result.t_nom / PS, "offset_ps": result.fit.offset / PS,
                                "offset_delta_ps": result.fit.offset_delta / PS,
                                "new_tau_ps": result.fit.new.tau / PS, "old_tau_ps": result.fit.old.tau / PS,
@@ -466,6 +636,40 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
               "slew_pairs": [_pair_row(job, results[job], master.tau_loop) for job in work if job[0] == "pair"],
               "cost": cost}
     return Outcome(model, data, record)
+
+
+def time_base_row(base) -> dict:
+    """A search's time base as the record keeps it: each input's spacing, window and point count."""
+    row = {"edge_points": base.edge_points, "skews_ps": [skew / PS for skew in base.skews],
+           "lead_ps": None if base.lead is None else base.lead / PS}
+    for name, window in (("clock", base.clock), ("data", base.data)):
+        row[name] = {"spacing_ps": window.seconds / PS, "start_ps": window.start * UNIT / PS, "end_ps": window.end * UNIT / PS,
+                     "points": len(window.indices(0))}
+    return row
+
+
+def constraint_row(found: constraints.Constraint) -> dict:
+    row = asdict(found)
+    row["base"] = None if found.base is None else time_base_row(found.base)
+    return row
+
+
+def pair_spacing_row(results: dict, edge: str, clock_slew: float, data_slew: float, setting: tuple) -> dict:
+    """The spacing proof at one slew pair off the diagonal, or why it could not be made."""
+    main = results[("pair", edge, clock_slew, data_slew, *setting)]
+    half = results.get(("pair-spacing", edge, clock_slew, data_slew, *setting))
+    row = {"edge": edge, "clock_slew_ns": clock_slew, "data_slew_ns": data_slew}
+    where = f"data {edge} at CLK {clock_slew:g} ns, D {data_slew:g} ns"
+    if isinstance(main, str):
+        return dict(row, holds=False, reason=f"{where}: the run at the spacing failed: {main}")
+    if isinstance(half, Failed):
+        return dict(row, holds=False, reason=f"{where}: the run at half the spacing failed: {half.reason}")
+    if half is None:
+        return dict(row, holds=False, reason=f"{where}: the run at half the spacing was not made")
+    found = spacing_row(edge, main, half)
+    return dict(row, **found, reason=None if found["holds"] else
+                f"{where}: τ {100 * found['tau_change']:.3g}%, Tw {100 * found['tw_change']:.3g}% against half the "
+                "spacing")
 
 
 def proof_row(proof: Proof | Failed | None) -> dict | None:
@@ -568,8 +772,24 @@ def _convergence(edges: dict[str, EdgeResult], halves: dict[str, EdgeResult | No
     return rows
 
 
+def spacing_row(edge: str, main: EdgeResult, half: EdgeResult) -> dict:
+    """τ and Tw on one edge's time base against the same windows at half of both spacings; the bounds are the step's."""
+    tau_change = abs(main.fit.tau - half.fit.tau) / half.fit.tau
+    tw_change = abs(main.fit.tw - half.fit.tw) / half.fit.tw
+    return {"edge": edge, "clock_spacing_ps": main.base.clock.seconds / PS,
+            "data_spacing_ps": main.base.data.seconds / PS, "clock_spacing_half_ps": half.base.clock.seconds / PS,
+            "data_spacing_half_ps": half.base.data.seconds / PS, "tau_ps": main.fit.tau / PS,
+            "tw_ps": main.fit.tw / PS, "s0_ps": main.balance.s0 / PS, "tau_half_ps": half.fit.tau / PS,
+            "tau_change": tau_change, "tw_half_ps": half.fit.tw / PS, "tw_change": tw_change,
+            "s0_half_ps": half.balance.s0 / PS, "holds": tau_change <= PROOF_TAU and tw_change <= PROOF_TW}
+
+
+def spacing_rows(edges: dict[str, EdgeResult], halves: dict[str, EdgeResult]) -> list[dict]:
+    return [spacing_row(edge, edges[edge], halves[edge]) for edge in EDGES]
+
+
 def _model(bench: Bench, context: Context, delay, setup, results, agreement: dict[str, float],
-           slave_agreement: dict[str, float]) -> CellModel:
+           slave_agreement: dict[str, float], points: int) -> CellModel:
     info = bench.info
     scale = bench.conventions.time_scale
     clock, data, output = info["clock"], info["data"], info["output"]
@@ -590,7 +810,8 @@ def _model(bench: Bench, context: Context, delay, setup, results, agreement: dic
     for kind in ("setup", "hold"):
         groups = {f"{edge}_constraint": table(setup.template, constraint_variables, setup.index_1, setup.index_2,
                                               lambda c, d, kind=kind, edge=edge:
-                                              results[(kind, edge, c, d, constraints.STEP_FRACTION)].value / scale)
+                                              results[(kind, edge, c, d, constraints.STEP_FRACTION,
+                                                       points)].value / scale)
                   for edge in EDGES}
         arcs.append(Arc(data, clock, f"{kind}_rising", groups))
     arcs.append(Arc(output, clock, "rising_edge", tables, "non_unate"))
@@ -632,29 +853,51 @@ def _tolerance(timing: Timing) -> dict:
             "abstol_a": tolerance.abstol, "chgtol_c": tolerance.chgtol}
 
 
-def _proofs(step: dict | None, proof: Proof | None, unit: float) -> dict:
-    """The step and tolerance proofs of one data edge as the sidecar keeps them; None where none was run."""
+def _proofs(step: dict | None, proof: Proof | None, unit: float, spacing: dict | None = None) -> dict:
+    """The step, spacing and tolerance proofs of one data edge as the sidecar keeps them; None where none was run."""
     step_part = None
     if step is not None and step["holds"] is not None:
         step_part = {"half_step_ps": float(f"{step['max_step_ps'] / 2:.6g}"), "tau_change": _figure(step["tau_change"]),
                      "tw_change": _figure(step.get("tw_change"))}
+    spacing_part = None
+    if spacing is not None:
+        spacing_part = {"half_clock_spacing_ps": float(f"{spacing['clock_spacing_half_ps']:.6g}"),
+                        "half_data_spacing_ps": float(f"{spacing['data_spacing_half_ps']:.6g}"),
+                        "tau_change": _figure(spacing["tau_change"]), "tw_change": _figure(spacing["tw_change"])}
     tolerance_part = None
     if proof is not None:
         tolerance_part = {"against": proof.tight, "tau_change": _figure(proof.tau_change),
                           "tw_change": _figure(proof.tw_change), "t_res_change_tau": _figure(proof.point_change)}
-    return {"step": step_part, "tolerance": tolerance_part}
+    return {"step": step_part, "spacing": spacing_part, "tolerance": tolerance_part}
+
+
+def sidecar_time_base(base, closing: float) -> dict:
+    """A time base as the sidecar keeps it: each input's spacing and window in ps from the closing edge, and the
+    closing edge itself, with every digit, so that a bench lays the very same points."""
+    row = {"skews_ps": [float(skew) / PS for skew in base.skews], "lead_ps": None if base.lead is None else base.lead / PS,
+           "closing_ps": closing / PS}
+    for name, window in (("clock", base.clock), ("data", base.data)):
+        row[name] = {"spacing_ps": window.spacing * UNIT / PS, "start_ps": window.start * UNIT / PS,
+                     "end_ps": window.end * UNIT / PS}
+    return row
+
+
+def closing_edge(bench: Bench, timing: Timing, lead: float | None) -> float:
+    """Where the metastable runs' closing edge lies, from the start of the run (s)."""
+    return measure.timeline(bench, timing, lead)[2]
 
 
 def _sidecar(bench: Bench, timing: Timing, master: loop.LoopPoint, edges: dict[str, EdgeResult],
              agreement: dict[str, float], generator: str, convergence: list[dict] | None = None,
-             proofs: dict | None = None) -> dict:
+             proofs: dict | None = None, spacing: list[dict] | None = None) -> dict:
     info = bench.info
     steps = {row["edge"]: row for row in convergence or []}
+    spacings = {row["edge"]: row for row in spacing or []}
     proofs = proofs or {}
 
     # Fitted figures keep six digits, which is well past their accuracy and keeps the file equal between
     # rebuilds on machines whose last floating-point digits differ. s0 keeps every digit, because the sweep
-    # around it reaches 1e-19 s.
+    # around it reaches 1e-19 s, and so does τ_loop, which places the closing edge on the time base.
     def ps(value: float) -> float:
         return float(f"{value / PS:.6g}")
 
@@ -695,7 +938,8 @@ def _sidecar(bench: Bench, timing: Timing, master: loop.LoopPoint, edges: dict[s
             "q_excursion_v": float(f"{result.q_excursion:.4g}"),
             "q_excursion_delta_ps": ps(result.q_excursion_delta),
             "unresolved": [{"skew_ps": ps(skew)} for skew in result.unresolved],
-            "proof": _proofs(steps.get(edge), proofs.get(edge), PS),
+            "time_base": sidecar_time_base(result.base, closing_edge(bench, timing, result.base.lead)),
+            "proof": _proofs(steps.get(edge), proofs.get(edge), PS, spacings.get(edge)),
         }
     return {
         "schema": sidecar.SCHEMA,
@@ -705,8 +949,9 @@ def _sidecar(bench: Bench, timing: Timing, master: loop.LoopPoint, edges: dict[s
         "corner": bench.corner.name,
         "loop": master.loop,
         "closing_edge": f"{info['clock']} {info['closing_edge']}",
-        "settings": {**_tolerance(timing), "max_step_ps": ps(timing.max_step), "window_ps": ps(timing.window),
-                     "tau_loop_ps": ps(master.tau_loop), "tau_r_ps": ps(master.tau_r),
+        "settings": {**_tolerance(timing), "drive": DRIVE, "drive_resistance_ohm": 0.0,
+                     "edge_points": timing.edge_points, "max_step_ps": ps(timing.max_step), "window_ps": ps(timing.window),
+                     "tau_loop_ps": master.tau_loop / PS, "tau_r_ps": ps(master.tau_r),
                      "decision_fraction": DECISION_FRACTION,
                      "clock_slew_ps": ps(timing.clock_slew_ns * bench.conventions.time_scale),
                      "data_slew_ps": ps(timing.data_slew_ns * bench.conventions.time_scale),
@@ -756,7 +1001,7 @@ def _slave_sidecar(bench: Bench, slave: loop.LoopPoint, results: dict[str, Slave
     closing = "fall" if info["closing_edge"] == "rise" else "rise"
     return {"loop": slave.loop,
             "closing_edge": f"{info['clock']} {closing}",
-            "tau_loop_ps": ps(slave.tau_loop),
+            "tau_loop_ps": slave.tau_loop / PS,
             "tau_r_ps": ps(slave.tau_r),
             "trip_v": slave.trip,
             "complement_v": slave.complement,

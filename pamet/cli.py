@@ -120,10 +120,14 @@ def _reference(arguments) -> int:
 
     command = (f"pamet reference {arguments.cell} --corners {' '.join(arguments.corners)} --records "
                f"{arguments.records} --name {arguments.name}"
-               + (f" --settings {arguments.settings}" if arguments.settings else ""))
+               + (f" --settings {arguments.settings}" if arguments.settings else "")
+               + (f" --compare {' '.join(arguments.compare)} --before-name '{arguments.before_name}'"
+                  if arguments.compare else ""))
     path = reference.write(Path(arguments.records), arguments.cell, arguments.corners, Path(arguments.out),
                            arguments.name, arguments.title, command,
-                           Path(arguments.settings) if arguments.settings else None)
+                           Path(arguments.settings) if arguments.settings else None,
+                           tuple(Path(item) for item in arguments.compare) if arguments.compare else None,
+                           arguments.before_name)
     print(f"wrote {path}")
     return 0
 
@@ -247,6 +251,10 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--title", default="Reference runs")
     command.add_argument("--settings", default=None,
                          help="also put each measured corner's settled tolerances into this table (pamet/settings.toml)")
+    command.add_argument("--compare", nargs=4, default=None,
+                         metavar=("BEFORE_SIDECAR", "BEFORE_RECORD", "SIDECAR", "RECORD"),
+                         help="also set one corner's sidecar and record against earlier ones")
+    command.add_argument("--before-name", default="before", help="what the earlier sidecar and record are called")
     command.add_argument("--out", default="reports")
     command.set_defaults(run=_reference)
 

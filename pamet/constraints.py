@@ -4,14 +4,15 @@ from __future__ import annotations
 
 from dataclasses import dataclass, replace
 
-from pamet.bisect import root_search
+from pamet.bisect import Unresolved, root_bracket
 from pamet.measure import Bench, MeasureError, SkewRun, Timing, hold_run, skew_run
-from pamet.metastable import bracket, lead_for, settled_delay
-from pamet.stimulus import edge_length
+from pamet.metastable import GRID_BRACKET, GRID_MARGIN, bracket, lead_for, settled_delay
+from pamet.stimulus import StimulusError, TimeBase, edge_length, same_time_base, time_base
 
 RESOLUTION = 0.05e-12
 STEP_FRACTION = 0.1
 WINDOW_TARGETS = 4
+MAX_WIDENINGS = 8
 
 
 @dataclass(frozen=True)
@@ -24,37 +25,108 @@ class Constraint:
     t_nom: float
     runs: int
     max_step: float
+    base: TimeBase | None = None
+    first_runs: int = 0
 
 
 def search(bench: Bench, timing: Timing, kind: str, edge: str, clock_slew_ns: float, data_slew_ns: float,
-           degrade_pct: float, step_fraction: float = STEP_FRACTION) -> Constraint:
+           degrade_pct: float, step_fraction: float = STEP_FRACTION, base: TimeBase | None = None,
+           around: float | None = None) -> Constraint:
+    """The constraint of one grid point, in two stages as the balance search: a root search on plain inputs down to
+    GRID_BRACKET, then on a time base laid over that bracket, where t_nom is taken again and the search closes to
+    RESOLUTION. With base (a step proof on the full step's time base) the second stage starts about around."""
     timing = replace(timing, clock_slew_ns=clock_slew_ns, data_slew_ns=data_slew_ns, step_fraction=step_fraction)
     what = f"{bench.cell} {kind} {edge} at {clock_slew_ns}/{data_slew_ns} ns"
     s_old, s_new = bracket(bench, timing)
     data_edge = edge_length(bench.conventions, data_slew_ns)
     clean = 2 * s_new + data_edge
-
-    if kind == "setup":
-        def run(skew, window):
-            return skew_run(bench, timing, edge, skew, lead=lead_for(bench, timing, skew), window=window,
-                            purpose="setup")
-    elif kind == "hold":
-        def run(hold, window):
-            return hold_run(bench, timing, edge, hold, clean, lead=lead_for(bench, timing, clean), window=window)
-    else:
+    if kind not in ("setup", "hold"):
         raise MeasureError(f"unknown constraint {kind}")
 
-    t_nom, passing, clean_runs = settled_delay(lambda offset: run(offset, None), s_new, what)
-    target = t_nom * (1 + degrade_pct / 100)
-    runs = [len(clean_runs)]
+    # the searched offset is the skew for setup and the time after the edge for hold
+    def skew_of(offset: float) -> float:
+        return offset if kind == "setup" else -offset
 
-    def evaluate(offset: float) -> float | None:
-        # a run still undecided when this shorter window ends is slower than the target, so it fails
-        result: SkewRun = run(offset, None if offset == passing else WINDOW_TARGETS * target)
-        runs[0] += 1
-        if result.decision != "new" or result.t_cq is None:
-            return None
-        return result.t_cq - target
+    def run(offset: float, window: float | None, on: TimeBase | None = None, check=None) -> SkewRun:
+        if kind == "setup":
+            lead = lead_for(bench, timing, offset) if on is None or not on.covers(offset) else on.lead
+            return skew_run(bench, timing, edge, offset, lead=lead, window=window, purpose="setup", base=on,
+                            check_deck=check)
+        return hold_run(bench, timing, edge, offset, clean, lead=lead_for(bench, timing, clean), window=window,
+                        base=on, check_deck=check)
 
-    value = root_search(evaluate, passing, s_old, RESOLUTION)
-    return Constraint(kind, edge, clock_slew_ns, data_slew_ns, value, t_nom, runs[0], timing.max_step)
+    runs = [0]
+
+    def judge(on: TimeBase | None, passing: float | None, target: float, check=None):
+        made: dict[float, float | None] = {}
+
+        def evaluate(offset: float) -> float | None:
+            if offset in made:
+                return made[offset]
+            if on is not None and not on.covers(skew_of(offset)):
+                raise MeasureError(f"{what}: offset {offset!r} s lies outside the time base")
+            # a run still undecided when this shorter window ends is slower than the target, so it fails
+            result = run(offset, None if offset == passing else WINDOW_TARGETS * target, on, check)
+            runs[0] += 1
+            made[offset] = None if result.decision != "new" or result.t_cq is None else result.t_cq - target
+            return made[offset]
+        return evaluate
+
+    first_runs = 0
+    if base is None:
+        t_nom, passing, clean_runs = settled_delay(lambda offset: run(offset, None), s_new, what)
+        runs[0] += len(clean_runs)
+        ends = root_bracket(judge(None, passing, t_nom * (1 + degrade_pct / 100)), passing, s_old, GRID_BRACKET)
+        first_runs = runs[0]
+        low, high = sorted(skew_of(end) for end in ends)
+        margin = max(GRID_MARGIN, data_edge / 8)
+        try:
+            lead = lead_for(bench, timing, high + margin) if kind == "setup" else lead_for(bench, timing, clean)
+            base = time_base(bench.conventions, clock_slew_ns, data_slew_ns, (low - margin, high + margin),
+                             timing.edge_points, lead)
+        except StimulusError as error:
+            raise MeasureError(f"{what}: {error}") from None
+    elif around is None:
+        raise MeasureError(f"{what}: a search on a given time base needs its start")
+    else:
+        # the passing end lies towards s_new for both kinds
+        ends = (around + GRID_BRACKET, around - GRID_BRACKET)
+
+    # the clean capture again with the clock on the time base, then the bracket's ends on it
+    t_nom, passing, clean_runs = settled_delay(lambda offset: run(offset, None, base), s_new, what)
+    runs[0] += len(clean_runs)
+    first: list[str] = []
+
+    def check(deck: str) -> None:
+        if not first:
+            first.append(deck)
+            return
+        try:
+            same_time_base(first[0], deck)
+        except StimulusError as error:
+            raise MeasureError(f"{what}: {error}") from None
+
+    evaluate = judge(base, None, t_nom * (1 + degrade_pct / 100), check)
+    start_pass, start_fail = _onto(evaluate, *ends, what)
+    value = root_bracket(evaluate, start_pass, start_fail, RESOLUTION)[0]
+    return Constraint(kind, edge, clock_slew_ns, data_slew_ns, value, t_nom, runs[0], timing.max_step, base,
+                      first_runs)
+
+
+def _onto(evaluate, s_pass: float, s_fail: float, what: str) -> tuple[float, float]:
+    """The first stage's ends run again on the time base, each moved out by doublings of the bracket while it
+    gives the other verdict."""
+    gap = max(abs(s_pass - s_fail), GRID_BRACKET)
+    away = 1.0 if s_pass > s_fail else -1.0
+    ends = []
+    for end, sign, passes in ((s_pass, away, True), (s_fail, -away, False)):
+        for doubling in range(MAX_WIDENINGS + 1):
+            at = end + sign * gap * (2 ** doubling - 1)
+            value = evaluate(at)
+            if (value is not None and value <= 0) == passes:
+                ends.append(at)
+                break
+        else:
+            raise Unresolved(f"{what}: the first stage's {'passing' if passes else 'failing'} end does not hold on "
+                             f"the time base within {MAX_WIDENINGS} doublings", [])
+    return ends[0], ends[1]

@@ -10,7 +10,7 @@ from importlib import resources
 from pathlib import Path
 
 from pamet import kit, netlists, sim
-from pamet.stimulus import Edge, densify, edge_length, waveform
+from pamet.stimulus import EDGE_POINTS, UNIT, Edge, TimeBase, densify, edge_length, sample, units, waveform
 
 DECISION_FRACTION = 0.8
 RESOLVED_FRACTION = 0.5
@@ -122,6 +122,7 @@ class Timing:
     load_pf: float
     step_fraction: float
     tolerance: Tolerance = DEFAULT
+    edge_points: int = EDGE_POINTS
 
     @property
     def rung(self) -> int:
@@ -157,7 +158,7 @@ class SkewRun:
     q_excursion: float | None = None
 
 
-def _timeline(bench: Bench, timing: Timing, lead: float | None):
+def timeline(bench: Bench, timing: Timing, lead: float | None):
     conventions = bench.conventions
     clock_edge = edge_length(conventions, timing.clock_slew_ns)
     data_edge = edge_length(conventions, timing.data_slew_ns)
@@ -165,17 +166,23 @@ def _timeline(bench: Bench, timing: Timing, lead: float | None):
     preset = 0.1e-9 + clock_edge
     reopen = preset + clock_edge + settle
     lead = lead if lead is not None else clock_edge + data_edge + settle
-    return preset, reopen, reopen + lead, clock_edge, data_edge
+
+    # the closing edge lies on a whole number of time units, so a time base's points about it are exact
+    return preset, reopen, units(reopen + lead) * UNIT, clock_edge, data_edge
 
 
 def skew_deck(bench: Bench, timing: Timing, capture: str, data: list[tuple[float, bool]], lead: float | None = None,
-              window: float | None = None, purpose: str = "metastable") -> tuple[str, float]:
+              window: float | None = None, purpose: str = "metastable", base: TimeBase | None = None) -> tuple[str, float]:
     """An earlier edge stores the old value, then data makes its edges (offsets from the closing edge, s) and the
-    loop captures the value named by capture ("rise" for new data high)."""
+    loop captures the value named by capture ("rise" for new data high).
+
+    With a time base both inputs are sampled on it; without one they keep their own points, with breakpoints
+    through each edge where the step alone is coarser (the plain deck of a search's first stage).
+    """
     info = bench.info
     closing_rise = info["closing_edge"] == "rise"
     rising = capture == "rise"
-    preset, reopen, closing, clock_edge, data_edge = _timeline(bench, timing, lead)
+    preset, reopen, closing, clock_edge, data_edge = timeline(bench, timing, lead)
     first = closing + data[0][0]
     if first - data_edge < preset + clock_edge / 2 + 10 * timing.tau_loop:
         raise MeasureError(f"data at {data[0][0]!r} s from the edge runs into the preset edge; give a longer lead")
@@ -185,11 +192,15 @@ def skew_deck(bench: Bench, timing: Timing, capture: str, data: list[tuple[float
                    Edge(reopen, not closing_rise, timing.clock_slew_ns),
                    Edge(closing, closing_rise, timing.clock_slew_ns)]
     loop = info["loop"]
-    clock = timing.bounded(conventions, waveform(conventions, bench.vdd, not closing_rise, clock_edges),
-                           timing.clock_slew_ns)
-    data_wave = timing.bounded(conventions, waveform(conventions, bench.vdd, not data[0][1],
-                                                     [Edge(closing + offset, up, timing.data_slew_ns)
-                                                      for offset, up in data]), timing.data_slew_ns)
+    clock = waveform(conventions, bench.vdd, not closing_rise, clock_edges)
+    data_wave = waveform(conventions, bench.vdd, not data[0][1],
+                         [Edge(closing + offset, up, timing.data_slew_ns) for offset, up in data])
+    if base is None:
+        clock = timing.bounded(conventions, clock, timing.clock_slew_ns)
+        data_wave = timing.bounded(conventions, data_wave, timing.data_slew_ns)
+    else:
+        clock = sample(clock, base.clock, closing, base.fine)
+        data_wave = sample(data_wave, base.data, closing, base.fine)
 
     key = "output_threshold_pct_rise" if rising else "output_threshold_pct_fall"
     true_node, complement_node = (loop["true"], loop["complement"]) if rising else (loop["complement"], loop["true"])
@@ -204,8 +215,11 @@ def skew_deck(bench: Bench, timing: Timing, capture: str, data: list[tuple[float
 
 
 def transient(bench: Bench, timing: Timing, capture: str, data: list[tuple[float, bool]], skew: float,
-              lead: float | None = None, window: float | None = None, purpose: str = "metastable") -> SkewRun:
-    deck, _ = skew_deck(bench, timing, capture, data, lead, window, purpose)
+              lead: float | None = None, window: float | None = None, purpose: str = "metastable",
+              base: TimeBase | None = None, check_deck=None) -> SkewRun:
+    deck, _ = skew_deck(bench, timing, capture, data, lead, window, purpose, base)
+    if check_deck is not None:
+        check_deck(deck)
     result = sim.run(deck, needs=("vd_end", "q_high", "q_low"))
     vd_end = result.value("vd_end")
     decision = decide(vd_end, bench.vdd)
@@ -225,9 +239,10 @@ def transient(bench: Bench, timing: Timing, capture: str, data: list[tuple[float
 
 
 def skew_run(bench: Bench, timing: Timing, edge: str, skew: float, lead: float | None = None,
-             window: float | None = None, purpose: str = "metastable") -> SkewRun:
+             window: float | None = None, purpose: str = "metastable", base: TimeBase | None = None,
+             check_deck=None) -> SkewRun:
     """Data moves from the old to the new value (edge "rise" is new data high) skew before the closing edge."""
-    return transient(bench, timing, edge, [(-skew, edge == "rise")], skew, lead, window, purpose)
+    return transient(bench, timing, edge, [(-skew, edge == "rise")], skew, lead, window, purpose, base, check_deck)
 
 
 def release_run(bench: Bench, timing: Timing, edge: str, imbalance: float, trip: float, complement: float) -> SkewRun:
@@ -258,14 +273,15 @@ def release_run(bench: Bench, timing: Timing, edge: str, imbalance: float, trip:
 
 
 def hold_run(bench: Bench, timing: Timing, edge: str, hold: float, clean: float, lead: float | None = None,
-             window: float | None = None) -> SkewRun:
+             window: float | None = None, base: TimeBase | None = None, check_deck=None) -> SkewRun:
     """Data settles at the value to keep clean before the edge, then makes the constrained edge hold after it.
 
     The preset stores the opposite of the kept value, so keeping it still gives an output edge.
     """
     rising = edge == "rise"
     kept = "fall" if rising else "rise"
-    return transient(bench, timing, kept, [(-clean, not rising), (hold, rising)], -hold, lead, window, "hold")
+    return transient(bench, timing, kept, [(-clean, not rising), (hold, rising)], -hold, lead, window, "hold", base,
+                     check_deck)
 
 
 # Clock-to-output runs

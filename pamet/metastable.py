@@ -9,7 +9,7 @@ from functools import cache
 from pamet import fit
 from pamet.bisect import Balance, Unresolved, balance, widen
 from pamet.measure import LADDER, Bench, MeasureError, SkewRun, Timing, release_run, skew_run
-from pamet.stimulus import edge_length
+from pamet.stimulus import StimulusError, TimeBase, edge_length, same_time_base, time_base
 
 # half-decade offsets from the balance point, 10 ps down to 0.32 as
 SWEEP_EXPONENTS = tuple(k / 2 for k in range(22, 38))
@@ -28,6 +28,11 @@ PROOF_IMBALANCE = 1e-6
 PROOF_TAU = 0.0015
 PROOF_TW = 0.01
 
+# A search halves on plain inputs down to this bracket, then lays its time base over the bracket, both ramps and a
+# margin of the larger of GRID_MARGIN and an eighth of the data edge on either side.
+GRID_BRACKET = 1e-12
+GRID_MARGIN = 2e-11
+
 
 @dataclass(frozen=True)
 class EdgeResult:
@@ -42,6 +47,8 @@ class EdgeResult:
     q_excursion: float
     q_excursion_delta: float
     floors: dict | None = None
+    base: TimeBase | None = None
+    first_runs: int = 0
 
 
 def bracket(bench: Bench, timing: Timing) -> tuple[float, float]:
@@ -49,6 +56,48 @@ def bracket(bench: Bench, timing: Timing) -> tuple[float, float]:
     reach = (edge_length(bench.conventions, timing.clock_slew_ns) + edge_length(bench.conventions, timing.data_slew_ns)) / 2
     reach += 10 * timing.tau_loop
     return -reach, reach
+
+
+def grid_for(bench: Bench, timing: Timing, low: float, high: float) -> TimeBase:
+    """The time base of a search whose first stage left the balance between the skews low and high."""
+    margin = max(GRID_MARGIN, edge_length(bench.conventions, timing.data_slew_ns) / 8)
+    try:
+        return time_base(bench.conventions, timing.clock_slew_ns, timing.data_slew_ns, (low - margin, high + margin),
+                         timing.edge_points, lead_if_needed(bench, timing, high + margin))
+    except StimulusError as error:
+        raise MeasureError(f"{bench.cell} at {bench.corner.name}: {error}") from None
+
+
+class GridRuns:
+    """The runs of one search on its time base: each skew run once, each inside the skews the base covers, and each
+    deck with its input points at the times of the first."""
+
+    def __init__(self, bench: Bench, timing: Timing, edge: str, base: TimeBase):
+        self.bench, self.timing, self.edge, self.base = bench, timing, edge, base
+        self.first: str | None = None
+        self.made: dict[float, SkewRun] = {}
+
+    def _check(self, deck: str) -> None:
+        if self.first is None:
+            self.first = deck
+            return
+        try:
+            same_time_base(self.first, deck)
+        except StimulusError as error:
+            raise MeasureError(f"{self.bench.cell} {self.edge}: {error}") from None
+
+    def __call__(self, skew: float) -> SkewRun:
+        if skew not in self.made:
+            if not self.base.covers(skew):
+                raise MeasureError(f"{self.bench.cell} {self.edge}: skew {skew!r} s lies outside the time base's "
+                                   f"{self.base.skews[0]!r} to {self.base.skews[1]!r} s")
+            self.made[skew] = skew_run(self.bench, self.timing, self.edge, skew, lead=self.base.lead, base=self.base,
+                                       check_deck=self._check)
+        return self.made[skew]
+
+    def reach(self, centre: float) -> float:
+        """How far a bracket about centre may widen and stay on the time base."""
+        return min(centre - self.base.skews[0], self.base.skews[1] - centre)
 
 
 def settled_delay(delay_at, start: float, what: str, tau: float = 0.0) -> tuple[float, float, list[SkewRun]]:
@@ -72,10 +121,11 @@ def settled_delay(delay_at, start: float, what: str, tau: float = 0.0) -> tuple[
     raise MeasureError(f"{what}: clock-to-output did not settle within {fit.MAX_DOUBLINGS} doublings")
 
 
-def nominal(bench: Bench, timing: Timing, edge: str, s0: float) -> tuple[float, list[SkewRun]]:
-    """t_nom, taken at the skews s0 + 10·τ_loop·2^k."""
+def nominal(bench: Bench, timing: Timing, edge: str, s0: float, base: TimeBase | None = None
+            ) -> tuple[float, list[SkewRun]]:
+    """t_nom, taken at the skews s0 + 10·τ_loop·2^k, with the clock on the search's time base where it has one."""
     def delay_at(offset: float) -> SkewRun:
-        return skew_run(bench, timing, edge, s0 + offset, lead=lead_for(bench, timing, s0 + offset))
+        return skew_run(bench, timing, edge, s0 + offset, lead=lead_for(bench, timing, s0 + offset), base=base)
 
     value, _, runs = settled_delay(delay_at, 10 * timing.tau_loop, f"{bench.cell} {edge}", timing.tau_loop)
     return value, runs
@@ -101,13 +151,30 @@ def lead_if_needed(bench: Bench, timing: Timing, skew: float) -> float | None:
     return skew + data_edge + settle
 
 
-def characterise_edge(bench: Bench, timing: Timing, edge: str) -> EdgeResult:
-    s_old, s_new = bracket(bench, timing)
-    def run(skew: float) -> SkewRun:
-        return skew_run(bench, timing, edge, skew, lead=lead_if_needed(bench, timing, skew))
+def characterise_edge(bench: Bench, timing: Timing, edge: str, base: TimeBase | None = None,
+                      centre: float | None = None) -> EdgeResult:
+    """Balance point, t_nom, sweep and fit of one data edge.
 
+    Without a time base the search first halves on plain inputs down to GRID_BRACKET and lays its time base over
+    that bracket. With one (a step or spacing proof on its setting's time base) it starts from centre ± PROOF_BRACKET.
+    """
+    first_runs = 0
+    half = PROOF_BRACKET
+    if base is None:
+        def plain(skew: float) -> SkewRun:
+            return skew_run(bench, timing, edge, skew, lead=lead_if_needed(bench, timing, skew))
+
+        first = balance(plain, *bracket(bench, timing), min_bracket=GRID_BRACKET, tau=timing.tau_loop)
+        low, high = sorted((first.s_old, first.s_new))
+        base = grid_for(bench, timing, low, high)
+        centre, half, first_runs = first.s0, (high - low) / 2, len(first.runs)
+    elif centre is None:
+        raise MeasureError(f"{bench.cell} {edge}: a search on a given time base needs its centre")
+
+    run = GridRuns(bench, timing, edge, base)
+    s_old, s_new = widen(run, centre, half, run.reach(centre))
     found = balance(run, s_old, s_new, tau=timing.tau_loop)
-    t_nom, nominal_runs = nominal(bench, timing, edge, found.s0)
+    t_nom, nominal_runs = nominal(bench, timing, edge, found.s0, base)
 
     sweep, new, old, unresolved, floors = _sweep(run, found,
                                          [10 ** -exponent for exponent in SWEEP_EXPONENTS], f"{bench.cell} {edge}")
@@ -122,7 +189,23 @@ def characterise_edge(bench: Bench, timing: Timing, edge: str) -> EdgeResult:
 
     deepest = deepest_old(old, found.s0)
     return EdgeResult(edge, timing, found, tuple(nominal_runs), t_nom, tuple(sweep), result, tuple(unresolved),
-                      deepest.q_excursion, found.s0 - deepest.skew, floors)
+                      deepest.q_excursion, found.s0 - deepest.skew, floors, base, first_runs)
+
+
+def step_proof(bench: Bench, loose: EdgeResult) -> EdgeResult:
+    """The edge again at half its step, on its own time base."""
+    timing = replace(loose.timing, step_fraction=loose.timing.step_fraction / 2)
+    return characterise_edge(bench, timing, loose.edge, loose.base, loose.balance.s0)
+
+
+def spacing_proof(bench: Bench, loose: EdgeResult) -> EdgeResult:
+    """The edge again at half the spacing of both inputs, over the same windows and at the same step."""
+    try:
+        base = loose.base.refined()
+    except StimulusError as error:
+        raise MeasureError(f"{bench.cell} {loose.edge}: {error}") from None
+    timing = replace(loose.timing, edge_points=base.edge_points)
+    return characterise_edge(bench, timing, loose.edge, base, loose.balance.s0)
 
 
 def _sweep(run, found: Balance, offsets: list[float], where: str):
@@ -328,26 +411,22 @@ def _points(before: dict, after: dict, new: list, old: list) -> tuple[ProofPoint
 
 
 def prove_edge(bench: Bench, loose: EdgeResult) -> Proof:
-    """The edge's fit offsets, and the two runs of its tie, run again at the next tighter tolerance about that
-    setting's own balance point, and fitted over the same offsets with the tie at the same place."""
+    """The edge's fit offsets, and the two runs of its tie, run again at the next tighter tolerance on the same time
+    base about that setting's own balance point, and fitted over the same offsets with the tie at the same place."""
     timing = tighter(loose.timing)
     levels = tuple(10 ** -exponent for exponent in SWEEP_EXPONENTS)
     fitted = loose.fit
     names = (loose.edge, loose.timing.tolerance.name, timing.tolerance.name, loose.balance.s0)
 
-    # each skew once: balance asks again for the bracket ends that widen decided
-    @cache
-    def run(skew: float) -> SkewRun:
-        return skew_run(bench, timing, loose.edge, skew, lead=lead_if_needed(bench, timing, skew))
-
+    run = GridRuns(bench, timing, loose.edge, loose.base)
     where = f"{bench.cell} {loose.edge}"
     before, fit_new, old = _fitted_offsets(loose, levels, where, "s")
     _, new, _ = _fitted_offsets(loose, levels, where, "s", fitted.tie_pair)
     pair = tuple(nominal_offset(delta, levels) for delta in fitted.tie_pair)
 
-    s_old, s_new = widen(run, loose.balance.s0, PROOF_BRACKET, bracket(bench, timing)[1])
+    s_old, s_new = widen(run, loose.balance.s0, PROOF_BRACKET, run.reach(loose.balance.s0))
     found = balance(run, s_old, s_new, tau=timing.tau_loop)
-    t_nom, _ = nominal(bench, timing, loose.edge, found.s0)
+    t_nom, _ = nominal(bench, timing, loose.edge, found.s0, loose.base)
     after, failure = _again(run, found.s0, new, old, True, where, "s", timing.tolerance.name)
     if failure:
         return Proof(*names, found.s0, fitted.tau, math.nan, None, None, (), failure)

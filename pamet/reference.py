@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import json
 import re
 import tomllib
 from pathlib import Path
@@ -68,13 +69,20 @@ def table(cell: str, records: list[dict], missing: dict[str, str], command: str,
               "proof runs the fit's offsets again at the next tighter tolerance about that setting's own balance "
               "point, and compares τ (0.15%) and each of Tw, Tw_new and Tw_old (1%, the largest change shown). The "
               "largest change of one t_res is shown in units of τ and does not gate. The slave has no Tw.", "",
-              "| corner | loop | data edge | step τ change | step Tw change | proven against | τ change | Tw change | "
-              "worst t_res change (τ) | s0 or balance moved by |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "| corner | loop | data edge | step τ change | step Tw change | spacing τ change | spacing Tw change | "
+              "proven against | τ change | Tw change | worst t_res change (τ) | s0 or balance moved by |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for record in records:
         for loop_name, _, rows_key, _ in LOOPS:
             for edge in EDGES:
                 step = next(row for row in record[rows_key] if row["edge"] == edge)
+                spacing = next((row for row in record.get("spacing_convergence", []) if row["edge"] == edge), None)
+                if loop_name == "slave":
+                    spaced = "no input edge | no input edge"
+                elif spacing is None:
+                    spaced = "not run | not run"
+                else:
+                    spaced = f"{_pct(spacing['tau_change'])} | {_pct(spacing['tw_change'])}"
                 proof = record["tolerance_proofs"][loop_name][edge]
                 if proof is None:
                     tolerance = "not run | | | |"
@@ -85,8 +93,9 @@ def table(cell: str, records: list[dict], missing: dict[str, str], command: str,
                     tolerance = (f"{proof['against']} | {_pct(proof['tau_change'])} | {_pct(proof['tw_change'])} | "
                                  f"{proof['point_change_tau']:.4f} | {moved}")
                 lines.append(f"| {record['corner']} | {loop_name} | {edge} | {_pct(step['tau_change'])} | "
-                             f"{_pct(step.get('tw_change'))} | {tolerance} |")
+                             f"{_pct(step.get('tw_change'))} | {spaced} | {tolerance} |")
 
+    lines += _time_base(records)
     lines += ["", "## Floors", "",
               "Each side's fit runs from its first settled offset down to its last clean one. The floor is the sweep "
               "offset just below, where the runs stop being clean (cut as noisy, or decided for the other side); "
@@ -146,8 +155,8 @@ def table(cell: str, records: list[dict], missing: dict[str, str], command: str,
     if not differ:
         lines.append("| none | | | | | | | |")
 
-    lines += ["", "## Cost", "", "| corner | master runs | master CPU (s) | slave runs | slave CPU (s) | all runs | all CPU (s) |",
-              "|---|---|---|---|---|---|---|"]
+    lines += ["", "## Cost", "", "| corner | master runs | master CPU (s) | CPU per master run (s) | slave runs | "
+              "slave CPU (s) | all runs | all CPU (s) |", "|---|---|---|---|---|---|---|---|"]
     total_runs, total_seconds = 0, 0.0
     for record in records:
         master_runs, master_seconds = _cost(record, "master")
@@ -155,9 +164,10 @@ def table(cell: str, records: list[dict], missing: dict[str, str], command: str,
         runs, seconds = _cost(record)
         total_runs += runs
         total_seconds += seconds
-        lines.append(f"| {record['corner']} | {master_runs} | {master_seconds:.0f} | {slave_runs} | {slave_seconds:.0f} | "
+        lines.append(f"| {record['corner']} | {master_runs} | {master_seconds:.0f} | "
+                     f"{master_seconds / max(master_runs, 1):.2f} | {slave_runs} | {slave_seconds:.0f} | "
                      f"{runs} | {seconds:.0f} |")
-    lines.append(f"| all | | | | | {total_runs} | {total_seconds:.0f} |")
+    lines.append(f"| all | | | | | | {total_runs} | {total_seconds:.0f} |")
 
     if missing:
         lines += ["", "## Corners not measured", "",
@@ -167,6 +177,67 @@ def table(cell: str, records: list[dict], missing: dict[str, str], command: str,
             lines += ["", f"### {name}", ""]
             lines += [f"- {_plain(part)}" for part in _settings_of(reason)]
     return "\n".join(lines + _runs(records)) + "\n"
+
+
+def _time_base(records: list[dict]) -> list[str]:
+    """Each corner's drive and each data edge's time base: spacing, window points and the first stage's runs."""
+    lines = ["", "## Drive and time base", "",
+             "CLK and D are driven from ideal voltage sources. Each balance search halves on plain inputs to a 1 ps "
+             "bracket (the first-stage runs), then samples both inputs on one time base, each at its own spacing "
+             "over a window about the closing edge, for the rest of the search, the sweep and every proof.", "",
+             "| corner | data edge | drive | points an edge | CLK spacing (ps) | CLK points | D spacing (ps) | D points | "
+             "first-stage runs | later balance runs |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for record in records:
+        for edge in EDGES:
+            base = record.get("time_base", {}).get(edge)
+            runs = record.get("runs", {}).get(edge, {})
+            if base is None:
+                lines.append(f"| {record['corner']} | {edge} | voltage | no time base in this record | | | | | | |")
+                continue
+            lines.append(f"| {record['corner']} | {edge} | voltage | {base['edge_points']} | "
+                         f"{base['clock']['spacing_ps']:.4g} | {base['clock']['points']} | "
+                         f"{base['data']['spacing_ps']:.4g} | {base['data']['points']} | "
+                         f"{runs.get('first_stage_runs', 0)} | {runs.get('balance_runs', 0)} |")
+    return lines
+
+
+def comparison(before: dict, after: dict, before_record: dict | None, after_record: dict | None,
+               before_name: str) -> list[str]:
+    """One corner's sidecar against an earlier one of the same corner, and the cost of a master run in each."""
+    lines = ["", f"## {after['corner']} against {before_name}", "",
+             "| loop | data edge | figure | before | now | change |", "|---|---|---|---|---|---|"]
+    for edge in EDGES:
+        old, new = before["edges"].get(edge), after["edges"].get(edge)
+        if old is None or new is None:
+            lines.append(f"| master | {edge} | written | {old is not None} | {new is not None} | |")
+            continue
+        for name, key in (("s0 (ps)", "s0_ps"), ("t_nom (ps)", "t_nom_ps"), ("τ (ps)", "tau_ps"), ("Tw (ps)", "tw_ps")):
+            change = new[key] - old[key]
+            share = "" if key.startswith(("s0", "t_nom")) else f" ({100 * change / old[key]:+.3f}%)"
+            lines.append(f"| master | {edge} | {name} | {old[key]:.6g} | {new[key]:.6g} | {change:+.4g}{share} |")
+    for edge in EDGES:
+        old, new = before["slave"]["edges"].get(edge), after["slave"]["edges"].get(edge)
+        if old is not None and new is not None:
+            change = new["tau_ps"] - old["tau_ps"]
+            lines.append(f"| slave | {edge} | τ (ps) | {old['tau_ps']:.6g} | {new['tau_ps']:.6g} | {change:+.4g} "
+                         f"({100 * change / old['tau_ps']:+.3f}%) |")
+    if before_record is not None and after_record is not None:
+        lines += ["", "The master's runs at the setting itself (not its proofs), in each record:", "",
+                  "| record | runs | simulator CPU (s) | CPU per run (s) |", "|---|---|---|---|"]
+        for label, record in ((before_name, before_record), ("now", after_record)):
+            runs, seconds = _setting_cost(record)
+            lines.append(f"| {label} | {runs} | {seconds:.1f} | {seconds / max(runs, 1):.3f} |")
+    return lines
+
+
+def _setting_cost(record: dict) -> tuple[int, float]:
+    """Runs and seconds of the master's two data edges at the setting the record settled on, proofs left out."""
+    step = record["timing"]["step_fraction"]
+    rung = record["tolerances"]["master"]["name"]
+    jobs = [item for item in record["cost"] if item["job"].startswith("master loop, data ")
+            and f"step τ_loop·{step:g}, {rung} tolerance" in item["job"] and "CLK slew" not in item["job"]
+            and "against" not in item["job"] and "proven at" not in item["job"]]
+    return sum(item["runs"] for item in jobs), sum(item["seconds"] for item in jobs)
 
 
 NUMBER = re.compile(r"np\.float64\(([^)]*)\)")
@@ -223,11 +294,17 @@ def settings_text(existing: dict, records: list[dict], command: str) -> str:
 
 
 def write(records_dir: Path, cell: str, corner_names: list[str], out: Path, name: str, title: str,
-          command: str, settings: Path | None = None) -> Path:
+          command: str, settings: Path | None = None, compare: tuple[Path, Path, Path, Path] | None = None,
+          before_name: str = "before") -> Path:
+    """The report, with compare (an earlier sidecar and record, and the ones to set against them) added at its end."""
     records, missing = load(records_dir, cell, corner_names)
     out.mkdir(parents=True, exist_ok=True)
     target = out / f"{name}-{cell.split('__')[-1]}.md"
-    write_atomic(target, table(cell, records, missing, command, title))
+    text = table(cell, records, missing, command, title)
+    if compare is not None:
+        before, before_record, after, after_record = (json.loads(Path(path).read_text()) for path in compare)
+        text += "\n".join(comparison(before, after, before_record, after_record, before_name)) + "\n"
+    write_atomic(target, text)
     if settings is not None:
         existing = tomllib.loads(settings.read_text()) if settings.is_file() else {}
         write_atomic(settings, settings_text(existing, records, command))

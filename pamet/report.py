@@ -71,6 +71,7 @@ def _metastability(record: dict) -> str:
             lines.append(f"| {edge} | {runs[edge]['balance_v']:.4g} | {side['tau_ps']:.2f} | {side['new_tau_ps']:.2f}, "
                          f"{side['old_tau_ps']:.2f} | {side['start_v']:.3g} | {100 * side['tau_loop_error']:+.2f}% | "
                          f"{runs[edge]['balance_runs']} | {runs[edge]['balance_runs'] + len(runs[edge]['sweep'])} |")
+    lines += _time_base(record)
     if not record.get("step_proof", True):
         lines += ["", "## Step convergence", "", "Not run here: the runs were made at τ_loop/40 alone, at a corner whose "
                   "process and supply have had their step proven elsewhere."]
@@ -113,6 +114,46 @@ def _metastability(record: dict) -> str:
     return "\n".join(lines + _cost(record)) + "\n"
 
 
+def _time_base(record: dict) -> list[str]:
+    """Each data edge's time base, and the spacing proofs at the nominal slews and off the diagonal."""
+    if "time_base" not in record:
+        return []
+    lines = ["", "## Time base", "",
+             "Once the first stage of each balance search has halved on plain inputs to a bracket of 1 ps, CLK and D "
+             "are sampled on one time base: each input at multiples of its own spacing in absolute time (its edge "
+             "over the points an edge), over a window about the closing edge, with its own corner points there "
+             "dropped. Every later run of the edge, the sweep and every proof keeps those points, and only the data's "
+             "levels change between runs.", "",
+             "| data edge | points an edge | CLK spacing (ps) | CLK window (ps) | CLK points | D spacing (ps) | "
+             "D window (ps) | D points | skews covered (ps) | first-stage runs |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for edge in ("rise", "fall"):
+        base = record["time_base"][edge]
+        clock, data = base["clock"], base["data"]
+        lines.append(f"| {edge} | {base['edge_points']} | {clock['spacing_ps']:.4g} | {clock['start_ps']:.1f} to "
+                     f"{clock['end_ps']:.1f} | {clock['points']} | {data['spacing_ps']:.4g} | {data['start_ps']:.1f} "
+                     f"to {data['end_ps']:.1f} | {data['points']} | {base['skews_ps'][0]:.2f} to "
+                     f"{base['skews_ps'][1]:.2f} | {record['runs'][edge].get('first_stage_runs', 0)} |")
+    rows = [("nominal", row) for row in record.get("spacing_convergence", [])]
+    rows += [(f"CLK {row['clock_slew_ns'] * 1000:g} ps, D {row['data_slew_ns'] * 1000:g} ps", row)
+             for row in record.get("pair_spacing", [])]
+    if rows:
+        lines += ["", "The spacing is proven like the step: each edge again on the same windows at half of both "
+                  "spacings, where τ must hold within 0.15% and Tw within 1%, at the nominal slews and at the two "
+                  "slew pairs off the diagonal of the constraint template.", "",
+                  "| slews | data edge | CLK, D spacing (ps) | τ (ps) | at half the spacing (ps) | change | Tw (ps) | "
+                  "at half the spacing (ps) | change | holds |", "|---|---|---|---|---|---|---|---|---|---|"]
+        for slews, row in rows:
+            if row.get("tau_ps") is None:
+                lines.append(f"| {slews} | {row['edge']} | {row['reason']} | | | | | | | no |")
+                continue
+            lines.append(f"| {slews} | {row['edge']} | {row['clock_spacing_ps']:.4g}, {row['data_spacing_ps']:.4g} | "
+                         f"{row['tau_ps']:.3f} | {row['tau_half_ps']:.3f} | {100 * row['tau_change']:.4f}% | "
+                         f"{row['tw_ps']:.4f} | {row['tw_half_ps']:.4f} | {100 * row['tw_change']:.4f}% | "
+                         f"{'yes' if row['holds'] else 'no'} |")
+    return lines
+
+
 def _tolerances(record: dict) -> list[str]:
     """Each loop's rung of the tolerance ladder, the settings it tried, and its proof at the next rung."""
     if "tolerances" not in record:
@@ -138,10 +179,11 @@ def _tolerances(record: dict) -> list[str]:
             tw = "none" if row["tw_change"] is None else f"{100 * row['tw_change']:.3f}%"
             lines.append(f"| {name} | {edge} | {row['against']} | {100 * row['tau_change']:.4f}% | {tw} | "
                          f"{row['point_change_tau']:.4f} | {'yes' if row['holds'] else 'no'} |")
-    lines += ["", "| loop | tolerance | step | outcome |", "|---|---|---|---|"]
+    lines += ["", "| loop | tolerance | step | points an edge | outcome |", "|---|---|---|---|---|"]
     for name, history in record["ladder"].items():
         for entry in history:
-            lines.append(f"| {name} | {entry['tolerance']} | τ_loop/{1 / entry['step_fraction']:.0f} | "
+            points = entry.get("edge_points", "") if name == "master" else "no input edge"
+            lines.append(f"| {name} | {entry['tolerance']} | τ_loop/{1 / entry['step_fraction']:.0f} | {points} | "
                          f"{entry['outcome'].replace('|', '/')} |")
     return lines
 
@@ -155,12 +197,18 @@ def _cost(record: dict) -> list[str]:
         kind = item["job"].split(",")[0]
         if item["job"].startswith(("master loop", "slave loop")):
             kind = ", ".join(item["job"].split(", ")[:2])
+            if "CLK slew" in item["job"]:
+                kind += ", slew pairs"
             if "proven at" in item["job"]:
                 kind += ", tolerance proof"
+            elif "against half the step" in item["job"]:
+                kind += ", step proof"
+            elif "against half the spacing" in item["job"]:
+                kind += ", spacing proof"
         runs, seconds = kinds.setdefault(kind, [0, 0.0])
         kinds[kind] = [runs + item["runs"], seconds + item["seconds"]]
     lines = ["", "## Run cost", "", "Simulator CPU seconds are each run's own, summed over the jobs of each kind, "
-             "over every setting tried, at the step and at half of it where both were run.", "",
+             "over every setting tried, with every proof run.", "",
              "| jobs | runs | simulator CPU (s) |", "|---|---|---|"]
     for kind, (runs, seconds) in kinds.items():
         lines.append(f"| {kind} | {runs} | {seconds:.1f} |")

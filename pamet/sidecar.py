@@ -10,7 +10,7 @@ from pathlib import Path
 from pamet.files import write_atomic
 
 SCHEMA = "pamet-metastability"
-VERSION = 4
+VERSION = 5
 SUFFIX = ".metastability.json"
 
 TAU_LOOP_AGREEMENT = 0.05
@@ -89,6 +89,12 @@ def _count(value, where: str) -> None:
         raise SidecarError(f"{where} must be a whole number of points, found {value!r}")
 
 
+def _points(value, where: str) -> None:
+    _count(value, where)
+    if value == 0:
+        raise SidecarError(f"{where} must be at least one point, found 0")
+
+
 def _closing_edge(value, where: str) -> None:
     _text(value, where)
     if not _CLOSING_EDGE.fullmatch(value):
@@ -142,6 +148,13 @@ _STEP_PROOF = {
     "tw_change": _optional(_not_negative),
 }
 
+_SPACING_PROOF = {
+    "half_clock_spacing_ps": _positive,
+    "half_data_spacing_ps": _positive,
+    "tau_change": _not_negative,
+    "tw_change": _not_negative,
+}
+
 _TOLERANCE_PROOF = {
     "against": _text,
     "tau_change": _not_negative,
@@ -151,7 +164,32 @@ _TOLERANCE_PROOF = {
 
 _PROOF = {
     "step": _maybe(_STEP_PROOF),
+    "spacing": _maybe(_SPACING_PROOF),
     "tolerance": _maybe(_TOLERANCE_PROOF),
+}
+
+
+def _skew_range(value, where: str) -> None:
+    if not isinstance(value, list) or len(value) != 2:
+        raise SidecarError(f"{where} must be a list of two skews, found {value!r}")
+    for number, item in enumerate(value):
+        _number(item, f"{where}[{number}]")
+    if not value[0] < value[1]:
+        raise SidecarError(f"{where} must run from the smaller skew to the larger, found {value!r}")
+
+
+_WINDOW = {
+    "spacing_ps": _positive,
+    "start_ps": _number,
+    "end_ps": _number,
+}
+
+_TIME_BASE = {
+    "clock": _WINDOW,
+    "data": _WINDOW,
+    "skews_ps": _skew_range,
+    "lead_ps": _optional(_positive),
+    "closing_ps": _positive,
 }
 
 _EDGE = {
@@ -172,6 +210,7 @@ _EDGE = {
     "q_excursion_v": _not_negative,
     "q_excursion_delta_ps": _positive,
     "unresolved": _records({"skew_ps": _number}),
+    "time_base": _TIME_BASE,
     "proof": _PROOF,
 }
 
@@ -189,8 +228,13 @@ _TOLERANCES = {
     "chgtol_c": _positive,
 }
 
+DRIVES = ("voltage",)
+
 _SETTINGS = {
     **_TOLERANCES,
+    "drive": _choice(*DRIVES),
+    "drive_resistance_ohm": _not_negative,
+    "edge_points": _points,
     "max_step_ps": _positive,
     "window_ps": _positive,
     "tau_loop_ps": _not_negative,
@@ -286,7 +330,7 @@ def _ladder(section: dict, where: str) -> None:
                                f"not the rung above it ({above})")
 
         # a written edge's proofs must have held
-        for part in ("step", "tolerance"):
+        for part in ("step", "spacing", "tolerance"):
             figures = record["proof"][part]
             if figures is None:
                 continue
@@ -294,6 +338,34 @@ def _ladder(section: dict, where: str) -> None:
             if figures["tau_change"] > PROOF_TAU or (tw is not None and tw > PROOF_TW):
                 raise SidecarError(f"{where}.edges.{edge}: its {part} proof moved τ by {figures['tau_change']!r} and "
                                    f"Tw by {tw!r}, past {PROOF_TAU} and {PROOF_TW}")
+
+
+def time_units(value_ps: float, where: str) -> int:
+    """A time of a time base in whole time units (2^-60 s), as the writer put it with every digit."""
+    from pamet.stimulus import UNIT
+
+    exact = value_ps * 1e-12 / UNIT
+    whole = round(exact)
+    if abs(exact - whole) > 1e-3:
+        raise SidecarError(f"{where} of {value_ps!r} ps is not a whole number of time units")
+    return whole
+
+
+def _time_base(section: dict, where: str) -> None:
+    """Each input's window runs forwards, and the coarser spacing is a whole multiple of the finer."""
+    spacings = []
+    for name in ("clock", "data"):
+        window = section[name]
+        spacing = time_units(window["spacing_ps"], f"{where}.{name}.spacing_ps")
+        start = time_units(window["start_ps"], f"{where}.{name}.start_ps")
+        end = time_units(window["end_ps"], f"{where}.{name}.end_ps")
+        if spacing < 1 or start >= end:
+            raise SidecarError(f"{where}.{name}: a window from {window['start_ps']!r} to {window['end_ps']!r} ps at "
+                               f"{window['spacing_ps']!r} ps is empty")
+        spacings.append(spacing)
+    fine, coarse = sorted(spacings)
+    if coarse % fine:
+        raise SidecarError(f"{where}: the spacings of CLK and D are not whole multiples of one another")
 
 
 def check(data) -> None:
@@ -310,6 +382,12 @@ def check(data) -> None:
     _loop_edges(data, "sidecar", ("new", "old", "clock_to_q"), "ps", with_window=True)
     _loop_edges(data["slave"], "sidecar.slave", ("new", "old"), "v", with_window=False)
     _ladder({**data["settings"], "edges": data["edges"]}, "sidecar.settings")
+    for edge, record in data["edges"].items():
+        _time_base(record["time_base"], f"sidecar.edges.{edge}.time_base")
+    settings = data["settings"]
+    if settings["drive"] == "voltage" and settings["drive_resistance_ohm"] != 0:
+        raise SidecarError(f"sidecar.settings: an ideal voltage drive has no resistance, found "
+                           f"{settings['drive_resistance_ohm']!r} ohm")
     _ladder(data["slave"], "sidecar.slave")
 
 

@@ -9,9 +9,11 @@ from pathlib import Path
 
 from pamet import fit, sidecar, sim
 from pamet.bisect import MIN_BRACKET, Balance, Unresolved, balance, widen
+from pamet.characterise import CharacteriseError, written_step
 from pamet.corners import corner as corner_named
-from pamet.measure import LADDER, Bench, SkewRun, Timing, Tolerance, release_run, skew_run
-from pamet.metastable import SLAVE_BRACKET, SLAVE_EXPONENTS, SWEEP_EXPONENTS, lead_if_needed, nominal
+from pamet.measure import LADDER, Bench, SkewRun, Timing, Tolerance, release_run, timeline
+from pamet.metastable import SLAVE_BRACKET, SLAVE_EXPONENTS, SWEEP_EXPONENTS, GridRuns, nominal
+from pamet.stimulus import StimulusError, TimeBase, Window, units
 
 PS = 1e-12
 DECISION_OFFSET = 0.5e-12
@@ -59,12 +61,35 @@ def timing_of(data: dict, step_fraction: float | None = None) -> Timing:
     """The metastable runs' settings as the sidecar records them, or with another step."""
     settings = data["settings"]
     if step_fraction is None:
-        step_fraction = settings["max_step_ps"] / settings["tau_loop_ps"]
+        step_fraction = written_step(settings["max_step_ps"], settings["tau_loop_ps"])
+    if settings["drive"] != "voltage":
+        raise BenchError(f"the sidecar names a {settings['drive']!r} drive, which the bench does not build")
     timing = Timing(settings["tau_loop_ps"] * PS, settings["clock_slew_ps"] / 1000, settings["data_slew_ps"] / 1000,
-                    settings["load_ff"] / 1000, step_fraction, tolerance_of(settings))
+                    settings["load_ff"] / 1000, step_fraction, tolerance_of(settings), settings["edge_points"])
     if not math.isclose(timing.window, settings["window_ps"] * PS, rel_tol=1e-5):
         raise BenchError(f"the sidecar's window of {settings['window_ps']} ps is not the one its τ_loop gives")
     return timing
+
+
+def base_of(data: dict, edge: str, bench: Bench | None = None) -> TimeBase:
+    """The time base of one data edge's search as the sidecar records it, point for point. With a bench, the
+    timeline that the sidecar's settings give must put the closing edge on the written one's time unit."""
+    written = data["edges"][edge]["time_base"]
+    where = f"the sidecar's {edge} time base"
+    windows = {name: Window(*(sidecar.time_units(written[name][key], f"{where}.{name}.{key}")
+                              for key in ("spacing_ps", "start_ps", "end_ps"))) for name in ("clock", "data")}
+    try:
+        base = TimeBase(data["settings"]["edge_points"], windows["clock"], windows["data"],
+                        tuple(skew * PS for skew in written["skews_ps"]),
+                        None if written["lead_ps"] is None else written["lead_ps"] * PS)
+    except StimulusError as error:
+        raise BenchError(f"{where}: {error}") from None
+    if bench is not None:
+        closing = timeline(bench, timing_of(data), base.lead)[2]
+        if units(closing) != units(written["closing_ps"] * PS):
+            raise BenchError(f"{where}: the settings put the closing edge at {closing / PS!r} ps, not at the written "
+                             f"{written['closing_ps']!r} ps")
+    return base
 
 
 @dataclass(frozen=True)
@@ -78,10 +103,11 @@ class Found:
 
 
 def find_balance(decide, written: float, tau: float | None = None, offset: float = DECISION_OFFSET,
-                 min_bracket: float = MIN_BRACKET, unit: str = "s") -> Found:
+                 min_bracket: float = MIN_BRACKET, unit: str = "s", reach: float | None = None) -> Found:
     """Decide at the written s0 ± offset (0.5 ps), widen that bracket by doublings until it holds s0, then close it.
 
-    decide gives a decision, or with tau a run whose t_res lets the search jump (bisect.balance).
+    decide gives a decision, or with tau a run whose t_res lets the search jump (bisect.balance). The bracket
+    widens up to reach from the written s0 where that is nearer than the last doubling (the time base's edge).
     """
     seen: dict[float, object] = {}
 
@@ -93,10 +119,11 @@ def find_balance(decide, written: float, tau: float | None = None, offset: float
         return seen[skew]
 
     below, above = _decision(judged(written - offset)), _decision(judged(written + offset))
+    limit = offset * 2 ** MAX_WIDENINGS if reach is None else min(reach, offset * 2 ** MAX_WIDENINGS)
     try:
-        s_old, s_new = widen(judged, written, offset, offset * 2 ** MAX_WIDENINGS, unit)
+        s_old, s_new = widen(judged, written, offset, limit, unit)
     except Unresolved:
-        raise BenchError(f"no bracket within {offset * 2 ** MAX_WIDENINGS!r} s of the written s0") from None
+        raise BenchError(f"no bracket within {limit!r} {unit} of the written balance") from None
     found = balance(judged, s_old, s_new, min_bracket=min_bracket, tau=tau, unit=unit)
     return Found(below, above, found, len(seen))
 
@@ -161,30 +188,31 @@ def figures(edge_plan: Plan, record: dict, found: Found, runs: dict, t_nom: floa
 
 
 def _job(item):
-    bench, timing, job = item
+    bench, timing, base, job = item
     kind, edge, skew = job
+    run = GridRuns(bench, timing, edge, base)
     if kind == "balance":
-        return find_balance(lambda at: skew_run(bench, timing, edge, at, lead=lead_if_needed(bench, timing, at)), skew,
-                            timing.tau_loop)
+        return find_balance(run, skew, timing.tau_loop, reach=run.reach(skew))
     if kind == "nominal":
-        return nominal(bench, timing, edge, skew)
-    return skew_run(bench, timing, edge, skew, lead=lead_if_needed(bench, timing, skew))
+        return nominal(bench, timing, edge, skew, base)
+    return run(skew)
 
 
 def measure(bench: Bench, data: dict, jobs: int | None = None) -> tuple[dict[str, float], int]:
     """Every figure of the edges that the sidecar writes, and the number of runs made."""
     timing = timing_of(data)
     edges = sorted(data["edges"])
+    bases = {edge: base_of(data, edge, bench) for edge in edges}
 
     # balance points and nominal delays first, then the fit runs around the balance points found
     first = [(kind, edge, data["edges"][edge]["s0_ps"] * PS) for edge in edges for kind in ("balance", "nominal")]
-    results = dict(zip(first, sim.pmap(_job, [(bench, timing, job) for job in first], jobs)))
+    results = dict(zip(first, sim.pmap(_job, [(bench, timing, bases[job[1]], job) for job in first], jobs)))
     found = {edge: results[("balance", edge, data["edges"][edge]["s0_ps"] * PS)] for edge in edges}
     t_noms = {edge: results[("nominal", edge, data["edges"][edge]["s0_ps"] * PS)] for edge in edges}
     plans = [plan(edge, data["edges"][edge], found[edge].balance.s0) for edge in edges]
     second = [("run", edge_plan.edge, skew) for edge_plan in plans for skew in edge_plan.skews()]
     runs = {(edge, skew): run for (_, edge, skew), run in
-            zip(second, sim.pmap(_job, [(bench, timing, job) for job in second], jobs))}
+            zip(second, sim.pmap(_job, [(bench, timing, bases[job[1]], job) for job in second], jobs))}
 
     printed = {}
     for edge_plan in plans:
@@ -204,7 +232,7 @@ def slave_timing_of(data: dict) -> Timing:
     timing = timing_of(data)
     slave = data["slave"]
     result = Timing(slave["tau_loop_ps"] * PS, timing.clock_slew_ns, timing.data_slew_ns, timing.load_pf,
-                    slave["max_step_ps"] / slave["tau_loop_ps"], tolerance_of(slave))
+                    written_step(slave["max_step_ps"], slave["tau_loop_ps"]), tolerance_of(slave))
     if not math.isclose(result.window, slave["window_ps"] * PS, rel_tol=1e-5):
         raise BenchError(f"the slave's window of {slave['window_ps']} ps is not the one its τ_loop gives")
     return result
@@ -290,7 +318,8 @@ def decisions(bench: Bench, data: dict, jobs: int | None = None) -> tuple[dict[s
             for edge in sorted(data["edges"]) for sign, side in ((-1, "old"), (1, "new"))]
     work += [("slave", edge, data["slave"]["edges"][edge]["balance_v"] + sign * SLAVE_DECISION_OFFSET, side)
              for edge in sorted(data["slave"]["edges"]) for sign, side in ((-1, "old"), (1, "new"))]
-    done = sim.pmap(_decision_job, [(bench, timing, slave, data["slave"], job) for job in work], jobs)
+    bases = {edge: base_of(data, edge, bench) for edge in data["edges"]}
+    done = sim.pmap(_decision_job, [(bench, timing, slave, data["slave"], bases.get(job[1]), job) for job in work], jobs)
     printed = {}
     for (loop_name, edge, _, side), decided in zip(work, done):
         prefix = "" if loop_name == "master" else "slave_"
@@ -300,9 +329,9 @@ def decisions(bench: Bench, data: dict, jobs: int | None = None) -> tuple[dict[s
 
 
 def _decision_job(item):
-    bench, timing, slave, written, (loop_name, edge, at, _) = item
+    bench, timing, slave, written, base, (loop_name, edge, at, _) = item
     if loop_name == "master":
-        return skew_run(bench, timing, edge, at).decision
+        return GridRuns(bench, timing, edge, base)(at).decision
     return release_run(bench, slave, edge, at, written["trip_v"], written["complement_v"]).decision
 
 

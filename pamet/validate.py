@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from pamet import characterise, kit, loop, report, sim, surrogate
+from pamet import characterise, kit, loop, report, sidecar, sim, surrogate
 from pamet.corners import corner as corner_named
 from pamet.files import write_atomic
 from pamet.measure import Bench, Timing
@@ -65,20 +65,27 @@ def reference(cell: str, point: HeldOut, jobs: int | None = None) -> list:
     clock, data = (timing.clock_slew_ns, timing.data_slew_ns) if nominal else (point.clock_slew_ns, point.data_slew_ns)
     context = characterise.Context(bench, timing, None, 0.0, slave)
 
-    # both loops on the tolerance ladder, with no proof, as the anchors' sidecar-only runs at the step alone
+    # Both loops on the tolerance ladder, with no proof, as the anchors' sidecar-only runs at the step alone. A corner
+    # with a written sidecar starts at the rung, step, spacing and drive it records, and one without it at the rung
+    # that pamet/settings.toml gives.
     label = f"{cell} at {entry.name}"
-    settled = characterise.settle(context, False, jobs, [], label, characterise.starting_rungs(entry.name))
+    written = sidecar.path_for(sim.build_dir() / "lib" / entry.name, cell)
+    starts = (characterise.written_starts(sidecar.read(written)) if written.is_file()
+              else characterise.starting_rungs(entry.name))
+    settled = characterise.settle(context, False, jobs, [], label, starts)
     failing = [f"{characterise.LOOP_NAMES[kind]} loop: {ladder.failure}"
                for kind, ladder in settled.ladders.items() if ladder.failure]
     if failing:
         return [Unmeasured("; ".join(failing))]
     master_ladder, slave_ladder = settled.ladders["edge"], settled.ladders["slave"]
     if nominal:
-        work = [("edge", edge, master_ladder.fraction, master_ladder.rung) for edge in characterise.EDGES]
+        work = [("edge", edge, master_ladder.fraction, master_ladder.rung, master_ladder.points)
+                for edge in characterise.EDGES]
         work += [("slave", edge, slave_ladder.fraction, slave_ladder.rung) for edge in characterise.EDGES]
         done = [(settled.results[job], 0, 0.0) for job in work]
     else:
-        work = [("pair", edge, clock, data, master_ladder.fraction, master_ladder.rung) for edge in characterise.EDGES]
+        work = [("pair", edge, clock, data, master_ladder.fraction, master_ladder.rung, master_ladder.points)
+                for edge in characterise.EDGES]
         done = sim.pmap(characterise._job, [(context, job) for job in work], jobs, f"{label}, held-out pair")
     found = []
     for job, (result, _, _) in zip(work, done):

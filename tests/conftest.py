@@ -20,3 +20,11 @@ def data():
 def bench():
     return measure.Bench.make(CELL, corners.corner(CORNER))
 
+
+
+@pytest.fixture(scope="module")
+def stub_bench(tmp_path_factory):
+    """The cell at the sample's corner on the kit's conventions, with an empty netlist: for decks that are only read."""
+    netlist = tmp_path_factory.mktemp("netlist") / f"{CELL}.spice"
+    netlist.write_text(f".subckt {CELL} CLK D VGND VNB VPB VPWR Q\n.ends {CELL}\n")
+    return measure.Bench.make(CELL, corners.corner(CORNER), netlist=netlist)

@@ -8,6 +8,7 @@ from pamet.bisect import Balance
 from pamet.loop import LoopPoint
 from pamet.measure import MeasureError, SkewRun, Timing
 from pamet.metastable import EdgeResult, SlaveResult
+from pamet.stimulus import TimeBase, Window
 
 PS = 1e-12
 TAU_LOOP = 71.33 * PS
@@ -18,11 +19,15 @@ def side(tau):
     return fit.SideFit(tau, 9 * PS, 14, 1 * PS, (1e-12, 1e-15, 3.16e-19))
 
 
+BASE = TimeBase(160, Window(6004736, -480383965, 3362687704), Window(6004736, -689254911, 3395161659),
+                (-28e-12, 181e-12))
+
+
 def edge_result(edge, tau):
     fitted = fit.EdgeFit(tau, 18 * PS, 400 * PS, 137 * PS, 1e-12, side(tau), side(tau), side(0.96 * tau))
     timing = Timing(TAU_LOOP, 0.5, 0.5, 0.0005, characterise.STEP_FRACTION)
     return EdgeResult(edge, timing, Balance(76 * PS, 76 * PS, 76 * PS, 50), (), 400 * PS, (), fitted, (),
-                      0.02, 3.16e-19)
+                      0.02, 3.16e-19, None, BASE, 12)
 
 
 def slave_result(edge, tau, fraction=characterise.STEP_FRACTION):
@@ -36,7 +41,8 @@ def slave_result(edge, tau, fraction=characterise.STEP_FRACTION):
 def written(tau_rise, tau_fall, slave_rise=SLAVE_TAU_LOOP, slave_fall=SLAVE_TAU_LOOP):
     bench = SimpleNamespace(cell="sky130_fd_sc_hd__dfxtp_1", corner=SimpleNamespace(name="tt_025C_1v80"),
                             info={"clock": "CLK", "closing_edge": "rise"},
-                            conventions=SimpleNamespace(time_scale=1e-9, cap_scale=1e-12))
+                            conventions=SimpleNamespace(time_scale=1e-9, cap_scale=1e-12,
+                                                        driver_edge=lambda slew: [(0.0, 0.0), (slew / 0.6, 1.0)]))
     master = LoopPoint("master", 0.78, 0.79, 2.2e9, ((0, 0), (0, 0)), ((0, 0), (0, 0)), TAU_LOOP, 69.3 * PS, 3)
     slave = LoopPoint("slave", 0.80, 0.78, 2.3e9, ((0, 0), (0, 0)), ((0, 0), (0, 0)), SLAVE_TAU_LOOP, 66.8 * PS, 4)
     edges = {"rise": edge_result("rise", tau_rise), "fall": edge_result("fall", tau_fall)}
@@ -206,3 +212,191 @@ def test_a_wrong_side_run_at_the_first_offset_is_an_error():
     s0, offsets = 76 * PS, [10.0 ** -k for k in range(11, 19)]
     with pytest.raises(Unresolved, match="on the new side of s0"):
         metastable._sweep(sweep_runs(s0, 1e-11), Balance(s0, s0, s0, 20), offsets, "test")
+
+
+def test_the_bench_lays_the_very_time_base_that_the_sidecar_was_written_with():
+    from pamet import tau_bench
+
+    data = written(TAU_LOOP, TAU_LOOP)
+    assert tau_bench.base_of(data, "rise") == BASE and tau_bench.base_of(data, "fall") == BASE
+
+
+def test_a_time_base_read_back_one_unit_off_is_another_time_base():
+    from pamet import tau_bench
+    from pamet.stimulus import UNIT
+
+    data = written(TAU_LOOP, TAU_LOOP)
+    data["edges"]["rise"]["time_base"]["data"]["start_ps"] -= UNIT / PS
+    assert tau_bench.base_of(data, "rise").data.start == BASE.data.start - 1
+
+
+def spaced(tau, tw, base=BASE):
+    fitted = fit.EdgeFit(tau, tw, 400 * PS, 137 * PS, 1e-12, side(tau), side(tau), side(0.96 * tau))
+    timing = Timing(TAU_LOOP, 0.5, 0.5, 0.0005, characterise.STEP_FRACTION)
+    return EdgeResult("rise", timing, Balance(76 * PS, 76 * PS, 76 * PS, 50), (), 400 * PS, (), fitted, (), 0.02,
+                      3.16e-19, None, base, 12)
+
+
+@pytest.mark.parametrize("change,holds", [(0.0099, True), (0.0101, False), (-0.0099, True), (-0.0101, False)])
+def test_the_spacing_holds_tw_within_one_percent_of_half_of_it(change, holds):
+    row = characterise.spacing_row("rise", spaced(TAU_LOOP, 18 * PS * (1 + change)),
+                                   spaced(TAU_LOOP, 18 * PS, BASE.refined()))
+    assert row["holds"] is holds and row["tw_change"] == pytest.approx(abs(change), rel=1e-9)
+    assert row["data_spacing_half_ps"] == pytest.approx(row["data_spacing_ps"] / 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("change,holds", [(0.00149, True), (0.00151, False)])
+def test_the_spacing_holds_tau_within_fifteen_hundredths_of_a_percent(change, holds):
+    row = characterise.spacing_row("rise", spaced(TAU_LOOP * (1 + change), 18 * PS),
+                                   spaced(TAU_LOOP, 18 * PS, BASE.refined()))
+    assert row["holds"] is holds
+
+
+def test_a_pair_whose_run_failed_has_its_spacing_unproven_with_the_reason():
+    setting = (1 / 40, 0, 160)
+    results = {("pair", "fall", 1.5, 0.01, *setting): "FitError: only 3 clean points"}
+    row = characterise.pair_spacing_row(results, "fall", 1.5, 0.01, setting)
+    assert not row["holds"] and "only 3 clean points" in row["reason"] and "CLK 1.5 ns, D 0.01 ns" in row["reason"]
+
+
+def test_a_pair_whose_half_spacing_failed_is_unproven():
+    setting = (1 / 40, 0, 160)
+    results = {("pair", "rise", 0.01, 1.5, *setting): spaced(TAU_LOOP, 18 * PS),
+               ("pair-spacing", "rise", 0.01, 1.5, *setting): characterise.Failed("Unresolved: bracket")}
+    row = characterise.pair_spacing_row(results, "rise", 0.01, 1.5, setting)
+    assert not row["holds"] and "half the spacing failed" in row["reason"]
+
+
+def test_a_pair_that_holds_gives_its_figures():
+    setting = (1 / 40, 0, 160)
+    results = {("pair", "rise", 0.01, 1.5, *setting): spaced(TAU_LOOP, 18 * PS * 1.002),
+               ("pair-spacing", "rise", 0.01, 1.5, *setting): spaced(TAU_LOOP, 18 * PS, BASE.refined())}
+    row = characterise.pair_spacing_row(results, "rise", 0.01, 1.5, setting)
+    assert row["holds"] and row["reason"] is None and row["tw_change"] == pytest.approx(0.002, rel=1e-6)
+
+
+def test_the_spacing_proof_lays_half_the_spacing_over_the_same_windows(monkeypatch):
+    seen = {}
+
+    def made(bench, timing, edge, base=None, centre=None):
+        seen.update(timing=timing, base=base, centre=centre)
+        return "made"
+
+    monkeypatch.setattr(metastable, "characterise_edge", made)
+    loose = spaced(TAU_LOOP, 18 * PS)
+    assert metastable.spacing_proof(SimpleNamespace(cell="nokit_cell"), loose) == "made"
+    assert seen["base"] == BASE.refined() and seen["timing"].edge_points == 320
+    assert seen["timing"].step_fraction == loose.timing.step_fraction and seen["centre"] == 76 * PS
+    metastable.step_proof(SimpleNamespace(cell="nokit_cell"), loose)
+    assert seen["base"] == BASE and seen["timing"].step_fraction == loose.timing.step_fraction / 2
+
+
+@pytest.mark.parametrize("points", [160, 320])
+def test_the_liberty_tables_take_the_constraints_searched_on_the_settled_spacing(points):
+    from pamet.measure import OutputEdge
+
+    grid = SimpleNamespace(template="nokit_template", index_1=(0.5,), index_2=(0.0005,))
+    bench = SimpleNamespace(cell="sky130_fd_sc_hd__dfxtp_1", corner=SimpleNamespace(name="tt_025C_1v80"),
+                            info={"clock": "CLK", "data": "D", "output": "Q", "function": "IQ",
+                                  "ff": {"state": ["IQ", "IQ_N"], "clocked_on": "CLK", "next_state": "D"}},
+                            conventions=SimpleNamespace(time_scale=1e-9))
+    results = {("nldm", 0.5, 0.0005): {sense: OutputEdge(300 * PS, 80 * PS) for sense in ("rise", "fall")}}
+    results.update({("pincap", pin, rising): 1.7e-15 for pin in ("CLK", "D") for rising in (True, False)})
+    for kind, value in (("setup", 98e-12), ("hold", -64e-12)):
+        for edge in ("rise", "fall"):
+            results[(kind, edge, 0.5, 0.5, constraints.STEP_FRACTION, points)] = SimpleNamespace(value=value)
+            # a search on another spacing must not be what the table shows
+            results[(kind, edge, 0.5, 0.5, constraints.STEP_FRACTION, 2 * points)] = SimpleNamespace(value=1.0)
+    context = SimpleNamespace(degrade_pct=10.0)
+    grid_setup = SimpleNamespace(template="nokit_constraint", index_1=(0.5,), index_2=(0.5,))
+    model = characterise._model(bench, context, grid, grid_setup, results, {"rise": 0.0, "fall": 0.0},
+                                {"rise": 0.0, "fall": 0.0}, points)
+    setup = next(arc for arc in model.arcs if arc.timing_type == "setup_rising")
+    assert setup.tables["rise_constraint"].values == ((pytest.approx(0.098),),)
+
+
+@pytest.mark.parametrize("max_step,tau_loop,fraction", [(1.78458, 71.3832, 1 / 40), (0.892289, 71.3832, 1 / 80),
+                                                        (71.3832 / 160, 71.3832, 1 / 160)])
+def test_a_written_step_reads_back_as_the_very_step_it_was(max_step, tau_loop, fraction):
+    assert characterise.written_step(max_step, tau_loop) == fraction
+
+
+@pytest.mark.parametrize("max_step", [1.5, 2.0 * 1.78458, 1.78458 * 1.0002, 0.0, -1.78458])
+def test_a_written_step_off_the_ladder_is_refused(max_step):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.written_step(max_step, 71.3832)
+
+
+def made_up_constraint(monkeypatch, kind):
+    """A flop whose clock-to-Q grows by 1% a ps once data comes within 50 ps of the edge's safe side, so the
+    10% push-out lies 10 ps inside it; every run's lead and time base is noted."""
+    seen = []
+
+    def delay(offset):
+        past = 50e-12 - offset
+        if past > 150e-12:
+            return SkewRun(offset, "old", -1.0, 1e-9, None)
+        return SkewRun(offset, "new", 1.0, 1e-9, 300e-12 * (1 + max(past, 0.0) / 100e-12))
+
+    def skew_run(bench, timing, edge, skew, lead=None, window=None, purpose="metastable", base=None, check_deck=None):
+        seen.append((lead, base, skew))
+        return delay(skew)
+
+    def hold_run(bench, timing, edge, hold, clean, lead=None, window=None, base=None, check_deck=None):
+        seen.append((lead, base, -hold))
+        return delay(hold)
+
+    monkeypatch.setattr(constraints, "skew_run", skew_run)
+    monkeypatch.setattr(constraints, "hold_run", hold_run)
+    conventions = SimpleNamespace(time_scale=1e-9, thresholds={"input_threshold_pct_rise": 50.0,
+                                                               "input_threshold_pct_fall": 50.0},
+                                  driver_edge=lambda slew: [(0.0, 0.0), (0.5 * slew / 0.6, 0.5), (slew / 0.6, 1.0)])
+    bench = SimpleNamespace(cell="nokit_cell", conventions=conventions)
+    timing = Timing(TAU_LOOP, 0.5, 0.5, 0.0005, characterise.STEP_FRACTION)
+    found = constraints.search(bench, timing, kind, "rise", 0.5, 0.5, 10.0)
+    return found, seen, bench, timing
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_a_constraint_closes_on_its_time_base_with_the_lead_its_runs_use(monkeypatch, kind):
+    found, seen, bench, timing = made_up_constraint(monkeypatch, kind)
+    assert found.value == pytest.approx(40e-12, abs=constraints.RESOLUTION)
+    on_base = [lead for lead, base, skew in seen if base is not None and base.covers(skew)]
+    assert len(on_base) > 4 and all(lead == found.base.lead for lead in on_base)
+    if kind == "hold":
+        clean = 2 * metastable.bracket(bench, timing)[1] + 0.5 / 0.6 * 1e-9
+        assert found.base.lead == metastable.lead_for(bench, timing, clean) is not None
+    assert found.first_runs > 0
+
+
+def sidecar_on(bench, shift_units=0):
+    from pamet import tau_bench
+    from pamet.stimulus import UNIT
+
+    data = written(TAU_LOOP, TAU_LOOP)
+    timing = tau_bench.timing_of(data)
+    closing = characterise.closing_edge(bench, timing, None) + shift_units * UNIT
+    for edge in ("rise", "fall"):
+        data["edges"][edge]["time_base"] = characterise.sidecar_time_base(BASE, closing)
+    return data
+
+
+def test_a_bench_whose_timeline_lands_on_the_written_closing_edge_takes_the_time_base(stub_bench):
+    from pamet import tau_bench
+
+    assert tau_bench.base_of(sidecar_on(stub_bench), "rise", stub_bench) == BASE
+
+
+@pytest.mark.parametrize("shift", [1, -1, 354])
+def test_a_bench_whose_timeline_misses_the_written_closing_edge_is_refused(stub_bench, shift):
+    # τ_loop written to six digits put the closing edge 354 units (0.3 fs) from characterisation's
+    from pamet import tau_bench
+
+    with pytest.raises(tau_bench.BenchError, match="closing edge"):
+        tau_bench.base_of(sidecar_on(stub_bench, shift), "rise", stub_bench)
+
+
+def test_tau_loop_keeps_every_digit_in_the_sidecar():
+    data = written(TAU_LOOP, TAU_LOOP)
+    assert data["settings"]["tau_loop_ps"] * PS == pytest.approx(TAU_LOOP, rel=1e-15)
+    assert data["slave"]["tau_loop_ps"] * PS == pytest.approx(SLAVE_TAU_LOOP, rel=1e-15)

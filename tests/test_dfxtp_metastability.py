@@ -8,7 +8,7 @@ import pytest
 from conftest import CELL, CORNER, PS
 
 from pamet import characterise, measure, sim
-from pamet.tau_bench import slave_timing_of, timing_of
+from pamet.tau_bench import base_of, slave_timing_of, timing_of
 
 pytestmark = pytest.mark.spice
 
@@ -22,21 +22,27 @@ def timing(data):
     return timing_of(data, characterise.STEP_FRACTION)
 
 
+def run(bench, data, edge, skew, window=None):
+    """One run on the time base that the sidecar records for the edge, as every deck that re-measures it is."""
+    base = base_of(data, edge, bench)
+    return measure.skew_run(bench, timing(data), edge, skew, lead=base.lead, window=window, base=base)
+
+
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_balance_point_is_bracketed_by_its_own_edge(bench, data, edge):
     # s0 of the two edges lies 135 ps apart, so a swapped edge would decide alike on both sides
     s0 = data["edges"][edge]["s0_ps"] * PS
-    assert measure.skew_run(bench, timing(data), edge, s0 - 0.5 * PS).decision == "old"
-    assert measure.skew_run(bench, timing(data), edge, s0 + 0.5 * PS).decision == "new"
+    assert run(bench, data, edge, s0 - 0.5 * PS).decision == "old"
+    assert run(bench, data, edge, s0 + 0.5 * PS).decision == "new"
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_run_stopped_early_at_the_balance_point_is_unresolved(bench, data, edge):
     s0 = data["edges"][edge]["s0_ps"] * PS
     tau = data["settings"]["tau_loop_ps"] * PS
-    assert measure.skew_run(bench, timing(data), edge, s0, window=5 * tau).decision == "unresolved"
+    assert run(bench, data, edge, s0, window=5 * tau).decision == "unresolved"
     for offset, side in ((-1 * PS, "old"), (1 * PS, "new")):
-        assert measure.skew_run(bench, timing(data), edge, s0 + offset).decision == side
+        assert run(bench, data, edge, s0 + offset).decision == side
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -46,7 +52,7 @@ def test_tau_and_tw_against_a_hand_calculation_from_two_runs(bench, data, edge):
     record = data["edges"][edge]
     s0, t_nom, offset = (record[key] * PS for key in ("s0_ps", "t_nom_ps", "offset_ps"))
     for side, sign in (("new", 1), ("old", -1)):
-        shallow, deep = (measure.skew_run(bench, timing(data), edge, s0 + sign * delta) for delta in (1e-14, 1e-17))
+        shallow, deep = (run(bench, data, edge, s0 + sign * delta) for delta in (1e-14, 1e-17))
         assert shallow.decision == deep.decision == side
         tau = (deep.t_res - shallow.t_res) / math.log(1e-14 / 1e-17)
         tw = 1e-17 * math.exp((deep.t_res + offset - t_nom) / tau)
@@ -71,7 +77,8 @@ def test_kept_output_excursion_against_crossings_of_a_second_run(bench, data, ed
     record = data["edges"][edge]
     excursion = record["q_excursion_v"]
     skew = (record["s0_ps"] - record["q_excursion_delta_ps"]) * PS
-    deck, closing = measure.skew_deck(bench, timing(data), edge, [(-skew, edge == "rise")])
+    base = base_of(data, edge, bench)
+    deck, closing = measure.skew_deck(bench, timing(data), edge, [(-skew, edge == "rise")], lead=base.lead, base=base)
     kept_low = edge == "rise"
     output = bench.info["output"].lower()
     lines = []

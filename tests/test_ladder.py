@@ -8,6 +8,7 @@ import pytest
 from pamet import characterise, metastable
 from pamet.measure import LADDER, SkewRun, Timing
 from pamet.metastable import Proof, ProofPoint
+from pamet.stimulus import TimeBase, Window
 
 PS = 1e-12
 TAU = 12e-9
@@ -103,45 +104,55 @@ def test_a_sweep_clean_to_its_deepest_offset_has_no_floor():
 # The climb
 
 class Script:
-    """Made-up jobs: which settings fail, and what each proof and step check gives."""
+    """Made-up jobs: which settings fail, and what each proof, step and spacing check gives."""
 
-    def __init__(self, failing=(), proofs_failing=(), steps_failing=(), proofs_unmade=()):
+    def __init__(self, failing=(), proofs_failing=(), steps_failing=(), proofs_unmade=(), spacings_failing=()):
         self.failing, self.proofs_failing, self.steps_failing = set(failing), set(proofs_failing), set(steps_failing)
-        self.proofs_unmade = set(proofs_unmade)
+        self.proofs_unmade, self.spacings_failing = set(proofs_unmade), set(spacings_failing)
         self.jobs = []
 
     def __call__(self, context, job, payload=None):
         self.jobs.append(job)
-        kind, edge, fraction, rung = job
+        kind, edge, fraction, rung, *points = job
         if kind.endswith("-proof"):
             if (kind, rung) in self.proofs_unmade:
                 return characterise.Failed("SimError: timestep too small", ran=False)
             failure = "made up" if (kind, rung) in self.proofs_failing else None
             return Proof(edge, LADDER[rung].name, LADDER[rung + 1].name, 0.0, 0.0, TAU, TAU, None, None,
                          (ProofPoint("new", 1e-13, 1e-8, 1e-8),), failure)
+        if kind == "edge-step":
+            return self.made("edge", edge, fraction / 2, rung, points[0])
+        if kind == "edge-spacing":
+            return self.made("edge", edge, fraction, rung, 2 * points[0])
+        return self.made(kind, edge, fraction, rung, points[0] if points else None)
+
+    def made(self, kind, edge, fraction, rung, points):
         if (kind, rung) in self.failing or (kind, rung, fraction) in self.failing:
             return characterise.Failed("FitError: only 3 clean points")
-        # a step that does not hold moves τ by its own share of τ_loop
-        moved = (kind, rung, fraction) in self.steps_failing
-        return Made(edge, fraction, TAU * (1 + fraction if moved else 1.0))
+        # a step that does not hold moves τ by its own share of τ_loop, and a spacing by 1% for every 160 points
+        moved = 1 + fraction if (kind, rung, fraction) in self.steps_failing else 1.0
+        moved *= 1 + 0.01 * points / 160 if (kind, rung, points) in self.spacings_failing else 1.0
+        return Made(edge, fraction, TAU * moved, points)
 
 
 class Made:
-    """Just what the step check reads of a result."""
+    """Just what the step and spacing checks read of a result."""
 
-    def __init__(self, edge, fraction, tau):
+    def __init__(self, edge, fraction, tau, points=None):
         self.edge = edge
         self.timing = Timing(TAU, 0.5, 0.5, 0.0005, fraction)
         self.fit = type("Fit", (), {"tau": tau, "tw": 10e-12, "new": None, "old": None})()
         self.balance = type("Balance", (), {"s0": 1e-10})()
+        spacing = SimpleNamespace(seconds=833e-12 / points if points else 0.0)
+        self.base = SimpleNamespace(clock=spacing, data=spacing)
 
 
-def settle(monkeypatch, script, proofs=True):
+def settle(monkeypatch, script, proofs=True, starts=None):
     monkeypatch.setattr(characterise, "_run_job", script)
     monkeypatch.setattr(characterise.sim, "pmap", lambda function, items, jobs=None, progress=None:
                         [function(item) for item in items])
     context = SimpleNamespace(bench=SimpleNamespace(cell="nokit_cell", corner=SimpleNamespace(name="nokit_corner")))
-    return characterise.settle(context, proofs, 1, [], "test").ladders
+    return characterise.settle(context, proofs, 1, [], "test", starts).ladders
 
 
 def test_a_proven_default_is_kept(monkeypatch):
@@ -180,6 +191,57 @@ def test_a_proof_that_does_not_hold_climbs_at_the_step_that_held(monkeypatch):
     script = Script(steps_failing={("edge", 0, 1 / 40)}, proofs_failing={("edge-proof", 0)})
     ladders = settle(monkeypatch, script)
     assert ladders["edge"].rung == 1 and ladders["edge"].fraction == pytest.approx(1 / 80)
+
+
+def test_a_halved_step_takes_the_proofs_runs_as_its_own(monkeypatch):
+    # the run at half the step was made on the setting's own time base, so it is never run again from scratch
+    script = Script(steps_failing={("edge", 0, 1 / 40)})
+    settle(monkeypatch, script)
+    assert not any(job[0] == "edge" and job[2] == pytest.approx(1 / 80) for job in script.jobs)
+    assert ("edge-step", "rise", 1 / 80, 0, 160) in script.jobs
+
+
+def test_a_spacing_that_does_not_hold_is_halved_at_the_same_step(monkeypatch):
+    ladders = settle(monkeypatch, Script(spacings_failing={("edge", 0, 160)}))
+    assert ladders["edge"].done and ladders["edge"].rung == 0
+    assert ladders["edge"].points == 320 and ladders["edge"].fraction == pytest.approx(1 / 40)
+    assert "spacing does not hold" in ladders["edge"].history[0]["outcome"]
+
+
+def test_a_halved_spacing_takes_the_proofs_runs_as_its_own(monkeypatch):
+    script = Script(spacings_failing={("edge", 0, 160)})
+    settle(monkeypatch, script)
+    assert not any(job[0] == "edge" and job[4] == 320 for job in script.jobs)
+    assert ("edge-spacing", "rise", 1 / 40, 0, 320) in script.jobs
+
+
+def test_a_spacing_that_does_not_hold_after_two_halvings_climbs_from_the_first_spacing(monkeypatch):
+    spacings = {("edge", 0, points) for points in (160, 320, 640)}
+    ladders = settle(monkeypatch, Script(spacings_failing=spacings))
+    assert ladders["edge"].rung == 1 and ladders["edge"].points == 160 and ladders["edge"].done
+    assert [entry["edge_points"] for entry in ladders["edge"].history[:3]] == [160, 320, 640]
+
+
+def test_the_step_is_judged_before_the_spacing(monkeypatch):
+    # both fail at the first setting: the step gives way first, and the spacing is judged at the halved step
+    script = Script(steps_failing={("edge", 0, 1 / 40)}, spacings_failing={("edge", 0, 160)})
+    ladders = settle(monkeypatch, script)
+    outcomes = [entry["outcome"] for entry in ladders["edge"].history]
+    assert "step does not hold" in outcomes[0] and "spacing does not hold" in outcomes[1]
+    assert ladders["edge"].fraction == pytest.approx(1 / 80) and ladders["edge"].points == 320
+
+
+def test_a_tolerance_proof_runs_only_at_a_spacing_that_holds(monkeypatch):
+    script = Script(spacings_failing={("edge", 0, 160)})
+    settle(monkeypatch, script)
+    assert not any(job[0] == "edge-proof" and job[4] == 160 for job in script.jobs)
+
+
+def test_the_slave_has_no_spacing_proof(monkeypatch):
+    script = Script()
+    settle(monkeypatch, script)
+    assert not any(job[0] in ("slave-step", "slave-spacing") for job in script.jobs)
+    assert all(len(job) == 4 for job in script.jobs if job[0].startswith("slave"))
 
 
 def test_a_failed_run_climbs_from_the_first_step(monkeypatch):
@@ -237,7 +299,8 @@ class Loop:
         self.shift = shift
         self.asked = []
 
-    def __call__(self, bench, timing, edge, skew, lead=None, window=None, purpose="metastable"):
+    def __call__(self, bench, timing, edge, skew, lead=None, window=None, purpose="metastable", base=None,
+                 check_deck=None):
         tight = timing.rung > 0
         s0 = S0 + (0.3e-12 if tight else 0.0)
         delta = skew - s0
@@ -258,6 +321,8 @@ def loose_and_proof(monkeypatch, shift):
     monkeypatch.setattr(metastable, "bracket", lambda bench, timing: (S0 - 1e-9, S0 + 1e-9))
     monkeypatch.setattr(metastable, "lead_if_needed", lambda *args: None)
     monkeypatch.setattr(metastable, "lead_for", lambda *args: None)
+    monkeypatch.setattr(metastable, "grid_for", lambda bench, timing, low, high: TimeBase(
+        160, Window(1000, -10 ** 6, 10 ** 6), Window(1000, -10 ** 6, 10 ** 6), (low - 1e-10, high + 1e-10)))
     bench = SimpleNamespace(cell="nokit_cell")
     loose = metastable.characterise_edge(bench, Timing(LOW_TAU, 0.5, 0.5, 0.0005, 1 / 40), "rise")
     return loose, metastable.prove_edge(bench, loose), loop
@@ -270,15 +335,27 @@ def test_the_proof_runs_the_fit_offsets_and_the_tie_about_its_own_balance(monkey
               for delta in loose.fit.new.deltas + loose.fit.tie_pair}
     asked = {round(math.log10(abs(delta)), 3) for delta in loop.asked if abs(delta) < 1e-10}
     assert {round(math.log10(offset), 3) for offset in fitted} <= asked
-    # the balance is closed to 1e-21 s, which is 0.03% of the deepest offset, 3.2e-19 s
-    assert proven.holds and proven.tau_change < 1e-4 and proven.point_change < 1e-3
+    assert proven.holds and proven.tau_change < 1e-4
+    assert proven.point_change == pytest.approx(expected_change(proven, 0.0), rel=1e-6, abs=1e-9)
+
+
+def expected_change(proven, shift):
+    """The largest move of one t_res that the two found balance points give on the made-up loop: each lies within
+    half its 1e-21 s bracket of the loop's own, which is up to 0.16% of the deepest offset, 3.2e-19 s."""
+    moves = []
+    for point in proven.points:
+        sign = 1 if point.side == "new" else -1
+        loose = proven.s0 + sign * point.offset - S0
+        tight = proven.s0_tight + sign * point.offset - (S0 + 0.3e-12)
+        moves.append(abs(math.log(abs(loose) / abs(tight)) * LOW_TAU + shift) / proven.tau_tight)
+    return max(moves)
 
 
 def test_times_moved_alike_with_t_nom_hold_tau_and_tw_and_show_in_the_points(monkeypatch):
     # every time moves alike, t_nom too, so τ and Tw hold and only the times themselves show the move
     _, proven, _ = loose_and_proof(monkeypatch, 0.03 * LOW_TAU)
     assert proven.tau_change < 1e-4 and proven.tw_change < 5e-4
-    assert proven.point_change == pytest.approx(0.03, abs=5e-4)
+    assert proven.point_change == pytest.approx(expected_change(proven, 0.03 * LOW_TAU), rel=1e-6)
     assert proven.holds
 
 
@@ -304,13 +381,9 @@ def test_the_committed_settings_name_rungs_in_use():
 
 def test_a_loop_started_above_the_default_is_still_proven(monkeypatch):
     script = Script()
-    monkeypatch.setattr(characterise, "_run_job", script)
-    monkeypatch.setattr(characterise.sim, "pmap", lambda function, items, jobs=None, progress=None:
-                        [function(item) for item in items])
-    context = SimpleNamespace(bench=SimpleNamespace(cell="nokit_cell", corner=SimpleNamespace(name="nokit_corner")))
-    ladders = characterise.settle(context, True, 1, [], "test", {"edge": 1}).ladders
+    ladders = settle(monkeypatch, script, starts={"edge": 1})
     assert ladders["edge"].rung == 1 and ladders["slave"].rung == 0
-    assert ("edge-proof", "rise", 1 / 40, 1) in script.jobs
+    assert ("edge-proof", "rise", 1 / 40, 1, 160) in script.jobs
     assert not any(job[0] == "edge" and job[3] == 0 for job in script.jobs)
 
 
@@ -335,3 +408,33 @@ def test_a_sweep_that_can_not_be_fitted_says_where_each_side_stopped():
     words = metastable.sweep_words(new, old, {"new": 1e-14}, 1e-10, "s")
     assert words == "new side decided down to 1e-13 s, floor at 1e-14 s; old side decided down to 1e-12 s"
     assert metastable.sweep_words([], old, {}, 1e-10, "V").startswith("new side decided down to no offset")
+
+
+def written(master="fine", slave="default", drive="voltage"):
+    return {"settings": {"tolerance": master, "max_step_ps": 0.8925, "tau_loop_ps": 71.4, "edge_points": 320,
+                         "drive": drive},
+            "slave": {"tolerance": slave, "max_step_ps": 1.742, "tau_loop_ps": 69.68}}
+
+
+def test_runs_that_measure_a_sidecar_again_start_at_its_settings():
+    starts = characterise.written_starts(written())
+    assert starts["edge"] == characterise.Start(1, pytest.approx(1 / 80), 320)
+    assert starts["slave"].rung == 0 and starts["slave"].fraction == pytest.approx(1 / 40)
+
+
+@pytest.mark.parametrize("master,slave", [("proof", "default"), ("default", "nokit_rung")])
+def test_a_sidecar_naming_a_rung_out_of_use_is_refused(master, slave):
+    with pytest.raises(characterise.CharacteriseError, match="not a rung in use"):
+        characterise.written_starts(written(master, slave))
+
+
+def test_a_sidecar_naming_another_drive_is_refused():
+    with pytest.raises(characterise.CharacteriseError, match="drive"):
+        characterise.written_starts(written(drive="norton"))
+
+
+def test_a_loop_starts_at_the_step_and_spacing_it_is_given(monkeypatch):
+    script = Script()
+    starts = {"edge": characterise.Start(1, 1 / 80, 320), "slave": characterise.Start(0, 1 / 40)}
+    ladders = settle(monkeypatch, script, proofs=False, starts=starts)
+    assert ("edge", "rise", 1 / 80, 1, 320) in script.jobs and ladders["edge"].done

@@ -32,6 +32,11 @@ def record(corner="tt_025C_1v10", master="fine", slave="default", tie="t_nom + 5
         "commit": "0123456789ab", "loop": {"tau_loop": 11577e-12}, "slave": {"tau_loop": 12790e-12},
         "tolerances": {"master": {"name": master}, "slave": {"name": slave}},
         "convergence": [step("rise", 11600.0), step("fall", 11890.0)],
+        "spacing_convergence": [dict(step(edge, 11600.0), tau_change=0.0003, tw_change=0.005)
+                                for edge in ("rise", "fall")],
+        "time_base": {edge: {"edge_points": 160, "clock": {"spacing_ps": 5.208, "points": 643},
+                             "data": {"spacing_ps": 5.208, "points": 680}} for edge in ("rise", "fall")},
+        "runs": {edge: {"first_stage_runs": 12, "balance_runs": 21} for edge in ("rise", "fall")},
         "slave_convergence": [dict(step(edge, 13030.0), max_step_ps=319.8, tw_change=None) for edge in ("rise", "fall")],
         "sides": {edge: {"t_nom_ps": 1719.0, "tau_loop_error": 0.0272, "new_tw_ps": 10.3, "old_tw_ps": 7.9, "tie": tie}
                   for edge in ("rise", "fall")},
@@ -53,10 +58,14 @@ def test_the_report_names_settings_proofs_floors_and_cost():
     text = reference.table("nokit_cell", [record()], {"ss_n40C_1v10": "CharacteriseError: no setting serves"},
                            "pamet reference nokit_cell", "Reference runs")
     assert "| tt_025C_1v10 | rise | fine | τ_loop/40 |" in text
-    assert "| tt_025C_1v10 | master | fall | 0.040% | 0.200% | finer | 0.090% | 0.400% | 0.0060 | +0.1 ps |" in text
+    assert ("| tt_025C_1v10 | master | fall | 0.040% | 0.200% | 0.030% | 0.500% | finer | 0.090% | 0.400% | 0.0060 | "
+            "+0.1 ps |") in text
+    assert ("| tt_025C_1v10 | slave | fall | 0.040% | not run | no input edge | no input edge | fine | 0.090% | "
+            "0.400% | 0.0060 | +1e-13 V |") in text
+    assert "| tt_025C_1v10 | rise | voltage | 160 | 5.208 | 643 | 5.208 | 680 | 12 | 21 |" in text
     assert "| tt_025C_1v10 | master | rise | 3.2e-13 to 1e-15 s | 3.2e-16 s | 1e-13 to 1e-16 s | below the sweep |" in text
     assert "| tt_025C_1v10 | master | default | τ_loop/40 | data fall: FitError |" in text
-    assert "| tt_025C_1v10 | 90 | 140 | 60 | 40 | 150 | 180 |" in text
+    assert "| tt_025C_1v10 | 90 | 140 | 1.56 | 60 | 40 | 150 | 180 |" in text
     assert "### ss_n40C_1v10\n\n- CharacteriseError: no setting serves" in text
     assert "1 of 2 corners were measured" in text
     assert "| tt_025C_1v10 | rise | 11600 | 11890 |" in text

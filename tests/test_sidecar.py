@@ -1,8 +1,13 @@
 import json
+import re
 
 import pytest
 
 from pamet import sidecar
+from pamet.characterise import sidecar_time_base
+from pamet.stimulus import UNIT, TimeBase, Window
+
+PS = 1e-12
 
 
 def side(tau, tw, points, residual, shallow=3.16228, deep=1e-6):
@@ -22,7 +27,24 @@ def fit_side(tau, tw, points, residual, floor=None):
 
 def proof(tw_change=0.0012):
     return {"step": {"half_step_ps": 0.25, "tau_change": 0.00031, "tw_change": tw_change},
+            "spacing": {"half_clock_spacing_ps": 2.60417, "half_data_spacing_ps": 2.60417, "tau_change": 0.00022,
+                        "tw_change": tw_change},
             "tolerance": {"against": "fine", "tau_change": 0.0004, "tw_change": tw_change, "t_res_change_tau": 0.002}}
+
+
+# windows of a 0.5 ns slew at 160 points an edge, in time units from the closing edge
+CLOCK = Window(6004736, -480383965, 3362687704)
+DATA = Window(6004736, -532457586, 3551958983)
+
+
+def window_ps(window):
+    return {"spacing_ps": window.spacing * UNIT / PS, "start_ps": window.start * UNIT / PS,
+            "end_ps": window.end * UNIT / PS}
+
+
+def time_base(clock=CLOCK, data=DATA, skews=(-164.16666625, 45.16666625), lead=None):
+    return {"clock": window_ps(clock), "data": window_ps(data), "skews_ps": list(skews), "lead_ps": lead,
+            "closing_ps": 3510.0}
 
 
 TOLERANCE = {"tolerance": "default", "reltol": 1e-4, "vntol_v": 1e-6, "abstol_a": 1e-12, "chgtol_c": 1e-14}
@@ -39,7 +61,10 @@ def sample():
         "closing_edge": "CLK rise",
         "settings": {
             **TOLERANCE,
-            "max_step_ps": 0.5,
+            "drive": "voltage",
+            "drive_resistance_ohm": 0.0,
+            "edge_points": 160,
+            "max_step_ps": 0.5975,
             "window_ps": 400.0,
             "tau_loop_ps": 23.9,
             "tau_r_ps": 20.9,
@@ -67,6 +92,7 @@ def sample():
                 "q_excursion_v": 0.012,
                 "q_excursion_delta_ps": 3.16228e-7,
                 "unresolved": [{"skew_ps": -41.2500001}],
+                "time_base": time_base(),
                 "proof": proof(),
             },
             "fall": {
@@ -87,7 +113,8 @@ def sample():
                 "q_excursion_v": 0.4,
                 "q_excursion_delta_ps": 1e-6,
                 "unresolved": [],
-                "proof": {"step": None, "tolerance": None},
+                "time_base": time_base(skews=(-180.5, 62.0), lead=1412.5),
+                "proof": {"step": None, "spacing": None, "tolerance": None},
             },
         },
         "left_out": {},
@@ -122,7 +149,7 @@ def slave_edge(balance, new_tau, old_tau):
         "old": {"tau_ps": old_tau, "points": 6, "residual_ps": 0.4, "shallow_v": 1e-4, "deep_v": 1e-9,
                 "floor_v": 1e-10},
         "unresolved": [],
-        "proof": {"step": None, "tolerance": None},
+        "proof": {"step": None, "spacing": None, "tolerance": None},
     }
 
 
@@ -235,7 +262,7 @@ def test_decision_fraction_must_lie_inside_the_supply(target, fraction, accepted
             sidecar.read(target)
 
 
-@pytest.mark.parametrize("version", [3, 5])
+@pytest.mark.parametrize("version", [sidecar.VERSION - 1, sidecar.VERSION + 1])
 def test_other_versions_are_rejected(target, version):
     data = sample()
     data["version"] = version
@@ -439,3 +466,147 @@ def test_a_written_edge_whose_proof_did_not_hold_is_rejected(target, part, key, 
     else:
         with pytest.raises(sidecar.SidecarError, match="proof moved"):
             sidecar.read(target)
+
+
+# Time base, drive and spacing proof
+
+def at(data, where):
+    record = data
+    for key in where:
+        record = record[key]
+    return record
+
+
+@pytest.mark.parametrize("where", [
+    ("settings", "drive"),
+    ("settings", "drive_resistance_ohm"),
+    ("settings", "edge_points"),
+    ("edges", "rise", "time_base"),
+    ("edges", "fall", "time_base"),
+    ("edges", "rise", "time_base", "clock"),
+    ("edges", "rise", "time_base", "data"),
+    ("edges", "rise", "time_base", "skews_ps"),
+    ("edges", "rise", "time_base", "lead_ps"),
+    ("edges", "rise", "time_base", "closing_ps"),
+    ("edges", "rise", "time_base", "clock", "spacing_ps"),
+    ("edges", "rise", "time_base", "clock", "start_ps"),
+    ("edges", "rise", "time_base", "clock", "end_ps"),
+    ("edges", "fall", "time_base", "data", "spacing_ps"),
+    ("edges", "fall", "time_base", "data", "start_ps"),
+    ("edges", "fall", "time_base", "data", "end_ps"),
+    ("edges", "rise", "proof", "spacing"),
+    ("edges", "fall", "proof", "spacing"),
+    ("edges", "rise", "proof", "spacing", "half_clock_spacing_ps"),
+    ("slave", "edges", "rise", "proof", "spacing"),
+], ids=".".join)
+def test_a_missing_time_base_drive_or_spacing_field_is_rejected(target, where):
+    data = sample()
+    del at(data, where[:-1])[where[-1]]
+    place = ".".join(("sidecar",) + where[:-1])
+    with pytest.raises(sidecar.SidecarError, match=rf"{re.escape(place)}: required field {where[-1]} is missing"):
+        sidecar.read(write_raw(target, data))
+
+
+def units_ps(count):
+    return count * UNIT / PS
+
+
+@pytest.mark.parametrize("window, key, value, message", [
+    ("clock", "spacing_ps", 0.0, "must be positive"),
+    ("data", "spacing_ps", -units_ps(DATA.spacing), "must be positive"),
+    ("clock", "spacing_ps", "5.2", "must be a number"),
+    ("clock", "start_ps", None, "must be a number"),
+    ("clock", "spacing_ps", units_ps(CLOCK.spacing) * 1.5, "not whole multiples of one another"),
+    ("data", "spacing_ps", units_ps(DATA.spacing + 0.5), "not a whole number of time units"),
+    ("data", "start_ps", units_ps(DATA.start - 0.5), "not a whole number of time units"),
+    ("clock", "end_ps", units_ps(CLOCK.end + 0.5), "not a whole number of time units"),
+    ("clock", "start_ps", units_ps(CLOCK.end), "is empty"),
+    ("data", "end_ps", units_ps(DATA.start - DATA.spacing), "is empty"),
+])
+def test_a_garbled_window_is_rejected(target, window, key, value, message):
+    refused(target, lambda data: data["edges"]["rise"]["time_base"][window].update({key: value}), message)
+
+
+def test_a_window_a_whole_unit_wider_is_read(target):
+    data = sample()
+    data["edges"]["rise"]["time_base"]["data"]["end_ps"] = units_ps(DATA.end + 1)
+    target.write_text(json.dumps(data))
+    assert sidecar.read(target)["edges"]["rise"]["time_base"]["data"]["end_ps"] == units_ps(DATA.end + 1)
+
+
+@pytest.mark.parametrize("clock, data, accepted", [
+    (2, 6, True), (6, 2, True), (4, 4, True),
+    (3, 2, False), (2, 3, False), (4, 6, False),
+])
+def test_clock_and_data_spacings_must_be_whole_multiples_of_one_another(target, clock, data, accepted):
+    step = 3000000  # 2.6 ps
+    written = sample()
+    base = written["edges"]["rise"]["time_base"]
+    base["clock"]["spacing_ps"] = units_ps(clock * step)
+    base["data"]["spacing_ps"] = units_ps(data * step)
+    target.write_text(json.dumps(written))
+    if accepted:
+        assert sidecar.read(target)["edges"]["rise"]["time_base"] == base
+    else:
+        with pytest.raises(sidecar.SidecarError, match="not whole multiples of one another"):
+            sidecar.read(target)
+
+
+def test_the_writers_time_base_is_read_back(target):
+    base = TimeBase(160, Window(18009600, -1441151882, 10088063166), Window(120064, -33819032, 91465109),
+                    (-2.1e-11, 2.1e-11), 1.25e-9)
+    data = sample()
+    data["edges"]["rise"]["time_base"] = sidecar_time_base(base, 3.51e-9)
+    sidecar.write(target, data)
+    assert sidecar.read(target) == data
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda settings: settings.update(drive="norton"), "drive must be one of voltage"),
+    (lambda settings: settings.update(drive=""), "drive must be one of voltage"),
+    (lambda settings: settings.update(drive_resistance_ohm=10.0), "has no resistance"),
+    (lambda settings: settings.update(drive_resistance_ohm=1e-3), "has no resistance"),
+    (lambda settings: settings.update(drive_resistance_ohm=-10.0), "must not be negative"),
+    (lambda settings: settings.update(drive_resistance_ohm="0"), "must be a number"),
+])
+def test_an_unknown_drive_or_a_resistive_voltage_drive_is_rejected(target, change, message):
+    refused(target, lambda data: change(data["settings"]), message)
+
+
+@pytest.mark.parametrize("resistance", [0.0, 0])
+def test_a_voltage_drive_without_resistance_is_read(target, resistance):
+    data = sample()
+    data["settings"]["drive_resistance_ohm"] = resistance
+    target.write_text(json.dumps(data))
+    assert sidecar.read(target)["settings"]["drive"] == "voltage"
+
+
+@pytest.mark.parametrize("points", [0, -160, 160.5, True, "160"])
+def test_edge_points_must_be_a_positive_whole_number(target, points):
+    # a time base needs at least one point an edge, so 0 is as wrong as a negative count
+    refused(target, lambda data: data["settings"].update(edge_points=points), "edge_points")
+
+
+@pytest.mark.parametrize("key, value, accepted", [
+    ("tau_change", 0.00149, True), ("tau_change", 0.00151, False),
+    ("tw_change", 0.0099, True), ("tw_change", 0.0101, False),
+])
+def test_a_written_edge_whose_spacing_proof_did_not_hold_is_rejected(target, key, value, accepted):
+    data = sample()
+    data["edges"]["rise"]["proof"]["spacing"][key] = value
+    target.write_text(json.dumps(data))
+    if accepted:
+        assert sidecar.read(target)["edges"]["rise"]["proof"]["spacing"][key] == value
+    else:
+        with pytest.raises(sidecar.SidecarError, match="its spacing proof moved"):
+            sidecar.read(target)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("half_clock_spacing_ps", 0.0, "must be positive"),
+    ("half_data_spacing_ps", "2.6", "must be a number"),
+    ("tau_change", -0.0001, "must not be negative"),
+    ("tw_change", None, "must be a number"),
+])
+def test_a_garbled_spacing_proof_is_rejected(target, key, value, message):
+    refused(target, lambda data: data["edges"]["rise"]["proof"]["spacing"].update({key: value}), message)

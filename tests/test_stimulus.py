@@ -1,8 +1,12 @@
+import re
 from types import SimpleNamespace
 
 import pytest
 
-from pamet.stimulus import Edge, StimulusError, densify, edge_length, edge_shape, waveform
+from pamet import measure, metastable, stimulus
+from pamet.stimulus import (UNIT, Edge, StimulusError, TimeBase, Window, densify, edge_length, edge_shape,
+                            same_time_base, sample, smallest_gap, source_times, spacing_units, time_base, units,
+                            waveform)
 
 
 def ramp(threshold=50.0):
@@ -96,3 +100,229 @@ def test_densify_carries_its_points_a_tail_past_each_edge_and_no_further():
     assert all(v == 0.0 for t, v in dense if t > 11e-9)
     # nothing is added before the first edge
     assert [t for t, v in dense if t < 1e-9] == [0.0]
+
+
+# Time base
+
+@pytest.mark.parametrize("edge, expected", [
+    (160 * 1024 * UNIT, 1024),
+    ((160 * 1024 + 159) * UNIT, 1024),
+    ((160 * 1024 - 1) * UNIT, 768),
+    (160 * 256 * UNIT, 256),
+])
+def test_spacing_units_is_the_edge_over_its_points_rounded_down_to_a_quantum(edge, expected):
+    assert spacing_units(edge, 160) == expected
+
+
+def test_a_spacing_halves_eight_times_and_stays_whole():
+    spacing = spacing_units(833.33333e-12, 160)
+    assert all(spacing % 2 ** halvings == 0 for halvings in range(9))
+
+
+@pytest.mark.parametrize("edge, points", [
+    (1e-9, 0), (1e-9, -160), (1e-9, 160.0), (1e-9, True), (1e-9, None),
+    (float("inf"), 160), (float("nan"), 160), (0.0, 160), (-1e-9, 160),
+    (160 * 255 * UNIT, 160),
+])
+def test_spacing_units_refuses_points_it_cannot_lay(edge, points):
+    with pytest.raises(StimulusError):
+        spacing_units(edge, points)
+
+
+@pytest.mark.parametrize("spacing, start, end", [
+    (0, -10, 10), (-4, -10, 10),
+    (4, 10, 10), (4, 11, 10),
+    (4.0, -10, 10), (4, -10.0, 10), (4, -10, 10.5), (True, -10, 10), (4, False, 10),
+])
+def test_a_window_that_is_empty_or_not_whole_units_is_refused(spacing, start, end):
+    with pytest.raises(StimulusError):
+        Window(spacing, start, end)
+
+
+@pytest.mark.parametrize("clock_slew, data_slew", [(0.3, 1.5), (1.5, 0.3), (0.3, 0.31)])
+def test_the_coarser_spacing_is_a_whole_multiple_of_the_finer(clock_slew, data_slew):
+    conventions = ramp()
+    base = time_base(conventions, clock_slew, data_slew, (-50e-12, 50e-12))
+    natural = {name: spacing_units(edge_length(conventions, slew), 160)
+               for name, slew in (("clock", clock_slew), ("data", data_slew))}
+    finer, coarser = ("clock", "data") if clock_slew < data_slew else ("data", "clock")
+    fine, coarse = getattr(base, finer).spacing, getattr(base, coarser).spacing
+
+    assert base.fine == fine == natural[finer]
+    assert coarse % fine == 0
+    assert natural[coarser] - fine < coarse <= natural[coarser]
+
+
+def test_the_clock_window_runs_from_before_its_edge_to_three_edges_past_it():
+    base = time_base(ramp(), 0.3, 0.3, (-50e-12, 50e-12))
+    assert base.clock.start * UNIT <= -0.25e-9
+    assert base.clock.end * UNIT >= 0.25e-9 + 3 * 0.5e-9
+
+
+def test_a_time_base_covers_its_own_skews_only():
+    base = time_base(ramp(), 0.3, 0.3, (-50e-12, 50e-12))
+    assert base.covers(-50e-12) and base.covers(50e-12) and base.covers(0.0)
+    assert not base.covers(50.001e-12) and not base.covers(-50.001e-12)
+
+
+def test_a_refined_time_base_halves_both_spacings_on_the_same_windows():
+    base = TimeBase(160, Window(4, -40, 400), Window(12, -80, 800), (-1e-11, 1e-11), 2e-9)
+    assert base.refined() == TimeBase(320, Window(2, -40, 400), Window(6, -80, 800), (-1e-11, 1e-11), 2e-9)
+
+
+def test_an_odd_spacing_is_not_halved():
+    with pytest.raises(StimulusError, match="odd"):
+        TimeBase(160, Window(3, -40, 400), Window(6, -80, 800), (-1e-11, 1e-11)).refined()
+
+
+@pytest.mark.parametrize("clock, data", [(3, 2), (4, 6)])
+def test_spacings_that_are_not_multiples_of_one_another_are_refused(clock, data):
+    with pytest.raises(StimulusError, match="not multiples"):
+        TimeBase(160, Window(clock, -40, 400), Window(data, -80, 800), (-1e-11, 1e-11))
+
+
+@pytest.mark.parametrize("past", [False, True])
+def test_the_point_limit_holds_to_the_last_point(monkeypatch, past):
+    conventions = ramp()
+    skews = (-2e-9, 2e-9)
+    monkeypatch.setattr(stimulus, "MAX_POINTS", 10 ** 9)
+    base = time_base(conventions, 0.3, 0.3, skews)
+    most = base.data.most
+    assert most > base.clock.most and most >= len(base.data.indices(0)) and most >= len(base.data.indices(12345))
+
+    monkeypatch.setattr(stimulus, "MAX_POINTS", most - 1 if past else most)
+    if past:
+        with pytest.raises(StimulusError, match=f"D could take {most} points"):
+            time_base(conventions, 0.3, 0.3, skews)
+    else:
+        assert time_base(conventions, 0.3, 0.3, skews) == base
+
+
+@pytest.mark.parametrize("past", [False, True])
+def test_a_refined_time_base_is_held_to_the_point_limit_too(monkeypatch, past):
+    base = time_base(ramp(), 0.3, 0.3, (-2e-9, 2e-9))
+    finer = Window(base.data.spacing // 2, base.data.start, base.data.end).most
+    assert finer > 2 * base.data.most - 4
+    monkeypatch.setattr(stimulus, "MAX_POINTS", finer - 1 if past else finer)
+    if past:
+        with pytest.raises(StimulusError, match="past the limit"):
+            base.refined()
+    else:
+        assert base.refined().data.spacing == base.data.spacing // 2
+
+
+def test_the_point_limit_refuses_a_wide_skew_range():
+    with pytest.raises(StimulusError, match="past the limit"):
+        time_base(ramp(), 0.3, 0.3, (-20e-9, 20e-9))
+
+
+# Sampling on the time base
+
+CLOSING = units(5e-9) * UNIT
+
+
+def clock_on_ramp():
+    return waveform(ramp(), 1.8, False, [Edge(1e-9, True, 0.3), Edge(2e-9, False, 0.3), Edge(CLOSING, True, 0.3)])
+
+
+def test_inside_its_window_an_input_takes_the_multiples_of_its_spacing():
+    base = time_base(ramp(), 0.3, 1.5, (-50e-12, 50e-12))
+    placed = sample(clock_on_ramp(), base.clock, CLOSING, base.fine)
+    indices = base.clock.indices(units(CLOSING))
+    first, last = indices[0] * base.clock.spacing * UNIT, indices[-1] * base.clock.spacing * UNIT
+    inside = [time for time, _ in placed if first <= time <= last]
+    assert inside == [index * base.clock.spacing * UNIT for index in indices]
+
+    # the ramp runs 0 to 1.8 V over 0.5 ns and crosses 0.9 V at the closing edge
+    index = units(CLOSING) // base.clock.spacing
+    time = index * base.clock.spacing * UNIT
+    level = dict(placed)[time]
+    assert CLOSING - 0.25e-9 < time <= CLOSING
+    assert level == pytest.approx(0.9 + 1.8 * (time - CLOSING) / 0.5e-9, rel=1e-9)
+
+
+def test_outside_its_window_an_input_keeps_its_points_on_the_finer_spacing():
+    base = time_base(ramp(), 1.5, 0.3, (-50e-12, 50e-12))
+    assert base.fine < base.clock.spacing
+    clock = clock_on_ramp()
+    placed = sample(clock, base.clock, CLOSING, base.fine)
+    first = base.clock.indices(units(CLOSING))[0] * base.clock.spacing * UNIT
+    before = [point for point in placed if point[0] < first]
+    own = [point for point in clock if point[0] < CLOSING - 1e-9]
+
+    assert [level for _, level in before] == [level for _, level in own]
+    for (time, _), (original, _) in zip(before, own):
+        assert time / UNIT == round(time / UNIT) and round(time / UNIT) % base.fine == 0
+        assert abs(time - original) <= base.fine * UNIT / 2
+
+
+def test_a_closing_edge_off_the_time_units_is_refused():
+    base = time_base(ramp(), 0.3, 0.3, (-50e-12, 50e-12))
+    with pytest.raises(StimulusError, match="not a whole number of time units"):
+        sample(clock_on_ramp(), base.clock, CLOSING + UNIT / 2, base.fine)
+
+
+def test_two_points_on_one_time_are_refused():
+    base = time_base(ramp(), 0.3, 0.3, (-50e-12, 50e-12))
+    step = base.fine * UNIT
+    points = [(0.0, 0.0), (1000 * step, 0.0), (1000.25 * step, 1.8), (CLOSING, 1.8)]
+    with pytest.raises(StimulusError, match="two points"):
+        sample(points, base.data, CLOSING, base.fine)
+
+
+# Decks of one search
+
+TIMING = measure.Timing(71.38e-12, 0.5, 0.5, 0.0005, 1 / 40)
+
+
+def skew_deck(bench, timing, base, skew):
+    deck, _ = measure.skew_deck(bench, timing, "rise", [(-skew, True)], lead=base.lead, base=base)
+    return deck
+
+
+def pwl_words(deck, source):
+    return re.search(rf"^{source} \S+ \S+ PWL\((.*)\)$", deck, re.MULTILINE).group(1).split()
+
+
+def test_two_decks_of_one_search_differ_only_in_the_data_levels(stub_bench):
+    base = metastable.grid_for(stub_bench, TIMING, -60e-12, -59e-12)
+    assert base.covers(-60e-12) and base.covers(-20e-12)
+    first, second = (skew_deck(stub_bench, TIMING, base, skew) for skew in (-60e-12, -20e-12))
+    same_time_base(first, second)
+    assert pwl_words(first, "Vclock") == pwl_words(second, "Vclock")
+    assert pwl_words(first, "Vdata")[0::2] == pwl_words(second, "Vdata")[0::2]
+    assert pwl_words(first, "Vdata")[1::2] != pwl_words(second, "Vdata")[1::2]
+
+
+@pytest.mark.parametrize("source", ["Vclock", "Vdata"])
+def test_a_point_moved_by_an_attosecond_is_caught(stub_bench, source):
+    base = metastable.grid_for(stub_bench, TIMING, -60e-12, -59e-12)
+    first, second = (skew_deck(stub_bench, TIMING, base, skew) for skew in (-60e-12, -20e-12))
+    words = pwl_words(second, source)
+    middle = 2 * (len(words) // 4)
+    moved = repr(float(words[middle]) + 1e-18)
+    assert moved != words[middle]
+    words[middle] = moved
+    line = re.search(rf"^{source} .*$", second, re.MULTILINE).group(0)
+    shifted = second.replace(line, line[:line.index("PWL(")] + "PWL(" + " ".join(words) + ")")
+    assert shifted != second
+    with pytest.raises(StimulusError, match=f"source {source} has its points at other times"):
+        same_time_base(first, shifted)
+
+
+@pytest.mark.parametrize("clock_slew, data_slew", [(0.5, 0.5), (1.5, 0.01), (0.01, 1.5)])
+def test_no_two_input_points_lie_closer_than_the_finer_spacing(stub_bench, clock_slew, data_slew):
+    timing = measure.Timing(71.38e-12, clock_slew, data_slew, 0.0005, 1 / 40)
+    base = metastable.grid_for(stub_bench, timing, -1e-12, 1e-12)
+    if clock_slew != data_slew:
+        assert base.clock.spacing != base.data.spacing
+    assert smallest_gap(skew_deck(stub_bench, timing, base, 0.0)) >= base.fine * UNIT
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("Vpwr vpwr 0 1.8\n", "no PWL source"),
+    ("Vclock clk 0 PWL(0.0 0.0 1e-09)\nVdata d 0 PWL(0.0 0.0 1e-09 1.8)\n", "odd number"),
+])
+def test_source_times_refuses_a_deck_it_cannot_read(deck, message):
+    with pytest.raises(StimulusError, match=message):
+        source_times(deck)

@@ -25,9 +25,10 @@ bench and our slave bench (`pamet tau-bench`, `pamet tau-bench --slave`) on sign
 
 Flow runs outside CI: `make loops` (both loops at all 22 corners), `make anchors` (the reference at the six anchor
 corners), then `pamet surrogate` and `pamet validate` (the surrogate and its held-out check),
-`make bench-surrogate` (the reference at every corner, for the cost ratio) and `make low-supply` (the reference with
+`make bench-surrogate` (the reference at every corner, for the cost ratio), `make low-supply` (the reference with
 its step and tolerance proofs at the nine corners where the default solver tolerances could not measure it, and at
-the sample's corner). Each loop's solver tolerance is settled on a ladder and proven at the next rung; the rung each
+the sample's corner) and `make grid` (the reference on the time base at tt_025C_1v10, tt_025C_1v20 and the sample's
+corner, against the sample of commit 876b499). Each loop's solver tolerance is settled on a ladder and proven at the next rung; the rung each
 corner settled on is kept in `pamet/settings.toml`, which `make low-supply` writes.
 
 ## Tools
@@ -45,32 +46,32 @@ corner settled on is kept in `pamet/settings.toml`, which `make low-supply` writ
 
 ## Results
 
-From `make characterise` at tt_025C_1v80 (commit b39bd1e), as written in
-`reports/metastability-dfxtp_1-tt_025C_1v80.md`. τ is fitted on the master loop's resolution time from where its
-slope has settled, and Tw is referenced to t_nom, tied where clock-to-Q crosses t_nom + 5τ. The slave's τ is fitted
-on the slave loop's resolution time after it is let go from an imbalance about its trip point with CLK low, and D
-held at the new value (high for rising data). Both loops run at ngspice's default tolerances, proven against the
-next rung of the ladder: τ moved at most 0.065% (the slave, falling data) and Tw at most 0.093%.
+From `make characterise` at tt_025C_1v80, as written in `reports/metastability-dfxtp_1-tt_025C_1v80.md`. τ is fitted
+on the master loop's resolution time from where its slope has settled, and Tw is referenced to t_nom, tied where
+clock-to-Q crosses t_nom + 5τ. The slave's τ is fitted on the slave loop's resolution time after it is let go from
+an imbalance about its trip point with CLK low, and D held at the new value (high for rising data). Each balance
+search halves on plain inputs to a 1 ps bracket and then samples CLK and D on one time base, 160 points an edge,
+so that only the data's levels change between runs. Both loops run at ngspice's default tolerances and τ_loop/40,
+each proven against half the step, half the spacing and the next rung of the ladder.
 
 | data edge | s0 (ps) | t_nom (ps) | τ (ps) | Tw (ps) | τ against τ_loop (71.38 ps) | slave τ (ps) | against the slave's τ_loop (69.68 ps) |
 |---|---|---|---|---|---|---|---|
-| rise | 76.06 | 399.71 | 72.47 | 19.23 | +1.5% | 70.43 | +1.1% |
-| fall | 211.50 | 411.23 | 70.85 | 9.89 | −0.7% | 70.43 | +1.1% |
+| rise | 76.065 | 399.70 | 72.47 | 19.23 | +1.5% | 70.43 | +1.1% |
+| fall | 211.504 | 411.22 | 70.84 | 9.91 | −0.8% | 70.43 | +1.1% |
 
-Tw was 25.43 and 14.26 ps before the fit's start and tie changed; `reports/low-supply-dfxtp_1.md` compares the two
-rules.
+On the time base τ moved by at most 0.02% and Tw by at most 0.23% against the sample of commit 876b499, whose
+inputs kept their own points; `reports/grid-dfxtp_1.md` sets the two side by side.
 
 The loop features of both loops at all 22 corners are in `reports/loops-dfxtp_1.md`, and the reference runs at
-the anchor corners in `reports/anchors-dfxtp_1.md`. Both are flow runs, not part of CI. Over six anchors, τ of both
-loops and both data edges holds 5% when each anchor is left out in turn (worst 3.7%), and Tw does not (106%
-with rising data), so the surrogate writes τ at every corner and leaves Tw out; `reports/validate-dfxtp_1-holdout.md`
-gives the held-out check.
+the anchor corners in `reports/anchors-dfxtp_1.md`. Both are flow runs, not part of CI, and the anchors were
+measured on plain inputs before the time base. Over six anchors, τ of both loops and both data edges holds 5% when
+each anchor is left out in turn (worst 3.7%), and Tw does not (106% with rising data), so the surrogate writes τ at
+every corner and leaves Tw out; `reports/validate-dfxtp_1-holdout.md` gives the held-out check.
 
-`make low-supply` ran the reference with its step and tolerance proofs at the nine corners where the default
-tolerances had failed (commit 3678c5f, `reports/low-supply-dfxtp_1.md`). It measured ss_n40C_1v60 and
-ss_n40C_1v76, both at the default tolerances with a step of τ_loop/80. At ss_n40C_1v10, ss_n40C_1v20, ss_n40C_1v28,
-ss_n40C_1v35, ss_n40C_1v40, tt_025C_1v10 and tt_025C_1v20 no rung of the ladder could be proven, and
-`signoff/pending` names each with its cause and floors.
+`make grid` runs the reference on the time base at tt_025C_1v10 and tt_025C_1v20, where the plain inputs had
+failed, and at the sample's corner (`reports/grid-dfxtp_1.md`). `make low-supply` ran the reference on plain inputs
+with its step and tolerance proofs at nine corners (commit 3678c5f, `reports/low-supply-dfxtp_1.md`).
+`signoff/pending` names every corner still unmeasured with its cause and floors.
 
 In the CI run recorded in `reports/ci-budget.md`, signoff's `reference` check put our clock-to-Q delays and slews
 5.57% from the kit's tables at the median (bound 10%). Our τ and Tw bench on signoff's own netlist found τ within
