@@ -640,6 +640,54 @@ are answered here; X9 and X10 come with the cold ss corners, and each row that w
      - Not built here. chgtol on each rung comes with the cold corners.
      - ``review:X8`` in ``signoff/pending``.
 
+Ninth review
+------------
+
+One reviewer who had not written the time base worked it through concrete cases: the point counts at every
+template slew of ss_100C_1v40 and ss_n40C_1v28, the first stage and the t_nom runs at ss_n40C_1v10, the hold
+search's mapping of skews, the proofs' time bases and the sidecar's round trip, with a few probe runs at
+tt_025C_1v80. Its four findings follow. It also found the hold mapping, the coverage of the sweep and of a 17 ps
+fault, the point arithmetic at ss_n40C_1v10 (under 2^53 units up to the last t_nom run) and the order of the proofs
+sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+   * - Y1
+     - The constraint jobs gained the points an edge in their key, but the Liberty writer still looked them up
+       without it, so every run with tables stopped with a KeyError after all its runs.
+     - high
+     - Fixed. The writer takes the searches made on the settled spacing.
+     - ``tests/test_characterise.py::test_the_liberty_tables_take_the_constraints_searched_on_the_settled_spacing``
+       (160 and 320 points, with a decoy on another spacing) and ``make characterise`` in CI.
+   * - Y2
+     - After two halvings of the spacing (640 points an edge) the D input of a 10 ps edge needs 4147 points, past the
+       limit of 4000 then in code, so such a corner could never be written; and a halved time base was never held
+       to the limit at all (its proof took 5444 points).
+     - medium
+     - Fixed. The limit is 10000 points and is checked on every time base, a halved one too, at the most points
+       the window can take wherever the closing edge lies.
+     - ``tests/test_stimulus.py`` (the limit at its last point and one past, for a laid and a halved time base).
+   * - Y3
+     - ``pamet validate`` took the step as the sidecar's six-digit step over its six-digit τ_loop, 0.025000035 at
+       tt_025C_1v80, so every deck missed the run cache and it measured a step slightly off the written one.
+     - medium
+     - Fixed. A written step reads back as τ_loop/40 halved a whole number of times, or is refused; the bench
+       reads it the same way.
+     - ``tests/test_characterise.py`` (τ_loop/40, /80 and /160 read back exactly; steps off the ladder refused).
+   * - Y4
+     - A hold search's time base recorded no lead, while every hold run used the longer lead of its clean capture,
+       3.09 ns more at tt_025C_1v80.
+     - low
+     - Fixed. The hold search's time base keeps the lead its runs use.
+     - ``tests/test_characterise.py::test_a_constraint_closes_on_its_time_base_with_the_lead_its_runs_use``.
+
 Found while building
 --------------------
 
@@ -793,6 +841,17 @@ Found while building
      - Not fixed; the cause of the ceiling is not found. It does not move with the solver tolerance, so it is not
        the solver's floor.
      - ``plan:anchor:tt_025C_1v10`` in ``signoff/pending``; ``reports/low-supply-dfxtp_1.md``.
+
+   * - B17
+     - The sidecar wrote τ_loop to six digits, so a deck rebuilt from it put the closing edge 354 time units (0.3 fs)
+       from characterisation's. On a fixed time base that moves the clock's
+       ramp against its samples, and the deepest old run with falling data (3.2e-19 s from s0) showed a larger Q
+       excursion than the sweep's own run.
+     - medium
+     - Fixed. τ_loop keeps every digit in the sidecar, each time base records its closing edge, and the bench
+       refuses a timeline that does not land on it.
+     - ``tests/test_characterise.py`` (a closing edge one unit and 354 units off is refused) and
+       ``tests/test_dfxtp_metastability.py::test_kept_output_excursion_against_crossings_of_a_second_run``.
 
 Planted faults
 --------------
