@@ -74,17 +74,18 @@ grid: netlists
 	    $(PY) -m pamet.cli characterise --sidecar-only --out build/grid --corner $$corner $(SAMPLE_CELLS) || true; \
 	    done=$$((done + 1)); echo "grid: $$done of $$total corners done"; \
 	done
-	rm -rf build/grid/before && git worktree prune && git worktree add --detach build/grid/before $(GRID_BEFORE)
-	mkdir -p build/grid/before/build && ln -s $(CURDIR)/build/netlists $(CURDIR)/build/cache build/grid/before/build/
-	cd build/grid/before && PAMET_BUILD=build $(CURDIR)/$(PY) -m pamet.cli characterise --sidecar-only \
-	    --corner $(SAMPLE_CORNER) $(SAMPLE_CELLS)
+	rm -rf build/grid/before build/grid/earlier && git worktree prune
+	git worktree add --detach build/grid/before $(GRID_BEFORE)
+	mkdir -p build/grid/earlier && ln -s $(CURDIR)/build/netlists $(CURDIR)/build/cache build/grid/earlier/
+	cd build/grid/before && PAMET_BUILD=$(CURDIR)/build/grid/earlier $(CURDIR)/$(PY) -m pamet.cli characterise \
+	    --sidecar-only --corner $(SAMPLE_CORNER) $(SAMPLE_CELLS)
+	git worktree remove --force build/grid/before
 	$(PY) -m pamet.cli reference $(SAMPLE_CELLS) --corners $(GRID_CORNERS) $(SAMPLE_CORNER) --records build/grid/records \
 	    --name grid --title "The reference of sky130_fd_sc_hd__dfxtp_1 on one time base" \
-	    --compare build/grid/before/build/lib/$(SAMPLE_CORNER)/$(SAMPLE_CELLS).metastability.json \
-	    build/grid/before/build/records/$(SAMPLE_CORNER)/$(SAMPLE_CELLS).json \
+	    --compare build/grid/earlier/lib/$(SAMPLE_CORNER)/$(SAMPLE_CELLS).metastability.json \
+	    build/grid/earlier/records/$(SAMPLE_CORNER)/$(SAMPLE_CELLS).json \
 	    build/grid/lib/$(SAMPLE_CORNER)/$(SAMPLE_CELLS).metastability.json \
 	    build/grid/records/$(SAMPLE_CORNER)/$(SAMPLE_CELLS).json --before-name "commit $(GRID_BEFORE)"
-	git worktree remove --force build/grid/before
 
 # a benchmark, not a test: the reference at every corner against the loops and the anchors
 bench-surrogate: loops

@@ -64,7 +64,8 @@ def test_the_report_names_settings_proofs_floors_and_cost():
             "0.400% | 0.0060 | +1e-13 V |") in text
     assert "| tt_025C_1v10 | rise | voltage | 160 | 5.208 | 643 | 5.208 | 680 | 12 | 21 |" in text
     assert "| tt_025C_1v10 | master | rise | 3.2e-13 to 1e-15 s | 3.2e-16 s | 1e-13 to 1e-16 s | below the sweep |" in text
-    assert "| tt_025C_1v10 | master | default | τ_loop/40 | data fall: FitError |" in text
+    assert "| tt_025C_1v10 | master | default | τ_loop/40 | no time base | data fall: FitError |" in text
+    assert "| tt_025C_1v10 | slave | default | τ_loop/40 | no input edge | proven |" in text
     assert "| tt_025C_1v10 | 90 | 140 | 1.56 | 60 | 40 | 150 | 180 |" in text
     assert "### ss_n40C_1v10\n\n- CharacteriseError: no setting serves" in text
     assert "1 of 2 corners were measured" in text
@@ -120,3 +121,11 @@ def test_a_failed_corner_is_listed_setting_by_setting_with_plain_numbers():
 
 def test_a_reason_from_elsewhere_is_kept_whole():
     assert reference._settings_of("no record: the reference was not run\n") == ["no record: the reference was not run"]
+
+
+def test_a_setting_that_took_a_proofs_runs_is_named_for_its_first_stage():
+    taken = record()
+    taken["runs"] = {edge: {"first_stage_runs": 0, "balance_runs": 13} for edge in ("rise", "fall")}
+    text = reference.table("nokit_cell", [taken, record("tt_025C_1v20")], {}, "pamet reference nokit_cell", "R")
+    assert "At tt_025C_1v10 the settled setting took a proof's runs as its own" in text
+    assert "tt_025C_1v20 the settled" not in text and ", tt_025C_1v20" not in text
