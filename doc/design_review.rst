@@ -775,7 +775,10 @@ Found while building
      - A loop whose step does not hold is now run at half the step, up to twice, which brought ff_125C_1v20 in.
        The others stand in ``signoff/pending`` by name, and no figure is filled in for them. The anchors are the
        six that could be measured; our 1.10 V and 1.20 V corners are each represented by ff_125C.
-     - ``reports/anchors-dfxtp_1.md`` (measured anchors and the reasons for the rest).
+     - ``reports/anchors-dfxtp_1.md`` (measured anchors and the reasons for the rest). On the time base (finding
+       X0) the slew pair CLK 1.5 ns, D 10 ps with falling data is clean to 3.2e-19 s with 14 points a side, and
+       ``make characterise`` measures it in CI with its spacing proof; tt_025C_1v10 and tt_025C_1v20 are measured
+       in ``reports/grid-dfxtp_1.md``.
 
    * - B9
      - A run that a signal stopped (exit status −15, from a flow run stopped part-way) was cached as a failed run,
@@ -830,17 +833,19 @@ Found while building
        rung's step did not hold either (τ 0.6% and 2.1%), and the halved runs at fine and finer stopped with
        "timestep too small" on the data source's branch.
      - high
-     - Not fixed: the corner stands on the list with this cause.
-     - ``miss:dfxtp_1:tt_025C_1v20:unmeasured`` in ``signoff/pending``; ``reports/low-supply-dfxtp_1.md``.
+     - Fixed by the time base (finding X0): the step held the first time, with τ within 0.005% and Tw within 0.23%
+       of half the step, and the corner proved at the default rung.
+     - ``reports/grid-dfxtp_1.md``; the plain inputs' runs in ``reports/low-supply-dfxtp_1.md``.
    * - B16
      - With falling data at tt_025C_1v10, t_res stops growing at about 7·τ_loop (80 ns) from about 1e-14 s down at
        every rung from reltol 1e-4 to 1e-6, while the slope is still settling down to 1e-13 s (0.87, 0.96 and 1.09
        times τ_loop per unit of ln(1/Δ) above it at the default rung), so no rung leaves four settled
        clean points. Rising data is clean to 3.2e-19 s at the same corner.
      - high
-     - Not fixed; the cause of the ceiling is not found. It does not move with the solver tolerance, so it is not
-       the solver's floor.
-     - ``plan:anchor:tt_025C_1v10`` in ``signoff/pending``; ``reports/low-supply-dfxtp_1.md``.
+     - Fixed. The cause was the data's PWL points moving with the skew (finding X0). On the time base both edges
+       are clean to 3.2e-19 s at the default rung, with τ of 1.024·τ_loop for falling data, proven at τ_loop/80
+       and 640 points an edge.
+     - ``reports/grid-dfxtp_1.md``; the plain inputs' runs in ``reports/low-supply-dfxtp_1.md``.
 
    * - B17
      - The sidecar wrote τ_loop to six digits, so a deck rebuilt from it put the closing edge 354 time units (0.3 fs)

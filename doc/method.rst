@@ -300,6 +300,14 @@ spacing than a 500 ps one, so the rule is proven again at the two slew pairs off
 template (CLK at its smallest slew with D at its largest, and the other way round), where each input has its
 smallest slew (finding X6). A corner whose spacing does not hold there is not written.
 
+With the time base the reference measures tt_025C_1v10 and tt_025C_1v20, where the plain inputs had failed
+(``make grid``, ``reports/grid-dfxtp_1.md``). Both corners prove at the default rung and are clean to 3.2e-19 s on
+both sides of both edges. tt_025C_1v20 holds at τ_loop/40 and 160 points an edge, and tt_025C_1v10 settled at
+τ_loop/80 and 640 points an edge, with τ of falling data at 1.024·τ_loop. On the way there one run of the falling
+edge (τ_loop/40, 640 points) lay 0.54% in τ from both its neighbours, the spacing's and the step's, and the
+ladder moved past it. At the sample's corner τ moved by at most 0.014% and Tw by at most 0.23% against the
+plain inputs of commit 876b499.
+
 Setup and hold
 --------------
 

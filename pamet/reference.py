@@ -209,6 +209,19 @@ def _time_base(records: list[dict]) -> list[str]:
     if notes:
         lines += ["", f"At {', '.join(notes)} the settled setting took a proof's runs as its own, so its first stage "
                   "is the one of the setting it was proven against, counted there."]
+    pairs = [(record["corner"], row) for record in records for row in record.get("pair_spacing", [])]
+    if pairs:
+        lines += ["", "The spacing proven again where each input has the template's smallest slew, at the settled "
+                  "step, rung and points an edge (τ within 0.15%, Tw within 1%):", "",
+                  "| corner | CLK slew (ps) | D slew (ps) | data edge | CLK, D spacing (ps) | τ change | Tw change | "
+                  "holds |", "|---|---|---|---|---|---|---|---|"]
+        for corner, row in pairs:
+            head = f"| {corner} | {row['clock_slew_ns'] * 1000:g} | {row['data_slew_ns'] * 1000:g} | {row['edge']} |"
+            if row.get("tau_change") is None:
+                lines.append(f"{head} {_plain(row['reason'])} | | | no |")
+                continue
+            lines.append(f"{head} {row['clock_spacing_ps']:.4g}, {row['data_spacing_ps']:.4g} | "
+                         f"{_pct(row['tau_change'])} | {_pct(row['tw_change'])} | {'yes' if row['holds'] else 'no'} |")
     return lines
 
 

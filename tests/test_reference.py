@@ -37,6 +37,10 @@ def record(corner="tt_025C_1v10", master="fine", slave="default", tie="t_nom + 5
         "time_base": {edge: {"edge_points": 160, "clock": {"spacing_ps": 5.208, "points": 643},
                              "data": {"spacing_ps": 5.208, "points": 680}} for edge in ("rise", "fall")},
         "runs": {edge: {"first_stage_runs": 12, "balance_runs": 21} for edge in ("rise", "fall")},
+        "pair_spacing": [{"edge": "fall", "clock_slew_ns": 1.5, "data_slew_ns": 0.01, "clock_spacing_ps": 15.62,
+                          "data_spacing_ps": 0.1041, "tau_change": 0.00017, "tw_change": 0.0006, "holds": True},
+                         {"edge": "rise", "clock_slew_ns": 0.01, "data_slew_ns": 1.5, "holds": False,
+                          "reason": "data rise at CLK 0.01 ns, D 1.5 ns: the run at the spacing failed: FitError"}],
         "slave_convergence": [dict(step(edge, 13030.0), max_step_ps=319.8, tw_change=None) for edge in ("rise", "fall")],
         "sides": {edge: {"t_nom_ps": 1719.0, "tau_loop_error": 0.0272, "new_tw_ps": 10.3, "old_tw_ps": 7.9, "tie": tie}
                   for edge in ("rise", "fall")},
@@ -63,6 +67,8 @@ def test_the_report_names_settings_proofs_floors_and_cost():
     assert ("| tt_025C_1v10 | slave | fall | 0.040% | not run | no input edge | no input edge | fine | 0.090% | "
             "0.400% | 0.0060 | +1e-13 V |") in text
     assert "| tt_025C_1v10 | rise | voltage | 160 | 5.208 | 643 | 5.208 | 680 | 12 | 21 |" in text
+    assert "| tt_025C_1v10 | 1500 | 10 | fall | 15.62, 0.1041 | 0.017% | 0.060% | yes |" in text
+    assert "| tt_025C_1v10 | 10 | 1500 | rise | data rise at CLK 0.01 ns, D 1.5 ns: the run at the spacing failed: " in text
     assert "| tt_025C_1v10 | master | rise | 3.2e-13 to 1e-15 s | 3.2e-16 s | 1e-13 to 1e-16 s | below the sweep |" in text
     assert "| tt_025C_1v10 | master | default | τ_loop/40 | no time base | data fall: FitError |" in text
     assert "| tt_025C_1v10 | slave | default | τ_loop/40 | no input edge | proven |" in text
