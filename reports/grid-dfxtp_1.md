@@ -127,9 +127,9 @@ The rule before started the fit at the first offset 2τ above t_nom whether or n
 
 | corner | command | commit |
 |---|---|---|
-| tt_025C_1v10 | `pamet characterise --sidecar-only --corner tt_025C_1v10 sky130_fd_sc_hd__dfxtp_1` | 901c8fe744c3-dirty |
-| tt_025C_1v20 | `pamet characterise --sidecar-only --corner tt_025C_1v20 sky130_fd_sc_hd__dfxtp_1` | 901c8fe744c3-dirty |
-| tt_025C_1v80 | `pamet characterise --sidecar-only --corner tt_025C_1v80 sky130_fd_sc_hd__dfxtp_1` | 901c8fe744c3-dirty |
+| tt_025C_1v10 | `pamet characterise --sidecar-only --corner tt_025C_1v10 sky130_fd_sc_hd__dfxtp_1` | 2ee18ade2628 |
+| tt_025C_1v20 | `pamet characterise --sidecar-only --corner tt_025C_1v20 sky130_fd_sc_hd__dfxtp_1` | 2ee18ade2628 |
+| tt_025C_1v80 | `pamet characterise --sidecar-only --corner tt_025C_1v80 sky130_fd_sc_hd__dfxtp_1` | 2ee18ade2628 |
 
 ## tt_025C_1v80 against commit 876b499
 
