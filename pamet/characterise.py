@@ -19,8 +19,8 @@ from pamet.measure import DECISION_FRACTION, LADDER, Bench, MeasureError, Timing
 from pamet.metastable import (PROOF_TAU, PROOF_TW, EdgeResult, Proof, SlaveResult, characterise_edge,
                               characterise_slave, edge_floors, prove_edge, prove_slave, slave_floors, spacing_proof,
                               step_proof)
-from pamet.stimulus import EDGE_POINTS, UNIT
 from pamet.ngspice import SimError
+from pamet.stimulus import EDGE_POINTS, UNIT
 from pamet.tables import Table
 
 STEP_FRACTION = 1 / 40

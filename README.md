@@ -75,7 +75,7 @@ with its step and tolerance proofs at nine corners (commit 3678c5f, `reports/low
 
 In the CI run recorded in `reports/ci-budget.md`, signoff's `reference` check put our clock-to-Q delays and slews
 5.57% from the kit's tables at the median (bound 10%). Our τ and Tw bench on signoff's own netlist found τ within
-0.05% and Tw within 0.68% of the sidecar (bound 5%).
+0.05% and Tw within 0.67% of the sidecar (bound 5%).
 
 ## Documents
 
