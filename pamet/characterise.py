@@ -107,6 +107,16 @@ def _job(item):
         raise CharacteriseError(f"{where}: {type(error).__name__}: {error}") from None
 
 
+def run_jobs(context: Context, work: list, payloads: dict, jobs: int | None, label: str, results: dict,
+             cost: list) -> None:
+    """The jobs not yet in results, run in the pool, with each one's runs and simulator seconds put into cost."""
+    fresh = [job for job in work if job not in results]
+    done = sim.pmap(_job, [(context, job, payloads.get(job)) for job in fresh], jobs, label)
+    results.update({job: value for job, (value, _, _) in zip(fresh, done)})
+    cost.extend({"job": describe(job), "runs": runs, "seconds": seconds}
+                for job, (_, runs, seconds) in zip(fresh, done))
+
+
 def _timing(base: Timing, fraction: float, rung: int, points: int | None = None) -> Timing:
     return Timing(base.tau_loop, base.clock_slew_ns, base.data_slew_ns, base.load_pf, fraction, LADDER[rung],
                   base.edge_points if points is None else points)
@@ -335,11 +345,10 @@ def settle(context: Context, proofs: bool, jobs: int | None, tables: list, progr
     first round.
 
     Each loop starts at its rung of starts, or at a Start's rung, step and spacing (the default where none is
-    given). A master round runs both data edges
-    at the setting, then on each edge's own time base at half the step and at half the spacing, and at a step and
-    spacing that hold, at the next tighter tolerance. The slave has no input edge, so its round runs both data edges
-    at the setting and at half its step, and then its tolerance proof. A setting whose runs or fits fail gives way to the next tighter tolerance,
-    from τ_loop/40 and the first spacing. A step that does not hold against half of it is halved, up to twice, and
+    given). A master round runs both data edges at the setting, then on each edge's own time base at half the step
+    and at half the spacing, and at a step and spacing that hold, at the next tighter tolerance. The slave has no
+    input edge, so its round runs both data edges at the setting and at half its step, and then its tolerance proof.
+    A setting whose runs or fits fail gives way to the next tighter tolerance, from τ_loop/40 and the first spacing. A step that does not hold against half of it is halved, up to twice, and
     then the tolerance climbs instead; a spacing that does not hold is halved the same way. A halved setting takes
     the proof's runs as its own, so it keeps its time base. At a step and spacing that hold, a tolerance proof that
     does not hold gives way to that tolerance at the same step and spacing, and one whose runs can't be made stops
@@ -355,11 +364,7 @@ def settle(context: Context, proofs: bool, jobs: int | None, tables: list, progr
     cost: list = []
 
     def run(work: list, payloads: dict, label: str) -> None:
-        fresh = [job for job in work if job not in results]
-        done = sim.pmap(_job, [(context, job, payloads.get(job)) for job in fresh], jobs, label)
-        results.update({job: value for job, (value, _, _) in zip(fresh, done)})
-        cost.extend({"job": describe(job), "runs": runs, "seconds": seconds}
-                    for job, (_, runs, seconds) in zip(fresh, done))
+        run_jobs(context, work, payloads, jobs, label, results, cost)
 
     def key(kind: str, edge: str, ladder: Ladder, fraction: float | None = None) -> tuple:
         job = (kind, edge, ladder.fraction if fraction is None else fraction, ladder.rung)
@@ -552,10 +557,7 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
     timing = _timing(timing, master_ladder.fraction, master_ladder.rung, points)
 
     def more(work: list, payloads: dict, label: str) -> None:
-        fresh = [job for job in work if job not in results]
-        done = sim.pmap(_job, [(context, job, payloads.get(job)) for job in fresh], jobs, f"{progress}, {label}")
-        results.update({job: value for job, (value, _, _) in zip(fresh, done)})
-        cost.extend({"job": describe(job), "runs": runs, "seconds": seconds} for job, (_, runs, seconds) in zip(fresh, done))
+        run_jobs(context, work, payloads, jobs, f"{progress}, {label}", results, cost)
 
     # The spacing rule is proven again where each input has the template's smallest slew, at both pairs off the
     # diagonal; the slew pairs of an anchor run beside them.
@@ -639,12 +641,11 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
 
 
 def time_base_row(base) -> dict:
-    """A search's time base as the record keeps it: each input's spacing, window and point count."""
-    row = {"edge_points": base.edge_points, "skews_ps": [skew / PS for skew in base.skews],
-           "lead_ps": None if base.lead is None else base.lead / PS}
+    """A search's time base as the record keeps it: the sidecar's fields, with the points an edge and each input's
+    point count."""
+    row = {"edge_points": base.edge_points, **_time_base_fields(base)}
     for name, window in (("clock", base.clock), ("data", base.data)):
-        row[name] = {"spacing_ps": window.seconds / PS, "start_ps": window.start * UNIT / PS, "end_ps": window.end * UNIT / PS,
-                     "points": len(window.indices(0))}
+        row[name]["points"] = len(window.indices(0))
     return row
 
 
@@ -871,15 +872,18 @@ def _proofs(step: dict | None, proof: Proof | None, unit: float, spacing: dict |
     return {"step": step_part, "spacing": spacing_part, "tolerance": tolerance_part}
 
 
-def sidecar_time_base(base, closing: float) -> dict:
-    """A time base as the sidecar keeps it: each input's spacing and window in ps from the closing edge, and the
-    closing edge itself, with every digit, so that a bench lays the very same points."""
-    row = {"skews_ps": [float(skew) / PS for skew in base.skews], "lead_ps": None if base.lead is None else base.lead / PS,
-           "closing_ps": closing / PS}
+def _time_base_fields(base) -> dict:
+    row = {"skews_ps": [float(skew) / PS for skew in base.skews], "lead_ps": None if base.lead is None else base.lead / PS}
     for name, window in (("clock", base.clock), ("data", base.data)):
         row[name] = {"spacing_ps": window.spacing * UNIT / PS, "start_ps": window.start * UNIT / PS,
                      "end_ps": window.end * UNIT / PS}
     return row
+
+
+def sidecar_time_base(base, closing: float) -> dict:
+    """A time base as the sidecar keeps it: each input's spacing and window in ps from the closing edge, and the
+    closing edge itself, with every digit, so that a bench lays the very same points."""
+    return {**_time_base_fields(base), "closing_ps": closing / PS}
 
 
 def closing_edge(bench: Bench, timing: Timing, lead: float | None) -> float:

@@ -6,8 +6,8 @@ from dataclasses import dataclass, replace
 
 from pamet.bisect import Unresolved, root_bracket
 from pamet.measure import Bench, MeasureError, SkewRun, Timing, hold_run, skew_run
-from pamet.metastable import GRID_BRACKET, GRID_MARGIN, bracket, lead_for, settled_delay
-from pamet.stimulus import StimulusError, TimeBase, edge_length, same_time_base, time_base
+from pamet.metastable import GRID_BRACKET, GRID_MARGIN, DeckCheck, bracket, lead_for, settled_delay
+from pamet.stimulus import StimulusError, TimeBase, edge_length, time_base
 
 RESOLUTION = 0.05e-12
 STEP_FRACTION = 0.1
@@ -95,18 +95,7 @@ def search(bench: Bench, timing: Timing, kind: str, edge: str, clock_slew_ns: fl
     # the clean capture again with the clock on the time base, then the bracket's ends on it
     t_nom, passing, clean_runs = settled_delay(lambda offset: run(offset, None, base), s_new, what)
     runs[0] += len(clean_runs)
-    first: list[str] = []
-
-    def check(deck: str) -> None:
-        if not first:
-            first.append(deck)
-            return
-        try:
-            same_time_base(first[0], deck)
-        except StimulusError as error:
-            raise MeasureError(f"{what}: {error}") from None
-
-    evaluate = judge(base, None, t_nom * (1 + degrade_pct / 100), check)
+    evaluate = judge(base, None, t_nom * (1 + degrade_pct / 100), DeckCheck(what))
     start_pass, start_fail = _onto(evaluate, *ends, what)
     value = root_bracket(evaluate, start_pass, start_fail, RESOLUTION)[0]
     return Constraint(kind, edge, clock_slew_ns, data_slew_ns, value, t_nom, runs[0], timing.max_step, base,

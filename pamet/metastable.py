@@ -68,23 +68,31 @@ def grid_for(bench: Bench, timing: Timing, low: float, high: float) -> TimeBase:
         raise MeasureError(f"{bench.cell} at {bench.corner.name}: {error}") from None
 
 
-class GridRuns:
-    """The runs of one search on its time base: each skew run once, each inside the skews the base covers, and each
-    deck with its input points at the times of the first."""
+class DeckCheck:
+    """Every deck of one search must put its input points at the times of the first one."""
 
-    def __init__(self, bench: Bench, timing: Timing, edge: str, base: TimeBase):
-        self.bench, self.timing, self.edge, self.base = bench, timing, edge, base
+    def __init__(self, where: str):
+        self.where = where
         self.first: str | None = None
-        self.made: dict[float, SkewRun] = {}
 
-    def _check(self, deck: str) -> None:
+    def __call__(self, deck: str) -> None:
         if self.first is None:
             self.first = deck
             return
         try:
             same_time_base(self.first, deck)
         except StimulusError as error:
-            raise MeasureError(f"{self.bench.cell} {self.edge}: {error}") from None
+            raise MeasureError(f"{self.where}: {error}") from None
+
+
+class GridRuns:
+    """The runs of one search on its time base: each skew run once, each inside the skews the base covers, and each
+    deck with its input points at the times of the first."""
+
+    def __init__(self, bench: Bench, timing: Timing, edge: str, base: TimeBase):
+        self.bench, self.timing, self.edge, self.base = bench, timing, edge, base
+        self.check = DeckCheck(f"{bench.cell} {edge}")
+        self.made: dict[float, SkewRun] = {}
 
     def __call__(self, skew: float) -> SkewRun:
         if skew not in self.made:
@@ -92,7 +100,7 @@ class GridRuns:
                 raise MeasureError(f"{self.bench.cell} {self.edge}: skew {skew!r} s lies outside the time base's "
                                    f"{self.base.skews[0]!r} to {self.base.skews[1]!r} s")
             self.made[skew] = skew_run(self.bench, self.timing, self.edge, skew, lead=self.base.lead, base=self.base,
-                                       check_deck=self._check)
+                                       check_deck=self.check)
         return self.made[skew]
 
     def reach(self, centre: float) -> float:

@@ -8,6 +8,7 @@ import re
 from pathlib import Path
 
 from pamet.files import write_atomic
+from pamet.stimulus import UNIT, StimulusError, TimeBase, Window
 
 SCHEMA = "pamet-metastability"
 VERSION = 5
@@ -342,8 +343,6 @@ def _ladder(section: dict, where: str) -> None:
 
 def time_units(value_ps: float, where: str) -> int:
     """A time of a time base in whole time units (2^-60 s), as the writer put it with every digit."""
-    from pamet.stimulus import UNIT
-
     exact = value_ps * 1e-12 / UNIT
     whole = round(exact)
     if abs(exact - whole) > 1e-3:
@@ -351,21 +350,15 @@ def time_units(value_ps: float, where: str) -> int:
     return whole
 
 
-def _time_base(section: dict, where: str) -> None:
-    """Each input's window runs forwards, and the coarser spacing is a whole multiple of the finer."""
-    spacings = []
-    for name in ("clock", "data"):
-        window = section[name]
-        spacing = time_units(window["spacing_ps"], f"{where}.{name}.spacing_ps")
-        start = time_units(window["start_ps"], f"{where}.{name}.start_ps")
-        end = time_units(window["end_ps"], f"{where}.{name}.end_ps")
-        if spacing < 1 or start >= end:
-            raise SidecarError(f"{where}.{name}: a window from {window['start_ps']!r} to {window['end_ps']!r} ps at "
-                               f"{window['spacing_ps']!r} ps is empty")
-        spacings.append(spacing)
-    fine, coarse = sorted(spacings)
-    if coarse % fine:
-        raise SidecarError(f"{where}: the spacings of CLK and D are not whole multiples of one another")
+def time_base(section: dict, edge_points: int, where: str) -> TimeBase:
+    """A data edge's time base as the sidecar writes it, held to every rule a time base is laid by."""
+    try:
+        windows = [Window(*(time_units(section[name][key], f"{where}.{name}.{key}")
+                            for key in ("spacing_ps", "start_ps", "end_ps"))) for name in ("clock", "data")]
+        return TimeBase(edge_points, *windows, tuple(skew * 1e-12 for skew in section["skews_ps"]),
+                        None if section["lead_ps"] is None else section["lead_ps"] * 1e-12)
+    except StimulusError as error:
+        raise SidecarError(f"{where}: {error}") from None
 
 
 def check(data) -> None:
@@ -383,7 +376,7 @@ def check(data) -> None:
     _loop_edges(data["slave"], "sidecar.slave", ("new", "old"), "v", with_window=False)
     _ladder({**data["settings"], "edges": data["edges"]}, "sidecar.settings")
     for edge, record in data["edges"].items():
-        _time_base(record["time_base"], f"sidecar.edges.{edge}.time_base")
+        time_base(record["time_base"], data["settings"]["edge_points"], f"sidecar.edges.{edge}.time_base")
     settings = data["settings"]
     if settings["drive"] == "voltage" and settings["drive_resistance_ohm"] != 0:
         raise SidecarError(f"sidecar.settings: an ideal voltage drive has no resistance, found "

@@ -170,8 +170,8 @@ class TimeBase:
     def __post_init__(self):
         fine, coarse = sorted((self.clock.spacing, self.data.spacing))
         if coarse % fine:
-            raise StimulusError(f"spacings of {self.clock.spacing} and {self.data.spacing} time units are not "
-                                "multiples of one another")
+            raise StimulusError(f"the spacings of CLK and D, {self.clock.spacing} and {self.data.spacing} time units, "
+                                "are not whole multiples of one another")
         if not self.skews[0] < self.skews[1]:
             raise StimulusError(f"the skew range {self.skews!r} is empty")
         for name, window in (("CLK", self.clock), ("D", self.data)):

@@ -9,11 +9,11 @@ from pathlib import Path
 
 from pamet import fit, sidecar, sim
 from pamet.bisect import MIN_BRACKET, Balance, Unresolved, balance, widen
-from pamet.characterise import CharacteriseError, written_step
+from pamet.characterise import DRIVE, closing_edge, written_step
 from pamet.corners import corner as corner_named
-from pamet.measure import LADDER, Bench, SkewRun, Timing, Tolerance, release_run, timeline
+from pamet.measure import LADDER, Bench, SkewRun, Timing, Tolerance, release_run
 from pamet.metastable import SLAVE_BRACKET, SLAVE_EXPONENTS, SWEEP_EXPONENTS, GridRuns, nominal
-from pamet.stimulus import StimulusError, TimeBase, Window, units
+from pamet.stimulus import TimeBase, units
 
 PS = 1e-12
 DECISION_OFFSET = 0.5e-12
@@ -62,7 +62,7 @@ def timing_of(data: dict, step_fraction: float | None = None) -> Timing:
     settings = data["settings"]
     if step_fraction is None:
         step_fraction = written_step(settings["max_step_ps"], settings["tau_loop_ps"])
-    if settings["drive"] != "voltage":
+    if settings["drive"] != DRIVE:
         raise BenchError(f"the sidecar names a {settings['drive']!r} drive, which the bench does not build")
     timing = Timing(settings["tau_loop_ps"] * PS, settings["clock_slew_ps"] / 1000, settings["data_slew_ps"] / 1000,
                     settings["load_ff"] / 1000, step_fraction, tolerance_of(settings), settings["edge_points"])
@@ -76,16 +76,12 @@ def base_of(data: dict, edge: str, bench: Bench | None = None) -> TimeBase:
     timeline that the sidecar's settings give must put the closing edge on the written one's time unit."""
     written = data["edges"][edge]["time_base"]
     where = f"the sidecar's {edge} time base"
-    windows = {name: Window(*(sidecar.time_units(written[name][key], f"{where}.{name}.{key}")
-                              for key in ("spacing_ps", "start_ps", "end_ps"))) for name in ("clock", "data")}
     try:
-        base = TimeBase(data["settings"]["edge_points"], windows["clock"], windows["data"],
-                        tuple(skew * PS for skew in written["skews_ps"]),
-                        None if written["lead_ps"] is None else written["lead_ps"] * PS)
-    except StimulusError as error:
-        raise BenchError(f"{where}: {error}") from None
+        base = sidecar.time_base(written, data["settings"]["edge_points"], where)
+    except sidecar.SidecarError as error:
+        raise BenchError(str(error)) from None
     if bench is not None:
-        closing = timeline(bench, timing_of(data), base.lead)[2]
+        closing = closing_edge(bench, timing_of(data), base.lead)
         if units(closing) != units(written["closing_ps"] * PS):
             raise BenchError(f"{where}: the settings put the closing edge at {closing / PS!r} ps, not at the written "
                              f"{written['closing_ps']!r} ps")

@@ -316,6 +316,7 @@ def test_the_liberty_tables_take_the_constraints_searched_on_the_settled_spacing
 
 
 @pytest.mark.parametrize("max_step,tau_loop,fraction", [(1.78458, 71.3832, 1 / 40), (0.892289, 71.3832, 1 / 80),
+                                                        (1.78458 * 1.00009, 71.3832, 1 / 40),
                                                         (71.3832 / 160, 71.3832, 1 / 160)])
 def test_a_written_step_reads_back_as_the_very_step_it_was(max_step, tau_loop, fraction):
     assert characterise.written_step(max_step, tau_loop) == fraction

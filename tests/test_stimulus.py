@@ -177,7 +177,7 @@ def test_an_odd_spacing_is_not_halved():
 
 @pytest.mark.parametrize("clock, data", [(3, 2), (4, 6)])
 def test_spacings_that_are_not_multiples_of_one_another_are_refused(clock, data):
-    with pytest.raises(StimulusError, match="not multiples"):
+    with pytest.raises(StimulusError, match="not whole multiples of one another"):
         TimeBase(160, Window(clock, -40, 400), Window(data, -80, 800), (-1e-11, 1e-11))
 
 
@@ -326,3 +326,27 @@ def test_no_two_input_points_lie_closer_than_the_finer_spacing(stub_bench, clock
 def test_source_times_refuses_a_deck_it_cannot_read(deck, message):
     with pytest.raises(StimulusError, match=message):
         source_times(deck)
+
+
+def test_a_search_refuses_a_deck_whose_points_moved_and_names_itself(stub_bench):
+    base = metastable.grid_for(stub_bench, TIMING, -60e-12, -59e-12)
+    check = metastable.DeckCheck("nokit_cell rise")
+    first, second = (skew_deck(stub_bench, TIMING, base, skew) for skew in (-60e-12, -20e-12))
+    check(first)
+    check(second)
+    time = stimulus.source_times(first)["Vclock"][-1]
+    with pytest.raises(metastable.MeasureError, match="nokit_cell rise: source Vclock"):
+        check(first.replace(f" {time} ", f" {float(time) + 1e-18!r} ", 1))
+
+
+@pytest.mark.parametrize("inside", [True, False])
+def test_a_search_runs_no_skew_past_its_time_base(monkeypatch, stub_bench, inside):
+    base = metastable.grid_for(stub_bench, TIMING, -60e-12, -59e-12)
+    monkeypatch.setattr(metastable, "skew_run", lambda *args, **kwargs: "ran")
+    runs = metastable.GridRuns(stub_bench, TIMING, "rise", base)
+    edge = base.skews[1]
+    if inside:
+        assert runs(edge) == "ran" and runs.reach(-59.5e-12) == pytest.approx(edge + 59.5e-12)
+    else:
+        with pytest.raises(metastable.MeasureError, match="outside the time base"):
+            runs(edge + 1e-21)
