@@ -15,7 +15,7 @@ GRID_CORNERS := tt_025C_1v10 tt_025C_1v20
 # the last commit whose searches kept the inputs' own points, for the sample's before-and-after
 GRID_BEFORE := 876b499
 
-.PHONY: venv netlists characterise sidecar anchors loops low-supply grid bench-surrogate validate-ci test check report
+.PHONY: venv netlists characterise sidecar anchors loops low-supply grid drive bench-surrogate validate-ci test check report
 
 venv: $(VENV)/installed
 
@@ -51,13 +51,14 @@ anchors: netlists
 loops: netlists
 	$(PY) -m pamet.cli loops $(SAMPLE_CELLS) --all
 
-# Flow run, not CI: the reference with its step and tolerance proofs at the corners where the default tolerances
-# could not measure it, and at the sample's corner beside them. A corner that fails leaves its reason in
-# build/low-supply/records and the rest go on. The settled rungs go into pamet/settings.toml.
+# Flow run, not CI: the reference with its step, spacing and tolerance proofs at the low-supply corners and at the
+# sample's corner beside them, with setup and hold at the grid centre on each corner's settled setting. A corner
+# that fails leaves its reason in build/low-supply/records and the rest go on. The settled settings go into
+# pamet/settings.toml.
 low-supply: netlists
 	total=$(words $(LOW_SUPPLY_CORNERS) $(SAMPLE_CORNER)); done=0; \
 	for corner in $(LOW_SUPPLY_CORNERS) $(SAMPLE_CORNER); do \
-	    $(PY) -m pamet.cli characterise --sidecar-only --out build/low-supply --corner $$corner \
+	    $(PY) -m pamet.cli characterise --sidecar-only --centre-constraints --out build/low-supply --corner $$corner \
 	        $(SAMPLE_CELLS) || true; \
 	    done=$$((done + 1)); echo "low-supply: $$done of $$total corners done"; \
 	done
@@ -65,6 +66,10 @@ low-supply: netlists
 	    --records build/low-supply/records \
 	    --name low-supply --title "The reference of sky130_fd_sc_hd__dfxtp_1 at the low-supply corners" \
 	    --settings pamet/settings.toml
+
+# Flow run, not CI: the Norton drive proven against voltage sources at the sample's corner.
+drive: netlists
+	$(PY) -m pamet.cli drive-proof $(SAMPLE_CELLS) --corner $(SAMPLE_CORNER)
 
 # Flow run, not CI: the reference on the time base at the two typical low-supply corners and at the sample's, and
 # the sample's sidecar-only run at GRID_BEFORE in a worktree of that commit, which shares the run cache.

@@ -549,8 +549,7 @@ Eighth review
 
 The plan's fifth review worked the time base of the inputs against the requirements, after runs in copies of the
 project at 876b499 had traced the low-supply floor to input points that move with the skew. Its rows X0 to X8
-are answered here; X9 and X10 come with the cold ss corners, and each row that waits for that part stands in
-``signoff/pending``.
+are answered here, and X3, X5, X8, X9 and X10 in the tenth review, which came with the cold ss corners.
 
 .. list-table::
    :header-rows: 1
@@ -590,13 +589,13 @@ are answered here; X9 and X10 come with the cold ss corners, and each row that w
        the data's times are a subset of the clock's or the other way round. Points outside the windows are moved to
        multiples of the finer spacing.
      - ``tests/test_stimulus.py`` (the smallest gap of a rendered deck at equal slews and at both off-diagonal
-       pairs). The runs at ss_n40C_1v10 and ss_n40C_1v20 come with the cold corners (``review:X3``).
+       pairs). The runs at ss_n40C_1v10 and ss_n40C_1v20 are in ``reports/low-supply-dfxtp_1.md``.
    * - X3
      - At the cold ss corners the default rung's balance points lay 20 to 80 ps from the finer rung's; some corners
        were clean only from the fine or the finer rung with a Norton drive.
      - high
-     - Not built here. The ladder with the Norton drive and chgtol comes with the cold corners on the time base.
-     - ``review:X3`` in ``signoff/pending``.
+     - Built with the cold corners; see the tenth review.
+     - The tenth review.
    * - X4
      - A grid over the whole balance bracket (±20 µs at ss_n40C_1v10) is millions of points a run.
      - high
@@ -609,11 +608,10 @@ are answered here; X9 and X10 come with the cold ss corners, and each row that w
      - Setup and hold searches stayed on the delay runs' settings, so at the cold ss corners they would inherit
        s0's 20 to 80 ps error.
      - high
-     - In part. Setup and hold searches run in the same two stages, on a time base of their own, and the half-step
-       proof at the grid centre keeps it. They still run at the default rung with their own step of τ_loop/10; the
-       corner's proven rung and drive come with the cold corners.
-     - ``tests/test_dfxtp_constraints.py`` (the table value pushes clock-to-Q out by 10%) and ``review:X5`` in
-       ``signoff/pending``.
+     - Setup and hold searches run in the same two stages, on a time base of their own, and the half-step proof at
+       the grid centre keeps it. The corner's proven rung and drive came with the cold corners; see the tenth
+       review.
+     - ``tests/test_dfxtp_constraints.py`` (the table value pushes clock-to-Q out by 10%) and the tenth review.
    * - X6
      - One spacing per corner can't serve a 10 ps edge; 5.2 ps gives a 10 ps ramp two or three samples.
      - high
@@ -637,8 +635,8 @@ are answered here; X9 and X10 come with the cold ss corners, and each row that w
      - chgtol was kept at its default on every rung, but a 3 fF node holds less than 1e-14 C at every supply, so
        chgtol sets the step's error bound at every corner.
      - low
-     - Not built here. chgtol on each rung comes with the cold corners.
-     - ``review:X8`` in ``signoff/pending``.
+     - Measured with the cold corners; see the tenth review.
+     - The tenth review.
 
 Ninth review
 ------------
@@ -857,6 +855,155 @@ Found while building
        refuses a timeline that does not land on it.
      - ``tests/test_characterise.py`` (a closing edge one unit and 354 units off is refused) and
        ``tests/test_dfxtp_metastability.py::test_kept_output_excursion_against_crossings_of_a_second_run``.
+
+Tenth review
+------------
+
+The cold ss corners on the time base answer the rows X3, X5, X8, X9 and X10 of the eighth review. One reviewer who
+had not written the change then worked it through concrete cases: the worst corner (ss_n40C_1v10 at τ_loop/80 on
+the Norton drive), the sample at tt_025C_1v80, the agreement cut against proofs whose balance differs from the
+setting's, the tie of a cut fit, the order of the ladder's actions over two edges, and setup and hold at
+ss_n40C_1v10 and ss_n40C_1v28, with probe runs on one core in a build folder and run cache of its own, and the
+first two flow runs of ``make low-supply``'s corners. Its findings are Z1 to Z11. It also found the drive's round
+trip through the sidecar, the bench and ``pamet validate``, the Norton deck's current direction, the deck check on
+Norton decks, the drive proof's figures, the sample's proofs, the settings table's checks and the hump case
+sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+   * - X3
+     - At the cold ss corners the default rung's balance points lay 20 to 80 ps from the finer rung's; some corners
+       were clean only from the fine or the finer rung with a Norton drive.
+     - high
+     - Built. A loop on voltage sources moves to a Norton drive (a PWL current source across 10 Ω on CLK and D) at
+       the same rung, step and spacing wherever it would give way for its tolerance, and keeps it for every run
+       and proof from there. On voltage sources the finer rung at ss_n40C_1v28 stopped growing t_res at 1e-14 s
+       where on the Norton drive it was clean to 3.2e-19 s. The drive is proven once against voltage sources at
+       tt_025C_1v80 (τ 0.0073%, Tw 0.081%, t_nom 0.0075% at most).
+     - ``tests/test_ladder.py`` (a failed run or proof on voltage sources goes to Norton at the same setting, on
+       Norton it climbs, the slave never goes), ``tests/test_stimulus.py`` (the Norton deck), ``make drive``
+       (``reports/drive-dfxtp_1.md``) and ``make low-supply`` (``reports/low-supply-dfxtp_1.md``).
+   * - X5
+     - Setup and hold searches stayed on the delay runs' settings, so at the cold ss corners they would inherit
+       s0's 20 to 80 ps error.
+     - high
+     - Built. The searches run on the master's settled rung, points an edge and drive. At the grid centre they are
+       proven against half the step (0.2 ps) and, where the rung is above the default, against the next rung
+       (0.5 ps); a sidecar-only flow run with ``--centre-constraints`` records both.
+     - ``tests/test_ladder.py`` (0.5 ps plus and less a little, both orders), ``tests/test_characterise.py`` (the
+       tables take the searches on the settled spacing, rung and drive) and the centre table of
+       ``reports/low-supply-dfxtp_1.md``.
+   * - X8
+     - chgtol was kept at its default on every rung, but a 3 fF node holds less than 1e-14 C at every supply.
+     - low
+     - Measured. chgtol is a member of every rung and of the sidecar. Lowered alone at one rung it moved τ by at
+       most 0.026% and Tw by 0.16% at tt_025C_1v80; lowered on the fine and finer rungs it made the fine rung miss
+       its proof at tt_025C_1v80 (Tw 1.07% and 1.28%) where the default held. Every rung keeps 1e-14 C.
+     - The chgtol table of ``doc/method.rst`` and the ladder table of ``reports/low-supply-dfxtp_1.md``.
+   * - X9
+     - Falling-data runs from 3.2e-17 s down scattered by 1 to 100 steps between step settings inside the 20%
+       slope cut and moved Tw by 2% to 4%.
+     - high
+     - Built. The three proofs of a round run side by side, and each side's fit ends at the deepest offset down
+       to which every proof's t_res agree with the setting's within 0.03·τ, taken against their difference at the
+       side's first three offsets. The setting and its proofs are then fitted again over the same offsets.
+     - ``tests/test_ladder.py`` (a deep point 0.0301·τ off leaves the fit, 0.0299·τ stays; a proof with no run
+       there ends the side; a uniform shift keeps every point) and the fit-end table of
+       ``reports/low-supply-dfxtp_1.md``.
+   * - X10
+     - At ss_n40C_1v10 a step of τ_loop/40 steps over the loop's exit, so t_res came out one step early.
+     - medium
+     - Built. The step proof halves the step as before, and a search or fit that fails is tried at half the step
+       before the loop gives way for its tolerance. The report lists the loops that settled at τ_loop/80 or less
+       and whether they started there.
+     - ``tests/test_ladder.py`` (a failed fit halves first) and the settings table of
+       ``reports/low-supply-dfxtp_1.md``.
+   * - Z1
+     - The agreement bound compared t_res point by point, so a proof uniformly 0.031·τ late cut a whole fit to
+       no points (ss_n40C_1v28, the slave at ss_n40C_1v40), while two deep runs a side 0.0125·τ off stayed in and
+       moved Tw by 1.55% (ss_n40C_1v44).
+     - high
+     - In part. Each proof's differences are taken against their difference at the side's first three offsets,
+       so a common shift is left to the Tw bound. Runs inside 0.03·τ that still move Tw stay in the fit, and the
+       proof's own bounds then fail the setting; a bound weighted by each point's leverage was not built.
+     - ``tests/test_ladder.py`` (the reference's cases) and ``review:Z1`` in ``signoff/pending``.
+   * - Z2
+     - At the top rung a failed main fit ended the loop without trying the step or the spacing (ss_n40C_1v10,
+       ss_n40C_1v20, ss_n40C_1v28, ss_n40C_1v40 and ss_n40C_1v76 in the first flow runs).
+     - high
+     - Fixed. A failed search or fit halves the step first, and at the top rung a loop that would climb halves
+       the step and then the spacing as far as each goes before it fails.
+     - ``tests/test_ladder.py`` (the top rung's halvings and their notes).
+   * - Z3
+     - At ss_n40C_1v10 setup moves by about 2 ps with the spacing of its time base and by 1.1 ps at the next rung,
+       and its step of τ_loop/10 (202 ns against a t_nom of 7.9 ns) bounds nothing. No constraint proof varies the
+       spacing, and a failed centre proof has no ladder action.
+     - high
+     - Not fixed here. The next-rung proof reports the 0.5 ps miss; the constraints' own spacing proof, a step
+       capped by t_nom and their own halvings come with the Liberty at every corner.
+     - ``review:Z3`` in ``signoff/pending`` and the centre table of ``reports/low-supply-dfxtp_1.md``.
+   * - Z4
+     - A constraint search that raised lost the whole corner, its proven metastable results too.
+     - medium
+     - Fixed. A search that can't be made comes back as its reason: the tables stop, and a centre row names it.
+     - ``tests/test_ladder.py`` (rows with a search not made).
+   * - Z5
+     - The step and spacing proofs had to pass a fit of their own, so ss_n40C_1v76 was lost to "only 2 clean
+       points" in the half-spacing proof with both sides decided down to 3.2e-19 s.
+     - medium
+     - Fixed. Those proofs are left unfitted and judged only through the agreement and the refit over the
+       setting's offsets. A halved setting fits the proof's runs when it takes them as its own.
+     - ``tests/test_characterise.py`` (the proofs run unfitted) and ``tests/test_ladder.py`` (``with_fit``).
+   * - Z6
+     - The 3% start rule rejected sweeps decided on both sides to 3.2e-19 s (ss_n40C_1v35 and ss_n40C_1v40 with
+       falling data), and the floor could end the range at a hump that fell by more than 20% in one half decade.
+     - medium
+     - In part. The floor is now a slope more than 20% below the median of the slopes above it, so a hump is not
+       one. At ss_n40C_1v35 the falling edge's slopes fall from 1.09 to 1.05·τ_loop on the new side and from 1.22
+       to 1.04 on the old over the whole sweep at the fine rung and τ_loop/40, so the rule is right to refuse it
+       there; a failed fit now halves the step before the loop gives way. The sample's Tw moved by −9.5% with
+       falling data and +2.9% with rising data under the new start.
+     - ``tests/test_fit.py`` (the hump case and the floor's cases), the sample's sidecar in ``models/`` and the
+       floors table of ``reports/low-supply-dfxtp_1.md``.
+   * - Z7
+     - The cut fit's tie could fall on a run the tolerance proof never made.
+     - medium
+     - Fixed. The tolerance proof ties at the uncut fit's pair and share, whose runs it made.
+     - ``tests/test_ladder.py`` (a tight run set with the uncut pair only).
+   * - Z8
+     - At ss_n40C_1v10 the closing edge lies about 60 µs into the run, so an offset of 3.16e-19 s placed by
+       absolute time was off by up to 1.4%, about 0.014·τ of t_res.
+     - medium
+     - Fixed. The data's levels inside the window are read from its edges placed about the closing edge, at each
+       point's exact time from that edge.
+     - ``tests/test_stimulus.py`` (two offsets 3.16e-19 s apart at a closing edge near 6e-5 s).
+   * - Z9
+     - The slew-pair rows and ``pamet validate`` publish uncut fits.
+     - low
+     - Not fixed. The pair spacing proof judges the cut fit; the pairs' written figures and validate's runs
+       without proofs keep the fit's own end.
+     - ``review:Z9`` in ``signoff/pending``.
+   * - Z10
+     - Ladder details: a tie between the sides' cuts fell to the proofs' names, halving and refining at their
+       limits climbed without the Norton drive, one edge's reason could be dropped, and the slave's cut named
+       volts as seconds.
+     - low
+     - Fixed.
+     - ``tests/test_ladder.py`` (one case each).
+   * - Z11
+     - The starting settings of the cold corners were written by hand from the issue's runs under a header that
+       called them a flow run's result, and the report counted a start at τ_loop/80 as a halving.
+     - low
+     - Fixed. The header says an entry is the setting a run proved or, where none has, the start the last run was
+       given; the report gives where each loop started beside where it settled; the drive report is committed.
+     - ``tests/test_reference.py`` (the settings and the settled-step line).
 
 Planted faults
 --------------

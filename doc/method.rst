@@ -32,8 +32,10 @@ master's, nets ``a_634_159`` (follows D) and ``a_466_413`` of the extracted netl
      - Clock-to-Q at the first skew s0 + 10·τ_loop·2^k at which a further doubling moves it by less than 0.1%.
    * - τ, Tw
      - τ is fitted on t_res of both sides as t_res = t0 + τ·ln(1/abs(s − s0)). Each side's fit starts at the
-       first offset whose clock-to-Q lies 2τ or more above t_nom and whose slope to the next offset lies within
-       10% of the median slope below it, and runs down to the first run that shows numerical noise. τ of the edge
+       first offset whose clock-to-Q lies 2τ or more above t_nom and from which the next three slopes each lie
+       within 3% of the median slope below them. It runs down to the first run that shows numerical noise, and
+       where the proofs have run, no deeper than the last offset at which every proof agrees (see "Where the fit
+       ends"). τ of the edge
        is the mean of the two sides, and their difference is written beside it. Clock-to-Q less t_res, taken
        once on the new side where clock-to-Q crosses t_nom + 5τ (interpolated in ln offset between the two runs
        around that level, or at the deepest clean run where the sweep ends short of it), shifts each side's line
@@ -89,8 +91,18 @@ than 20% below the slope above it, because runs in the floor can agree among the
 side's slopes below 1e-15 s lay near half the deep slope and within 5% of each other. The fit's start waits for
 the slope to settle because at low supply the 2τ rule alone starts in the large-signal regime. At tt_025C_1v10 t_nom is about 1.7 ns against τ of about 12 ns, so clock-to-Q is 2τ above t_nom already at
 1e-12 s, where the slope per half decade is 11.8 ns against about 13.8 ns deeper down. Points there pull τ low, and
-the noise cut, whose median starts from them, ends the range early. The bound is 10% because clean slopes between
-neighbouring offsets scatter by about 5% there. The tie is taken at a fixed level for a like
+the noise cut, whose median starts from them, ends the range early.
+
+The large-signal regime can also leave a hump, a run of slopes above the settled one that falls towards it
+slowly. At ss_n40C_1v44 with falling data (default rung, τ_loop/40, ``tests/cases/hump-ss_n40C_1v44-fall.json``)
+the old side's slopes are 1.28, 1.15, 1.13 and 1.065·τ_loop from 3.2e-14 to 3.2e-16 s, and 1.00 to 1.04·τ_loop
+below. A rule that asked only the first slope to lie within 10% of the ones below started the old side at
+1e-15 s with the 1.065 slope in it. The start therefore needs its first three slopes within 3% each. On the time
+base clean slopes scatter by 1% to 2% at the cold corners and by well under 1% at tt_025C_1v80, so the bound
+sits above that scatter and below the hump. It puts τ at that corner at 1.025·τ_loop where the 10% rule gave
+1.033, and at the sample corner it moved τ of falling data from −0.74% to −0.01% against τ_loop.
+
+The tie is taken at a fixed level for a like
 reason: with falling data clock-to-Q less t_res drifts by 0.14·τ per half decade of offset, so a tie at the fit's
 first point moved Tw by 15% whenever the start moved by one point.
 
@@ -105,6 +117,14 @@ within 1%, because Tw is extrapolated about 7τ back from the centre of the fit.
 the runs at half the step become the setting's own, and they are proven against a quarter, and once more at a
 quarter against an eighth. The spacing is proven and halved the same way, at most twice. The slave loop is let go
 with CLK and D held, so it has no input edge and no spacing.
+
+The loop's large-signal exit is far faster than τ_loop at our lowest supplies, and a coarse step can step over
+it. At ss_n40C_1v10 Vd went from −0.3 V to the rail within 4 to 5 ns, while τ_loop/40 is about 50 ns, so t_res
+came out one step early on half the old side's offsets (finding X10). The step proof finds that, and there the
+step is τ_loop/80, proven against τ_loop/160.
+
+The tolerance ladder
+~~~~~~~~~~~~~~~~~~~~
 
 The tolerances come from a ladder of four rungs. Each rung above the default tightens reltol by a decade, and the
 first of them also brings vntol to 1 nV and abstol to 1 fA:
@@ -138,53 +158,148 @@ first of them also brings vntol to 1 nV and abstol to 1 fA:
      - 1e-16
      - 1e-14
 
-CLK and D are voltage sources on every rung. Their branch current failed to converge ("timestep too small" on
-``vdata#branch``) at reltol 1e-5 at ss_n40C_1v35 and at 1e-6 at tt_025C_1v10; such a run is a failed run, and a
-corner whose proof needs it stays on the list with that cause. A Norton drive (a PWL current source across 1 Ω)
-has no branch, but its node settles only to reltol of its current of about 1 A, which moved deep t_res by 0.018·τ
-at the default rung at tt_025C_1v80. Used only above the default rung, it made the default rung's proof compare two
-drives as well as two tolerances: at ss_n40C_1v76 the default rung held against the fine rung with voltage
-sources (Tw 0.3%, falling data) and failed against it with Norton sources (Tw 2.3%).
-
 The absolute tolerances matter most at our lowest supplies, where the loop's currents near balance are
 picoamperes. At ss_n40C_1v10 the master loop's transconductances are 1.0 and 5.5 nS (``pamet loops``), so the
 default abstol of 1 pA is the current of 0.2 to 1 mV of imbalance, and decisions near s0 are no longer monotonic
-in the skew. chgtol keeps its default on every rung. Tightened to 1e-16 C at the fine rung it brought the step
-control onto the loop's own node charges, and single t_res at tt_025C_1v80 moved by up to 0.19·τ against the
-default rung (Tw 2.3%, falling data), where with chgtol at its default the two rungs agree within 0.01·τ. Below
-1e-17 C the data source's branch failed with "timestep too small" at reltol 1e-7 (tt_025C_1v80, ss_n40C_1v44 and
-tt_025C_1v10), and at 1e-20 C with reltol 1e-5 the supply's did at tt_025C_1v80.
+in the skew.
 
-A setting is proven as the step is, but on the same offsets. The fit's own offsets on both sides, and the two runs
-of its tie, are run again at the next rung, about that rung's own balance point and with its own t_nom. τ over
-those offsets must hold 0.15%, and each of Tw, Tw_new and Tw_old 1% (the slave has no Tw, so τ alone). Each t_res
-is compared with its pair as well, and the largest change, in units of τ, is written beside the proof; it does not
-gate, because a single glitch of one rung would otherwise fail a proof whose fit agrees (finding W2 in
-``doc/design_review.rst``). Comparing two fits over different ranges would judge the ranges and not the
-tolerance: at tt_025C_1v10 a four-point and a five-point fit differ by 1.8% through the range alone.
+chgtol is a member of every rung, and it is recorded with the others in the sidecar. A 3 fF node holds 1e-15 to
+3e-15 C at every supply of the kit, below the default of 1e-14 C, so chgtol and not reltol bounds the step's
+charge error at every corner (finding X8). Whether a rung needs a lower one was measured on the time base, with
+the fit's offsets run again about their own balance point at the same rung and chgtol alone changed (the tolerance
+proof's runs, against a copy of the rung):
 
-Each loop starts at the rung that ``pamet/settings.toml`` gives for the corner, or at the default, at τ_loop/40
-and at 160 points an edge. Each round runs both data edges at the setting, then at half its step and at half its
-spacing:
+.. list-table::
+   :header-rows: 1
 
-1. A setting whose runs fail, whose search can't close or whose fit has fewer than four clean points gives way to
-   the next rung, from τ_loop/40 and 160 points an edge.
-2. A step that does not hold against half of it is halved, up to twice. Where it still does not hold, the step
+   * - Corner, data edge, rung
+     - chgtol against 1e-14 C
+     - τ change
+     - Tw change
+     - Worst t_res change
+   * - tt_025C_1v80 rise, default
+     - 1e-16 C, 1e-18 C
+     - 0.0003%, 0.026%
+     - 0.042%, 0.16%
+     - 0.0014·τ, 0.017·τ
+   * - tt_025C_1v80 fall, default
+     - 1e-16 C, 1e-18 C
+     - 0.00002%, 0.0043%
+     - 0.0087%, 0.12%
+     - 0.0004·τ, 0.0022·τ
+   * - ss_n40C_1v40 rise, fine
+     - 1e-16 C, 1e-18 C
+     - no fit
+     - no fit
+     - s0 moved by 3.4e-15 and 9.4e-15 s
+
+At the sample's corner the default rung does not need a lower chgtol. At ss_n40C_1v40 the lower charge bound moved
+the balance point by femtoseconds, and a run 1e-16 s from it decided for the other side. That does not show the
+lower bound to be the better one. The likely cause is that with chgtol below the nodes' own charge the step comes
+under truncation-error control, so it follows each run's waveform and is no longer the same from one skew to the
+next, which is what the time base was built to keep. We have not traced it inside ngspice. With 1e-16 C on the fine rung and 1e-17 C on the finer one, the sample's default rung
+lost its falling-data fit below 3.2e-15 s against the fine rung (a run 0.078·τ off), and the fine rung then missed
+its own proof against the finer one (Tw 1.07% and 1.28%), where with 1e-14 C on every rung the default rung holds
+against the fine one within 0.0012·τ. Every rung therefore keeps ngspice's default. These probes ran on the code
+of this change before it was committed, with the probe script kept out of the tree, and the fine and finer rungs'
+runs at the sample's corner are the sidecar-only run that the ladder made with those values.
+
+A Norton drive
+~~~~~~~~~~~~~~
+
+CLK and D are voltage sources unless a run on them can't be finished. Their branch current failed to converge
+("timestep too small" on ``vdata#branch``) at reltol 1e-5 at ss_n40C_1v35 and at 1e-6 at tt_025C_1v10 with the
+inputs' own points. A Norton drive, a PWL current source across 10 Ω on each of CLK and D, has no branch of its
+own; with a 1.8 fF pin its time constant is about 18 fs. An earlier Norton drive across 1 Ω settled its node only
+to reltol of a current of about 1 A, which moved deep t_res by 0.018·τ at tt_025C_1v80; at 10 Ω the current is a
+tenth of that.
+
+On voltage sources the tighter rungs can also be worse rather than better. At ss_n40C_1v28 with rising data
+(2.5 ns slews, τ_loop/80) the fine rung was clean from 3.2e-14 to 3.2e-19 s with τ at 1.018·τ_loop, while the
+finer rung's t_res stopped growing at 1e-14 s, about 6.7·τ_loop, so the fine rung's proof against it failed by
+0.11 to 0.125·τ at every offset. On the Norton drive the finer rung was clean to 3.2e-19 s and its t_res lay
+within 0.002·τ_loop of the fine rung's. A loop on voltage sources therefore moves to the Norton drive at the same
+rung, step and spacing wherever it would otherwise give way for its tolerance: a run that ngspice could not finish,
+a failed fit, a tolerance proof that can't be made or does not hold, or a fit that the next rung cut short. Every
+run it makes from then on, its proofs included, uses that drive, so that a proof compares tolerances and nothing
+else. Used above the default rung alone, an earlier Norton drive made the default
+rung's proof compare two drives as well as two tolerances: at ss_n40C_1v76 the default rung held against the fine
+rung with voltage sources (Tw 0.3%, falling data) and failed with Norton sources above it (Tw 2.3%).
+``pamet/settings.toml`` may start a corner on the Norton drive.
+
+The drive is proven once against voltage sources at the sample's corner, on both data edges at the default rung,
+τ_loop/40 and 160 points an edge, with the Norton runs fitted over the voltage runs' offsets
+(``make drive``, ``reports/drive-dfxtp_1.md``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Data edge
+     - τ change
+     - Tw change
+     - t_nom (clock-to-Q) change
+   * - rise
+     - 0.0012%
+     - 0.044%
+     - 0.0075%
+   * - fall
+     - 0.0073%
+     - 0.081%
+     - 0.0070%
+
+The bounds are the step's for τ and Tw, and 0.1% for t_nom, the bound that settles it.
+
+Proofs and where the fit ends
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A setting is proven against half its step, half its spacing (the master only) and the next rung. The first two
+characterise each edge again on the setting's time base. The tolerance proof runs the fit's offsets on both
+sides, and the two runs of its tie, again at the next rung, about that rung's own balance point and with its own
+t_nom. The three proofs of a round run side by side.
+
+The fit then ends at the deepest offset down to which each of its t_res agrees with the run at that offset in
+every proof within 0.03·τ, and where a proof's run lies further off or did not decide for that side, that side
+ends just above it (finding X9). The noise cut of 20% stays the first end, but it can't see runs that scatter by
+a few steps: at ss_n40C_1v10 and ss_n40C_1v20 falling-data runs from 3.2e-17 s down scattered by 1 to 100 steps of
+τ_loop/80 between step settings, inside the 20% cut, and moved Tw by 2% to 4%. At the clean corners the worst
+change of one t_res between a setting and its proofs was 0.0003 to 0.021·τ at tt_025C_1v80, so the bound of
+0.03·τ sits above that. The report of each flow run gives the worst kept change and what ended each side.
+
+The setting and its step and spacing runs are then fitted again over the kept offsets with the same rule for the
+tie, and the tolerance proof's runs over the same offsets with the tie at the same share of its two runs' ln
+interval. τ over those offsets must hold 0.15%, and each of Tw, Tw_new and Tw_old 1% (the slave has no Tw, so τ
+alone). Comparing two fits over different ranges would judge the ranges and not the settings: at tt_025C_1v10 a
+four-point and a five-point fit differ by 1.8% through the range alone. The largest change of one t_res in the
+tolerance proof is written beside it, in units of τ. The spacing proof at the slew pairs off the diagonal is cut
+and fitted the same way against its own half-spacing runs.
+
+Each loop starts at the rung, step, spacing and drive that ``pamet/settings.toml`` gives for the corner, or at the
+default rung, τ_loop/40, 160 points an edge and voltage sources. Each round runs both data edges at the setting,
+then the three proofs, and takes the first of these that applies over both edges:
+
+1. A master run that could not be finished on voltage sources moves the loop to the Norton drive. Whatever would
+   send a loop on voltage sources up the ladder (items 2, 4 and 5) moves it to the Norton drive first.
+2. A setting whose search can't close or whose fit has fewer than four settled clean points is tried at half the
+   step first, because a step that steps over the loop's exit spoils the sweep (finding X10). A run that can't be
+   made, or a step already halved twice, gives way to the next rung, from τ_loop/40 and 160 points an edge.
+3. A step that does not hold against half of it is halved, up to twice. Where it still does not hold, the step
    was not what moved τ, and the rung climbs instead, from τ_loop/40 again. The spacing is judged next, and halved
-   the same way.
-3. At a step and spacing that hold, the tolerance proof runs on the same time base. A proof that does not hold
-   gives way to the next rung at the same step and spacing, whose own fit is then proven against the rung above
-   it. A next rung that can't run (ngspice stops, as with "timestep too small") leaves the proof not made, and the
+   the same way. A halved setting takes the proof's runs as its own, so it keeps its time base. At the top rung in
+   use a loop that would climb halves its step, and then its spacing, as far as each goes before it fails.
+4. A next rung that can't run (ngspice stops, as with "timestep too small") leaves the proof not made, and the
    loop fails there.
+5. A tolerance proof that does not hold gives way to the next rung at the same step and spacing, whose own fit is
+   then proven against the rung above it.
 
-The proof rung is never a setting in use, so a loop that can't be proven at ``finer`` fails, and the corner is
-written nowhere. The record keeps every setting tried and why it gave way, and the sidecar keeps the setting
-used, both proofs of each edge and the floor of each side: the sweep offset just below the fit where the runs stop
-being clean.
+A fit that the proofs leave short of four points gives way as the proof that ended it would. The proof rung is
+never a setting in use, so a loop that can't be proven at ``finer`` fails, and the corner is written nowhere. The
+record keeps every setting tried and why it gave way, and the sidecar keeps the setting used, its proofs, where
+each side's fit ended and the floor of each side: the sweep offset just below the fit where the runs stop being
+clean.
 
 A sidecar-only run at a corner whose settings a full run has proven (``make sidecar``, and the reference runs of
-``make bench-surrogate``) runs with no proof, at the first setting whose runs and fits succeed, from the rung that
-``pamet/settings.toml`` gives.
+``make bench-surrogate``) runs with no proof, at the first setting whose runs and fits succeed, from the setting
+that ``pamet/settings.toml`` gives.
 
 Each edge's τ must lie within 5% of τ_loop. An edge that misses is left out of the sidecar, which names it under
 ``left_out`` with its error, and out of the Liberty comment, and it stands in ``signoff/pending``.
@@ -320,6 +435,13 @@ the search closes to 0.05 ps. The passing end is written. The step is τ_loop/10
 undecided four target delays after the edge counts as failing. The step is proven at the grid centre, where every
 setup and hold search is repeated at τ_loop/20 on the full step's time base and must give the same value within
 0.2 ps, or nothing is written.
+
+The searches run on the master loop's settled rung, points an edge and drive (finding X5). At the cold ss corners
+τ is 30 to 150 ns against a t_nom of a few ns, so the 10% push-out lies within about Tw of s0, and a search on a
+looser rung would inherit its balance point's error: the default rung's s0 lay 20 to 80 ps from the finer rung's
+there. Where the rung is above the default, every search at the grid centre is repeated at the next rung on the
+same time base and must agree within 0.5 ps. A sidecar-only flow run with ``--centre-constraints`` (``make
+low-supply``) searches the grid centre alone on the settled setting with both proofs, into its record.
 
 For hold, the preset stores the opposite of the value to keep, data settles at the kept value well before the edge
 and then makes the constrained edge h after it, so keeping it still gives an output edge. The hold_rising

@@ -15,19 +15,22 @@ from pamet.bisect import Unresolved
 from pamet.cellmodel import Arc, CellModel, Pin
 from pamet.corners import corner as corner_named
 from pamet.files import write_atomic
-from pamet.measure import DECISION_FRACTION, LADDER, Bench, MeasureError, Timing
-from pamet.metastable import (PROOF_TAU, PROOF_TW, EdgeResult, Proof, SlaveResult, characterise_edge,
-                              characterise_slave, edge_floors, prove_edge, prove_slave, slave_floors, spacing_proof,
-                              step_proof)
+from pamet.measure import DECISION_FRACTION, DRIVES, LADDER, Bench, MeasureError, Timing, drive_resistance
+from pamet.metastable import (PROOF_TAU, PROOF_TW, SLAVE_LEVELS, SWEEP_LEVELS, Cut, EdgeResult, Proof, SlaveResult,
+                              Tight, agreement, characterise_edge, characterise_slave, edge_floors, edge_over,
+                              fitted_levels, judge_edge, judge_slave, prove_edge, prove_slave, runs_of, slave_floors,
+                              slave_over, spacing_proof, step_proof, with_fit)
 from pamet.ngspice import SimError
 from pamet.stimulus import EDGE_POINTS, UNIT
 from pamet.tables import Table
 
 STEP_FRACTION = 1 / 40
 MAX_STEP_HALVINGS = 2
-DRIVE = "voltage"
 MAX_SPACING_HALVINGS = 2
 CONSTRAINT_AGREEMENT = 0.2e-12
+# Where a corner's rung is above the default, its setup and hold at the grid centre are searched again at the next
+# rung and must agree within this.
+CONSTRAINT_RUNG_AGREEMENT = 0.5e-12
 EDGES = ("rise", "fall")
 PS = 1e-12
 
@@ -47,7 +50,8 @@ class Context:
 
 def slave_timing(timing: Timing, slave: loop.LoopPoint, fraction: float) -> Timing:
     """The slave's runs: its own τ_loop sets the step and the window, with the master's load on Q."""
-    return Timing(slave.tau_loop, timing.clock_slew_ns, timing.data_slew_ns, timing.load_pf, fraction, timing.tolerance)
+    return Timing(slave.tau_loop, timing.clock_slew_ns, timing.data_slew_ns, timing.load_pf, fraction, timing.tolerance,
+                  timing.edge_points)
 
 
 def describe(job: tuple) -> str:
@@ -56,22 +60,22 @@ def describe(job: tuple) -> str:
     if kind in ("edge", "slave"):
         words = (f"{'master' if kind == 'edge' else 'slave'} loop, data {job[1]}, step τ_loop·{job[2]:g}, "
                  f"{LADDER[job[3]].name} tolerance")
-        return words + (f", {job[4]} points an edge" if kind == "edge" else "")
+        return words + (f", {job[4]} points an edge, {job[5]} drive" if kind == "edge" else "")
     if kind in ("edge-step", "edge-spacing"):
         against = "half the step" if kind == "edge-step" else "half the spacing"
         return (f"master loop, data {job[1]}, step τ_loop·{job[2]:g}, {LADDER[job[3]].name} tolerance, {job[4]} "
-                f"points an edge, against {against}")
+                f"points an edge, {job[5]} drive, against {against}")
     if kind in ("edge-proof", "slave-proof"):
         words = (f"{'master' if kind == 'edge-proof' else 'slave'} loop, data {job[1]}, step τ_loop·{job[2]:g}, "
                  f"{LADDER[job[3]].name} tolerance proven at {LADDER[job[3] + 1].name}")
-        return words + (f", {job[4]} points an edge" if kind == "edge-proof" else "")
+        return words + (f", {job[4]} points an edge, {job[5]} drive" if kind == "edge-proof" else "")
     if kind in ("pair", "pair-spacing"):
         return (f"master loop, data {job[1]}, CLK slew {job[2]:g} ns, D slew {job[3]:g} ns, step τ_loop·{job[4]:g}, "
-                f"{LADDER[job[5]].name} tolerance, {job[6]} points an edge"
+                f"{LADDER[job[5]].name} tolerance, {job[6]} points an edge, {job[7]} drive"
                 + (", against half the spacing" if kind == "pair-spacing" else ""))
     if kind in ("setup", "hold"):
         return (f"{kind}, data {job[1]}, CLK slew {job[2]:g} ns, D slew {job[3]:g} ns, step τ_loop·{job[4]:g}, "
-                f"{job[5]} points an edge")
+                f"{job[5]} points an edge, {LADDER[job[6]].name} tolerance, {job[7]} drive")
     if kind == "nldm":
         return f"clock-to-Q, CLK slew {job[1]:g} ns, load {job[2]:g} pF"
     if kind == "pincap":
@@ -117,9 +121,9 @@ def run_jobs(context: Context, work: list, payloads: dict, jobs: int | None, lab
                 for job, (_, runs, seconds) in zip(fresh, done))
 
 
-def _timing(base: Timing, fraction: float, rung: int, points: int | None = None) -> Timing:
+def _timing(base: Timing, fraction: float, rung: int, points: int | None = None, drive: str | None = None) -> Timing:
     return Timing(base.tau_loop, base.clock_slew_ns, base.data_slew_ns, base.load_pf, fraction, LADDER[rung],
-                  base.edge_points if points is None else points)
+                  base.edge_points if points is None else points, base.drive if drive is None else drive)
 
 
 # a run that fails, a search that can't close or a fit short of points is a failed setting, never a value
@@ -129,8 +133,8 @@ SETTING_FAILURES = (Unresolved, MeasureError, fit.FitError, SimError)
 def _run_job(context: Context, job: tuple, payload=None):
     kind = job[0]
     if kind in ("edge", "slave"):
-        _, edge, fraction, rung, *points = job
-        timing = _timing(context.timing, fraction, rung, *points)
+        _, edge, fraction, rung, *setting = job
+        timing = _timing(context.timing, fraction, rung, *setting)
         try:
             if kind == "edge":
                 return characterise_edge(context.bench, timing, edge)
@@ -151,21 +155,25 @@ def _run_job(context: Context, job: tuple, payload=None):
             return Failed.of(error)
     if kind == "pair":
         # a slew pair that can't be measured is kept with its reason, and the corner's other figures still stand
-        _, edge, clock_slew, data_slew, fraction, rung, points = job
+        _, edge, clock_slew, data_slew, fraction, rung, points, drive = job
         base = context.timing
         try:
             return characterise_edge(context.bench, Timing(base.tau_loop, clock_slew, data_slew, base.load_pf,
-                                                           fraction, LADDER[rung], points), edge)
+                                                           fraction, LADDER[rung], points, drive), edge)
         except SETTING_FAILURES as error:
             return f"{type(error).__name__}: {error}"
     if kind in ("setup", "hold"):
-        _, edge, clock_slew, data_slew, fraction, points = job
-        timing = replace(context.timing, edge_points=points)
-        if payload is not None:
+        _, edge, clock_slew, data_slew, fraction, points, rung, drive = job
+        timing = _timing(context.timing, context.timing.step_fraction, rung, points, drive)
+        # a search that can't be made comes back as its reason; the tables then stop, a centre row names it
+        try:
+            if payload is not None:
+                return constraints.search(context.bench, timing, kind, edge, clock_slew, data_slew,
+                                          context.degrade_pct, fraction, payload.base, payload.value)
             return constraints.search(context.bench, timing, kind, edge, clock_slew, data_slew, context.degrade_pct,
-                                      fraction, payload.base, payload.value)
-        return constraints.search(context.bench, timing, kind, edge, clock_slew, data_slew, context.degrade_pct,
-                                  fraction)
+                                      fraction)
+        except SETTING_FAILURES as error:
+            return Failed.of(error)
     if kind == "nldm":
         _, clock_slew, load = job
         return nldm.grid_point(context.bench, context.layout, clock_slew, load)
@@ -193,8 +201,9 @@ class Outcome:
     record: dict | None
 
 
-def constraint_jobs(setup, fraction: float, points: int) -> list[tuple]:
-    return [(kind, edge, c, d, fraction, points) for kind in ("setup", "hold") for edge in EDGES
+def constraint_jobs(setup, fraction: float, points: int, rung: int = 0, drive: str = "voltage") -> list[tuple]:
+    """Setup and hold at every slew pair of the template, at the given step, spacing, rung and drive."""
+    return [(kind, edge, c, d, fraction, points, rung, drive) for kind in ("setup", "hold") for edge in EDGES
             for c in setup.index_1 for d in setup.index_2]
 
 
@@ -212,11 +221,12 @@ def slew_pairs(clock_slews: tuple[float, ...], data_slews: tuple[float, ...]) ->
 
 LOOP_NAMES = {"edge": "master", "slave": "slave"}
 TOP_RUNG = len(LADDER) - 2
+SETTLED_BY = ("half the step", "half the spacing", "next rung")
 
 
 @dataclass
 class Ladder:
-    """Where one loop stands on the step and tolerance ladder, and how it got there."""
+    """Where one loop stands on the step and tolerance ladder, with its drive, and how it got there."""
 
     fraction: float = STEP_FRACTION
     rung: int = 0
@@ -227,24 +237,39 @@ class Ladder:
     label: str = ""
     points: int | None = EDGE_POINTS
     refinements: int = 0
+    drive: str | None = "voltage"
+    cuts: dict = field(default_factory=dict)
 
     def note(self, outcome: str) -> None:
         entry = {"step_fraction": self.fraction, "tolerance": LADDER[self.rung].name, "outcome": outcome}
         if self.points is not None:
             entry["edge_points"] = self.points
+        if self.drive is not None:
+            entry["drive"] = self.drive
         self.history.append(entry)
         if self.label:
             spacing = "" if self.points is None else f", {self.points} points an edge"
-            print(f"{self.label}: {LADDER[self.rung].name} tolerance at τ_loop/{1 / self.fraction:.0f}{spacing}: "
+            drive = "" if self.drive is None else f", {self.drive} drive"
+            print(f"{self.label}: {LADDER[self.rung].name} tolerance at τ_loop/{1 / self.fraction:.0f}{spacing}{drive}: "
                   f"{outcome}", file=sys.stderr, flush=True)
 
     def climb(self, reason: str, keep_step: bool = False) -> None:
         """The next tighter tolerance, from τ_loop/40 and the first spacing again unless the step held at this
-        rung; past the top rung in use the loop has failed."""
-        self.note(reason)
+        rung. At the top rung in use the step is halved and then the spacing, each as far as they go, before the
+        loop has failed."""
         if self.rung == TOP_RUNG:
-            self.fail()
+            if self.halvings < MAX_STEP_HALVINGS:
+                self.note(reason + "; at the top rung the step is halved instead")
+                self.fraction /= 2
+                self.halvings += 1
+            elif self.points is not None and self.refinements < MAX_SPACING_HALVINGS:
+                self.note(reason + "; at the top rung the spacing is halved instead")
+                self.points *= 2
+                self.refinements += 1
+            else:
+                self.fail(reason)
             return
+        self.note(reason)
         self.rung += 1
         if not keep_step:
             self.fraction = STEP_FRACTION
@@ -253,28 +278,49 @@ class Ladder:
             self.refinements = 0
 
     def halve(self, reason: str) -> None:
-        """Half the step, up to twice; after that the step was not what moved τ, and the tolerance climbs instead."""
+        """Half the step, up to twice; after that the step was not what moved τ, and the loop gives way for its
+        tolerance instead."""
         if self.halvings == MAX_STEP_HALVINGS:
-            self.climb(reason)
+            self.give_way(reason)
             return
         self.note(reason)
         self.fraction /= 2
         self.halvings += 1
 
     def refine(self, reason: str) -> None:
-        """Half the spacing of the inputs' time base, up to twice; after that the tolerance climbs instead."""
+        """Half the spacing of the inputs' time base, up to twice; after that the loop gives way for its tolerance
+        instead."""
         if self.refinements == MAX_SPACING_HALVINGS:
-            self.climb(reason)
+            self.give_way(reason)
             return
         self.note(reason)
         self.points *= 2
         self.refinements += 1
+
+    def give_way(self, reason: str, keep_step: bool = False) -> None:
+        """What a setting that fails for its tolerance asks: the Norton drive first on voltage sources, then the next
+        rung."""
+        if self.drive == "voltage":
+            self.norton(reason)
+        else:
+            self.climb(reason, keep_step)
+
+    def norton(self, reason: str) -> None:
+        """A setting that gave way on voltage sources: the loop goes on at the same rung, step and spacing with a
+        Norton drive, and every run it makes from here (its proofs too) is on that drive. On a Norton drive already,
+        or on the slave, which has no input edge, the loop climbs instead."""
+        if self.drive != "voltage":
+            self.climb(reason)
+            return
+        self.note(reason)
+        self.drive = "norton"
 
     def fail(self, reason: str | None = None) -> None:
         if reason is not None:
             self.note(reason)
         self.failure = " / ".join(f"{entry['tolerance']} at τ_loop·{entry['step_fraction']:g}"
                                   + (f", {entry['edge_points']} points an edge" if "edge_points" in entry else "")
+                                  + (f", {entry['drive']} drive" if "drive" in entry else "")
                                   + f": {entry['outcome']}" for entry in self.history)
 
 
@@ -288,28 +334,58 @@ class Settled:
 SETTINGS = "settings.toml"
 
 
-def starting_rungs(corner_name: str, table: dict | None = None) -> dict[str, int]:
-    """Where each loop's ladder starts at a corner: the rung the last flow run settled on, or the default."""
-    if table is None:
-        table = tomllib.loads(resources.files("pamet").joinpath(SETTINGS).read_text())
-    names = [rung.name for rung in LADDER[:TOP_RUNG + 1]]
-    starts = {}
-    for kind, loop_name in LOOP_NAMES.items():
-        name = table.get(corner_name, {}).get(loop_name, LADDER[0].name)
-        if name not in names:
-            raise CharacteriseError(f"pamet/{SETTINGS}: {corner_name} {loop_name} starts at {name!r}, which is not "
-                                    f"a rung in use ({', '.join(names)})")
-        starts[kind] = names.index(name)
-    return starts
-
-
 @dataclass(frozen=True)
 class Start:
-    """Where a loop's ladder starts: its rung, step (a fraction of τ_loop) and, for the master, points an edge."""
+    """Where a loop's ladder starts: its rung, step (a fraction of τ_loop) and, for the master, points an edge and
+    drive."""
 
     rung: int = 0
     fraction: float = STEP_FRACTION
     points: int = EDGE_POINTS
+    drive: str = "voltage"
+
+
+def _step_of(divisor, where: str) -> float:
+    """A step written as the divisor of τ_loop: 40 halved a whole number of times."""
+    if isinstance(divisor, bool) or not isinstance(divisor, int) or divisor < 40 or divisor % 40 \
+            or (divisor // 40) & (divisor // 40 - 1):
+        raise CharacteriseError(f"{where}: a step of τ_loop/{divisor!r} is not τ_loop/40 halved a whole number of times")
+    return 1 / divisor
+
+
+def starting_rungs(corner_name: str, table: dict | None = None) -> dict[str, Start]:
+    """Where each loop's ladder starts at a corner: the rung, step, spacing and drive the last flow run settled on,
+    or the defaults."""
+    if table is None:
+        table = tomllib.loads(resources.files("pamet").joinpath(SETTINGS).read_text())
+    names = [rung.name for rung in LADDER[:TOP_RUNG + 1]]
+    entry = table.get(corner_name, {})
+    where = f"pamet/{SETTINGS}: {corner_name}"
+    known = {f"{loop_name}{suffix}" for loop_name in LOOP_NAMES.values() for suffix in ("", "_step")}
+    known |= {"master_points", "master_drive"}
+    unknown = sorted(set(entry) - known)
+    if unknown:
+        raise CharacteriseError(f"{where} has keys the ladder does not know: {', '.join(unknown)}")
+    starts = {}
+    for kind, loop_name in LOOP_NAMES.items():
+        name = entry.get(loop_name, LADDER[0].name)
+        if name not in names:
+            raise CharacteriseError(f"{where} {loop_name} starts at {name!r}, which is not a rung in use "
+                                    f"({', '.join(names)})")
+        fraction = _step_of(entry[f"{loop_name}_step"], where) if f"{loop_name}_step" in entry else STEP_FRACTION
+        start = Start(names.index(name), fraction)
+        if kind == "edge":
+            points = entry.get("master_points", EDGE_POINTS)
+            if isinstance(points, bool) or not isinstance(points, int) or points < EDGE_POINTS \
+                    or points % EDGE_POINTS or (points // EDGE_POINTS) & (points // EDGE_POINTS - 1):
+                raise CharacteriseError(f"{where}: {points!r} points an edge is not {EDGE_POINTS} doubled a whole "
+                                        "number of times")
+            drive = entry.get("master_drive", "voltage")
+            if drive not in DRIVES:
+                raise CharacteriseError(f"{where}: a {drive!r} drive is not one of {', '.join(DRIVES)}")
+            start = replace(start, points=points, drive=drive)
+        starts[kind] = start
+    return starts
 
 
 def written_step(max_step_ps: float, tau_loop_ps: float) -> float:
@@ -332,32 +408,49 @@ def written_starts(data: dict) -> dict[str, Start]:
     for where, name in (("settings", settings["tolerance"]), ("slave", slave["tolerance"])):
         if name not in names:
             raise CharacteriseError(f"the sidecar's {where} name the {name!r} tolerance, which is not a rung in use")
-    if settings["drive"] != DRIVE:
+    if settings["drive"] not in DRIVES:
         raise CharacteriseError(f"the sidecar names a {settings['drive']!r} drive, which the runs do not build")
     return {"edge": Start(names.index(settings["tolerance"]),
-                          written_step(settings["max_step_ps"], settings["tau_loop_ps"]), settings["edge_points"]),
+                          written_step(settings["max_step_ps"], settings["tau_loop_ps"]), settings["edge_points"],
+                          settings["drive"]),
             "slave": Start(names.index(slave["tolerance"]), written_step(slave["max_step_ps"], slave["tau_loop_ps"]))}
+
+
+# What each proof's failure asks of the ladder, in the order they are taken: a run that ngspice could not finish on
+# voltage sources, then the step, the spacing, a tolerance proof that could not be made, and the tolerance.
+ACTIONS = ("norton", "halve", "refine", "fail", "climb")
+ACTION_OF = {"half the step": "halve", "half the spacing": "refine", "next rung": "climb"}
 
 
 def settle(context: Context, proofs: bool, jobs: int | None, tables: list, progress: str,
            starts: dict[str, int | Start] | None = None) -> Settled:
-    """Both loops' metastable runs on the ladder of steps, spacings and tolerances, with the tables run beside the
-    first round.
+    """Both loops' metastable runs on the ladder of steps, spacings, tolerances and drives, with the tables run beside
+    the first round.
 
-    Each loop starts at its rung of starts, or at a Start's rung, step and spacing (the default where none is
-    given). A master round runs both data edges at the setting, then on each edge's own time base at half the step
-    and at half the spacing, and at a step and spacing that hold, at the next tighter tolerance. The slave has no
-    input edge, so its round runs both data edges at the setting and at half its step, and then its tolerance proof.
-    A setting whose runs or fits fail gives way to the next tighter tolerance, from τ_loop/40 and the first spacing. A step that does not hold against half of it is halved, up to twice, and
-    then the tolerance climbs instead; a spacing that does not hold is halved the same way. A halved setting takes
-    the proof's runs as its own, so it keeps its time base. At a step and spacing that hold, a tolerance proof that
-    does not hold gives way to that tolerance at the same step and spacing, and one whose runs can't be made stops
-    the loop. Without proofs the setting is the first whose runs and fits succeed.
+    Each loop starts at its rung of starts, or at a Start's rung, step, spacing and drive (the defaults where none is
+    given). A round runs both data edges at the setting, then, side by side, each edge's proofs: on its own time base
+    at half the step and at half the spacing (the master only: the slave has no input edge), and its fit offsets at
+    the next tighter tolerance. The fit then ends at the deepest offset down to which its t_res agree with every
+    proof's run at that offset (metastable.agreement), and the setting and every proof are fitted again over those
+    offsets, so that a proof compares settings and not ranges.
+
+    On voltage sources, a master run that ngspice could not finish, and anything that would send the loop up the
+    ladder (a tolerance proof that can't be made or does not hold, a fit the next rung cut short), first moves it to
+    a Norton drive at the same setting: at ss_n40C_1v28 the finer rung on voltage sources stopped growing t_res at
+    1e-14 s where on the Norton drive it was clean to 3.2e-19 s. A setting whose search or fit fails is tried at half
+    the step first. A step that does not hold against half of it is halved, up to twice, and a spacing the same way;
+    past that the loop gives way for its tolerance (the Norton drive, then the next rung from τ_loop/40 and the first
+    spacing). At the top rung a loop that would climb halves its step and then its spacing before it fails. A halved
+    setting takes the proof's runs as its own, so it keeps its time base. A tolerance proof that does not hold gives
+    way to the next rung at the same step and spacing, and one whose runs can't be made stops the loop. A fit that
+    the proofs leave short of points gives way as the proof that ended it would. Without proofs the setting is the
+    first whose runs and fits succeed.
     """
     starts = {kind: start if isinstance(start, Start) else Start(start) for kind, start in (starts or {}).items()}
-    # the slave is let go with CLK and D held, so it has no time base and no spacing
+    # the slave is let go with CLK and D held, so it has no time base, no spacing and no drive of its own
     ladders = {kind: Ladder(fraction=starts.get(kind, Start()).fraction, rung=starts.get(kind, Start()).rung,
                             points=starts.get(kind, Start()).points if kind == "edge" else None,
+                            drive=starts.get(kind, Start()).drive if kind == "edge" else None,
                             label=f"{progress}, {name} loop")
                for kind, name in LOOP_NAMES.items()}
     results: dict = {}
@@ -368,110 +461,175 @@ def settle(context: Context, proofs: bool, jobs: int | None, tables: list, progr
 
     def key(kind: str, edge: str, ladder: Ladder, fraction: float | None = None) -> tuple:
         job = (kind, edge, ladder.fraction if fraction is None else fraction, ladder.rung)
-        return job + (ladder.points,) if kind.startswith("edge") else job
+        return job + (ladder.points, ladder.drive) if kind.startswith("edge") else job
+
+    def proof_keys(kind: str, edge: str, ladder: Ladder) -> dict[str, tuple]:
+        if kind == "edge":
+            return {"half the step": key("edge-step", edge, ladder), "half the spacing": key("edge-spacing", edge, ladder),
+                    "next rung": key("edge-proof", edge, ladder)}
+        return {"half the step": key("slave", edge, ladder, ladder.fraction / 2),
+                "next rung": key("slave-proof", edge, ladder)}
 
     rounds = 0
     extra = list(tables)
     while pending := [kind for kind, ladder in ladders.items() if not ladder.done and ladder.failure is None]:
         rounds += 1
-        work = []
-        for kind in pending:
-            ladder = ladders[kind]
-            work += [key(kind, edge, ladder) for edge in EDGES]
-            if kind == "slave" and proofs:
-                work += [key(kind, edge, ladder, ladder.fraction / 2) for edge in EDGES]
-        run(work + extra, {}, f"{progress}, round {rounds}")
+        run([key(kind, edge, ladders[kind]) for kind in pending for edge in EDGES] + extra, {},
+            f"{progress}, round {rounds}")
         extra = []
 
-        # the master's step and spacing proofs run on each edge's time base before any tolerance proof
         proof_work, payloads, proving = [], {}, []
         for kind in pending:
             ladder = ladders[kind]
             main = {edge: results[key(kind, edge, ladder)] for edge in EDGES}
             failed = [f"data {edge}: {result.reason}" for edge, result in main.items() if isinstance(result, Failed)]
             if failed:
-                ladder.climb("; ".join(failed))
+                # a search or fit that fails may be the step's doing (an exit stepped over), so the step is halved
+                # first; a run that could not be made is the drive's or the tolerance's
+                unmade = any(not result.ran for result in main.values() if isinstance(result, Failed))
+                if unmade:
+                    ladder.give_way("; ".join(failed))
+                else:
+                    ladder.halve("; ".join(failed))
                 continue
             if not proofs:
                 ladder.note("runs and fits succeed; not proven")
                 ladder.done = True
                 continue
             proving.append(kind)
-            if kind == "edge":
-                for proof in ("edge-step", "edge-spacing"):
-                    for edge in EDGES:
-                        job = key(proof, edge, ladder)
-                        proof_work.append(job)
+            for edge in EDGES:
+                for name, job in proof_keys(kind, edge, ladder).items():
+                    proof_work.append(job)
+                    # the slave's half step is a run of its own; every other proof works from the setting's result
+                    if not (kind == "slave" and name == "half the step"):
                         payloads[job] = main[edge]
         if proof_work:
-            run(proof_work, payloads, f"{progress}, round {rounds}, step and spacing proofs")
+            run(proof_work, payloads, f"{progress}, round {rounds}, proofs")
 
-        tolerance_work, tolerance_payloads, tolerance_loops = [], {}, []
         for kind in proving:
             ladder = ladders[kind]
-            main = {edge: results[key(kind, edge, ladder)] for edge in EDGES}
-            if kind == "slave":
-                halves = {edge: results[key(kind, edge, ladder, ladder.fraction / 2)] for edge in EDGES}
-                failed = [f"data {edge}: {half.reason}" for edge, half in halves.items() if isinstance(half, Failed)]
-                if failed:
-                    ladder.halve("the run at half the step failed: " + "; ".join(failed))
-                    continue
-                rows = slave_steps_hold(main, halves)
-                if not all(row["holds"] for row in rows):
-                    ladder.halve(f"the step does not hold against half of it: {_step_words(rows)}")
-                    continue
+            verdicts = {edge: _judge(kind, edge, ladder, results, proof_keys(kind, edge, ladder),
+                                     results[key(kind, edge, ladder)]) for edge in EDGES}
+            worst = min((ACTIONS.index(action), action) for action, _ in verdicts.values() if action is not None) \
+                if any(action is not None for action, _ in verdicts.values()) else None
+            if worst is None:
+                for edge, (_, settled) in verdicts.items():
+                    main_cut, proven_runs, cut = settled
+                    results[key(kind, edge, ladder)] = main_cut
+                    results.update(proven_runs)
+                    ladder.cuts[edge] = cut
+                ladder.note("proven: " + "; ".join(
+                    f"data {edge}: {_proof_words(results[proof_keys(kind, edge, ladder)['next rung']])}"
+                    for edge in EDGES))
+                ladder.done = True
+                continue
+            action = worst[1]
+            reason = "; ".join(f"data {edge}: {words}" for edge, (edge_action, words) in verdicts.items()
+                               if edge_action is not None)
+            # what would send a loop on voltage sources up the ladder first sends it to the Norton drive
+            if action in ("fail", "climb") and ladder.drive == "voltage":
+                action = "norton"
+            if action == "norton":
+                ladder.norton(reason)
+            elif action == "halve":
+                if kind == "edge":
+                    _seed(results, {edge: results[proof_keys(kind, edge, ladder)["half the step"]] for edge in EDGES},
+                          "edge", ladder.fraction / 2, ladder)
+                ladder.halve(reason)
+            elif action == "refine":
+                _seed(results, {edge: results[proof_keys(kind, edge, ladder)["half the spacing"]] for edge in EDGES},
+                      "edge", ladder.fraction, ladder, 2 * ladder.points)
+                ladder.refine(reason)
+            elif action == "fail":
+                ladder.fail(reason)
             else:
-                halves = {edge: results[key("edge-step", edge, ladder)] for edge in EDGES}
-                spaced = {edge: results[key("edge-spacing", edge, ladder)] for edge in EDGES}
-                failed = [f"data {edge}: {half.reason}" for edge, half in halves.items() if isinstance(half, Failed)]
-                rows = [] if failed else _convergence(main, halves)
-                if failed or not all(row["holds"] for row in rows):
-                    reason = ("the run at half the step failed: " + "; ".join(failed) if failed else
-                              f"the step does not hold against half of it: {_step_words(rows)}")
-                    _seed(results, halves, "edge", ladder.fraction / 2, ladder)
-                    ladder.halve(reason)
-                    continue
-                failed = [f"data {edge}: {run.reason}" for edge, run in spaced.items() if isinstance(run, Failed)]
-                rows = [] if failed else spacing_rows(main, spaced)
-                if failed or not all(row["holds"] for row in rows):
-                    reason = ("the run at half the spacing failed: " + "; ".join(failed) if failed else
-                              f"the spacing does not hold against half of it: {_step_words(rows)}")
-                    _seed(results, spaced, "edge", ladder.fraction, ladder, 2 * ladder.points)
-                    ladder.refine(reason)
-                    continue
-            tolerance_loops.append(kind)
-            for edge in EDGES:
-                job = key(f"{kind}-proof", edge, ladder)
-                tolerance_work.append(job)
-                tolerance_payloads[job] = main[edge]
-        if tolerance_work:
-            run(tolerance_work, tolerance_payloads, f"{progress}, round {rounds}, tolerance proofs")
-
-        for kind in tolerance_loops:
-            ladder = ladders[kind]
-            # A next rung that can't run leaves the proof not made, and the loop stops there; one that runs and does
-            # not agree gives way to it.
-            proven = {edge: results[key(f"{kind}-proof", edge, ladder)] for edge in EDGES}
-            unmade = [f"data {edge}: {proof.reason}" for edge, proof in proven.items()
-                      if isinstance(proof, Failed) and not proof.ran]
-            if unmade:
-                ladder.fail(f"the proof at {LADDER[ladder.rung + 1].name} was not made: " + "; ".join(unmade))
-                continue
-            weak = [f"data {edge}: {_proof_words(proof)}" for edge, proof in proven.items()
-                    if isinstance(proof, Failed) or not proof.holds]
-            if weak:
-                ladder.climb("the tolerance proof does not hold: " + "; ".join(weak), keep_step=True)
-                continue
-            ladder.note("proven: " + "; ".join(f"data {edge}: {_proof_words(proof)}" for edge, proof in proven.items()))
-            ladder.done = True
+                ladder.climb(reason, keep_step=True)
     return Settled(results, cost, ladders)
+
+
+def _judge(kind: str, edge: str, ladder: Ladder, results: dict, keys: dict[str, tuple], main):
+    """One data edge's proofs at a setting: (None, (the setting's result fitted over its final offsets, the proofs'
+    results over the same offsets by their keys, the cut)) where every proof holds, or (the action the ladder takes,
+    the reason) where one does not."""
+    found = {name: results[job] for name, job in keys.items()}
+    unmade = [f"{name}: {result.reason}" for name, result in found.items()
+              if isinstance(result, Failed) and not result.ran]
+    if unmade and ladder.drive == "voltage":
+        return "norton", "a run could not be made: " + "; ".join(unmade)
+    for name in SETTLED_BY:
+        result = found.get(name)
+        if not isinstance(result, Failed):
+            continue
+        if name == "next rung":
+            if not result.ran:
+                return "fail", f"the proof at {LADDER[ladder.rung + 1].name} was not made: {result.reason}"
+            return "climb", f"the tolerance proof does not hold: {result.reason}"
+        return ACTION_OF[name], f"the run at {name} failed: {result.reason}"
+
+    levels = SWEEP_LEVELS if kind == "edge" else SLAVE_LEVELS
+    proof_runs = {name: result.runs if isinstance(result, Tight) else runs_of(result, levels)
+                  for name, result in found.items()}
+    cut = agreement(runs_of(main, levels), fitted_levels(main.fit, levels), proof_runs, main.fit.tau)
+    over = edge_over if kind == "edge" else slave_over
+    try:
+        main_cut = over(main, cut.kept)
+        others = {name: over(result, cut.kept) for name, result in found.items() if name != "next rung"}
+    except fit.FitError as error:
+        by = cut.first_by()
+        return ACTION_OF.get(by, "climb"), f"the fit's end: {_cut_words(cut, 's' if kind == 'edge' else 'V')} ({error})"
+    proof = judge_edge(main_cut, found["next rung"], main.fit) if kind == "edge" else \
+        judge_slave(main_cut, found["next rung"])
+
+    half = others["half the step"]
+    if kind == "edge":
+        row = _convergence({edge: main_cut}, {edge: half}, (edge,))[0]
+    else:
+        row = slave_steps_hold({edge: main_cut}, {edge: half}, (edge,))[0]
+    if not row["holds"]:
+        return "halve", f"the step does not hold against half of it: {_step_words([row])}"
+    if kind == "edge":
+        spaced = others["half the spacing"]
+        row = spacing_row(edge, main_cut, spaced)
+        if not row["holds"]:
+            return "refine", f"the spacing does not hold against half of it: {_step_words([row])}"
+    if not proof.holds:
+        return "climb", f"the tolerance proof does not hold: {_proof_words(proof)}"
+    proven = {keys["next rung"]: proof, keys["half the step"]: half}
+    if kind == "edge":
+        proven[keys["half the spacing"]] = others["half the spacing"]
+    return None, (main_cut, proven, cut)
+
+
+def _cut_words(cut: Cut, unit: str = "s") -> str:
+    words = []
+    for side in ("new", "old"):
+        dropped = cut.dropped[side]
+        if dropped is None:
+            continue
+        how = ("did not decide for it" if dropped["change_tau"] is None
+               else f"lies {dropped['change_tau']:.3g}·τ off")
+        words.append(f"{side} side ends above {dropped['offset']:.2g} {unit}, where the run at {dropped['by']} {how}, "
+                     f"{len(cut.kept[side])} points left")
+    return "; ".join(words)
+
+
+def cut_row(cut: Cut | None) -> dict | None:
+    """Where a fit ended by the proofs' agreement, as the record keeps it."""
+    if cut is None:
+        return None
+    return {side: {"kept": len(cut.kept[side]), "deepest": min(cut.kept[side]) if cut.kept[side] else None,
+                   "worst_kept_tau": None if cut.worst is None else cut.worst[side], "dropped": cut.dropped[side]}
+            for side in ("new", "old")}
 
 
 def _seed(results: dict, found: dict, kind: str, fraction: float, ladder: Ladder, points: int | None = None) -> None:
     """A proof's runs taken as the next setting's own, where they succeeded, so that it keeps its time base."""
     for edge, result in found.items():
-        if not isinstance(result, Failed):
-            results.setdefault((kind, edge, fraction, ladder.rung, points or ladder.points), result)
+        if isinstance(result, Failed):
+            continue
+        result = with_fit(result)
+        if result is not None:
+            results.setdefault((kind, edge, fraction, ladder.rung, points or ladder.points, ladder.drive), result)
 
 
 def _proof_words(proof) -> str:
@@ -496,11 +654,14 @@ def _step_words(rows: list[dict]) -> str:
 
 
 def characterise(cell: str, corner_name: str, generator: str, jobs: int | None = None,
-                 sidecar_only: bool = False, pairs: bool = False, step_proof: bool = True) -> Outcome:
+                 sidecar_only: bool = False, pairs: bool = False, step_proof: bool = True,
+                 centre_constraints: bool = False) -> Outcome:
     """Every table and the sidecar, or with sidecar_only the loop analysis and the metastable runs alone.
 
     With pairs both data edges are also characterised at the four corners of the constraint grid's slews. Without
     step_proof (a sidecar-only run at a corner whose process and supply have had it) nothing runs at half the step.
+    With centre_constraints a sidecar-only run also searches setup and hold at the grid centre on the settled
+    setting, with their proofs, into the record.
     """
     if not step_proof and not sidecar_only:
         raise CharacteriseError("tables are written only with their step proven")
@@ -526,24 +687,63 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
                                                  timing.data_slew_ns)
     context = Context(bench, timing, layout, degrade, slave)
 
-    # setup and hold run beside the first round on the first spacing; the step is proven at the grid centre only
+    # setup and hold run beside the first round on the master's starting rung, spacing and drive; the step is proven
+    # at the grid centre only
     centre = (timing.clock_slew_ns, timing.data_slew_ns)
     constraint_steps = (constraints.STEP_FRACTION, constraints.STEP_FRACTION / 2)
+    starts = starting_rungs(corner_name)
+    first = starts["edge"]
     tables = []
     if not sidecar_only:
-        tables += constraint_jobs(setup, constraint_steps[0], timing.edge_points)
+        tables += constraint_jobs(setup, constraint_steps[0], first.points, first.rung, first.drive)
         tables += [("nldm", c, load) for c in delay.index_1 for load in delay.index_2]
         tables += [("pincap", pin, rising) for pin in (info["clock"], info["data"]) for rising in (True, False)]
     progress = f"{cell} at {corner_name}"
-    settled = settle(context, step_proof, jobs, tables, progress, starting_rungs(corner_name))
-    results, cost, ladders = settled.results, settled.cost, settled.ladders
-    failing = [f"{LOOP_NAMES[kind]} loop: {ladder.failure}" for kind, ladder in ladders.items() if ladder.failure]
-    if failing:
-        raise CharacteriseError(f"{cell} at {corner_name}: no setting of the ladder serves: " + "; ".join(failing))
+    results: dict = {}
+    cost: list = []
 
-    master_ladder, slave_ladder = ladders["edge"], ladders["slave"]
-    points = master_ladder.points
-    setting = (master_ladder.fraction, master_ladder.rung, points)
+    def more(work: list, payloads: dict, label: str) -> None:
+        run_jobs(context, work, payloads, jobs, f"{progress}, {label}", results, cost)
+
+    # The spacing rule is proven again where each input has the template's smallest slew, at both pairs off the
+    # diagonal, and the slew pairs of an anchor run beside them. Where it does not hold there, the master settles
+    # again from its setting at half the spacing, up to twice.
+    earlier: list = []
+    for attempt in range(MAX_SPACING_HALVINGS + 1):
+        settled = settle(context, step_proof, jobs, tables, progress, starts)
+        results.update(settled.results)
+        cost += settled.cost
+        ladders = settled.ladders
+        ladders["edge"].history[:0] = earlier
+        failing = [f"{LOOP_NAMES[kind]} loop: {ladder.failure}" for kind, ladder in ladders.items() if ladder.failure]
+        if failing:
+            raise CharacteriseError(f"{cell} at {corner_name}: no setting of the ladder serves: " + "; ".join(failing))
+
+        master_ladder, slave_ladder = ladders["edge"], ladders["slave"]
+        points, drive = master_ladder.points, master_ladder.drive
+        setting = (master_ladder.fraction, master_ladder.rung, points, drive)
+        proof_pairs = off_diagonal(setup.index_1, setup.index_2) if step_proof else []
+        wanted = list(dict.fromkeys((slew_pairs(setup.index_1, setup.index_2) if pairs else []) + proof_pairs))
+        if wanted:
+            more([("pair", edge, c, d, *setting) for c, d in wanted for edge in EDGES], {}, "slew pairs")
+        if proof_pairs:
+            mains = {("pair-spacing", edge, c, d, *setting): results[("pair", edge, c, d, *setting)]
+                     for c, d in proof_pairs for edge in EDGES}
+            more([job for job, main in mains.items() if isinstance(main, EdgeResult)], mains,
+                 "spacing at the slew pairs")
+        pair_spacing = [pair_spacing_row(results, edge, c, d, setting) for c, d in proof_pairs for edge in EDGES]
+        unproven = "; ".join(row["reason"] for row in pair_spacing if not row["holds"])
+        if not unproven:
+            break
+        if attempt == MAX_SPACING_HALVINGS:
+            raise CharacteriseError(f"{cell} at {corner_name}: the spacing of {points} points an edge is not proven "
+                                    f"at the template's smallest slews: {unproven}")
+        master_ladder.note(f"the spacing does not hold at the slew pairs off the diagonal: {unproven}")
+        earlier = master_ladder.history
+        starts = {"edge": Start(master_ladder.rung, master_ladder.fraction, 2 * points, drive),
+                  "slave": Start(slave_ladder.rung, slave_ladder.fraction)}
+        tables = []
+
     edges = {edge: results[("edge", edge, *setting)] for edge in EDGES}
     slaves = {edge: results[("slave", edge, slave_ladder.fraction, slave_ladder.rung)] for edge in EDGES}
     convergence = _convergence(edges, {edge: results.get(("edge-step", edge, *setting)) for edge in EDGES})
@@ -554,60 +754,68 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
     proofs = {"edge": {edge: results.get(("edge-proof", edge, *setting)) for edge in EDGES},
               "slave": {edge: results.get(("slave-proof", edge, slave_ladder.fraction, slave_ladder.rung))
                         for edge in EDGES}}
-    timing = _timing(timing, master_ladder.fraction, master_ladder.rung, points)
-
-    def more(work: list, payloads: dict, label: str) -> None:
-        run_jobs(context, work, payloads, jobs, f"{progress}, {label}", results, cost)
-
-    # The spacing rule is proven again where each input has the template's smallest slew, at both pairs off the
-    # diagonal; the slew pairs of an anchor run beside them.
-    proof_pairs = off_diagonal(setup.index_1, setup.index_2) if step_proof else []
-    wanted = list(dict.fromkeys((slew_pairs(setup.index_1, setup.index_2) if pairs else []) + proof_pairs))
-    if wanted:
-        more([("pair", edge, c, d, *setting) for c, d in wanted for edge in EDGES], {}, "slew pairs")
-    if proof_pairs:
-        mains = {("pair-spacing", edge, c, d, *setting): results[("pair", edge, c, d, *setting)]
-                 for c, d in proof_pairs for edge in EDGES}
-        more([job for job, main in mains.items() if isinstance(main, EdgeResult)], mains, "spacing at the slew pairs")
-    pair_spacing = [pair_spacing_row(results, edge, c, d, setting) for c, d in proof_pairs for edge in EDGES]
-    unproven = [row for row in pair_spacing if not row["holds"]]
-    if unproven:
-        raise CharacteriseError(f"{cell} at {corner_name}: the spacing of {points} points an edge is not proven at "
-                                "the template's smallest slews: " + "; ".join(row["reason"] for row in unproven))
+    timing = _timing(timing, master_ladder.fraction, master_ladder.rung, points, drive)
     work = list(results)
 
-    constraint_convergence = []
-    if not sidecar_only:
-        # the tables run again where the master's spacing settled finer than the one they ran on
-        if points != context.timing.edge_points:
-            more(constraint_jobs(setup, constraint_steps[0], points), {}, "setup and hold on the settled spacing")
-        halves = {(kind, edge, *centre, constraint_steps[1], points): results[(kind, edge, *centre,
-                                                                             constraint_steps[0], points)]
-                  for kind in ("setup", "hold") for edge in EDGES}
+    # Setup and hold on the master's settled rung, spacing and drive: the whole grid for the tables, or the grid
+    # centre alone for a sidecar-only run that asks for it; the step proven at the centre against half of it and,
+    # where the rung is above the default, the rung against the next one.
+    constraint_convergence, constraint_rungs, centre_rows = [], [], []
+    if step_proof and (not sidecar_only or centre_constraints):
+        rung = master_ladder.rung
+        constrained = (points, rung, drive)
+        if sidecar_only:
+            more([(kind, edge, *centre, constraint_steps[0], *constrained) for kind in ("setup", "hold")
+                  for edge in EDGES], {}, "setup and hold at the grid centre")
+        elif constrained != (first.points, first.rung, first.drive):
+            more(constraint_jobs(setup, constraint_steps[0], *constrained), {}, "setup and hold on the settled setting")
+
+        def at(kind: str, edge: str, step: float, on_rung: int) -> tuple:
+            return (kind, edge, *centre, step, points, on_rung, drive)
+
+        unmade = [f"{describe(job)}: {results[job].reason}" for job in results
+                  if job[0] in ("setup", "hold") and isinstance(results[job], Failed)]
+        if unmade and not sidecar_only:
+            raise CharacteriseError(f"{cell} at {corner_name}: setup and hold could not be searched: "
+                                    + "; ".join(unmade))
+        found = {(kind, edge): at(kind, edge, constraint_steps[0], rung) for kind in ("setup", "hold") for edge in EDGES}
+        made = {pair: job for pair, job in found.items() if not isinstance(results[job], Failed)}
+        halves = {at(*pair, constraint_steps[1], rung): results[job] for pair, job in made.items()}
         more(list(halves), halves, "setup and hold at half the step")
         constraint_convergence = constraint_steps_hold(
-            {(kind, edge): (results[(kind, edge, *centre, constraint_steps[0], points)],
-                            results[(kind, edge, *centre, constraint_steps[1], points)])
-             for kind in ("setup", "hold") for edge in EDGES})
-        if not all(row["holds"] for row in constraint_convergence):
-            raise CharacteriseError(f"{cell} at {corner_name}: the constraint step does not hold setup and hold "
-                                    f"against half of it: {constraint_convergence}")
+            {pair: (results[job], results[at(*pair, constraint_steps[1], rung)]) for pair, job in made.items()})
+        if rung > 0:
+            tighter = {at(*pair, constraint_steps[0], rung + 1): results[job] for pair, job in made.items()}
+            more(list(tighter), tighter, f"setup and hold at the {LADDER[rung + 1].name} tolerance")
+            constraint_rungs = constraint_rungs_hold(
+                {pair: (results[job], results[at(*pair, constraint_steps[0], rung + 1)]) for pair, job in made.items()},
+                LADDER[rung].name, LADDER[rung + 1].name)
+        centre_rows = [constraint_row(results[job]) | {"kind": job[0], "edge": job[1]} for job in found.values()]
+        unproven = [row for row in constraint_convergence + constraint_rungs if not row["holds"]]
+        if unproven and not sidecar_only:
+            raise CharacteriseError(f"{cell} at {corner_name}: setup and hold at the grid centre are not proven: "
+                                    + "; ".join(constraint_words(row) for row in unproven))
         work = list(results)
 
     agreement = {edge: tau_loop_error(result.fit.tau, master.tau_loop) for edge, result in edges.items()}
     slave_agreement = {edge: tau_loop_error(result.fit.tau, slave.tau_loop) for edge, result in slaves.items()}
     model = None if sidecar_only else _model(bench, context, delay, setup, results, agreement, slave_agreement,
-                                             points)
+                                             (points, master_ladder.rung, drive))
     data = _sidecar(bench, timing, master, edges, agreement, generator, convergence, proofs["edge"], spacing)
     data["slave"] = _slave_sidecar(bench, slave, slaves, slave_agreement, slave_convergence, proofs["slave"])
     record = {"cell": cell, "corner": corner_name, "command": generator, "commit": report.commit(),
               "tables": not sidecar_only, "step_proof": step_proof,
               "loop": asdict(master), "slave": asdict(slave) if slave else None,
               "timing": asdict(timing), "convergence": convergence, "slave_convergence": slave_convergence,
-              "constraint_convergence": constraint_convergence,
+              "constraint_convergence": constraint_convergence, "constraint_rungs": constraint_rungs,
+              "centre_constraints": centre_rows if sidecar_only else [],
+              "fit_ends": {LOOP_NAMES[kind]: {edge: cut_row(ladder.cuts.get(edge)) for edge in EDGES}
+                           for kind, ladder in ladders.items()},
+              "drive": {"name": drive, "resistance_ohm": drive_resistance(drive)},
               "spacing_convergence": spacing, "pair_spacing": pair_spacing,
               "constraints": [constraint_row(results[job]) for job in work
-                              if job[0] in ("setup", "hold") and job[4] == constraint_steps[0] and job[5] == points],
+                              if job[0] in ("setup", "hold") and job[4] == constraint_steps[0]
+                              and job[5:] == (points, master_ladder.rung, drive)],
               "runs": {edge: {"balance_runs": len(result.balance.runs), "balance_steps": result.balance.steps,
                               "first_stage_runs": result.first_runs,
                               "sweep": [asdict(run) for run in result.sweep]}
@@ -649,7 +857,10 @@ def time_base_row(base) -> dict:
     return row
 
 
-def constraint_row(found: constraints.Constraint) -> dict:
+def constraint_row(found) -> dict:
+    """A constraint search as the record keeps it, or why it could not be made."""
+    if isinstance(found, Failed):
+        return {"failure": found.reason}
     row = asdict(found)
     row["base"] = None if found.base is None else time_base_row(found.base)
     return row
@@ -667,6 +878,13 @@ def pair_spacing_row(results: dict, edge: str, clock_slew: float, data_slew: flo
         return dict(row, holds=False, reason=f"{where}: the run at half the spacing failed: {half.reason}")
     if half is None:
         return dict(row, holds=False, reason=f"{where}: the run at half the spacing was not made")
+    # both fitted over the offsets down to where they still agree, as at the nominal slews
+    cut = agreement(runs_of(main, SWEEP_LEVELS), fitted_levels(main.fit, SWEEP_LEVELS),
+                    {"half the spacing": runs_of(half, SWEEP_LEVELS)}, main.fit.tau)
+    try:
+        main, half = edge_over(main, cut.kept), edge_over(half, cut.kept)
+    except fit.FitError as error:
+        return dict(row, holds=False, reason=f"{where}: the fit's end: {_cut_words(cut)} ({error})")
     found = spacing_row(edge, main, half)
     return dict(row, **found, reason=None if found["holds"] else
                 f"{where}: τ {100 * found['tau_change']:.3g}%, Tw {100 * found['tw_change']:.3g}% against half the "
@@ -729,10 +947,42 @@ def tau_loop_error(tau: float, tau_loop: float) -> float:
     return float(f"{tau / tau_loop - 1:.4g}")
 
 
+def constraint_rungs_hold(pairs: dict, rung: str, tight: str) -> list[dict]:
+    """Each constraint at the corner's rung and at the next one must agree within 0.5 ps."""
+    rows = []
+    for (kind, edge), (loose, proof) in pairs.items():
+        if isinstance(proof, Failed):
+            rows.append({"kind": kind, "edge": edge, "tolerance": rung, "against": tight, "value_ps": loose.value / PS,
+                         "tight_value_ps": None, "change_ps": None, "failure": proof.reason, "holds": False})
+            continue
+        change = abs(loose.value - proof.value)
+        rows.append({"kind": kind, "edge": edge, "tolerance": rung, "against": tight, "value_ps": loose.value / PS,
+                     "tight_value_ps": proof.value / PS, "change_ps": change / PS,
+                     "holds": bool(change <= CONSTRAINT_RUNG_AGREEMENT)})
+    return rows
+
+
+def constraint_words(row: dict) -> str:
+    """A constraint proof's row in the words of an error message."""
+    if row.get("failure"):
+        return f"{row['kind']} {row['edge']}: the search could not be made: {row['failure']}"
+    if "against" in row:
+        return (f"{row['kind']} {row['edge']}: {row['value_ps']:.4g} ps at {row['tolerance']} against "
+                f"{row['tight_value_ps']:.4g} ps at {row['against']} ({row['change_ps']:.3g} ps, bound "
+                f"{CONSTRAINT_RUNG_AGREEMENT / PS:g} ps)")
+    return (f"{row['kind']} {row['edge']}: {row['value_ps']:.4g} ps against {row['half_value_ps']:.4g} ps at half the "
+            f"step ({row['change_ps']:.3g} ps, bound {CONSTRAINT_AGREEMENT / PS:g} ps)")
+
+
 def constraint_steps_hold(pairs: dict) -> list[dict]:
     """Each constraint at the step and at half of it must agree within 0.2 ps."""
     rows = []
     for (kind, edge), (full, half) in pairs.items():
+        if isinstance(half, Failed):
+            rows.append({"kind": kind, "edge": edge, "max_step_ps": full.max_step / PS, "half_step_ps": None,
+                         "value_ps": full.value / PS, "half_value_ps": None, "change_ps": None,
+                         "failure": half.reason, "holds": False})
+            continue
         change = abs(full.value - half.value)
         rows.append({"kind": kind, "edge": edge, "max_step_ps": full.max_step / PS, "half_step_ps": half.max_step / PS,
                      "value_ps": full.value / PS, "half_value_ps": half.value / PS, "change_ps": change / PS,
@@ -740,10 +990,11 @@ def constraint_steps_hold(pairs: dict) -> list[dict]:
     return rows
 
 
-def slave_steps_hold(full: dict[str, SlaveResult], half: dict[str, SlaveResult]) -> list[dict]:
+def slave_steps_hold(full: dict[str, SlaveResult], half: dict[str, SlaveResult],
+                     edges: tuple[str, ...] = EDGES) -> list[dict]:
     """The slave's τ at the step and at half of it must agree as the master's do."""
     rows = []
-    for edge in EDGES:
+    for edge in edges:
         row = {"edge": edge, "max_step_ps": full[edge].timing.max_step / PS, "tau_ps": full[edge].fit.tau / PS,
                "balance_v": full[edge].balance.s0, "tau_half_ps": None, "tau_change": None, "balance_half_v": None,
                "holds": None}
@@ -755,10 +1006,11 @@ def slave_steps_hold(full: dict[str, SlaveResult], half: dict[str, SlaveResult])
     return rows
 
 
-def _convergence(edges: dict[str, EdgeResult], halves: dict[str, EdgeResult | None]) -> list[dict]:
+def _convergence(edges: dict[str, EdgeResult], halves: dict[str, EdgeResult | None],
+                 names: tuple[str, ...] = EDGES) -> list[dict]:
     """τ and Tw at the step against half of it; the half-step figures are None where no step proof was run."""
     rows = []
-    for edge in EDGES:
+    for edge in names:
         full, half = edges[edge].fit, halves.get(edge)
         row = {"edge": edge, "max_step_ps": edges[edge].timing.max_step / PS, "tau_ps": full.tau / PS,
                "tw_ps": full.tw / PS, "s0_ps": edges[edge].balance.s0 / PS, "tau_half_ps": None, "tau_change": None,
@@ -790,7 +1042,8 @@ def spacing_rows(edges: dict[str, EdgeResult], halves: dict[str, EdgeResult]) ->
 
 
 def _model(bench: Bench, context: Context, delay, setup, results, agreement: dict[str, float],
-           slave_agreement: dict[str, float], points: int) -> CellModel:
+           slave_agreement: dict[str, float], setting: tuple) -> CellModel:
+    """The cell's model from the tables' runs; setting is the constraints' points an edge, rung and drive."""
     info = bench.info
     scale = bench.conventions.time_scale
     clock, data, output = info["clock"], info["data"], info["output"]
@@ -812,7 +1065,7 @@ def _model(bench: Bench, context: Context, delay, setup, results, agreement: dic
         groups = {f"{edge}_constraint": table(setup.template, constraint_variables, setup.index_1, setup.index_2,
                                               lambda c, d, kind=kind, edge=edge:
                                               results[(kind, edge, c, d, constraints.STEP_FRACTION,
-                                                       points)].value / scale)
+                                                       *setting)].value / scale)
                   for edge in EDGES}
         arcs.append(Arc(data, clock, f"{kind}_rising", groups))
     arcs.append(Arc(output, clock, "rising_edge", tables, "non_unate"))
@@ -953,7 +1206,7 @@ def _sidecar(bench: Bench, timing: Timing, master: loop.LoopPoint, edges: dict[s
         "corner": bench.corner.name,
         "loop": master.loop,
         "closing_edge": f"{info['clock']} {info['closing_edge']}",
-        "settings": {**_tolerance(timing), "drive": DRIVE, "drive_resistance_ohm": 0.0,
+        "settings": {**_tolerance(timing), "drive": timing.drive, "drive_resistance_ohm": drive_resistance(timing.drive),
                      "edge_points": timing.edge_points, "max_step_ps": ps(timing.max_step), "window_ps": ps(timing.window),
                      "tau_loop_ps": master.tau_loop / PS, "tau_r_ps": ps(master.tau_r),
                      "decision_fraction": DECISION_FRACTION,
@@ -1046,7 +1299,7 @@ def slave_anchor(cell: str, corner_name: str, generator: str, jobs: int | None =
     slave = loop.analyse(bench, "slave")
     timing = Timing(master.tau_loop, 0.5, 0.5, 0.0005, STEP_FRACTION)
     context = Context(bench, timing, None, 0.0, slave)
-    rung = starting_rungs(corner_name)["slave"]
+    rung = starting_rungs(corner_name)["slave"].rung
     work = [("slave", edge, STEP_FRACTION, rung) for edge in EDGES]
     done = sim.pmap(_job, [(context, job) for job in work], jobs, f"{cell} at {corner_name}, slave anchor")
     results = {job[1]: value for job, (value, _, _) in zip(work, done)}

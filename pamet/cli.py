@@ -16,11 +16,26 @@ def _netlists(arguments) -> int:
     return 0
 
 
+def _drive_proof(arguments) -> int:
+    from pamet import drive
+
+    command = f"pamet drive-proof {arguments.cell} --corner {arguments.corner}"
+    rows, cost = drive.prove(arguments.cell, arguments.corner, arguments.jobs)
+    path = drive.write(arguments.cell, arguments.corner, rows, cost, command, Path(arguments.out))
+    print(f"wrote {path}")
+    failing = [row["edge"] for row in rows if not row["holds"]]
+    if failing:
+        print(f"the Norton drive does not hold against voltage sources with data {', '.join(failing)}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def _characterise(arguments) -> int:
     from pamet import characterise
 
     options = ((["--sidecar-only"] if arguments.sidecar_only else []) + (["--slew-pairs"] if arguments.slew_pairs else [])
-               + (["--single-step"] if arguments.single_step else []))
+               + (["--single-step"] if arguments.single_step else [])
+               + (["--centre-constraints"] if arguments.centre_constraints else []))
     generator = " ".join(["pamet characterise"] + options + ["--corner", arguments.corner] + arguments.cells)
     root = Path(arguments.out) if arguments.out else build_dir()
     records = root / "records" / arguments.corner
@@ -29,7 +44,8 @@ def _characterise(arguments) -> int:
         failed = records / f"{cell}.failed"
         try:
             outcome = characterise.characterise(cell, arguments.corner, generator, arguments.jobs,
-                                                arguments.sidecar_only, arguments.slew_pairs, not arguments.single_step)
+                                                arguments.sidecar_only, arguments.slew_pairs, not arguments.single_step,
+                                                arguments.centre_constraints)
         except Exception as error:
             records.mkdir(parents=True, exist_ok=True)
             failed.write_text(f"{type(error).__name__}: {error}\n")
@@ -194,7 +210,17 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--single-step", action="store_true",
                          help="with --sidecar-only: no step or tolerance proof, where a full run has proven the "
                               "corner's settings")
+    command.add_argument("--centre-constraints", action="store_true",
+                         help="with --sidecar-only: also setup and hold at the grid centre on the settled setting, with "
+                              "their step proof and, above the default rung, their proof at the next rung")
     command.set_defaults(run=_characterise)
+
+    command = commands.add_parser("drive-proof", help="the Norton drive against voltage sources at one corner")
+    command.add_argument("cell")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--jobs", type=int, default=None)
+    command.add_argument("--out", default="reports")
+    command.set_defaults(run=_drive_proof)
 
     command = commands.add_parser("tau-bench", help="τ and Tw against the sidecar, on signoff's netlist and header")
     command.add_argument("cell")

@@ -11,7 +11,8 @@ import numpy as np
 NOMINAL_CHANGE = 1e-3
 MAX_DOUBLINGS = 8
 SLOPE_SPREAD = 0.2
-SETTLED_SLOPE = 0.10
+SETTLED_SLOPE = 0.03
+SETTLED_SLOPES = 3
 MIN_POINTS = 4
 TIE_TAUS = 5
 PS = 1e-12
@@ -121,21 +122,31 @@ def side_fit(deltas, times, shift: float, t_nom: float, tau_guess: float) -> Sid
 
 
 def _settled(slopes: np.ndarray) -> bool:
-    """Whether the first slope lies within 10% of the median of the slopes below it.
+    """Whether the first SETTLED_SLOPES slopes (all but the last, in a shorter range) each lie within SETTLED_SLOPE
+    of the median of the slopes below them.
 
-    Clean slopes scatter by about 5% between neighbouring offsets at our low supplies, so a tighter bound would
-    turn on that scatter; an unsettled slope lies 12 to 14% short at tt_025C_1v10.
+    On the inputs' time base clean slopes scatter by 1% to 2% between neighbouring offsets, down to 3.2e-19 s. The
+    large-signal regime leaves a hump on the way in, a run of slopes that fall slowly towards the settled one: at
+    ss_n40C_1v44 with falling data the old side's slopes fall from 1.28 to 1.065·τ_loop between 3.2e-14 and
+    3.2e-16 s before they settle at 1.00 to 1.04. One slope within 10% of the ones below let the tail of that hump in,
+    so the first three must each lie within 3%.
     """
-    deeper = float(np.median(slopes[1:]))
-    return abs(slopes[0] - deeper) <= SETTLED_SLOPE * deeper
+    if len(slopes) < 2:
+        return False
+    first = min(SETTLED_SLOPES, len(slopes) - 1)
+    deeper = float(np.median(slopes[first:]))
+    return all(abs(slope - deeper) <= SETTLED_SLOPE * deeper for slope in slopes[:first])
 
 
 def _floor(deltas: np.ndarray, times: np.ndarray, first: int) -> int:
     """How many points, from the largest offset, come before the floor below first: the first point whose slope
-    from the one above is not positive, or falls more than 20% below the slope above that."""
+    from the one above is not positive, or lies more than 20% below the median of the slopes above it from first.
+
+    A hump on the way in can fall by more than 20% between two neighbouring slopes (1.4 to 1.1·τ_loop) and still lie
+    well above the settled slope, so a fall is judged against the slopes so far and not the last one alone."""
     slopes = _slopes(deltas, times)
     for k in range(first, len(slopes)):
-        if slopes[k] <= 0 or (k > first and slopes[k] < (1 - SLOPE_SPREAD) * slopes[k - 1]):
+        if slopes[k] <= 0 or (k > first and slopes[k] < (1 - SLOPE_SPREAD) * float(np.median(slopes[first:k]))):
             return k + 1
     return len(deltas)
 
@@ -343,3 +354,40 @@ def loop_fit(new_deltas, new_tres, old_deltas, old_tres) -> LoopFit:
     new = side_fit(new_deltas[masks[0]], new_tres[masks[0]], 0.0, 0.0, tau)
     old = side_fit(old_deltas[masks[1]], old_tres[masks[1]], 0.0, 0.0, tau)
     return LoopFit(0.5 * (new.tau + old.tau), float(new_deltas[first]), new, old)
+
+
+def _kept(deltas: np.ndarray, keep) -> np.ndarray:
+    """A mask of the offsets in keep, each of which must be one of deltas."""
+    keep = np.asarray(sorted(keep, reverse=True), dtype=float)
+    mask = np.isin(deltas, keep)
+    if mask.sum() != len(keep):
+        raise FitError("an offset to fit over has no run")
+    if mask.sum() < MIN_POINTS:
+        raise FitError(f"only {int(mask.sum())} points to fit over; {MIN_POINTS} are needed")
+    return mask
+
+
+def fit_edge_over(new_deltas, new_cq, new_tres, old_deltas, old_tres, t_nom: float, new_keep, old_keep) -> EdgeFit:
+    """τ and Tw of one data edge over the given offsets of each side, with no choice of range: the fit that a proof's
+    runs and the setting's own runs are both put through once the fit's range is fixed. The tie is taken as fit_edge
+    takes it, over the new side's runs down to the deepest offset fitted."""
+    new_deltas, new_cq, new_tres = _ordered(new_deltas, new_cq, new_tres)
+    old_deltas, old_tres = _ordered(old_deltas, old_tres)
+    masks = (_kept(new_deltas, new_keep), _kept(old_deltas, old_keep))
+    guess = float(np.median(_slopes(new_deltas[masks[0]], new_tres[masks[0]])))
+    tau = 0.5 * (side_fit(new_deltas[masks[0]], new_tres[masks[0]], 0.0, 0.0, guess).tau
+                 + side_fit(old_deltas[masks[1]], old_tres[masks[1]], 0.0, 0.0, guess).tau)
+    end = int(np.flatnonzero(masks[0])[-1]) + 1
+    offset, at, where, pair = tie(new_deltas, new_cq, new_tres, end, t_nom + TIE_TAUS * tau)
+    return _edge(new_deltas, new_cq, new_tres, old_deltas, old_tres, masks, offset, t_nom, tau, at, where, pair)
+
+
+def loop_fit_over(new_deltas, new_tres, old_deltas, old_tres, new_keep, old_keep) -> LoopFit:
+    """τ of a loop over the given offsets of each side, with no choice of range."""
+    new_deltas, new_tres = _ordered(new_deltas, new_tres)
+    old_deltas, old_tres = _ordered(old_deltas, old_tres)
+    masks = (_kept(new_deltas, new_keep), _kept(old_deltas, old_keep))
+    guess = float(np.median(_slopes(new_deltas[masks[0]], new_tres[masks[0]])))
+    new = side_fit(new_deltas[masks[0]], new_tres[masks[0]], 0.0, 0.0, guess)
+    old = side_fit(old_deltas[masks[1]], old_tres[masks[1]], 0.0, 0.0, guess)
+    return LoopFit(0.5 * (new.tau + old.tau), float(new_deltas[masks[0]][0]), new, old)

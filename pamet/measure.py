@@ -33,9 +33,13 @@ class Tolerance:
 
 
 # The first rung is ngspice's own default. Each rung above tightens reltol by a decade, and the first of them also
-# brings vntol and abstol down to suit the loop's nanoampere currents at our lowest supplies. chgtol keeps its
-# default: tightened to 1e-16 C it moved single t_res at tt_025C_1v80 by up to 0.19·τ, and below 1e-17 C the data
-# source's branch failed with "timestep too small". The last rung is run only to prove the one below it.
+# brings vntol and abstol down to suit the loop's nanoampere currents at our lowest supplies. Each rung carries its
+# chgtol, and every rung keeps ngspice's default of 1e-14 C, by measurement on the time base (doc/method.rst, "The
+# tolerance ladder"). At tt_025C_1v80 on the default rung, chgtol alone at 1e-16 C and 1e-18 C moved τ by at most
+# 0.026% and Tw by 0.16%. With 1e-16 C on the fine rung and 1e-17 C on the finer one, the fine rung missed its
+# proof there (Tw 1.07% and 1.28%) where with 1e-14 C it had held (0.015% and 0.093%). The likely cause is that a
+# charge bound below the nodes' own 1e-15 C puts the step under truncation-error control, so it follows each run's
+# waveform and no longer stays the same from one skew to the next. The last rung is run only to prove the one below.
 LADDER = (
     Tolerance("default", 1e-4, 1e-6, 1e-12, 1e-14),
     Tolerance("fine", 1e-5, 1e-9, 1e-15, 1e-14),
@@ -43,6 +47,25 @@ LADDER = (
     Tolerance("proof", 1e-7, 1e-10, 1e-16, 1e-14),
 )
 DEFAULT = LADDER[0]
+
+# How the clock and data inputs of a metastable or constraint run are driven: an ideal voltage source, or a Norton
+# source, a PWL current source across NORTON_OHM to ground, which has no branch of its own for the solver to fail on.
+# With a 1.8 fF pin the Norton source's time constant is about 18 fs.
+DRIVES = ("voltage", "norton")
+NORTON_OHM = 10.0
+
+
+def drive_resistance(drive: str) -> float:
+    """The source resistance of a drive (ohm): none for a voltage source."""
+    if drive not in DRIVES:
+        raise MeasureError(f"a {drive!r} drive is not one of {', '.join(DRIVES)}")
+    return NORTON_OHM if drive == "norton" else 0.0
+
+
+def driven(points: list[tuple[float, float]], drive: str) -> list[tuple[float, float]]:
+    """An input's PWL points as its source writes them: volts for a voltage source, amperes for a Norton source."""
+    resistance = drive_resistance(drive)
+    return points if resistance == 0 else [(time, level / resistance) for time, level in points]
 
 
 class MeasureError(RuntimeError):
@@ -123,6 +146,11 @@ class Timing:
     step_fraction: float
     tolerance: Tolerance = DEFAULT
     edge_points: int = EDGE_POINTS
+    drive: str = "voltage"
+
+    def __post_init__(self):
+        if self.drive not in DRIVES:
+            raise MeasureError(f"a {self.drive!r} drive is not one of {', '.join(DRIVES)}")
 
     @property
     def rung(self) -> int:
@@ -200,13 +228,18 @@ def skew_deck(bench: Bench, timing: Timing, capture: str, data: list[tuple[float
         data_wave = timing.bounded(conventions, data_wave, timing.data_slew_ns)
     else:
         clock = sample(clock, base.clock, closing, base.fine)
-        data_wave = sample(data_wave, base.data, closing, base.fine)
+        about_closing = waveform(conventions, bench.vdd, not data[0][1],
+                                 [Edge(offset, up, timing.data_slew_ns) for offset, up in data],
+                                 data[0][0] - 2 * data_edge)
+        data_wave = sample(data_wave, base.data, closing, base.fine, about_closing)
 
     key = "output_threshold_pct_rise" if rising else "output_threshold_pct_fall"
     true_node, complement_node = (loop["true"], loop["complement"]) if rising else (loop["complement"], loop["true"])
     window_end = closing + (window if window is not None else timing.window)
     deck = sim.render("skew.sp", **bench.deck_values(
-        edge=capture, purpose=purpose, clock_pwl=sim.pwl(clock), data_pwl=sim.pwl(data_wave),
+        edge=capture, purpose=purpose, clock_pwl=sim.pwl(driven(clock, timing.drive)),
+        data_pwl=sim.pwl(driven(data_wave, timing.drive)), drive=timing.drive,
+        drive_resistance=drive_resistance(timing.drive),
         load=timing.load_pf * 1e-12, max_step=timing.max_step, stop=window_end + 2 * timing.max_step,
         window_end=window_end, true_node=true_node, complement_node=complement_node,
         half=RESOLVED_FRACTION * bench.vdd, output_level=bench.conventions.thresholds[key] / 100 * bench.vdd,

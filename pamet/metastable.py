@@ -6,6 +6,8 @@ import math
 from dataclasses import dataclass, replace
 from functools import cache
 
+import numpy as np
+
 from pamet import fit
 from pamet.bisect import Balance, Unresolved, balance, widen
 from pamet.measure import LADDER, Bench, MeasureError, SkewRun, Timing, release_run, skew_run
@@ -13,11 +15,13 @@ from pamet.stimulus import StimulusError, TimeBase, edge_length, same_time_base,
 
 # half-decade offsets from the balance point, 10 ps down to 0.32 as
 SWEEP_EXPONENTS = tuple(k / 2 for k in range(22, 38))
+SWEEP_LEVELS = tuple(10 ** -exponent for exponent in SWEEP_EXPONENTS)
 
 # The slave is let go from an imbalance (V) about its trip point. Its sweep takes the decades 1 mV to 0.1 nV,
 # and the balance search closes to a thousandth of the deepest of them.
 IMBALANCE_REACH = 0.05
 SLAVE_EXPONENTS = tuple(range(3, 11))
+SLAVE_LEVELS = tuple(10.0 ** -exponent for exponent in SLAVE_EXPONENTS)
 SLAVE_BRACKET = 1e-13
 
 # A proof at the next tighter tolerance searches its own balance from the looser one's, ± this, widened by doublings.
@@ -27,6 +31,12 @@ PROOF_IMBALANCE = 1e-6
 # 0.15% at most and each Tw 1%; in a tolerance proof each t_res is compared too, and the worst change reported.
 PROOF_TAU = 0.0015
 PROOF_TW = 0.01
+# The fit ends at the deepest offset down to which each of its t_res agrees with the same offset's run in every proof
+# (half the step, half the spacing, the next rung) within this fraction of τ. At the clean corners the worst change
+# of one t_res between a setting and its proofs was 0.0003 to 0.021·τ at tt_025C_1v80, and the falling-data runs
+# that scattered by 1 to 100 steps of τ_loop/80 at ss_n40C_1v10 and ss_n40C_1v20 moved by 0.0125 to 1.25·τ.
+FIT_AGREEMENT = 0.03
+AGREEMENT_REFERENCE = 3
 
 # A search halves on plain inputs down to this bracket, then lays its time base over the bracket, both ramps and a
 # margin of the larger of GRID_MARGIN and an eighth of the data edge on either side.
@@ -160,11 +170,12 @@ def lead_if_needed(bench: Bench, timing: Timing, skew: float) -> float | None:
 
 
 def characterise_edge(bench: Bench, timing: Timing, edge: str, base: TimeBase | None = None,
-                      centre: float | None = None) -> EdgeResult:
+                      centre: float | None = None, fitted: bool = True) -> EdgeResult:
     """Balance point, t_nom, sweep and fit of one data edge.
 
     Without a time base the search first halves on plain inputs down to GRID_BRACKET and lays its time base over
     that bracket. With one (a step or spacing proof on its setting's time base) it starts from centre ± PROOF_BRACKET.
+    Without fitted the sweep is left unfitted (fit None): a proof's runs are judged over its setting's offsets.
     """
     first_runs = 0
     half = PROOF_BRACKET
@@ -188,6 +199,10 @@ def characterise_edge(bench: Bench, timing: Timing, edge: str, base: TimeBase | 
                                          [10 ** -exponent for exponent in SWEEP_EXPONENTS], f"{bench.cell} {edge}")
     if any(run.t_cq is None for run in new):
         raise MeasureError(f"{bench.cell} {edge}: a decided sweep run has no resolution time")
+    deepest = deepest_old(old, found.s0)
+    if not fitted:
+        return EdgeResult(edge, timing, found, tuple(nominal_runs), t_nom, tuple(sweep), None, tuple(unresolved),
+                          deepest.q_excursion, found.s0 - deepest.skew, floors, base, first_runs)
     try:
         result = fit.fit_edge([run.skew - found.s0 for run in new], [run.t_cq for run in new],
                               [run.t_res for run in new], [found.s0 - run.skew for run in old],
@@ -195,7 +210,6 @@ def characterise_edge(bench: Bench, timing: Timing, edge: str, base: TimeBase | 
     except fit.FitError as error:
         raise fit.FitError(f"{error} ({sweep_words(new, old, floors, found.s0, 's')})") from None
 
-    deepest = deepest_old(old, found.s0)
     return EdgeResult(edge, timing, found, tuple(nominal_runs), t_nom, tuple(sweep), result, tuple(unresolved),
                       deepest.q_excursion, found.s0 - deepest.skew, floors, base, first_runs)
 
@@ -203,7 +217,7 @@ def characterise_edge(bench: Bench, timing: Timing, edge: str, base: TimeBase | 
 def step_proof(bench: Bench, loose: EdgeResult) -> EdgeResult:
     """The edge again at half its step, on its own time base."""
     timing = replace(loose.timing, step_fraction=loose.timing.step_fraction / 2)
-    return characterise_edge(bench, timing, loose.edge, loose.base, loose.balance.s0)
+    return characterise_edge(bench, timing, loose.edge, loose.base, loose.balance.s0, fitted=False)
 
 
 def spacing_proof(bench: Bench, loose: EdgeResult) -> EdgeResult:
@@ -213,7 +227,7 @@ def spacing_proof(bench: Bench, loose: EdgeResult) -> EdgeResult:
     except StimulusError as error:
         raise MeasureError(f"{bench.cell} {loose.edge}: {error}") from None
     timing = replace(loose.timing, edge_points=base.edge_points)
-    return characterise_edge(bench, timing, loose.edge, base, loose.balance.s0)
+    return characterise_edge(bench, timing, loose.edge, base, loose.balance.s0, fitted=False)
 
 
 def _sweep(run, found: Balance, offsets: list[float], where: str):
@@ -399,18 +413,17 @@ def _fitted_offsets(loose, levels: tuple[float, ...], where: str, unit: str, ext
     return before, new, old
 
 
-def _again(run, s0: float, new: list, old: list, clock_to_q: bool, where: str, unit: str,
-           tight: str) -> tuple[dict, str | None]:
-    """Each offset run again about s0; gives the runs, or why the first run that decided otherwise fails the proof."""
+def _again(run, s0: float, new: list, old: list, clock_to_q: bool) -> dict:
+    """Each offset run again about s0, from the largest; a side stops at its first run that decides otherwise (or
+    gives no time), which the caller finds missing, and the other side still runs."""
     after = {}
     for side, offsets in (("new", new), ("old", old)):
         for offset in offsets:
             result = run(s0 + (offset if side == "new" else -offset))
             if result.decision != side or result.t_res is None or (clock_to_q and side == "new" and result.t_cq is None):
-                return after, (f"{where}: the run {offset!r} {unit} on the {side} side decided {result.decision} at "
-                               f"the {tight} tolerance")
+                break
             after[(side, offset)] = result
-    return after, None
+    return after
 
 
 def _points(before: dict, after: dict, new: list, old: list) -> tuple[ProofPoint, ...]:
@@ -418,59 +431,207 @@ def _points(before: dict, after: dict, new: list, old: list) -> tuple[ProofPoint
                  for side, offsets in (("new", new), ("old", old)) for offset in offsets)
 
 
-def prove_edge(bench: Bench, loose: EdgeResult) -> Proof:
-    """The edge's fit offsets, and the two runs of its tie, run again at the next tighter tolerance on the same time
-    base about that setting's own balance point, and fitted over the same offsets with the tie at the same place."""
-    timing = tighter(loose.timing)
-    levels = tuple(10 ** -exponent for exponent in SWEEP_EXPONENTS)
-    fitted = loose.fit
-    names = (loose.edge, loose.timing.tolerance.name, timing.tolerance.name, loose.balance.s0)
+@dataclass(frozen=True)
+class Runs:
+    """Decided runs about a balance point, keyed by side and the sweep's own offset: a setting's, or a proof's."""
 
+    s0: float
+    t_nom: float
+    runs: dict
+
+    def has(self, side: str, offset: float) -> bool:
+        return (side, offset) in self.runs
+
+    def t_res(self, side: str, offset: float) -> float:
+        return self.runs[(side, offset)].t_res
+
+
+@dataclass(frozen=True)
+class Tight:
+    """A looser setting's fit offsets run again at the next tighter tolerance, about that setting's own balance."""
+
+    edge: str
+    tolerance: str
+    tight: str
+    s0: float
+    runs: Runs
+
+
+def runs_of(result, levels: tuple[float, ...]) -> Runs:
+    """An edge's or the slave's decided sweep runs (t_nom is 0 for the slave, which has no output edge)."""
+    return Runs(result.balance.s0, getattr(result, "t_nom", 0.0), _by_offset(result.sweep, result.balance.s0, levels))
+
+
+def fitted_levels(fitted, levels: tuple[float, ...]) -> dict[str, list[float]]:
+    """The sweep offsets of a fit on each side, from the largest."""
+    return {side: sorted({nominal_offset(delta, levels) for delta in getattr(fitted, side).deltas}, reverse=True)
+            for side in ("new", "old")}
+
+
+@dataclass(frozen=True)
+class Cut:
+    """Where the fit ends on each side: the offsets kept, and the first offset of each side that a proof's run did
+    not agree with, with that proof's name and how far its t_res lay off (in units of τ; None where its run did not
+    decide for that side)."""
+
+    kept: dict
+    dropped: dict
+    worst: dict | None = None
+
+    @property
+    def cut(self) -> bool:
+        return any(self.dropped.values())
+
+    def first_by(self) -> str | None:
+        """The proof that ended the shorter side, or the new side's where both are cut as far."""
+        ends = [(len(self.kept[side]), order, self.dropped[side]["by"])
+                for order, side in enumerate(("new", "old")) if self.dropped[side]]
+        return min(ends)[2] if ends else None
+
+
+def agreement(own: Runs, fitted: dict[str, list[float]], proofs: dict[str, Runs], tau: float) -> Cut:
+    """Each side's fit offsets, from the largest, down to the last one whose t_res agrees with every proof's run at
+    that offset within FIT_AGREEMENT·τ; a proof with no decided run there disagrees.
+
+    Each proof's t_res are taken less their difference from the setting's at the side's first three offsets (the
+    median of the three, so one glitch there does not set it). A shift common to every offset moves Tw and not τ,
+    and the proof's Tw bound judges it, so it does not end the fit; what ends it is a deeper run that moved against
+    the shallow ones, where the runs are furthest from the floor."""
+    kept, dropped, worst = {}, {}, {}
+    for side, offsets in fitted.items():
+        kept[side], dropped[side], worst[side] = [], None, 0.0
+        common = {}
+        for name, proof in proofs.items():
+            shallow = [proof.t_res(side, offset) - own.t_res(side, offset) for offset in offsets
+                       if proof.has(side, offset)][:AGREEMENT_REFERENCE]
+            common[name] = float(np.median(shallow)) if shallow else 0.0
+        for offset in offsets:
+            changes = []
+            for name, proof in proofs.items():
+                if not proof.has(side, offset):
+                    dropped[side] = {"offset": offset, "by": name, "change_tau": None}
+                    break
+                change = abs(proof.t_res(side, offset) - own.t_res(side, offset) - common[name]) / tau
+                if not change <= FIT_AGREEMENT:
+                    dropped[side] = {"offset": offset, "by": name, "change_tau": change}
+                    break
+                changes.append(change)
+            if dropped[side]:
+                break
+            kept[side].append(offset)
+            worst[side] = max([worst[side], *changes])
+    return Cut(kept, dropped, worst)
+
+
+def _deltas(runs: Runs, side: str, offsets) -> list[float]:
+    return [abs(runs.runs[(side, offset)].skew - runs.s0) for offset in offsets]
+
+
+def edge_over(result: EdgeResult, kept: dict[str, list[float]]) -> EdgeResult:
+    """The edge fitted again over the given sweep offsets of each side, from its own runs."""
+    runs = runs_of(result, SWEEP_LEVELS)
+    new = sorted((run for (side, _), run in runs.runs.items() if side == "new"), key=lambda run: run.skew)
+    old = sorted((run for (side, _), run in runs.runs.items() if side == "old"), key=lambda run: run.skew)
+    missing = [(side, offset) for side in ("new", "old") for offset in kept[side] if not runs.has(side, offset)]
+    if missing:
+        raise fit.FitError(f"{result.edge}: no decided run at {missing[0][1]!r} s on the {missing[0][0]} side")
+    fitted = fit.fit_edge_over([run.skew - runs.s0 for run in new], [run.t_cq for run in new],
+                               [run.t_res for run in new], [runs.s0 - run.skew for run in old],
+                               [run.t_res for run in old], result.t_nom, _deltas(runs, "new", kept["new"]),
+                               _deltas(runs, "old", kept["old"]))
+    return replace(result, fit=fitted)
+
+
+def slave_over(result: SlaveResult, kept: dict[str, list[float]]) -> SlaveResult:
+    """The slave fitted again over the given imbalances of each side, from its own runs."""
+    runs = runs_of(result, SLAVE_LEVELS)
+    new = [run for (side, _), run in runs.runs.items() if side == "new"]
+    old = [run for (side, _), run in runs.runs.items() if side == "old"]
+    missing = [(side, offset) for side in ("new", "old") for offset in kept[side] if not runs.has(side, offset)]
+    if missing:
+        raise fit.FitError(f"slave {result.edge}: no decided run at {missing[0][1]!r} V on the {missing[0][0]} side")
+    fitted = fit.loop_fit_over([run.skew - runs.s0 for run in new], [run.t_res for run in new],
+                               [runs.s0 - run.skew for run in old], [run.t_res for run in old],
+                               _deltas(runs, "new", kept["new"]), _deltas(runs, "old", kept["old"]))
+    return replace(result, fit=fitted)
+
+
+def prove_edge(bench: Bench, loose: EdgeResult) -> Tight:
+    """The edge's fit offsets, and the two runs of its tie, run again at the next tighter tolerance on the same time
+    base about that setting's own balance point."""
+    timing = tighter(loose.timing)
+    fitted = loose.fit
     run = GridRuns(bench, timing, loose.edge, loose.base)
     where = f"{bench.cell} {loose.edge}"
-    before, fit_new, old = _fitted_offsets(loose, levels, where, "s")
-    _, new, _ = _fitted_offsets(loose, levels, where, "s", fitted.tie_pair)
-    pair = tuple(nominal_offset(delta, levels) for delta in fitted.tie_pair)
+    _, new, old = _fitted_offsets(loose, SWEEP_LEVELS, where, "s", fitted.tie_pair)
 
     s_old, s_new = widen(run, loose.balance.s0, PROOF_BRACKET, run.reach(loose.balance.s0))
     found = balance(run, s_old, s_new, tau=timing.tau_loop)
     t_nom, _ = nominal(bench, timing, loose.edge, found.s0, loose.base)
-    after, failure = _again(run, found.s0, new, old, True, where, "s", timing.tolerance.name)
-    if failure:
-        return Proof(*names, found.s0, fitted.tau, math.nan, None, None, (), failure)
-
-    first = _fixed(before, loose.balance.s0, loose.t_nom, fitted, fit_new, old, pair)
-    second = _fixed(after, found.s0, t_nom, fitted, fit_new, old, pair)
-    return Proof(*names, found.s0, first.tau, second.tau, (first.tw, first.new.tw, first.old.tw),
-                 (second.tw, second.new.tw, second.old.tw), _points(before, after, fit_new, old))
+    after = _again(run, found.s0, new, old, True)
+    return Tight(loose.edge, loose.timing.tolerance.name, timing.tolerance.name, loose.balance.s0,
+                 Runs(found.s0, t_nom, after))
 
 
-def prove_slave(bench: Bench, loose: SlaveResult, trip: float, complement: float) -> Proof:
+def judge_edge(loose: EdgeResult, tight: Tight, tie_from: fit.EdgeFit | None = None) -> Proof:
+    """The tolerance proof over the offsets of the loose setting's fit as it stands (after its end is set): both fits
+    over the same offsets, with the tie at the same share of its two runs' ln interval. tie_from gives the fit whose
+    tie the proof's runs were made for (the fit before its end was set), where that differs."""
+    fitted = loose.fit if tie_from is None else replace(loose.fit, tie_pair=tie_from.tie_pair,
+                                                        offset_delta=tie_from.offset_delta)
+    names = (tight.edge, tight.tolerance, tight.tight, loose.balance.s0)
+    before = runs_of(loose, SWEEP_LEVELS)
+    offsets = fitted_levels(fitted, SWEEP_LEVELS)
+    pair = tuple(nominal_offset(delta, SWEEP_LEVELS) for delta in fitted.tie_pair)
+    missing = [(side, offset) for side in ("new", "old") for offset in offsets[side] if not tight.runs.has(side, offset)]
+    missing += [("new", offset) for offset in pair if not tight.runs.has("new", offset)]
+    if missing:
+        return Proof(*names, tight.runs.s0, fitted.tau, math.nan, None, None, (),
+                     f"{tight.edge}: the run {missing[0][1]!r} s on the {missing[0][0]} side did not decide for it at "
+                     f"the {tight.tight} tolerance")
+    first = _fixed(before.runs, loose.balance.s0, loose.t_nom, fitted, offsets["new"], offsets["old"], pair)
+    second = _fixed(tight.runs.runs, tight.runs.s0, tight.runs.t_nom, fitted, offsets["new"], offsets["old"], pair)
+    return Proof(*names, tight.runs.s0, first.tau, second.tau, (first.tw, first.new.tw, first.old.tw),
+                 (second.tw, second.new.tw, second.old.tw),
+                 _points(before.runs, tight.runs.runs, offsets["new"], offsets["old"]))
+
+
+def prove_slave(bench: Bench, loose: SlaveResult, trip: float, complement: float) -> Tight:
     """The slave's fit imbalances run again at the next tighter tolerance about that setting's own balance."""
     timing = tighter(loose.timing)
-    levels = tuple(10.0 ** -exponent for exponent in SLAVE_EXPONENTS)
-    names = (loose.edge, loose.timing.tolerance.name, timing.tolerance.name, loose.balance.s0)
 
     @cache
     def run(imbalance: float) -> SkewRun:
         return release_run(bench, timing, loose.edge, imbalance, trip, complement)
 
     where = f"{bench.cell} slave {loose.edge}"
-    before, new, old = _fitted_offsets(loose, levels, where, "V")
+    _, new, old = _fitted_offsets(loose, SLAVE_LEVELS, where, "V")
     limit = min(trip, complement, bench.vdd - trip, bench.vdd - complement)
     s_old, s_new = widen(run, loose.balance.s0, PROOF_IMBALANCE, limit, "V")
     found = balance(run, s_old, s_new, min_bracket=SLAVE_BRACKET, tau=timing.tau_loop, unit="V")
-    after, failure = _again(run, found.s0, new, old, False, where, "V", timing.tolerance.name)
-    if failure:
-        return Proof(*names, found.s0, loose.fit.tau, math.nan, None, None, (), failure)
+    after = _again(run, found.s0, new, old, False)
+    return Tight(loose.edge, loose.timing.tolerance.name, timing.tolerance.name, loose.balance.s0,
+                 Runs(found.s0, 0.0, after))
 
-    def tau_of(runs, s0):
-        return fit.fixed_fit([abs(runs[("new", d)].skew - s0) for d in new], [runs[("new", d)].t_res for d in new],
-                             [abs(runs[("old", d)].skew - s0) for d in old], [runs[("old", d)].t_res for d in old],
+
+def judge_slave(loose: SlaveResult, tight: Tight) -> Proof:
+    """The slave's tolerance proof over the imbalances of its fit as it stands."""
+    names = (tight.edge, tight.tolerance, tight.tight, loose.balance.s0)
+    before = runs_of(loose, SLAVE_LEVELS)
+    offsets = fitted_levels(loose.fit, SLAVE_LEVELS)
+    missing = [(side, offset) for side in ("new", "old") for offset in offsets[side] if not tight.runs.has(side, offset)]
+    if missing:
+        return Proof(*names, tight.runs.s0, loose.fit.tau, math.nan, None, None, (),
+                     f"slave {tight.edge}: the run {missing[0][1]!r} V on the {missing[0][0]} side did not decide for "
+                     f"it at the {tight.tight} tolerance")
+
+    def tau_of(runs: Runs) -> float:
+        return fit.fixed_fit(_deltas(runs, "new", offsets["new"]), [runs.t_res("new", d) for d in offsets["new"]],
+                             _deltas(runs, "old", offsets["old"]), [runs.t_res("old", d) for d in offsets["old"]],
                              0.0, 0.0, loose.fit.tau).tau
 
-    return Proof(*names, found.s0, tau_of(before, loose.balance.s0), tau_of(after, found.s0), None, None,
-                 _points(before, after, new, old))
+    return Proof(*names, tight.runs.s0, tau_of(before), tau_of(tight.runs), None, None,
+                 _points(before.runs, tight.runs.runs, offsets["new"], offsets["old"]))
 
 
 def side_floors(sweep, s0: float, fitted: dict[str, tuple[float, ...]], wrong_side: dict | None,
@@ -501,3 +662,18 @@ def slave_floors(result: SlaveResult) -> dict[str, dict]:
     levels = tuple(10.0 ** -exponent for exponent in SLAVE_EXPONENTS)
     return side_floors(result.sweep, result.balance.s0, {"new": result.fit.new.deltas, "old": result.fit.old.deltas},
                        result.floors, levels)
+
+
+def with_fit(result: EdgeResult) -> EdgeResult | None:
+    """A proof's unfitted runs fitted as a setting's own, or None where they can't be."""
+    if result.fit is not None:
+        return result
+    s0 = result.balance.s0
+    new = sorted((run for run in result.sweep if run.skew > s0 and run.decision == "new"), key=lambda run: run.skew)
+    old = sorted((run for run in result.sweep if run.skew < s0 and run.decision == "old"), key=lambda run: run.skew)
+    try:
+        fitted = fit.fit_edge([run.skew - s0 for run in new], [run.t_cq for run in new], [run.t_res for run in new],
+                              [s0 - run.skew for run in old], [run.t_res for run in old], result.t_nom)
+    except fit.FitError:
+        return None
+    return replace(result, fit=fitted)

@@ -97,6 +97,9 @@ def table(cell: str, records: list[dict], missing: dict[str, str], command: str,
                 lines.append(f"| {record['corner']} | {loop_name} | {edge} | {_pct(step['tau_change'])} | "
                              f"{_pct(step.get('tw_change'))} | {spaced} | {tolerance} |")
 
+    lines += _settings(records)
+    lines += _fit_ends(records)
+    lines += _centre_constraints(records)
     lines += _time_base(records)
     lines += ["", "## Floors", "",
               "Each side's fit runs from its first settled offset down to its last clean one. The floor is the sweep "
@@ -124,14 +127,15 @@ def table(cell: str, records: list[dict], missing: dict[str, str], command: str,
               "spacing that does not hold is halved up to twice, taking the proof's runs as its own, and then the "
               "tolerance climbs from τ_loop/40; a tolerance proof that does not hold moves it to the next tighter "
               "tolerance at the same step and spacing.", "",
-              "| corner | loop | tolerance | step | points an edge | outcome |", "|---|---|---|---|---|---|"]
+              "| corner | loop | tolerance | step | points an edge | drive | outcome |", "|---|---|---|---|---|---|---|"]
     for record in records:
         for loop_name, *_ in LOOPS:
             for entry in record["ladder"][loop_name]:
-                outcome = entry["outcome"].replace("|", "/")
+                outcome = _plain(entry["outcome"])
                 points = entry.get("edge_points", "no input edge" if loop_name == "slave" else "no time base")
+                drive = entry.get("drive", "held inputs" if loop_name == "slave" else "voltage")
                 lines.append(f"| {record['corner']} | {loop_name} | {entry['tolerance']} | "
-                             f"τ_loop/{1 / entry['step_fraction']:.0f} | {points} | {outcome} |")
+                             f"τ_loop/{1 / entry['step_fraction']:.0f} | {points} | {drive} | {outcome} |")
 
     lines += ["", "## The fit's start and tie against the rule before", "",
               "The rule before started the fit at the first offset 2τ above t_nom whether or not the slope had "
@@ -183,10 +187,114 @@ def table(cell: str, records: list[dict], missing: dict[str, str], command: str,
     return "\n".join(lines + _runs(records)) + "\n"
 
 
+def _drive_of(record: dict) -> str:
+    drive = record.get("drive", {"name": "voltage", "resistance_ohm": 0.0})
+    return drive["name"] if not drive["resistance_ohm"] else f"{drive['name']}, {drive['resistance_ohm']:g} ohm"
+
+
+def _settings(records: list[dict]) -> list[str]:
+    """Each loop's settled setting: its rung with every tolerance, its step, spacing and drive."""
+    lines = ["", "## Settled settings", "",
+             "The setting each loop was proven at. The slave is let go from its trip point with CLK and D held, so it "
+             "has no time base and no drive of its own.", "",
+             "| corner | loop | tolerance | reltol | vntol (V) | abstol (A) | chgtol (C) | step | points an edge | "
+             "drive |", "|---|---|---|---|---|---|---|---|---|---|"]
+    fine_steps = []
+    for record in records:
+        for loop_name, _, rows_key, _ in LOOPS:
+            rung = record["tolerances"][loop_name]
+            step = _step(record, loop_name, rows_key)
+            master = loop_name == "master"
+            points = record["timing"]["edge_points"] if master else "no input edge"
+            drive = _drive_of(record) if master else "held inputs"
+            lines.append(f"| {record['corner']} | {loop_name} | {rung['name']} | {rung['reltol']:g} | "
+                         f"{rung['vntol']:g} | {rung['abstol']:g} | {rung['chgtol']:g} | {step} | {points} | "
+                         f"{drive} |")
+            if int(step.split("/")[1]) >= 80:
+                started = round(1 / record["ladder"][loop_name][0]["step_fraction"])
+                how = "started there" if f"τ_loop/{started}" == step else f"halved from τ_loop/{started} in this run"
+                fine_steps.append(f"{record['corner']} ({loop_name}, {step}, {how})")
+    lines += ["", "Loops whose step settled at τ_loop/80 or less, with where the run started: "
+              + (", ".join(fine_steps) or "none") + "."]
+    return lines
+
+
+def _fit_ends(records: list[dict]) -> list[str]:
+    """Where each fit ended by the proofs' agreement."""
+    lines = ["", "## Where the fits end", "",
+             "A fit ends at the deepest offset down to which each of its t_res agrees with the run at that offset in "
+             "every proof (half the step, half the spacing for the master, and the next rung) within 0.03·τ. Where a "
+             "proof's run lay further off, or did not decide for that side, the side ends above it. Each proof's "
+             "changes are taken against its change at the side's first three offsets, so a shift common to every "
+             "offset is left to the proof's Tw bound; the worst kept change is measured the same way.", "",
+             "| corner | loop | data edge | side | points kept | deepest kept | worst kept change (τ) | ended by |",
+             "|---|---|---|---|---|---|---|---|"]
+    for record in records:
+        for loop_name, *_ in LOOPS:
+            unit = "s" if loop_name == "master" else "V"
+            for edge in EDGES:
+                row = record.get("fit_ends", {}).get(loop_name, {}).get(edge)
+                if row is None:
+                    lines.append(f"| {record['corner']} | {loop_name} | {edge} | both | | | | no proof in this record |")
+                    continue
+                for side in ("new", "old"):
+                    cut = row[side]
+                    dropped = cut["dropped"]
+                    if dropped is None:
+                        ended = "clean against every proof"
+                    elif dropped["change_tau"] is None:
+                        ended = f"{dropped['by']}: no run deciding for this side at {dropped['offset']:.2g} {unit}"
+                    else:
+                        ended = (f"{dropped['by']}: {dropped['change_tau']:.3g}·τ off at "
+                                 f"{dropped['offset']:.2g} {unit}")
+                    deepest = "" if cut["deepest"] is None else f"{cut['deepest']:.2g} {unit}"
+                    worst = cut.get("worst_kept_tau")
+                    worst = "" if worst is None else f"{worst:.4f}"
+                    lines.append(f"| {record['corner']} | {loop_name} | {edge} | {side} | {cut['kept']} | "
+                                 f"{deepest} | {worst} | {ended} |")
+    return lines
+
+
+def _centre_constraints(records: list[dict]) -> list[str]:
+    """Setup and hold at the grid centre on the settled setting, with their proofs."""
+    rows = [record for record in records if record.get("centre_constraints")]
+    if not rows:
+        return []
+    lines = ["", "## Setup and hold at the grid centre", "",
+             "Each search runs on the master's settled rung, points an edge and drive, at the constraint step "
+             "(τ_loop/10). It is proven against half that step (0.2 ps) and, where the rung is above the default, "
+             "against the next rung (0.5 ps).", "",
+             "| corner | constraint | data edge | value (ps) | half step (ps) | change (ps) | next rung | value there (ps) | "
+             "change (ps) | holds |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for record in rows:
+        steps = {(row["kind"], row["edge"]): row for row in record.get("constraint_convergence", [])}
+        rungs = {(row["kind"], row["edge"]): row for row in record.get("constraint_rungs", [])}
+        for found in record["centre_constraints"]:
+            pair = (found["kind"], found["edge"])
+            if found.get("failure"):
+                lines.append(f"| {record['corner']} | {found['kind']} | {found['edge']} | "
+                             f"not made: {_plain(found['failure'])} | | | | | | no |")
+                continue
+            step, rung = steps.get(pair), rungs.get(pair)
+            holds = (step is not None and step["holds"]) and (rung is None or rung["holds"])
+
+            def cells(row: dict, value: str) -> str:
+                if row.get("failure"):
+                    return f"not made: {_plain(row['failure'])} | | "
+                return f"{row[value]:.4f} | {row['change_ps']:.3f} | "
+
+            step_cells = "not run | | " if step is None else cells(step, "half_value_ps")
+            rung_cells = ("default rung, none | | | " if rung is None else f"{rung['against']} | "
+                          + cells(rung, "tight_value_ps"))
+            lines.append(f"| {record['corner']} | {found['kind']} | {found['edge']} | {found['value'] / PS:.4f} | "
+                         f"{step_cells}{rung_cells}{'yes' if holds else 'no'} |")
+    return lines
+
+
 def _time_base(records: list[dict]) -> list[str]:
     """Each corner's drive and each data edge's time base: spacing, window points and the first stage's runs."""
     lines = ["", "## Drive and time base", "",
-             "CLK and D are driven from ideal voltage sources. Each balance search halves on plain inputs to a 1 ps "
+             "CLK and D are driven as the settled settings above say. Each balance search halves on plain inputs to a 1 ps "
              "bracket (the first-stage runs), then samples both inputs on one time base, each at its own spacing "
              "over a window about the closing edge, for the rest of the search, the sweep and every proof.", "",
              "| corner | data edge | drive | points an edge | CLK spacing (ps) | CLK points | D spacing (ps) | D points | "
@@ -197,12 +305,12 @@ def _time_base(records: list[dict]) -> list[str]:
             base = record.get("time_base", {}).get(edge)
             runs = record.get("runs", {}).get(edge, {})
             if base is None:
-                lines.append(f"| {record['corner']} | {edge} | voltage | no time base in this record | | | | | | |")
+                lines.append(f"| {record['corner']} | {edge} | {_drive_of(record)} | no time base in this record | | | | | | |")
                 continue
             first = runs.get("first_stage_runs", 0)
             if not first and record["corner"] not in notes:
                 notes.append(record["corner"])
-            lines.append(f"| {record['corner']} | {edge} | voltage | {base['edge_points']} | "
+            lines.append(f"| {record['corner']} | {edge} | {_drive_of(record)} | {base['edge_points']} | "
                          f"{base['clock']['spacing_ps']:.4g} | {base['clock']['points']} | "
                          f"{base['data']['spacing_ps']:.4g} | {base['data']['points']} | {first} | "
                          f"{runs.get('balance_runs', 0)} |")
@@ -293,8 +401,10 @@ def _runs(records: list[dict]) -> list[str]:
 
 
 SETTINGS_HEADER = """\
-# Where each loop's tolerance ladder starts at a corner: the rung that the last flow run settled on there.
-# A corner not listed starts at the default rung. A start is still proven against the rung above it.
+# Where each loop's ladder starts at a corner: the rung, step (the divisor of τ_loop), points an edge and drive that
+# the last flow run proved there, or where no run has proved one, the start that the last run was given. A corner
+# or key not listed starts at the default rung, τ_loop/40, 160 points and voltage sources. A start is still proven
+# against half its step, half its spacing and the rung above it.
 # Generated by `{command}`; entries of corners that run did not prove are kept as they were.
 """
 
@@ -305,15 +415,37 @@ def proven(record: dict) -> bool:
         row is not None and row.get("holds") for rows in record["tolerance_proofs"].values() for row in rows.values())
 
 
+def settled_entry(record: dict) -> dict:
+    """A proven record's settings as pamet/settings.toml keeps them; defaults are left out."""
+    entry = {}
+    for loop_name, *_ in LOOPS:
+        last = record["ladder"][loop_name][-1]
+        if last["tolerance"] != "default":
+            entry[loop_name] = last["tolerance"]
+        divisor = round(1 / last["step_fraction"])
+        if divisor != 40:
+            entry[f"{loop_name}_step"] = divisor
+    last = record["ladder"]["master"][-1]
+    if last.get("edge_points", 160) != 160:
+        entry["master_points"] = last["edge_points"]
+    if last.get("drive", "voltage") != "voltage":
+        entry["master_drive"] = last["drive"]
+    return entry
+
+
 def settings_text(existing: dict, records: list[dict], command: str) -> str:
-    """The starting rungs with each proven corner's settled tolerance of both loops put in."""
+    """The starting settings with each proven corner's settled ones put in."""
     table = {corner: dict(loops) for corner, loops in existing.items()}
     for record in records:
         if proven(record):
-            table[record["corner"]] = {loop_name: record["tolerances"][loop_name]["name"] for loop_name, *_ in LOOPS}
+            table[record["corner"]] = settled_entry(record)
     lines = [SETTINGS_HEADER.format(command=command).rstrip("\n")]
     for corner in sorted(table):
-        lines += ["", f"[{corner}]"] + [f'{loop_name} = "{rung}"' for loop_name, rung in sorted(table[corner].items())]
+        if not table[corner]:
+            continue
+        lines += ["", f"[{corner}]"]
+        for name, value in table[corner].items():
+            lines.append(f'{name} = "{value}"' if isinstance(value, str) else f"{name} = {value}")
     return "\n".join(lines) + "\n"
 
 

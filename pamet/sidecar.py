@@ -229,7 +229,8 @@ _TOLERANCES = {
     "chgtol_c": _positive,
 }
 
-DRIVES = ("voltage",)
+# an ideal voltage source, or a Norton source (a PWL current source across a resistance to ground)
+DRIVES = ("voltage", "norton")
 
 _SETTINGS = {
     **_TOLERANCES,
@@ -380,6 +381,9 @@ def check(data) -> None:
     settings = data["settings"]
     if settings["drive"] == "voltage" and settings["drive_resistance_ohm"] != 0:
         raise SidecarError(f"sidecar.settings: an ideal voltage drive has no resistance, found "
+                           f"{settings['drive_resistance_ohm']!r} ohm")
+    if settings["drive"] == "norton" and not settings["drive_resistance_ohm"] > 0:
+        raise SidecarError(f"sidecar.settings: a Norton drive needs a resistance, found "
                            f"{settings['drive_resistance_ohm']!r} ohm")
     _ladder(data["slave"], "sidecar.slave")
 

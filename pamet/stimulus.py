@@ -44,10 +44,10 @@ def edge_length(conventions, slew_ns: float) -> float:
     return conventions.driver_edge(slew_ns)[-1][0] * conventions.time_scale
 
 
-def waveform(conventions, vdd: float, start_high: bool, edges: list[Edge]) -> list[tuple[float, float]]:
-    """PWL points (s, V) of a signal that starts at a rail and makes the given edges in turn."""
+def waveform(conventions, vdd: float, start_high: bool, edges: list[Edge], start: float = 0.0) -> list[tuple[float, float]]:
+    """PWL points (s, V) of a signal that starts at a rail at time start and makes the given edges in turn."""
     level = start_high
-    points = [(0.0, vdd if level else 0.0)]
+    points = [(start, vdd if level else 0.0)]
     for edge in edges:
         if edge.rising == level:
             raise StimulusError(f"edge at {edge.time!r} s repeats the level the signal already has")
@@ -231,16 +231,26 @@ def _value(points: list[tuple[float, float]], time: float) -> float:
     return points[-1][1]
 
 
-def sample(points: list[tuple[float, float]], window: Window, closing: float, fine: int) -> list[tuple[float, float]]:
+def sample(points: list[tuple[float, float]], window: Window, closing: float, fine: int,
+           levels: list[tuple[float, float]] | None = None) -> list[tuple[float, float]]:
     """An input on the time base: inside its window the level at every multiple of its spacing, and outside it its
     own points, each moved to the nearest multiple of the finer spacing, so no two inputs' points lie closer than
-    that. closing must be a whole number of time units."""
+    that. closing must be a whole number of time units.
+
+    levels, where given, is the same input with its times taken from the closing edge, and the levels inside the
+    window are read from it at each point's exact time from that edge. A closing edge 60 µs into a run has a
+    double-precision step of 1.4e-20 s, so data placed by absolute time would lose a few percent of an offset of
+    3e-19 s."""
     edge = units(closing)
     if edge * UNIT != closing:
         raise StimulusError(f"a closing edge at {closing!r} s is not a whole number of time units")
     indices = window.indices(edge)
     first, last = indices[0] * window.spacing, indices[-1] * window.spacing
-    inside = [(index * window.spacing * UNIT, _value(points, index * window.spacing * UNIT)) for index in indices]
+    if levels is None:
+        inside = [(index * window.spacing * UNIT, _value(points, index * window.spacing * UNIT)) for index in indices]
+    else:
+        inside = [(index * window.spacing * UNIT, _value(levels, (index * window.spacing - edge) * UNIT))
+                  for index in indices]
     before, after = [], []
     for time, level in points:
         moved = round(time / (fine * UNIT)) * fine
@@ -256,7 +266,7 @@ def sample(points: list[tuple[float, float]], window: Window, closing: float, fi
     return placed
 
 
-_SOURCE = re.compile(r"^(V\w+)\s+\S+\s+\S+\s+PWL\((.*)\)\s*$", re.MULTILINE)
+_SOURCE = re.compile(r"^([VI]\w+)\s+\S+\s+\S+\s+PWL\((.*)\)\s*$", re.MULTILINE)
 
 
 def source_times(deck: str) -> dict[str, tuple[str, ...]]:

@@ -9,9 +9,9 @@ from pathlib import Path
 
 from pamet import fit, sidecar, sim
 from pamet.bisect import MIN_BRACKET, Balance, Unresolved, balance, widen
-from pamet.characterise import DRIVE, closing_edge, written_step
+from pamet.characterise import closing_edge, written_step
 from pamet.corners import corner as corner_named
-from pamet.measure import LADDER, Bench, SkewRun, Timing, Tolerance, release_run
+from pamet.measure import DRIVES, LADDER, Bench, SkewRun, Timing, Tolerance, drive_resistance, release_run
 from pamet.metastable import SLAVE_BRACKET, SLAVE_EXPONENTS, SWEEP_EXPONENTS, GridRuns, nominal
 from pamet.stimulus import TimeBase, units
 
@@ -62,10 +62,14 @@ def timing_of(data: dict, step_fraction: float | None = None) -> Timing:
     settings = data["settings"]
     if step_fraction is None:
         step_fraction = written_step(settings["max_step_ps"], settings["tau_loop_ps"])
-    if settings["drive"] != DRIVE:
+    if settings["drive"] not in DRIVES:
         raise BenchError(f"the sidecar names a {settings['drive']!r} drive, which the bench does not build")
+    if settings["drive_resistance_ohm"] != drive_resistance(settings["drive"]):
+        raise BenchError(f"the sidecar's {settings['drive']} drive has {settings['drive_resistance_ohm']!r} ohm, not "
+                         f"the {drive_resistance(settings['drive'])!r} ohm that the runs build")
     timing = Timing(settings["tau_loop_ps"] * PS, settings["clock_slew_ps"] / 1000, settings["data_slew_ps"] / 1000,
-                    settings["load_ff"] / 1000, step_fraction, tolerance_of(settings), settings["edge_points"])
+                    settings["load_ff"] / 1000, step_fraction, tolerance_of(settings), settings["edge_points"],
+                    settings["drive"])
     if not math.isclose(timing.window, settings["window_ps"] * PS, rel_tol=1e-5):
         raise BenchError(f"the sidecar's window of {settings['window_ps']} ps is not the one its τ_loop gives")
     return timing

@@ -79,12 +79,13 @@ def reference(cell: str, point: HeldOut, jobs: int | None = None) -> list:
         return [Unmeasured("; ".join(failing))]
     master_ladder, slave_ladder = settled.ladders["edge"], settled.ladders["slave"]
     if nominal:
-        work = [("edge", edge, master_ladder.fraction, master_ladder.rung, master_ladder.points)
+        work = [("edge", edge, master_ladder.fraction, master_ladder.rung, master_ladder.points, master_ladder.drive)
                 for edge in characterise.EDGES]
         work += [("slave", edge, slave_ladder.fraction, slave_ladder.rung) for edge in characterise.EDGES]
         done = [(settled.results[job], 0, 0.0) for job in work]
     else:
-        work = [("pair", edge, clock, data, master_ladder.fraction, master_ladder.rung, master_ladder.points)
+        work = [("pair", edge, clock, data, master_ladder.fraction, master_ladder.rung, master_ladder.points,
+                 master_ladder.drive)
                 for edge in characterise.EDGES]
         done = sim.pmap(characterise._job, [(context, job) for job in work], jobs, f"{label}, held-out pair")
     found = []

@@ -2,12 +2,14 @@ import math
 from types import SimpleNamespace
 
 import pytest
+import sweeps
 
 from pamet import characterise, constraints, fit, metastable, sidecar
-from pamet.bisect import Balance
+from pamet.bisect import Balance, Unresolved
 from pamet.loop import LoopPoint
 from pamet.measure import MeasureError, SkewRun, Timing
 from pamet.metastable import EdgeResult, SlaveResult
+from pamet.ngspice import SimError
 from pamet.stimulus import TimeBase, Window
 
 PS = 1e-12
@@ -100,6 +102,90 @@ def test_one_constraint_that_moves_fails_the_step():
     pairs = {("setup", "rise"): (constraint(98.33 * PS, 0.1), constraint(98.34 * PS, 0.05)),
              ("hold", "fall"): (constraint(-141.04 * PS, 0.1), constraint(-140.5 * PS, 0.05))}
     assert [row["holds"] for row in characterise.constraint_steps_hold(pairs)] == [True, False]
+
+
+@pytest.mark.parametrize("loose,tight,holds", [(98.33, 98.83 - 0.001, True), (98.33, 98.83 + 0.001, False),
+                                              (98.83 + 0.001, 98.33, False), (98.83 - 0.001, 98.33, True)])
+def test_a_constraint_holds_against_the_next_rung_within_half_a_picosecond(loose, tight, holds):
+    rows = characterise.constraint_rungs_hold({("hold", "fall"): (constraint(loose * PS, 0.1),
+                                                                  constraint(tight * PS, 0.1))}, "fine", "finer")
+    assert rows[0]["holds"] is holds and rows[0]["change_ps"] == pytest.approx(abs(loose - tight), rel=1e-9)
+    assert (rows[0]["tolerance"], rows[0]["against"]) == ("fine", "finer")
+    assert "at fine against" in characterise.constraint_words(rows[0])
+
+
+def test_one_constraint_that_moves_with_the_rung_fails_alone():
+    pairs = {("setup", "rise"): (constraint(98.33 * PS, 0.1), constraint(98.73 * PS, 0.1)),
+             ("hold", "fall"): (constraint(-141.04 * PS, 0.1), constraint(-140.5 * PS, 0.1))}
+    rows = characterise.constraint_rungs_hold(pairs, "fine", "finer")
+    assert [row["holds"] for row in rows] == [True, False]
+
+
+UNMADE = characterise.Failed("Unresolved: the search did not close")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_constraint_whose_half_step_search_failed_does_not_hold(order):
+    pairs = {("setup", "rise"): (constraint(98.33 * PS, 0.1), constraint(98.34 * PS, 0.05)),
+             ("hold", "fall"): (constraint(-141.04 * PS, 0.1), UNMADE)}
+    rows = {(row["kind"], row["edge"]): row
+            for row in characterise.constraint_steps_hold(dict(list(pairs.items())[::order]))}
+    assert rows[("setup", "rise")]["holds"] and "failure" not in rows[("setup", "rise")]
+    failed = rows[("hold", "fall")]
+    assert failed["holds"] is False and failed["failure"] == UNMADE.reason
+    assert failed["half_value_ps"] is None and failed["change_ps"] is None
+    assert failed["value_ps"] == pytest.approx(-141.04)
+    assert characterise.constraint_words(failed) == f"hold fall: the search could not be made: {UNMADE.reason}"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_constraint_whose_next_rung_search_failed_does_not_hold(order):
+    pairs = {("setup", "rise"): (constraint(98.33 * PS, 0.1), constraint(98.53 * PS, 0.1)),
+             ("hold", "fall"): (constraint(-141.04 * PS, 0.1), UNMADE)}
+    rows = {(row["kind"], row["edge"]): row
+            for row in characterise.constraint_rungs_hold(dict(list(pairs.items())[::order]), "fine", "finer")}
+    assert rows[("setup", "rise")]["holds"] and "failure" not in rows[("setup", "rise")]
+    failed = rows[("hold", "fall")]
+    assert failed["holds"] is False and failed["failure"] == UNMADE.reason
+    assert failed["tight_value_ps"] is None and failed["change_ps"] is None
+    assert (failed["tolerance"], failed["against"]) == ("fine", "finer")
+    assert "the search could not be made" in characterise.constraint_words(failed)
+
+
+def test_a_constraint_search_that_failed_is_recorded_by_its_reason():
+    assert characterise.constraint_row(UNMADE) == {"failure": UNMADE.reason}
+    row = characterise.constraint_row(constraint(98.33 * PS, 0.1))
+    assert row["value"] == pytest.approx(98.33 * PS) and row["base"] is None and "failure" not in row
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("error,ran", [(lambda: Unresolved("the bracket does not close", []), True),
+                                       (lambda: SimError("timestep too small"), False),
+                                       (lambda: MeasureError("no crossing"), True)])
+def test_a_constraint_search_that_fails_comes_back_as_its_reason(monkeypatch, kind, error, ran):
+    def search(*args, **kwargs):
+        raise error()
+
+    monkeypatch.setattr(constraints, "search", search)
+    context = SimpleNamespace(bench=None, timing=Timing(TAU_LOOP, 0.5, 0.5, 0.0005, 1 / 40), degrade_pct=10.0)
+    found = characterise._run_job(context, (kind, "rise", 0.5, 0.5, 0.1, 160, 1, "norton"))
+    assert isinstance(found, characterise.Failed) and found.ran is ran
+    assert found.reason == f"{type(error()).__name__}: {error()}"
+
+
+def test_a_constraint_search_is_run_at_its_jobs_rung_spacing_and_drive(monkeypatch):
+    seen = {}
+
+    def search(bench, timing, *args):
+        seen.update(timing=timing, args=args)
+        return "found"
+
+    monkeypatch.setattr(constraints, "search", search)
+    context = SimpleNamespace(bench=None, timing=Timing(TAU_LOOP, 0.5, 0.5, 0.0005, 1 / 40), degrade_pct=10.0)
+    assert characterise._run_job(context, ("hold", "fall", 0.5, 0.1, 0.05, 320, 1, "norton")) == "found"
+    timing = seen["timing"]
+    assert (timing.edge_points, timing.tolerance.name, timing.drive) == (320, "fine", "norton")
+    assert seen["args"] == ("hold", "fall", 0.5, 0.1, 10.0, 0.05)
 
 
 def old_run(offset, excursion):
@@ -253,33 +339,59 @@ def test_the_spacing_holds_tau_within_fifteen_hundredths_of_a_percent(change, ho
 
 
 def test_a_pair_whose_run_failed_has_its_spacing_unproven_with_the_reason():
-    setting = (1 / 40, 0, 160)
+    setting = (1 / 40, 0, 160, "voltage")
     results = {("pair", "fall", 1.5, 0.01, *setting): "FitError: only 3 clean points"}
     row = characterise.pair_spacing_row(results, "fall", 1.5, 0.01, setting)
     assert not row["holds"] and "only 3 clean points" in row["reason"] and "CLK 1.5 ns, D 0.01 ns" in row["reason"]
 
 
 def test_a_pair_whose_half_spacing_failed_is_unproven():
-    setting = (1 / 40, 0, 160)
+    setting = (1 / 40, 0, 160, "voltage")
     results = {("pair", "rise", 0.01, 1.5, *setting): spaced(TAU_LOOP, 18 * PS),
                ("pair-spacing", "rise", 0.01, 1.5, *setting): characterise.Failed("Unresolved: bracket")}
     row = characterise.pair_spacing_row(results, "rise", 0.01, 1.5, setting)
     assert not row["holds"] and "half the spacing failed" in row["reason"]
 
 
-def test_a_pair_that_holds_gives_its_figures():
-    setting = (1 / 40, 0, 160)
-    results = {("pair", "rise", 0.01, 1.5, *setting): spaced(TAU_LOOP, 18 * PS * 1.002),
-               ("pair-spacing", "rise", 0.01, 1.5, *setting): spaced(TAU_LOOP, 18 * PS, BASE.refined())}
+def pair(tw=sweeps.TW, points=160, moved=None):
+    timing = Timing(sweeps.TAU, 0.01, 1.5, 0.0005, 1 / 40, edge_points=points)
+    return sweeps.edge_result(tw=tw, timing=timing, moved=moved)
+
+
+@pytest.mark.parametrize("change,holds", [(0.0099, True), (0.0101, False), (-0.0099, True), (-0.0101, False)])
+def test_a_pair_holds_tw_within_one_percent_of_half_the_spacing(change, holds):
+    setting = (1 / 40, 0, 160, "voltage")
+    results = {("pair", "rise", 0.01, 1.5, *setting): pair(sweeps.TW * (1 + change)),
+               ("pair-spacing", "rise", 0.01, 1.5, *setting): pair(points=320)}
     row = characterise.pair_spacing_row(results, "rise", 0.01, 1.5, setting)
-    assert row["holds"] and row["reason"] is None and row["tw_change"] == pytest.approx(0.002, rel=1e-6)
+    assert row["holds"] is holds and row["tw_change"] == pytest.approx(abs(change), rel=1e-6)
+    assert (row["reason"] is None) is holds and row["data_spacing_half_ps"] == pytest.approx(row["data_spacing_ps"] / 2)
+
+
+def test_a_pair_is_judged_over_the_offsets_where_its_runs_agree():
+    # the run at half the spacing parts by 0.05·τ from 1e-17 s down on the old side, and lies 0.5% off in Tw above
+    setting = (1 / 40, 0, 160, "voltage")
+    parted = {("old", level): 0.05 * sweeps.TAU for level in metastable.SWEEP_LEVELS if level <= 1e-17}
+    results = {("pair", "rise", 0.01, 1.5, *setting): pair(sweeps.TW * 1.005),
+               ("pair-spacing", "rise", 0.01, 1.5, *setting): pair(points=320, moved=parted)}
+    row = characterise.pair_spacing_row(results, "rise", 0.01, 1.5, setting)
+    assert row["holds"] and row["tw_change"] == pytest.approx(0.005, rel=1e-6)
+
+
+def test_a_pair_whose_runs_part_too_soon_to_fit_is_unproven_with_where():
+    setting = (1 / 40, 0, 160, "voltage")
+    parted = {("new", level): 0.05 * sweeps.TAU for level in metastable.SWEEP_LEVELS if level <= 1e-13}
+    results = {("pair", "rise", 0.01, 1.5, *setting): pair(),
+               ("pair-spacing", "rise", 0.01, 1.5, *setting): pair(points=320, moved=parted)}
+    row = characterise.pair_spacing_row(results, "rise", 0.01, 1.5, setting)
+    assert not row["holds"] and "the fit's end" in row["reason"] and "new side ends above 1e-13 s" in row["reason"]
 
 
 def test_the_spacing_proof_lays_half_the_spacing_over_the_same_windows(monkeypatch):
     seen = {}
 
-    def made(bench, timing, edge, base=None, centre=None):
-        seen.update(timing=timing, base=base, centre=centre)
+    def made(bench, timing, edge, base=None, centre=None, fitted=True):
+        seen.update(timing=timing, base=base, centre=centre, fitted=fitted)
         return "made"
 
     monkeypatch.setattr(metastable, "characterise_edge", made)
@@ -287,12 +399,15 @@ def test_the_spacing_proof_lays_half_the_spacing_over_the_same_windows(monkeypat
     assert metastable.spacing_proof(SimpleNamespace(cell="nokit_cell"), loose) == "made"
     assert seen["base"] == BASE.refined() and seen["timing"].edge_points == 320
     assert seen["timing"].step_fraction == loose.timing.step_fraction and seen["centre"] == 76 * PS
+    assert seen["fitted"] is False
+    seen.clear()
     metastable.step_proof(SimpleNamespace(cell="nokit_cell"), loose)
     assert seen["base"] == BASE and seen["timing"].step_fraction == loose.timing.step_fraction / 2
+    assert seen["fitted"] is False
 
 
-@pytest.mark.parametrize("points", [160, 320])
-def test_the_liberty_tables_take_the_constraints_searched_on_the_settled_spacing(points):
+@pytest.mark.parametrize("points,rung,drive", [(160, 0, "voltage"), (320, 1, "norton")])
+def test_the_liberty_tables_take_the_constraints_searched_on_the_settled_setting(points, rung, drive):
     from pamet.measure import OutputEdge
 
     grid = SimpleNamespace(template="nokit_template", index_1=(0.5,), index_2=(0.0005,))
@@ -304,15 +419,20 @@ def test_the_liberty_tables_take_the_constraints_searched_on_the_settled_spacing
     results.update({("pincap", pin, rising): 1.7e-15 for pin in ("CLK", "D") for rising in (True, False)})
     for kind, value in (("setup", 98e-12), ("hold", -64e-12)):
         for edge in ("rise", "fall"):
-            results[(kind, edge, 0.5, 0.5, constraints.STEP_FRACTION, points)] = SimpleNamespace(value=value)
-            # a search on another spacing must not be what the table shows
-            results[(kind, edge, 0.5, 0.5, constraints.STEP_FRACTION, 2 * points)] = SimpleNamespace(value=1.0)
+            found = SimpleNamespace(value=value)
+            results[(kind, edge, 0.5, 0.5, constraints.STEP_FRACTION, points, rung, drive)] = found
+            # a search on another spacing, rung or drive must not be what the table shows
+            for other in ((2 * points, rung, drive), (points, 1 - rung, drive),
+                          (points, rung, "voltage" if drive == "norton" else "norton")):
+                results[(kind, edge, 0.5, 0.5, constraints.STEP_FRACTION, *other)] = SimpleNamespace(value=1.0)
     context = SimpleNamespace(degrade_pct=10.0)
     grid_setup = SimpleNamespace(template="nokit_constraint", index_1=(0.5,), index_2=(0.5,))
     model = characterise._model(bench, context, grid, grid_setup, results, {"rise": 0.0, "fall": 0.0},
-                                {"rise": 0.0, "fall": 0.0}, points)
+                                {"rise": 0.0, "fall": 0.0}, (points, rung, drive))
     setup = next(arc for arc in model.arcs if arc.timing_type == "setup_rising")
+    hold = next(arc for arc in model.arcs if arc.timing_type == "hold_rising")
     assert setup.tables["rise_constraint"].values == ((pytest.approx(0.098),),)
+    assert hold.tables["fall_constraint"].values == ((pytest.approx(-0.064),),)
 
 
 @pytest.mark.parametrize("max_step,tau_loop,fraction", [(1.78458, 71.3832, 1 / 40), (0.892289, 71.3832, 1 / 80),

@@ -146,7 +146,8 @@ def test_the_sample_is_proven_at_the_rung_its_settings_give(data, record):
 
     starts = characterise.starting_rungs(CORNER)
     for section, kind in ((data["settings"], "edge"), (data["slave"], "slave")):
-        assert section["tolerance"] == LADDER[starts[kind]].name
+        assert section["tolerance"] == LADDER[starts[kind].rung].name
+    assert data["settings"]["drive"] == starts["edge"].drive
     for loop_name, edges in (("master", data["edges"]), ("slave", data["slave"]["edges"])):
         assert set(edges) == {"rise", "fall"}
         for edge, written in edges.items():

@@ -1,4 +1,6 @@
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -127,19 +129,34 @@ def low_supply_sweep(short=0.0):
     return cq, tres_new, tres_old, t_nom
 
 
-@pytest.mark.parametrize("short,moves", [(0.099, False), (0.101, True)])
+@pytest.mark.parametrize("short,moves", [(0.029, False), (0.031, True)])
 def test_the_start_waits_for_a_settled_slope(short, moves):
-    # a first slope just inside 10% of the deeper ones starts the fit, and one just past moves it a point down
+    # a first slope just inside 3% of the deeper ones starts the fit, and one just past moves it a point down
     cq, tres_new, tres_old, t_nom = low_supply_sweep(short)
     result = fit.fit_edge(DELTAS, cq, tres_new, DELTAS, tres_old, t_nom)
     start = DELTAS[FIRST + 1 if moves else FIRST]
     assert max(result.new.deltas) == max(result.old.deltas) == start
 
 
+@pytest.mark.parametrize("which", [0, 1, 2])
 @pytest.mark.parametrize("sign", [1, -1])
-def test_a_slope_off_by_more_than_ten_percent_either_way_is_not_settled(sign):
-    assert not fit._settled(np.array([1 + sign * 0.101, 1.0, 1.0, 1.0]))
-    assert fit._settled(np.array([1 + sign * 0.099, 1.0, 1.0, 1.0]))
+def test_any_of_the_first_three_slopes_off_by_more_than_three_percent_is_not_settled(which, sign):
+    slopes = [1.0] * 6
+    slopes[which] = 1 + sign * 0.031
+    assert not fit._settled(np.array(slopes))
+    slopes[which] = 1 + sign * 0.029
+    assert fit._settled(np.array(slopes))
+
+
+def test_a_fourth_slope_off_is_left_to_the_median_below():
+    assert fit._settled(np.array([1.0, 1.0, 1.0, 1.2, 1.0, 1.0]))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_in_a_range_of_three_slopes_the_first_two_are_held_to_the_last(sign):
+    assert fit._settled(np.array([1 + sign * 0.029, 1.0, 1.0]))
+    assert not fit._settled(np.array([1.0, 1 + sign * 0.031, 1.0]))
+    assert not fit._settled(np.array([1.0]))
 
 
 def test_tw_holds_when_the_start_moves_by_one_point():
@@ -356,10 +373,10 @@ def test_a_slope_that_comes_down_onto_the_deep_one_is_no_floor():
 
 
 def test_a_start_that_swings_between_two_offsets_ends_at_the_deeper():
-    # a first slope 8% steep (settled at 10%) lifts τ enough to move the 2τ point one offset down, and the fit
+    # a first slope 2.5% steep (settled at 3%) lifts τ enough to move the 2τ point one offset down, and the fit
     # from there lowers τ enough to move it back; the deeper start is taken
     step = math.log(10 ** 0.5)
-    slopes = [0.5, 0.8, 1.08] + [1.0] * 9
+    slopes = [0.5, 0.8, 1.025] + [1.0] * 9
     times = np.concatenate([[0.0], np.cumsum(np.array(slopes) * step)]) * 1e-9
     deltas = np.array(DELTAS[:13])
     taus = {start: fit.side_fit(deltas[start:], times[start:], 0.0, 0.0, 1e-9).tau for start in (2, 3)}
@@ -382,3 +399,130 @@ def test_a_tie_outside_its_runs_fails(pair, at):
     with pytest.raises(fit.FitError):
         fit.tie_share(pair, at)
     assert fit.tie_share((1e-13, 1e-13), 1e-13) == 0.0
+
+
+# A fit over given offsets
+
+@pytest.mark.parametrize("tau_new,tau_old", [(70e-12, 73e-12), (73e-12, 70e-12)])
+def test_a_fit_over_given_offsets_takes_exactly_those(tau_new, tau_old):
+    cq, tres_new, tres_old = sweep(tau_new, 8e-12, tau_old, 11e-12)
+    # the shallowest offsets, which the chosen range leaves out, lie off the line and must not move τ
+    tres_new[:2] = [t - 30e-12 for t in tres_new[:2]]
+    new_keep, old_keep = DELTAS[2:9], DELTAS[4:12]
+    result = fit.fit_edge_over(DELTAS, cq, tres_new, DELTAS, tres_old, T_NOM, new_keep, old_keep)
+    assert result.new.deltas == tuple(new_keep) and result.old.deltas == tuple(old_keep)
+    assert result.new.tau == pytest.approx(tau_new, rel=1e-9) and result.old.tau == pytest.approx(tau_old, rel=1e-9)
+    assert result.tau == pytest.approx((tau_new + tau_old) / 2, rel=1e-9)
+    assert result.new.tw == pytest.approx(8e-12, rel=1e-6) and result.old.tw == pytest.approx(11e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("keep,message", [
+    (DELTAS[2:8] + [2e-15], "has no run"),
+    (DELTAS[2:5], "only 3 points"),
+    ([], "only 0 points"),
+])
+def test_a_fit_over_an_offset_with_no_run_or_too_few_offsets_fails(keep, message):
+    cq, tres_new, tres_old = sweep(70e-12, 8e-12, 70e-12, 8e-12)
+    with pytest.raises(fit.FitError, match=message):
+        fit.fit_edge_over(DELTAS, cq, tres_new, DELTAS, tres_old, T_NOM, DELTAS[2:10], keep)
+    with pytest.raises(fit.FitError, match=message):
+        fit.loop_fit_over(DELTAS, tres_new, DELTAS, tres_old, keep, DELTAS[2:10])
+
+
+def test_four_offsets_are_enough():
+    cq, tres_new, tres_old = sweep(70e-12, 8e-12, 70e-12, 8e-12)
+    result = fit.fit_edge_over(DELTAS, cq, tres_new, DELTAS, tres_old, T_NOM, DELTAS[2:6], DELTAS[9:13])
+    assert result.new.points == result.old.points == 4 and result.tau == pytest.approx(70e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("tau_new,tau_old", [(35.6e-12, 36.1e-12), (36.1e-12, 35.6e-12)])
+def test_a_loop_fit_over_given_offsets_takes_exactly_those(tau_new, tau_old):
+    new = slave_side(tau_new, 0.3e-12, SLAVE_DELTAS, bend=60e-12, bent=2)
+    old = slave_side(tau_old, 0.5e-12, SLAVE_DELTAS)
+    result = fit.loop_fit_over(SLAVE_DELTAS, new, SLAVE_DELTAS, old, SLAVE_DELTAS[2:], SLAVE_DELTAS[1:6])
+    assert result.new.deltas == tuple(SLAVE_DELTAS[2:]) and result.old.deltas == tuple(SLAVE_DELTAS[1:6])
+    assert result.start == SLAVE_DELTAS[2]
+    assert result.new.tau == pytest.approx(tau_new, rel=1e-9) and result.old.tau == pytest.approx(tau_old, rel=1e-9)
+
+
+# The hump on the way in: falling data at ss_n40C_1v44, where the old side's slopes fall from 1.28 to 1.065·τ_loop
+# between 3.2e-14 and 3.2e-16 s before they settle
+
+HUMP = json.loads((Path(__file__).parent / "cases" / "hump-ss_n40C_1v44-fall.json").read_text())
+
+
+def hump_sides():
+    """Each side's decided runs, from the largest offset down."""
+    s0 = HUMP["s0"]
+    new = sorted((run for run in HUMP["sweep"] if run["skew"] > s0 and run["decision"] == "new"),
+                 key=lambda run: -run["skew"])
+    old = sorted((run for run in HUMP["sweep"] if run["skew"] < s0 and run["decision"] == "old"),
+                 key=lambda run: run["skew"])
+    return new, old
+
+
+def slopes_of(deltas, times):
+    """The slope from each offset to the next deeper one, in units of τ_loop."""
+    return np.diff(times) / -np.diff(np.log(deltas)) / HUMP["tau_loop"]
+
+
+def test_the_fit_starts_below_the_hump():
+    new, old = hump_sides()
+    s0 = HUMP["s0"]
+    result = fit.fit_edge([run["skew"] - s0 for run in new], [run["t_cq"] for run in new],
+                          [run["t_res"] for run in new], [s0 - run["skew"] for run in old],
+                          [run["t_res"] for run in old], HUMP["t_nom"])
+    assert max(result.old.deltas) <= 3.2e-16
+    times = {s0 - run["skew"]: run["t_res"] for run in old}
+    assert max(slopes_of(result.old.deltas, [times[delta] for delta in result.old.deltas])) <= 1.05
+
+
+def test_one_slope_within_ten_percent_would_have_let_the_hump_in():
+    # the earlier rule: the fit starts at the first offset whose slope lies within 10% of the median of those below
+    _, old = hump_sides()
+    deltas = np.array([HUMP["s0"] - run["skew"] for run in old])
+    slopes = slopes_of(deltas, [run["t_res"] for run in old])
+    first = next(k for k in range(len(slopes) - 1)
+                 if abs(slopes[k] - np.median(slopes[k + 1:])) <= 0.10 * np.median(slopes[k + 1:]))
+    assert deltas[first] == pytest.approx(1e-15, rel=1e-6) and slopes[first] > 1.05
+
+
+# The floor below a fit's start
+
+def on_slopes(slopes):
+    """Offsets a half decade apart from 1e-12 s down, with times that rise by the given slopes (s per unit ln)."""
+    deltas = np.array([10 ** -(12 + k / 2) for k in range(len(slopes) + 1)])
+    times = np.concatenate([[0.0], np.cumsum(slopes) * math.log(10 ** 0.5)])
+    return deltas, times
+
+
+HUMP_SLOPES = [1.0, 1.4, 1.1, 1.0, 1.0, 1.0]
+
+
+def test_a_hump_that_falls_by_a_fifth_onto_the_slopes_before_it_is_no_floor():
+    # 1.1 lies below 80% of the 1.4 just above it, but not below 80% of the median slope so far
+    assert 1.1 < (1 - fit.SLOPE_SPREAD) * 1.4
+    deltas, times = on_slopes(np.array(HUMP_SLOPES + [1.0] * 4) * 1e-9)
+    assert fit._floor(deltas, times, 0) == len(deltas)
+
+
+@pytest.mark.parametrize("share,floor", [(0.79, True), (0.81, False)])
+def test_a_fall_below_four_fifths_of_the_median_slope_so_far_is_the_floor(share, floor):
+    # the slopes so far have a median of 1.0, so a fall from the 0.9 just above is judged against 1.0
+    slopes = HUMP_SLOPES + [0.9]
+    deltas, times = on_slopes(np.array(slopes + [share, 1.0]) * 1e-9)
+    assert fit._floor(deltas, times, 0) == (len(slopes) + 1 if floor else len(deltas))
+
+
+@pytest.mark.parametrize("slope,floor", [(0.0, True), (-0.1, True), (1e-3, False)])
+def test_a_slope_that_is_not_positive_is_the_floor_even_first(slope, floor):
+    deltas, times = on_slopes(np.array([1.0, 1.0, slope, 1.0]) * 1e-9)
+    assert fit._floor(deltas, times, 2) == (3 if floor else len(deltas))
+    deltas, times = on_slopes(np.array([slope, 1.0, 1.0]) * 1e-9)
+    assert fit._floor(deltas, times, 0) == (1 if floor else len(deltas))
+
+
+def test_the_floor_is_judged_from_the_first_point_on():
+    # slopes above first do not enter the median: 0.85 is within a fifth of 1.0 but not of the 5.0 above first
+    deltas, times = on_slopes(np.array([5.0, 5.0, 1.0, 1.0, 0.85]) * 1e-9)
+    assert fit._floor(deltas, times, 2) == len(deltas)

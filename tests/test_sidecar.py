@@ -562,14 +562,17 @@ def test_the_writers_time_base_is_read_back(target):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda settings: settings.update(drive="norton"), "drive must be one of voltage"),
-    (lambda settings: settings.update(drive=""), "drive must be one of voltage"),
+    (lambda settings: settings.update(drive="nokit"), "drive must be one of voltage, norton"),
+    (lambda settings: settings.update(drive=""), "drive must be one of voltage, norton"),
+    (lambda settings: settings.update(drive="norton"), "Norton drive needs a resistance, found 0.0"),
+    (lambda settings: settings.update(drive="norton", drive_resistance_ohm=0), "Norton drive needs a resistance"),
+    (lambda settings: settings.update(drive="norton", drive_resistance_ohm=-10.0), "must not be negative"),
     (lambda settings: settings.update(drive_resistance_ohm=10.0), "has no resistance"),
     (lambda settings: settings.update(drive_resistance_ohm=1e-3), "has no resistance"),
     (lambda settings: settings.update(drive_resistance_ohm=-10.0), "must not be negative"),
     (lambda settings: settings.update(drive_resistance_ohm="0"), "must be a number"),
 ])
-def test_an_unknown_drive_or_a_resistive_voltage_drive_is_rejected(target, change, message):
+def test_an_unknown_drive_or_a_resistance_that_does_not_suit_its_drive_is_rejected(target, change, message):
     refused(target, lambda data: change(data["settings"]), message)
 
 
@@ -579,6 +582,14 @@ def test_a_voltage_drive_without_resistance_is_read(target, resistance):
     data["settings"]["drive_resistance_ohm"] = resistance
     target.write_text(json.dumps(data))
     assert sidecar.read(target)["settings"]["drive"] == "voltage"
+
+
+@pytest.mark.parametrize("resistance", [10.0, 1e-3])
+def test_a_norton_drive_with_a_resistance_is_read(target, resistance):
+    data = sample()
+    data["settings"].update(drive="norton", drive_resistance_ohm=resistance)
+    target.write_text(json.dumps(data))
+    assert sidecar.read(target)["settings"]["drive_resistance_ohm"] == resistance
 
 
 @pytest.mark.parametrize("points", [0, -160, 160.5, True, "160"])

@@ -1,4 +1,5 @@
 import re
+from dataclasses import replace
 from types import SimpleNamespace
 
 import pytest
@@ -270,6 +271,57 @@ def test_two_points_on_one_time_are_refused():
         sample(points, base.data, CLOSING, base.fine)
 
 
+def test_a_waveform_starts_at_its_rail_at_the_time_given():
+    assert waveform(ramp(), 1.8, False, [Edge(-20e-12, True, 0.3)], -1e-9)[0] == (-1e-9, 0.0)
+    later = waveform(ramp(), 1.8, True, [Edge(2e-9, False, 0.3)], 1e-9)
+    assert later[0] == (1e-9, 1.8) and later[1:] == waveform(ramp(), 1.8, True, [Edge(2e-9, False, 0.3)])[1:]
+    # the ramp of an edge at -20 ps starts 250 ps before it
+    assert waveform(ramp(), 1.8, False, [Edge(-20e-12, True, 0.3)], -270.001e-12)[1][0] == pytest.approx(-270e-12)
+    with pytest.raises(StimulusError, match="starts before"):
+        waveform(ramp(), 1.8, False, [Edge(-20e-12, True, 0.3)], -270e-12)
+
+
+# a closing edge 60 µs into a run, where one step of double precision is 6.8e-21 s
+LATE = units(6e-5) * UNIT
+DEEP = 3.16e-19
+SLOPE = 1.8 / 0.5e-9
+
+
+def data_about(skew, relative):
+    """A data edge skew before the closing edge, sampled on the time base by absolute time or from the edge."""
+    base = time_base(ramp(), 0.3, 0.3, (-50e-12, 50e-12))
+    absolute = waveform(ramp(), 1.8, False, [Edge(LATE - skew, True, 0.3)])
+    about = waveform(ramp(), 1.8, False, [Edge(-skew, True, 0.3)], -skew - 2 * edge_length(ramp(), 0.3))
+    return sample(absolute, base.data, LATE, base.fine, about if relative else None)
+
+
+def ramp_moves(first, second):
+    """Each inside level's move between two samplings, over the ramp of both, as a share of SLOPE·DEEP."""
+    assert [time for time, _ in first] == [time for time, _ in second]
+    return [(later - level) / (SLOPE * DEEP) for (_, level), (_, later) in zip(first, second)
+            if 0 < level < 1.8 and 0 < later < 1.8]
+
+
+def test_levels_read_from_the_closing_edge_keep_a_deep_offset_to_one_percent():
+    moves = ramp_moves(data_about(20e-12, True), data_about(20e-12 + DEEP, True))
+    assert len(moves) > 100 and all(move == pytest.approx(1.0, rel=0.01) for move in moves)
+
+
+def test_levels_read_by_absolute_time_lose_more_than_one_percent_of_a_deep_offset():
+    moves = ramp_moves(data_about(20e-12, False), data_about(20e-12 + DEEP, False))
+    assert all(abs(move - 1.0) > 0.01 for move in moves)
+
+
+def test_levels_from_the_closing_edge_leave_the_points_outside_the_window_alone():
+    base = time_base(ramp(), 0.3, 0.3, (-50e-12, 50e-12))
+    indices = base.data.indices(units(LATE))
+    first, last = indices[0] * base.data.spacing * UNIT, indices[-1] * base.data.spacing * UNIT
+    absolute, relative = data_about(20e-12, False), data_about(20e-12, True)
+    outside = [point for point in absolute if not first <= point[0] <= last]
+    assert outside and outside == [point for point in relative if not first <= point[0] <= last]
+    assert [time for time, _ in absolute] == [time for time, _ in relative]
+
+
 # Decks of one search
 
 TIMING = measure.Timing(71.38e-12, 0.5, 0.5, 0.0005, 1 / 40)
@@ -337,6 +389,53 @@ def test_a_search_refuses_a_deck_whose_points_moved_and_names_itself(stub_bench)
     time = stimulus.source_times(first)["Vclock"][-1]
     with pytest.raises(metastable.MeasureError, match="nokit_cell rise: source Vclock"):
         check(first.replace(f" {time} ", f" {float(time) + 1e-18!r} ", 1))
+
+
+# The drive
+
+NORTON = replace(TIMING, drive="norton")
+
+
+def source_lines(deck):
+    return [line for line in deck.splitlines() if re.match(r"^[VIR](clock|data) ", line)]
+
+
+def test_a_norton_drive_is_a_current_source_across_ten_ohm(stub_bench):
+    base = metastable.grid_for(stub_bench, TIMING, -60e-12, -59e-12)
+    voltage, norton = (skew_deck(stub_bench, timing, base, -20e-12) for timing in (TIMING, NORTON))
+    assert [line.split()[0] for line in source_lines(norton)] == ["Iclock", "Rclock", "Idata", "Rdata"]
+    for name in ("clock", "data"):
+        volts, amperes = pwl_words(voltage, f"V{name}"), pwl_words(norton, f"I{name}")
+        assert amperes[0::2] == volts[0::2]
+        assert [float(level) for level in amperes[1::2]] == [float(level) / 10.0 for level in volts[1::2]]
+        assert re.search(rf"^R{name} (\S+) 0 10(\.0)?$", norton, re.MULTILINE).group(1) == \
+            re.search(rf"^I{name} 0 (\S+) PWL", norton, re.MULTILINE).group(1)
+    assert set(source_times(norton)) == {"Iclock", "Idata"}
+
+
+def test_a_voltage_drive_renders_the_ideal_sources_alone(stub_bench):
+    # the voltage deck is the Norton deck with its source block swapped, and nothing else moved
+    base = metastable.grid_for(stub_bench, TIMING, -60e-12, -59e-12)
+    voltage, norton = (skew_deck(stub_bench, timing, base, -20e-12) for timing in (TIMING, NORTON))
+    assert [line.split()[0] for line in source_lines(voltage)] == ["Vclock", "Vdata"]
+    assert "Norton" not in voltage
+    rest = [line for line in voltage.splitlines() if line not in source_lines(voltage)]
+    assert rest == [line for line in norton.splitlines() if line not in source_lines(norton) and "Norton" not in line]
+
+
+@pytest.mark.parametrize("drive", ["nokit", "", "Norton"])
+def test_a_drive_off_the_list_is_refused(drive):
+    with pytest.raises(measure.MeasureError, match="drive is not one of voltage, norton"):
+        replace(TIMING, drive=drive)
+    with pytest.raises(measure.MeasureError):
+        measure.drive_resistance(drive)
+
+
+def test_the_drive_resistance_and_the_levels_it_drives():
+    points = [(0.0, 0.0), (1e-9, 1.8)]
+    assert measure.drive_resistance("voltage") == 0.0 and measure.drive_resistance("norton") == 10.0
+    assert measure.driven(points, "voltage") == points
+    assert measure.driven(points, "norton") == [(0.0, 0.0), (1e-9, 0.18)]
 
 
 @pytest.mark.parametrize("inside", [True, False])

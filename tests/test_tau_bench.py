@@ -73,6 +73,21 @@ def test_a_tolerance_off_the_ladder_fails(change, message):
         tau_bench.timing_of(data)
 
 
+@pytest.mark.parametrize("drive,resistance,message", [
+    ("norton", 10.0, None), ("voltage", 0.0, None),
+    ("norton", 9.99, "not the 10.0 ohm"), ("norton", 10.01, "not the 10.0 ohm"), ("nokit", 0.0, "does not build"),
+])
+def test_the_bench_builds_the_drive_the_sidecar_names_at_the_runs_own_resistance(drive, resistance, message):
+    data = sample()
+    data["settings"]["window_ps"] = 60 * data["settings"]["tau_loop_ps"]
+    data["settings"].update(drive=drive, drive_resistance_ohm=resistance)
+    if message is None:
+        assert tau_bench.timing_of(data).drive == drive
+        return
+    with pytest.raises(tau_bench.BenchError, match=message):
+        tau_bench.timing_of(data)
+
+
 def plan_and_found(record, s0=None, below="old", above="new"):
     s0 = record["s0_ps"] * PS if s0 is None else s0
     found = tau_bench.Found(below, above, Balance(s0, s0 - 5e-22, s0 + 5e-22, 30), 32)

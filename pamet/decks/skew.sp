@@ -1,7 +1,15 @@
 * pamet skew run: {{ cell }} at {{ corner }}, data {{ edge }}, {{ purpose }}
 {% include "header.sp" %}
+{% if drive == "norton" %}
+* Norton drive: each input a PWL current source across {{ drive_resistance|num }} ohm
+Iclock 0 {{ clock_net }} {{ clock_pwl }}
+Rclock {{ clock_net }} 0 {{ drive_resistance|num }}
+Idata 0 {{ data_net }} {{ data_pwl }}
+Rdata {{ data_net }} 0 {{ drive_resistance|num }}
+{% else %}
 Vclock {{ clock_net }} 0 {{ clock_pwl }}
 Vdata {{ data_net }} 0 {{ data_pwl }}
+{% endif %}
 {% for net, level in side_inputs %}
 Vside_{{ net }} {{ net }} 0 {{ level|num }}
 {% endfor %}

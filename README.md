@@ -26,10 +26,12 @@ bench and our slave bench (`pamet tau-bench`, `pamet tau-bench --slave`) on sign
 Flow runs outside CI: `make loops` (both loops at all 22 corners), `make anchors` (the reference at the six anchor
 corners), then `pamet surrogate` and `pamet validate` (the surrogate and its held-out check),
 `make bench-surrogate` (the reference at every corner, for the cost ratio), `make low-supply` (the reference with
-its step and tolerance proofs at the nine corners where the default solver tolerances could not measure it, and at
-the sample's corner) and `make grid` (the reference on the time base at tt_025C_1v10, tt_025C_1v20 and the sample's
-corner, against the sample of commit 876b499). Each loop's solver tolerance is settled on a ladder and proven at the next rung; the rung each
-corner settled on is kept in `pamet/settings.toml`, which `make low-supply` writes.
+its step, spacing and tolerance proofs at the nine low-supply corners and at the sample's corner, with setup and
+hold at the grid centre on each corner's settled setting), `make grid` (the reference on the time base at
+tt_025C_1v10, tt_025C_1v20 and the sample's corner, against the sample of commit 876b499) and `make drive` (the
+Norton drive against voltage sources at the sample's corner). Each loop's step, spacing, solver tolerance and drive
+are settled on a ladder and proven against half the step, half the spacing and the next rung; what each corner
+settled on is kept in `pamet/settings.toml`, which `make low-supply` writes.
 
 ## Tools
 
