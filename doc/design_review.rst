@@ -998,7 +998,7 @@ sound.
      - Fixed.
      - ``tests/test_ladder.py`` (one case each).
    * - Z11
-     - The starting settings of the cold corners were written by hand from the issue's runs under a header that
+     - The starting settings of the cold corners came from the issue's runs, not from a flow run, under a header that
        called them a flow run's result, and the report counted a start at τ_loop/80 as a halving.
      - low
      - Fixed. The header says an entry is the setting a run proved or, where none has, the start the last run was
