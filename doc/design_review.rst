@@ -968,8 +968,8 @@ sound.
      - In part. The floor is now a slope more than 20% below the median of the slopes above it, so a hump is not
        one. At ss_n40C_1v35 the falling edge's slopes fall from 1.09 to 1.05·τ_loop on the new side and from 1.22
        to 1.04 on the old over the whole sweep at the fine rung and τ_loop/40, so the rule is right to refuse it
-       there; a failed fit now halves the step before the loop gives way. The sample's Tw moved by −9.5% with
-       falling data and +2.9% with rising data under the new start.
+       there; a failed fit now halves the step before the loop gives way. Under the new start the sample's Tw moved
+       by −9.7% with falling data and +2.9% with rising data, and its τ came closer to τ_loop with both.
      - ``tests/test_fit.py`` (the hump case and the floor's cases), the sample's sidecar in ``models/`` and the
        floors table of ``reports/low-supply-dfxtp_1.md``.
    * - Z7

@@ -100,7 +100,9 @@ below. A rule that asked only the first slope to lie within 10% of the ones belo
 1e-15 s with the 1.065 slope in it. The start therefore needs its first three slopes within 3% each. On the time
 base clean slopes scatter by 1% to 2% at the cold corners and by well under 1% at tt_025C_1v80, so the bound
 sits above that scatter and below the hump. It puts τ at that corner at 1.025·τ_loop where the 10% rule gave
-1.033, and at the sample corner it moved τ of falling data from −0.74% to −0.01% against τ_loop.
+1.033. In the sample at tt_025C_1v80 (``make characterise`` at 41cae62, against the sample of d2a732e) the new side
+of falling data now starts at 3.2e-14 s instead of 1e-12 s, τ against τ_loop moved from −0.76% to −0.01% with
+falling data and from +1.53% to +1.31% with rising data, and Tw moved by −9.7% and +2.9%.
 
 The tie is taken at a fixed level for a like
 reason: with falling data clock-to-Q less t_res drifts by 0.14·τ per half decade of offset, so a tie at the fit's

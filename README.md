@@ -58,11 +58,13 @@ each proven against half the step, half the spacing and the next rung of the lad
 
 | data edge | s0 (ps) | t_nom (ps) | τ (ps) | Tw (ps) | τ against τ_loop (71.38 ps) | slave τ (ps) | against the slave's τ_loop (69.68 ps) |
 |---|---|---|---|---|---|---|---|
-| rise | 76.065 | 399.70 | 72.47 | 19.23 | +1.5% | 70.43 | +1.1% |
-| fall | 211.504 | 411.22 | 70.84 | 9.91 | −0.8% | 70.43 | +1.1% |
+| rise | 76.065 | 399.70 | 72.32 | 19.79 | +1.3% | 70.43 | +1.1% |
+| fall | 211.504 | 411.22 | 71.38 | 8.95 | −0.01% | 70.43 | +1.1% |
 
 On the time base τ moved by at most 0.02% and Tw by at most 0.23% against the sample of commit 876b499, whose
-inputs kept their own points; `reports/grid-dfxtp_1.md` sets the two side by side.
+inputs kept their own points; `reports/grid-dfxtp_1.md` sets the two side by side. The fit's start that waits for
+three settled slopes (`doc/method.rst`) then moved Tw by +2.9% with rising data and −9.7% with falling data, and
+τ by −0.21% and +0.75%, against the sample of commit d2a732e.
 
 The loop features of both loops at all 22 corners are in `reports/loops-dfxtp_1.md`, and the reference runs at
 the anchor corners in `reports/anchors-dfxtp_1.md`. Both are flow runs, not part of CI, and the anchors were
