@@ -506,12 +506,21 @@ def test_a_hump_that_falls_by_a_fifth_onto_the_slopes_before_it_is_no_floor():
     assert fit._floor(deltas, times, 0) == len(deltas)
 
 
-@pytest.mark.parametrize("share,floor", [(0.79, True), (0.81, False)])
-def test_a_fall_below_four_fifths_of_the_median_slope_so_far_is_the_floor(share, floor):
-    # the slopes so far have a median of 1.0, so a fall from the 0.9 just above is judged against 1.0
-    slopes = HUMP_SLOPES + [0.9]
-    deltas, times = on_slopes(np.array(slopes + [share, 1.0]) * 1e-9)
+@pytest.mark.parametrize("above,share,floor", [(1.0, 0.79, True), (1.0, 0.81, False), (0.9, 0.79, False),
+                                               (0.9, 0.71, True)])
+def test_a_fall_of_a_fifth_below_the_slope_above_and_the_median_is_the_floor(above, share, floor):
+    # the median from first is 1.0, so a fall from 0.9 to 0.79 is a fall of 12% and no floor, and one to 0.71 is
+    slopes = [1.0] * 6 + [above]
+    deltas, times = on_slopes(np.array(slopes + [share, 1.0, 1.0, 1.0]) * 1e-9)
     assert fit._floor(deltas, times, 0) == (len(slopes) + 1 if floor else len(deltas))
+
+
+def test_a_settled_slope_below_a_hump_is_no_floor():
+    # the old side with falling data at ss_n40C_1v60 (default rung, τ_loop/80): 0.944 lies 24% below the median of
+    # the hump above it (1.247, 1.278 and 1.033), but only 9% below the slope just above
+    slopes = [1.247, 1.278, 1.033, 0.944, 0.957, 1.003, 1.017, 1.018, 1.017, 1.018, 1.019, 1.019]
+    deltas, times = on_slopes(np.array(slopes) * 1e-9)
+    assert fit._floor(deltas, times, 0) == len(deltas)
 
 
 @pytest.mark.parametrize("slope,floor", [(0.0, True), (-0.1, True), (1e-3, False)])
