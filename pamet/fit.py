@@ -141,16 +141,19 @@ def _settled(slopes: np.ndarray) -> bool:
 def _floor(deltas: np.ndarray, times: np.ndarray, first: int) -> int:
     """How many points, from the largest offset, come before the floor below first: the first point whose slope
     from the one above is not positive, or falls more than 20% below both the slope just above it and the median of
-    the slopes above it from first.
+    the slopes above it, from two before first on.
 
-    A hump on the way in can fall by more than 20% between two neighbouring slopes (1.4 to 1.1·τ_loop) and still lie
-    near the slopes before it, and a settled slope can lie 20% below the median of a hump above it (0.944 after
-    1.247, 1.278 and 1.033 at ss_n40C_1v60), so neither test alone marks the floor."""
+    A hump on the way in can fall by more than 20% between two neighbouring slopes (1.44 to 1.12·τ_loop at
+    ss_n40C_1v60 with CLK at 10 ps and D at 5 ns, where the 2τ start falls on the hump's peak) and still lie near
+    the settled slope, and a settled slope can lie 20% below the median of a hump (0.944 after 1.247, 1.278 and
+    1.033 at the nominal slews there), so neither test alone marks the floor. The two slopes before the start are
+    the large-signal ones rising towards the hump."""
     slopes = _slopes(deltas, times)
     for k in range(first, len(slopes)):
         if slopes[k] <= 0:
             return k + 1
-        if k > first and slopes[k] < (1 - SLOPE_SPREAD) * min(slopes[k - 1], float(np.median(slopes[first:k]))):
+        above = slopes[max(0, first - 2):k]
+        if k > first and slopes[k] < (1 - SLOPE_SPREAD) * min(slopes[k - 1], float(np.median(above))):
             return k + 1
     return len(deltas)
 

@@ -535,3 +535,12 @@ def test_the_floor_is_judged_from_the_first_point_on():
     # slopes above first do not enter the median: 0.85 is within a fifth of 1.0 but not of the 5.0 above first
     deltas, times = on_slopes(np.array([5.0, 5.0, 1.0, 1.0, 0.85]) * 1e-9)
     assert fit._floor(deltas, times, 2) == len(deltas)
+
+
+def test_a_hump_whose_peak_is_the_first_slope_is_no_floor():
+    # the old side with falling data at ss_n40C_1v60, CLK at 10 ps and D at 5 ns (default rung, τ_loop/80): the 2τ
+    # start falls on the hump's peak of 1.436, and the fall to 1.122 is judged with the rising slopes before it
+    slopes = [0.092, 0.250, 0.746, 1.436, 1.122, 0.989, 0.935, 0.980, 1.012, 1.016, 1.018, 1.018, 1.018, 1.019]
+    deltas, times = on_slopes(np.array(slopes) * 1e-9)
+    assert fit._floor(deltas, times, 3) == len(deltas)
+    assert fit._floor(deltas[3:], times[3:], 0) == 2
