@@ -31,7 +31,7 @@ def load(records: Path, cell: str, corner_names: list[str]) -> tuple[list[dict],
         elif failed.is_file():
             missing[name] = failed.read_text().strip()
         else:
-            missing[name] = "no record: the reference was not run"
+            missing[name] = "no record: the reference was not run, or was stopped before it wrote one"
     return found, missing
 
 

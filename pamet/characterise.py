@@ -736,8 +736,10 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
         if not unproven:
             break
         if attempt == MAX_SPACING_HALVINGS:
+            master_ladder.fail(f"the spacing does not hold at the slew pairs off the diagonal: {unproven}")
             raise CharacteriseError(f"{cell} at {corner_name}: the spacing of {points} points an edge is not proven "
-                                    f"at the template's smallest slews: {unproven}")
+                                    f"at the template's smallest slews: {unproven}; no setting of the ladder serves: "
+                                    f"master loop: {master_ladder.failure}")
         master_ladder.note(f"the spacing does not hold at the slew pairs off the diagonal: {unproven}")
         earlier = master_ladder.history
         starts = {"edge": Start(master_ladder.rung, master_ladder.fraction, 2 * points, drive),

@@ -84,7 +84,7 @@ def test_missing_failed_and_garbled_records(tmp_path):
     found, missing = anchors.load(tmp_path, CELL, ["tt_025C_1v80", "ss_n40C_1v10", "ff_125C_1v10"])
     assert [item["corner"] for item in found] == ["tt_025C_1v80"]
     assert missing == {"ss_n40C_1v10": "Unresolved: bracket end gave unresolved",
-                       "ff_125C_1v10": "no record: the reference was not run"}
+                       "ff_125C_1v10": "no record: the reference was not run, or was stopped before it wrote one"}
     (tmp_path / "tt_025C_1v80" / f"{CELL}.json").write_text("{not json")
     with pytest.raises(json.JSONDecodeError):
         anchors.load(tmp_path, CELL, ["tt_025C_1v80"])
