@@ -121,12 +121,14 @@ def table(cell: str, records: list[dict], missing: dict[str, str], command: str,
                 lines.append(f"| {record['corner']} | {loop_name} | {edge} | " + " | ".join(cells) + " |")
 
     lines += ["", "## Settings tried", "",
-              "Every setting each loop ran, in order, and why it gave way. A loop starts at τ_loop/40, at 160 points "
-              "an edge and at the rung that `pamet/settings.toml` gave when the run was made (the default where it "
-              "gave none). A failed run or fit moves it to the next tighter tolerance from τ_loop/40; a step or a "
-              "spacing that does not hold is halved up to twice, taking the proof's runs as its own, and then the "
-              "tolerance climbs from τ_loop/40; a tolerance proof that does not hold moves it to the next tighter "
-              "tolerance at the same step and spacing.", "",
+              "Every setting each loop ran, in order, and why it gave way. A loop starts at the rung, step, points "
+              "an edge and drive that `pamet/settings.toml` gave when the run was made (the default rung, τ_loop/40, "
+              "160 points and voltage sources where it gave none). A search or fit that fails halves the step; a step "
+              "or a spacing that does not hold is halved up to twice, taking the proof's runs as its own. Past that, "
+              "a run that can't be made, or a tolerance proof that does not hold, moves a loop on voltage sources to "
+              "the Norton drive at the same setting, and one on the Norton drive to the next tighter tolerance (from "
+              "τ_loop/40 and 160 points, or at the same step and spacing after a tolerance proof). At the top rung "
+              "the step and then the spacing are halved before the loop fails.", "",
               "| corner | loop | tolerance | step | points an edge | drive | outcome |", "|---|---|---|---|---|---|---|"]
     for record in records:
         for loop_name, *_ in LOOPS:
