@@ -73,8 +73,11 @@ each anchor is left out in turn (worst 3.7%), and Tw does not (106% with rising 
 every corner and leaves Tw out; `reports/validate-dfxtp_1-holdout.md` gives the held-out check.
 
 `make grid` runs the reference on the time base at tt_025C_1v10 and tt_025C_1v20, where the plain inputs had
-failed, and at the sample's corner (`reports/grid-dfxtp_1.md`). `make low-supply` ran the reference on plain inputs
-with its step and tolerance proofs at nine corners (commit 3678c5f, `reports/low-supply-dfxtp_1.md`).
+failed, and at the sample's corner (`reports/grid-dfxtp_1.md`). `make low-supply` ran the reference on the time base, with
+its step, spacing and tolerance proofs, the Norton drive where voltage sources gave way and setup and hold at the
+grid centre, at nine corners and the sample's (records of commit 7c42df2, `reports/low-supply-dfxtp_1.md`). It
+measured tt_025C_1v20 (fine rung, Norton drive), ss_n40C_1v28 (fine rung, τ_loop/80, 320 points an edge, Norton
+drive), ss_n40C_1v76 (default rung, τ_loop/80) and the sample's corner, with τ within 4.6% of τ_loop on both loops.
 `signoff/pending` names every corner still unmeasured with its cause and floors.
 
 In the CI run recorded in `reports/ci-budget.md`, signoff's `reference` check put our clock-to-Q delays and slews
