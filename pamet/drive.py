@@ -86,7 +86,7 @@ def write(cell: str, corner_name: str, rows: list[dict], cost: dict, command: st
                      f"{100 * row['t_nom_change']:.3g}% | {row['s0_ps']:.6g} | {row['norton_s0_ps']:.6g} | "
                      f"{row['points'][0]}, {row['points'][1]} | {'yes' if row['holds'] else 'no'} |")
     lines += ["", f"Cost: {cost['runs']} runs, {cost['seconds']:.0f} simulator CPU seconds, both drives together "
-                  "(runs served from the run cache count none)."]
+                  "(a run served from the run cache counts the seconds it took when it was simulated)."]
     out.mkdir(parents=True, exist_ok=True)
     target = out / f"drive-{cell.split('__')[-1]}.md"
     write_atomic(target, "\n".join(lines) + "\n")
