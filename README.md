@@ -82,7 +82,7 @@ drive), ss_n40C_1v76 (default rung, τ_loop/80) and the sample's corner, with τ
 
 In the CI run recorded in `reports/ci-budget.md`, signoff's `reference` check put our clock-to-Q delays and slews
 5.57% from the kit's tables at the median (bound 10%). Our τ and Tw bench on signoff's own netlist found τ within
-0.05% and Tw within 0.67% of the sidecar (bound 5%).
+0.0066% and Tw within 0.023% of the sidecar (bound 5%).
 
 ## Documents
 
