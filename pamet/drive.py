@@ -9,10 +9,10 @@ from pamet import loop, report, sim
 from pamet.characterise import EDGES, STEP_FRACTION, _grid, _middle
 from pamet.corners import corner as corner_named
 from pamet.files import write_atomic
-from pamet.fit import NOMINAL_CHANGE
+from pamet.fit import NOMINAL_CHANGE, FitError
 from pamet.kit import shipped_grids
 from pamet.measure import NORTON_OHM, Bench, Timing
-from pamet.metastable import PROOF_TAU, PROOF_TW, SWEEP_LEVELS, characterise_edge, edge_over, fitted_levels, runs_of
+from pamet.metastable import PROOF_TAU, PROOF_TW, SWEEP_LEVELS, characterise_edge, edge_over, fitted_levels
 
 PS = 1e-12
 
@@ -34,12 +34,11 @@ def compare(voltage, norton) -> dict:
     """One data edge on both drives, fitted over the voltage run's offsets: τ and Tw (0.15% and 1%, the step's
     bounds) and t_nom, the clock-to-Q of a clean capture (0.1%, the bound that settles it)."""
     kept = fitted_levels(voltage.fit, SWEEP_LEVELS)
-    missing = [(side, offset) for side in ("new", "old") for offset in kept[side]
-               if not runs_of(norton, SWEEP_LEVELS).has(side, offset)]
-    if missing:
-        raise DriveError(f"data {voltage.edge}: the Norton drive has no decided run at {missing[0][1]!r} s on the "
-                         f"{missing[0][0]} side")
-    again = edge_over(norton, kept)
+    try:
+        again = edge_over(norton, kept)
+    except FitError as error:
+        raise DriveError(f"data {voltage.edge}: the Norton drive can't be fitted over the voltage run's offsets: "
+                         f"{error}") from None
     tau_change = abs(again.fit.tau - voltage.fit.tau) / voltage.fit.tau
     tw_change = abs(again.fit.tw - voltage.fit.tw) / voltage.fit.tw
     t_nom_change = abs(norton.t_nom - voltage.t_nom) / voltage.t_nom

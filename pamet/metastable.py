@@ -196,7 +196,7 @@ def characterise_edge(bench: Bench, timing: Timing, edge: str, base: TimeBase | 
     t_nom, nominal_runs = nominal(bench, timing, edge, found.s0, base)
 
     sweep, new, old, unresolved, floors = _sweep(run, found,
-                                         [10 ** -exponent for exponent in SWEEP_EXPONENTS], f"{bench.cell} {edge}")
+                                         list(SWEEP_LEVELS), f"{bench.cell} {edge}")
     if any(run.t_cq is None for run in new):
         raise MeasureError(f"{bench.cell} {edge}: a decided sweep run has no resolution time")
     deepest = deepest_old(old, found.s0)
@@ -204,14 +204,18 @@ def characterise_edge(bench: Bench, timing: Timing, edge: str, base: TimeBase | 
         return EdgeResult(edge, timing, found, tuple(nominal_runs), t_nom, tuple(sweep), None, tuple(unresolved),
                           deepest.q_excursion, found.s0 - deepest.skew, floors, base, first_runs)
     try:
-        result = fit.fit_edge([run.skew - found.s0 for run in new], [run.t_cq for run in new],
-                              [run.t_res for run in new], [found.s0 - run.skew for run in old],
-                              [run.t_res for run in old], t_nom)
+        result = _fit_sweep(new, old, found.s0, t_nom)
     except fit.FitError as error:
         raise fit.FitError(f"{error} ({sweep_words(new, old, floors, found.s0, 's')})") from None
 
     return EdgeResult(edge, timing, found, tuple(nominal_runs), t_nom, tuple(sweep), result, tuple(unresolved),
                       deepest.q_excursion, found.s0 - deepest.skew, floors, base, first_runs)
+
+
+def _fit_sweep(new: list[SkewRun], old: list[SkewRun], s0: float, t_nom: float) -> fit.EdgeFit:
+    """The edge's fit from the runs that decided for each side of s0."""
+    return fit.fit_edge([run.skew - s0 for run in new], [run.t_cq for run in new], [run.t_res for run in new],
+                        [s0 - run.skew for run in old], [run.t_res for run in old], t_nom)
 
 
 def step_proof(bench: Bench, loose: EdgeResult) -> EdgeResult:
@@ -295,7 +299,7 @@ def characterise_slave(bench: Bench, timing: Timing, edge: str, trip: float, com
         found = balance(run, -reach, reach, min_bracket=SLAVE_BRACKET, tau=timing.tau_loop, unit="V")
     except Unresolved as error:
         raise Unresolved(f"{where}: {error}", error.skews) from None
-    sweep, new, old, unresolved, floors = _sweep(run, found, [10.0 ** -exponent for exponent in SLAVE_EXPONENTS],
+    sweep, new, old, unresolved, floors = _sweep(run, found, list(SLAVE_LEVELS),
                                                  where)
     try:
         fitted = fit.loop_fit([item.skew - found.s0 for item in new], [item.t_res for item in new],
@@ -653,13 +657,13 @@ def side_floors(sweep, s0: float, fitted: dict[str, tuple[float, ...]], wrong_si
 
 
 def edge_floors(result: EdgeResult) -> dict[str, dict]:
-    levels = tuple(10 ** -exponent for exponent in SWEEP_EXPONENTS)
+    levels = SWEEP_LEVELS
     return side_floors(result.sweep, result.balance.s0, {"new": result.fit.new.deltas, "old": result.fit.old.deltas},
                        result.floors, levels)
 
 
 def slave_floors(result: SlaveResult) -> dict[str, dict]:
-    levels = tuple(10.0 ** -exponent for exponent in SLAVE_EXPONENTS)
+    levels = SLAVE_LEVELS
     return side_floors(result.sweep, result.balance.s0, {"new": result.fit.new.deltas, "old": result.fit.old.deltas},
                        result.floors, levels)
 
@@ -669,11 +673,10 @@ def with_fit(result: EdgeResult) -> EdgeResult | None:
     if result.fit is not None:
         return result
     s0 = result.balance.s0
-    new = sorted((run for run in result.sweep if run.skew > s0 and run.decision == "new"), key=lambda run: run.skew)
-    old = sorted((run for run in result.sweep if run.skew < s0 and run.decision == "old"), key=lambda run: run.skew)
+    new = [run for run in result.sweep if run.skew > s0 and run.decision == "new"]
+    old = [run for run in result.sweep if run.skew < s0 and run.decision == "old"]
     try:
-        fitted = fit.fit_edge([run.skew - s0 for run in new], [run.t_cq for run in new], [run.t_res for run in new],
-                              [s0 - run.skew for run in old], [run.t_res for run in old], result.t_nom)
+        fitted = _fit_sweep(new, old, s0, result.t_nom)
     except fit.FitError:
         return None
     return replace(result, fit=fitted)
