@@ -15,7 +15,12 @@ GRID_CORNERS := tt_025C_1v10 tt_025C_1v20
 # the last commit whose searches kept the inputs' own points, for the sample's before-and-after
 GRID_BEFORE := 876b499
 
-.PHONY: venv netlists characterise sidecar anchors loops low-supply grid drive bench-surrogate validate-ci test check report
+# the reference at every corner runs this many corners side by side, each on this many simulator workers
+REFERENCE_PARALLEL ?= 4
+REFERENCE_JOBS ?= 2
+
+.PHONY: venv netlists characterise sidecar anchors loops low-supply reference grid drive bench-surrogate validate-ci \
+    test check report
 
 venv: $(VENV)/installed
 
@@ -66,6 +71,20 @@ low-supply: netlists
 	    --records build/low-supply/records \
 	    --name low-supply --title "The reference of sky130_fd_sc_hd__dfxtp_1 at the low-supply corners" \
 	    --settings pamet/settings.toml
+
+# Flow run, not CI: the reference at every corner, shipped and ours, at the nominal slews: both loops and both data
+# edges on the ladder, with the step, spacing and tolerance proofs. Corners run side by side; each prints its
+# progress into build/reference/CORNER.out, and a corner that fails leaves its reason in build/reference/records while
+# the rest go on.
+reference: netlists
+	corners=$$($(PY) -c 'from pamet.corners import corner_table; print(" ".join(c.name for c in corner_table()))'); \
+	total=$$(echo $$corners | wc -w); rm -rf build/reference/done; mkdir -p build/reference/done; \
+	printf '%s\n' $$corners | xargs -P $(REFERENCE_PARALLEL) -I{} sh -c \
+	    '$(PY) -m pamet.cli characterise --sidecar-only --nominal-slews --jobs $(REFERENCE_JOBS) --out build/reference \
+	        --corner {} $(SAMPLE_CELLS) > build/reference/{}.out 2>&1; status=$$?; touch build/reference/done/{}; \
+	     echo "reference: $$(ls build/reference/done | wc -l) of '"$$total"' corners done ({}, exit $$status)"'; \
+	$(PY) -m pamet.cli reference $(SAMPLE_CELLS) --corners $$corners --records build/reference/records \
+	    --name reference --title "The reference of sky130_fd_sc_hd__dfxtp_1 at every corner"
 
 # Flow run, not CI: the Norton drive proven against voltage sources at the sample's corner.
 drive: netlists

@@ -655,16 +655,20 @@ def _step_words(rows: list[dict]) -> str:
 
 def characterise(cell: str, corner_name: str, generator: str, jobs: int | None = None,
                  sidecar_only: bool = False, pairs: bool = False, step_proof: bool = True,
-                 centre_constraints: bool = False) -> Outcome:
+                 centre_constraints: bool = False, nominal_slews: bool = False) -> Outcome:
     """Every table and the sidecar, or with sidecar_only the loop analysis and the metastable runs alone.
 
     With pairs both data edges are also characterised at the four corners of the constraint grid's slews. Without
     step_proof (a sidecar-only run at a corner whose process and supply have had it) nothing runs at half the step.
     With centre_constraints a sidecar-only run also searches setup and hold at the grid centre on the settled
-    setting, with their proofs, into the record.
+    setting, with their proofs, into the record. With nominal_slews (a sidecar-only run, the reference at the nominal
+    slews) the spacing is proven at the nominal slews alone and not again at the slew pairs off the diagonal, and the
+    record says so.
     """
     if not step_proof and not sidecar_only:
         raise CharacteriseError("tables are written only with their step proven")
+    if nominal_slews and (not sidecar_only or pairs):
+        raise CharacteriseError("the reference at the nominal slews alone is a sidecar-only run without slew pairs")
     corner = corner_named(corner_name)
     bench = Bench.make(cell, corner)
     info = bench.info
@@ -722,7 +726,7 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
         master_ladder, slave_ladder = ladders["edge"], ladders["slave"]
         points, drive = master_ladder.points, master_ladder.drive
         setting = (master_ladder.fraction, master_ladder.rung, points, drive)
-        proof_pairs = off_diagonal(setup.index_1, setup.index_2) if step_proof else []
+        proof_pairs = off_diagonal(setup.index_1, setup.index_2) if step_proof and not nominal_slews else []
         wanted = list(dict.fromkeys((slew_pairs(setup.index_1, setup.index_2) if pairs else []) + proof_pairs))
         if wanted:
             more([("pair", edge, c, d, *setting) for c, d in wanted for edge in EDGES], {}, "slew pairs")
@@ -815,6 +819,8 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
                            for kind, ladder in ladders.items()},
               "drive": {"name": drive, "resistance_ohm": drive_resistance(drive)},
               "spacing_convergence": spacing, "pair_spacing": pair_spacing,
+              "pair_spacing_proof": "not run: the reference at the nominal slews" if nominal_slews else
+              ("run" if step_proof else "not run: no proofs"),
               "constraints": [constraint_row(results[job]) for job in work
                               if job[0] in ("setup", "hold") and job[4] == constraint_steps[0]
                               and job[5:] == (points, master_ladder.rung, drive)],

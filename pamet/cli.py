@@ -35,7 +35,8 @@ def _characterise(arguments) -> int:
 
     options = ((["--sidecar-only"] if arguments.sidecar_only else []) + (["--slew-pairs"] if arguments.slew_pairs else [])
                + (["--single-step"] if arguments.single_step else [])
-               + (["--centre-constraints"] if arguments.centre_constraints else []))
+               + (["--centre-constraints"] if arguments.centre_constraints else [])
+               + (["--nominal-slews"] if arguments.nominal_slews else []))
     generator = " ".join(["pamet characterise"] + options + ["--corner", arguments.corner] + arguments.cells)
     root = Path(arguments.out) if arguments.out else build_dir()
     records = root / "records" / arguments.corner
@@ -45,7 +46,7 @@ def _characterise(arguments) -> int:
         try:
             outcome = characterise.characterise(cell, arguments.corner, generator, arguments.jobs,
                                                 arguments.sidecar_only, arguments.slew_pairs, not arguments.single_step,
-                                                arguments.centre_constraints)
+                                                arguments.centre_constraints, arguments.nominal_slews)
         except Exception as error:
             records.mkdir(parents=True, exist_ok=True)
             failed.write_text(f"{type(error).__name__}: {error}\n")
@@ -213,6 +214,9 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--centre-constraints", action="store_true",
                          help="with --sidecar-only: also setup and hold at the grid centre on the settled setting, with "
                               "their step proof and, above the default rung, their proof at the next rung")
+    command.add_argument("--nominal-slews", action="store_true",
+                         help="with --sidecar-only: the reference at the nominal slews, its spacing proven there alone "
+                              "and not again at the slew pairs off the diagonal")
     command.set_defaults(run=_characterise)
 
     command = commands.add_parser("drive-proof", help="the Norton drive against voltage sources at one corner")
