@@ -6,8 +6,12 @@ PY := $(VENV)/bin/python
 SAMPLE_CORNER := tt_025C_1v80
 SAMPLE_CELLS := sky130_fd_sc_hd__dfxtp_1
 
-ANCHOR_CORNERS := ff_125C_1v10 ff_125C_1v20 ss_100C_1v40 tt_025C_1v80 ff_n40C_1v95 ss_100C_1v60
+ANCHOR_CORNERS := ss_n40C_1v10 tt_025C_1v10 ff_125C_1v20 ss_100C_1v40 tt_025C_1v80 ff_n40C_1v95
 PAIR_CORNERS := ss_100C_1v40 tt_025C_1v80
+# Anchors whose reference can't be measured yet stand in signoff/pending with their reason; the surrogate and
+# validate stand on the others, and the anchor rule is checked on those.
+UNMEASURED_ANCHORS := ss_n40C_1v10
+SURROGATE_ANCHORS := $(filter-out $(UNMEASURED_ANCHORS),$(ANCHOR_CORNERS))
 CI_ANCHORS := ff_n40C_1v95 tt_100C_1v80 ss_n40C_1v76 ff_125C_1v20
 LOW_SUPPLY_CORNERS := ss_n40C_1v10 ss_n40C_1v20 tt_025C_1v10 tt_025C_1v20 ss_n40C_1v28 ss_n40C_1v35 ss_n40C_1v40 \
     ss_n40C_1v60 ss_n40C_1v76
@@ -19,8 +23,8 @@ GRID_BEFORE := 876b499
 REFERENCE_PARALLEL ?= 4
 REFERENCE_JOBS ?= 2
 
-.PHONY: venv netlists characterise sidecar anchors loops low-supply reference grid drive bench-surrogate validate-ci \
-    test check report
+.PHONY: venv netlists characterise sidecar anchors validate loops low-supply reference grid drive bench-surrogate \
+    validate-ci test check report
 
 venv: $(VENV)/installed
 
@@ -43,15 +47,26 @@ sidecar: venv
 	$(PY) -m pamet.cli netlists $(SAMPLE_CELLS)
 	$(PY) -m pamet.cli characterise --sidecar-only --single-step --corner $(SAMPLE_CORNER) $(SAMPLE_CELLS)
 
-# Flow runs, not CI: the reference at the anchor corners, with the slew pairs at two of them, and the loop
-# features at every corner. A corner that fails leaves its reason in build/anchors/records and the rest go on.
+# Flow runs, not CI: the reference at the anchor corners with their proofs, the slew pairs at two of them, and
+# the anchors' report with the candidates for k. A corner that fails leaves its reason in build/anchors/records and
+# the rest go on.
 anchors: netlists
+	total=$(words $(ANCHOR_CORNERS)); done=0; \
 	for corner in $(ANCHOR_CORNERS); do \
-	    pairs=; case " $(PAIR_CORNERS) " in *" $$corner "*) pairs=--slew-pairs;; esac; \
+	    pairs=--nominal-slews; case " $(PAIR_CORNERS) " in *" $$corner "*) pairs=--slew-pairs;; esac; \
 	    $(PY) -m pamet.cli characterise --sidecar-only $$pairs --out build/anchors --corner $$corner \
 	        $(SAMPLE_CELLS) || true; \
+	    done=$$((done + 1)); echo "anchors: $$done of $$total corners done"; \
 	done
 	$(PY) -m pamet.cli anchors $(SAMPLE_CELLS) --corners $(ANCHOR_CORNERS)
+
+# Flow run, not CI: the surrogate on the measured anchors, then validate over the release's held-out list, whole
+# corners against make reference's proven records, and the validation report with its histograms.
+validate: loops
+	$(PY) -m pamet.cli surrogate $(SAMPLE_CELLS) --anchors $(SURROGATE_ANCHORS)
+	status=0; $(PY) -m pamet.cli validate --anchors $(SURROGATE_ANCHORS) --holdout tests/cases/holdout.toml \
+	    --reference build/reference/records || status=$$?; \
+	$(PY) -m pamet.cli report --out reports && exit $$status
 
 loops: netlists
 	$(PY) -m pamet.cli loops $(SAMPLE_CELLS) --all
@@ -111,13 +126,10 @@ grid: netlists
 	    build/grid/lib/$(SAMPLE_CORNER)/$(SAMPLE_CELLS).metastability.json \
 	    build/grid/records/$(SAMPLE_CORNER)/$(SAMPLE_CELLS).json --before-name "commit $(GRID_BEFORE)"
 
-# a benchmark, not a test: the reference at every corner against the loops and the anchors
+# a benchmark, not a test: the reference of make reference at every corner against the loops and the anchors of
+# make anchors
 bench-surrogate: loops
-	for corner in $$($(PY) -c 'from pamet.corners import corner_table; print(" ".join(c.name for c in corner_table()))'); do \
-	    $(PY) -m pamet.cli characterise --sidecar-only --single-step --out build/reference --corner $$corner \
-	        $(SAMPLE_CELLS) || true; \
-	done
-	$(PY) -m pamet.cli bench-surrogate $(SAMPLE_CELLS) --anchors $(ANCHOR_CORNERS)
+	$(PY) -m pamet.cli bench-surrogate $(SAMPLE_CELLS) --anchors $(SURROGATE_ANCHORS)
 
 test: venv
 	$(PY) -m pytest -q

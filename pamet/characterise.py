@@ -36,7 +36,9 @@ PS = 1e-12
 
 
 class CharacteriseError(RuntimeError):
-    pass
+    def __init__(self, message: str, cost: list | None = None):
+        super().__init__(message)
+        self.cost = cost or []
 
 
 @dataclass(frozen=True)
@@ -721,7 +723,8 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
         ladders["edge"].history[:0] = earlier
         failing = [f"{LOOP_NAMES[kind]} loop: {ladder.failure}" for kind, ladder in ladders.items() if ladder.failure]
         if failing:
-            raise CharacteriseError(f"{cell} at {corner_name}: no setting of the ladder serves: " + "; ".join(failing))
+            raise CharacteriseError(f"{cell} at {corner_name}: no setting of the ladder serves: " + "; ".join(failing),
+                                    cost)
 
         master_ladder, slave_ladder = ladders["edge"], ladders["slave"]
         points, drive = master_ladder.points, master_ladder.drive
@@ -743,7 +746,7 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
             master_ladder.fail(f"the spacing does not hold at the slew pairs off the diagonal: {unproven}")
             raise CharacteriseError(f"{cell} at {corner_name}: the spacing of {points} points an edge is not proven "
                                     f"at the template's smallest slews: {unproven}; no setting of the ladder serves: "
-                                    f"master loop: {master_ladder.failure}")
+                                    f"master loop: {master_ladder.failure}", cost)
         master_ladder.note(f"the spacing does not hold at the slew pairs off the diagonal: {unproven}")
         earlier = master_ladder.history
         starts = {"edge": Start(master_ladder.rung, master_ladder.fraction, 2 * points, drive),

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -43,6 +44,7 @@ def _characterise(arguments) -> int:
     for cell in arguments.cells:
         # a corner that can't be measured leaves its reason beside the records, so the anchor table can name it
         failed = records / f"{cell}.failed"
+        spent = records / f"{cell}.cost.json"
         try:
             outcome = characterise.characterise(cell, arguments.corner, generator, arguments.jobs,
                                                 arguments.sidecar_only, arguments.slew_pairs, not arguments.single_step,
@@ -50,8 +52,13 @@ def _characterise(arguments) -> int:
         except Exception as error:
             records.mkdir(parents=True, exist_ok=True)
             failed.write_text(f"{type(error).__name__}: {error}\n")
+            if getattr(error, "cost", None):
+                spent.write_text(json.dumps(error.cost, indent=1) + "\n")
+            else:
+                spent.unlink(missing_ok=True)
             raise
         failed.unlink(missing_ok=True)
+        spent.unlink(missing_ok=True)
         folder = root / "lib" / arguments.corner
         written = characterise.write(outcome, folder, records, generator)
         for path in written:
@@ -168,9 +175,10 @@ def _validate(arguments) -> int:
     from pamet import validate
 
     command = (f"pamet validate --records {arguments.records} --anchors {' '.join(arguments.anchors)} "
-               f"--holdout {arguments.holdout}")
+               f"--holdout {arguments.holdout}" + (f" --reference {arguments.reference}" if arguments.reference else ""))
     passed, lines = validate.run(Path(arguments.records), arguments.anchors, Path(arguments.holdout),
-                                 build_dir() / "validate", arguments.jobs, command)
+                                 build_dir() / "validate", arguments.jobs, command,
+                                 Path(arguments.reference) if arguments.reference else None)
     print("\n".join(lines))
     print("validate: PASS" if passed else "validate: FAIL")
     return 0 if passed else 1
@@ -298,6 +306,9 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--anchors", nargs="+", required=True)
     command.add_argument("--records", default="build/anchors/records")
     command.add_argument("--holdout", default="tests/cases/holdout.toml")
+    command.add_argument("--reference", default=None,
+                         help="records of make reference: each whole held-out corner is judged against the proven "
+                              "reference there instead of a run without proofs")
     command.add_argument("--jobs", type=int, default=None)
     command.set_defaults(run=_validate)
 

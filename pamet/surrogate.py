@@ -44,6 +44,8 @@ class Point:
     clock_slew_ns: float
     data_slew_ns: float
     value: float
+    process: str = ""
+    trip_ratio: float = math.nan
 
 
 def points(records: list[dict]) -> list[Point]:
@@ -52,21 +54,23 @@ def points(records: list[dict]) -> list[Point]:
     for record in records:
         entry = corner_named(record["corner"])
         taus = {"master": record["loop"]["tau_loop"], "slave": record["slave"]["tau_loop"]}
+        trips = {"master": record["loop"]["trip"] / entry.vdd, "slave": record["slave"]["trip"] / entry.vdd}
         nominal = (record["timing"]["clock_slew_ns"], record["timing"]["data_slew_ns"])
         for row in record["convergence"]:
             edge = row["edge"]
             found.append(Point(f"tau:master:{edge}", entry.name, entry.vdd, entry.temp, taus["master"], *nominal,
-                               row["tau_ps"] * PS))
+                               row["tau_ps"] * PS, entry.process, trips["master"]))
             found.append(Point(f"tw:{edge}", entry.name, entry.vdd, entry.temp, taus["master"], *nominal,
-                               row["tw_ps"] * PS))
+                               row["tw_ps"] * PS, entry.process, trips["master"]))
         for edge, side in record["slave_sides"].items():
             found.append(Point(f"tau:slave:{edge}", entry.name, entry.vdd, entry.temp, taus["slave"], *nominal,
-                               side["tau_ps"] * PS))
+                               side["tau_ps"] * PS, entry.process, trips["slave"]))
         for pair in record.get("slew_pairs", []):
             if "failed" in pair:
                 continue
             found.append(Point(f"tw:{pair['edge']}", entry.name, entry.vdd, entry.temp, taus["master"],
-                               pair["clock_slew_ns"], pair["data_slew_ns"], pair["tw_ps"] * PS))
+                               pair["clock_slew_ns"], pair["data_slew_ns"], pair["tw_ps"] * PS, entry.process,
+                               trips["master"]))
     return found
 
 
@@ -217,9 +221,140 @@ def cross_validate(name: str, all_points: list[Point]) -> Verdict:
     return Verdict(name, holds, error, corner, errors, reason)
 
 
+# Candidates for k
+
+# Each candidate adds terms to a constant k, all linear and centred on tt_025C_1v80's supply and temperature. The
+# process enters as a level (ss −1, tt 0, ff +1) and the trip voltage as its fraction of the supply less one half.
+K_CANDIDATES = {
+    "constant": (),
+    "supply and temperature": ("supply", "temperature"),
+    "supply, temperature and process": ("supply", "temperature", "process"),
+    "supply, temperature and trip over supply": ("supply", "temperature", "trip"),
+}
+PROCESS_LEVELS = {"ss": -1.0, "tt": 0.0, "ff": 1.0}
+
+
+def k_row(point: Point, terms: tuple[str, ...]) -> list[float]:
+    values = {"supply": lambda: point.vdd - SUPPLY, "temperature": lambda: (point.temp - TEMPERATURE) / 100,
+              "process": lambda: PROCESS_LEVELS[point.process], "trip": lambda: point.trip_ratio - 0.5}
+    row = [1.0]
+    for term in terms:
+        try:
+            value = values[term]()
+        except KeyError:
+            raise SurrogateError(f"{point.corner} has no {term} term for k ({point.process!r})") from None
+        if not math.isfinite(value):
+            raise SurrogateError(f"{point.corner} has no {term} term for k")
+        row.append(value)
+    return row
+
+
+def fit_k(training: list[Point], terms: tuple[str, ...]) -> np.ndarray:
+    """k's coefficients by least squares over the training corners; a model needs a corner for each of them."""
+    corners = {point.corner for point in training}
+    if len(corners) < len(terms) + 1:
+        raise SurrogateError(f"k with {len(terms) + 1} coefficients needs as many corners, and {len(corners)} were given")
+    rows = np.array([k_row(point, terms) for point in training])
+    ratios = np.array([point.value / point.tau_loop for point in training])
+    coefficients, _, rank, _ = np.linalg.lstsq(rows, ratios, rcond=None)
+    if rank < rows.shape[1]:
+        raise SurrogateError(f"k's terms ({', '.join(terms)}) do not vary independently over "
+                             + ", ".join(sorted(corners)))
+    return coefficients
+
+
+def study_k(all_points: list[Point], names: tuple[str, ...] = CLASSES[:4]) -> list[dict]:
+    """Each τ class under each candidate, judged by leaving one anchor corner out: every error and the worst."""
+    rows = []
+    for name in names:
+        mine = [point for point in all_points if point.name == name]
+        corners = sorted({point.corner for point in mine})
+        for candidate, terms in K_CANDIDATES.items():
+            errors, reason = [], ""
+            for left in corners:
+                try:
+                    coefficients = fit_k([point for point in mine if point.corner != left], terms)
+                except SurrogateError as error:
+                    reason = f"without {left}: {error}"
+                    break
+                for point in mine:
+                    if point.corner == left:
+                        predicted = float(np.dot(k_row(point, terms), coefficients)) * point.tau_loop
+                        errors.append((left, point.clock_slew_ns, point.data_slew_ns,
+                                       relative_error(predicted, point.value)))
+            worst_row = worst(errors) if errors and not reason else None
+            rows.append({"class": name, "candidate": candidate, "corners": len(corners), "reason": reason,
+                         "errors": errors, "worst_corner": worst_row[0] if worst_row else "",
+                         "worst_error": worst_row[3] if worst_row else math.nan})
+    return rows
+
+
+# The anchor set
+
+# A corner lies on the line through two others when its distance from that line, in supply and temperature each
+# scaled by the corner table's own span, is zero to within rounding. The plan gives no wider margin, and the least
+# distance of a set is reported beside it (ff_125C_1v20, ss_100C_1v40 and tt_025C_1v80 lie 0.038 of the span from
+# one line).
+LINE_LIMIT = 1e-9
+
+
+def corner_spans() -> tuple[float, float]:
+    """The corner table's span in supply (V) and temperature (°C)."""
+    from pamet.corners import corner_table
+
+    table = corner_table()
+    vdds, temps = [entry.vdd for entry in table], [entry.temp for entry in table]
+    return max(vdds) - min(vdds), max(temps) - min(temps)
+
+
+def line_distance(first: tuple[float, float], second: tuple[float, float], third: tuple[float, float],
+                  spans: tuple[float, float]) -> float:
+    """The triangle's least height in the scaled plane: the distance of one corner from the line through the other
+    two, taken at the vertex where it is smallest."""
+    points = [np.array([vdd / spans[0], temp / spans[1]]) for vdd, temp in (first, second, third)]
+    one, two = points[1] - points[0], points[2] - points[0]
+    area = abs(float(one[0] * two[1] - one[1] * two[0])) / 2
+    longest = max(float(np.linalg.norm(points[i] - points[j])) for i, j in ((0, 1), (1, 2), (0, 2)))
+    return 0.0 if longest == 0.0 else 2 * area / longest
+
+
+def least_line_distance(names: list[str]) -> tuple[float, tuple[str, str, str]]:
+    """The three corners of a set that lie nearest to one line, and how near."""
+    from itertools import combinations
+
+    spans = corner_spans()
+    corners = [corner_named(name) for name in names]
+    if len(corners) < 3:
+        raise SurrogateError(f"{len(corners)} corners have no three to judge")
+    return min((line_distance(*((entry.vdd, entry.temp) for entry in trio), spans),
+                tuple(entry.name for entry in trio)) for trio in combinations(corners, 3))
+
+
+def check_anchors(names: list[str]) -> None:
+    """Every subset that leaves one anchor out must keep three corners or more with no three on one line in supply
+    and temperature, so that each fold of the cross-validation still determines k(V, T)."""
+    from itertools import combinations
+
+    corners = [corner_named(name) for name in names]
+    if len({entry.name for entry in corners}) != len(corners):
+        raise SurrogateError("the anchors name a corner twice: " + " ".join(names))
+    if len(corners) < 4:
+        raise SurrogateError(f"{len(corners)} anchors leave {len(corners) - 1} corners in a fold, and three are needed")
+    spans = corner_spans()
+    for left in corners:
+        rest = [entry for entry in corners if entry is not left]
+        for trio in combinations(rest, 3):
+            distance = line_distance(*((entry.vdd, entry.temp) for entry in trio), spans)
+            if distance < LINE_LIMIT:
+                raise SurrogateError(
+                    f"leaving {left.name} out, {', '.join(entry.name for entry in trio[:2])} and {trio[2].name} lie on "
+                    f"one line in supply and temperature ({distance:.3g} of the corner table's span from it, limit {LINE_LIMIT:g})")
+
+
 # Records
 
 def load_records(folder: Path, cell: str, corner_names: list[str]) -> list[dict]:
+    check_anchors(corner_names)
     records = []
     for name in corner_names:
         path = Path(folder) / corner_named(name).name / f"{cell}.json"

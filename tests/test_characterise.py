@@ -521,3 +521,28 @@ def test_tau_loop_keeps_every_digit_in_the_sidecar():
     data = written(TAU_LOOP, TAU_LOOP)
     assert data["settings"]["tau_loop_ps"] * PS == pytest.approx(TAU_LOOP, rel=1e-15)
     assert data["slave"]["tau_loop_ps"] * PS == pytest.approx(SLAVE_TAU_LOOP, rel=1e-15)
+
+
+def test_a_failed_corner_leaves_its_reason_and_its_runs_beside_the_records(tmp_path, monkeypatch):
+    import json
+
+    from pamet import cli
+
+    def refuse(*arguments, **options):
+        raise characterise.CharacteriseError("nokit_cell at tt_025C_1v80: no setting of the ladder serves",
+                                             [{"job": "master loop, data rise", "runs": 12, "seconds": 3.5}])
+
+    monkeypatch.setattr(characterise, "characterise", refuse)
+    with pytest.raises(characterise.CharacteriseError):
+        cli.main(["characterise", "--sidecar-only", "--nominal-slews", "--out", str(tmp_path), "--corner",
+                  "tt_025C_1v80", "nokit_cell"])
+    folder = tmp_path / "records" / "tt_025C_1v80"
+    assert "no setting of the ladder serves" in (folder / "nokit_cell.failed").read_text()
+    assert json.loads((folder / "nokit_cell.cost.json").read_text())[0]["runs"] == 12
+
+
+def test_the_nominal_slews_alone_are_a_sidecar_only_run_without_slew_pairs():
+    for options in ({"sidecar_only": False}, {"sidecar_only": True, "pairs": True}):
+        with pytest.raises(characterise.CharacteriseError, match="nominal slews alone"):
+            characterise.characterise("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "test", nominal_slews=True,
+                                      **options)

@@ -177,3 +177,23 @@ def test_a_loop_that_settled_at_the_defaults_leaves_its_corner_out_of_the_settin
     plain = record(master="default", slave="default")
     plain["ladder"]["master"][-1].update(tolerance="default")
     assert "[tt_025C_1v10]" not in reference.settings_text({}, [plain], "pamet reference nokit_cell")
+
+
+def test_a_failed_corners_runs_count_in_the_cost_and_an_unrecorded_one_says_so():
+    spent = {"ss_n40C_1v10": [{"job": "master loop, data rise", "runs": 120, "seconds": 300.5},
+                              {"job": "slave loop, data fall", "runs": 30, "seconds": 9.5}]}
+    missing = {"ss_n40C_1v10": "CharacteriseError: no setting serves", "ss_n40C_1v20": "no record"}
+    text = reference.table("nokit_cell", [record()], missing, "pamet reference nokit_cell", "Reference runs", spent)
+    measured_runs, measured_seconds = reference._cost(record())
+    assert "| ss_n40C_1v10 (not measured) | | | | | | 150 | 310 |" in text
+    assert "| ss_n40C_1v20 (not measured) | | | | | | not recorded | not recorded |" in text
+    assert f"| all | | | | | | {measured_runs + 150} | {measured_seconds + 310:.0f} |" in text
+
+
+@pytest.mark.parametrize("proof,words", [
+    ("not run: the reference at the nominal slews", "at the nominal slews alone; the slew pairs off the diagonal"),
+    ("run", "at the nominal slews and at both slew pairs off the diagonal"),
+])
+def test_the_report_says_where_the_spacing_was_proven(proof, words):
+    measured = record() | {"pair_spacing_proof": proof}
+    assert words in reference.table("nokit_cell", [measured], {}, "pamet reference nokit_cell", "Reference runs")

@@ -176,7 +176,8 @@ def test_a_garbled_surrogate_sidecar_is_refused(change):
 
 def test_points_from_a_record_carry_each_loops_own_values_in_seconds():
     # an anchor record with unequal master and slave figures, as characterise writes it
-    record = {"corner": "ss_100C_1v40", "loop": {"tau_loop": 543.6e-12}, "slave": {"tau_loop": 498.2e-12},
+    record = {"corner": "ss_100C_1v40", "loop": {"tau_loop": 543.6e-12, "trip": 0.61},
+              "slave": {"tau_loop": 498.2e-12, "trip": 0.67},
               "timing": {"clock_slew_ns": 1.5, "data_slew_ns": 0.5},
               "convergence": [{"edge": "rise", "tau_ps": 551.3, "tw_ps": 21.7},
                               {"edge": "fall", "tau_ps": 547.9, "tw_ps": 12.4}],
@@ -193,3 +194,141 @@ def test_points_from_a_record_carry_each_loops_own_values_in_seconds():
     assert found[("tau:master:fall", 1.5, 0.5)].tau_loop == pytest.approx(543.6e-12)
     assert found[("tw:rise", 0.01, 5.0)].value == pytest.approx(33.2e-12)
     assert (found[("tau:slave:rise", 1.5, 0.5)].vdd, found[("tau:slave:rise", 1.5, 0.5)].temp) == (1.4, 100.0)
+    # each loop's own trip voltage over the 1.40 V supply, and the corner's process
+    assert found[("tau:master:rise", 1.5, 0.5)].trip_ratio == pytest.approx(0.61 / 1.4)
+    assert found[("tau:slave:fall", 1.5, 0.5)].trip_ratio == pytest.approx(0.67 / 1.4)
+    assert found[("tw:rise", 0.01, 5.0)].process == "ss"
+
+
+# The anchor set
+
+PLAN_ANCHORS = ["ss_n40C_1v10", "tt_025C_1v10", "ff_125C_1v20", "ss_100C_1v40", "tt_025C_1v80", "ff_n40C_1v95"]
+
+
+def test_the_plans_anchors_and_the_ci_anchors_keep_every_fold_off_one_line():
+    surrogate.check_anchors(PLAN_ANCHORS)
+    surrogate.check_anchors(["ff_n40C_1v95", "tt_100C_1v80", "ss_n40C_1v76", "ff_125C_1v20"])
+
+
+def test_three_anchors_at_one_supply_are_refused_by_name():
+    # ss_n40C_1v10, tt_025C_1v10 and ff_125C_1v10 all sit at 1.10 V
+    names = ["ss_n40C_1v10", "tt_025C_1v10", "ff_125C_1v10", "tt_025C_1v80", "ff_n40C_1v95"]
+    with pytest.raises(surrogate.SurrogateError, match="ss_n40C_1v10, tt_025C_1v10 and ff_125C_1v10 lie on one line"):
+        surrogate.check_anchors(names)
+
+
+def test_a_corner_on_a_slanted_line_is_at_no_distance_from_it():
+    spans = surrogate.corner_spans()
+    first, second = (1.10, -40.0), (1.95, 125.0)
+    middle = (1.525, 42.5)
+    assert surrogate.line_distance(first, second, middle, spans) == pytest.approx(0.0, abs=1e-12)
+    off = (1.525 + 2e-9 * spans[0], 42.5)
+    assert surrogate.line_distance(first, second, off, spans) > surrogate.LINE_LIMIT
+
+
+def test_line_distance_against_a_hand_calculation():
+    # scaled by the table's span (0.85 V, 165 °C) these are (0, 0), (1, 0) and (0, 1): a right triangle whose least
+    # height is the one onto the hypotenuse, 1/√2
+    spans = surrogate.corner_spans()
+    assert spans == pytest.approx((0.85, 165.0))
+    assert surrogate.line_distance((1.10, -40.0), (1.95, -40.0), (1.10, 125.0), spans) == pytest.approx(
+        1 / math.sqrt(2), rel=1e-9)
+
+
+@pytest.mark.parametrize("offset,refused", [(0.5e-9, True), (2e-9, False)])
+def test_a_corner_just_inside_and_just_past_the_line_limit(monkeypatch, offset, refused):
+    from pamet.corners import Corner
+
+    spans = surrogate.corner_spans()
+    made_up = {"a": (1.10, -40.0), "b": (1.95, 125.0), "c": (1.525 + offset * spans[0] * math.sqrt(2), 42.5),
+               "d": (1.10, 125.0), "e": (1.40, -40.0)}
+    monkeypatch.setattr(surrogate, "corner_named",
+                        lambda name: Corner(name, "tt", *made_up[name], "made up", "tt_025C_1v80"))
+    if refused:
+        with pytest.raises(surrogate.SurrogateError, match="leaving [de] out, a, b and c lie on one line"):
+            surrogate.check_anchors(list(made_up))
+    else:
+        surrogate.check_anchors(list(made_up))
+
+
+@pytest.mark.parametrize("names,message", [
+    (["tt_025C_1v80", "ff_n40C_1v95", "ss_100C_1v40"], "three are needed"),
+    (["tt_025C_1v80", "ff_n40C_1v95", "ss_100C_1v40", "tt_025C_1v80"], "twice"),
+])
+def test_too_few_or_repeated_anchors_are_refused(names, message):
+    with pytest.raises(surrogate.SurrogateError, match=message):
+        surrogate.check_anchors(names)
+
+
+def test_an_anchor_of_no_corner_is_refused():
+    with pytest.raises(Exception, match="nokit"):
+        surrogate.check_anchors(["tt_025C_1v80", "ff_n40C_1v95", "ss_100C_1v40", "nokit_025C_1v80"])
+
+
+def test_the_least_line_distance_names_its_three_corners():
+    distance, trio = surrogate.least_line_distance(PLAN_ANCHORS)
+    assert trio == ("ff_125C_1v20", "ss_100C_1v40", "tt_025C_1v80")
+    assert distance == pytest.approx(0.0383, abs=1e-4)
+
+
+# Candidates for k
+
+def k_points(k_of_point):
+    found = []
+    for name, vdd, temp in CORNERS + [("ss_100C_1v60", 1.6, 100.0), ("ff_n40C_1v56", 1.56, -40.0)]:
+        process = name[:2]
+        trip = 0.42 + 0.03 * (vdd - 1.4) + {"ss": 0.02, "tt": 0.0, "ff": -0.015}[process] + 0.0004 * temp
+        tau_loop = 71.3 * PS * math.exp(3 * (1.8 - vdd))
+        point = Point("tau:master:rise", name, vdd, temp, tau_loop, 0.5, 0.5, 0.0, process, trip)
+        found.append(Point(*[getattr(point, field) for field in ("name", "corner", "vdd", "temp", "tau_loop",
+                                                                  "clock_slew_ns", "data_slew_ns")],
+                           k_of_point(point) * tau_loop, process, trip))
+    return found
+
+
+def study(points):
+    return {row["candidate"]: row for row in surrogate.study_k(points, ("tau:master:rise",))}
+
+
+def test_each_k_candidate_recovers_its_own_law_and_the_others_miss_it():
+    # k with a process step of 0.06 from ss to ff: only the candidate with the process term holds it
+    by_process = study(k_points(lambda p: 1.02 + 0.03 * surrogate.PROCESS_LEVELS[p.process]))
+    assert abs(by_process["supply, temperature and process"]["worst_error"]) < 1e-9
+    assert abs(by_process["constant"]["worst_error"]) > 0.02
+    # k rising 0.5 for each unit of trip over supply: the trip candidate holds it
+    by_trip = study(k_points(lambda p: 1.0 + 0.5 * (p.trip_ratio - 0.5)))
+    assert abs(by_trip["supply, temperature and trip over supply"]["worst_error"]) < 1e-9
+    assert abs(by_trip["supply and temperature"]["worst_error"]) > 1e-4
+
+
+def test_a_k_candidate_against_a_hand_calculation():
+    # two corners, constant k: leaving tt_025C_1v80 (k 1.00) out predicts k of the other, 1.10, so +10%
+    points = [Point("tau:slave:fall", "tt_025C_1v80", 1.8, 25.0, 70e-12, 0.5, 0.5, 70e-12, "tt", 0.43),
+              Point("tau:slave:fall", "ss_100C_1v40", 1.4, 100.0, 500e-12, 0.5, 0.5, 550e-12, "ss", 0.44)]
+    row = surrogate.study_k(points, ("tau:slave:fall",))[0]
+    assert row["candidate"] == "constant"
+    assert sorted(error for _, _, _, error in row["errors"]) == pytest.approx([1 / 1.1 - 1, 0.10])
+    assert (row["worst_corner"], row["worst_error"]) == ("tt_025C_1v80", pytest.approx(0.10))
+
+
+def test_a_candidate_with_more_terms_than_corners_is_refused_by_name():
+    rows = {row["candidate"]: row for row in surrogate.study_k(k_points(lambda p: 1.0)[:3], ("tau:master:rise",))}
+    assert "needs as many corners" in rows["supply, temperature and process"]["reason"]
+    assert math.isnan(rows["supply, temperature and process"]["worst_error"])
+
+
+def test_a_point_without_a_trip_or_of_no_process_is_refused():
+    point = Point("tau:master:rise", "tt_025C_1v80", 1.8, 25.0, 70e-12, 0.5, 0.5, 71e-12)
+    with pytest.raises(surrogate.SurrogateError, match="no trip term"):
+        surrogate.k_row(point, ("trip",))
+    with pytest.raises(surrogate.SurrogateError, match="no process term"):
+        surrogate.k_row(point, ("process",))
+
+
+def test_terms_that_do_not_vary_independently_are_refused():
+    # every corner at tt: the process level is the constant again
+    points = [Point("tau:master:rise", name, vdd, temp, 70e-12, 0.5, 0.5, 71e-12, "tt", 0.43 + vdd / 100)
+              for name, vdd, temp in (("a", 1.8, 25.0), ("b", 1.2, 25.0), ("c", 1.8, 100.0), ("d", 1.1, -40.0),
+                                      ("e", 1.6, 60.0))]
+    with pytest.raises(surrogate.SurrogateError, match="do not vary independently"):
+        surrogate.fit_k(points, ("supply", "temperature", "process"))

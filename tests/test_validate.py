@@ -117,3 +117,45 @@ def test_histograms_write_every_signed_error_per_quantity(tmp_path):
 def test_histograms_of_a_result_with_no_error_fail(tmp_path):
     with pytest.raises(validate.ValidateError):
         validate.histograms(result_file(tmp_path, []), tmp_path / "reports")
+
+
+def reference_record(holds=True, corner="tt_100C_1v80"):
+    return {"cell": "nokit_cell", "corner": corner, "step_proof": True,
+            "loop": {"tau_loop": 80e-12, "trip": 0.78}, "slave": {"tau_loop": 76e-12, "trip": 0.80},
+            "timing": {"clock_slew_ns": 0.5, "data_slew_ns": 0.5},
+            "convergence": [{"edge": "rise", "tau_ps": 81.2, "tw_ps": 20.5}, {"edge": "fall", "tau_ps": 80.9,
+                                                                              "tw_ps": 11.0}],
+            "slave_sides": {"rise": {"tau_ps": 77.1}, "fall": {"tau_ps": 77.3}},
+            "tolerance_proofs": {"master": {"rise": {"holds": holds}, "fall": {"holds": True}},
+                                 "slave": {"rise": {"holds": True}, "fall": {"holds": True}}}}
+
+
+def test_a_held_out_corner_is_taken_from_its_proven_reference_record(tmp_path):
+    import json
+
+    folder = tmp_path / "tt_100C_1v80"
+    folder.mkdir()
+    (folder / "nokit_cell.json").write_text(json.dumps(reference_record()))
+    found = validate.recorded("nokit_cell", validate.HeldOut("tt_100C_1v80"), tmp_path)
+    values = {point.name: point.value for point in found}
+    assert values["tau:master:fall"] == pytest.approx(80.9e-12) and values["tau:slave:rise"] == pytest.approx(77.1e-12)
+    assert values["tw:rise"] == pytest.approx(20.5e-12) and len(found) == 6
+
+
+def test_an_unproven_failed_missing_or_misfiled_reference_is_no_measurement(tmp_path):
+    import json
+
+    point = validate.HeldOut("tt_100C_1v80")
+    folder = tmp_path / "tt_100C_1v80"
+    folder.mkdir()
+    [missing] = validate.recorded("nokit_cell", point, tmp_path)
+    assert "is missing" in missing.reason
+    (folder / "nokit_cell.failed").write_text("CharacteriseError: no setting of the ladder serves\n")
+    [failed] = validate.recorded("nokit_cell", point, tmp_path)
+    assert "no setting of the ladder serves" in failed.reason
+    (folder / "nokit_cell.json").write_text(json.dumps(reference_record(holds=False)))
+    [unproven] = validate.recorded("nokit_cell", point, tmp_path)
+    assert "not proven" in unproven.reason
+    (folder / "nokit_cell.json").write_text(json.dumps(reference_record(corner="tt_025C_1v80")))
+    with pytest.raises(validate.ValidateError, match="holds nokit_cell at tt_025C_1v80"):
+        validate.recorded("nokit_cell", point, tmp_path)
