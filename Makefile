@@ -51,6 +51,7 @@ sidecar: venv
 # the anchors' report with the candidates for k. A corner that fails leaves its reason in build/anchors/records and
 # the rest go on.
 anchors: netlists
+	$(PY) -c 'from pamet.surrogate import check_anchors; check_anchors("$(ANCHOR_CORNERS)".split())'
 	total=$(words $(ANCHOR_CORNERS)); done=0; \
 	for corner in $(ANCHOR_CORNERS); do \
 	    pairs=--nominal-slews; case " $(PAIR_CORNERS) " in *" $$corner "*) pairs=--slew-pairs;; esac; \
@@ -63,6 +64,10 @@ anchors: netlists
 # Flow run, not CI: the surrogate on the measured anchors, then validate over the release's held-out list, whole
 # corners against make reference's proven records, and the validation report with its histograms.
 validate: loops
+	for corner in $(UNMEASURED_ANCHORS); do \
+	    if test -f build/anchors/records/$$corner/$(SAMPLE_CELLS).json; then \
+	        echo "validate: $$corner has a record now; take it out of UNMEASURED_ANCHORS"; exit 1; fi; \
+	done
 	$(PY) -m pamet.cli surrogate $(SAMPLE_CELLS) --anchors $(SURROGATE_ANCHORS)
 	status=0; $(PY) -m pamet.cli validate --anchors $(SURROGATE_ANCHORS) --holdout tests/cases/holdout.toml \
 	    --reference build/reference/records || status=$$?; \
@@ -90,9 +95,10 @@ low-supply: netlists
 # Flow run, not CI: the reference at every corner, shipped and ours, at the nominal slews: both loops and both data
 # edges on the ladder, with the step, spacing and tolerance proofs. Corners run side by side; each prints its
 # progress into build/reference/CORNER.out, and a corner that fails leaves its reason in build/reference/records while
-# the rest go on.
+# the rest go on. The lowest supplies, whose runs are longest, start first.
 reference: netlists
-	corners=$$($(PY) -c 'from pamet.corners import corner_table; print(" ".join(c.name for c in corner_table()))'); \
+	corners=$$($(PY) -c 'from pamet.corners import corner_table; print(" ".join(c.name for c in sorted( \
+	    corner_table(), key=lambda c: (c.vdd, "stf".index(c.process[0]), c.temp))))'); \
 	total=$$(echo $$corners | wc -w); rm -rf build/reference/done; mkdir -p build/reference/done; \
 	printf '%s\n' $$corners | xargs -P $(REFERENCE_PARALLEL) -I{} sh -c \
 	    '$(PY) -m pamet.cli characterise --sidecar-only --nominal-slews --jobs $(REFERENCE_JOBS) --out build/reference \

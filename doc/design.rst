@@ -198,8 +198,18 @@ These come from the second review and bind the parts they name.
 Flow runs
 ---------
 
-Two targets run outside CI, on as many cores as the machine gives them, and their reports are committed with
+These targets run outside CI, on as many cores as the machine gives them, and their reports are committed with
 the command and commit that made them.
+
+``make reference`` runs ``pamet characterise --sidecar-only --nominal-slews --out build/reference`` at all 22
+corners, four corners side by side on two simulator workers each (``REFERENCE_PARALLEL`` and ``REFERENCE_JOBS``).
+Each run settles both loops on the ladder and proves the step, the spacing and the tolerance at the nominal slews.
+The spacing is not proven again at the slew pairs off the diagonal, because this reference has no slew pairs, and
+each record says so in ``pair_spacing_proof``. Each corner's progress goes to ``build/reference/CORNER.out``, and the
+target prints the corners done of the total as each one ends. A corner that can't be measured leaves its reason in
+``CELL.failed`` and the runs it spent in ``CELL.cost.json`` beside the records, and the others go on.
+``pamet reference`` then writes ``reports/reference-dfxtp_1.md``, whose cost table counts the runs of the corners
+that were not measured as well.
 
 ``make loops`` runs ``pamet loops CELL --all``, the loop analysis of both loops at all 22 corners, and writes
 ``reports/loops-dfxtp_1.md``.
@@ -213,8 +223,11 @@ writes ``reports/low-supply-dfxtp_1.md`` and puts each measured corner's settled
 few corners and writes ``reports/slave-dfxtp_1.md``.
 
 ``make anchors`` runs ``pamet characterise --sidecar-only --out build/anchors`` at each anchor corner (both data
-edges, the master and the slave, at the step and at half of it), with ``--slew-pairs`` at ss_100C_1v40 and
-tt_025C_1v80 for the four corners of the constraint grid's slews. A corner that can't be measured leaves its
+edges, the master and the slave, with their proofs), with ``--slew-pairs`` at ss_100C_1v40 and tt_025C_1v80 for
+the four corners of the constraint grid's slews and ``--nominal-slews`` at the others, whose runs are then the
+same as those of ``make reference``. The anchors are ss_n40C_1v10, tt_025C_1v10, ff_125C_1v20, ss_100C_1v40,
+tt_025C_1v80 and ff_n40C_1v95. An anchor whose reference can't be measured is named in ``UNMEASURED_ANCHORS`` and
+stands in ``signoff/pending``, and the surrogate and ``make validate`` stand on the others. A corner that can't be measured leaves its
 reason in ``build/anchors/records/CORNER/CELL.failed`` and the others go on. ``pamet anchors`` then writes
 ``reports/anchors-dfxtp_1.md`` and the plot ``reports/anchors-dfxtp_1-tau.png``. Each record carries the run
 count and the simulator CPU seconds of every job, as each run measured them itself (the CPU time of the ngspice
@@ -229,6 +242,24 @@ them, the logarithms of the CLK and D slews (scikit-learn). There are six classe
 for each data edge, and Tw of each data edge. Each class is judged by leaving one anchor corner out at a time,
 fitting the rest and predicting it, and is written as predicted only where every left-out corner holds 5%.
 A class needs four anchor corners, no three of them on one line in supply and temperature.
+
+The anchor rule is checked in code whenever anchor records are loaded. Every subset that leaves one anchor out must
+keep three corners or more, no three of them on one line. Supply and temperature are scaled by the corner table's
+own span (0.85 V and 165 °C) and a corner counts as on the line through two others when its distance from it is
+zero to within rounding, because the plan gives no margin. The anchors' report gives the least distance of the set
+instead. For the plan's six it is 0.038 of the span, for ff_125C_1v20, ss_100C_1v40 and tt_025C_1v80.
+
+The anchors' report also judges four candidates for k by leaving one anchor out: a constant, supply and
+temperature, and supply and temperature with either the process (ss −1, tt 0, ff +1) or the trip voltage over the
+supply as a third term. Each is fitted by least squares on the other anchors, and a candidate with more
+coefficients than a fold has corners is not fitted. The surrogate's own k stays as ``slopes_for`` sets it, and the
+report is how a change of family is decided.
+
+``make validate`` fits the surrogate on the measured anchors and runs ``pamet validate`` over
+``tests/cases/holdout.toml`` with ``--reference build/reference/records``. A whole held-out corner is then judged
+against the proven reference that ``make reference`` recorded there, and a corner with no proven record there is
+unmeasured and fails validate by name. The slew pairs off the grid are still run on the corner's settled setting
+without proofs.
 
 ``pamet validate --anchors CORNER... --holdout FILE`` fits every class on the anchors' records, runs the reference
 at every point of the held-out list (the master at the point's slews, the slave at the nominal ones) and prints

@@ -154,18 +154,29 @@ def k_candidates(records: list[dict]) -> list[str]:
              f"The measured anchors' three corners nearest to one line in supply and temperature are "
              f"{', '.join(trio[:2])} and {trio[2]}, {distance:.3f} of the corner table's span from it.", "",
              "Each candidate fits k = τ/τ_loop by least squares on all anchors but one and predicts τ at the one left "
-             "out, for each loop and data edge. The worst left-out error of each is shown; a candidate with more "
-             "coefficients than a fold has corners is not fitted.", "",
-             "| loop and data edge | " + " | ".join(surrogate.K_CANDIDATES) + " |",
-             "|---|" + "---|" * len(surrogate.K_CANDIDATES)]
+             f"out, for each loop and data edge. A candidate is judged only where a fold keeps "
+             f"{surrogate.SPARE_CORNERS} corners more than k has coefficients. Each cell gives the worst left-out "
+             "error, its corner and the largest gain of a fold (how much an independent scatter of k at the other "
+             "anchors grows at the one left out).", "",
+             "| candidate | " + " | ".join(name.removeprefix("tau:").replace(":", ", ")
+                                          for name in surrogate.CLASSES[:4]) + " |",
+             "|---|" + "---|" * 4]
     rows = surrogate.study_k(surrogate.points(records))
-    for name in surrogate.CLASSES[:4]:
+    for candidate in surrogate.K_CANDIDATES:
         cells = []
-        for candidate in surrogate.K_CANDIDATES:
+        for name in surrogate.CLASSES[:4]:
             row = next(item for item in rows if item["class"] == name and item["candidate"] == candidate)
-            cells.append(f"not fitted: {row['reason']}" if row["reason"]
-                         else f"{100 * row['worst_error']:+.2f}% at {row['worst_corner']}")
-        lines.append(f"| {name.removeprefix('tau:').replace(':', ', ')} | " + " | ".join(cells) + " |")
+            cells.append(f"not judged: {row['reason']}" if row["reason"]
+                         else f"{100 * row['worst_error']:+.2f}% at {row['worst_corner']}, gain {row['gain']:.2f}")
+        lines.append(f"| {candidate} | " + " | ".join(cells) + " |")
+    own = surrogate.own_family(len(records))
+    try:
+        best, error = surrogate.choose_k(rows)
+        lines += ["", f"By cross-validation the least worst error over the four classes is {100 * error:.2f}%, "
+                  f"with k of {best}. The surrogate's own k on these {len(records)} anchors is {own}."]
+    except surrogate.SurrogateError as error:
+        lines += ["", f"No candidate was judged ({error}). The surrogate's own k on these {len(records)} anchors is "
+                  f"{own}."]
     return lines
 
 

@@ -669,8 +669,9 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
     """
     if not step_proof and not sidecar_only:
         raise CharacteriseError("tables are written only with their step proven")
-    if nominal_slews and (not sidecar_only or pairs):
-        raise CharacteriseError("the reference at the nominal slews alone is a sidecar-only run without slew pairs")
+    if nominal_slews and (not sidecar_only or pairs or not step_proof):
+        raise CharacteriseError("the reference at the nominal slews alone is a sidecar-only run with its proofs and "
+                                "without slew pairs")
     corner = corner_named(corner_name)
     bench = Bench.make(cell, corner)
     info = bench.info
@@ -822,8 +823,8 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
                            for kind, ladder in ladders.items()},
               "drive": {"name": drive, "resistance_ohm": drive_resistance(drive)},
               "spacing_convergence": spacing, "pair_spacing": pair_spacing,
-              "pair_spacing_proof": "not run: the reference at the nominal slews" if nominal_slews else
-              ("run" if step_proof else "not run: no proofs"),
+              "pair_spacing_proof": ("not run: no proofs" if not step_proof else
+                                     "not run: the reference at the nominal slews" if nominal_slews else "run"),
               "constraints": [constraint_row(results[job]) for job in work
                               if job[0] in ("setup", "hold") and job[4] == constraint_steps[0]
                               and job[5:] == (points, master_ladder.rung, drive)],

@@ -50,6 +50,12 @@ def _characterise(arguments) -> int:
                                                 arguments.sidecar_only, arguments.slew_pairs, not arguments.single_step,
                                                 arguments.centre_constraints, arguments.nominal_slews)
         except Exception as error:
+            # an earlier run's files would read as this run's
+            from pamet import sidecar
+
+            for stale in (records / f"{cell}.json", root / "lib" / arguments.corner / f"{cell}.lib",
+                          sidecar.path_for(root / "lib" / arguments.corner, cell)):
+                stale.unlink(missing_ok=True)
             records.mkdir(parents=True, exist_ok=True)
             failed.write_text(f"{type(error).__name__}: {error}\n")
             if getattr(error, "cost", None):

@@ -196,7 +196,12 @@ def table(cell: str, records: list[dict], missing: dict[str, str], command: str,
         total_seconds += seconds
         lines.append(f"| {name} (not measured) | | | | | | {runs if name in spent else 'not recorded'} | "
                      f"{f'{seconds:.0f}' if name in spent else 'not recorded'} |")
-    lines.append(f"| all | | | | | | {total_runs} | {total_seconds:.0f} |")
+    unrecorded = [name for name in missing if name not in spent]
+    if unrecorded:
+        lines.append(f"| all, at least | | | | | | {total_runs} | {total_seconds:.0f} |")
+        lines += ["", "The runs of " + ", ".join(unrecorded) + " were not recorded, so the total leaves them out."]
+    else:
+        lines.append(f"| all | | | | | | {total_runs} | {total_seconds:.0f} |")
 
     if missing:
         lines += ["", "## Corners not measured", "",

@@ -227,11 +227,20 @@ def cross_validate(name: str, all_points: list[Point]) -> Verdict:
 # process enters as a level (ss −1, tt 0, ff +1) and the trip voltage as its fraction of the supply less one half.
 K_CANDIDATES = {
     "constant": (),
+    "supply": ("supply",),
+    "temperature": ("temperature",),
+    "process": ("process",),
+    "trip over supply": ("trip",),
     "supply and temperature": ("supply", "temperature"),
     "supply, temperature and process": ("supply", "temperature", "process"),
     "supply, temperature and trip over supply": ("supply", "temperature", "trip"),
 }
 PROCESS_LEVELS = {"ss": -1.0, "tt": 0.0, "ff": 1.0}
+
+# A candidate is judged only where every fold keeps two corners more than k has coefficients, the rule by which
+# slopes_for gives the surrogate's own k its slopes. A fold fitted exactly would judge the interpolation, not the
+# terms.
+SPARE_CORNERS = 2
 
 
 def k_row(point: Point, terms: tuple[str, ...]) -> list[float]:
@@ -249,6 +258,10 @@ def k_row(point: Point, terms: tuple[str, ...]) -> list[float]:
     return row
 
 
+def judged(terms: tuple[str, ...], fold_corners: int) -> bool:
+    return fold_corners - (len(terms) + 1) >= SPARE_CORNERS
+
+
 def fit_k(training: list[Point], terms: tuple[str, ...]) -> np.ndarray:
     """k's coefficients by least squares over the training corners; a model needs a corner for each of them."""
     corners = {point.corner for point in training}
@@ -263,17 +276,30 @@ def fit_k(training: list[Point], terms: tuple[str, ...]) -> np.ndarray:
     return coefficients
 
 
+def k_gain(training: list[Point], point: Point, terms: tuple[str, ...]) -> float:
+    """How much an independent scatter of k at the training corners grows in the prediction at point: the root sum
+    of squares of the least-squares weights."""
+    rows = np.array([k_row(item, terms) for item in training])
+    weights = np.array(k_row(point, terms)) @ np.linalg.pinv(rows)
+    return float(np.sqrt(np.sum(weights ** 2)))
+
+
 def study_k(all_points: list[Point], names: tuple[str, ...] = CLASSES[:4]) -> list[dict]:
-    """Each τ class under each candidate, judged by leaving one anchor corner out: every error and the worst."""
+    """Each τ class under each candidate, judged by leaving one anchor corner out: every error, the worst and the
+    largest gain of a fold."""
     rows = []
     for name in names:
         mine = [point for point in all_points if point.name == name]
         corners = sorted({point.corner for point in mine})
         for candidate, terms in K_CANDIDATES.items():
-            errors, reason = [], ""
-            for left in corners:
+            errors, gains, reason = [], [], ""
+            if not judged(terms, len(corners) - 1):
+                reason = (f"a fold of {len(corners) - 1} corners leaves {len(corners) - 2 - len(terms)} beside "
+                          f"{len(terms) + 1} coefficients, and {SPARE_CORNERS} are needed")
+            for left in corners if not reason else []:
+                training = [point for point in mine if point.corner != left]
                 try:
-                    coefficients = fit_k([point for point in mine if point.corner != left], terms)
+                    coefficients = fit_k(training, terms)
                 except SurrogateError as error:
                     reason = f"without {left}: {error}"
                     break
@@ -282,11 +308,32 @@ def study_k(all_points: list[Point], names: tuple[str, ...] = CLASSES[:4]) -> li
                         predicted = float(np.dot(k_row(point, terms), coefficients)) * point.tau_loop
                         errors.append((left, point.clock_slew_ns, point.data_slew_ns,
                                        relative_error(predicted, point.value)))
+                        gains.append(k_gain(training, point, terms))
             worst_row = worst(errors) if errors and not reason else None
             rows.append({"class": name, "candidate": candidate, "corners": len(corners), "reason": reason,
                          "errors": errors, "worst_corner": worst_row[0] if worst_row else "",
-                         "worst_error": worst_row[3] if worst_row else math.nan})
+                         "worst_error": worst_row[3] if worst_row else math.nan,
+                         "gain": max(gains) if gains and not reason else math.nan})
     return rows
+
+
+def choose_k(rows: list[dict]) -> tuple[str, float]:
+    """The candidate judged for every class whose worst left-out error over the classes is least, the one with
+    fewer terms where two are equal, and that error."""
+    scores = {}
+    for candidate in K_CANDIDATES:
+        mine = [row for row in rows if row["candidate"] == candidate]
+        if mine and not any(row["reason"] for row in mine):
+            scores[candidate] = max(abs(row["worst_error"]) for row in mine)
+    if not scores:
+        raise SurrogateError("no candidate for k could be judged")
+    best = min(scores, key=lambda candidate: (scores[candidate], len(K_CANDIDATES[candidate])))
+    return best, scores[best]
+
+
+def own_family(anchor_corners: int) -> str:
+    """The candidate that the surrogate's own k is."""
+    return "supply and temperature" if slopes_for(anchor_corners) else "constant"
 
 
 # The anchor set
@@ -296,6 +343,11 @@ def study_k(all_points: list[Point], names: tuple[str, ...] = CLASSES[:4]) -> li
 # distance of a set is reported beside it (ff_125C_1v20, ss_100C_1v40 and tt_025C_1v80 lie 0.038 of the span from
 # one line).
 LINE_LIMIT = 1e-9
+
+# A fold's fit of k in supply and temperature may grow an independent scatter of k at its corners by at most this
+# much at the corner left out, so that a scatter of 0.5% (about three times the step proof's bound on τ) stays
+# within the 5% gate. Corners near one line fail this well before they lie on it.
+GAIN_LIMIT = 10.0
 
 
 def corner_spans() -> tuple[float, float]:
@@ -330,9 +382,14 @@ def least_line_distance(names: list[str]) -> tuple[float, tuple[str, str, str]]:
                 tuple(entry.name for entry in trio)) for trio in combinations(corners, 3))
 
 
+def _plain_point(entry) -> Point:
+    return Point("", entry.name, entry.vdd, entry.temp, 1.0, 0.0, 0.0, 1.0, entry.process)
+
+
 def check_anchors(names: list[str]) -> None:
     """Every subset that leaves one anchor out must keep three corners or more with no three on one line in supply
-    and temperature, so that each fold of the cross-validation still determines k(V, T)."""
+    and temperature, and its fit of k in both may not grow a scatter past GAIN_LIMIT at the corner left out, so
+    that each fold of the cross-validation still determines k(V, T)."""
     from itertools import combinations
 
     corners = [corner_named(name) for name in names]
@@ -348,7 +405,12 @@ def check_anchors(names: list[str]) -> None:
             if distance < LINE_LIMIT:
                 raise SurrogateError(
                     f"leaving {left.name} out, {', '.join(entry.name for entry in trio[:2])} and {trio[2].name} lie on "
-                    f"one line in supply and temperature ({distance:.3g} of the corner table's span from it, limit {LINE_LIMIT:g})")
+                    f"one line in supply and temperature ({distance:.3g} of the corner table's span from it, limit "
+                    f"{LINE_LIMIT:g})")
+        gain = k_gain([_plain_point(entry) for entry in rest], _plain_point(left), ("supply", "temperature"))
+        if gain > GAIN_LIMIT:
+            raise SurrogateError(f"leaving {left.name} out, k in supply and temperature grows a scatter at the other "
+                                 f"anchors {gain:.3g} times at {left.name}, past {GAIN_LIMIT:g}")
 
 
 # Records

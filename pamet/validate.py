@@ -198,6 +198,23 @@ def run(cell_records: Path, anchors: list[str], holdout: Path, out: Path, jobs: 
         unmeasured += [(point, item.reason) for item in found if isinstance(item, Unmeasured)]
     errors = compare(models, measured)
     passed, lines = judge(errors, predicted)
+
+    # every other corner that make reference measured, as a score beside the gate: the held-out list stays fixed
+    others = []
+    if reference_records is not None:
+        from pamet.corners import corner_table
+
+        named = anchored | {point.corner for point in held}
+        for entry in corner_table():
+            if entry.name not in named:
+                found = recorded(cell, HeldOut(entry.name), reference_records)
+                others += compare(models, [item for item in found if not isinstance(item, Unmeasured)])
+        for name in surrogate.CLASSES:
+            mine = [row for row in others if row.name == name]
+            if mine:
+                worst = max(mine, key=lambda row: abs(row.error))
+                lines.append(f"{name} at the other measured corners, not a gate: worst {100 * worst.error:+.2f}% at "
+                             f"{worst.corner} ({len(mine)} corners)")
     for point, reason in unmeasured:
         passed = False
         lines.append(f"held-out point {point.corner}" + ("" if point.clock_slew_ns is None else
@@ -212,7 +229,8 @@ def run(cell_records: Path, anchors: list[str], holdout: Path, out: Path, jobs: 
          "predicted": sorted(predicted),
          "cross_validation": {name: {"predicted": verdict.predicted, "reason": verdict.reason,
                                      "errors": verdict.errors} for name, verdict in verdicts.items()},
-         "errors": [asdict(row) for row in errors],
+         "errors": [asdict(row) for row in errors], "other_errors": [asdict(row) for row in others],
+         "k": {"family": surrogate.own_family(len(anchors)), "anchors": len(anchors)},
          "unmeasured": [{"point": asdict(point), "reason": reason} for point, reason in unmeasured],
          "passed": passed}, indent=1, default=float) + "\n")
     return passed, cross + lines
@@ -277,6 +295,18 @@ def summary(result: Path) -> str:
                      + (f"{100 * held['error']:+.2f}%" if held else "none") + " | "
                      + (f"{held['corner']}, CLK {held['clock_slew_ns']:g} ns, D {held['data_slew_ns']:g} ns" if held
                         else "") + " |")
+    if "k" in data:
+        lines += ["", f"k of τ is {data['k']['family']} on these {data['k']['anchors']} anchors."]
+    others = data.get("other_errors", [])
+    if others:
+        lines += ["", "Every other corner that `make reference` measured, neither an anchor nor held out, is a score "
+                  "beside the gate and never a part of it:", "",
+                  "| class | worst error | at | corners |", "|---|---|---|---|"]
+        for name in surrogate.CLASSES:
+            rows = [row for row in others if row["name"] == name]
+            if rows:
+                worst = max(rows, key=lambda row: abs(row["error"]))
+                lines.append(f"| {name} | {100 * worst['error']:+.2f}% | {worst['corner']} | {len(rows)} |")
     for item in data.get("unmeasured", []):
         point = item["point"]
         lines.append("")

@@ -100,13 +100,14 @@ def test_a_record_of_another_corner_is_refused(tmp_path):
 
 
 def test_the_report_judges_each_candidate_for_k_and_names_the_nearest_line():
-    # master τ 72 ps on τ_loop 71.3 ps everywhere: a constant k holds every fold exactly, and the three-term
-    # candidates need four corners a fold where four anchors leave three
+    # master τ 72 ps on τ_loop 71.3 ps everywhere: a constant k holds every fold exactly, and the candidates with
+    # terms need more than the three corners a fold that four anchors leave
     names = ["tt_025C_1v80", "ff_n40C_1v95", "ss_100C_1v40", "ff_125C_1v20"]
     records = [record(name, (0.0, 0.0), (0.0, 0.0)) | {"timing": {"clock_slew_ns": 0.5, "data_slew_ns": 0.5}}
                for name in names]
     text = anchors.table(CELL, records, {}, "plot.png")
     assert "## Candidates for k" in text
-    assert "| master, rise | +0.00% at " in text
-    assert "not fitted: without " in text and "needs as many corners, and 3 were given" in text
+    assert "| constant | +0.00% at ff_125C_1v20, gain 0.58 |" in text
+    assert "| process | not judged: a fold of 3 corners leaves 1 beside 2 coefficients, and 2 are needed |" in text
+    assert "with k of constant. The surrogate's own k on these 4 anchors is constant." in text
     assert "nearest to one line in supply and temperature are tt_025C_1v80, ss_100C_1v40 and ff_125C_1v20" in text

@@ -533,16 +533,26 @@ def test_a_failed_corner_leaves_its_reason_and_its_runs_beside_the_records(tmp_p
                                              [{"job": "master loop, data rise", "runs": 12, "seconds": 3.5}])
 
     monkeypatch.setattr(characterise, "characterise", refuse)
+    from pamet import sidecar
+
+    earlier = [tmp_path / "records" / "tt_025C_1v80" / "nokit_cell.json",
+               sidecar.path_for(tmp_path / "lib" / "tt_025C_1v80", "nokit_cell"),
+               tmp_path / "lib" / "tt_025C_1v80" / "nokit_cell.lib"]
+    for path in earlier:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("{}")
     with pytest.raises(characterise.CharacteriseError):
         cli.main(["characterise", "--sidecar-only", "--nominal-slews", "--out", str(tmp_path), "--corner",
                   "tt_025C_1v80", "nokit_cell"])
     folder = tmp_path / "records" / "tt_025C_1v80"
     assert "no setting of the ladder serves" in (folder / "nokit_cell.failed").read_text()
     assert json.loads((folder / "nokit_cell.cost.json").read_text())[0]["runs"] == 12
+    assert not any(path.exists() for path in earlier)
 
 
 def test_the_nominal_slews_alone_are_a_sidecar_only_run_without_slew_pairs():
-    for options in ({"sidecar_only": False}, {"sidecar_only": True, "pairs": True}):
+    for options in ({"sidecar_only": False}, {"sidecar_only": True, "pairs": True},
+                    {"sidecar_only": True, "step_proof": False}):
         with pytest.raises(characterise.CharacteriseError, match="nominal slews alone"):
             characterise.characterise("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "test", nominal_slews=True,
                                       **options)

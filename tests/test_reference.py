@@ -187,7 +187,11 @@ def test_a_failed_corners_runs_count_in_the_cost_and_an_unrecorded_one_says_so()
     measured_runs, measured_seconds = reference._cost(record())
     assert "| ss_n40C_1v10 (not measured) | | | | | | 150 | 310 |" in text
     assert "| ss_n40C_1v20 (not measured) | | | | | | not recorded | not recorded |" in text
-    assert f"| all | | | | | | {measured_runs + 150} | {measured_seconds + 310:.0f} |" in text
+    assert f"| all, at least | | | | | | {measured_runs + 150} | {measured_seconds + 310:.0f} |" in text
+    assert "The runs of ss_n40C_1v20 were not recorded, so the total leaves them out." in text
+    recorded = reference.table("nokit_cell", [record()], {"ss_n40C_1v10": "no setting serves"}, "pamet reference",
+                               "Reference runs", spent)
+    assert f"| all | | | | | | {measured_runs + 150} | {measured_seconds + 310:.0f} |" in recorded
 
 
 @pytest.mark.parametrize("proof,words", [

@@ -301,20 +301,66 @@ def test_each_k_candidate_recovers_its_own_law_and_the_others_miss_it():
     assert abs(by_trip["supply and temperature"]["worst_error"]) > 1e-4
 
 
-def test_a_k_candidate_against_a_hand_calculation():
-    # two corners, constant k: leaving tt_025C_1v80 (k 1.00) out predicts k of the other, 1.10, so +10%
-    points = [Point("tau:slave:fall", "tt_025C_1v80", 1.8, 25.0, 70e-12, 0.5, 0.5, 70e-12, "tt", 0.43),
-              Point("tau:slave:fall", "ss_100C_1v40", 1.4, 100.0, 500e-12, 0.5, 0.5, 550e-12, "ss", 0.44)]
-    row = surrogate.study_k(points, ("tau:slave:fall",))[0]
-    assert row["candidate"] == "constant"
-    assert sorted(error for _, _, _, error in row["errors"]) == pytest.approx([1 / 1.1 - 1, 0.10])
-    assert (row["worst_corner"], row["worst_error"]) == ("tt_025C_1v80", pytest.approx(0.10))
+def k_point(corner, k, name="tau:slave:fall"):
+    from pamet.corners import corner as corner_named
+
+    entry = corner_named(corner)
+    return Point(name, corner, entry.vdd, entry.temp, 100e-12, 0.5, 0.5, k * 100e-12, entry.process, 0.45)
 
 
-def test_a_candidate_with_more_terms_than_corners_is_refused_by_name():
-    rows = {row["candidate"]: row for row in surrogate.study_k(k_points(lambda p: 1.0)[:3], ("tau:master:rise",))}
-    assert "needs as many corners" in rows["supply, temperature and process"]["reason"]
+def test_the_constant_candidate_against_a_hand_calculation():
+    # k of 1.00, 1.02, 1.04 and 1.10: leaving 1.10 out predicts the mean of the others, 1.02, so −7.27%
+    points = [k_point(corner, k) for corner, k in (("tt_025C_1v80", 1.00), ("ss_100C_1v40", 1.02),
+                                                    ("ff_n40C_1v95", 1.04), ("ff_125C_1v20", 1.10))]
+    row = next(row for row in surrogate.study_k(points, ("tau:slave:fall",)) if row["candidate"] == "constant")
+    assert sorted(error for _, _, _, error in row["errors"]) == pytest.approx(
+        [1.02 / 1.10 - 1, 0.0, 3.14 / 3 / 1.02 - 1, 3.16 / 3 - 1])
+    assert (row["worst_corner"], row["worst_error"]) == ("ff_125C_1v20", pytest.approx(1.02 / 1.10 - 1))
+    # each fold is a mean of three, so its gain is 1/√3
+    assert row["gain"] == pytest.approx(1 / math.sqrt(3))
+
+
+def test_the_process_candidate_against_a_hand_calculation():
+    # k = 1.02 − 0.02·level holds at the two ss and two ff corners, and the tt corner sits 0.01 above it: leaving it
+    # out predicts 1.02, so −0.971%; leaving ss_100C_1v40 out fits k over levels −1, 0, 1, 1 of 1.04, 1.03, 1.00,
+    # 1.00, a slope of −0.0575/2.75 about their mean (0.25, 1.0175), so 1.04364 at ss, +0.350%
+    points = [k_point(corner, k) for corner, k in (("ss_100C_1v40", 1.04), ("ss_n40C_1v28", 1.04),
+                                                    ("tt_025C_1v80", 1.03), ("ff_n40C_1v95", 1.00),
+                                                    ("ff_125C_1v20", 1.00))]
+    rows = {row["candidate"]: row for row in surrogate.study_k(points, ("tau:slave:fall",))}
+    errors = {corner: error for corner, _, _, error in rows["process"]["errors"]}
+    assert errors["tt_025C_1v80"] == pytest.approx(1.02 / 1.03 - 1, rel=1e-9)
+    assert errors["ss_100C_1v40"] == pytest.approx((1.0175 + 1.25 * 0.0575 / 2.75) / 1.04 - 1, rel=1e-9)
+    assert rows["process"]["worst_corner"] == "tt_025C_1v80"
+    assert abs(rows["constant"]["worst_error"]) > 0.02
+    assert surrogate.choose_k(list(rows.values())) == ("process", pytest.approx(0.01 / 1.03, rel=1e-9))
+
+
+def test_a_candidate_whose_folds_keep_too_few_spare_corners_is_not_judged():
+    # four corners leave three in a fold: a constant keeps two spare, one term keeps one
+    rows = {row["candidate"]: row for row in surrogate.study_k(k_points(lambda p: 1.0)[:4], ("tau:master:rise",))}
+    assert not rows["constant"]["reason"]
+    assert "a fold of 3 corners leaves 1 beside 2 coefficients, and 2 are needed" in rows["process"]["reason"]
     assert math.isnan(rows["supply, temperature and process"]["worst_error"])
+    assert surrogate.choose_k(list(rows.values()))[0] == "constant"
+
+
+@pytest.mark.parametrize("anchors", [4, 5, 6, 7])
+def test_the_surrogates_own_family_follows_the_same_spare_corner_rule(anchors):
+    assert surrogate.slopes_for(anchors) == surrogate.judged(("supply", "temperature"), anchors - 1)
+    assert surrogate.own_family(anchors) == ("supply and temperature" if anchors >= 6 else "constant")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_k_takes_the_least_worst_error_in_either_order_and_fewer_terms_on_a_tie(order):
+    rows = [{"candidate": "supply", "reason": "", "worst_error": -0.031},
+            {"candidate": "process", "reason": "", "worst_error": 0.029},
+            {"candidate": "constant", "reason": "", "worst_error": 0.040},
+            {"candidate": "trip over supply", "reason": "", "worst_error": -0.029},
+            {"candidate": "supply and temperature", "reason": "a fold of 4 corners", "worst_error": math.nan}][::order]
+    assert surrogate.choose_k(rows) == ("process", pytest.approx(0.029))
+    with pytest.raises(surrogate.SurrogateError, match="no candidate"):
+        surrogate.choose_k([rows[-1] if order == 1 else rows[0]])
 
 
 def test_a_point_without_a_trip_or_of_no_process_is_refused():
@@ -332,3 +378,44 @@ def test_terms_that_do_not_vary_independently_are_refused():
                                       ("e", 1.6, 60.0))]
     with pytest.raises(surrogate.SurrogateError, match="do not vary independently"):
         surrogate.fit_k(points, ("supply", "temperature", "process"))
+
+
+def test_the_gain_of_a_fold_against_a_hand_calculation():
+    # k in supply and temperature through three corners of a rectangle predicts the fourth as k(B) + k(C) − k(A),
+    # weights −1, 1 and 1, so a gain of √3
+    corners = [Point("", name, vdd, temp, 1.0, 0.0, 0.0, 1.0, "tt") for name, vdd, temp in
+               (("a", 1.8, 25.0), ("b", 1.9, 25.0), ("c", 1.8, 125.0), ("d", 1.9, 125.0))]
+    assert surrogate.k_gain(corners[:3], corners[3], ("supply", "temperature")) == pytest.approx(math.sqrt(3))
+
+
+def test_corners_near_one_line_are_refused_by_their_gain_before_they_lie_on_it():
+    # 0.0105 of the span from one line: no three on it, but leaving ff_100C_1v95 out grows a scatter 112 times
+    names = ["ff_100C_1v95", "ss_n40C_1v28", "tt_025C_1v20", "ff_125C_1v10"]
+    assert surrogate.least_line_distance(names)[0] == pytest.approx(0.0105, abs=1e-4)
+    with pytest.raises(surrogate.SurrogateError, match="leaving ff_100C_1v95 out, .* 112 times"):
+        surrogate.check_anchors(names)
+
+
+@pytest.mark.parametrize("margin,refused", [(-1e-9, True), (1e-9, False)])
+def test_a_gain_just_past_and_just_inside_the_limit(monkeypatch, margin, refused):
+    from pamet.corners import corner as corner_named
+
+    names = ["ff_n40C_1v95", "tt_100C_1v80", "ss_n40C_1v76", "ff_125C_1v20"]
+    entries = [corner_named(name) for name in names]
+    gain = max(surrogate.k_gain([surrogate._plain_point(entry) for entry in entries if entry is not left],
+                                surrogate._plain_point(left), ("supply", "temperature")) for left in entries)
+    assert gain == pytest.approx(4.55, abs=0.01)
+    monkeypatch.setattr(surrogate, "GAIN_LIMIT", gain + margin)
+    if refused:
+        with pytest.raises(surrogate.SurrogateError, match="grows a scatter"):
+            surrogate.check_anchors(names)
+    else:
+        surrogate.check_anchors(names)
+
+
+def test_validate_refuses_three_anchors_on_one_line_before_it_reads_a_record(tmp_path):
+    from pamet import validate
+
+    with pytest.raises(surrogate.SurrogateError, match="lie on one line"):
+        validate.run(tmp_path, ["ss_n40C_1v10", "tt_025C_1v10", "ff_125C_1v10", "tt_025C_1v80"],
+                     "tests/cases/holdout.toml", tmp_path / "out")

@@ -159,3 +159,19 @@ def test_an_unproven_failed_missing_or_misfiled_reference_is_no_measurement(tmp_
     (folder / "nokit_cell.json").write_text(json.dumps(reference_record(corner="tt_025C_1v80")))
     with pytest.raises(validate.ValidateError, match="holds nokit_cell at tt_025C_1v80"):
         validate.recorded("nokit_cell", point, tmp_path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_summary_scores_the_other_measured_corners_apart_from_the_gate(tmp_path, order):
+    import json
+
+    others = [{"name": "tau:slave:fall", "corner": corner, "clock_slew_ns": 0.5, "data_slew_ns": 0.5,
+               "measured": 1e-10, "predicted": 1e-10 * (1 + error), "error": error}
+              for corner, error in (("ss_n40C_1v28", -0.0429), ("ff_n40C_1v56", 0.031))][::order]
+    path = result_file(tmp_path, [])
+    data = json.loads(path.read_text()) | {"other_errors": others, "k": {"family": "constant", "anchors": 5}}
+    path.write_text(json.dumps(data))
+    text = validate.summary(path)
+    assert "| tau:slave:fall | -4.29% | ss_n40C_1v28 | 2 |" in text
+    assert "k of τ is constant on these 5 anchors." in text
+    assert "never a part of it" in text
