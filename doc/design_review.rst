@@ -1005,6 +1005,112 @@ sound.
        given; the report gives where each loop started beside where it settled; the drive report is committed.
      - ``tests/test_reference.py`` (the settings and the settled-step line).
 
+Eleventh review
+---------------
+
+The reference at every corner and the anchors' move to ss_n40C_1v10, tt_025C_1v10, ff_125C_1v20, ss_100C_1v40,
+tt_025C_1v80 and ff_n40C_1v95 were worked by one reviewer who had not written them. It took the change through
+concrete cases: the five measured anchors, the plan's six and the CI's four, a set whose corners lie near one
+line, the candidates for k fitted on folds of four corners (with the earlier anchors' figures and trips from the
+loop report), ``pamet validate`` against a held-out corner whose reference failed or is unproven, a record left
+from an earlier run beside a fresh failure, and the cost table of a flow in which failed corners wrote no runs. It
+ran no simulation, because the reference flow held every core. Its findings are AA1 to AA13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+   * - AA1
+     - With five anchors a fold has four corners, so a candidate for k with four coefficients was fitted exactly
+       and missed the corner left out by −52% to +84% for that reason alone. No rule chose a candidate.
+     - high
+     - Fixed. A candidate is judged only where a fold keeps two corners more than k has coefficients, the rule by
+       which ``slopes_for`` gives the surrogate's k its slopes. One-term candidates (supply, temperature, process,
+       trip over supply) are judged beside the constant, each fold's gain is shown, and ``choose_k`` takes the
+       least worst error over the four τ classes, the one with fewer terms on a tie.
+     - ``tests/test_surrogate.py`` (hand calculations of the constant and process candidates, the spare-corner
+       rule, the choice in either order) and ``make anchors`` (``reports/anchors-dfxtp_1.md``).
+   * - AA2
+     - With ss_n40C_1v10 unmeasured, five anchors leave k a constant, and no report said so.
+     - medium
+     - Fixed. The anchors' report and the validation report name k's family on the anchors given.
+     - ``tests/test_anchors.py`` and ``tests/test_validate.py`` (the family line).
+   * - AA3
+     - A limit of zero distance from one line passes sets that can't determine k. ff_100C_1v95, ss_n40C_1v28,
+       tt_025C_1v20 and ff_125C_1v10 lie 0.0105 of the span from one line, and leaving ff_100C_1v95 out grows a
+       scatter of k 112 times there.
+     - medium
+     - Fixed. The anchor rule also bounds each fold's gain at the corner left out by 10, so that a scatter of
+       0.5% in k stays within the 5% gate. The plan's six reach 1.52, the five measured 5.0 and the CI's four 4.55.
+     - ``tests/test_surrogate.py`` (the 0.0105 set, a gain just past and just inside the limit, and the gain of a
+       rectangle's fourth corner by hand).
+   * - AA4
+     - ``--nominal-slews`` leaves out the spacing proof at the slew pairs off the diagonal, at the anchors without
+       slew pairs too. At tt_025C_1v10 and ss_n40C_1v60 that proof is known to fail.
+     - medium
+     - Kept, because every value those anchors give is at the nominal slews and proven there, and the two anchors
+       with slew pairs keep the proof. The corners where it fails keep a pending row for the spacing at the slew
+       pairs, which the Tw table over the template needs.
+     - ``signoff/pending`` (the pair spacing rows) and ``reports/reference-dfxtp_1.md``.
+   * - AA5
+     - A record from an earlier run was read before a fresh ``CELL.failed`` beside it, by ``pamet reference``, the
+       anchors and ``pamet validate``.
+     - medium
+     - Fixed. A failed run removes the corner's record, sidecar and Liberty file from its output folder.
+     - ``tests/test_characterise.py`` (a failed corner leaves its reason and runs, and no earlier file).
+   * - AA6
+     - Corners that failed before the runs were kept beside the reason added nothing to a row still printed as the
+       total.
+     - medium
+     - Fixed. The row reads "at least" and names the corners whose runs were not recorded, and the report was made
+       from a run of ``make reference`` at the head of the change.
+     - ``tests/test_reference.py`` (both totals).
+   * - AA7
+     - Neither the anchors nor the held-out corners reach ss at −40 °C below 1.6 V.
+     - medium
+     - Fixed in part. ``pamet validate --reference`` scores every other measured corner of ``make reference`` beside
+       the gate, never in it. The held-out list stays as it was, so that it is not chosen after its errors are
+       known.
+     - ``tests/test_validate.py`` (the score in either order) and ``make validate``.
+   * - AA8
+     - The benchmark of the surrogate's cost still describes its reference as the step alone, and charges no failed
+       corner on either side.
+     - low
+     - Not rerun with this change. ``plan:figure:surrogate_cost_ratio`` stays in ``signoff/pending``, and the
+       benchmark of equal deliverables comes with Tw at every corner.
+     - ``signoff/pending``.
+   * - AA9
+     - The unmeasured anchor is a list kept by hand, and the anchor rule was not checked before a flow run.
+     - low
+     - Fixed. ``make anchors`` checks the rule first, and ``make validate`` stops when an anchor it leaves out has a
+       record.
+     - ``tests/test_surrogate.py`` (``pamet validate`` refuses three anchors at 1.10 V before it reads a record).
+   * - AA10
+     - ``--nominal-slews`` with ``--single-step`` wrote a record that named the wrong reason for the missing proof.
+     - low
+     - Fixed. The reference at the nominal slews alone needs its proofs.
+     - ``tests/test_characterise.py``.
+   * - AA11
+     - ``make reference`` started the slowest corners last.
+     - low
+     - Fixed. The lowest supplies start first.
+     - ``make reference``.
+   * - AA12
+     - The tests of the candidates could not catch swapped columns or a changed process level.
+     - low
+     - Fixed with hand calculations on fixed numbers.
+     - ``tests/test_surrogate.py``.
+   * - AA13
+     - The ``review:V7`` and ``review:U4`` rows were stale.
+     - low
+     - Fixed in ``signoff/pending``.
+     - ``tests/test_pending.py``.
+
 Planted faults
 --------------
 

@@ -240,9 +240,9 @@ def benchmark(cell: str, loops_data: dict, anchor_dir: Path, anchor_names: list[
              "| way | what | runs | simulator CPU (s) |", "|---|---|---|---|",
              f"| surrogate | loop analysis of both loops at {len(rows)} corners (`{loops_data['command']}`, commit "
              f"{loops_data['commit']}) | {loop_runs} | {loop_seconds:.0f} |",
-             f"| surrogate | metastable runs at {len(anchors)} anchors, with their step proof and slew pairs | "
-             f"{sum(runs for runs, _ in anchor_cost)} | {sum(seconds for _, seconds in anchor_cost):.0f} |",
-             f"| reference | metastable runs at {len(references)} corners, at the step alone | "
+             f"| surrogate | metastable runs at {len(anchors)} anchors, with the proofs and slew pairs their records "
+             f"name | {sum(runs for runs, _ in anchor_cost)} | {sum(seconds for _, seconds in anchor_cost):.0f} |",
+             f"| reference | metastable runs at {len(references)} corners, with the proofs their records name | "
              f"{sum(runs for runs, _ in reference_cost)} | {reference_seconds:.0f} |", "",
              f"Ratio of the reference to the surrogate: {reference_seconds / surrogate_seconds:.2f}."]
     if missing:
@@ -251,6 +251,8 @@ def benchmark(cell: str, loops_data: dict, anchor_dir: Path, anchor_names: list[
     if missing_anchors:
         lines += ["", "Anchors not measured: " + "; ".join(f"{name} ({reason})"
                                                           for name, reason in missing_anchors.items()) + "."]
+    lines += ["", "A corner or anchor that was not measured is charged on neither side, and the reference gives τ and Tw "
+              "at the nominal slews alone, not Tw over the template's slew pairs."]
     lines += ["", "| corner | reference runs | reference CPU (s) | command | commit |", "|---|---|---|---|---|"]
     for record, (runs, seconds) in zip(references, reference_cost):
         lines.append(f"| {record['corner']} | {runs} | {seconds:.0f} | `{record['command']}` | {record['commit']} |")

@@ -23,15 +23,17 @@ bench and our slave bench (`pamet tau-bench`, `pamet tau-bench --slave`) on sign
 `make check` also runs `make validate-ci`, which measures the slave loop at four corners of its own and runs
 `pamet validate` on the slave's τ at tt_025C_1v80.
 
-Flow runs outside CI: `make loops` (both loops at all 22 corners), `make anchors` (the reference at the six anchor
-corners), then `pamet surrogate` and `pamet validate` (the surrogate and its held-out check),
-`make bench-surrogate` (the reference at every corner, for the cost ratio), `make low-supply` (the reference with
-its step, spacing and tolerance proofs at the nine low-supply corners and at the sample's corner, with setup and
-hold at the grid centre on each corner's settled setting), `make grid` (the reference on the time base at
-tt_025C_1v10, tt_025C_1v20 and the sample's corner, against the sample of commit 876b499) and `make drive` (the
-Norton drive against voltage sources at the sample's corner). Each loop's step, spacing, solver tolerance and drive
-are settled on a ladder and proven against half the step, half the spacing and the next rung; what each corner
-settled on is kept in `pamet/settings.toml`, which `make low-supply` writes.
+Flow runs outside CI: `make reference` (the reference at all 22 corners at the nominal slews, with the step,
+spacing and tolerance proofs, four corners side by side), `make loops` (both loops at all 22 corners),
+`make anchors` (the reference at the six anchor corners with its proofs, the slew pairs at two of them, and the
+candidates for k), `make validate` (the surrogate on the measured anchors and its held-out check, whole held-out
+corners against the proven records of `make reference`), `make bench-surrogate` (the cost ratio against the records
+of `make reference`), `make low-supply` (the reference with its proofs at the nine low-supply corners and at the
+sample's corner, with setup and hold at the grid centre on each corner's settled setting), `make grid` (the
+reference on the time base at tt_025C_1v10, tt_025C_1v20 and the sample's corner, against the sample of commit
+876b499) and `make drive` (the Norton drive against voltage sources at the sample's corner). Each loop's step,
+spacing, solver tolerance and drive are settled on a ladder and proven against half the step, half the spacing and
+the next rung; what each corner settled on is kept in `pamet/settings.toml`, which `make low-supply` writes.
 
 ## Tools
 
