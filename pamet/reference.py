@@ -78,6 +78,7 @@ def table(cell: str, records: list[dict], missing: dict[str, str], command: str,
                 f"{record['tolerances']['slave']['name']} | {slave['tau_ps']:.5g} | "
                 f"{100 * slave['tau_loop_error']:+.2f}% |")
 
+    lines += _clock_to_q(records)
     lines += ["", "## Proofs", "",
               "The step proof compares τ and Tw with a run at half the step (bounds 0.15% and 1%). The tolerance "
               "proof runs the fit's offsets again at the next tighter tolerance about that setting's own balance "
@@ -211,6 +212,28 @@ def table(cell: str, records: list[dict], missing: dict[str, str], command: str,
             lines += ["", f"### {name}", ""]
             lines += [f"- {_plain(part)}" for part in _settings_of(reason)]
     return "\n".join(lines + _runs(records)) + "\n"
+
+
+CLOCK_TO_Q_BOUND = 0.05
+
+
+def _clock_to_q(records: list[dict]) -> list[str]:
+    """The clock-to-Q slope over the sweep against τ from the loop's t_res, and how far Q strays on the kept side."""
+    lines = ["", "## The clock-to-Q slope", "",
+             f"The slope of clock-to-Q against ln(1/offset) over the same sweep is a second look at τ and must agree "
+             f"with it within {100 * CLOCK_TO_Q_BOUND:g}%. The excursion is how far Q strays from its rail in the "
+             "deepest run that keeps the old value.", "",
+             "| corner | data edge | clock-to-Q slope (ps) | τ (ps) | against τ | Q excursion (V) |",
+             "|---|---|---|---|---|---|"]
+    for record in records:
+        for edge in EDGES:
+            side = record["sides"][edge]
+            tau = next(row for row in record["convergence"] if row["edge"] == edge)["tau_ps"]
+            error = side["clock_to_q_tau_ps"] / tau - 1
+            verdict = f", past {100 * CLOCK_TO_Q_BOUND:g}%" if abs(error) > CLOCK_TO_Q_BOUND else ""
+            lines.append(f"| {record['corner']} | {edge} | {side['clock_to_q_tau_ps']:.5g} | {tau:.5g} | "
+                         f"{100 * error:+.1f}%{verdict} | {side['q_excursion_v']:.2f} |")
+    return lines
 
 
 def _drive_of(record: dict) -> str:

@@ -60,8 +60,9 @@ def record(corner="tt_025C_1v10", master="fine", slave="default", tie="t_nom + 5
                          {"edge": "rise", "clock_slew_ns": 0.01, "data_slew_ns": 1.5, "holds": False,
                           "reason": "data rise at CLK 0.01 ns, D 1.5 ns: the run at the spacing failed: FitError"}],
         "slave_convergence": [dict(step(edge, 13030.0), max_step_ps=319.8, tw_change=None) for edge in ("rise", "fall")],
-        "sides": {edge: {"t_nom_ps": 1719.0, "tau_loop_error": 0.0272, "new_tw_ps": 10.3, "old_tw_ps": 7.9, "tie": tie}
-                  for edge in ("rise", "fall")},
+        "sides": {edge: {"t_nom_ps": 1719.0, "tau_loop_error": 0.0272, "new_tw_ps": 10.3, "old_tw_ps": 7.9, "tie": tie,
+                         "clock_to_q_tau_ps": slope, "q_excursion_v": excursion}
+                  for edge, slope, excursion in (("rise", 11010.0, 0.44), ("fall", 11305.0, 0.02))},
         "slave_sides": {edge: {"tau_ps": 13030.0, "tau_loop_error": 0.0194} for edge in ("rise", "fall")},
         "tolerance_proofs": {"master": {edge: proof("finer") for edge in ("rise", "fall")},
                              "slave": {edge: proof("fine") for edge in ("rise", "fall")}},
@@ -201,3 +202,10 @@ def test_a_failed_corners_runs_count_in_the_cost_and_an_unrecorded_one_says_so()
 def test_the_report_says_where_the_spacing_was_proven(proof, words):
     measured = record() | {"pair_spacing_proof": proof}
     assert words in reference.table("nokit_cell", [measured], {}, "pamet reference nokit_cell", "Reference runs")
+
+
+def test_the_clock_to_q_slope_just_past_and_just_inside_its_bound():
+    # τ is 11600 ps with rising data and 11890 ps with falling data
+    text = reference.table("nokit_cell", [record()], {}, "pamet reference nokit_cell", "Reference runs")
+    assert "| tt_025C_1v10 | rise | 11010 | 11600 | -5.1%, past 5% | 0.44 |" in text
+    assert "| tt_025C_1v10 | fall | 11305 | 11890 | -4.9% | 0.02 |" in text
