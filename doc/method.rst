@@ -299,12 +299,33 @@ record keeps every setting tried and why it gave way, and the sidecar keeps the 
 each side's fit ended and the floor of each side: the sweep offset just below the fit where the runs stop being
 clean.
 
-A sidecar-only run at a corner whose settings a full run has proven (``make sidecar``, and the reference runs of
-``make bench-surrogate``) runs with no proof, at the first setting whose runs and fits succeed, from the setting
-that ``pamet/settings.toml`` gives.
+A sidecar-only run at a corner whose settings a full run has proven (``make sidecar``, and ``pamet validate`` at a
+held-out slew pair) runs with no proof, at the first setting whose runs and fits succeed, from the setting that
+``pamet/settings.toml`` gives.
 
 Each edge's τ must lie within 5% of τ_loop. An edge that misses is left out of the sidecar, which names it under
 ``left_out`` with its error, and out of the Liberty comment, and it stands in ``signoff/pending``.
+
+The reference at every corner
+-----------------------------
+
+``make reference`` runs the reference at all 22 corners at the nominal slews, with the step, spacing and tolerance
+proofs of each loop. In its run at the head of the change that brought it (``reports/reference-dfxtp_1.md``), 18
+corners were measured: 15 on the default rung, ss_n40C_1v28 and tt_025C_1v20 on the fine rung and tt_025C_1v10 on
+the finer rung at τ_loop/160 with 640 points an edge and the Norton drive. The master's τ lay between −1.86% and
++4.95% of its τ_loop (ss_100C_1v40 with falling data, ss_n40C_1v44 with rising data) and the slave's between −3.39%
+and +2.02%. ss_n40C_1v10, ss_n40C_1v20, ss_n40C_1v35 and ss_n40C_1v40 could not be measured on any setting of the
+ladder, and the report gives every setting each tried with the floors of its sweep. The run took 24,275 runs and
+54,561 simulator CPU seconds, 30,542 of them at the four corners that were not measured.
+
+The clock-to-Q slope agrees with τ within 4.5% with rising data at every measured corner but ff_n40C_1v95 (−6.2%),
+and within 2.5% with either data edge at every ss corner and at tt_025C_1v10 and tt_025C_1v20. With falling data
+it falls short at every ff corner but ff_n40C_1v56 and at both tt corners at 1.8 V, by 5.3% (ff_n40C_1v65) to 60.8%
+(ff_100C_1v95), and Q strays from its rail on the kept side by up to 1.92 V there, nearly the whole supply, while
+the master still hovers. The output stage is
+then deciding on its own, so a flop at these corners can show a full glitch on Q that the master later takes back.
+Each such edge stands in ``signoff/pending`` as a miss of the clock-to-Q fit, and the excursion is written as a
+hazard.
 
 The slave loop
 --------------
