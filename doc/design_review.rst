@@ -316,8 +316,11 @@ simulation, and reproduced the six-anchor cross-validation exactly.
        cross-validation promised 2.7%. The six anchors lie on a band in supply and temperature (correlation
        −0.92), every other corner lies outside their hull, and k has no process term.
      - high
-     - Not fixed. A seventh anchor off the band, or k clamped to the anchors' hull, is the likely fix.
-     - ``miss:surrogate:dfxtp_1:tau:slave:ff_100C_1v95`` in ``signoff/pending``.
+     - Answered by the anchors' move. On the five measured anchors of the eleventh review, k is a constant and
+       the slave's τ at ff_100C_1v95 lies +3.74% from the reference there. Neither a process term nor the trip
+       voltage over the supply improved k's worst left-out error over the constant (3.45%).
+     - ``make validate`` (``reports/validate-dfxtp_1-holdout.md``) and the candidates for k in
+       ``reports/anchors-dfxtp_1.md``.
    * - V2
      - With five anchors every fold fitted a constant k while the written fit had slopes, so the model judged was
        not the model written (k of 1.121 against 1.019 at ss_n40C_1v10). The rule that k is a constant below five
@@ -346,8 +349,9 @@ simulation, and reproduced the six-anchor cross-validation exactly.
        τ_loop/40 with no step proof, although the step did not hold there at tt_025C_1v20 (up to 1.7 points of
        the bound); and a pair that could not be fitted threw away the other data edge.
      - high
-     - The pair's other edge is now kept and the failed one named. The step proof of the reference is not built.
-     - ``review:V5`` in ``signoff/pending``.
+     - The pair's other edge is now kept and the failed one named. Whole held-out corners are judged against the
+       proven records of ``make reference``; the held-out pairs still run without proofs.
+     - ``review:V5`` in ``signoff/pending`` and ``tests/test_validate.py``.
    * - V6
      - The surrogate sidecar's reader can't catch a Tw table written with CLK and D swapped (every template has
        equal indices), master and slave τ swapped, or a file under another corner's folder.
@@ -357,8 +361,9 @@ simulation, and reproduced the six-anchor cross-validation exactly.
    * - V7
      - The rule that no three anchors lie on one line in supply and temperature is not in the code.
      - low
-     - Not fixed; the release set meets it (the nearest triple has slopes of −375 and −433 °C/V).
-     - ``review:V7`` in ``signoff/pending``.
+     - Fixed with the anchors' move. ``check_anchors`` runs whenever anchor records are loaded and before
+       ``make anchors``, and also bounds each fold's gain (the eleventh review, AA3).
+     - ``tests/test_surrogate.py`` (three anchors at 1.10 V, a set near one line).
    * - V8
      - The CI validate result on disk predated the change that names results by their held-out list.
      - low
@@ -418,8 +423,8 @@ settings. The rows keep the plan's numbers (U0 to U7).
    * - U4
      - Low-supply anchors in CI with their proofs add about 78 CPU-minutes.
      - medium
-     - Not built. The anchors move with the issue that runs the reference at every corner.
-     - ``review:U4`` in ``signoff/pending``.
+     - Built. The low-supply anchors and their proofs run in ``make anchors``; CI keeps its own four anchors.
+     - ``make anchors`` (``reports/anchors-dfxtp_1.md``).
    * - U5
      - The short-window runs at non-anchor corners had no proof, and the benchmark charged neither proofs nor the
        slave's anchors.
@@ -429,8 +434,8 @@ settings. The rows keep the plan's numbers (U0 to U7).
    * - U6
      - Three anchors at 1.10 V lie on one line in supply and temperature.
      - low
-     - Not built. The anchor rule in code comes with the anchors' move (finding V7).
-     - ``review:V7`` in ``signoff/pending``.
+     - Built. ff_125C_1v20 replaced ff_125C_1v10, and the rule is checked in code for every leave-one-out subset.
+     - ``tests/test_surrogate.py`` (three anchors at 1.10 V are refused by name).
    * - U7
      - Reads a few τ_loop after the CLK crossing still see the clock edge, and the loop's metastable level is not
        Vd = 0.

@@ -68,11 +68,16 @@ inputs kept their own points; `reports/grid-dfxtp_1.md` sets the two side by sid
 three settled slopes (`doc/method.rst`) then moved Tw by +2.9% with rising data and −9.7% with falling data, and
 τ by −0.21% and +0.75%, against the sample of commit d2a732e.
 
-The loop features of both loops at all 22 corners are in `reports/loops-dfxtp_1.md`, and the reference runs at
-the anchor corners in `reports/anchors-dfxtp_1.md`. Both are flow runs, not part of CI, and the anchors were
-measured on plain inputs before the time base. Over six anchors, τ of both loops and both data edges holds 5% when
-each anchor is left out in turn (worst 3.7%), and Tw does not (106% with rising data), so the surrogate writes τ at
-every corner and leaves Tw out; `reports/validate-dfxtp_1-holdout.md` gives the held-out check.
+The loop features of both loops at all 22 corners are in `reports/loops-dfxtp_1.md`. `make reference` measured
+the reference at 18 of the 22 corners at the nominal slews, each with its step, spacing and tolerance proofs, with
+the master's τ within −1.9% and +5.0% of τ_loop and the slave's within −3.4% and +2.0%
+(`reports/reference-dfxtp_1.md`). ss_n40C_1v10, ss_n40C_1v20, ss_n40C_1v35 and ss_n40C_1v40 could not be measured
+on any setting of the ladder. The anchors are ss_n40C_1v10, tt_025C_1v10, ff_125C_1v20, ss_100C_1v40, tt_025C_1v80
+and ff_n40C_1v95 (`reports/anchors-dfxtp_1.md`). With ss_n40C_1v10 unmeasured the surrogate stands on the other
+five, where k of τ is a constant: τ of both loops and both data edges holds 5% when each anchor is left out in turn
+(worst 3.45%) and at the held-out corners (worst 2.6%), and Tw does not (+857% with rising data at tt_025C_1v10), so
+the surrogate writes τ at every corner and leaves Tw out (`reports/validate-dfxtp_1-holdout.md`). Neither the
+process nor the trip voltage over the supply improved k's worst left-out error over the constant.
 
 `make grid` runs the reference on the time base at tt_025C_1v10 and tt_025C_1v20, where the plain inputs had
 failed, and at the sample's corner (`reports/grid-dfxtp_1.md`). `make low-supply` ran the reference on the time base, with
