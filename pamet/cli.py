@@ -190,6 +190,34 @@ def _validate(arguments) -> int:
     return 0 if passed else 1
 
 
+def _short_window(arguments) -> int:
+    import json
+
+    from pamet import report, window
+    from pamet.files import write_atomic
+
+    command = (f"pamet short-window {arguments.cell} --corners {' '.join(arguments.corners)} --reference "
+               f"{arguments.reference}")
+    reference = Path(arguments.reference)
+    records = {}
+    for name in arguments.corners:
+        path = reference / "records" / name / f"{arguments.cell}.json"
+        if not path.is_file():
+            raise SystemExit(f"pamet short-window: {path} is missing; the reference at {name} was not measured")
+        records[name] = json.loads(path.read_text())
+    found = window.readings(arguments.cell, arguments.corners, reference / "lib", arguments.jobs)
+    rows = window.rows_of(found, records)
+    folds = window.escape_folds(rows)
+    target = Path(arguments.out) / f"short-window-{arguments.cell.split('__')[-1]}.md"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    write_atomic(target, window.table(arguments.cell, rows, folds, command, report.commit()))
+    saved = build_dir() / "short-window" / f"{arguments.cell}.json"
+    saved.parent.mkdir(parents=True, exist_ok=True)
+    write_atomic(saved, json.dumps({"command": command, "rows": rows}, indent=1, default=float) + "\n")
+    print(f"wrote {target}")
+    return 0
+
+
 def _report(arguments) -> int:
     from pamet import report, validate
 
@@ -317,6 +345,14 @@ def main(argv: list[str] | None = None) -> int:
                               "reference there instead of a run without proofs")
     command.add_argument("--jobs", type=int, default=None)
     command.set_defaults(run=_validate)
+
+    command = commands.add_parser("short-window", help="the short-window search at the anchors against the reference")
+    command.add_argument("cell")
+    command.add_argument("--corners", nargs="+", required=True)
+    command.add_argument("--reference", default="build/reference", help="the folder of make reference (lib, records)")
+    command.add_argument("--jobs", type=int, default=None)
+    command.add_argument("--out", default="reports")
+    command.set_defaults(run=_short_window)
 
     command = commands.add_parser("report", help="short reports from the characterisation records")
     command.add_argument("--out", default="reports")

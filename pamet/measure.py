@@ -200,7 +200,8 @@ def timeline(bench: Bench, timing: Timing, lead: float | None):
 
 
 def skew_deck(bench: Bench, timing: Timing, capture: str, data: list[tuple[float, bool]], lead: float | None = None,
-              window: float | None = None, purpose: str = "metastable", base: TimeBase | None = None) -> tuple[str, float]:
+              window: float | None = None, purpose: str = "metastable", base: TimeBase | None = None,
+              reads: tuple[float, ...] = ()) -> tuple[str, float]:
     """An earlier edge stores the old value, then data makes its edges (offsets from the closing edge, s) and the
     loop captures the value named by capture ("rise" for new data high).
 
@@ -243,7 +244,9 @@ def skew_deck(bench: Bench, timing: Timing, capture: str, data: list[tuple[float
         load=timing.load_pf * 1e-12, max_step=timing.max_step, stop=window_end + 2 * timing.max_step,
         window_end=window_end, true_node=true_node, complement_node=complement_node,
         half=RESOLVED_FRACTION * bench.vdd, output_level=bench.conventions.thresholds[key] / 100 * bench.vdd,
-        output_direction="RISE" if rising else "FALL", edge_time=closing, **timing.tolerance.options()))
+        output_direction="RISE" if rising else "FALL", edge_time=closing,
+        reads=[(f"vd_read{index}", closing + time) for index, time in enumerate(reads)],
+        **timing.tolerance.options()))
     return deck, closing
 
 
@@ -269,6 +272,28 @@ def transient(bench: Bench, timing: Timing, capture: str, data: list[tuple[float
     if decision == "old":
         excursion = result.value("q_high") if capture == "rise" else bench.vdd - result.value("q_low")
     return SkewRun(skew, decision, vd_end, t_res, t_cq, excursion)
+
+
+@dataclass(frozen=True)
+class ReadRun:
+    """Vd of the loop at set times after the closing edge, from a run that stops at the last of them."""
+
+    skew: float
+    times: tuple[float, ...]
+    values: tuple[float, ...]
+
+
+def read_run(bench: Bench, timing: Timing, edge: str, skew: float, reads: tuple[float, ...],
+             lead: float | None = None, base: TimeBase | None = None, check_deck=None) -> ReadRun:
+    """Data moves skew before the closing edge as in skew_run, and Vd is read at each time after the edge."""
+    if not reads or any(later <= earlier for earlier, later in zip(reads, reads[1:])) or reads[0] <= 0:
+        raise MeasureError(f"reads at {reads!r} s must be later than the edge and rising")
+    deck, _ = skew_deck(bench, timing, edge, [(-skew, edge == "rise")], lead, reads[-1], "short window", base, reads)
+    if check_deck is not None:
+        check_deck(deck)
+    names = tuple(f"vd_read{index}" for index in range(len(reads)))
+    result = sim.run(deck, needs=names)
+    return ReadRun(skew, tuple(reads), tuple(result.value(name) for name in names))
 
 
 def skew_run(bench: Bench, timing: Timing, edge: str, skew: float, lead: float | None = None,

@@ -27,4 +27,7 @@ Cload {{ output_net }} 0 {{ load|num }}
 .meas tran q_cross TRIG AT={{ edge_time|num }} TARG v({{ output_net }}) VAL={{ output_level|num }} {{ output_direction }}=1 TD={{ edge_time|num }}
 .meas tran q_high MAX v({{ output_net }}) FROM={{ edge_time|num }} TO={{ window_end|num }}
 .meas tran q_low MIN v({{ output_net }}) FROM={{ edge_time|num }} TO={{ window_end|num }}
+{% for name, time in reads %}
+.meas tran {{ name }} FIND par('v(xdut.{{ true_node }})-v(xdut.{{ complement_node }})') AT={{ time|num }}
+{% endfor %}
 .end

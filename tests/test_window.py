@@ -1,0 +1,106 @@
+import math
+
+import pytest
+
+from pamet import window
+from pamet.measure import MeasureError, ReadRun
+
+TAU = 71.4e-12
+READS = tuple(step * TAU for step in range(1, 15))
+
+
+def linear_run(skew, s0=76e-12, gain=1.7e-3, vd_m=-0.008, tau=TAU, free_from=6, pull=0.3):
+    """Vd = Vd_m + gain·(skew − s0)·exp(t/τ), with the growth held back before read free_from as a clock edge
+    still closing would, and clipped at the rails of a 1.8 V loop."""
+    values = []
+    for time in READS:
+        held = pull * max(0.0, free_from - time / TAU) ** 2
+        value = vd_m + gain * (skew - s0) / 1e-15 * math.exp(time / tau - held)
+        values.append(max(-1.8, min(1.8, value)))
+    return ReadRun(skew, READS, tuple(values))
+
+
+def test_a_read_run_needs_rising_reads_after_the_edge():
+    from pamet.measure import read_run
+
+    for reads in ((), (2e-10, 1e-10), (0.0, 1e-10)):
+        with pytest.raises(MeasureError, match="must be later than the edge and rising"):
+            read_run(None, None, "rise", 0.0, reads)
+
+
+@pytest.mark.parametrize("last,expected", [(0.451, "new"), (0.449, "linear"), (-0.451, "old"), (-0.449, "linear")])
+def test_a_run_has_decided_just_past_a_quarter_of_the_supply(last, expected):
+    run = ReadRun(0.0, (1e-10, 2e-10), (0.0, last))
+    assert window.side(run, 1.8) == expected
+
+
+def test_the_shared_linear_read_is_the_last_where_the_runs_lie_within_the_bound():
+    first = ReadRun(0.0, (1, 2, 3, 4), (0.0, 0.01, 0.03, 0.2))
+    second = ReadRun(1e-15, (1, 2, 3, 4), (0.0, -0.01, -0.0199, -0.2))
+    # 0.0499 V apart at the third read, 0.4 V at the fourth
+    assert window.shared_read(first, second) == 2
+    apart = ReadRun(1e-15, (1, 2, 3, 4), (0.0, -0.0401, -0.3, -1.0))
+    with pytest.raises(window.WindowError, match="share no linear read"):
+        window.shared_read(first, apart)
+
+
+def test_halves_and_growth_against_a_hand_calculation():
+    plus = ReadRun(1e-16, (1, 2), (0.012, 0.030))
+    minus = ReadRun(-1e-16, (1, 2), (-0.008, -0.010))
+    assert window.halves_of(plus, minus) == pytest.approx([0.010, 0.020])
+    assert window.growth(plus, 1) == pytest.approx(0.018)
+
+
+def test_growth_flags_mark_the_reads_where_the_clock_still_pulls():
+    # the edge holds the growth back up to 6 τ_loop after the crossing (read index 5), so the growth into index 5
+    # is 1.3 per τ_loop against 1.0 out of it, and index 6 is the first read that grows freely on both sides
+    halves = window.halves_of(linear_run(76e-12 + 1e-18), linear_run(76e-12 - 1e-18))
+    flags = window.growth_flags(halves, READS)
+    assert flags[5] is False and all(flags[index] for index in flags if index >= 6)
+    assert window.free_read(flags) == 6
+
+
+@pytest.mark.parametrize("flags,expected", [
+    ({7: True, 8: True}, None),
+    ({1: True, 2: True}, 1),
+    ({4: False, 5: True, 6: True}, 5),
+    ({4: True, 5: False, 6: True}, 6),
+    ({}, None),
+])
+def test_the_first_free_read_needs_a_read_that_is_not_free_below_it(flags, expected):
+    assert window.free_read(flags) == expected
+
+
+def test_growth_below_the_noise_or_past_the_linear_bound_is_not_judged():
+    halves = [1e-5, 5e-5, 2e-4, 6e-4, 0.002, 0.006, 0.02, 0.06, 0.2]
+    flags = window.growth_flags(halves, tuple(range(1, 10)))
+    # index 3 is the first with 0.1 mV a read before it, and index 5 the last within 50 mV a read after it
+    assert sorted(flags) == [3, 4, 5]
+
+
+@pytest.mark.parametrize("before,free", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_a_gain_is_free_where_its_growth_before_the_read_agrees_within_one_percent(before, free):
+    gain = window.Gain(76e-12, 1e-16, 9 * TAU, 10 * TAU, 1e13, TAU, -0.008, before / TAU, 1 / TAU, (1, 2, 3), 4)
+    assert gain.free == free
+
+
+@pytest.mark.parametrize("s0", [76e-12 + 3.7e-19, 76e-12 - 2.2e-18])
+def test_close_in_finds_s0_of_a_linear_loop_with_vd_m_off_zero(s0):
+    made = []
+
+    def run(skew):
+        made.append(skew)
+        return linear_run(skew, s0=s0)
+
+    found, steps, lower, upper = window.close_in(run, 76e-12 - 1e-12, 76e-12 + 1e-12, 1.8, "test")
+    # the pair's offset gives 10 mV at the latest shared linear read; the secant holds s0 to 1e-3 of it
+    assert abs(found - s0) < 1e-21
+    assert lower.skew < s0 < upper.skew and steps < 60
+
+
+def test_close_in_refuses_a_loop_that_never_leaves_its_decisions():
+    def run(skew):
+        return ReadRun(skew, READS, tuple(0.9 if skew > 0 else -0.9 for _ in READS))
+
+    with pytest.raises(window.WindowError, match="no linear bracket after"):
+        window.close_in(run, -1e-12, 1e-12, 1.8, "test")
