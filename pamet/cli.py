@@ -210,7 +210,8 @@ def _short_window(arguments) -> int:
     folds = window.escape_folds(rows)
     target = Path(arguments.out) / f"short-window-{arguments.cell.split('__')[-1]}.md"
     target.parent.mkdir(parents=True, exist_ok=True)
-    write_atomic(target, window.table(arguments.cell, rows, folds, command, report.commit()))
+    unread = [item for item in found if isinstance(item, window.Unread)]
+    write_atomic(target, window.table(arguments.cell, rows, folds, command, report.commit(), unread))
     saved = build_dir() / "short-window" / f"{arguments.cell}.json"
     saved.parent.mkdir(parents=True, exist_ok=True)
     write_atomic(saved, json.dumps({"command": command, "rows": rows}, indent=1, default=float) + "\n")

@@ -73,7 +73,7 @@ def side(run: ReadRun, vdd: float) -> str:
 
 def shared_read(first: ReadRun, second: ReadRun) -> int:
     """The latest read at which both runs still lie within LINEAR of each other, so both are linear there."""
-    inside = [index for index in range(1, len(first.times))
+    inside = [index for index in range(2, len(first.times))
               if abs(first.values[index] - second.values[index]) <= LINEAR]
     if not inside:
         raise WindowError(f"runs at {first.skew!r} and {second.skew!r} s share no linear read")
@@ -81,8 +81,10 @@ def shared_read(first: ReadRun, second: ReadRun) -> int:
 
 
 def growth(run: ReadRun, index: int) -> float:
-    """Vd's change over the τ_loop before read index, which is linear in the skew and free of Vd_m."""
-    return run.values[index] - run.values[index - 1]
+    """Vd's second difference over the two τ_loop before read index. It is linear in the skew about s0 and free of
+    the loop's own level Vd_m, also where that level still drifts at a steady rate: at tt_025C_1v80 with falling
+    data the first difference put s0 7% of the pair's offset away from the full bisection's."""
+    return run.values[index] - 2 * run.values[index - 1] + run.values[index - 2]
 
 
 @dataclass(frozen=True)
@@ -162,6 +164,8 @@ def close_in(run, low: float, high: float, vdd: float, where: str) -> tuple[floa
         index = shared_read(lower, upper)
         first, second = growth(lower, index), growth(upper, index)
         if first == second:
+            if previous is not None and lower.skew <= previous <= upper.skew:
+                return previous, steps, *bracketed
             raise WindowError(f"{where}: the growth at {lower.skew!r} and {upper.skew!r} s is equal")
         estimate = lower.skew - first * (upper.skew - lower.skew) / (second - first)
         slope = (upper.values[index] - lower.values[index]) / (upper.skew - lower.skew)
@@ -172,6 +176,8 @@ def close_in(run, low: float, high: float, vdd: float, where: str) -> tuple[floa
         fresh = run(estimate)
         if side(fresh, vdd) != "linear":
             raise WindowError(f"{where}: the secant's skew {estimate!r} s decided at its last read")
+        if growth(fresh, index) == 0:
+            return estimate, steps, *bracketed
         if growth(fresh, index) < 0:
             lower = fresh
         else:
@@ -231,43 +237,66 @@ def free_read(flags: dict[int, bool]) -> int | None:
     return found if 1 in flags else None
 
 
+def _flag_words(flags: dict[int, bool]) -> str:
+    return ", ".join(f"{index} {'free' if flag else 'pulled'}" for index, flag in sorted(flags.items())) or "none usable"
+
+
 def sampling_gain(bench: Bench, timing: Timing, edge: str, found: ShortBalance, level: float = READ_LEVEL,
                   delta: float | None = None) -> Gain:
     """a at the first free read and τ_s between it and the next, from a pair at s0 ± delta, delta chosen so that
-    the pair's half-difference is level at the second read (or as given).
+    the pair's half-difference is level at the second read (or as given)."""
+    return gain_from(lambda reads: ShortRuns(bench, timing, edge, reads, found.base), found,
+                     f"{bench.cell} at {bench.corner.name} {edge}", level, delta)
 
-    The first free read is found by pairs whose half-difference is LINEAR at the latest read that the search's
-    linear bracket shares, each next pair e^5 wider, so that its usable reads lie earlier."""
+
+def gain_from(runs_for, found: ShortBalance, where: str, level: float = READ_LEVEL,
+              delta: float | None = None) -> Gain:
+    """sampling_gain with runs_for(reads) giving a callable that makes read runs at those reads.
+
+    The first free read is found by pairs whose half-difference starts at LINEAR at the latest read that the
+    search's linear bracket shares. A pair whose latest usable read is still pulled by the edge moves e^5 closer
+    to s0, so that later reads become usable, and any other e^5 wider, so that earlier ones do."""
     reads = found.lower.times
     latest = shared_read(found.lower, found.upper)
     slope = (found.upper.values[latest] - found.lower.values[latest]) / (found.upper.skew - found.lower.skew)
-    scan = ShortRuns(bench, timing, edge, reads[:latest + 1], found.base)
+    scan = runs_for(reads)
     wide = LINEAR / slope
+    reach = min(found.s0 - found.base.skews[0], found.base.skews[1] - found.s0)
     flags: dict[int, bool] = {}
     slopes: dict[int, float] = {}
+    made = 0
     for _ in range(MAX_SCANS):
+        if wide > reach:
+            raise WindowError(f"{where}: no read grows freely before the pairs leave the time base; growth by read: "
+                              f"{_flag_words(flags)}")
         halves = halves_of(scan(found.s0 + wide), scan(found.s0 - wide))
+        made += 2
         fresh = growth_flags(halves, reads)
         flags.update({index: flag for index, flag in fresh.items() if index not in flags})
         slopes.update({index + 1: halves[index + 1] / wide for index in fresh if index + 1 not in slopes})
         index = free_read(flags)
         if index is not None:
             break
-        wide *= math.exp(5)
+        usable = sorted(fresh)
+        later = (not usable and halves[-1] > LINEAR) or (usable and not fresh[usable[-1]])
+        if later and (usable and usable[-1] >= len(reads) - 2 or not usable and max(halves) < NOISE):
+            raise WindowError(f"{where}: Vd does not grow freely by the last read; growth by read: "
+                              f"{_flag_words(flags)}")
+        wide = wide / math.exp(5) if later else wide * math.exp(5)
     else:
-        raise WindowError(f"{bench.cell} at {bench.corner.name} {edge}: no read grows freely from the clock edge on ({MAX_SCANS} pairs)")
+        raise WindowError(f"{where}: no read grows freely from the clock edge on ({MAX_SCANS} pairs)")
 
     times = reads[index - 1:index + 2]
     delta = delta if delta is not None else level / slopes[index + 1]
-    run = ShortRuns(bench, timing, edge, times, found.base)
+    run = runs_for(times)
     plus, minus = run(found.s0 + delta), run(found.s0 - delta)
     pair = halves_of(plus, minus)
     if min(pair) <= 0:
-        raise WindowError(f"{bench.cell} at {bench.corner.name} {edge}: the pair at s0 ± {delta!r} s does not open up: {pair}")
+        raise WindowError(f"{where}: the pair at s0 ± {delta!r} s does not open up: {pair}")
     before = math.log(pair[1] / pair[0]) / (times[1] - times[0])
     between = math.log(pair[2] / pair[1]) / (times[2] - times[1])
     return Gain(found.s0, delta, times[1], times[2], pair[1] / delta, 1 / between, (plus.values[2] + minus.values[2]) / 2,
-                before, between, tuple(pair), len(scan.made) + len(run.made))
+                before, between, tuple(pair), made + 2)
 
 
 # One data edge at one corner, against its reference
@@ -316,16 +345,28 @@ TW_BOUND = 0.05
 S0_AGREEMENT = 0.01
 
 
+@dataclass(frozen=True)
+class Unread:
+    corner: str
+    edge: str
+    reason: str
+
+
 def _reading_job(item):
     from pamet import tau_bench
-    from pamet.corners import corner as corner_named
 
     sidecar_data, edge = item
     bench = Bench.make(sidecar_data["cell"], corner_named(sidecar_data["corner"]))
-    return read_edge(bench, tau_bench.timing_of(sidecar_data), edge)
+    before = sim.spent()
+    try:
+        reading = read_edge(bench, tau_bench.timing_of(sidecar_data), edge)
+    except MeasureError as error:
+        reading = Unread(bench.corner.name, edge, str(error))
+    after = sim.spent()
+    return reading, after[0] - before[0], after[1] - before[1]
 
 
-def readings(cell: str, corners: list[str], lib: Path, jobs: int | None = None) -> list[Reading]:
+def readings(cell: str, corners: list[str], lib: Path, jobs: int | None = None) -> list[Reading | Unread]:
     """Every data edge at every corner, on the setting that the reference's sidecar there records."""
     from pamet import sidecar
 
@@ -336,13 +377,15 @@ def readings(cell: str, corners: list[str], lib: Path, jobs: int | None = None) 
             raise WindowError(f"{path} is missing; the reference at {name} was not measured")
         data = sidecar.read(path)
         items += [(data, edge) for edge in EDGES]
-    return sim.pmap(_reading_job, items, jobs, f"{cell} short window")
+    return [reading for reading, _, _ in sim.pmap(_reading_job, items, jobs, f"{cell} short window")]
 
 
 def rows_of(found: list[Reading], records: dict[str, dict]) -> list[dict]:
     """Each reading beside its reference record: s0's agreement, τ_s against τ, and each side's escape."""
     rows = []
     for reading in found:
+        if isinstance(reading, Unread):
+            continue
         record = records[reading.corner]
         side = record["sides"][reading.edge]
         step = next(row for row in record["convergence"] if row["edge"] == reading.edge)
@@ -376,7 +419,7 @@ def escape_folds(rows: list[dict]) -> dict[str, list[tuple[str, float]]]:
     for edge in EDGES:
         mine = [row for row in rows if row["edge"] == edge]
         if len(mine) < 3:
-            raise WindowError(f"data {edge}: {len(mine)} anchors, and three are needed to leave one out")
+            continue
         for left in mine:
             others = [row for row in mine if row is not left]
             escapes = {name: sum(row[f"escape_{name}"] for row in others) / len(others) for name in SIDES}
@@ -385,7 +428,8 @@ def escape_folds(rows: list[dict]) -> dict[str, list[tuple[str, float]]]:
     return errors
 
 
-def table(cell: str, rows: list[dict], folds: dict[str, list[tuple[str, float]]], command: str, commit: str) -> str:
+def table(cell: str, rows: list[dict], folds: dict[str, list[tuple[str, float]]], command: str, commit: str,
+          unread: list[Unread] = ()) -> str:
     lines = [f"# The short-window search of {cell} at the anchors", "",
              f"Generated by `{command}` at commit {commit}, against the reference records of `make reference`. Each "
              "data edge is searched with runs that stop soon after the closing edge and read the master loop's Vd "
@@ -413,14 +457,22 @@ def table(cell: str, rows: list[dict], folds: dict[str, list[tuple[str, float]]]
               "| corner | data edge | Tw new, old (ps) | escape new, old (τ_s) | Tw left out |", "|---|---|---|---|---|"]
     left = {(corner, edge): error for edge, errors in folds.items() for corner, error in errors}
     for row in rows:
-        error = left[(row["corner"], row["edge"])]
-        verdict = ", past the bound" if abs(error) > TW_BOUND else ""
+        error = left.get((row["corner"], row["edge"]))
+        verdict = "not judged" if error is None else f"{100 * error:+.1f}%" + (", past the bound" if abs(error) > TW_BOUND
+                                                                              else "")
         lines.append(f"| {row['corner']} | {row['edge']} | {row['tw_new'] / PS:.4g}, {row['tw_old'] / PS:.4g} | "
-                     f"{row['escape_new']:+.3f}, {row['escape_old']:+.3f} | {100 * error:+.1f}%{verdict} |")
+                     f"{row['escape_new']:+.3f}, {row['escape_old']:+.3f} | {verdict} |")
     lines.append("")
-    for edge, errors in folds.items():
+    for edge in EDGES:
+        if edge not in folds:
+            lines.append(f"Tw with data {edge}: not judged, because fewer than three anchors were read.")
+            continue
+        errors = folds[edge]
         corner, error = max(errors, key=lambda item: abs(item[1]))
         holds = all(abs(value) <= TW_BOUND for _, value in errors)
         lines.append(f"Tw with data {edge}: worst left-out error {100 * error:+.1f}% at {corner}; "
                      + ("every left-out anchor holds the bound." if holds else "the model is not predicted."))
+    if unread:
+        lines += ["", "## Not read", "", "| corner | data edge | reason |", "|---|---|---|"]
+        lines += [f"| {item.corner} | {item.edge} | {item.reason} |" for item in unread]
     return "\n".join(lines) + "\n"

@@ -37,7 +37,8 @@ def test_a_run_has_decided_just_past_a_quarter_of_the_supply(last, expected):
 def test_the_shared_linear_read_is_the_last_where_the_runs_lie_within_the_bound():
     first = ReadRun(0.0, (1, 2, 3, 4), (0.0, 0.01, 0.03, 0.2))
     second = ReadRun(1e-15, (1, 2, 3, 4), (0.0, -0.01, -0.0199, -0.2))
-    # 0.0499 V apart at the third read, 0.4 V at the fourth
+    # 0.0499 V apart at the third read, 0.4 V at the fourth; the first two reads are never taken, since the
+    # growth needs two reads before it
     assert window.shared_read(first, second) == 2
     apart = ReadRun(1e-15, (1, 2, 3, 4), (0.0, -0.0401, -0.3, -1.0))
     with pytest.raises(window.WindowError, match="share no linear read"):
@@ -45,10 +46,13 @@ def test_the_shared_linear_read_is_the_last_where_the_runs_lie_within_the_bound(
 
 
 def test_halves_and_growth_against_a_hand_calculation():
-    plus = ReadRun(1e-16, (1, 2), (0.012, 0.030))
-    minus = ReadRun(-1e-16, (1, 2), (-0.008, -0.010))
-    assert window.halves_of(plus, minus) == pytest.approx([0.010, 0.020])
-    assert window.growth(plus, 1) == pytest.approx(0.018)
+    plus = ReadRun(1e-16, (1, 2, 3), (0.012, 0.030, 0.080))
+    minus = ReadRun(-1e-16, (1, 2, 3), (-0.008, -0.010, -0.030))
+    assert window.halves_of(plus, minus) == pytest.approx([0.010, 0.020, 0.055])
+    # 0.080 − 2·0.030 + 0.012, and a level that drifts by 1 mV a read drops out of it
+    assert window.growth(plus, 2) == pytest.approx(0.032)
+    drifting = ReadRun(1e-16, (1, 2, 3), (0.013, 0.032, 0.083))
+    assert window.growth(drifting, 2) == pytest.approx(0.032)
 
 
 def test_growth_flags_mark_the_reads_where_the_clock_still_pulls():
@@ -104,3 +108,39 @@ def test_close_in_refuses_a_loop_that_never_leaves_its_decisions():
 
     with pytest.raises(window.WindowError, match="no linear bracket after"):
         window.close_in(run, -1e-12, 1e-12, 1.8, "test")
+
+
+def synthetic(s0=76e-12, **shape):
+    def runs_for(reads):
+        def run(skew):
+            full = linear_run(skew, s0=s0, **shape)
+            return ReadRun(skew, reads, tuple(full.values[READS.index(time)] for time in reads))
+        return run
+    return runs_for
+
+
+def balance_of(s0=76e-12, **shape):
+    from pamet.stimulus import TimeBase
+
+    runs_for = synthetic(s0, **shape)
+    found, _, lower, upper = window.close_in(runs_for(READS), s0 - 1e-12, s0 + 1e-12, 1.8, "test")
+    base = type("Base", (), {"skews": (s0 - 1e-11, s0 + 1e-11)})()
+    return runs_for, window.ShortBalance(found, 0, 0, 0, base, lower, upper)
+
+
+def test_the_gain_of_a_linear_loop_against_a_hand_calculation():
+    # Vd grows by e a τ_loop from 6 τ_loop on, at 1.7e-3 V per fs of skew times e^(t/τ): the first read whose
+    # growth before it is free too is 7 τ_loop, where a is 1.7e-3/1e-15·e^7 V/s, and δ puts 10 mV at 8 τ_loop
+    runs_for, found = balance_of()
+    gain = window.gain_from(runs_for, found, "test")
+    assert gain.first == pytest.approx(7 * TAU) and gain.second == pytest.approx(8 * TAU)
+    assert gain.a == pytest.approx(1.7e-3 / 1e-15 * math.exp(7), rel=1e-6)
+    assert gain.tau_s == pytest.approx(TAU, rel=1e-6)
+    assert gain.delta * gain.a * math.e == pytest.approx(window.READ_LEVEL, rel=1e-6)
+    assert gain.vd_m == pytest.approx(-0.008, abs=1e-9) and gain.free
+
+
+def test_a_loop_still_pulled_at_the_last_read_has_no_gain():
+    runs_for, found = balance_of(free_from=20)
+    with pytest.raises(window.WindowError, match="does not grow freely by the last read|no read grows freely"):
+        window.gain_from(runs_for, found, "test")
