@@ -23,8 +23,8 @@ GRID_BEFORE := 876b499
 REFERENCE_PARALLEL ?= 4
 REFERENCE_JOBS ?= 2
 
-.PHONY: venv netlists characterise sidecar anchors validate loops low-supply reference grid drive bench-surrogate \
-    validate-ci test check report
+.PHONY: venv netlists characterise sidecar anchors validate loops low-supply reference short-window grid drive \
+    bench-surrogate validate-ci test check report
 
 venv: $(VENV)/installed
 
@@ -106,6 +106,10 @@ reference: netlists
 	     echo "reference: $$(ls build/reference/done | wc -l) of '"$$total"' corners done ({}, exit $$status)"'; \
 	$(PY) -m pamet.cli reference $(SAMPLE_CELLS) --corners $$corners --records build/reference/records \
 	    --name reference --title "The reference of sky130_fd_sc_hd__dfxtp_1 at every corner"
+
+# Flow run, not CI: the short-window search at the measured anchors against make reference's records there.
+short-window: venv
+	$(PY) -m pamet.cli short-window $(SAMPLE_CELLS) --corners $(SURROGATE_ANCHORS) --reference build/reference
 
 # Flow run, not CI: the Norton drive proven against voltage sources at the sample's corner.
 drive: netlists

@@ -409,9 +409,11 @@ settings. The rows keep the plan's numbers (U0 to U7).
    * - U2
      - Tw extrapolated with the predicted τ carries τ's error about six times at tt_025C_1v10.
      - high
-     - Not built. Tw from the sampling gain, with the runs' own growth rate, comes with the issue that brings Tw at
-       every corner.
-     - ``review:U2`` in ``signoff/pending``.
+     - Built at the anchors. Two reads of a pair's half-difference give τ_s, which lay within 1% of the fitted τ at
+       the five measured anchors, and δ puts the half-difference at 10 mV a τ_loop after the first read, where the
+       escape is taken. The escape is not constant over the anchors, so Tw is not predicted from it.
+     - ``make short-window`` (``reports/short-window-dfxtp_1.md``), ``tests/test_window.py`` (a and τ_s of a
+       synthetic loop by hand) and ``miss:surrogate:dfxtp_1:tw:rise`` in ``signoff/pending``.
    * - U3
      - The tie of Tw to t_nom was taken at the fit's first point; with falling data clock-to-Q less t_res drifts
        0.14·τ per half decade, so a start moved by one point moves Tw by 15%.
@@ -440,8 +442,12 @@ settings. The rows keep the plan's numbers (U0 to U7).
      - Reads a few τ_loop after the CLK crossing still see the clock edge, and the loop's metastable level is not
        Vd = 0.
      - high
-     - Not built. Comes with the short-window search.
-     - ``review:U7`` in ``signoff/pending``.
+     - Built. a is read from a pair's half-difference, which drops Vd_m, at the first read whose growth agrees with
+       the growth over the τ_loop before it within 1%, and the search closes on the second difference of Vd, which
+       drops a steady drift of Vd_m too. Shown at the anchors' nominal slews; every corner and slew pair comes with
+       the search there.
+     - ``tests/test_window.py`` (a loop held back by its clock edge, a drifting level) and ``review:U7`` in
+       ``signoff/pending``.
 
 Seventh review
 --------------

@@ -446,6 +446,42 @@ edge (τ_loop/40, 640 points) lay 0.54% in τ from both its neighbours, the spac
 ladder moved past it. At the sample's corner τ moved by at most 0.014% and Tw by at most 0.23% against the
 plain inputs of commit 876b499.
 
+The short window
+----------------
+
+A short-window run is the skew run with its window cut short. It reads the master loop's Vd every τ_loop after the
+closing edge's crossing, up to 10 τ_loop past the end of the clock edge, and stops there. The search for s0 on
+these runs has three stages. It halves on plain inputs to a 1 ps bracket, deciding each run by the sign of its
+last read once that read lies past a quarter of the supply. It then lays the time base over that bracket, as the
+full search does, and halves on until both ends of the bracket are still linear at the last read. Last, it runs
+the secant on Vd's second difference over the two τ_loop before the latest read at which both ends lie within
+50 mV of each other. The second difference is linear in the skew about s0 and drops the loop's own level Vd_m,
+also where that level still drifts at a steady rate. In a run of ``pamet short-window`` on the first difference, s0
+at tt_025C_1v80 with falling data lay 7.3% of the pair's offset from the full bisection's, and on the second it
+lies within 0.08%. In a probe with reads up to 20 τ_loop past the edge, the linear zone about s0 at tt_025C_1v10
+with falling data lay inside the runs' own noise, and the search could not close.
+
+a is read from a pair of runs at s0 ± δ. The pair's half-difference drops Vd_m, and its growth over one τ_loop gives
+the runs' own τ_s. The first read is the first from which that growth agrees with the growth over the τ_loop
+before it within 1%, so the clock edge no longer pulls the loop there. Scanning pairs find it: each scan is a pair
+whose half-difference can be judged at reads between 0.1 mV and 50 mV, moved e^5 closer to s0 or further from it
+until a read that is still pulled lies below the free ones. δ is then set so that the half-difference is 10 mV
+one τ_loop after the first read, and a second pair at δ/10 checks that a is linear in the offset.
+
+``pamet short-window CELL --corners ...`` (``make short-window``) runs this at each data edge of the anchors, on the
+setting that ``make reference`` proved there, and sets it against that reference in
+``reports/short-window-dfxtp_1.md``. In its run on the five measured anchors, s0 agreed with the full bisection's
+within 0.70% of δ (ff_125C_1v20, rising data), τ_s lay within 1% of the fitted τ (−0.99% at ff_125C_1v20 with
+falling data), and a at δ/10 within 0.93% of a at δ (ff_n40C_1v95, rising data). The first free read lay 4 τ_loop
+after the crossing at tt_025C_1v10 and 7 to 12 τ_loop at the other anchors. Each edge took 37 to 51 runs.
+
+The escape of a side is how much later the loop resolves than the exponential from the read reaches half the
+supply, in units of τ_s, as the reference's Tw of that side gives it:
+ln Tw_side = (t_read − t_nom + lead)/τ_s + ln(VDD/2/a) + escape, where lead is clock-to-Q less t_res at the tie. It
+is not constant over the anchors. It ranges from −1.36 to +0.53, lowest at tt_025C_1v10 and ss_100C_1v40 and highest
+at ff_n40C_1v95, so a model that takes each side's escape as the mean of the other anchors misses the anchor left
+out by up to +104% (rising data at tt_025C_1v10), and Tw is not predicted from it.
+
 Setup and hold
 --------------
 

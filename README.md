@@ -27,7 +27,8 @@ Flow runs outside CI: `make reference` (the reference at all 22 corners at the n
 spacing and tolerance proofs, four corners side by side), `make loops` (both loops at all 22 corners),
 `make anchors` (the reference at the six anchor corners with its proofs, the slew pairs at two of them, and the
 candidates for k), `make validate` (the surrogate on the measured anchors and its held-out check, whole held-out
-corners against the proven records of `make reference`), `make bench-surrogate` (the cost ratio against the records
+corners against the proven records of `make reference`), `make short-window` (the short-window search for s0 and the sampling gain at the measured anchors, against
+`make reference`), `make bench-surrogate` (the cost ratio against the records
 of `make reference`), `make low-supply` (the reference with its proofs at the nine low-supply corners and at the
 sample's corner, with setup and hold at the grid centre on each corner's settled setting), `make grid` (the
 reference on the time base at tt_025C_1v10, tt_025C_1v20 and the sample's corner, against the sample of commit
@@ -78,6 +79,11 @@ five, where k of τ is a constant: τ of both loops and both data edges holds 5%
 (worst 3.45%) and at the held-out corners (worst 2.6%), and Tw does not (+857% with rising data at tt_025C_1v10), so
 the surrogate writes τ at every corner and leaves Tw out (`reports/validate-dfxtp_1-holdout.md`). Neither the
 process nor the trip voltage over the supply improved k's worst left-out error over the constant.
+
+The short-window search (`reports/short-window-dfxtp_1.md`) finds s0 from runs that stop a few τ_loop after the
+clock edge, within 0.70% of the pair's offset of the full bisection's at every anchor edge, and reads τ_s within 1%
+of the fitted τ. Tw from the sampling gain with a constant escape per side misses the left-out anchor by up to
++104%, so Tw stays measured.
 
 `make grid` runs the reference on the time base at tt_025C_1v10 and tt_025C_1v20, where the plain inputs had
 failed, and at the sample's corner (`reports/grid-dfxtp_1.md`). `make low-supply` ran the reference on the time base, with
