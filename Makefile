@@ -107,9 +107,11 @@ reference: netlists
 	$(PY) -m pamet.cli reference $(SAMPLE_CELLS) --corners $$corners --records build/reference/records \
 	    --name reference --title "The reference of sky130_fd_sc_hd__dfxtp_1 at every corner"
 
-# Flow run, not CI: the short-window search at the measured anchors against make reference's records there.
+# Flow run, not CI: the short-window search at the measured anchors and at every other corner that make reference
+# measured, each with its proof at the next tolerance, against the reference's records there.
 short-window: venv
-	$(PY) -m pamet.cli short-window $(SAMPLE_CELLS) --corners $(SURROGATE_ANCHORS) --reference build/reference
+	$(PY) -m pamet.cli short-window $(SAMPLE_CELLS) --corners $(SURROGATE_ANCHORS) --prove --reference build/reference \
+	    --others $$($(PY) -c 'from pamet.corners import corner_table; print(" ".join(c.name for c in corner_table()))')
 
 # Flow run, not CI: the Norton drive proven against voltage sources at the sample's corner.
 drive: netlists

@@ -196,22 +196,29 @@ def _short_window(arguments) -> int:
     from pamet import report, window
     from pamet.files import write_atomic
 
-    command = (f"pamet short-window {arguments.cell} --corners {' '.join(arguments.corners)} --reference "
-               f"{arguments.reference}")
+    command = (f"pamet short-window {arguments.cell} --corners {' '.join(arguments.corners)}"
+               + (f" --others {' '.join(arguments.others)}" if arguments.others else "")
+               + (" --prove" if arguments.prove else "") + f" --reference {arguments.reference}")
     reference = Path(arguments.reference)
     records = {}
-    for name in arguments.corners:
+    skipped = []
+    for name in dict.fromkeys(arguments.corners + arguments.others):
         path = reference / "records" / name / f"{arguments.cell}.json"
-        if not path.is_file():
-            raise SystemExit(f"pamet short-window: {path} is missing; the reference at {name} was not measured")
-        records[name] = json.loads(path.read_text())
-    found = window.readings(arguments.cell, arguments.corners, reference / "lib", arguments.jobs)
+        if path.is_file():
+            records[name] = json.loads(path.read_text())
+        elif name in arguments.corners:
+            raise SystemExit(f"pamet short-window: {path} is missing; the reference at anchor {name} was not measured")
+        else:
+            skipped += [window.Unread(name, edge, "no reference was measured here") for edge in window.EDGES]
+    everywhere = list(records)
+    found = window.readings(arguments.cell, everywhere, reference / "lib", arguments.jobs, arguments.prove)
     rows = window.rows_of(found, records)
-    folds = window.escape_folds(rows)
+    folds = window.escape_folds([row for row in rows if row["corner"] in arguments.corners])
     target = Path(arguments.out) / f"short-window-{arguments.cell.split('__')[-1]}.md"
     target.parent.mkdir(parents=True, exist_ok=True)
-    unread = [item for item in found if isinstance(item, window.Unread)]
-    write_atomic(target, window.table(arguments.cell, rows, folds, command, report.commit(), unread))
+    unread = [item for item in found if isinstance(item, window.Unread)] + skipped
+    write_atomic(target, window.table(arguments.cell, rows, folds, command, report.commit(), unread,
+                                      tuple(arguments.corners)))
     saved = build_dir() / "short-window" / f"{arguments.cell}.json"
     saved.parent.mkdir(parents=True, exist_ok=True)
     write_atomic(saved, json.dumps({"command": command, "rows": rows}, indent=1, default=float) + "\n")
@@ -350,6 +357,9 @@ def main(argv: list[str] | None = None) -> int:
     command = commands.add_parser("short-window", help="the short-window search at the anchors against the reference")
     command.add_argument("cell")
     command.add_argument("--corners", nargs="+", required=True)
+    command.add_argument("--others", nargs="*", default=[],
+                         help="corners that are no anchors: searched and read, and left out of the Tw model")
+    command.add_argument("--prove", action="store_true", help="also the search at the next tighter tolerance")
     command.add_argument("--reference", default="build/reference", help="the folder of make reference (lib, records)")
     command.add_argument("--jobs", type=int, default=None)
     command.add_argument("--out", default="reports")

@@ -302,6 +302,24 @@ def gain_from(runs_for, found: ShortBalance, where: str, level: float = READ_LEV
 # One data edge at one corner, against its reference
 
 @dataclass(frozen=True)
+class Proof:
+    """The search and a again at the next tighter tolerance setting, at the same offset."""
+
+    tolerance: str
+    s0: float
+    a: float
+    first: float
+    s0_moved: float
+    a_moved: float
+    runs: int
+    seconds: float
+
+    @property
+    def holds(self) -> bool:
+        return abs(self.s0_moved) <= S0_AGREEMENT and abs(self.a_moved) <= A_AGREEMENT
+
+
+@dataclass(frozen=True)
 class Reading:
     corner: str
     edge: str
@@ -310,16 +328,28 @@ class Reading:
     tenth: Gain
     runs: int
     seconds: float
+    proof: Proof | None = None
 
 
-def read_edge(bench: Bench, timing: Timing, edge: str) -> Reading:
-    """The short search, a from the pair at the level's offset, and a again at a tenth of that offset."""
+def read_edge(bench: Bench, timing: Timing, edge: str, prove: bool = False) -> Reading:
+    """The short search, a from the pair at the level's offset, and a again at a tenth of that offset; with prove,
+    the search and a at the next tighter tolerance too, s0 judged in parts of the offset and a against itself."""
+    from pamet.metastable import tighter
+
     before = sim.spent()
     found = short_balance(bench, timing, edge)
     gain = sampling_gain(bench, timing, edge, found)
     tenth = sampling_gain(bench, timing, edge, found, delta=gain.delta / 10)
     after = sim.spent()
-    return Reading(bench.corner.name, edge, found, gain, tenth, after[0] - before[0], after[1] - before[1])
+    proof = None
+    if prove:
+        tight = tighter(timing)
+        again = short_balance(bench, tight, edge)
+        tight_gain = sampling_gain(bench, tight, edge, again, delta=gain.delta)
+        done = sim.spent()
+        proof = Proof(tight.tolerance.name, again.s0, tight_gain.a, tight_gain.first, (again.s0 - found.s0) / gain.delta,
+                      tight_gain.a / gain.a - 1, done[0] - after[0], done[1] - after[1])
+    return Reading(bench.corner.name, edge, found, gain, tenth, after[0] - before[0], after[1] - before[1], proof)
 
 
 def escape(reading: Reading, vdd: float, t_nom: float, lead: float, tw_side: float) -> float:
@@ -343,6 +373,7 @@ SIDES = ("new", "old")
 EDGES = ("rise", "fall")
 TW_BOUND = 0.05
 S0_AGREEMENT = 0.01
+A_AGREEMENT = 0.01
 
 
 @dataclass(frozen=True)
@@ -355,19 +386,21 @@ class Unread:
 def _reading_job(item):
     from pamet import tau_bench
 
-    sidecar_data, edge = item
+    sidecar_data, edge, prove = item
     bench = Bench.make(sidecar_data["cell"], corner_named(sidecar_data["corner"]))
     before = sim.spent()
     try:
-        reading = read_edge(bench, tau_bench.timing_of(sidecar_data), edge)
+        reading = read_edge(bench, tau_bench.timing_of(sidecar_data), edge, prove)
     except MeasureError as error:
         reading = Unread(bench.corner.name, edge, str(error))
     after = sim.spent()
     return reading, after[0] - before[0], after[1] - before[1]
 
 
-def readings(cell: str, corners: list[str], lib: Path, jobs: int | None = None) -> list[Reading | Unread]:
-    """Every data edge at every corner, on the setting that the reference's sidecar there records."""
+def readings(cell: str, corners: list[str], lib: Path, jobs: int | None = None,
+             prove: bool = False) -> list[Reading | Unread]:
+    """Every data edge at every corner, on the setting that the reference's sidecar there records, with its proof
+    at the next tolerance where asked."""
     from pamet import sidecar
 
     items = []
@@ -376,7 +409,7 @@ def readings(cell: str, corners: list[str], lib: Path, jobs: int | None = None) 
         if not path.is_file():
             raise WindowError(f"{path} is missing; the reference at {name} was not measured")
         data = sidecar.read(path)
-        items += [(data, edge) for edge in EDGES]
+        items += [(data, edge, prove) for edge in EDGES]
     return [reading for reading, _, _ in sim.pmap(_reading_job, items, jobs, f"{cell} short window")]
 
 
@@ -397,7 +430,12 @@ def rows_of(found: list[Reading], records: dict[str, dict]) -> list[dict]:
                "second": gain.second, "a": gain.a, "tau_s": gain.tau_s, "tau": step["tau_ps"] * PS,
                "tau_loop": record["loop"]["tau_loop"], "free": gain.free, "growth_before": gain.growth_before,
                "growth_between": gain.growth_between, "linearity": reading.tenth.a / gain.a - 1,
-               "runs": reading.runs, "seconds": reading.seconds, "search_runs": reading.found.runs}
+               "runs": reading.runs, "seconds": reading.seconds, "search_runs": reading.found.runs,
+               "proof": None if reading.proof is None else
+               {"tolerance": reading.proof.tolerance, "s0_moved": reading.proof.s0_moved,
+                "a_moved": reading.proof.a_moved, "same_read": reading.proof.first == gain.first,
+                "holds": reading.proof.holds and reading.proof.first == gain.first,
+                "runs": reading.proof.runs, "seconds": reading.proof.seconds}}
         for name in SIDES:
             tw = side[f"{name}_tw_ps"] * PS
             row[f"tw_{name}"] = tw
@@ -429,7 +467,7 @@ def escape_folds(rows: list[dict]) -> dict[str, list[tuple[str, float]]]:
 
 
 def table(cell: str, rows: list[dict], folds: dict[str, list[tuple[str, float]]], command: str, commit: str,
-          unread: list[Unread] = ()) -> str:
+          unread: list[Unread] = (), anchors: tuple[str, ...] | None = None) -> str:
     lines = [f"# The short-window search of {cell} at the anchors", "",
              f"Generated by `{command}` at commit {commit}, against the reference records of `make reference`. Each "
              "data edge is searched with runs that stop soon after the closing edge and read the master loop's Vd "
@@ -449,6 +487,19 @@ def table(cell: str, rows: list[dict], folds: dict[str, list[tuple[str, float]]]
                      f"{row['first'] / row['tau_loop']:.0f} | {'yes' if row['free'] else 'no'} | "
                      f"{row['tau_s'] / PS:.5g} | {100 * (row['tau_s'] / row['tau'] - 1):+.2f}% | "
                      f"{100 * row['linearity']:+.3f}% | {row['runs']} | {row['seconds']:.0f} |")
+    proven = [row for row in rows if row.get("proof")]
+    if proven:
+        lines += ["", "## At the next tolerance", "",
+                  "The search and the pair at the same δ are run again at the next tighter tolerance setting. s0 "
+                  f"must hold within {100 * S0_AGREEMENT:g}% of δ and a within {100 * A_AGREEMENT:g}%, read at the same "
+                  "time.", "",
+                  "| corner | data edge | against | s0 moved (of δ) | a moved | same read | holds | runs | "
+                  "simulator CPU (s) |", "|---|---|---|---|---|---|---|---|---|"]
+        for row in proven:
+            proof = row["proof"]
+            lines.append(f"| {row['corner']} | {row['edge']} | {proof['tolerance']} | {100 * proof['s0_moved']:+.3f}% | "
+                         f"{100 * proof['a_moved']:+.3f}% | {'yes' if proof['same_read'] else 'no'} | "
+                         f"{'yes' if proof['holds'] else 'no'} | {proof['runs']} | {proof['seconds']:.0f} |")
     lines += ["", "## The escape and the Tw model", "",
               "The escape of each side is how much later the loop resolves than the exponential from the read "
               "reaches half the supply, in units of τ_s, as the reference's Tw of that side gives it. The Tw model "
@@ -457,6 +508,8 @@ def table(cell: str, rows: list[dict], folds: dict[str, list[tuple[str, float]]]
               "| corner | data edge | Tw new, old (ps) | escape new, old (τ_s) | Tw left out |", "|---|---|---|---|---|"]
     left = {(corner, edge): error for edge, errors in folds.items() for corner, error in errors}
     for row in rows:
+        if anchors is not None and row["corner"] not in anchors:
+            continue
         error = left.get((row["corner"], row["edge"]))
         verdict = "not judged" if error is None else f"{100 * error:+.1f}%" + (", past the bound" if abs(error) > TW_BOUND
                                                                               else "")

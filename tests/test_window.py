@@ -144,3 +144,62 @@ def test_a_loop_still_pulled_at_the_last_read_has_no_gain():
     runs_for, found = balance_of(free_from=20)
     with pytest.raises(window.WindowError, match="does not grow freely by the last read|no read grows freely"):
         window.gain_from(runs_for, found, "test")
+
+
+@pytest.mark.parametrize("s0_moved,a_moved,holds", [
+    (0.0099, 0.0, True), (0.0101, 0.0, False), (-0.0101, 0.0, False), (0.0, 0.0099, True), (0.0, -0.0101, False)])
+def test_the_proof_at_the_next_tolerance_just_inside_and_past_its_bounds(s0_moved, a_moved, holds):
+    proof = window.Proof("fine", 76e-12, 1e13, 9 * TAU, s0_moved, a_moved, 40, 30.0)
+    assert proof.holds == holds
+
+
+def test_the_escape_against_a_hand_calculation_and_back():
+    # (read − t_nom + lead)/τ_s = (900 − 400 + 110)/72 = 8.4722, ln(0.9 V / 1e13 V/s) = −30.0390, so a Tw of
+    # exp(8.4722 − 30.0390 + 0.3) = 5.81e-10 s has an escape of 0.3
+    gain = window.Gain(76e-12, 1e-16, 900e-12, 972e-12, 1e13, 72e-12, -0.008, 0.0, 0.0, (1, 2, 3), 4)
+    tw = math.exp((900 - 400 + 110) / 72 + math.log(0.9 / 1e13) + 0.3)
+    reading = window.Reading("tt_025C_1v80", "rise", None, gain, gain, 0, 0.0)
+    assert window.escape(reading, 1.8, 400e-12, 110e-12, tw) == pytest.approx(0.3, abs=1e-9)
+    assert window.window_of(gain, 1.8, 400e-12, 110e-12, 0.3) == pytest.approx(tw, rel=1e-12)
+    # a twice as large halves Tw, and a side swapped for the other moves it by its own escape
+    assert window.window_of(window.Gain(*(list(gain.__dict__.values())[:4] + [2e13] + list(gain.__dict__.values())[5:])),
+                            1.8, 400e-12, 110e-12, 0.3) == pytest.approx(tw / 2, rel=1e-12)
+
+
+def fold_row(corner, edge, new, old):
+    gain = dict(s0=0.0, delta=1e-16, first=900e-12, second=972e-12, a=1e13, tau_s=72e-12)
+    row = {"corner": corner, "edge": edge, "vdd": 1.8, "t_nom": 400e-12, "lead": 110e-12, **gain,
+           "escape_new": new, "escape_old": old}
+    for side, escape in (("new", new), ("old", old)):
+        row[f"tw_{side}"] = window.window_of(window.Gain(0.0, 1e-16, 900e-12, 972e-12, 1e13, 72e-12, 0.0, 0.0, 0.0,
+                                                          (0, 0, 0), 0), 1.8, 400e-12, 110e-12, escape)
+    return row
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_escape_folds_predict_each_anchor_from_the_others_in_either_order(order):
+    rows = [fold_row("a", "rise", 0.1, -0.2), fold_row("b", "rise", 0.1, -0.2), fold_row("c", "rise", 0.4, -0.2)][::order]
+    errors = dict(window.escape_folds(rows)["rise"])
+    # leaving c out predicts its new side with escape 0.1 instead of 0.4
+    tw_new, tw_old = (window.window_of(window.Gain(0.0, 1e-16, 900e-12, 972e-12, 1e13, 72e-12, 0.0, 0.0, 0.0, (0, 0, 0),
+                                                   0), 1.8, 400e-12, 110e-12, escape) for escape in (0.4, -0.2))
+    assert errors["c"] == pytest.approx((tw_new * math.exp(-0.3) + tw_old) / (tw_new + tw_old) - 1, rel=1e-9)
+    assert errors["a"] == pytest.approx(errors["b"]) and errors["a"] > 0
+    assert "fall" not in window.escape_folds(rows)
+
+
+def test_the_report_gives_agreement_proof_escape_and_what_was_not_read():
+    row = fold_row("tt_025C_1v80", "rise", 0.1, -0.2) | {
+        "s0_reference": 1.2e-18, "tau": 71.0e-12, "tau_loop": 71.4e-12, "free": True, "linearity": -0.0001, "runs": 41,
+        "seconds": 34.0, "proof": {"tolerance": "fine", "s0_moved": 0.004, "a_moved": -0.012, "same_read": True,
+                                   "holds": False, "runs": 40, "seconds": 80.0}}
+    other = dict(row, corner="tt_100C_1v80", proof=None)
+    text = window.table("nokit_cell", [row, other], {}, "pamet short-window nokit_cell", "0000000",
+                        [window.Unread("ss_n40C_1v10", "fall", "no reference was measured here")], ("tt_025C_1v80",))
+    # s0 lies 1.2e-18 s from the reference's against δ of 1e-16 s, past the bound; τ_s of 72 ps is 1.41% over τ
+    assert "| tt_025C_1v80 | rise | -1.200%, past 1% | 1e-16 | 13 | yes | 72 | +1.41% | -0.010% | 41 | 34 |" in text
+    assert "| tt_025C_1v80 | rise | fine | +0.400% | -1.200% | yes | no | 40 | 80 |" in text
+    assert "| tt_025C_1v80 | rise | 0.1" not in text and "+0.100, -0.200 | not judged |" in text
+    assert text.count("+0.100, -0.200") == 1
+    assert "| ss_n40C_1v10 | fall | no reference was measured here |" in text
+    assert "Tw with data rise: not judged, because fewer than three anchors were read." in text
