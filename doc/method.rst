@@ -464,7 +464,7 @@ with falling data lay inside the runs' own noise, and the search could not close
 a is read from a pair of runs at s0 ± δ. The pair's half-difference drops Vd_m, and its growth over one τ_loop gives
 the runs' own τ_s. The first read is the first from which that growth agrees with the growth over the τ_loop
 before it within 1%, so the clock edge no longer pulls the loop there. Scanning pairs find it: each scan is a pair
-whose half-difference can be judged at reads between 0.1 mV and 50 mV, moved e^5 closer to s0 or further from it
+whose half-difference can be judged at reads between 0.1 mV and 50 mV, moved e^3 closer to s0 or further from it
 until a read that is still pulled lies below the free ones. δ is then set so that the half-difference is 10 mV
 one τ_loop after the first read, and a second pair at δ/10 checks that a is linear in the offset.
 

@@ -30,7 +30,10 @@ SECANT_TOLERANCE = 1e-3
 NOISE = 1e-4
 MAX_STEPS = 60
 MAX_WIDENINGS = 16
-MAX_SCANS = 12
+# each scan moves its pair by e^3, so that the reads it can judge (about four) overlap the last scan's
+SCAN_STEP = 3
+MAX_SCANS = 20
+FIRST_JUDGED = 1
 PS = 1e-12
 
 
@@ -212,13 +215,14 @@ def halves_of(plus: ReadRun, minus: ReadRun) -> list[float]:
     return [(high - low) / 2 for high, low in zip(plus.values, minus.values)]
 
 
-def growth_flags(halves: list[float], times: tuple[float, ...]) -> dict[int, bool]:
+def growth_flags(halves: list[float], times: tuple[float, ...], after: float = 0.0) -> dict[int, bool]:
     """Whether each usable read grows freely: its growth over the read before agrees with its growth to the next
     within GROWTH_AGREEMENT. A read is usable where the half-difference is above NOISE a read before it and within
-    LINEAR a read after it."""
+    LINEAR a read after it, and where the read before it comes at or after the time after (the end of both input
+    ramps)."""
     flags = {}
-    for index in range(1, len(halves) - 1):
-        if halves[index - 1] < NOISE or halves[index + 1] > LINEAR:
+    for index in range(FIRST_JUDGED, len(halves) - 1):
+        if times[index - 1] < after or halves[index - 1] < NOISE or halves[index + 1] > LINEAR:
             continue
         before = math.log(halves[index] / halves[index - 1]) / (times[index] - times[index - 1])
         between = math.log(halves[index + 1] / halves[index]) / (times[index + 1] - times[index])
@@ -227,18 +231,26 @@ def growth_flags(halves: list[float], times: tuple[float, ...]) -> dict[int, boo
 
 
 def free_read(flags: dict[int, bool]) -> int | None:
-    """The first read from which every usable read grows freely, once the usable reads reach back to one that
-    does not, or to the first read; None until then."""
+    """The first read from which every usable read grows freely, once the usable reads reach back, with no gap, to
+    one that does not or to the first read that can be judged; None until then."""
     found = None
     for index in sorted(flags, reverse=True):
+        if found is not None and index != found - 1:
+            return None
         if not flags[index]:
             return found
         found = index
-    return found if 1 in flags else None
+    return found if found == min(flags, default=None) == FIRST_JUDGED else None
 
 
 def _flag_words(flags: dict[int, bool]) -> str:
     return ", ".join(f"{index} {'free' if flag else 'pulled'}" for index, flag in sorted(flags.items())) or "none usable"
+
+
+def ramps_end(bench: Bench, timing: Timing, s0: float) -> float:
+    """When both input ramps of a run at s0 have ended, from the closing edge's crossing."""
+    return max(edge_length(bench.conventions, timing.clock_slew_ns) / 2,
+               edge_length(bench.conventions, timing.data_slew_ns) / 2 - s0)
 
 
 def sampling_gain(bench: Bench, timing: Timing, edge: str, found: ShortBalance, level: float = READ_LEVEL,
@@ -246,16 +258,16 @@ def sampling_gain(bench: Bench, timing: Timing, edge: str, found: ShortBalance, 
     """a at the first free read and τ_s between it and the next, from a pair at s0 ± delta, delta chosen so that
     the pair's half-difference is level at the second read (or as given)."""
     return gain_from(lambda reads: ShortRuns(bench, timing, edge, reads, found.base), found,
-                     f"{bench.cell} at {bench.corner.name} {edge}", level, delta)
+                     f"{bench.cell} at {bench.corner.name} {edge}", level, delta, ramps_end(bench, timing, found.s0))
 
 
 def gain_from(runs_for, found: ShortBalance, where: str, level: float = READ_LEVEL,
-              delta: float | None = None) -> Gain:
+              delta: float | None = None, ramps: float = 0.0) -> Gain:
     """sampling_gain with runs_for(reads) giving a callable that makes read runs at those reads.
 
     The first free read is found by pairs whose half-difference starts at LINEAR at the latest read that the
-    search's linear bracket shares. A pair whose latest usable read is still pulled by the edge moves e^5 closer
-    to s0, so that later reads become usable, and any other e^5 wider, so that earlier ones do."""
+    search's linear bracket shares. A pair whose latest usable read is still pulled by the edge moves e^3 closer
+    to s0, so that later reads become usable, and any other e^3 wider, so that earlier ones do."""
     reads = found.lower.times
     latest = shared_read(found.lower, found.upper)
     slope = (found.upper.values[latest] - found.lower.values[latest]) / (found.upper.skew - found.lower.skew)
@@ -271,7 +283,7 @@ def gain_from(runs_for, found: ShortBalance, where: str, level: float = READ_LEV
                               f"{_flag_words(flags)}")
         halves = halves_of(scan(found.s0 + wide), scan(found.s0 - wide))
         made += 2
-        fresh = growth_flags(halves, reads)
+        fresh = growth_flags(halves, reads, ramps)
         flags.update({index: flag for index, flag in fresh.items() if index not in flags})
         slopes.update({index + 1: halves[index + 1] / wide for index in fresh if index + 1 not in slopes})
         index = free_read(flags)
@@ -282,41 +294,48 @@ def gain_from(runs_for, found: ShortBalance, where: str, level: float = READ_LEV
         if later and (usable and usable[-1] >= len(reads) - 2 or not usable and max(halves) < NOISE):
             raise WindowError(f"{where}: Vd does not grow freely by the last read; growth by read: "
                               f"{_flag_words(flags)}")
-        wide = wide / math.exp(5) if later else wide * math.exp(5)
+        wide = wide / math.exp(SCAN_STEP) if later else wide * math.exp(SCAN_STEP)
     else:
         raise WindowError(f"{where}: no read grows freely from the clock edge on ({MAX_SCANS} pairs)")
 
     times = reads[index - 1:index + 2]
     delta = delta if delta is not None else level / slopes[index + 1]
-    run = runs_for(times)
-    plus, minus = run(found.s0 + delta), run(found.s0 - delta)
+    gain = pair_gain(runs_for(times), found.s0, delta, where)
+    return Gain(*list(gain.__dict__.values())[:-1], made + 2)
+
+
+def pair_gain(run, s0: float, delta: float, where: str) -> Gain:
+    """a, τ_s and Vd_m from the pair at s0 ± delta, on the three reads that run makes."""
+    plus, minus = run(s0 + delta), run(s0 - delta)
+    times = plus.times
     pair = halves_of(plus, minus)
     if min(pair) <= 0:
         raise WindowError(f"{where}: the pair at s0 ± {delta!r} s does not open up: {pair}")
     before = math.log(pair[1] / pair[0]) / (times[1] - times[0])
     between = math.log(pair[2] / pair[1]) / (times[2] - times[1])
-    return Gain(found.s0, delta, times[1], times[2], pair[1] / delta, 1 / between, (plus.values[2] + minus.values[2]) / 2,
-                before, between, tuple(pair), made + 2)
+    return Gain(s0, delta, times[1], times[2], pair[1] / delta, 1 / between, (plus.values[2] + minus.values[2]) / 2,
+                before, between, tuple(pair), 2)
 
 
 # One data edge at one corner, against its reference
 
 @dataclass(frozen=True)
 class Proof:
-    """The search and a again at the next tighter tolerance setting, at the same offset."""
+    """The search and the pair again at the next tighter tolerance setting, at the same offset and reads."""
 
     tolerance: str
     s0: float
     a: float
-    first: float
     s0_moved: float
     a_moved: float
+    tau_s_moved: float
     runs: int
     seconds: float
+    failure: str = ""
 
     @property
     def holds(self) -> bool:
-        return abs(self.s0_moved) <= S0_AGREEMENT and abs(self.a_moved) <= A_AGREEMENT
+        return not self.failure and abs(self.s0_moved) <= S0_AGREEMENT and abs(self.a_moved) <= A_AGREEMENT
 
 
 @dataclass(frozen=True)
@@ -329,6 +348,7 @@ class Reading:
     runs: int
     seconds: float
     proof: Proof | None = None
+    ramps: float = 0.0
 
 
 def read_edge(bench: Bench, timing: Timing, edge: str, prove: bool = False) -> Reading:
@@ -336,20 +356,30 @@ def read_edge(bench: Bench, timing: Timing, edge: str, prove: bool = False) -> R
     the search and a at the next tighter tolerance too, s0 judged in parts of the offset and a against itself."""
     from pamet.metastable import tighter
 
+    where = f"{bench.cell} at {bench.corner.name} {edge}"
     before = sim.spent()
     found = short_balance(bench, timing, edge)
     gain = sampling_gain(bench, timing, edge, found)
-    tenth = sampling_gain(bench, timing, edge, found, delta=gain.delta / 10)
+    reads = (gain.first - (gain.second - gain.first), gain.first, gain.second)
+    tenth = pair_gain(ShortRuns(bench, timing, edge, reads, found.base), found.s0, gain.delta / 10, where)
     after = sim.spent()
     proof = None
     if prove:
         tight = tighter(timing)
-        again = short_balance(bench, tight, edge)
-        tight_gain = sampling_gain(bench, tight, edge, again, delta=gain.delta)
+        try:
+            again = short_balance(bench, tight, edge)
+            tight_gain = pair_gain(ShortRuns(bench, tight, edge, reads, again.base), again.s0, gain.delta, where)
+            failure = ""
+        except MeasureError as error:
+            again, tight_gain, failure = None, None, str(error)
         done = sim.spent()
-        proof = Proof(tight.tolerance.name, again.s0, tight_gain.a, tight_gain.first, (again.s0 - found.s0) / gain.delta,
-                      tight_gain.a / gain.a - 1, done[0] - after[0], done[1] - after[1])
-    return Reading(bench.corner.name, edge, found, gain, tenth, after[0] - before[0], after[1] - before[1], proof)
+        proof = Proof(tight.tolerance.name, again.s0 if again else math.nan, tight_gain.a if tight_gain else math.nan,
+                      (again.s0 - found.s0) / gain.delta if again else math.nan,
+                      tight_gain.a / gain.a - 1 if tight_gain else math.nan,
+                      tight_gain.tau_s / gain.tau_s - 1 if tight_gain else math.nan,
+                      done[0] - after[0], done[1] - after[1], failure)
+    return Reading(bench.corner.name, edge, found, gain, tenth, after[0] - before[0], after[1] - before[1], proof,
+                   ramps_end(bench, timing, found.s0))
 
 
 def escape(reading: Reading, vdd: float, t_nom: float, lead: float, tw_side: float) -> float:
@@ -374,6 +404,7 @@ EDGES = ("rise", "fall")
 TW_BOUND = 0.05
 S0_AGREEMENT = 0.01
 A_AGREEMENT = 0.01
+LINEARITY = 0.01
 
 
 @dataclass(frozen=True)
@@ -433,9 +464,10 @@ def rows_of(found: list[Reading], records: dict[str, dict]) -> list[dict]:
                "runs": reading.runs, "seconds": reading.seconds, "search_runs": reading.found.runs,
                "proof": None if reading.proof is None else
                {"tolerance": reading.proof.tolerance, "s0_moved": reading.proof.s0_moved,
-                "a_moved": reading.proof.a_moved, "same_read": reading.proof.first == gain.first,
-                "holds": reading.proof.holds and reading.proof.first == gain.first,
-                "runs": reading.proof.runs, "seconds": reading.proof.seconds}}
+                "a_moved": reading.proof.a_moved, "tau_s_moved": reading.proof.tau_s_moved,
+                "holds": reading.proof.holds, "failure": reading.proof.failure,
+                "runs": reading.proof.runs, "seconds": reading.proof.seconds},
+               "ramps": reading.ramps, "tau_s_tenth": reading.tenth.tau_s}
         for name in SIDES:
             tw = side[f"{name}_tw_ps"] * PS
             row[f"tw_{name}"] = tw
@@ -473,32 +505,40 @@ def table(cell: str, rows: list[dict], folds: dict[str, list[tuple[str, float]]]
              "data edge is searched with runs that stop soon after the closing edge and read the master loop's Vd "
              "every τ_loop there, on the setting that the reference proved at that corner. The search halves on "
              "plain inputs to 1 ps, lays the time base over that bracket, halves on the decided runs until both "
-             "ends are linear, and closes with the secant on Vd's growth over one τ_loop. A pair of runs at "
-             f"s0 ± δ then reads a at the first read from which Vd grows freely (its growth over the τ_loop before "
-             f"agrees with its growth to the next read within {100 * GROWTH_AGREEMENT:g}%), with δ set so that the "
+             "ends are linear, and closes with the secant on Vd's second difference over two τ_loop. A pair of runs "
+             "at s0 ± δ then reads a at the first read after both input ramps have ended from which Vd grows freely "
+             f"(its growth over the τ_loop before agrees with its growth to the next read within "
+             f"{100 * GROWTH_AGREEMENT:g}%), with δ set so that the "
              f"half-difference is {1000 * READ_LEVEL:g} mV a τ_loop later, and τ_s from the growth between the two "
              "reads. A second pair at δ/10 checks that a is linear in the offset.", "",
-             "| corner | data edge | s0 against the reference (of δ) | δ (s) | read (τ_loop) | free | τ_s (ps) | "
-             "τ_s against τ | a at δ/10 | runs | simulator CPU (s) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| corner | data edge | s0 against the reference (of δ) | δ (s) | ramps end, read (τ_loop) | free | "
+             "τ_s (ps) | τ_s against τ | a at δ/10 | runs | simulator CPU (s) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         agreement = (row["s0"] - row["s0_reference"]) / row["delta"]
         verdict = "" if abs(agreement) <= S0_AGREEMENT else f", past {100 * S0_AGREEMENT:g}%"
+        linear = "" if abs(row["linearity"]) <= LINEARITY else f", past {100 * LINEARITY:g}%"
         lines.append(f"| {row['corner']} | {row['edge']} | {100 * agreement:+.3f}%{verdict} | {row['delta']:.3g} | "
-                     f"{row['first'] / row['tau_loop']:.0f} | {'yes' if row['free'] else 'no'} | "
+                     f"{row.get('ramps', 0.0) / row['tau_loop']:.1f}, {row['first'] / row['tau_loop']:.0f} | "
+                     f"{'yes' if row['free'] else 'no'} | "
                      f"{row['tau_s'] / PS:.5g} | {100 * (row['tau_s'] / row['tau'] - 1):+.2f}% | "
-                     f"{100 * row['linearity']:+.3f}% | {row['runs']} | {row['seconds']:.0f} |")
+                     f"{100 * row['linearity']:+.3f}%{linear} | {row['runs']} | {row['seconds']:.0f} |")
     proven = [row for row in rows if row.get("proof")]
     if proven:
         lines += ["", "## At the next tolerance", "",
-                  "The search and the pair at the same δ are run again at the next tighter tolerance setting. s0 "
-                  f"must hold within {100 * S0_AGREEMENT:g}% of δ and a within {100 * A_AGREEMENT:g}%, read at the same "
-                  "time.", "",
-                  "| corner | data edge | against | s0 moved (of δ) | a moved | same read | holds | runs | "
+                  "The search and the pair, at the same δ and the same reads, are run again at the next tighter "
+                  f"tolerance setting. s0 must hold within {100 * S0_AGREEMENT:g}% of δ and a within "
+                  f"{100 * A_AGREEMENT:g}%; τ_s is shown beside them.", "",
+                  "| corner | data edge | against | s0 moved (of δ) | a moved | τ_s moved | holds | runs | "
                   "simulator CPU (s) |", "|---|---|---|---|---|---|---|---|---|"]
         for row in proven:
             proof = row["proof"]
+            if proof["failure"]:
+                lines.append(f"| {row['corner']} | {row['edge']} | {proof['tolerance']} | not made: {proof['failure']} "
+                             f"| | | no | {proof['runs']} | {proof['seconds']:.0f} |")
+                continue
             lines.append(f"| {row['corner']} | {row['edge']} | {proof['tolerance']} | {100 * proof['s0_moved']:+.3f}% | "
-                         f"{100 * proof['a_moved']:+.3f}% | {'yes' if proof['same_read'] else 'no'} | "
+                         f"{100 * proof['a_moved']:+.3f}% | {100 * proof['tau_s_moved']:+.3f}% | "
                          f"{'yes' if proof['holds'] else 'no'} | {proof['runs']} | {proof['seconds']:.0f} |")
     lines += ["", "## The escape and the Tw model", "",
               "The escape of each side is how much later the loop resolves than the exponential from the read "

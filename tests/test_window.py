@@ -149,8 +149,9 @@ def test_a_loop_still_pulled_at_the_last_read_has_no_gain():
 @pytest.mark.parametrize("s0_moved,a_moved,holds", [
     (0.0099, 0.0, True), (0.0101, 0.0, False), (-0.0101, 0.0, False), (0.0, 0.0099, True), (0.0, -0.0101, False)])
 def test_the_proof_at_the_next_tolerance_just_inside_and_past_its_bounds(s0_moved, a_moved, holds):
-    proof = window.Proof("fine", 76e-12, 1e13, 9 * TAU, s0_moved, a_moved, 40, 30.0)
+    proof = window.Proof("fine", 76e-12, 1e13, s0_moved, a_moved, -0.0101, 40, 30.0)
     assert proof.holds == holds
+    assert not window.Proof("fine", 76e-12, 1e13, 0.0, 0.0, 0.0, 40, 30.0, "the search failed").holds
 
 
 def test_the_escape_against_a_hand_calculation_and_back():
@@ -191,15 +192,65 @@ def test_the_escape_folds_predict_each_anchor_from_the_others_in_either_order(or
 def test_the_report_gives_agreement_proof_escape_and_what_was_not_read():
     row = fold_row("tt_025C_1v80", "rise", 0.1, -0.2) | {
         "s0_reference": 1.2e-18, "tau": 71.0e-12, "tau_loop": 71.4e-12, "free": True, "linearity": -0.0001, "runs": 41,
-        "seconds": 34.0, "proof": {"tolerance": "fine", "s0_moved": 0.004, "a_moved": -0.012, "same_read": True,
-                                   "holds": False, "runs": 40, "seconds": 80.0}}
+        "seconds": 34.0, "ramps": 5.8 * 71.4e-12,
+        "proof": {"tolerance": "fine", "s0_moved": 0.004, "a_moved": -0.012, "tau_s_moved": 0.001, "holds": False,
+                  "failure": "", "runs": 40, "seconds": 80.0}}
     other = dict(row, corner="tt_100C_1v80", proof=None)
     text = window.table("nokit_cell", [row, other], {}, "pamet short-window nokit_cell", "0000000",
                         [window.Unread("ss_n40C_1v10", "fall", "no reference was measured here")], ("tt_025C_1v80",))
     # s0 lies 1.2e-18 s from the reference's against δ of 1e-16 s, past the bound; τ_s of 72 ps is 1.41% over τ
-    assert "| tt_025C_1v80 | rise | -1.200%, past 1% | 1e-16 | 13 | yes | 72 | +1.41% | -0.010% | 41 | 34 |" in text
-    assert "| tt_025C_1v80 | rise | fine | +0.400% | -1.200% | yes | no | 40 | 80 |" in text
+    assert "| tt_025C_1v80 | rise | -1.200%, past 1% | 1e-16 | 5.8, 13 | yes | 72 | +1.41% | -0.010% | 41 | 34 |" in text
+    assert "| tt_025C_1v80 | rise | fine | +0.400% | -1.200% | +0.100% | no | 40 | 80 |" in text
     assert "| tt_025C_1v80 | rise | 0.1" not in text and "+0.100, -0.200 | not judged |" in text
     assert text.count("+0.100, -0.200") == 1
     assert "| ss_n40C_1v10 | fall | no reference was measured here |" in text
     assert "Tw with data rise: not judged, because fewer than three anchors were read." in text
+
+
+def test_reads_run_ten_tau_loop_past_a_slow_clock_edge():
+    from pamet.corners import corner
+    from pamet.measure import Bench, Timing
+
+    bench = Bench.make("sky130_fd_sc_hd__dfxtp_1", corner("ff_n40C_1v95"))
+    timing = Timing(38e-12, 5.0, 0.5, 0.0005, 0.025)
+    reads = window.read_times(bench, timing)
+    # the 5 ns edge runs 4.17 ns past its crossing, 109.6 τ_loop, and the reads go on to 119.6 of them
+    assert reads[0] == pytest.approx(38e-12) and len(reads) == 119
+    assert window.ramps_end(bench, timing, 76e-12) == pytest.approx(4.1667e-9, rel=1e-4)
+    # data 5 ns before the edge on a 0.5 ns ramp ends before the clock's, a data ramp after the edge ends later
+    assert window.ramps_end(bench, Timing(38e-12, 0.01, 5.0, 0.0005, 0.025), -1e-9) == pytest.approx(5.1667e-9,
+                                                                                                    rel=1e-4)
+
+
+def test_a_skew_deck_without_reads_has_no_read_measures():
+    import json
+
+    from pamet import tau_bench
+    from pamet.corners import corner
+    from pamet.measure import Bench, skew_deck
+
+    bench = Bench.make("sky130_fd_sc_hd__dfxtp_1", corner("tt_025C_1v80"))
+    from pamet.measure import Timing
+    timing = Timing(71.4e-12, 0.5, 0.5, 0.0005, 0.025)
+    plain, _ = skew_deck(bench, timing, "rise", [(-76e-12, True)])
+    read, _ = skew_deck(bench, timing, "rise", [(-76e-12, True)], None, 20 * 71.4e-12, "metastable", None,
+                        (71.4e-12, 142.8e-12))
+    assert "vd_read" not in plain and plain.count(".meas") == 6
+    assert read.count("vd_read") == 2 and read.replace("\n", "").count(".meas tran vd_read1 FIND") == 1
+
+
+def test_rows_take_each_edge_and_side_of_their_own_record():
+    gain = window.Gain(76e-12, 1e-16, 900e-12, 972e-12, 1e13, 72e-12, -0.008, 1 / 72e-12, 1 / 72e-12, (1, 2, 3), 4)
+    readings = [window.Reading("tt_025C_1v80", edge, type("Found", (), {"runs": 40})(), gain, gain, 40, 30.0)
+                for edge in ("rise", "fall")]
+    record = {"loop": {"tau_loop": 71.4e-12},
+              "sides": {"rise": {"t_nom_ps": 400.0, "offset_ps": 110.0, "new_tw_ps": 6.5, "old_tw_ps": 13.3},
+                        "fall": {"t_nom_ps": 411.0, "offset_ps": 35.0, "new_tw_ps": 6.1, "old_tw_ps": 2.9}},
+              "convergence": [{"edge": "rise", "s0_ps": 76.1, "tau_ps": 72.3}, {"edge": "fall", "s0_ps": 211.5,
+                                                                               "tau_ps": 71.4}]}
+    rows = {row["edge"]: row for row in window.rows_of(readings, {"tt_025C_1v80": record})}
+    assert rows["fall"]["escape_old"] == pytest.approx(
+        math.log(2.9e-12) - (900 - 411 + 35) / 72 - math.log(0.9 / 1e13))
+    assert rows["rise"]["escape_new"] == pytest.approx(
+        math.log(6.5e-12) - (900 - 400 + 110) / 72 - math.log(0.9 / 1e13))
+    assert (rows["rise"]["tau"], rows["fall"]["s0_reference"]) == (pytest.approx(72.3e-12), pytest.approx(211.5e-12))
