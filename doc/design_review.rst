@@ -1122,6 +1122,118 @@ ran no simulation, because the reference flow held every core. Its findings are 
      - Fixed in ``signoff/pending``.
      - ``tests/test_pending.py``.
 
+Twelfth review
+--------------
+
+The short-window search and the sampling gain were worked by one reviewer who had not written them, against issue
+15 and the plan's paragraphs on a, τ_s, Vd_m and the escape. It used the reference records of all 18 measured
+corners, the readings of two flow runs of ``pamet short-window``, the τ and Tw definitions of ``pamet/fit.py``,
+mutants of ``pamet/window.py`` in copies, and a synthetic noise probe, and ran no simulation. Its findings are AB1 to
+AB15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+   * - AB1
+     - The growth check passed while the clock ramp was still moving: 5 of 35 edges read a before the ramp ended
+       (ff_n40C_1v95 with rising data at 9 τ_loop against a ramp that ends at 10.98), and the residual of the check
+       follows the data edge's sign.
+     - high
+     - Fixed in part. A read is judged only once the read before it comes after both input ramps have ended, and
+       the report gives the ramps' end beside the read. The 1% check still does not show that τ_s is the loop's
+       asymptotic rate.
+     - ``tests/test_window.py`` (the ramps' end at a 5 ns edge) and ``make short-window``.
+   * - AB2
+     - Even with the escape taken at δ from the reference's own sweep, Tw from a and τ_s misses the reference by
+       −9.9% at tt_025C_1v10 and +8.7% at ff_125C_1v20 with falling data, because each side's Tw carries its own
+       fitted τ, up to 1.96% from τ_s, times ln(Tw/δ) of about 7.4.
+     - high
+     - Not fixed. Which Tw the 5% bound is held against (the reference's line or Tw at the read's level) is a
+       decision of the plan.
+     - ``miss:surrogate:dfxtp_1:tw:rise`` and ``review:AB2`` in ``signoff/pending``.
+   * - AB3
+     - The left-out prediction takes t_nom and the tie's lead (clock-to-Q less t_res) from the anchor left out, and
+       lead/τ_s alone is worth a factor of 1.05 to 4.9 in Tw. No short run gives the lead.
+     - high
+     - Not fixed. Where t_nom and the lead come from at other corners, and their runs, come with a Tw model that
+       can hold.
+     - ``review:AB3`` in ``signoff/pending``.
+   * - AB4
+     - The proof at the next tolerance compared a at different reads, a failed proof threw away the reading, and
+       the bound on s0 (1% of δ) is tighter than the reference's own tolerance proofs move s0 (−40% of δ at
+       tt_025C_1v10 with falling data, −1607% at ss_100C_1v40 with rising data).
+     - high
+     - Fixed in part. The proof runs its pair at the same δ and reads and keeps a failure with its reason. The
+       bound stays the plan's, and the report shows where it does not hold.
+     - ``tests/test_window.py`` (the proof's bounds) and ``review:U5`` in ``signoff/pending``.
+   * - AB5
+     - A short run costs 0.59 to 1.03 of a full run, because the preset, settle and lead before the edge dominate,
+       and the search takes as many runs as the full bisection.
+     - medium
+     - Not fixed. The benchmark of equal deliverables comes with a Tw model that can hold.
+     - ``plan:figure:surrogate_cost_ratio`` in ``signoff/pending``.
+   * - AB6
+     - The escape follows the final state and the corner: rising data's new side matches falling data's old side,
+       and ss_100C_1v40, the only anchor at 5 ns slews, is the outlier of every one-feature model tried.
+     - medium
+     - Not fixed; a finding for the Tw model.
+     - ``miss:surrogate:dfxtp_1:tw:rise`` in ``signoff/pending``.
+   * - AB7
+     - Mutants survived: a swapped side or edge in the rows, reads without the half edge, a flipped secant update,
+       the proof at the same tolerance.
+     - medium
+     - Fixed in part with tests of the rows on a record whose edges and sides all differ, of the reads at a 5 ns
+       edge, and of the proof's bounds. The flipped secant update and a curved growth have no test.
+     - ``tests/test_window.py``.
+   * - AB8
+     - ``.venv`` was committed as a link to another tree's environment.
+     - high
+     - Fixed. It is out of the tree and the ignore rule matches a link too.
+     - A clean clone's ``.ci/run``.
+   * - AB9
+     - The report was stamped with a tree that had changes, and the prose quoted an earlier run.
+     - medium
+     - Fixed. The report was made again from a clean commit and the prose names it.
+     - ``reports/short-window-dfxtp_1.md``.
+   * - AB10
+     - The growth check tripped late with no edge to explain it (tt_025C_1v20 with falling data read at 9
+       τ_loop), pushing δ towards the noise, and the first free read walked over gaps in the flags.
+     - medium
+     - Fixed in part. The flags must be contiguous, and the scans step by e^3 so that they overlap. The late trip
+       and a noise level tied to the tolerance are not addressed.
+     - ``tests/test_window.py`` (the first free read).
+   * - AB11
+     - Linearity had no bound.
+     - low
+     - Fixed. The report marks a at δ/10 past 1%.
+     - ``reports/short-window-dfxtp_1.md``.
+   * - AB12
+     - The pair at δ/10 ran its scan again, and its cached runs were counted twice.
+     - low
+     - Fixed. It runs on the first pair's reads.
+     - ``make short-window``.
+   * - AB13
+     - The secant's stop is tighter than its comment said, which costs runs under noise.
+     - low
+     - Not fixed; the stop is 1e-3 of the offset that puts 10 mV at the shared read.
+     - The synthetic probe of the review.
+   * - AB14
+     - No test held the text of an ordinary skew deck.
+     - low
+     - Fixed.
+     - ``tests/test_window.py`` (a deck without reads has no read measures).
+   * - AB15
+     - τ_s was compared with the reference's fitted τ, not with the surrogate's.
+     - low
+     - Not fixed.
+     - The closing note.
+
 Planted faults
 --------------
 

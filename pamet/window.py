@@ -33,7 +33,6 @@ MAX_WIDENINGS = 16
 # each scan moves its pair by e^3, so that the reads it can judge (about four) overlap the last scan's
 SCAN_STEP = 3
 MAX_SCANS = 20
-FIRST_JUDGED = 1
 PS = 1e-12
 
 
@@ -221,7 +220,7 @@ def growth_flags(halves: list[float], times: tuple[float, ...], after: float = 0
     LINEAR a read after it, and where the read before it comes at or after the time after (the end of both input
     ramps)."""
     flags = {}
-    for index in range(FIRST_JUDGED, len(halves) - 1):
+    for index in range(1, len(halves) - 1):
         if times[index - 1] < after or halves[index - 1] < NOISE or halves[index + 1] > LINEAR:
             continue
         before = math.log(halves[index] / halves[index - 1]) / (times[index] - times[index - 1])
@@ -230,9 +229,9 @@ def growth_flags(halves: list[float], times: tuple[float, ...], after: float = 0
     return flags
 
 
-def free_read(flags: dict[int, bool]) -> int | None:
+def free_read(flags: dict[int, bool], first: int = 1) -> int | None:
     """The first read from which every usable read grows freely, once the usable reads reach back, with no gap, to
-    one that does not or to the first read that can be judged; None until then."""
+    one that does not or to first, the first read that can be judged; None until then."""
     found = None
     for index in sorted(flags, reverse=True):
         if found is not None and index != found - 1:
@@ -240,7 +239,7 @@ def free_read(flags: dict[int, bool]) -> int | None:
         if not flags[index]:
             return found
         found = index
-    return found if found == min(flags, default=None) == FIRST_JUDGED else None
+    return found if found == min(flags, default=None) == first else None
 
 
 def _flag_words(flags: dict[int, bool]) -> str:
@@ -277,6 +276,9 @@ def gain_from(runs_for, found: ShortBalance, where: str, level: float = READ_LEV
     flags: dict[int, bool] = {}
     slopes: dict[int, float] = {}
     made = 0
+    first = next((index for index in range(1, len(reads) - 1) if reads[index - 1] >= ramps), None)
+    if first is None:
+        raise WindowError(f"{where}: the reads end before the input ramps do")
     for _ in range(MAX_SCANS):
         if wide > reach:
             raise WindowError(f"{where}: no read grows freely before the pairs leave the time base; growth by read: "
@@ -286,7 +288,7 @@ def gain_from(runs_for, found: ShortBalance, where: str, level: float = READ_LEV
         fresh = growth_flags(halves, reads, ramps)
         flags.update({index: flag for index, flag in fresh.items() if index not in flags})
         slopes.update({index + 1: halves[index + 1] / wide for index in fresh if index + 1 not in slopes})
-        index = free_read(flags)
+        index = free_read(flags, first)
         if index is not None:
             break
         usable = sorted(fresh)

@@ -75,6 +75,12 @@ def test_the_first_free_read_needs_a_read_that_is_not_free_below_it(flags, expec
     assert window.free_read(flags) == expected
 
 
+@pytest.mark.parametrize("flags,first,expected", [
+    ({7: True, 8: True}, 7, 7), ({7: True, 8: True}, 6, None), ({6: True, 8: True}, 6, None)])
+def test_the_first_free_read_may_start_at_the_first_read_after_the_ramps(flags, first, expected):
+    assert window.free_read(flags, first) == expected
+
+
 def test_growth_below_the_noise_or_past_the_linear_bound_is_not_judged():
     halves = [1e-5, 5e-5, 2e-4, 6e-4, 0.002, 0.006, 0.02, 0.06, 0.2]
     flags = window.growth_flags(halves, tuple(range(1, 10)))
