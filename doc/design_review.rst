@@ -444,8 +444,9 @@ settings. The rows keep the plan's numbers (U0 to U7).
      - high
      - Built. a is read from a pair's half-difference, which drops Vd_m, at the first read whose growth agrees with
        the growth over the τ_loop before it within 1%, and the search closes on the second difference of Vd, which
-       drops a steady drift of Vd_m too. Shown at the anchors' nominal slews; every corner and slew pair comes with
-       the search there.
+       drops a steady drift of Vd_m too. A read counts only after both input ramps have ended (the twelfth
+       review, AB1). Shown at the nominal slews of 34 of the 36 measured edges; the slew pairs of the template are
+       not run.
      - ``tests/test_window.py`` (a loop held back by its clock edge, a drifting level) and ``review:U7`` in
        ``signoff/pending``.
 

@@ -468,19 +468,31 @@ whose half-difference can be judged at reads between 0.1 mV and 50 mV, moved e^3
 until a read that is still pulled lies below the free ones. δ is then set so that the half-difference is 10 mV
 one τ_loop after the first read, and a second pair at δ/10 checks that a is linear in the offset.
 
-``pamet short-window CELL --corners ...`` (``make short-window``) runs this at each data edge of the anchors, on the
-setting that ``make reference`` proved there, and sets it against that reference in
-``reports/short-window-dfxtp_1.md``. In its run on the five measured anchors, s0 agreed with the full bisection's
-within 0.70% of δ (ff_125C_1v20, rising data), τ_s lay within 1% of the fitted τ (−0.99% at ff_125C_1v20 with
-falling data), and a at δ/10 within 0.93% of a at δ (ff_n40C_1v95, rising data). The first free read lay 4 τ_loop
-after the crossing at tt_025C_1v10 and 7 to 12 τ_loop at the other anchors. Each edge took 37 to 51 runs.
+``pamet short-window CELL --corners ... --others ... --prove`` (``make short-window``) runs this at each data edge
+of the anchors and of every other corner that ``make reference`` measured, on the setting that the reference proved
+there, and sets it against that reference in ``reports/short-window-dfxtp_1.md``. A read counts only once the read
+before it comes after both input ramps have ended. In its run at commit 20a061d, 34 of the 36 measured edges were
+read, and the other two (ss_n40C_1v28 with rising data and ss_n40C_1v44 with falling data) never grew freely by
+their last read. At the anchors s0 agreed with the full bisection's within 0.70% of δ (ff_125C_1v20, rising data).
+At three other corners it did not: ss_n40C_1v44 with rising data (1.6%), ff_125C_1v10 with falling data (3.4%) and
+tt_025C_1v20 with falling data (30.6%, where the first free read came late and δ is 1.0e-17 s). τ_s lay within
+0.99% of the fitted τ everywhere, and a at δ/10 within 0.37% of a at δ. The first free read lay 4 to 14 τ_loop after
+the crossing, at least one τ_loop after the ramps' end. Each anchor edge took 35 to 47 runs.
+
+At the next tolerance setting, with the pair at the same δ and reads, a held 1% at 33 of the 34 edges (−1.25% at
+tt_025C_1v10 with falling data) and τ_s 0.73%. s0 moved by 0.9% to 39,000% of δ, far more than the plan's 1%, as
+the reference's own tolerance proofs move it, so no edge holds the proof as the plan states it. A half-difference
+is insensitive to an error in s0 to first order, which is why a holds where s0 does not.
 
 The escape of a side is how much later the loop resolves than the exponential from the read reaches half the
 supply, in units of τ_s, as the reference's Tw of that side gives it:
 ln Tw_side = (t_read − t_nom + lead)/τ_s + ln(VDD/2/a) + escape, where lead is clock-to-Q less t_res at the tie. It
-is not constant over the anchors. It ranges from −1.36 to +0.53, lowest at tt_025C_1v10 and ss_100C_1v40 and highest
-at ff_n40C_1v95, so a model that takes each side's escape as the mean of the other anchors misses the anchor left
-out by up to +104% (rising data at tt_025C_1v10), and Tw is not predicted from it.
+is not constant. Over all measured corners it ranges from −1.98 to +0.54, lowest at the cold ss corners and highest
+at the fast 1.95 V corners, and rising data's new side follows falling data's old side (both end with the true node
+high). A model that takes each side's escape as the mean of the other anchors misses the anchor left out by up to
++103% (rising data at tt_025C_1v10) and +84% (falling data there), so Tw is not predicted from it. Even with each
+side's escape taken from the reference's own sweep at δ, Tw from a and τ_s misses the reference's by up to 10%,
+because each side's Tw carries its own fitted τ (the twelfth review, AB2).
 
 Setup and hold
 --------------

@@ -82,8 +82,8 @@ process nor the trip voltage over the supply improved k's worst left-out error o
 
 The short-window search (`reports/short-window-dfxtp_1.md`) finds s0 from runs that stop a few τ_loop after the
 clock edge, within 0.70% of the pair's offset of the full bisection's at every anchor edge, and reads τ_s within 1%
-of the fitted τ. Tw from the sampling gain with a constant escape per side misses the left-out anchor by up to
-+104%, so Tw stays measured.
+of the fitted τ at every measured corner. Tw from the sampling gain with a constant escape per side misses the
+left-out anchor by up to +103%, so Tw stays measured.
 
 `make grid` runs the reference on the time base at tt_025C_1v10 and tt_025C_1v20, where the plain inputs had
 failed, and at the sample's corner (`reports/grid-dfxtp_1.md`). `make low-supply` ran the reference on the time base, with
