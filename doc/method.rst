@@ -471,7 +471,7 @@ one τ_loop after the first read, and a second pair at δ/10 checks that a is li
 ``pamet short-window CELL --corners ... --others ... --prove`` (``make short-window``) runs this at each data edge
 of the anchors and of every other corner that ``make reference`` measured, on the setting that the reference proved
 there, and sets it against that reference in ``reports/short-window-dfxtp_1.md``. A read counts only once the read
-before it comes after both input ramps have ended. In its run at commit 20a061d, 34 of the 36 measured edges were
+before it comes after both input ramps have ended. In the run of the committed report, 34 of the 36 measured edges were
 read, and the other two (ss_n40C_1v28 with rising data and ss_n40C_1v44 with falling data) never grew freely by
 their last read. At the anchors s0 agreed with the full bisection's within 0.70% of δ (ff_125C_1v20, rising data).
 At three other corners it did not: ss_n40C_1v44 with rising data (1.6%), ff_125C_1v10 with falling data (3.4%) and
