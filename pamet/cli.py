@@ -213,6 +213,7 @@ def _short_window(arguments) -> int:
     everywhere = list(records)
     found = window.readings(arguments.cell, everywhere, reference / "lib", arguments.jobs, arguments.prove)
     rows = window.rows_of(found, records)
+    window.surrogate_taus(arguments.cell, rows, Path(arguments.surrogate))
     folds = window.escape_folds([row for row in rows if row["corner"] in arguments.corners])
     target = Path(arguments.out) / f"short-window-{arguments.cell.split('__')[-1]}.md"
     target.parent.mkdir(parents=True, exist_ok=True)
@@ -360,6 +361,7 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--others", nargs="*", default=[],
                          help="corners that are no anchors: searched and read, and left out of the Tw model")
     command.add_argument("--prove", action="store_true", help="also the search at the next tighter tolerance")
+    command.add_argument("--surrogate", default="build/surrogate", help="the surrogate's sidecars, for τ_s against them")
     command.add_argument("--reference", default="build/reference", help="the folder of make reference (lib, records)")
     command.add_argument("--jobs", type=int, default=None)
     command.add_argument("--out", default="reports")

@@ -478,6 +478,20 @@ def rows_of(found: list[Reading], records: dict[str, dict]) -> list[dict]:
     return rows
 
 
+def surrogate_taus(cell: str, rows: list[dict], folder: Path) -> None:
+    """Each row's master τ as the surrogate's sidecar at its corner writes it, where there is one."""
+    import json
+
+    from pamet.surrogate import check_sidecar
+
+    for row in rows:
+        path = Path(folder) / row["corner"] / f"{cell}.surrogate.json"
+        if path.is_file():
+            data = json.loads(path.read_text())
+            check_sidecar(data)
+            row["tau_surrogate"] = data["tau"]["master"][row["edge"]]["tau_ps"] * PS
+
+
 def _predicted(row: dict, escapes: dict[str, float]) -> float:
     gain = Gain(row["s0"], row["delta"], row["first"], row["second"], row["a"], row["tau_s"], 0.0, 0.0, 0.0,
                 (0.0, 0.0, 0.0), 0)
@@ -514,8 +528,8 @@ def table(cell: str, rows: list[dict], folds: dict[str, list[tuple[str, float]]]
              f"half-difference is {1000 * READ_LEVEL:g} mV a τ_loop later, and τ_s from the growth between the two "
              "reads. A second pair at δ/10 checks that a is linear in the offset.", "",
              "| corner | data edge | s0 against the reference (of δ) | δ (s) | ramps end, read (τ_loop) | free | "
-             "τ_s (ps) | τ_s against τ | a at δ/10 | runs | simulator CPU (s) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "τ_s (ps) | τ_s against τ | τ_s against the surrogate's τ | a at δ/10 | runs | simulator CPU (s) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         agreement = (row["s0"] - row["s0_reference"]) / row["delta"]
         verdict = "" if abs(agreement) <= S0_AGREEMENT else f", past {100 * S0_AGREEMENT:g}%"
@@ -524,7 +538,9 @@ def table(cell: str, rows: list[dict], folds: dict[str, list[tuple[str, float]]]
                      f"{row.get('ramps', 0.0) / row['tau_loop']:.1f}, {row['first'] / row['tau_loop']:.0f} | "
                      f"{'yes' if row['free'] else 'no'} | "
                      f"{row['tau_s'] / PS:.5g} | {100 * (row['tau_s'] / row['tau'] - 1):+.2f}% | "
-                     f"{100 * row['linearity']:+.3f}%{linear} | {row['runs']} | {row['seconds']:.0f} |")
+                     + (f"{100 * (row['tau_s'] / row['tau_surrogate'] - 1):+.2f}% | " if row.get("tau_surrogate")
+                        else "no surrogate sidecar | ")
+                     + f"{100 * row['linearity']:+.3f}%{linear} | {row['runs']} | {row['seconds']:.0f} |")
     proven = [row for row in rows if row.get("proof")]
     if proven:
         lines += ["", "## At the next tolerance", "",

@@ -201,12 +201,14 @@ def test_the_report_gives_agreement_proof_escape_and_what_was_not_read():
         "seconds": 34.0, "ramps": 5.8 * 71.4e-12,
         "proof": {"tolerance": "fine", "s0_moved": 0.004, "a_moved": -0.012, "tau_s_moved": 0.001, "holds": False,
                   "failure": "", "runs": 40, "seconds": 80.0}}
-    other = dict(row, corner="tt_100C_1v80", proof=None)
+    other = dict(row, corner="tt_100C_1v80", proof=None, tau_surrogate=75e-12)
     text = window.table("nokit_cell", [row, other], {}, "pamet short-window nokit_cell", "0000000",
                         [window.Unread("ss_n40C_1v10", "fall", "no reference was measured here")], ("tt_025C_1v80",))
     # s0 lies 1.2e-18 s from the reference's against δ of 1e-16 s, past the bound; τ_s of 72 ps is 1.41% over τ
-    assert "| tt_025C_1v80 | rise | -1.200%, past 1% | 1e-16 | 5.8, 13 | yes | 72 | +1.41% | -0.010% | 41 | 34 |" in text
+    assert ("| tt_025C_1v80 | rise | -1.200%, past 1% | 1e-16 | 5.8, 13 | yes | 72 | +1.41% | no surrogate sidecar | "
+            "-0.010% | 41 | 34 |") in text
     assert "| tt_025C_1v80 | rise | fine | +0.400% | -1.200% | +0.100% | no | 40 | 80 |" in text
+    assert "| +1.41% | -4.00% | -0.010% |" in text
     assert "| tt_025C_1v80 | rise | 0.1" not in text and "+0.100, -0.200 | not judged |" in text
     assert text.count("+0.100, -0.200") == 1
     assert "| ss_n40C_1v10 | fall | no reference was measured here |" in text
@@ -260,3 +262,18 @@ def test_rows_take_each_edge_and_side_of_their_own_record():
     assert rows["rise"]["escape_new"] == pytest.approx(
         math.log(6.5e-12) - (900 - 400 + 110) / 72 - math.log(0.9 / 1e13))
     assert (rows["rise"]["tau"], rows["fall"]["s0_reference"]) == (pytest.approx(72.3e-12), pytest.approx(211.5e-12))
+
+
+def test_the_surrogates_tau_is_taken_where_its_sidecar_is_and_a_garbled_one_is_refused(tmp_path):
+    import json
+
+    from pamet import surrogate
+
+    rows = [{"corner": "tt_025C_1v80", "edge": "rise"}]
+    window.surrogate_taus("nokit_cell", rows, tmp_path)
+    assert "tau_surrogate" not in rows[0]
+    folder = tmp_path / "tt_025C_1v80"
+    folder.mkdir()
+    (folder / "nokit_cell.surrogate.json").write_text(json.dumps({"schema": "other"}))
+    with pytest.raises(surrogate.SurrogateError):
+        window.surrogate_taus("nokit_cell", rows, tmp_path)
