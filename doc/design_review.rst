@@ -1232,8 +1232,8 @@ AB15.
    * - AB15
      - τ_s was compared with the reference's fitted τ, not with the surrogate's.
      - low
-     - Not fixed.
-     - The closing note.
+     - Fixed. The report sets τ_s against both, and against the surrogate's τ it lies within 4.55%.
+     - ``reports/short-window-dfxtp_1.md`` and ``tests/test_window.py``.
 
 Planted faults
 --------------

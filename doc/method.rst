@@ -476,7 +476,8 @@ read, and the other two (ss_n40C_1v28 with rising data and ss_n40C_1v44 with fal
 their last read. At the anchors s0 agreed with the full bisection's within 0.70% of δ (ff_125C_1v20, rising data).
 At three other corners it did not: ss_n40C_1v44 with rising data (1.6%), ff_125C_1v10 with falling data (3.4%) and
 tt_025C_1v20 with falling data (30.6%, where the first free read came late and δ is 1.0e-17 s). τ_s lay within
-0.99% of the fitted τ everywhere, and a at δ/10 within 0.37% of a at δ. The first free read lay 4 to 14 τ_loop after
+0.99% of the fitted τ everywhere and within 4.55% of the surrogate's τ (ss_n40C_1v28, falling data), and a at δ/10
+within 0.37% of a at δ. The first free read lay 4 to 14 τ_loop after
 the crossing, at least one τ_loop after the ramps' end. Each anchor edge took 35 to 47 runs.
 
 At the next tolerance setting, with the pair at the same δ and reads, a held 1% at 33 of the 34 edges (−1.25% at
