@@ -123,7 +123,8 @@ def short_balance(bench: Bench, timing: Timing, edge: str, reads: tuple[float, .
     plain = ShortRuns(bench, timing, edge, reads)
     low, high = bracket(bench, timing)
     if side(plain(low), vdd) != "old" or side(plain(high), vdd) != "new":
-        raise WindowError(f"{bench.cell} at {bench.corner.name} {edge}: the bracket ends {low!r} and {high!r} s do not decide old and new")
+        raise WindowError(f"{bench.cell} at {bench.corner.name} {edge}: the bracket ends {low!r} and {high!r} s do "
+                          "not decide old and new")
     low, high, _ = _halve(plain, low, high, vdd, GRID_BRACKET, MAX_STEPS)
     first_runs = len(plain.made)
 
@@ -136,7 +137,8 @@ def short_balance(bench: Bench, timing: Timing, edge: str, reads: tuple[float, .
             break
         half *= 2
     else:
-        raise WindowError(f"{bench.cell} at {bench.corner.name} {edge}: the bracket about {centre!r} s did not hold on the time base")
+        raise WindowError(f"{bench.cell} at {bench.corner.name} {edge}: the bracket about {centre!r} s did not hold "
+                          "on the time base")
 
     s0, steps, lower, upper = close_in(run, low, high, vdd, f"{bench.cell} at {bench.corner.name} {edge}")
     return ShortBalance(s0, first_runs, len(plain.made) + len(run.made), steps, base, lower, upper)

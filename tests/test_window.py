@@ -277,3 +277,39 @@ def test_the_surrogates_tau_is_taken_where_its_sidecar_is_and_a_garbled_one_is_r
     (folder / "nokit_cell.surrogate.json").write_text(json.dumps({"schema": "other"}))
     with pytest.raises(surrogate.SurrogateError):
         window.surrogate_taus("nokit_cell", rows, tmp_path)
+
+
+def curved_run(skew, s0, drift=-0.001, gain=1.7e-3, bend=20.0):
+    """A loop whose Vd bends away from the line on one side (bend per volt) and saturates as tanh does, and whose
+    own level drifts by 1 mV a τ_loop."""
+    values = []
+    for time in READS:
+        linear = gain * (skew - s0) / 1e-15 * math.exp(time / TAU)
+        values.append(-0.008 + drift * time / TAU + 1.8 * math.tanh((linear + bend * linear * abs(linear)) / 1.8))
+    return ReadRun(skew, READS, tuple(values))
+
+
+@pytest.mark.parametrize("s0", [76e-12 + 4.4e-18, 76e-12 - 7.1e-19])
+def test_close_in_holds_s0_on_a_curved_loop_whose_level_drifts(s0):
+    made = []
+
+    def run(skew):
+        made.append(skew)
+        return curved_run(skew, s0)
+
+    found, steps, lower, upper = window.close_in(run, s0 - 1e-12, s0 + 0.7e-12, 1.8, "test")
+    # the pair's offset for 10 mV at 7 τ_loop is about 5e-18 s; s0 holds to well under 1e-3 of it
+    assert abs(found - s0) < 5e-21
+    assert lower.skew < s0 < upper.skew
+
+
+def test_close_in_on_the_first_difference_would_miss_a_drifting_level():
+    # the drift of 1 mV a τ_loop shifts the first difference's zero by about drift/(slope·(e − 1)) at the shared
+    # read, which the second difference removes
+    s0 = 76e-12
+    run = curved_run(s0 + 1e-18, s0)
+    first = run.values[8] - run.values[7]
+    second = window.growth(run, 8)
+    pure = curved_run(s0 + 1e-18, s0, drift=0.0)
+    assert second == pytest.approx(window.growth(pure, 8), rel=1e-9)
+    assert first != pytest.approx(pure.values[8] - pure.values[7], rel=1e-3)
