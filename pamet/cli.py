@@ -191,8 +191,6 @@ def _validate(arguments) -> int:
 
 
 def _short_window(arguments) -> int:
-    import json
-
     from pamet import report, window
     from pamet.files import write_atomic
 

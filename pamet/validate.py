@@ -200,7 +200,7 @@ def run(cell_records: Path, anchors: list[str], holdout: Path, out: Path, jobs: 
     passed, lines = judge(errors, predicted)
 
     # every other corner that make reference measured, as a score beside the gate: the held-out list stays fixed
-    others = []
+    others, unscored = [], []
     if reference_records is not None:
         from pamet.corners import corner_table
 
@@ -209,12 +209,16 @@ def run(cell_records: Path, anchors: list[str], holdout: Path, out: Path, jobs: 
             if entry.name not in named:
                 found = recorded(cell, HeldOut(entry.name), reference_records)
                 others += compare(models, [item for item in found if not isinstance(item, Unmeasured)])
+                if any(isinstance(item, Unmeasured) for item in found):
+                    unscored.append(entry.name)
         for name in surrogate.CLASSES:
             mine = [row for row in others if row.name == name]
             if mine:
                 worst = max(mine, key=lambda row: abs(row.error))
                 lines.append(f"{name} at the other measured corners, not a gate: worst {100 * worst.error:+.2f}% at "
                              f"{worst.corner} ({len(mine)} corners)")
+        if unscored:
+            lines.append("not scored, because their reference was not measured: " + ", ".join(unscored))
     for point, reason in unmeasured:
         passed = False
         lines.append(f"held-out point {point.corner}" + ("" if point.clock_slew_ns is None else
@@ -230,6 +234,7 @@ def run(cell_records: Path, anchors: list[str], holdout: Path, out: Path, jobs: 
          "cross_validation": {name: {"predicted": verdict.predicted, "reason": verdict.reason,
                                      "errors": verdict.errors} for name, verdict in verdicts.items()},
          "errors": [asdict(row) for row in errors], "other_errors": [asdict(row) for row in others],
+         "unscored": unscored,
          "k": {"family": surrogate.own_family(len(anchors)), "anchors": len(anchors)},
          "unmeasured": [{"point": asdict(point), "reason": reason} for point, reason in unmeasured],
          "passed": passed}, indent=1, default=float) + "\n")
@@ -307,6 +312,9 @@ def summary(result: Path) -> str:
             if rows:
                 worst = max(rows, key=lambda row: abs(row["error"]))
                 lines.append(f"| {name} | {100 * worst['error']:+.2f}% | {worst['corner']} | {len(rows)} |")
+    if data.get("unscored"):
+        lines += ["", "Other corners not scored, because their reference was not measured: "
+                  + ", ".join(data["unscored"]) + "."]
     for item in data.get("unmeasured", []):
         point = item["point"]
         lines.append("")

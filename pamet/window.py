@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from pamet import sim
@@ -101,18 +101,18 @@ class ShortBalance:
     upper: ReadRun
 
 
-def _halve(run, low: float, high: float, vdd: float, floor: float, limit: int) -> tuple[float, float, int]:
+def _halve(run, low: float, high: float, vdd: float, floor: float, limit: int) -> tuple[float, float]:
     """Halve [low, high] (old at low, new at high) on the decided side of each run, down to floor or to a run that
     has not decided at its last read."""
-    steps = 0
-    while high - low > floor and steps < limit:
+    for _ in range(limit):
+        if high - low <= floor:
+            break
         middle = (low + high) / 2
         decided = side(run(middle), vdd)
         if decided == "linear":
             break
         low, high = (middle, high) if decided == "old" else (low, middle)
-        steps += 1
-    return low, high, steps
+    return low, high
 
 
 def short_balance(bench: Bench, timing: Timing, edge: str, reads: tuple[float, ...] | None = None) -> ShortBalance:
@@ -125,7 +125,7 @@ def short_balance(bench: Bench, timing: Timing, edge: str, reads: tuple[float, .
     if side(plain(low), vdd) != "old" or side(plain(high), vdd) != "new":
         raise WindowError(f"{bench.cell} at {bench.corner.name} {edge}: the bracket ends {low!r} and {high!r} s do "
                           "not decide old and new")
-    low, high, _ = _halve(plain, low, high, vdd, GRID_BRACKET, MAX_STEPS)
+    low, high = _halve(plain, low, high, vdd, GRID_BRACKET, MAX_STEPS)
     first_runs = len(plain.made)
 
     base = grid_for(bench, timing, low, high)
@@ -305,7 +305,7 @@ def gain_from(runs_for, found: ShortBalance, where: str, level: float = READ_LEV
     times = reads[index - 1:index + 2]
     delta = delta if delta is not None else level / slopes[index + 1]
     gain = pair_gain(runs_for(times), found.s0, delta, where)
-    return Gain(*list(gain.__dict__.values())[:-1], made + 2)
+    return replace(gain, runs=made + 2)
 
 
 def pair_gain(run, s0: float, delta: float, where: str) -> Gain:

@@ -265,8 +265,10 @@ def test_an_anchor_of_no_corner_is_refused():
         surrogate.check_anchors(["tt_025C_1v80", "ff_n40C_1v95", "ss_100C_1v40", "nokit_025C_1v80"])
 
 
-def test_the_least_line_distance_names_its_three_corners():
-    distance, trio = surrogate.least_line_distance(PLAN_ANCHORS)
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_least_line_distance_names_its_three_corners(order):
+    distance, trio = surrogate.least_line_distance(PLAN_ANCHORS[::order])
+    trio = tuple(sorted(trio, key=PLAN_ANCHORS.index))
     assert trio == ("ff_125C_1v20", "ss_100C_1v40", "tt_025C_1v80")
     assert distance == pytest.approx(0.0383, abs=1e-4)
 

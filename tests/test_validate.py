@@ -169,9 +169,11 @@ def test_the_summary_scores_the_other_measured_corners_apart_from_the_gate(tmp_p
                "measured": 1e-10, "predicted": 1e-10 * (1 + error), "error": error}
               for corner, error in (("ss_n40C_1v28", -0.0429), ("ff_n40C_1v56", 0.031))][::order]
     path = result_file(tmp_path, [])
-    data = json.loads(path.read_text()) | {"other_errors": others, "k": {"family": "constant", "anchors": 5}}
+    data = json.loads(path.read_text()) | {"other_errors": others, "k": {"family": "constant", "anchors": 5},
+                                           "unscored": ["ss_n40C_1v20", "ss_n40C_1v35"]}
     path.write_text(json.dumps(data))
     text = validate.summary(path)
     assert "| tau:slave:fall | -4.29% | ss_n40C_1v28 | 2 |" in text
     assert "k of τ is constant on these 5 anchors." in text
     assert "never a part of it" in text
+    assert "Other corners not scored, because their reference was not measured: ss_n40C_1v20, ss_n40C_1v35." in text

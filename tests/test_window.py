@@ -313,3 +313,16 @@ def test_close_in_on_the_first_difference_would_miss_a_drifting_level():
     pure = curved_run(s0 + 1e-18, s0, drift=0.0)
     assert second == pytest.approx(window.growth(pure, 8), rel=1e-9)
     assert first != pytest.approx(pure.values[8] - pure.values[7], rel=1e-3)
+
+
+@pytest.mark.parametrize("before,after,usable", [(0.99e-4, 0.04, False), (1.01e-4, 0.04, True),
+                                                 (2e-4, 0.0501, False), (2e-4, 0.0499, True)])
+def test_a_read_is_judged_just_inside_the_noise_and_the_linear_bound_and_not_just_past(before, after, usable):
+    halves = [before, (before * after) ** 0.5, after]
+    assert (1 in window.growth_flags(halves, (1, 2, 3))) == usable
+
+
+def test_a_read_before_the_ramps_end_is_not_judged():
+    halves = [2e-4, 2e-3, 2e-2]
+    assert 1 in window.growth_flags(halves, (1.0, 2.0, 3.0), after=1.0)
+    assert 1 not in window.growth_flags(halves, (1.0, 2.0, 3.0), after=1.01)
