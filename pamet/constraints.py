@@ -14,6 +14,10 @@ STEP_FRACTION = 0.1
 WINDOW_TARGETS = 4
 MAX_WIDENINGS = 8
 
+# the specification's bound on setup and hold against direct runs, between grid points as at them
+BOUND_FRACTION = 0.05
+BOUND_FLOOR = 2e-12
+
 
 @dataclass(frozen=True)
 class Constraint:
@@ -119,3 +123,33 @@ def _onto(evaluate, s_pass: float, s_fail: float, what: str) -> tuple[float, flo
             raise Unresolved(f"{what}: the first stage's {'passing' if passes else 'failing'} end does not hold on "
                              f"the time base within {MAX_WIDENINGS} doublings", [])
     return ends[0], ends[1]
+
+
+def bound(direct: float) -> float:
+    """The larger of 5% of the direct value and 2 ps, in seconds."""
+    return max(BOUND_FLOOR, BOUND_FRACTION * abs(direct))
+
+
+@dataclass(frozen=True)
+class Between:
+    """A table's bilinear lookup at one slew pair against a direct search there, both in seconds."""
+
+    kind: str
+    edge: str
+    clock_slew_ns: float
+    data_slew_ns: float
+    table: float
+    direct: float
+
+    @property
+    def error(self) -> float:
+        return self.table - self.direct
+
+    @property
+    def holds(self) -> bool:
+        return abs(self.error) <= bound(self.direct)
+
+    def row(self) -> dict:
+        return {"kind": self.kind, "edge": self.edge, "clock_slew_ns": self.clock_slew_ns,
+                "data_slew_ns": self.data_slew_ns, "table_ps": self.table / 1e-12, "direct_ps": self.direct / 1e-12,
+                "error_ps": self.error / 1e-12, "bound_ps": bound(self.direct) / 1e-12, "holds": self.holds}

@@ -1,9 +1,12 @@
-"""Setup and hold of the sample checked against their own definition with fresh runs at the grid centre."""
+"""Setup and hold of the sample checked against their own definition with fresh runs, at the grid centre and
+between grid points."""
+
+from pathlib import Path
 
 import pytest
-from conftest import BUILT, CELL, PS
+from conftest import BUILT, CELL, CORNER, PS
 
-from pamet import constraints, liberty, measure
+from pamet import constraints, kit, liberty, measure, sim
 from pamet.metastable import lead_for
 from pamet.tau_bench import timing_of
 
@@ -40,3 +43,49 @@ def test_table_value_pushes_clock_to_q_out_by_ten_percent(setting, kind, edge):
     pushout = at_value.t_cq / reference.t_cq - 1
     assert 0.098 <= pushout <= 0.1005
     assert short.decision != "new" or short.t_cq / reference.t_cq - 1 > 0.1
+
+
+# slew pairs off the grid in both axes, the last two in its last interval on one axis and on both
+OFF_GRID = [(0.1, 0.1), (0.25, 0.25), (0.1, 1.0), (1.0, 0.1), (1.2, 1.2)]
+ARCS = [(kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")]
+COMMITTED = Path("models") / CORNER / f"{CELL}.lib"
+
+
+def _direct(item):
+    bench, timing, degrade, (kind, edge, clock_slew, data_slew) = item
+    return constraints.search(bench, timing, kind, edge, clock_slew, data_slew, degrade).value
+
+
+@pytest.fixture(scope="module")
+def between(setting):
+    """Every arc at every pair of OFF_GRID, searched directly on the sample's settings, against the committed
+    table's lookup."""
+    _, bench, timing = setting
+    model = liberty.read(COMMITTED)
+    degrade = kit.degrade_pct(bench.corner, CELL)
+    jobs = [(kind, edge, clock, data) for clock, data in OFF_GRID for kind, edge in ARCS]
+    found = sim.pmap(_direct, [(bench, timing, degrade, job) for job in jobs])
+    checks = {}
+    for (kind, edge, clock, data), direct in zip(jobs, found):
+        arc = next(arc for arc in model.arcs if arc.timing_type == f"{kind}_rising")
+        table = arc.tables[f"{edge}_constraint"].lookup(clock, data) * 1e-9
+        checks[(kind, edge, clock, data)] = constraints.Between(kind, edge, clock, data, table, direct)
+    return checks
+
+
+# listed misses of the shipped 3 by 3 grid (signoff/pending)
+MISSES = {("setup", "rise", 0.1, 0.1), ("setup", "rise", 0.25, 0.25), ("setup", "rise", 1.0, 0.1),
+          ("setup", "fall", 0.1, 0.1), ("setup", "fall", 0.25, 0.25), ("setup", "fall", 1.0, 0.1),
+          ("hold", "rise", 1.0, 0.1), ("hold", "fall", 0.1, 0.1), ("hold", "fall", 0.25, 0.25),
+          ("hold", "fall", 1.0, 0.1)}
+LISTED = pytest.mark.xfail(strict=True, reason="listed miss: the shipped grid's three points an axis are too coarse "
+                                               "for the bound between them")
+CASES = [pytest.param(kind, edge, clock, data, marks=[LISTED] if (kind, edge, clock, data) in MISSES else [])
+         for kind, edge in ARCS for clock, data in OFF_GRID]
+
+
+@pytest.mark.parametrize("kind, edge, clock_slew, data_slew", CASES)
+def test_table_holds_between_grid_points(between, kind, edge, clock_slew, data_slew):
+    check = between[(kind, edge, clock_slew, data_slew)]
+    assert check.holds, (f"{kind} {edge}_constraint at CLK {clock_slew} ns, D {data_slew} ns: table {check.table / PS:.2f} ps, "
+                         f"direct {check.direct / PS:.2f} ps, bound {constraints.bound(check.direct) / PS:.2f} ps")
