@@ -23,7 +23,7 @@ GRID_BEFORE := 876b499
 REFERENCE_PARALLEL ?= 4
 REFERENCE_JOBS ?= 2
 
-.PHONY: venv netlists characterise sidecar anchors validate loops low-supply reference short-window grid drive \
+.PHONY: venv netlists characterise constraint-grid sidecar anchors validate loops low-supply reference short-window grid drive \
     bench-surrogate validate-ci test check report
 
 venv: $(VENV)/installed
@@ -46,6 +46,11 @@ characterise: netlists
 sidecar: venv
 	$(PY) -m pamet.cli netlists $(SAMPLE_CELLS)
 	$(PY) -m pamet.cli characterise --sidecar-only --single-step --corner $(SAMPLE_CORNER) $(SAMPLE_CELLS)
+
+# Flow run, not CI: the sample's constraint grid grown from the shipped template until setup and hold hold 5% or
+# 2 ps between its points, into pamet/constraint_grids.toml and its report; make characterise then runs on it.
+constraint-grid: netlists
+	$(PY) -m pamet.cli constraint-grid --corner $(SAMPLE_CORNER) $(SAMPLE_CELLS)
 
 # Flow runs, not CI: the reference at the anchor corners with their proofs, the slew pairs at two of them, and
 # the anchors' report with the candidates for k. A corner that fails leaves its reason in build/anchors/records and

@@ -867,6 +867,11 @@ Found while building
        refuses a timeline that does not land on it.
      - ``tests/test_characterise.py`` (a closing edge one unit and 354 units off is refused) and
        ``tests/test_dfxtp_metastability.py::test_kept_output_excursion_against_crossings_of_a_second_run``.
+   * - B18
+     - Setup and hold tables on the shipped 3 by 3 grid missed direct searches between its points by up to 14.7 ps.
+     - high
+     - Fixed. The grid grows where checks miss (``make constraint-grid``).
+     - ``tests/test_dfxtp_constraints.py::test_table_holds_between_grid_points``
 
 Tenth review
 ------------

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import json
 import math
+import re
 import sys
 import tomllib
 from dataclasses import asdict, dataclass, field, replace
@@ -203,10 +204,58 @@ class Outcome:
     record: dict | None
 
 
-def constraint_jobs(setup, fraction: float, points: int, rung: int = 0, drive: str = "voltage") -> list[tuple]:
-    """Setup and hold at every slew pair of the template, at the given step, spacing, rung and drive."""
+def constraint_jobs(pairs: list[tuple[float, float]], fraction: float, points: int, rung: int = 0,
+                    drive: str = "voltage") -> list[tuple]:
+    """Setup and hold at every slew pair, at the given step, spacing, rung and drive."""
     return [(kind, edge, c, d, fraction, points, rung, drive) for kind in ("setup", "hold") for edge in EDGES
-            for c in setup.index_1 for d in setup.index_2]
+            for c, d in pairs]
+
+
+def grid_pairs(grid: tuple[tuple[float, ...], tuple[float, ...]]) -> list[tuple[float, float]]:
+    return [(c, d) for c in grid[0] for d in grid[1]]
+
+
+CONSTRAINT_GRIDS = "constraint_grids.toml"
+CONSTRAINT_AXES = ("related_pin_transition", "constrained_pin_transition")
+
+
+def checked_grid(cell: str, corner_name: str, shipped, table: dict | None = None) -> tuple[tuple[float, ...], ...]:
+    """The constraint grid that make constraint-grid checked between its points for a cell and corner: the shipped
+    template's points and those it added."""
+    if table is None:
+        table = tomllib.loads(resources.files("pamet").joinpath(CONSTRAINT_GRIDS).read_text())
+    where = f"pamet/{CONSTRAINT_GRIDS}: {cell} at {corner_name}"
+    entry = table.get(cell, {}).get(corner_name)
+    if entry is None:
+        raise CharacteriseError(f"{where}: no constraint grid has been checked between its points; run make "
+                                "constraint-grid for it")
+    if set(entry) != set(CONSTRAINT_AXES):
+        raise CharacteriseError(f"{where} has keys {', '.join(sorted(entry))}, not {', '.join(CONSTRAINT_AXES)}")
+    axes = []
+    for name, shipped_axis in zip(CONSTRAINT_AXES, (shipped.index_1, shipped.index_2)):
+        axis = entry[name]
+        if not isinstance(axis, list) or not all(isinstance(x, (int, float)) and not isinstance(x, bool)
+                                                 for x in axis):
+            raise CharacteriseError(f"{where}: {name} is not a list of slews")
+        axis = tuple(float(x) for x in axis)
+        if any(b <= a for a, b in zip(axis, axis[1:])):
+            raise CharacteriseError(f"{where}: {name} is not strictly increasing")
+        if not set(shipped_axis) <= set(axis) or (axis[0], axis[-1]) != (shipped_axis[0], shipped_axis[-1]):
+            raise CharacteriseError(f"{where}: {name} does not keep the shipped points "
+                                    f"{', '.join(f'{x:g}' for x in shipped_axis)} and their span")
+        axes.append(axis)
+    return tuple(axes)
+
+
+def template_name(shipped: str, grid: tuple[tuple[float, ...], tuple[float, ...]], shipped_grid: tuple) -> str:
+    """The shipped template's name, or for a grown grid the same name with the new sizes, as the kit names its
+    templates (vio_3_3_1 is 3 by 3)."""
+    if grid == shipped_grid:
+        return shipped
+    sizes = re.fullmatch(r"(.*)_(\d+)_(\d+)_(\d+)", shipped)
+    if sizes is None:
+        return f"{shipped}_{len(grid[0])}_{len(grid[1])}"
+    return f"{sizes.group(1)}_{len(grid[0])}_{len(grid[1])}_{sizes.group(4)}"
 
 
 def off_diagonal(clock_slews: tuple[float, ...], data_slews: tuple[float, ...]) -> list[tuple[float, float]]:
@@ -657,7 +706,8 @@ def _step_words(rows: list[dict]) -> str:
 
 def characterise(cell: str, corner_name: str, generator: str, jobs: int | None = None,
                  sidecar_only: bool = False, pairs: bool = False, step_proof: bool = True,
-                 centre_constraints: bool = False, nominal_slews: bool = False) -> Outcome:
+                 centre_constraints: bool = False, nominal_slews: bool = False,
+                 constraint_grid: tuple | None = None, between: list[tuple[float, float]] | None = None) -> Outcome:
     """Every table and the sidecar, or with sidecar_only the loop analysis and the metastable runs alone.
 
     With pairs both data edges are also characterised at the four corners of the constraint grid's slews. Without
@@ -666,6 +716,10 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
     setting, with their proofs, into the record. With nominal_slews (a sidecar-only run, the reference at the nominal
     slews) the spacing is proven at the nominal slews alone and not again at the slew pairs off the diagonal, and the
     record says so.
+
+    The constraint tables stand on constraint_grid, or else on the grid that pamet/constraint_grids.toml keeps for the
+    cell and corner. Setup and hold are also searched at every slew pair of between and set against the tables'
+    lookup there, into the record.
     """
     if not step_proof and not sidecar_only:
         raise CharacteriseError("tables are written only with their step proven")
@@ -685,6 +739,12 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
             raise CharacteriseError(f"{table} and cell_rise of the shipped cell have different grids")
     setup = _grid(grids, "setup_rising", "rise_constraint")
     degrade = kit.degrade_pct(corner, cell)
+    between = list(dict.fromkeys(between or []))
+    if sidecar_only and (constraint_grid is not None or between):
+        raise CharacteriseError("a sidecar-only run writes no constraint tables to check")
+    if not sidecar_only and constraint_grid is None:
+        constraint_grid = checked_grid(cell, corner_name, setup)
+    searched = [] if sidecar_only else grid_pairs(constraint_grid) + between
 
     # loop and nominal conditions
     master = loop.analyse(bench, "loop")
@@ -702,7 +762,7 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
     first = starts["edge"]
     tables = []
     if not sidecar_only:
-        tables += constraint_jobs(setup, constraint_steps[0], first.points, first.rung, first.drive)
+        tables += constraint_jobs(searched, constraint_steps[0], first.points, first.rung, first.drive)
         tables += [("nldm", c, load) for c in delay.index_1 for load in delay.index_2]
         tables += [("pincap", pin, rising) for pin in (info["clock"], info["data"]) for rising in (True, False)]
     progress = f"{cell} at {corner_name}"
@@ -778,7 +838,7 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
             more([(kind, edge, *centre, constraint_steps[0], *constrained) for kind in ("setup", "hold")
                   for edge in EDGES], {}, "setup and hold at the grid centre")
         elif constrained != (first.points, first.rung, first.drive):
-            more(constraint_jobs(setup, constraint_steps[0], *constrained), {}, "setup and hold on the settled setting")
+            more(constraint_jobs(searched, constraint_steps[0], *constrained), {}, "setup and hold on the settled setting")
 
         def at(kind: str, edge: str, step: float, on_rung: int) -> tuple:
             return (kind, edge, *centre, step, points, on_rung, drive)
@@ -809,8 +869,11 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
 
     agreement = {edge: tau_loop_error(result.fit.tau, master.tau_loop) for edge, result in edges.items()}
     slave_agreement = {edge: tau_loop_error(result.fit.tau, slave.tau_loop) for edge, result in slaves.items()}
-    model = None if sidecar_only else _model(bench, context, delay, setup, results, agreement, slave_agreement,
-                                             (points, master_ladder.rung, drive))
+    constraint_setting = (constraints.STEP_FRACTION, points, master_ladder.rung, drive)
+    model = None if sidecar_only else _model(bench, context, delay, setup, constraint_grid, results, agreement,
+                                             slave_agreement, constraint_setting)
+    between_rows = [] if sidecar_only else between_checks(model, results, between, constraint_setting,
+                                                            bench.conventions.time_scale)
     data = _sidecar(bench, timing, master, edges, agreement, generator, convergence, proofs["edge"], spacing)
     data["slave"] = _slave_sidecar(bench, slave, slaves, slave_agreement, slave_convergence, proofs["slave"])
     record = {"cell": cell, "corner": corner_name, "command": generator, "commit": report.commit(),
@@ -827,7 +890,9 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
                                      "not run: the reference at the nominal slews" if nominal_slews else "run"),
               "constraints": [constraint_row(results[job]) for job in work
                               if job[0] in ("setup", "hold") and job[4] == constraint_steps[0]
-                              and job[5:] == (points, master_ladder.rung, drive)],
+                              and job[5:] == (points, master_ladder.rung, drive) and job[2:4] not in between],
+              "constraint_grid": None if sidecar_only else dict(zip(CONSTRAINT_AXES, constraint_grid)),
+              "between": between_rows,
               "runs": {edge: {"balance_runs": len(result.balance.runs), "balance_steps": result.balance.steps,
                               "first_stage_runs": result.first_runs,
                               "sweep": [asdict(run) for run in result.sweep]}
@@ -1053,9 +1118,25 @@ def spacing_rows(edges: dict[str, EdgeResult], halves: dict[str, EdgeResult]) ->
     return [spacing_row(edge, edges[edge], halves[edge]) for edge in EDGES]
 
 
-def _model(bench: Bench, context: Context, delay, setup, results, agreement: dict[str, float],
+def between_checks(model: CellModel, results: dict, between: list[tuple[float, float]], setting: tuple,
+                   scale: float) -> list[dict]:
+    """The constraint tables' lookup at each slew pair of between against the direct search there."""
+    rows = []
+    for c, d in between:
+        for kind in ("setup", "hold"):
+            arc = next(arc for arc in model.arcs if arc.timing_type == f"{kind}_rising")
+            for edge in EDGES:
+                found = results[(kind, edge, c, d, *setting)]
+                if isinstance(found, Failed):
+                    raise CharacteriseError(f"{kind}, data {edge}, at CLK {c:g} ns, D {d:g} ns: {found.reason}")
+                table = arc.tables[f"{edge}_constraint"].lookup(c, d) * scale
+                rows.append(constraints.Between(kind, edge, c, d, table, found.value).row())
+    return rows
+
+
+def _model(bench: Bench, context: Context, delay, setup, grid: tuple, results, agreement: dict[str, float],
            slave_agreement: dict[str, float], setting: tuple) -> CellModel:
-    """The cell's model from the tables' runs; setting is the constraints' points an edge, rung and drive."""
+    """The cell's model from the tables' runs; setting is the constraints' step, points an edge, rung and drive."""
     info = bench.info
     scale = bench.conventions.time_scale
     clock, data, output = info["clock"], info["data"], info["output"]
@@ -1074,10 +1155,10 @@ def _model(bench: Bench, context: Context, delay, setup, results, agreement: dic
     arcs = []
     constraint_variables = ("related_pin_transition", "constrained_pin_transition")
     for kind in ("setup", "hold"):
-        groups = {f"{edge}_constraint": table(setup.template, constraint_variables, setup.index_1, setup.index_2,
+        template = template_name(setup.template, grid, (setup.index_1, setup.index_2))
+        groups = {f"{edge}_constraint": table(template, constraint_variables, grid[0], grid[1],
                                               lambda c, d, kind=kind, edge=edge:
-                                              results[(kind, edge, c, d, constraints.STEP_FRACTION,
-                                                       *setting)].value / scale)
+                                              results[(kind, edge, c, d, *setting)].value / scale)
                   for edge in EDGES}
         arcs.append(Arc(data, clock, f"{kind}_rising", groups))
     arcs.append(Arc(output, clock, "rising_edge", tables, "non_unate"))
@@ -1086,7 +1167,7 @@ def _model(bench: Bench, context: Context, delay, setup, results, agreement: dic
     pins = [Pin(clock, "input", clock=True, rise_capacitance=results[("pincap", clock, True)],
                 fall_capacitance=results[("pincap", clock, False)], max_transition=delay.index_1[-1]),
             Pin(data, "input", rise_capacitance=results[("pincap", data, True)],
-                fall_capacitance=results[("pincap", data, False)], max_transition=setup.index_2[-1]),
+                fall_capacitance=results[("pincap", data, False)], max_transition=grid[1][-1]),
             Pin(output, "output", function=info["function"], max_capacitance=delay.index_2[-1])]
     notes = ["Every value is measured directly with ngspice on the netlist that signoff extract writes.",
              f"Setup and hold: skew at which clock-to-output is pushed out by {context.degrade_pct:g}% over a clean capture.",

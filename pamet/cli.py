@@ -72,6 +72,20 @@ def _characterise(arguments) -> int:
     return 0
 
 
+def _constraint_grid(arguments) -> int:
+    from pamet import constraint_grid
+
+    command = f"pamet constraint-grid --corner {arguments.corner} {arguments.cell}"
+    grown = constraint_grid.grow(arguments.cell, arguments.corner, command, arguments.jobs)
+    for path in constraint_grid.write(grown, command, Path(arguments.grids), Path(arguments.out)):
+        print(f"wrote {path}")
+    if not grown["holds"]:
+        print(f"the constraint grid of {arguments.cell} at {arguments.corner} was not written: {grown['stop']}",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
 def _tau_bench(arguments) -> int:
     from pamet import tau_bench
 
@@ -267,6 +281,15 @@ def main(argv: list[str] | None = None) -> int:
                          help="with --sidecar-only: the reference at the nominal slews, its spacing proven there alone "
                               "and not again at the slew pairs off the diagonal")
     command.set_defaults(run=_characterise)
+
+    command = commands.add_parser("constraint-grid", help="grow the constraint grid until setup and hold hold between "
+                                                          "its points")
+    command.add_argument("cell")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--jobs", type=int)
+    command.add_argument("--grids", default="pamet/constraint_grids.toml")
+    command.add_argument("--out", default="reports")
+    command.set_defaults(run=_constraint_grid)
 
     command = commands.add_parser("drive-proof", help="the Norton drive against voltage sources at one corner")
     command.add_argument("cell")

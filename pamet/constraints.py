@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, replace
 
 from pamet.bisect import Unresolved, root_bracket
@@ -153,3 +154,56 @@ class Between:
         return {"kind": self.kind, "edge": self.edge, "clock_slew_ns": self.clock_slew_ns,
                 "data_slew_ns": self.data_slew_ns, "table_ps": self.table / 1e-12, "direct_ps": self.direct / 1e-12,
                 "error_ps": self.error / 1e-12, "bound_ps": bound(self.direct) / 1e-12, "holds": self.holds}
+
+
+# Grid refinement
+
+# slews are placed to the picosecond, and an axis stops growing at this many points
+SLEW_QUANTUM_NS = 0.001
+MAX_INDEX_POINTS = 12
+
+
+class GridError(ValueError):
+    pass
+
+
+def midpoint(low: float, high: float) -> float:
+    """The geometric mean of two slews in ns, to the picosecond; slew axes are spaced evenly in the log."""
+    if not 0 < low < high:
+        raise GridError(f"no slew lies between {low!r} and {high!r} ns")
+    middle = round(math.sqrt(low * high) / SLEW_QUANTUM_NS) * SLEW_QUANTUM_NS
+    middle = float(f"{middle:.6g}")
+    if not low < middle < high:
+        raise GridError(f"the interval from {low:g} to {high:g} ns has no whole picosecond of slew inside it")
+    return middle
+
+
+def check_points(index_1: tuple[float, ...], index_2: tuple[float, ...]) -> list[tuple[float, float]]:
+    """Where a grid is checked between its points: the middle of every interval of each axis at every point of the
+    other, and the centre of every cell."""
+    middles_1 = [midpoint(a, b) for a, b in zip(index_1, index_1[1:])]
+    middles_2 = [midpoint(a, b) for a, b in zip(index_2, index_2[1:])]
+    points = [(c, d) for c in middles_1 for d in index_2]
+    points += [(c, d) for c in index_1 for d in middles_2]
+    points += [(c, d) for c in middles_1 for d in middles_2]
+    return sorted(points)
+
+
+def refined(index_1: tuple[float, ...], index_2: tuple[float, ...],
+            misses: list[tuple[float, float]]) -> tuple[tuple[float, ...], tuple[float, ...]]:
+    """Both axes grown by the checks that miss. A miss in the middle of an interval adds that slew to its axis. A
+    miss at a cell's centre adds both its slews, unless a miss on an interval already adds one of them, since the
+    new line then runs through the centre and the next round checks it there."""
+    added_1 = {c for c, d in misses if c not in index_1 and d in index_2}
+    added_2 = {d for c, d in misses if c in index_1 and d not in index_2}
+    for c, d in misses:
+        if c not in index_1 and d not in index_2 and c not in added_1 and d not in added_2:
+            added_1.add(c)
+            added_2.add(d)
+    grown_1 = sorted(set(index_1) | added_1)
+    grown_2 = sorted(set(index_2) | added_2)
+    for name, grown in (("related_pin_transition", grown_1), ("constrained_pin_transition", grown_2)):
+        if len(grown) > MAX_INDEX_POINTS:
+            raise GridError(f"the {name} axis would need {len(grown)} points, more than {MAX_INDEX_POINTS}: "
+                            f"{', '.join(f'{x:g}' for x in grown)}")
+    return tuple(grown_1), tuple(grown_2)

@@ -26,3 +26,54 @@ def test_the_bound_follows_the_direct_value_not_the_table():
     # 5.1 ps is past 5% of a direct 100 ps and within 5% of a direct 105.1 ps
     assert not constraints.Between("hold", "fall", 1.0, 0.1, 105.1 * PS, 100 * PS).holds
     assert constraints.Between("hold", "fall", 1.0, 0.1, 100 * PS, 105.1 * PS).holds
+
+
+def test_the_middle_of_an_interval_is_its_geometric_mean_to_the_picosecond():
+    assert constraints.midpoint(0.01, 0.5) == 0.071
+    assert constraints.midpoint(0.5, 1.5) == 0.866
+    assert constraints.midpoint(0.01, 0.012) == 0.011
+
+
+@pytest.mark.parametrize("low, high", [(0.5, 0.5), (0.5, 0.01), (0.0, 0.5), (0.01, 0.0109), (0.5, 0.501)])
+def test_an_interval_with_no_picosecond_inside_or_out_of_order_is_refused(low, high):
+    with pytest.raises(constraints.GridError):
+        constraints.midpoint(low, high)
+
+
+def test_a_grid_is_checked_at_the_middle_of_every_interval_and_cell():
+    points = constraints.check_points((0.01, 0.5, 1.5), (0.01, 0.5))
+    # three by one intervals: two middles on CLK at two D slews, one on D at three CLK slews, two cell centres
+    assert len(points) == 2 * 2 + 3 * 1 + 2 * 1
+    assert (0.071, 0.01) in points and (0.866, 0.5) in points
+    assert (1.5, 0.071) in points and (0.866, 0.071) in points
+    assert not any(c in (0.01, 0.5, 1.5) and d in (0.01, 0.5) for c, d in points)
+
+
+def test_a_miss_adds_its_own_slews_to_both_axes_where_they_are_new():
+    grown = constraints.refined((0.01, 0.5, 1.5), (0.01, 0.5, 1.5), [(0.071, 0.5), (0.866, 0.071)])
+    assert grown == ((0.01, 0.071, 0.5, 0.866, 1.5), (0.01, 0.071, 0.5, 1.5))
+    # the same misses in the other order give the same grid
+    assert constraints.refined((0.01, 0.5, 1.5), (0.01, 0.5, 1.5), [(0.866, 0.071), (0.071, 0.5)]) == grown
+    assert constraints.refined((0.01, 0.5, 1.5), (0.01, 0.5, 1.5), []) == ((0.01, 0.5, 1.5), (0.01, 0.5, 1.5))
+
+
+def test_a_centre_whose_line_another_miss_adds_adds_nothing_more():
+    # the middle of CLK 0.071 to 0.5 misses at D 0.01, so its line through the cell at D 0.027 is checked next round
+    misses = [(0.188, 0.027), (0.188, 0.01)]
+    grown = ((0.01, 0.071, 0.188, 0.5), (0.01, 0.071, 0.5))
+    assert constraints.refined((0.01, 0.071, 0.5), (0.01, 0.071, 0.5), misses) == grown
+    assert constraints.refined((0.01, 0.071, 0.5), (0.01, 0.071, 0.5), misses[::-1]) == grown
+    # the same centre on its own adds both of its slews
+    assert constraints.refined((0.01, 0.071, 0.5), (0.01, 0.071, 0.5), misses[:1]) == (
+        (0.01, 0.071, 0.188, 0.5), (0.01, 0.027, 0.071, 0.5))
+
+
+def test_an_axis_past_its_limit_of_points_is_refused():
+    axis = tuple(0.01 * 1.5 ** n for n in range(constraints.MAX_INDEX_POINTS))
+    assert constraints.refined(axis, (0.01, 1.5), [])[0] == axis
+    with pytest.raises(constraints.GridError, match="more than"):
+        constraints.refined(axis, (0.01, 1.5), [(0.02, 1.5)])
+    with pytest.raises(constraints.GridError, match="more than"):
+        constraints.refined((0.01, 1.5), axis, [(0.01, 0.02)])
+    with pytest.raises(constraints.GridError, match="more than"):
+        constraints.refined(axis, (0.01, 1.5), [(0.02, 0.1)])

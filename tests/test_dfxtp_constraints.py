@@ -45,7 +45,8 @@ def test_table_value_pushes_clock_to_q_out_by_ten_percent(setting, kind, edge):
     assert short.decision != "new" or short.t_cq / reference.t_cq - 1 > 0.1
 
 
-# slew pairs off the grid in both axes, the last two in its last interval on one axis and on both
+# slew pairs off the grid in both axes; (0.1, 1.0) lies in the last interval of D slews and (1.2, 1.2) in the last
+# interval of both axes
 OFF_GRID = [(0.1, 0.1), (0.25, 0.25), (0.1, 1.0), (1.0, 0.1), (1.2, 1.2)]
 ARCS = [(kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")]
 COMMITTED = Path("models") / CORNER / f"{CELL}.lib"
@@ -73,19 +74,10 @@ def between(setting):
     return checks
 
 
-# listed misses of the shipped 3 by 3 grid (signoff/pending)
-MISSES = {("setup", "rise", 0.1, 0.1), ("setup", "rise", 0.25, 0.25), ("setup", "rise", 1.0, 0.1),
-          ("setup", "fall", 0.1, 0.1), ("setup", "fall", 0.25, 0.25), ("setup", "fall", 1.0, 0.1),
-          ("hold", "rise", 1.0, 0.1), ("hold", "fall", 0.1, 0.1), ("hold", "fall", 0.25, 0.25),
-          ("hold", "fall", 1.0, 0.1)}
-LISTED = pytest.mark.xfail(strict=True, reason="listed miss: the shipped grid's three points an axis are too coarse "
-                                               "for the bound between them")
-CASES = [pytest.param(kind, edge, clock, data, marks=[LISTED] if (kind, edge, clock, data) in MISSES else [])
-         for kind, edge in ARCS for clock, data in OFF_GRID]
-
-
-@pytest.mark.parametrize("kind, edge, clock_slew, data_slew", CASES)
+@pytest.mark.parametrize("clock_slew, data_slew", OFF_GRID)
+@pytest.mark.parametrize("kind, edge", ARCS)
 def test_table_holds_between_grid_points(between, kind, edge, clock_slew, data_slew):
     check = between[(kind, edge, clock_slew, data_slew)]
-    assert check.holds, (f"{kind} {edge}_constraint at CLK {clock_slew} ns, D {data_slew} ns: table {check.table / PS:.2f} ps, "
-                         f"direct {check.direct / PS:.2f} ps, bound {constraints.bound(check.direct) / PS:.2f} ps")
+    assert check.holds, (f"{kind} {edge}_constraint at CLK {clock_slew} ns, D {data_slew} ns: table "
+                         f"{check.table / PS:.2f} ps, direct {check.direct / PS:.2f} ps, bound "
+                         f"{constraints.bound(check.direct) / PS:.2f} ps")

@@ -1,0 +1,176 @@
+"""The checked constraint grid: its file, its template name, the checks between points and the grid's growth."""
+
+import tomllib
+from types import SimpleNamespace
+
+import pytest
+
+from pamet import characterise, constraint_grid, constraints
+from pamet.liberty import Arc, CellModel
+from pamet.tables import Table
+
+PS = 1e-12
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+SHIPPED = SimpleNamespace(template="vio_3_3_1", index_1=(0.01, 0.5, 1.5), index_2=(0.01, 0.5, 1.5))
+GROWN = {"related_pin_transition": [0.01, 0.071, 0.5, 1.5],
+         "constrained_pin_transition": [0.01, 0.071, 0.188, 0.5, 1.5]}
+
+
+def test_the_checked_grid_is_read_for_its_cell_and_corner():
+    grid = characterise.checked_grid(CELL, "tt_025C_1v80", SHIPPED, {CELL: {"tt_025C_1v80": GROWN}})
+    assert grid == ((0.01, 0.071, 0.5, 1.5), (0.01, 0.071, 0.188, 0.5, 1.5))
+
+
+@pytest.mark.parametrize("table, message", [
+    ({}, "no constraint grid"),
+    ({CELL: {"ss_100C_1v40": GROWN}}, "no constraint grid"),
+    ({CELL: {"tt_025C_1v80": {"related_pin_transition": [0.01, 0.5, 1.5]}}}, "has keys"),
+    ({CELL: {"tt_025C_1v80": GROWN | {"index_3": [1]}}}, "has keys"),
+    ({CELL: {"tt_025C_1v80": GROWN | {"related_pin_transition": "0.01, 0.5, 1.5"}}}, "not a list"),
+    ({CELL: {"tt_025C_1v80": GROWN | {"related_pin_transition": [0.01, True, 1.5]}}}, "not a list"),
+    ({CELL: {"tt_025C_1v80": GROWN | {"related_pin_transition": [0.01, 0.5, 0.071, 1.5]}}}, "increasing"),
+    ({CELL: {"tt_025C_1v80": GROWN | {"related_pin_transition": [0.01, 0.071, 1.5]}}}, "shipped points"),
+    ({CELL: {"tt_025C_1v80": GROWN | {"constrained_pin_transition": [0.01, 0.5, 1.5, 2.0]}}}, "shipped points"),
+    ({CELL: {"tt_025C_1v80": GROWN | {"constrained_pin_transition": [0.005, 0.01, 0.5, 1.5]}}}, "shipped points")])
+def test_a_missing_or_garbled_grid_is_refused(table, message):
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.checked_grid(CELL, "tt_025C_1v80", SHIPPED, table)
+
+
+def test_the_committed_grid_file_reads():
+    table = tomllib.loads((characterise.resources.files("pamet") / characterise.CONSTRAINT_GRIDS).read_text())
+    for cell, corners in table.items():
+        for corner in corners:
+            characterise.checked_grid(cell, corner, SHIPPED, table)
+
+
+def test_a_grown_grid_takes_the_kits_template_name_with_its_sizes():
+    shipped_grid = (SHIPPED.index_1, SHIPPED.index_2)
+    assert characterise.template_name("vio_3_3_1", shipped_grid, shipped_grid) == "vio_3_3_1"
+    grown = ((0.01, 0.071, 0.5, 1.5), (0.01, 0.071, 0.188, 0.5, 1.5))
+    assert characterise.template_name("vio_3_3_1", grown, shipped_grid) == "vio_4_5_1"
+    assert characterise.template_name("vio_3_3_1", grown[::-1], shipped_grid) == "vio_5_4_1"
+    assert characterise.template_name("constraint", grown, shipped_grid) == "constraint_4_5"
+
+
+def _model(values):
+    """Setup and hold tables on a 3 by 3 grid whose corners all differ, in ns."""
+    axes = ((0.01, 0.5, 1.5), (0.01, 0.5, 1.5))
+    variables = ("related_pin_transition", "constrained_pin_transition")
+    arcs = [Arc("D", "CLK", f"{kind}_rising",
+                {f"{edge}_constraint": Table("vio_3_3_1", variables, axes[0], values[(kind, edge)], axes[1])
+                 for edge in ("rise", "fall")}) for kind in ("setup", "hold")]
+    return CellModel(CELL, "tt_025C_1v80", 20.0, [], {}, arcs, [])
+
+
+TABLES = {("setup", "rise"): ((0.073, 0.183, 0.255), (0.0, 0.098, 0.154), (-0.006, 0.086, 0.135)),
+          ("setup", "fall"): ((0.114, 0.336, 0.667), (0.008, 0.225, 0.552), (-0.062, 0.153, 0.476)),
+          ("hold", "rise"): ((-0.032, -0.126, -0.165), (0.024, -0.064, -0.102), (0.025, -0.062, -0.099)),
+          ("hold", "fall"): ((-0.034, -0.237, -0.499), (0.067, -0.141, -0.426), (0.129, -0.077, -0.366))}
+SETTING = (constraints.STEP_FRACTION, 160, 0, "voltage")
+
+
+def test_a_check_sets_the_lookup_off_the_grid_against_the_direct_search():
+    # at CLK 1.0 ns, D 0.1 ns, in the last CLK interval: u = 0.5, v = 0.09 / 0.49
+    v = 0.09 / 0.49
+    expected = 0.5 * (0.008 + v * (0.225 - 0.008)) + 0.5 * (-0.062 + v * (0.153 + 0.062))
+    results = {(kind, edge, 1.0, 0.1, *SETTING): constraints.Constraint(kind, edge, 1.0, 0.1, 3e-12, 4e-10, 20,
+                                                                       1e-12)
+               for kind, edge in constraint_grid.ARCS}
+    rows = characterise.between_checks(_model(TABLES), results, [(1.0, 0.1)], SETTING, 1e-9)
+    setup_fall = next(row for row in rows if (row["kind"], row["edge"]) == ("setup", "fall"))
+    assert setup_fall["table_ps"] == pytest.approx(expected * 1000)
+    assert setup_fall["direct_ps"] == pytest.approx(3.0)
+    assert setup_fall["holds"] is (abs(expected * 1000 - 3.0) <= 2.0)
+    assert len(rows) == 4
+
+
+def test_a_check_whose_search_failed_stops_the_run():
+    results = {(kind, edge, 1.0, 0.1, *SETTING): constraints.Constraint(kind, edge, 1.0, 0.1, 3e-12, 4e-10, 20,
+                                                                       1e-12)
+               for kind, edge in constraint_grid.ARCS}
+    results[("hold", "fall", 1.0, 0.1, *SETTING)] = characterise.Failed("Unresolved: no bracket")
+    with pytest.raises(characterise.CharacteriseError, match="no bracket"):
+        characterise.between_checks(_model(TABLES), results, [(1.0, 0.1)], SETTING, 1e-9)
+
+
+def _job(kind, edge, c, d, step=constraints.STEP_FRACTION):
+    return {"job": characterise.describe((kind, edge, c, d, step, 160, 0, "voltage")), "runs": 20, "seconds": 25.0}
+
+
+def test_the_cost_splits_the_grid_searches_from_the_checks():
+    grid = ((0.01, 1.5), (0.01, 1.5))
+    record = {"cost": [_job("setup", "rise", 0.01, 1.5), _job("hold", "fall", 0.071, 0.01),
+                       _job("setup", "rise", 0.5, 0.5, constraints.STEP_FRACTION / 2),
+                       {"job": "clock-to-Q, CLK slew 0.01 ns, load 0.0005 pF", "runs": 1, "seconds": 1.0}]}
+    cost = constraint_grid.searches_cost(record, grid, [(0.071, 0.01)])
+    assert cost["grid"] == {"searches": 1, "runs": 20, "seconds": 25.0}
+    assert cost["checks"] == {"searches": 1, "runs": 20, "seconds": 25.0}
+    with pytest.raises(constraints.GridError, match="neither"):
+        constraint_grid.searches_cost(record, grid, [])
+
+
+def test_the_grid_file_keeps_other_entries_and_writes_only_a_grid_that_held():
+    existing = {CELL: {"ss_100C_1v40": GROWN}}
+    grown = {"cell": CELL, "corner": "tt_025C_1v80", "grid": ((0.01, 0.5, 1.5), (0.01, 0.188, 0.5, 1.5)),
+             "holds": True}
+    table = tomllib.loads(constraint_grid.grids_text(existing, grown, "pamet constraint-grid"))
+    assert table[CELL]["ss_100C_1v40"] == GROWN
+    assert table[CELL]["tt_025C_1v80"]["constrained_pin_transition"] == [0.01, 0.188, 0.5, 1.5]
+    table = tomllib.loads(constraint_grid.grids_text(existing, grown | {"holds": False}, "pamet constraint-grid"))
+    assert "tt_025C_1v80" not in table[CELL]
+
+
+def _grow_with(monkeypatch, missing):
+    """grow on a stub characterisation whose checks miss wherever missing(grid, point) says."""
+    from pamet import kit
+
+    shipped = kit.ShippedTable("D", "CLK", "setup_rising", "rise_constraint", "vio_3_3_1", (0.01, 0.5, 1.5),
+                               (0.01, 0.5, 1.5))
+    monkeypatch.setattr(constraint_grid.kit, "shipped_grids", lambda corner, cell: [shipped])
+    monkeypatch.setattr(constraint_grid.report, "commit", lambda: "nokit")
+    grids = []
+
+    def characterise_stub(cell, corner, generator, jobs, constraint_grid, between):
+        grids.append(constraint_grid)
+        rows = [constraints.Between(kind, edge, c, d, 10 * PS if missing(constraint_grid, (c, d)) else 0.0,
+                                    0.0).row() for c, d in between for kind, edge in ARCS]
+        return SimpleNamespace(record={"between": rows, "cost": []})
+
+    monkeypatch.setattr(constraint_grid.characterise, "characterise", characterise_stub)
+    return constraint_grid.grow(CELL, "tt_025C_1v80", "test"), grids
+
+
+ARCS = constraint_grid.ARCS
+
+
+def test_the_grid_grows_by_the_slews_of_the_checks_that_miss(monkeypatch):
+    # the first round misses at the middle of the first D interval, at CLK 0.5 ns alone
+    grown, grids = _grow_with(monkeypatch, lambda grid, point: len(grid[1]) == 3 and point == (0.5, 0.071))
+    assert grown["holds"] and len(grown["rounds"]) == 2
+    assert grids == [((0.01, 0.5, 1.5), (0.01, 0.5, 1.5)), ((0.01, 0.5, 1.5), (0.01, 0.071, 0.5, 1.5))]
+    assert grown["grid"] == grids[-1]
+
+
+def test_a_grid_that_never_holds_is_not_written(monkeypatch):
+    grown, grids = _grow_with(monkeypatch, lambda grid, point: True)
+    assert not grown["holds"] and "more than" in grown["stop"]
+    text = constraint_grid.report_text(grown, "test")
+    assert "was not written" in text
+    assert "tt_025C_1v80" not in constraint_grid.grids_text({}, grown, "test")
+
+
+def test_a_grid_still_missing_after_the_last_round_is_not_written(monkeypatch):
+    # one new point a round on CLK alone stays within the axis limit, so the rounds run out first
+    grown, grids = _grow_with(monkeypatch, lambda grid, point: point == (constraints.midpoint(*grid[0][-2:]),
+                                                                         grid[1][0]))
+    assert not grown["holds"] and len(grids) == constraint_grid.MAX_ROUNDS
+    assert "rounds" in grown["stop"]
+
+
+def test_an_interval_too_narrow_to_check_stops_the_growth(monkeypatch):
+    # the first CLK interval halves in the log each round until no picosecond lies inside it
+    grown, grids = _grow_with(monkeypatch, lambda grid, point: point == (constraints.midpoint(*grid[0][:2]),
+                                                                         grid[1][0]))
+    assert not grown["holds"] and "picosecond" in grown["stop"]
+    assert len(grown["rounds"]) == len(grids) < constraint_grid.MAX_ROUNDS
