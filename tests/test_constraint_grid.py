@@ -37,11 +37,16 @@ def test_a_missing_or_garbled_grid_is_refused(table, message):
         characterise.checked_grid(CELL, "tt_025C_1v80", SHIPPED, table)
 
 
-def test_the_committed_grid_file_reads():
+def test_the_committed_grid_file_reads_against_each_corners_shipped_template():
+    from pamet import corners, kit
+
     table = tomllib.loads((characterise.resources.files("pamet") / characterise.CONSTRAINT_GRIDS).read_text())
-    for cell, corners in table.items():
-        for corner in corners:
-            characterise.checked_grid(cell, corner, SHIPPED, table)
+    assert table
+    for cell, entries in table.items():
+        for corner in entries:
+            shipped = characterise._grid(kit.shipped_grids(corners.corner(corner), cell), "setup_rising",
+                                         "rise_constraint")
+            characterise.checked_grid(cell, corner, shipped, table)
 
 
 def test_a_grown_grid_takes_the_kits_template_name_with_its_sizes():
@@ -174,3 +179,26 @@ def test_an_interval_too_narrow_to_check_stops_the_growth(monkeypatch):
                                                                          grid[1][0]))
     assert not grown["holds"] and "picosecond" in grown["stop"]
     assert len(grown["rounds"]) == len(grids) < constraint_grid.MAX_ROUNDS
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_report_names_each_arcs_worst_check_by_its_error_over_its_bound(order):
+    # 3 ps over a 2 ps bound is worse than 6 ps over the 7.5 ps bound of a 150 ps value
+    checks = [constraints.Between("setup", "fall", 0.1, 0.1, 156 * PS, 150 * PS).row(),
+              constraints.Between("setup", "fall", 1.0, 0.1, 6 * PS, 3 * PS).row()][::order]
+    checks += [constraints.Between(kind, edge, 0.1, 0.1, 0.0, 0.0).row() for kind, edge in ARCS
+               if (kind, edge) != ("setup", "fall")]
+    grown = {"cell": CELL, "corner": "tt_025C_1v80", "shipped": ((0.01, 1.5), (0.01, 1.5)),
+             "grid": ((0.01, 1.5), (0.01, 1.5)), "holds": False, "commit": "nokit", "stop": "test",
+             "rounds": [{"grid": ((0.01, 1.5), (0.01, 1.5)), "checks": checks,
+                         "cost": {part: {"searches": 0, "runs": 0, "seconds": 0.0} for part in ("grid", "checks")}}]}
+    line = next(line for line in constraint_grid.report_text(grown, "test").splitlines()
+                if "setup_rising fall_constraint" in line)
+    assert "| 1 / 0.1 |" in line and "| 1.50 |" in line
+
+
+def test_a_written_grid_reads_back_as_the_checked_grid():
+    grown = {"cell": CELL, "corner": "tt_025C_1v80", "holds": True,
+             "grid": ((0.01, 0.071, 0.116, 0.5, 1.5), (0.01, 0.188, 0.307, 0.5, 1.5))}
+    table = tomllib.loads(constraint_grid.grids_text({}, grown, "test"))
+    assert characterise.checked_grid(CELL, "tt_025C_1v80", SHIPPED, table) == grown["grid"]
