@@ -131,8 +131,8 @@ Files
    * - ``pamet/settings.toml``
      - the tolerance rung each loop starts from at each corner, written by ``pamet reference --settings``
    * - ``pamet/constraint_grid.py``, ``pamet/constraint_grids.toml``
-     - the constraint grid grown from the shipped template until the tables hold between points, and the grid of
-       each cell and corner that ``pamet constraint-grid`` wrote
+     - each constraint table's grid grown from the shipped template until the table holds between its points, and
+       the grids of each cell and corner that ``pamet constraint-grid`` wrote
    * - ``pamet/surrogate.py``, ``pamet/validate.py``
      - the surrogate's classes and their cross-validation, and ``pamet validate`` with its histograms
    * - ``pamet/report.py``, ``pamet/cli.py``
@@ -215,10 +215,11 @@ target prints the corners done of the total as each one ends. A corner that can'
 that were not measured as well.
 
 ``make constraint-grid`` runs ``pamet constraint-grid`` at the sample's corner. Each round is a whole
-characterisation on the current grid, with the check points searched beside the tables, so every round after the
-first takes its grid's searches from the run cache. It writes the grown grid into ``pamet/constraint_grids.toml``
-and ``reports/constraint-grid-dfxtp_1-tt_025C_1v80.md``, with every round's grid, the worst check of each arc and
-the searches' cost. A grid that still misses after its last round is not written, and the command fails.
+characterisation with every constraint table on its current grid and its check points searched beside the tables,
+so every round after the first takes its grid searches from the run cache. It writes the grown grids into
+``pamet/constraint_grids.toml`` and ``reports/constraint-grid-dfxtp_1-tt_025C_1v80.md``, with every round's grids,
+the worst check of each table and the searches' cost. Grids that still miss after the last round are not written,
+and the command fails.
 
 ``make loops`` runs ``pamet loops CELL --all``, the loop analysis of both loops at all 22 corners, and writes
 ``reports/loops-dfxtp_1.md``.

@@ -870,7 +870,7 @@ Found while building
    * - B18
      - Setup and hold tables on the shipped 3 by 3 grid missed direct searches between its points by up to 14.7 ps.
      - high
-     - Fixed. The grid grows where checks miss (``make constraint-grid``).
+     - Fixed. Each table's grid grows where its checks miss (``make constraint-grid``).
      - ``tests/test_dfxtp_constraints.py::test_table_holds_between_grid_points``
 
 Tenth review

@@ -508,18 +508,21 @@ undecided four target delays after the edge counts as failing. The step is prove
 setup and hold search is repeated at τ_loop/20 on the full step's time base and must give the same value within
 0.2 ps, or nothing is written.
 
-The tables stand on the shipped template's slews with points added where the bound between points needs them.
-``make constraint-grid`` characterises the cell on the shipped grid and searches setup and hold directly at the
-middle of every interval of each axis (the geometric mean of its ends, to the picosecond) at every point of the
-other axis, and at the centre of every cell. A check holds where the tables' bilinear lookup, as OpenSTA reads it,
-lies within 5% or 2 ps of the direct value, whichever is larger. A check that misses in the middle of an interval
-adds that slew to its axis, and one that misses at a cell's centre adds both of its slews unless an interval's miss
-already adds one of them. The rounds repeat on the grown grid until every check holds, up to six rounds and twelve
-points an axis. The grid is kept in ``pamet/constraint_grids.toml``, and ``make characterise`` writes tables only
-for a cell and corner that has one there. A grown template takes the kit's name with the new sizes (``vio_10_7_1``
-is 10 CLK slews by 7 D slews), and the nominal slews stay the shipped template's centre. dfxtp_1's constraints bend
-most between 0.071 and 0.5 ns on both axes, and at tt_025C_1v80 its grid grew in four rounds to that 10 by 7
-(``reports/constraint-grid-dfxtp_1-tt_025C_1v80.md``).
+Each constraint table stands on its own grid, the shipped template's slews with points added where the bound
+between points needs them. ``make constraint-grid`` characterises the cell with every table on the shipped grid and
+searches setup and hold directly at the middle of every interval of each axis of a table's grid (the geometric mean
+of its ends, to the picosecond) at every point of the other axis, and at the centre of every cell. A check holds
+where the table's bilinear lookup, as OpenSTA reads it, lies within 5% or 2 ps of the direct value, whichever is
+larger. A check that misses in the middle of an interval adds that slew to its axis, and one that misses at a
+cell's centre adds both of its slews unless an interval's miss already adds one of them. The rounds repeat on the
+grown grids until every check holds, up to six rounds and twelve points an axis. The grids are kept in
+``pamet/constraint_grids.toml``, and ``make characterise`` writes tables only for a cell and corner that has them
+there. A grown table's template takes the kit's name with the new sizes (``vio_9_7_1`` is 9 CLK slews by 7 D
+slews), and tables of one size share a template and give their own indices. The nominal slews stay the shipped
+template's centre. dfxtp_1's constraints bend most between 0.071 and 0.5 ns on both axes, while setup with falling
+data is close to straight in the D slew, so at tt_025C_1v80 its grids grew in four rounds to 9 by 7 points for
+setup with rising data and hold with falling data, 8 by 7 for hold with rising data and 9 by 3 for setup with
+falling data (``reports/constraint-grid-dfxtp_1-tt_025C_1v80.md``).
 
 The searches run on the master loop's settled rung, points an edge and drive (finding X5). At the cold ss corners
 τ is 30 to 150 ns against a t_nom of a few ns, so the 10% push-out lies within about Tw of s0, and a search on a

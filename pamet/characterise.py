@@ -204,11 +204,11 @@ class Outcome:
     record: dict | None
 
 
-def constraint_jobs(pairs: list[tuple[float, float]], fraction: float, points: int, rung: int = 0,
-                    drive: str = "voltage") -> list[tuple]:
-    """Setup and hold at every slew pair, at the given step, spacing, rung and drive."""
-    return [(kind, edge, c, d, fraction, points, rung, drive) for kind in ("setup", "hold") for edge in EDGES
-            for c, d in pairs]
+def constraint_jobs(pairs: dict[tuple[str, str], list[tuple[float, float]]], fraction: float, points: int,
+                    rung: int = 0, drive: str = "voltage") -> list[tuple]:
+    """Each constraint arc at each of its slew pairs, at the given step, spacing, rung and drive."""
+    return [(kind, edge, c, d, fraction, points, rung, drive) for (kind, edge), arc_pairs in pairs.items()
+            for c, d in arc_pairs]
 
 
 def grid_pairs(grid: tuple[tuple[float, ...], tuple[float, ...]]) -> list[tuple[float, float]]:
@@ -217,11 +217,18 @@ def grid_pairs(grid: tuple[tuple[float, ...], tuple[float, ...]]) -> list[tuple[
 
 CONSTRAINT_GRIDS = "constraint_grids.toml"
 CONSTRAINT_AXES = ("related_pin_transition", "constrained_pin_transition")
+CONSTRAINT_ARCS = [(kind, edge) for kind in ("setup", "hold") for edge in EDGES]
 
 
-def checked_grid(cell: str, corner_name: str, shipped, table: dict | None = None) -> tuple[tuple[float, ...], ...]:
-    """The constraint grid that make constraint-grid checked between its points for a cell and corner: the shipped
-    template's points and those it added."""
+def arc_names(arc: tuple[str, str]) -> tuple[str, str]:
+    """A constraint arc's timing_type and table, as Liberty names them."""
+    kind, edge = arc
+    return f"{kind}_rising", f"{edge}_constraint"
+
+
+def checked_grids(cell: str, corner_name: str, shipped, table: dict | None = None) -> dict[tuple[str, str], tuple]:
+    """The grid of each constraint arc that make constraint-grid checked between its points for a cell and corner:
+    the shipped template's points and those it added."""
     if table is None:
         table = tomllib.loads(resources.files("pamet").joinpath(CONSTRAINT_GRIDS).read_text())
     where = f"pamet/{CONSTRAINT_GRIDS}: {cell} at {corner_name}"
@@ -229,7 +236,22 @@ def checked_grid(cell: str, corner_name: str, shipped, table: dict | None = None
     if entry is None:
         raise CharacteriseError(f"{where}: no constraint grid has been checked between its points; run make "
                                 "constraint-grid for it")
-    if set(entry) != set(CONSTRAINT_AXES):
+    types = {arc_names(arc)[0] for arc in CONSTRAINT_ARCS}
+    if set(entry) != types:
+        raise CharacteriseError(f"{where} has arcs {', '.join(sorted(entry))}, not {', '.join(sorted(types))}")
+    grids = {}
+    for arc in CONSTRAINT_ARCS:
+        timing_type, name = arc_names(arc)
+        tables = entry[timing_type]
+        if not isinstance(tables, dict) or set(tables) != {f"{edge}_constraint" for edge in EDGES}:
+            raise CharacteriseError(f"{where} {timing_type} has tables {', '.join(sorted(tables))}, not "
+                                    "rise_constraint and fall_constraint")
+        grids[arc] = _checked_axes(tables[name], shipped, f"{where} {timing_type} {name}")
+    return grids
+
+
+def _checked_axes(entry, shipped, where: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
+    if not isinstance(entry, dict) or set(entry) != set(CONSTRAINT_AXES):
         raise CharacteriseError(f"{where} has keys {', '.join(sorted(entry))}, not {', '.join(CONSTRAINT_AXES)}")
     axes = []
     for name, shipped_axis in zip(CONSTRAINT_AXES, (shipped.index_1, shipped.index_2)):
@@ -244,7 +266,7 @@ def checked_grid(cell: str, corner_name: str, shipped, table: dict | None = None
             raise CharacteriseError(f"{where}: {name} does not keep the shipped points "
                                     f"{', '.join(f'{x:g}' for x in shipped_axis)} and their span")
         axes.append(axis)
-    return tuple(axes)
+    return axes[0], axes[1]
 
 
 def template_name(shipped: str, grid: tuple[tuple[float, ...], tuple[float, ...]], shipped_grid: tuple) -> str:
@@ -707,7 +729,7 @@ def _step_words(rows: list[dict]) -> str:
 def characterise(cell: str, corner_name: str, generator: str, jobs: int | None = None,
                  sidecar_only: bool = False, pairs: bool = False, step_proof: bool = True,
                  centre_constraints: bool = False, nominal_slews: bool = False,
-                 constraint_grid: tuple | None = None, between: list[tuple[float, float]] | None = None) -> Outcome:
+                 constraint_grids: dict | None = None, between: dict | None = None) -> Outcome:
     """Every table and the sidecar, or with sidecar_only the loop analysis and the metastable runs alone.
 
     With pairs both data edges are also characterised at the four corners of the constraint grid's slews. Without
@@ -717,9 +739,9 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
     slews) the spacing is proven at the nominal slews alone and not again at the slew pairs off the diagonal, and the
     record says so.
 
-    The constraint tables stand on constraint_grid, or else on the grid that pamet/constraint_grids.toml keeps for the
-    cell and corner. Setup and hold are also searched at every slew pair of between and set against the tables'
-    lookup there, into the record.
+    Each constraint table stands on its grid of constraint_grids, keyed by kind and data edge, or else on the one
+    that pamet/constraint_grids.toml keeps for the cell and corner. Each arc is also searched at its slew pairs of
+    between and set against its table's lookup there, into the record.
     """
     if not step_proof and not sidecar_only:
         raise CharacteriseError("tables are written only with their step proven")
@@ -739,12 +761,16 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
             raise CharacteriseError(f"{table} and cell_rise of the shipped cell have different grids")
     setup = _grid(grids, "setup_rising", "rise_constraint")
     degrade = kit.degrade_pct(corner, cell)
-    between = list(dict.fromkeys(between or []))
-    if sidecar_only and (constraint_grid is not None or between):
+    between = {arc: list(dict.fromkeys(pairs)) for arc, pairs in (between or {}).items() if pairs}
+    if sidecar_only and (constraint_grids is not None or between):
         raise CharacteriseError("a sidecar-only run writes no constraint tables to check")
-    if not sidecar_only and constraint_grid is None:
-        constraint_grid = checked_grid(cell, corner_name, setup)
-    searched = [] if sidecar_only else grid_pairs(constraint_grid) + between
+    if not sidecar_only and constraint_grids is None:
+        constraint_grids = checked_grids(cell, corner_name, setup)
+    if not sidecar_only and (set(constraint_grids) != set(CONSTRAINT_ARCS) or not set(between) <= set(CONSTRAINT_ARCS)):
+        raise CharacteriseError(f"constraint grids for {sorted(constraint_grids)} and checks for {sorted(between)}, "
+                                f"not for the arcs {CONSTRAINT_ARCS}")
+    on_grid = {} if sidecar_only else {arc: grid_pairs(grid) for arc, grid in constraint_grids.items()}
+    searched = {arc: on_grid.get(arc, []) + between.get(arc, []) for arc in CONSTRAINT_ARCS}
 
     # loop and nominal conditions
     master = loop.analyse(bench, "loop")
@@ -870,7 +896,7 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
     agreement = {edge: tau_loop_error(result.fit.tau, master.tau_loop) for edge, result in edges.items()}
     slave_agreement = {edge: tau_loop_error(result.fit.tau, slave.tau_loop) for edge, result in slaves.items()}
     constraint_setting = (constraints.STEP_FRACTION, points, master_ladder.rung, drive)
-    model = None if sidecar_only else _model(bench, context, delay, setup, constraint_grid, results, agreement,
+    model = None if sidecar_only else _model(bench, context, delay, setup, constraint_grids, results, agreement,
                                              slave_agreement, constraint_setting)
     between_rows = [] if sidecar_only else between_checks(model, results, between, constraint_setting,
                                                             bench.conventions.time_scale)
@@ -890,8 +916,9 @@ def characterise(cell: str, corner_name: str, generator: str, jobs: int | None =
                                      "not run: the reference at the nominal slews" if nominal_slews else "run"),
               "constraints": [constraint_row(results[job]) for job in work
                               if job[0] in ("setup", "hold") and job[4] == constraint_steps[0]
-                              and job[5:] == (points, master_ladder.rung, drive) and job[2:4] not in between],
-              "constraint_grid": None if sidecar_only else dict(zip(CONSTRAINT_AXES, constraint_grid)),
+                              and job[5:] == (points, master_ladder.rung, drive)
+                              and job[2:4] not in between.get(job[:2], [])],
+              "constraint_grids": None if sidecar_only else grids_row(constraint_grids),
               "between": between_rows,
               "runs": {edge: {"balance_runs": len(result.balance.runs), "balance_steps": result.balance.steps,
                               "first_stage_runs": result.first_runs,
@@ -1118,23 +1145,30 @@ def spacing_rows(edges: dict[str, EdgeResult], halves: dict[str, EdgeResult]) ->
     return [spacing_row(edge, edges[edge], halves[edge]) for edge in EDGES]
 
 
-def between_checks(model: CellModel, results: dict, between: list[tuple[float, float]], setting: tuple,
-                   scale: float) -> list[dict]:
-    """The constraint tables' lookup at each slew pair of between against the direct search there."""
+def grids_row(grids: dict) -> dict:
+    """Each constraint arc's grid as the record and the grid file keep it."""
+    row: dict = {}
+    for arc, grid in grids.items():
+        timing_type, name = arc_names(arc)
+        row.setdefault(timing_type, {})[name] = {axis: list(values) for axis, values in zip(CONSTRAINT_AXES, grid)}
+    return row
+
+
+def between_checks(model: CellModel, results: dict, between: dict, setting: tuple, scale: float) -> list[dict]:
+    """Each constraint table's lookup at its arc's slew pairs of between against the direct search there."""
     rows = []
-    for c, d in between:
-        for kind in ("setup", "hold"):
-            arc = next(arc for arc in model.arcs if arc.timing_type == f"{kind}_rising")
-            for edge in EDGES:
-                found = results[(kind, edge, c, d, *setting)]
-                if isinstance(found, Failed):
-                    raise CharacteriseError(f"{kind}, data {edge}, at CLK {c:g} ns, D {d:g} ns: {found.reason}")
-                table = arc.tables[f"{edge}_constraint"].lookup(c, d) * scale
-                rows.append(constraints.Between(kind, edge, c, d, table, found.value).row())
+    for (kind, edge), pairs in between.items():
+        timing_type, name = arc_names((kind, edge))
+        table = next(arc for arc in model.arcs if arc.timing_type == timing_type).tables[name]
+        for c, d in pairs:
+            found = results[(kind, edge, c, d, *setting)]
+            if isinstance(found, Failed):
+                raise CharacteriseError(f"{kind}, data {edge}, at CLK {c:g} ns, D {d:g} ns: {found.reason}")
+            rows.append(constraints.Between(kind, edge, c, d, table.lookup(c, d) * scale, found.value).row())
     return rows
 
 
-def _model(bench: Bench, context: Context, delay, setup, grid: tuple, results, agreement: dict[str, float],
+def _model(bench: Bench, context: Context, delay, setup, grids: dict, results, agreement: dict[str, float],
            slave_agreement: dict[str, float], setting: tuple) -> CellModel:
     """The cell's model from the tables' runs; setting is the constraints' step, points an edge, rung and drive."""
     info = bench.info
@@ -1155,11 +1189,13 @@ def _model(bench: Bench, context: Context, delay, setup, grid: tuple, results, a
     arcs = []
     constraint_variables = ("related_pin_transition", "constrained_pin_transition")
     for kind in ("setup", "hold"):
-        template = template_name(setup.template, grid, (setup.index_1, setup.index_2))
-        groups = {f"{edge}_constraint": table(template, constraint_variables, grid[0], grid[1],
-                                              lambda c, d, kind=kind, edge=edge:
-                                              results[(kind, edge, c, d, *setting)].value / scale)
-                  for edge in EDGES}
+        groups = {}
+        for edge in EDGES:
+            grid = grids[(kind, edge)]
+            groups[f"{edge}_constraint"] = table(template_name(setup.template, grid, (setup.index_1, setup.index_2)),
+                                                 constraint_variables, grid[0], grid[1],
+                                                 lambda c, d, kind=kind, edge=edge:
+                                                 results[(kind, edge, c, d, *setting)].value / scale)
         arcs.append(Arc(data, clock, f"{kind}_rising", groups))
     arcs.append(Arc(output, clock, "rising_edge", tables, "non_unate"))
 
@@ -1167,7 +1203,7 @@ def _model(bench: Bench, context: Context, delay, setup, grid: tuple, results, a
     pins = [Pin(clock, "input", clock=True, rise_capacitance=results[("pincap", clock, True)],
                 fall_capacitance=results[("pincap", clock, False)], max_transition=delay.index_1[-1]),
             Pin(data, "input", rise_capacitance=results[("pincap", data, True)],
-                fall_capacitance=results[("pincap", data, False)], max_transition=grid[1][-1]),
+                fall_capacitance=results[("pincap", data, False)], max_transition=setup.index_2[-1]),
             Pin(output, "output", function=info["function"], max_capacitance=delay.index_2[-1])]
     notes = ["Every value is measured directly with ngspice on the netlist that signoff extract writes.",
              f"Setup and hold: skew at which clock-to-output is pushed out by {context.degrade_pct:g}% over a clean capture.",

@@ -427,7 +427,8 @@ def test_the_liberty_tables_take_the_constraints_searched_on_the_settled_setting
                 results[(kind, edge, 0.5, 0.5, constraints.STEP_FRACTION, *other)] = SimpleNamespace(value=1.0)
     context = SimpleNamespace(degrade_pct=10.0)
     grid_setup = SimpleNamespace(template="nokit_constraint", index_1=(0.5,), index_2=(0.5,))
-    model = characterise._model(bench, context, grid, grid_setup, ((0.5,), (0.5,)), results, {"rise": 0.0, "fall": 0.0},
+    grids = {arc: ((0.5,), (0.5,)) for arc in characterise.CONSTRAINT_ARCS}
+    model = characterise._model(bench, context, grid, grid_setup, grids, results, {"rise": 0.0, "fall": 0.0},
                                 {"rise": 0.0, "fall": 0.0}, (constraints.STEP_FRACTION, points, rung, drive))
     setup = next(arc for arc in model.arcs if arc.timing_type == "setup_rising")
     hold = next(arc for arc in model.arcs if arc.timing_type == "hold_rising")

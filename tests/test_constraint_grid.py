@@ -14,27 +14,41 @@ CELL = "sky130_fd_sc_hd__dfxtp_1"
 SHIPPED = SimpleNamespace(template="vio_3_3_1", index_1=(0.01, 0.5, 1.5), index_2=(0.01, 0.5, 1.5))
 GROWN = {"related_pin_transition": [0.01, 0.071, 0.5, 1.5],
          "constrained_pin_transition": [0.01, 0.071, 0.188, 0.5, 1.5]}
+PLAIN = {"related_pin_transition": [0.01, 0.5, 1.5], "constrained_pin_transition": [0.01, 0.5, 1.5]}
 
 
-def test_the_checked_grid_is_read_for_its_cell_and_corner():
-    grid = characterise.checked_grid(CELL, "tt_025C_1v80", SHIPPED, {CELL: {"tt_025C_1v80": GROWN}})
-    assert grid == ((0.01, 0.071, 0.5, 1.5), (0.01, 0.071, 0.188, 0.5, 1.5))
+def _entry(grown=None, **tables):
+    """A corner's entry with the setup rise table grown as given and the others on the shipped points."""
+    entry = {"setup_rising": {"rise_constraint": GROWN if grown is None else grown, "fall_constraint": PLAIN},
+             "hold_rising": {"rise_constraint": PLAIN, "fall_constraint": PLAIN}}
+    entry.update(tables)
+    return {CELL: {"tt_025C_1v80": entry}}
+
+
+def test_each_tables_checked_grid_is_read_for_its_cell_and_corner():
+    grids = characterise.checked_grids(CELL, "tt_025C_1v80", SHIPPED, _entry())
+    assert grids[("setup", "rise")] == ((0.01, 0.071, 0.5, 1.5), (0.01, 0.071, 0.188, 0.5, 1.5))
+    assert grids[("hold", "fall")] == ((0.01, 0.5, 1.5), (0.01, 0.5, 1.5))
+    assert set(grids) == set(characterise.CONSTRAINT_ARCS)
 
 
 @pytest.mark.parametrize("table, message", [
     ({}, "no constraint grid"),
-    ({CELL: {"ss_100C_1v40": GROWN}}, "no constraint grid"),
-    ({CELL: {"tt_025C_1v80": {"related_pin_transition": [0.01, 0.5, 1.5]}}}, "has keys"),
-    ({CELL: {"tt_025C_1v80": GROWN | {"index_3": [1]}}}, "has keys"),
-    ({CELL: {"tt_025C_1v80": GROWN | {"related_pin_transition": "0.01, 0.5, 1.5"}}}, "not a list"),
-    ({CELL: {"tt_025C_1v80": GROWN | {"related_pin_transition": [0.01, True, 1.5]}}}, "not a list"),
-    ({CELL: {"tt_025C_1v80": GROWN | {"related_pin_transition": [0.01, 0.5, 0.071, 1.5]}}}, "increasing"),
-    ({CELL: {"tt_025C_1v80": GROWN | {"related_pin_transition": [0.01, 0.071, 1.5]}}}, "shipped points"),
-    ({CELL: {"tt_025C_1v80": GROWN | {"constrained_pin_transition": [0.01, 0.5, 1.5, 2.0]}}}, "shipped points"),
-    ({CELL: {"tt_025C_1v80": GROWN | {"constrained_pin_transition": [0.005, 0.01, 0.5, 1.5]}}}, "shipped points")])
+    ({CELL: {"ss_100C_1v40": _entry()[CELL]["tt_025C_1v80"]}}, "no constraint grid"),
+    (_entry(hold_rising={"rise_constraint": PLAIN}), "has tables"),
+    ({CELL: {"tt_025C_1v80": {"setup_rising": _entry()[CELL]["tt_025C_1v80"]["setup_rising"]}}}, "has arcs"),
+    (_entry(recovery_rising={"rise_constraint": PLAIN}), "has arcs"),
+    (_entry({"related_pin_transition": [0.01, 0.5, 1.5]}), "has keys"),
+    (_entry(GROWN | {"index_3": [1]}), "has keys"),
+    (_entry(GROWN | {"related_pin_transition": "0.01, 0.5, 1.5"}), "not a list"),
+    (_entry(GROWN | {"related_pin_transition": [0.01, True, 1.5]}), "not a list"),
+    (_entry(GROWN | {"related_pin_transition": [0.01, 0.5, 0.071, 1.5]}), "increasing"),
+    (_entry(GROWN | {"related_pin_transition": [0.01, 0.071, 1.5]}), "shipped points"),
+    (_entry(GROWN | {"constrained_pin_transition": [0.01, 0.5, 1.5, 2.0]}), "shipped points"),
+    (_entry(GROWN | {"constrained_pin_transition": [0.005, 0.01, 0.5, 1.5]}), "shipped points")])
 def test_a_missing_or_garbled_grid_is_refused(table, message):
     with pytest.raises(characterise.CharacteriseError, match=message):
-        characterise.checked_grid(CELL, "tt_025C_1v80", SHIPPED, table)
+        characterise.checked_grids(CELL, "tt_025C_1v80", SHIPPED, table)
 
 
 def test_the_committed_grid_file_reads_against_each_corners_shipped_template():
@@ -46,7 +60,7 @@ def test_the_committed_grid_file_reads_against_each_corners_shipped_template():
         for corner in entries:
             shipped = characterise._grid(kit.shipped_grids(corners.corner(corner), cell), "setup_rising",
                                          "rise_constraint")
-            characterise.checked_grid(cell, corner, shipped, table)
+            characterise.checked_grids(cell, corner, shipped, table)
 
 
 def test_a_grown_grid_takes_the_kits_template_name_with_its_sizes():
@@ -82,7 +96,8 @@ def test_a_check_sets_the_lookup_off_the_grid_against_the_direct_search():
     results = {(kind, edge, 1.0, 0.1, *SETTING): constraints.Constraint(kind, edge, 1.0, 0.1, 3e-12, 4e-10, 20,
                                                                        1e-12)
                for kind, edge in constraint_grid.ARCS}
-    rows = characterise.between_checks(_model(TABLES), results, [(1.0, 0.1)], SETTING, 1e-9)
+    rows = characterise.between_checks(_model(TABLES), results, {arc: [(1.0, 0.1)] for arc in constraint_grid.ARCS},
+                                       SETTING, 1e-9)
     setup_fall = next(row for row in rows if (row["kind"], row["edge"]) == ("setup", "fall"))
     assert setup_fall["table_ps"] == pytest.approx(expected * 1000)
     assert setup_fall["direct_ps"] == pytest.approx(3.0)
@@ -96,7 +111,7 @@ def test_a_check_whose_search_failed_stops_the_run():
                for kind, edge in constraint_grid.ARCS}
     results[("hold", "fall", 1.0, 0.1, *SETTING)] = characterise.Failed("Unresolved: no bracket")
     with pytest.raises(characterise.CharacteriseError, match="no bracket"):
-        characterise.between_checks(_model(TABLES), results, [(1.0, 0.1)], SETTING, 1e-9)
+        characterise.between_checks(_model(TABLES), results, {("hold", "fall"): [(1.0, 0.1)]}, SETTING, 1e-9)
 
 
 def _job(kind, edge, c, d, step=constraints.STEP_FRACTION):
@@ -104,101 +119,117 @@ def _job(kind, edge, c, d, step=constraints.STEP_FRACTION):
 
 
 def test_the_cost_splits_the_grid_searches_from_the_checks():
-    grid = ((0.01, 1.5), (0.01, 1.5))
+    grids = {arc: ((0.01, 1.5), (0.01, 1.5)) for arc in constraint_grid.ARCS}
     record = {"cost": [_job("setup", "rise", 0.01, 1.5), _job("hold", "fall", 0.071, 0.01),
                        _job("setup", "rise", 0.5, 0.5, constraints.STEP_FRACTION / 2),
                        {"job": "clock-to-Q, CLK slew 0.01 ns, load 0.0005 pF", "runs": 1, "seconds": 1.0}]}
-    cost = constraint_grid.searches_cost(record, grid, [(0.071, 0.01)])
+    cost = constraint_grid.searches_cost(record, grids, {("hold", "fall"): [(0.071, 0.01)]})
     assert cost["grid"] == {"searches": 1, "runs": 20, "seconds": 25.0}
     assert cost["checks"] == {"searches": 1, "runs": 20, "seconds": 25.0}
+    # a check of another table at the same slews is not this search
     with pytest.raises(constraints.GridError, match="neither"):
-        constraint_grid.searches_cost(record, grid, [])
+        constraint_grid.searches_cost(record, grids, {("hold", "rise"): [(0.071, 0.01)]})
+    with pytest.raises(constraints.GridError, match="neither"):
+        constraint_grid.searches_cost(record, grids, {})
 
 
-def test_the_grid_file_keeps_other_entries_and_writes_only_a_grid_that_held():
-    existing = {CELL: {"ss_100C_1v40": GROWN}}
-    grown = {"cell": CELL, "corner": "tt_025C_1v80", "grid": ((0.01, 0.5, 1.5), (0.01, 0.188, 0.5, 1.5)),
-             "holds": True}
+def _grids(**grown):
+    grids = {arc: ((0.01, 0.5, 1.5), (0.01, 0.5, 1.5)) for arc in constraint_grid.ARCS}
+    grids.update({tuple(name.split("_")): grid for name, grid in grown.items()})
+    return grids
+
+
+def test_the_grid_file_keeps_other_entries_and_writes_only_grids_that_held():
+    existing = _entry()
+    existing[CELL]["ss_100C_1v40"] = existing[CELL].pop("tt_025C_1v80")
+    grown = {"cell": CELL, "corner": "tt_025C_1v80", "holds": True,
+             "grids": _grids(hold_fall=((0.01, 0.5, 1.5), (0.01, 0.188, 0.5, 1.5)))}
     table = tomllib.loads(constraint_grid.grids_text(existing, grown, "pamet constraint-grid"))
-    assert table[CELL]["ss_100C_1v40"] == GROWN
-    assert table[CELL]["tt_025C_1v80"]["constrained_pin_transition"] == [0.01, 0.188, 0.5, 1.5]
+    assert table[CELL]["ss_100C_1v40"] == existing[CELL]["ss_100C_1v40"]
+    written = table[CELL]["tt_025C_1v80"]
+    assert written["hold_rising"]["fall_constraint"]["constrained_pin_transition"] == [0.01, 0.188, 0.5, 1.5]
+    assert written["setup_rising"]["fall_constraint"] == PLAIN
     table = tomllib.loads(constraint_grid.grids_text(existing, grown | {"holds": False}, "pamet constraint-grid"))
     assert "tt_025C_1v80" not in table[CELL]
 
 
 def _grow_with(monkeypatch, missing):
-    """grow on a stub characterisation whose checks miss wherever missing(grid, point) says."""
+    """grow on a stub characterisation whose checks miss wherever missing(arc, grid, point) says."""
     from pamet import kit
 
     shipped = kit.ShippedTable("D", "CLK", "setup_rising", "rise_constraint", "vio_3_3_1", (0.01, 0.5, 1.5),
                                (0.01, 0.5, 1.5))
     monkeypatch.setattr(constraint_grid.kit, "shipped_grids", lambda corner, cell: [shipped])
     monkeypatch.setattr(constraint_grid.report, "commit", lambda: "nokit")
-    grids = []
+    rounds = []
 
-    def characterise_stub(cell, corner, generator, jobs, constraint_grid, between):
-        grids.append(constraint_grid)
-        rows = [constraints.Between(kind, edge, c, d, 10 * PS if missing(constraint_grid, (c, d)) else 0.0,
-                                    0.0).row() for c, d in between for kind, edge in ARCS]
+    def characterise_stub(cell, corner, generator, jobs, constraint_grids, between):
+        rounds.append(dict(constraint_grids))
+        rows = [constraints.Between(*arc, c, d, 10 * PS if missing(arc, constraint_grids[arc], (c, d)) else 0.0,
+                                    0.0).row() for arc, pairs in between.items() for c, d in pairs]
         return SimpleNamespace(record={"between": rows, "cost": []})
 
     monkeypatch.setattr(constraint_grid.characterise, "characterise", characterise_stub)
-    return constraint_grid.grow(CELL, "tt_025C_1v80", "test"), grids
+    return constraint_grid.grow(CELL, "tt_025C_1v80", "test"), rounds
 
 
 ARCS = constraint_grid.ARCS
+SHIPPED_GRID = ((0.01, 0.5, 1.5), (0.01, 0.5, 1.5))
 
 
-def test_the_grid_grows_by_the_slews_of_the_checks_that_miss(monkeypatch):
-    # the first round misses at the middle of the first D interval, at CLK 0.5 ns alone
-    grown, grids = _grow_with(monkeypatch, lambda grid, point: len(grid[1]) == 3 and point == (0.5, 0.071))
+def test_each_table_grows_by_the_slews_of_its_own_checks_that_miss(monkeypatch):
+    # the first round misses for hold with falling data alone, in the middle of the first D interval at CLK 0.5 ns
+    grown, rounds = _grow_with(monkeypatch, lambda arc, grid, point: arc == ("hold", "fall") and len(grid[1]) == 3
+                               and point == (0.5, 0.071))
     assert grown["holds"] and len(grown["rounds"]) == 2
-    assert grids == [((0.01, 0.5, 1.5), (0.01, 0.5, 1.5)), ((0.01, 0.5, 1.5), (0.01, 0.071, 0.5, 1.5))]
-    assert grown["grid"] == grids[-1]
+    assert rounds[0] == _grids()
+    assert rounds[1] == _grids(hold_fall=((0.01, 0.5, 1.5), (0.01, 0.071, 0.5, 1.5)))
+    assert grown["grids"] == rounds[-1]
 
 
 def test_a_grid_that_never_holds_is_not_written(monkeypatch):
-    grown, grids = _grow_with(monkeypatch, lambda grid, point: True)
+    grown, rounds = _grow_with(monkeypatch, lambda arc, grid, point: arc == ("setup", "rise"))
     assert not grown["holds"] and "more than" in grown["stop"]
     text = constraint_grid.report_text(grown, "test")
-    assert "was not written" in text
+    assert "were not written" in text
     assert "tt_025C_1v80" not in constraint_grid.grids_text({}, grown, "test")
 
 
 def test_a_grid_still_missing_after_the_last_round_is_not_written(monkeypatch):
     # one new point a round on CLK alone stays within the axis limit, so the rounds run out first
-    grown, grids = _grow_with(monkeypatch, lambda grid, point: point == (constraints.midpoint(*grid[0][-2:]),
-                                                                         grid[1][0]))
-    assert not grown["holds"] and len(grids) == constraint_grid.MAX_ROUNDS
+    grown, rounds = _grow_with(monkeypatch, lambda arc, grid, point: point == (constraints.midpoint(*grid[0][-2:]),
+                                                                               grid[1][0]))
+    assert not grown["holds"] and len(rounds) == constraint_grid.MAX_ROUNDS
     assert "rounds" in grown["stop"]
 
 
 def test_an_interval_too_narrow_to_check_stops_the_growth(monkeypatch):
     # the first CLK interval halves in the log each round until no picosecond lies inside it
-    grown, grids = _grow_with(monkeypatch, lambda grid, point: point == (constraints.midpoint(*grid[0][:2]),
-                                                                         grid[1][0]))
+    grown, rounds = _grow_with(monkeypatch, lambda arc, grid, point: point == (constraints.midpoint(*grid[0][:2]),
+                                                                               grid[1][0]))
     assert not grown["holds"] and "picosecond" in grown["stop"]
-    assert len(grown["rounds"]) == len(grids) < constraint_grid.MAX_ROUNDS
+    assert len(grown["rounds"]) == len(rounds) < constraint_grid.MAX_ROUNDS
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_the_report_names_each_arcs_worst_check_by_its_error_over_its_bound(order):
+def test_the_report_names_each_tables_worst_check_by_its_error_over_its_bound(order):
     # 3 ps over a 2 ps bound is worse than 6 ps over the 7.5 ps bound of a 150 ps value
     checks = [constraints.Between("setup", "fall", 0.1, 0.1, 156 * PS, 150 * PS).row(),
               constraints.Between("setup", "fall", 1.0, 0.1, 6 * PS, 3 * PS).row()][::order]
     checks += [constraints.Between(kind, edge, 0.1, 0.1, 0.0, 0.0).row() for kind, edge in ARCS
                if (kind, edge) != ("setup", "fall")]
-    grown = {"cell": CELL, "corner": "tt_025C_1v80", "shipped": ((0.01, 1.5), (0.01, 1.5)),
-             "grid": ((0.01, 1.5), (0.01, 1.5)), "holds": False, "commit": "nokit", "stop": "test",
-             "rounds": [{"grid": ((0.01, 1.5), (0.01, 1.5)), "checks": checks,
+    grown = {"cell": CELL, "corner": "tt_025C_1v80", "shipped": SHIPPED_GRID, "grids": _grids(), "holds": False,
+             "commit": "nokit", "stop": "test",
+             "rounds": [{"grids": _grids(), "checks": checks,
                          "cost": {part: {"searches": 0, "runs": 0, "seconds": 0.0} for part in ("grid", "checks")}}]}
     line = next(line for line in constraint_grid.report_text(grown, "test").splitlines()
-                if "setup_rising fall_constraint" in line)
+                if "setup_rising fall_constraint" in line and "/" in line)
     assert "| 1 / 0.1 |" in line and "| 1.50 |" in line
 
 
-def test_a_written_grid_reads_back_as_the_checked_grid():
-    grown = {"cell": CELL, "corner": "tt_025C_1v80", "holds": True,
-             "grid": ((0.01, 0.071, 0.116, 0.5, 1.5), (0.01, 0.188, 0.307, 0.5, 1.5))}
-    table = tomllib.loads(constraint_grid.grids_text({}, grown, "test"))
-    assert characterise.checked_grid(CELL, "tt_025C_1v80", SHIPPED, table) == grown["grid"]
+def test_written_grids_read_back_as_the_checked_grids():
+    grids = _grids(setup_rise=((0.01, 0.071, 0.116, 0.5, 1.5), (0.01, 0.188, 0.307, 0.5, 1.5)),
+                   hold_fall=((0.01, 0.071, 0.5, 1.5), (0.01, 0.5, 1.5)))
+    table = tomllib.loads(constraint_grid.grids_text({}, {"cell": CELL, "corner": "tt_025C_1v80", "holds": True,
+                                                          "grids": grids}, "test"))
+    assert characterise.checked_grids(CELL, "tt_025C_1v80", SHIPPED, table) == grids
