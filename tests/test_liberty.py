@@ -1,6 +1,7 @@
 import math
 import shutil
 import subprocess
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -272,3 +273,39 @@ def test_yosys_reads_without_error(lib):
     assert result.returncode == 0, output
     assert "error" not in output.lower(), output
     assert "warning" not in output.lower(), output
+
+
+STA_DESIGN = f"""module top(clk, d, q);
+  input clk, d;
+  output q;
+  {CELL} ff (.CLK(clk), .D(d), .Q(q));
+endmodule
+"""
+
+
+@pytest.mark.parametrize("clock_slew, data_slew", [(1.0, 0.1), (1.2, 1.2), (0.1, 1.0)])
+def test_opensta_looks_up_every_committed_constraint_table_as_we_do(tmp_path, clock_slew, data_slew):
+    # the tables give their own indices, and two of different indices share one template
+    committed = Path("models") / CORNER / f"{CELL}.lib"
+    (tmp_path / "top.v").write_text(STA_DESIGN)
+    checks = [(path, edge) for path in ("max", "min") for edge in ("rise", "fall")]
+    script = tmp_path / "checks.tcl"
+    script.write_text("\n".join(
+        [f"read_liberty {committed.resolve()}", f"read_verilog {tmp_path / 'top.v'}", "link_design top",
+         "create_clock -name clk -period 10 [get_ports clk]", f"set_clock_transition {clock_slew} [get_clocks clk]",
+         f"set_input_transition {data_slew} [get_ports d]", "set_input_delay 0 -clock clk [get_ports d]"]
+        + [f"report_checks -path_delay {path} -{edge}_to [get_pins ff/D] -digits 6" for path, edge in checks]) + "\n")
+    result = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                            text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    found = [float(line.split()[0]) for line in output.splitlines() if line.strip().endswith(("library setup time",
+                                                                                             "library hold time"))]
+    assert len(found) == 4, output
+    model = liberty.read(committed)
+    for (path, edge), value in zip(checks, found):
+        kind = "setup" if path == "max" else "hold"
+        arc = next(arc for arc in model.arcs if arc.timing_type == f"{kind}_rising")
+        ours = arc.tables[f"{edge}_constraint"].lookup(clock_slew, data_slew)
+        # OpenSTA subtracts setup from the required time and adds hold to it
+        assert (-value if kind == "setup" else value) == pytest.approx(ours, abs=2e-6), (kind, edge, output)
