@@ -290,9 +290,11 @@ runs cost more than CI's budget can carry, so CI does not predict or judge them.
 Planted faults
 --------------
 
-Each fault is a patch in ``tests/faults`` that signoff applies to a copy of the project. Its build is
-``make sidecar``, which remakes only dfxtp_1's sidecar, and the bench that the fault names then runs on signoff's
-own netlist, which no patch reaches. The patch's first lines say it is a deliberate test bug.
+Each fault is a patch in ``tests/faults`` that signoff applies to a copy of the project. The build of the
+sidecar faults is ``make sidecar``, which remakes only dfxtp_1's sidecar, and the bench that the fault names then
+runs on signoff's own netlist, which no patch reaches. The constraint grid's fault is built with ``make
+characterise`` from the run cache and caught by our own test. The patch's first lines say it is a deliberate test
+bug.
 
 .. list-table::
    :header-rows: 1
@@ -313,5 +315,9 @@ own netlist, which no patch reaches. The patch's first lines say it is a deliber
    * - ``slave_tau_in_ns``
      - the slave loop's τ written in ns under its ``_ps`` keys
      - slave bench row ``slave_tau_rise``
+   * - ``shipped_constraint_grid``
+     - every setup and hold table characterised on the shipped 3 by 3 grid, as if ``make constraint-grid`` had
+       added no point
+     - ``tests/test_dfxtp_constraints.py::test_table_holds_between_grid_points`` on the tables just built
 
 The last fault of the plan, the least τ taken in the MTBF checker, waits for the checker.

@@ -58,26 +58,22 @@ def _direct(item):
 
 
 @pytest.fixture(scope="module")
-def between(setting):
-    """Every arc at every pair of OFF_GRID, searched directly on the sample's settings, against the committed
-    table's lookup."""
+def direct(setting):
+    """Every arc at every pair of OFF_GRID, searched directly on the sample's settings."""
     _, bench, timing = setting
-    model = liberty.read(COMMITTED)
     degrade = kit.degrade_pct(bench.corner, CELL)
     jobs = [(kind, edge, clock, data) for clock, data in OFF_GRID for kind, edge in ARCS]
-    found = sim.pmap(_direct, [(bench, timing, degrade, job) for job in jobs])
-    checks = {}
-    for (kind, edge, clock, data), direct in zip(jobs, found):
-        arc = next(arc for arc in model.arcs if arc.timing_type == f"{kind}_rising")
-        table = arc.tables[f"{edge}_constraint"].lookup(clock, data) * 1e-9
-        checks[(kind, edge, clock, data)] = constraints.Between(kind, edge, clock, data, table, direct)
-    return checks
+    return dict(zip(jobs, sim.pmap(_direct, [(bench, timing, degrade, job) for job in jobs])))
 
 
+# the committed tables, and the ones just built, which signoff's rebuilt check holds equal to them
+@pytest.mark.parametrize("source", [COMMITTED, BUILT / f"{CELL}.lib"], ids=["committed", "built"])
 @pytest.mark.parametrize("clock_slew, data_slew", OFF_GRID)
 @pytest.mark.parametrize("kind, edge", ARCS)
-def test_table_holds_between_grid_points(between, kind, edge, clock_slew, data_slew):
-    check = between[(kind, edge, clock_slew, data_slew)]
+def test_table_holds_between_grid_points(direct, source, kind, edge, clock_slew, data_slew):
+    arc = next(arc for arc in liberty.read(source).arcs if arc.timing_type == f"{kind}_rising")
+    table = arc.tables[f"{edge}_constraint"].lookup(clock_slew, data_slew) * 1e-9
+    check = constraints.Between(kind, edge, clock_slew, data_slew, table, direct[(kind, edge, clock_slew, data_slew)])
     assert check.holds, (f"{kind} {edge}_constraint at CLK {clock_slew} ns, D {data_slew} ns: table "
                          f"{check.table / PS:.2f} ps, direct {check.direct / PS:.2f} ps, bound "
                          f"{constraints.bound(check.direct) / PS:.2f} ps")
