@@ -522,7 +522,11 @@ slews), and tables of one size share a template and give their own indices. The 
 template's centre. dfxtp_1's constraints bend most between 0.071 and 0.5 ns on both axes, while setup with falling
 data is close to straight in the D slew, so at tt_025C_1v80 its grids grew in four rounds to 9 by 7 points for
 setup with rising data and hold with falling data, 8 by 7 for hold with rising data and 9 by 3 for setup with
-falling data (``reports/constraint-grid-dfxtp_1-tt_025C_1v80.md``).
+falling data (``reports/constraint-grid-dfxtp_1-tt_025C_1v80.md``). The tests check every table of the committed
+and the built Liberty at five slew pairs that no round checks (CLK and D slews of 0.1 and 0.1, 0.25 and 0.25, 0.1
+and 1.0, 1.0 and 0.1, and 1.2 and 1.2 ns) with a clean capture and one run at either end of the interval of direct
+values that the table's value holds against: the upper end must meet the pushed-out delay and the lower end must
+not.
 
 The searches run on the master loop's settled rung, points an edge and drive (finding X5). At the cold ss corners
 τ is 30 to 150 ns against a t_nom of a few ns, so the 10% push-out lies within about Tw of s0, and a search on a

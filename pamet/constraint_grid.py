@@ -11,6 +11,9 @@ from pamet.files import write_atomic
 
 MAX_ROUNDS = 6
 ARCS = characterise.CONSTRAINT_ARCS
+# slew pairs off every grown grid in both axes, (0.1, 1.0) in the last interval of D slews and (1.2, 1.2) in the
+# last interval of both axes; the growth never checks them
+OFF_GRID = [(0.1, 0.1), (0.25, 0.25), (0.1, 1.0), (1.0, 0.1), (1.2, 1.2)]
 
 HEADER = """\
 # The grid of each constraint table of each cell and corner (CLK slew by D slew, ns): the shipped template's
@@ -47,7 +50,13 @@ def grow(cell: str, corner_name: str, generator: str, jobs: int | None = None) -
         misses = {arc: sorted({(row["clock_slew_ns"], row["data_slew_ns"]) for row in rows
                                if (row["kind"], row["edge"]) == arc and not row["holds"]}) for arc in ARCS}
         if not any(misses.values()):
-            return grown | {"grids": grids, "holds": True, "commit": report.commit()}
+            # the grown tables against direct searches at pairs that no round checked, for the report alone
+            print(f"constraint grid of {cell} at {corner_name}: the grown tables at {len(OFF_GRID)} slew pairs off "
+                  "their grids", flush=True)
+            outcome = characterise.characterise(cell, corner_name, generator, jobs, constraint_grids=grids,
+                                                between={arc: OFF_GRID for arc in ARCS})
+            return grown | {"grids": grids, "holds": True, "commit": report.commit(),
+                            "off_grid": outcome.record["between"]}
         try:
             grids = {arc: constraints.refined(*grid, misses[arc]) for arc, grid in grids.items()}
         except constraints.GridError as error:
@@ -138,6 +147,15 @@ def report_text(grown: dict, command: str) -> str:
                          f"{worst['data_slew_ns']:g} | {worst['table_ps']:.2f} | {worst['direct_ps']:.2f} | "
                          f"{worst['error_ps']:+.2f} | {worst['bound_ps']:.2f} | "
                          f"{abs(worst['error_ps']) / worst['bound_ps']:.2f} |")
+    if grown.get("off_grid"):
+        lines += ["", "The grown tables against direct searches at slew pairs off every grid, which no round checked:",
+                  "", "| table | CLK / D slew (ns) | table (ps) | direct (ps) | table − direct (ps) | bound (ps) | "
+                  "error over bound |", "|---|---|---|---|---|---|---|"]
+        for row in grown["off_grid"]:
+            lines.append(f"| {_arc_words((row['kind'], row['edge']))} | {row['clock_slew_ns']:g} / "
+                         f"{row['data_slew_ns']:g} | {row['table_ps']:.2f} | {row['direct_ps']:.2f} | "
+                         f"{row['error_ps']:+.2f} | {row['bound_ps']:.2f} | "
+                         f"{abs(row['error_ps']) / row['bound_ps']:.2f} |")
     if grown["holds"]:
         lines += ["", f"Every check of round {len(grown['rounds'])} holds, so the grids of that round are written to "
                   "`pamet/constraint_grids.toml` and the tables are characterised on them. Their tables' searches "

@@ -52,14 +52,7 @@ def search(bench: Bench, timing: Timing, kind: str, edge: str, clock_slew_ns: fl
     def skew_of(offset: float) -> float:
         return offset if kind == "setup" else -offset
 
-    def run(offset: float, window: float | None, on: TimeBase | None = None, check=None) -> SkewRun:
-        if kind == "setup":
-            lead = lead_for(bench, timing, offset) if on is None or not on.covers(offset) else on.lead
-            return skew_run(bench, timing, edge, offset, lead=lead, window=window, purpose="setup", base=on,
-                            check_deck=check)
-        return hold_run(bench, timing, edge, offset, clean, lead=lead_for(bench, timing, clean), window=window,
-                        base=on, check_deck=check)
-
+    run = _runner(bench, timing, kind, edge, clean)
     runs = [0]
 
     def judge(on: TimeBase | None, passing: float | None, target: float, check=None):
@@ -107,6 +100,18 @@ def search(bench: Bench, timing: Timing, kind: str, edge: str, clock_slew_ns: fl
                       first_runs)
 
 
+def _runner(bench: Bench, timing: Timing, kind: str, edge: str, clean: float):
+    """One run of a constraint search at an offset, on plain inputs or on a time base."""
+    def run(offset: float, window: float | None, on: TimeBase | None = None, check=None) -> SkewRun:
+        if kind == "setup":
+            lead = lead_for(bench, timing, offset) if on is None or not on.covers(offset) else on.lead
+            return skew_run(bench, timing, edge, offset, lead=lead, window=window, purpose="setup", base=on,
+                            check_deck=check)
+        return hold_run(bench, timing, edge, offset, clean, lead=lead_for(bench, timing, clean), window=window,
+                        base=on, check_deck=check)
+    return run
+
+
 def _onto(evaluate, s_pass: float, s_fail: float, what: str) -> tuple[float, float]:
     """The first stage's ends run again on the time base, each moved out by doublings of the bracket while it
     gives the other verdict."""
@@ -129,6 +134,39 @@ def _onto(evaluate, s_pass: float, s_fail: float, what: str) -> tuple[float, flo
 def bound(direct: float) -> float:
     """The larger of 5% of the direct value and 2 ps, in seconds."""
     return max(BOUND_FLOOR, BOUND_FRACTION * abs(direct))
+
+
+def bound_interval(table: float) -> tuple[float, float]:
+    """The direct values that a table value holds against: those within 2 ps of it, and those of which it lies
+    within 5%."""
+    shares = sorted((table / (1 + BOUND_FRACTION), table / (1 - BOUND_FRACTION)))
+    return min(table - BOUND_FLOOR, shares[0]), max(table + BOUND_FLOOR, shares[1])
+
+
+def within_bound(bench: Bench, timing: Timing, kind: str, edge: str, clock_slew_ns: float, data_slew_ns: float,
+                 degrade_pct: float, table: float) -> tuple[bool, str]:
+    """Whether the direct constraint at one slew pair lies in the bound_interval of a table value, from a clean
+    capture and one run at either end of the interval on plain inputs. The upper end must meet the pushed-out delay
+    and the lower end must not, so the constraint lies between them. Gives the verdict and the runs in words."""
+    timing = replace(timing, clock_slew_ns=clock_slew_ns, data_slew_ns=data_slew_ns, step_fraction=STEP_FRACTION)
+    what = f"{bench.cell} {kind} {edge} at {clock_slew_ns}/{data_slew_ns} ns"
+    if kind not in ("setup", "hold"):
+        raise MeasureError(f"unknown constraint {kind}")
+    _, s_new = bracket(bench, timing)
+    run = _runner(bench, timing, kind, edge, 2 * s_new + edge_length(bench.conventions, data_slew_ns))
+    t_nom, _, _ = settled_delay(lambda offset: run(offset, None), s_new, what)
+    target = t_nom * (1 + degrade_pct / 100)
+
+    def meets(offset: float) -> bool:
+        result = run(offset, WINDOW_TARGETS * target)
+        return result.decision == "new" and result.t_cq is not None and result.t_cq <= target
+
+    low, high = bound_interval(table)
+    upper, lower = meets(high), meets(low)
+    words = (f"{what}: table {table / 1e-12:.2f} ps; the run at {high / 1e-12:.2f} ps "
+             f"{'meets' if upper else 'misses'} the pushed-out delay of {target / 1e-12:.1f} ps and the run at "
+             f"{low / 1e-12:.2f} ps {'meets' if lower else 'misses'} it")
+    return upper and not lower, words
 
 
 @dataclass(frozen=True)

@@ -182,9 +182,13 @@ def test_each_table_grows_by_the_slews_of_its_own_checks_that_miss(monkeypatch):
     grown, rounds = _grow_with(monkeypatch, lambda arc, grid, point: arc == ("hold", "fall") and len(grid[1]) == 3
                                and point == (0.5, 0.071))
     assert grown["holds"] and len(grown["rounds"]) == 2
+    # a last characterisation sets the grown tables against the pairs off every grid, which no round checked
+    assert len(rounds) == 3 and rounds[2] == rounds[1]
+    assert {(row["clock_slew_ns"], row["data_slew_ns"]) for row in grown["off_grid"]} == set(constraint_grid.OFF_GRID)
+    assert "off every grid" in constraint_grid.report_text(grown, "test")
     assert rounds[0] == _grids()
     assert rounds[1] == _grids(hold_fall=((0.01, 0.5, 1.5), (0.01, 0.071, 0.5, 1.5)))
-    assert grown["grids"] == rounds[-1]
+    assert grown["grids"] == rounds[1]
 
 
 def test_a_grid_that_never_holds_is_not_written(monkeypatch):

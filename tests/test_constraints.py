@@ -77,3 +77,18 @@ def test_an_axis_past_its_limit_of_points_is_refused():
         constraints.refined((0.01, 1.5), axis, [(0.01, 0.02)])
     with pytest.raises(constraints.GridError, match="more than"):
         constraints.refined(axis, (0.01, 1.5), [(0.02, 0.1)])
+
+
+@pytest.mark.parametrize("table", [100.0, 30.0, 40.0, 2.0, 0.0, -30.0, -100.0, -500.0])
+def test_the_bound_interval_holds_exactly_the_direct_values_that_the_check_passes(table):
+    low, high = (end / PS for end in constraints.bound_interval(table * PS))
+    assert low < table < high
+    for direct, holds in ((low + 0.001, True), (high - 0.001, True), (low - 0.001, False), (high + 0.001, False)):
+        assert constraints.Between("setup", "rise", 0.1, 0.1, table * PS, direct * PS).holds is holds, direct
+
+
+def test_the_bound_interval_takes_the_wider_of_the_floor_and_the_share():
+    # 2 ps either side below 40 ps; past it 5% of the direct value, which reaches further above than below
+    assert [end / PS for end in constraints.bound_interval(30 * PS)] == pytest.approx([28.0, 32.0])
+    assert [end / PS for end in constraints.bound_interval(100 * PS)] == pytest.approx([100 / 1.05, 100 / 0.95])
+    assert [end / PS for end in constraints.bound_interval(-100 * PS)] == pytest.approx([-100 / 0.95, -100 / 1.05])

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 from conftest import BUILT, CELL, CORNER, PS
 
-from pamet import constraints, kit, liberty, measure, sim
+from pamet import constraint_grid, constraints, kit, liberty, measure, sim
 from pamet.metastable import lead_for
 from pamet.tau_bench import timing_of
 
@@ -45,35 +45,53 @@ def test_table_value_pushes_clock_to_q_out_by_ten_percent(setting, kind, edge):
     assert short.decision != "new" or short.t_cq / reference.t_cq - 1 > 0.1
 
 
-# slew pairs off the grid in both axes; (0.1, 1.0) lies in the last interval of D slews and (1.2, 1.2) in the last
-# interval of both axes
-OFF_GRID = [(0.1, 0.1), (0.25, 0.25), (0.1, 1.0), (1.0, 0.1), (1.2, 1.2)]
-ARCS = [(kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")]
 COMMITTED = Path("models") / CORNER / f"{CELL}.lib"
+ARCS = constraint_grid.ARCS
 
 
-def _direct(item):
-    bench, timing, degrade, (kind, edge, clock_slew, data_slew) = item
-    return constraints.search(bench, timing, kind, edge, clock_slew, data_slew, degrade).value
-
-
-@pytest.fixture(scope="module")
-def direct(setting):
-    """Every arc at every pair of OFF_GRID, searched directly on the sample's settings."""
-    _, bench, timing = setting
-    degrade = kit.degrade_pct(bench.corner, CELL)
-    jobs = [(kind, edge, clock, data) for clock, data in OFF_GRID for kind, edge in ARCS]
-    return dict(zip(jobs, sim.pmap(_direct, [(bench, timing, degrade, job) for job in jobs])))
+def _within(item):
+    bench, timing, degrade, (kind, edge, clock_slew, data_slew), table = item
+    return constraints.within_bound(bench, timing, kind, edge, clock_slew, data_slew, degrade, table)
 
 
 # the committed tables, and the ones just built, which signoff's rebuilt check holds equal to them
-@pytest.mark.parametrize("source", [COMMITTED, BUILT / f"{CELL}.lib"], ids=["committed", "built"])
-@pytest.mark.parametrize("clock_slew, data_slew", OFF_GRID)
+@pytest.fixture(scope="module")
+def between(setting):
+    """Every table of both files at every pair of OFF_GRID, against direct runs on the sample's settings at either
+    end of the table value's bound."""
+    _, bench, timing = setting
+    degrade = kit.degrade_pct(bench.corner, CELL)
+    jobs = []
+    for source, path in (("committed", COMMITTED), ("built", BUILT / f"{CELL}.lib")):
+        model = liberty.read(path)
+        for clock, data in constraint_grid.OFF_GRID:
+            for kind, edge in ARCS:
+                arc = next(arc for arc in model.arcs if arc.timing_type == f"{kind}_rising")
+                table = arc.tables[f"{edge}_constraint"].lookup(clock, data) * 1e-9
+                jobs.append((source, (kind, edge, clock, data), table))
+    found = sim.pmap(_within, [(bench, timing, degrade, job, table) for _, job, table in jobs])
+    return {(source, *job): verdict for (source, job, _), verdict in zip(jobs, found)}
+
+
+@pytest.mark.parametrize("source", ["committed", "built"])
+@pytest.mark.parametrize("clock_slew, data_slew", constraint_grid.OFF_GRID)
 @pytest.mark.parametrize("kind, edge", ARCS)
-def test_table_holds_between_grid_points(direct, source, kind, edge, clock_slew, data_slew):
-    arc = next(arc for arc in liberty.read(source).arcs if arc.timing_type == f"{kind}_rising")
-    table = arc.tables[f"{edge}_constraint"].lookup(clock_slew, data_slew) * 1e-9
-    check = constraints.Between(kind, edge, clock_slew, data_slew, table, direct[(kind, edge, clock_slew, data_slew)])
-    assert check.holds, (f"{kind} {edge}_constraint at CLK {clock_slew} ns, D {data_slew} ns: table "
-                         f"{check.table / PS:.2f} ps, direct {check.direct / PS:.2f} ps, bound "
-                         f"{constraints.bound(check.direct) / PS:.2f} ps")
+def test_table_holds_between_grid_points(between, source, kind, edge, clock_slew, data_slew):
+    holds, words = between[(source, kind, edge, clock_slew, data_slew)]
+    assert holds, words
+
+
+@pytest.mark.parametrize("kind, edge, clock_slew, data_slew, tables", [
+    # the direct value is about 3 ps, so the bound is 2 ps either side
+    ("setup", "fall", 1.0, 0.1, [(1.9 * PS, 1, True), (2.1 * PS, 1, False), (-1.9 * PS, 1, True),
+                                 (-2.1 * PS, 1, False)]),
+    # about 67 ps, so the bound is 5% of it either side
+    ("hold", "fall", 1.0, 0.1, [(0, 1.045, True), (0, 1.055, False), (0, 0.955, True), (0, 0.945, False)])])
+def test_the_runs_at_the_bounds_ends_agree_with_the_full_search(setting, kind, edge, clock_slew, data_slew, tables):
+    _, bench, timing = setting
+    degrade = kit.degrade_pct(bench.corner, CELL)
+    direct = constraints.search(bench, timing, kind, edge, clock_slew, data_slew, degrade).value
+    for shift, scale, holds in tables:
+        table = direct * scale + shift
+        verdict, words = constraints.within_bound(bench, timing, kind, edge, clock_slew, data_slew, degrade, table)
+        assert verdict is holds, words

@@ -23,7 +23,9 @@ bench and our slave bench (`pamet tau-bench`, `pamet tau-bench --slave`) on sign
 `make check` also runs `make validate-ci`, which measures the slave loop at four corners of its own and runs
 `pamet validate` on the slave's τ at tt_025C_1v80.
 
-Flow runs outside CI: `make constraint-grid` (the grid of each of the sample's setup and hold tables, grown from the shipped template until the table holds 5% or 2 ps between points, into `pamet/constraint_grids.toml`), `make reference` (the reference at all 22 corners at the nominal slews, with the step,
+Flow runs outside CI: `make constraint-grid` (the grid of each of the sample's setup and hold tables, grown from
+the shipped template until the table holds 5% or 2 ps between points, into `pamet/constraint_grids.toml`), `make
+reference` (the reference at all 22 corners at the nominal slews, with the step,
 spacing and tolerance proofs, four corners side by side), `make loops` (both loops at all 22 corners),
 `make anchors` (the reference at the six anchor corners with its proofs, the slew pairs at two of them, and the
 candidates for k), `make validate` (the surrogate on the measured anchors and its held-out check, whole held-out
@@ -69,7 +71,16 @@ inputs kept their own points; `reports/grid-dfxtp_1.md` sets the two side by sid
 three settled slopes (`doc/method.rst`) then moved Tw by +2.9% with rising data and −9.7% with falling data, and
 τ by −0.21% and +0.75%, against the sample of commit d2a732e.
 
-The setup and hold tables stand on grids grown from the kit's 3 by 3 template by `make constraint-grid` (`pamet/constraint_grids.toml`, `reports/constraint-grid-dfxtp_1-tt_025C_1v80.md`): 9 CLK slews by 7 D slews for setup with rising data and hold with falling data, 8 by 7 for hold with rising data and 9 by 3 for setup with falling data. On the shipped grid the tables missed direct searches in the middle of its intervals by up to 14.7 ps, and on the grown grids all 513 checks of the last round hold 5% or 2 ps, the worst at 0.99 of its bound (setup with falling data at CLK 1.5 ns and D 0.866 ns, 14.1 ps below the direct 285.1 ps). At five slew pairs off those grids, which the growth never checked, the direct searches of the tests put every table within 0.63 of its bound (setup with falling data at CLK 0.1 ns and D 1.0 ns, 15.4 ps below the direct 485.5 ps), where the shipped grid missed 10 of the 20 by up to 12.7 ps.
+The setup and hold tables stand on grids grown from the kit's 3 by 3 template by `make constraint-grid`
+(`pamet/constraint_grids.toml`, `reports/constraint-grid-dfxtp_1-tt_025C_1v80.md`): 9 CLK slews by 7 D slews for
+setup with rising data and hold with falling data, 8 by 7 for hold with rising data and 9 by 3 for setup with
+falling data. On the shipped grid the tables missed direct searches in the middle of its intervals by up to 14.7
+ps, and on the grown grids all 513 checks of the last round hold 5% or 2 ps, the worst at 0.99 of its bound (setup
+with falling data at CLK 1.5 ns and D 0.866 ns, 14.1 ps below the direct 285.1 ps). At five slew pairs off those
+grids, which no round checked, direct searches in the same run put every table within 0.63 of its bound (setup with
+falling data at CLK 0.1 ns and D 1.0 ns, 15.4 ps below the direct 485.5 ps); the shipped grid missed 10 of the same
+20 by up to 12.7 ps in the test of commit 8cb7409. The tests hold the committed and the built tables within the
+bound at those pairs by a clean capture and one run at either end of the bound about each table value.
 
 The loop features of both loops at all 22 corners are in `reports/loops-dfxtp_1.md`. `make reference` measured
 the reference at 18 of the 22 corners at the nominal slews, each with its step, spacing and tolerance proofs, with
@@ -95,9 +106,10 @@ measured tt_025C_1v20 (fine rung, Norton drive), ss_n40C_1v28 (fine rung, τ_loo
 drive), ss_n40C_1v76 (default rung, τ_loop/80) and the sample's corner, with τ within 4.6% of τ_loop on both loops.
 `signoff/pending` names every corner still unmeasured with its cause and floors.
 
-In the CI run recorded in `reports/ci-budget.md`, signoff's `reference` check put our clock-to-Q delays and slews
-5.57% from the kit's tables at the median (bound 10%). Our τ and Tw bench on signoff's own netlist found τ within
-0.0066% and Tw within 0.023% of the sidecar (bound 5%).
+In the CI run recorded in `reports/ci-budget.md` (commit 0b2e711), signoff's `reference` check put our clock-to-Q
+delays and slews 5.57% from the kit's tables at the median (bound 10%), and noted our constraints 12.6% from the
+kit's at the median without judging them. Our τ and Tw bench on signoff's own netlist found τ within 0.0084% and Tw
+within 0.031% of the sidecar (bound 5%). That run took 63 min 16 s on two cores, past the plan's 60 minutes.
 
 ## Documents
 
