@@ -116,11 +116,12 @@ def _job(item):
 
 def run_jobs(context: Context, work: list, payloads: dict, jobs: int | None, label: str, results: dict,
              cost: list) -> None:
-    """The jobs not yet in results, run in the pool, with each one's runs and simulator seconds put into cost."""
+    """The jobs not yet in results, run in the pool, with each one's runs and simulator seconds put into cost under
+    its words and its key."""
     fresh = [job for job in work if job not in results]
     done = sim.pmap(_job, [(context, job, payloads.get(job)) for job in fresh], jobs, label)
     results.update({job: value for job, (value, _, _) in zip(fresh, done)})
-    cost.extend({"job": describe(job), "runs": runs, "seconds": seconds}
+    cost.extend({"job": describe(job), "key": list(job), "runs": runs, "seconds": seconds}
                 for job, (_, runs, seconds) in zip(fresh, done))
 
 
@@ -237,22 +238,27 @@ def checked_grids(cell: str, corner_name: str, shipped, table: dict | None = Non
         raise CharacteriseError(f"{where}: no constraint grid has been checked between its points; run make "
                                 "constraint-grid for it")
     types = {arc_names(arc)[0] for arc in CONSTRAINT_ARCS}
-    if set(entry) != types:
-        raise CharacteriseError(f"{where} has arcs {', '.join(sorted(entry))}, not {', '.join(sorted(types))}")
+    if not isinstance(entry, dict) or set(entry) != types:
+        raise CharacteriseError(f"{where} has arcs {_names(entry)}, not {', '.join(sorted(types))}")
     grids = {}
     for arc in CONSTRAINT_ARCS:
         timing_type, name = arc_names(arc)
         tables = entry[timing_type]
         if not isinstance(tables, dict) or set(tables) != {f"{edge}_constraint" for edge in EDGES}:
-            raise CharacteriseError(f"{where} {timing_type} has tables {', '.join(sorted(tables))}, not "
-                                    "rise_constraint and fall_constraint")
+            raise CharacteriseError(f"{where} {timing_type} has tables {_names(tables)}, not rise_constraint and "
+                                    "fall_constraint")
         grids[arc] = _checked_axes(tables[name], shipped, f"{where} {timing_type} {name}")
     return grids
 
 
+def _names(entry) -> str:
+    """The keys of a table in the grid file, or what stands there instead of a table."""
+    return ", ".join(sorted(entry)) if isinstance(entry, dict) else f"none (it is {entry!r})"
+
+
 def _checked_axes(entry, shipped, where: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
     if not isinstance(entry, dict) or set(entry) != set(CONSTRAINT_AXES):
-        raise CharacteriseError(f"{where} has keys {', '.join(sorted(entry))}, not {', '.join(CONSTRAINT_AXES)}")
+        raise CharacteriseError(f"{where} has keys {_names(entry)}, not {', '.join(CONSTRAINT_AXES)}")
     axes = []
     for name, shipped_axis in zip(CONSTRAINT_AXES, (shipped.index_1, shipped.index_2)):
         axis = entry[name]

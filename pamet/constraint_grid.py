@@ -34,11 +34,15 @@ def grow(cell: str, corner_name: str, generator: str, jobs: int | None = None) -
                                  "rise_constraint")
     grids = {arc: (shipped.index_1, shipped.index_2) for arc in ARCS}
     grown = {"cell": cell, "corner": corner_name, "shipped": (shipped.index_1, shipped.index_2), "rounds": []}
+
+    def ended(**fields) -> dict:
+        return grown | {"grids": grids, "commit": report.commit()} | fields
+
     for number in range(1, MAX_ROUNDS + 1):
         try:
             points = {arc: constraints.check_points(*grid) for arc, grid in grids.items()}
         except constraints.GridError as error:
-            return grown | {"grids": grids, "holds": False, "commit": report.commit(), "stop": str(error)}
+            return ended(holds=False, stop=str(error))
         sizes = ", ".join(f"{len(grid[0])} by {len(grid[1])}" for grid in grids.values())
         print(f"constraint grid of {cell} at {corner_name}: round {number} of at most {MAX_ROUNDS}, grids of "
               f"{sizes} points, {sum(map(len, points.values()))} checks", flush=True)
@@ -55,33 +59,28 @@ def grow(cell: str, corner_name: str, generator: str, jobs: int | None = None) -
                   "their grids", flush=True)
             outcome = characterise.characterise(cell, corner_name, generator, jobs, constraint_grids=grids,
                                                 between={arc: OFF_GRID for arc in ARCS})
-            return grown | {"grids": grids, "holds": True, "commit": report.commit(),
-                            "off_grid": outcome.record["between"]}
+            return ended(holds=True, off_grid=outcome.record["between"])
         try:
             grids = {arc: constraints.refined(*grid, misses[arc]) for arc, grid in grids.items()}
         except constraints.GridError as error:
-            return grown | {"grids": grids, "holds": False, "commit": report.commit(), "stop": str(error)}
-    return grown | {"grids": grids, "holds": False, "commit": report.commit(),
-                    "stop": f"the checks still miss after {MAX_ROUNDS} rounds"}
+            return ended(holds=False, stop=str(error))
+    return ended(holds=False, stop=f"the checks still miss after {MAX_ROUNDS} rounds")
 
 
 def searches_cost(record: dict, grids: dict, points: dict) -> dict:
     """Searches, runs and simulator seconds of the tables' grid points and of the checks, at the step of the tables.
     A search served from the run cache counts what it cost when it ran."""
-    def words(arc, c, d):
-        return f"{arc[0]}, data {arc[1]}, CLK slew {c:g} ns, D slew {d:g} ns"
-
-    on_grid = {words(arc, c, d) for arc, grid in grids.items() for c, d in characterise.grid_pairs(grid)}
-    between = {words(arc, c, d) for arc, pairs in points.items() for c, d in pairs}
-    step = f", step τ_loop·{constraints.STEP_FRACTION:g},"
+    on_grid = {(*arc, c, d) for arc, grid in grids.items() for c, d in characterise.grid_pairs(grid)}
+    between = {(*arc, c, d) for arc, pairs in points.items() for c, d in pairs}
     cost = {"grid": [0, 0, 0.0], "checks": [0, 0, 0.0]}
     for row in record["cost"]:
-        if not row["job"].startswith(("setup,", "hold,")) or step not in row["job"]:
+        key = row["key"]
+        if key[0] not in ("setup", "hold") or key[4] != constraints.STEP_FRACTION:
             continue
-        search = row["job"].split(step)[0]
+        search = tuple(key[:4])
         part = "grid" if search in on_grid else "checks" if search in between else None
         if part is None:
-            raise constraints.GridError(f"the record's search {search} is neither a grid point nor a check")
+            raise constraints.GridError(f"the record's search {row['job']} is neither a grid point nor a check")
         cost[part][0] += 1
         cost[part][1] += row["runs"]
         cost[part][2] += row["seconds"]

@@ -40,19 +40,14 @@ def search(bench: Bench, timing: Timing, kind: str, edge: str, clock_slew_ns: fl
     """The constraint of one grid point, in two stages as the balance search: a root search on plain inputs down to
     GRID_BRACKET, then on a time base laid over that bracket, where t_nom is taken again and the search closes to
     RESOLUTION. With base (a step proof on the full step's time base) the second stage starts about around."""
-    timing = replace(timing, clock_slew_ns=clock_slew_ns, data_slew_ns=data_slew_ns, step_fraction=step_fraction)
-    what = f"{bench.cell} {kind} {edge} at {clock_slew_ns}/{data_slew_ns} ns"
-    s_old, s_new = bracket(bench, timing)
+    timing, what, (s_old, s_new), clean, run = _prepared(bench, timing, kind, edge, clock_slew_ns, data_slew_ns,
+                                                         step_fraction)
     data_edge = edge_length(bench.conventions, data_slew_ns)
-    clean = 2 * s_new + data_edge
-    if kind not in ("setup", "hold"):
-        raise MeasureError(f"unknown constraint {kind}")
 
     # the searched offset is the skew for setup and the time after the edge for hold
     def skew_of(offset: float) -> float:
         return offset if kind == "setup" else -offset
 
-    run = _runner(bench, timing, kind, edge, clean)
     runs = [0]
 
     def judge(on: TimeBase | None, passing: float | None, target: float, check=None):
@@ -100,8 +95,17 @@ def search(bench: Bench, timing: Timing, kind: str, edge: str, clock_slew_ns: fl
                       first_runs)
 
 
-def _runner(bench: Bench, timing: Timing, kind: str, edge: str, clean: float):
-    """One run of a constraint search at an offset, on plain inputs or on a time base."""
+def _prepared(bench: Bench, timing: Timing, kind: str, edge: str, clock_slew_ns: float, data_slew_ns: float,
+              step_fraction: float):
+    """A constraint's settings at one slew pair, its words, the balance bracket, the clean hold time (a whole bracket
+    and a data edge after the clock edge) and its run at an offset, on plain inputs or on a time base."""
+    if kind not in ("setup", "hold"):
+        raise MeasureError(f"unknown constraint {kind}")
+    timing = replace(timing, clock_slew_ns=clock_slew_ns, data_slew_ns=data_slew_ns, step_fraction=step_fraction)
+    what = f"{bench.cell} {kind} {edge} at {clock_slew_ns}/{data_slew_ns} ns"
+    ends = bracket(bench, timing)
+    clean = 2 * ends[1] + edge_length(bench.conventions, data_slew_ns)
+
     def run(offset: float, window: float | None, on: TimeBase | None = None, check=None) -> SkewRun:
         if kind == "setup":
             lead = lead_for(bench, timing, offset) if on is None or not on.covers(offset) else on.lead
@@ -109,7 +113,7 @@ def _runner(bench: Bench, timing: Timing, kind: str, edge: str, clean: float):
                             check_deck=check)
         return hold_run(bench, timing, edge, offset, clean, lead=lead_for(bench, timing, clean), window=window,
                         base=on, check_deck=check)
-    return run
+    return timing, what, ends, clean, run
 
 
 def _onto(evaluate, s_pass: float, s_fail: float, what: str) -> tuple[float, float]:
@@ -148,12 +152,8 @@ def within_bound(bench: Bench, timing: Timing, kind: str, edge: str, clock_slew_
     """Whether the direct constraint at one slew pair lies in the bound_interval of a table value, from a clean
     capture and one run at either end of the interval on plain inputs. The upper end must meet the pushed-out delay
     and the lower end must not, so the constraint lies between them. Gives the verdict and the runs in words."""
-    timing = replace(timing, clock_slew_ns=clock_slew_ns, data_slew_ns=data_slew_ns, step_fraction=STEP_FRACTION)
-    what = f"{bench.cell} {kind} {edge} at {clock_slew_ns}/{data_slew_ns} ns"
-    if kind not in ("setup", "hold"):
-        raise MeasureError(f"unknown constraint {kind}")
-    _, s_new = bracket(bench, timing)
-    run = _runner(bench, timing, kind, edge, 2 * s_new + edge_length(bench.conventions, data_slew_ns))
+    timing, what, (_, s_new), _, run = _prepared(bench, timing, kind, edge, clock_slew_ns, data_slew_ns,
+                                                 STEP_FRACTION)
     t_nom, _, _ = settled_delay(lambda offset: run(offset, None), s_new, what)
     target = t_nom * (1 + degrade_pct / 100)
 

@@ -115,14 +115,16 @@ def test_a_check_whose_search_failed_stops_the_run():
 
 
 def _job(kind, edge, c, d, step=constraints.STEP_FRACTION):
-    return {"job": characterise.describe((kind, edge, c, d, step, 160, 0, "voltage")), "runs": 20, "seconds": 25.0}
+    job = (kind, edge, c, d, step, 160, 0, "voltage")
+    return {"job": characterise.describe(job), "key": list(job), "runs": 20, "seconds": 25.0}
 
 
 def test_the_cost_splits_the_grid_searches_from_the_checks():
     grids = {arc: ((0.01, 1.5), (0.01, 1.5)) for arc in constraint_grid.ARCS}
     record = {"cost": [_job("setup", "rise", 0.01, 1.5), _job("hold", "fall", 0.071, 0.01),
                        _job("setup", "rise", 0.5, 0.5, constraints.STEP_FRACTION / 2),
-                       {"job": "clock-to-Q, CLK slew 0.01 ns, load 0.0005 pF", "runs": 1, "seconds": 1.0}]}
+                       {"job": "clock-to-Q, CLK slew 0.01 ns, load 0.0005 pF", "key": ["nldm", 0.01, 0.0005],
+                        "runs": 1, "seconds": 1.0}]}
     cost = constraint_grid.searches_cost(record, grids, {("hold", "fall"): [(0.071, 0.01)]})
     assert cost["grid"] == {"searches": 1, "runs": 20, "seconds": 25.0}
     assert cost["checks"] == {"searches": 1, "runs": 20, "seconds": 25.0}
@@ -237,3 +239,12 @@ def test_written_grids_read_back_as_the_checked_grids():
     table = tomllib.loads(constraint_grid.grids_text({}, {"cell": CELL, "corner": "tt_025C_1v80", "holds": True,
                                                           "grids": grids}, "test"))
     assert characterise.checked_grids(CELL, "tt_025C_1v80", SHIPPED, table) == grids
+
+
+@pytest.mark.parametrize("table", [
+    {CELL: {"tt_025C_1v80": [0.01, 0.5, 1.5]}},
+    _entry(hold_rising=[0.01, 0.5, 1.5]),
+    _entry(0.5)])
+def test_a_grid_entry_that_is_a_bare_value_is_refused_with_the_files_name(table):
+    with pytest.raises(characterise.CharacteriseError, match="constraint_grids.toml"):
+        characterise.checked_grids(CELL, "tt_025C_1v80", SHIPPED, table)
