@@ -47,6 +47,13 @@ def test_table_value_pushes_clock_to_q_out_by_ten_percent(setting, kind, edge):
 
 COMMITTED = Path("models") / CORNER / f"{CELL}.lib"
 ARCS = constraint_grid.ARCS
+# setup with falling data where it bends against the D slew between the D points 0.01 and 0.5 ns
+BENT = [(1.5, 0.2), (1.0, 0.2), (0.866, 0.2), (1.5, 0.3)]
+CHECKS = [(*arc, clock, data) for clock, data in constraint_grid.OFF_GRID for arc in ARCS] + \
+    [("setup", "fall", clock, data) for clock, data in BENT]
+# listed misses (signoff/pending): setup fall keeps only the D points 0.01, 0.5 and 1.5 ns
+LISTED = pytest.mark.xfail(strict=True, reason="listed miss: setup with falling data bends between D 0.01 and 0.5 ns, "
+                                               "where its table keeps no point")
 
 
 def _within(item):
@@ -57,25 +64,24 @@ def _within(item):
 # the committed tables, and the ones just built, which signoff's rebuilt check holds equal to them
 @pytest.fixture(scope="module")
 def between(setting):
-    """Every table of both files at every pair of OFF_GRID, against direct runs on the sample's settings at either
-    end of the table value's bound."""
+    """Every table of both files at every pair of OFF_GRID, and setup with falling data at the pairs of BENT, against
+    direct runs on the sample's settings at either end of the table value's bound."""
     _, bench, timing = setting
     degrade = kit.degrade_pct(bench.corner, CELL)
     jobs = []
     for source, path in (("committed", COMMITTED), ("built", BUILT / f"{CELL}.lib")):
         model = liberty.read(path)
-        for clock, data in constraint_grid.OFF_GRID:
-            for kind, edge in ARCS:
-                arc = next(arc for arc in model.arcs if arc.timing_type == f"{kind}_rising")
-                table = arc.tables[f"{edge}_constraint"].lookup(clock, data) * 1e-9
-                jobs.append((source, (kind, edge, clock, data), table))
+        for kind, edge, clock, data in CHECKS:
+            arc = next(arc for arc in model.arcs if arc.timing_type == f"{kind}_rising")
+            table = arc.tables[f"{edge}_constraint"].lookup(clock, data) * 1e-9
+            jobs.append((source, (kind, edge, clock, data), table))
     found = sim.pmap(_within, [(bench, timing, degrade, job, table) for _, job, table in jobs])
     return {(source, *job): verdict for (source, job, _), verdict in zip(jobs, found)}
 
 
 @pytest.mark.parametrize("source", ["committed", "built"])
-@pytest.mark.parametrize("clock_slew, data_slew", constraint_grid.OFF_GRID)
-@pytest.mark.parametrize("kind, edge", ARCS)
+@pytest.mark.parametrize("kind, edge, clock_slew, data_slew", [
+    pytest.param(*check, marks=LISTED) if (check[2], check[3]) in BENT else check for check in CHECKS])
 def test_table_holds_between_grid_points(between, source, kind, edge, clock_slew, data_slew):
     holds, words = between[(source, kind, edge, clock_slew, data_slew)]
     assert holds, words
