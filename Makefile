@@ -47,8 +47,9 @@ sidecar: venv
 	$(PY) -m pamet.cli netlists $(SAMPLE_CELLS)
 	$(PY) -m pamet.cli characterise --sidecar-only --single-step --corner $(SAMPLE_CORNER) $(SAMPLE_CELLS)
 
-# Flow run, not CI: the sample's constraint grid grown from the shipped template until setup and hold hold 5% or
-# 2 ps between its points, into pamet/constraint_grids.toml and its report; make characterise then runs on it.
+# Flow run, not CI: the sample's constraint grids, from those of pamet/constraint_grids.toml or the shipped
+# template, grown where direct searches between their points miss 5% or 2 ps, into that file and a report; make
+# characterise then runs on them.
 constraint-grid: netlists
 	$(PY) -m pamet.cli constraint-grid --corner $(SAMPLE_CORNER) $(SAMPLE_CELLS)
 

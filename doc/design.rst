@@ -131,8 +131,8 @@ Files
    * - ``pamet/settings.toml``
      - the tolerance rung each loop starts from at each corner, written by ``pamet reference --settings``
    * - ``pamet/constraint_grid.py``, ``pamet/constraint_grids.toml``
-     - each constraint table's grid grown from the shipped template until the table holds between its points, and
-       the grids of each cell and corner that ``pamet constraint-grid`` wrote
+     - each constraint table's grid grown where the table misses its checks between points, and the grids of each
+       cell and corner that ``pamet constraint-grid`` wrote
    * - ``pamet/surrogate.py``, ``pamet/validate.py``
      - the surrogate's classes and their cross-validation, and ``pamet validate`` with its histograms
    * - ``pamet/report.py``, ``pamet/cli.py``
@@ -214,9 +214,10 @@ target prints the corners done of the total as each one ends. A corner that can'
 ``pamet reference`` then writes ``reports/reference-dfxtp_1.md``, whose cost table counts the runs of the corners
 that were not measured as well.
 
-``make constraint-grid`` runs ``pamet constraint-grid`` at the sample's corner. Each round is a whole
-characterisation with every constraint table on its current grid and its check points searched beside the tables,
-so every round after the first takes its grid searches from the run cache. It writes the grown grids into
+``make constraint-grid`` runs ``pamet constraint-grid`` at the sample's corner. The first round starts from the
+grids that ``pamet/constraint_grids.toml`` holds for the cell and corner, or from the shipped template where it
+holds none. Each round is a whole characterisation with every constraint table on its current grid and its check
+points searched beside the tables, so every round after the first takes its grid searches from the run cache. It writes the grown grids into
 ``pamet/constraint_grids.toml`` and ``reports/constraint-grid-dfxtp_1-tt_025C_1v80.md``, with every round's grids,
 the worst check of each table and the searches' cost. Grids that still miss after the last round are not written,
 and the command fails.

@@ -5,6 +5,7 @@ from __future__ import annotations
 import argparse
 import json
 import sys
+import tomllib
 from pathlib import Path
 
 from pamet import netlists
@@ -76,7 +77,9 @@ def _constraint_grid(arguments) -> int:
     from pamet import constraint_grid
 
     command = f"pamet constraint-grid --corner {arguments.corner} {arguments.cell}"
-    grown = constraint_grid.grow(arguments.cell, arguments.corner, command, arguments.jobs)
+    grids = Path(arguments.grids)
+    existing = tomllib.loads(grids.read_text()) if grids.is_file() else None
+    grown = constraint_grid.grow(arguments.cell, arguments.corner, command, arguments.jobs, existing)
     for path in constraint_grid.write(grown, command, Path(arguments.grids), Path(arguments.out)):
         print(f"wrote {path}")
     if not grown["holds"]:
@@ -282,8 +285,8 @@ def main(argv: list[str] | None = None) -> int:
                               "and not again at the slew pairs off the diagonal")
     command.set_defaults(run=_characterise)
 
-    command = commands.add_parser("constraint-grid", help="grow the constraint grid until setup and hold hold between "
-                                                          "its points")
+    command = commands.add_parser("constraint-grid", help="grow the constraint grids where setup and hold miss their "
+                                                          "checks between points")
     command.add_argument("cell")
     command.add_argument("--corner", required=True)
     command.add_argument("--jobs", type=int)

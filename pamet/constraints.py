@@ -205,37 +205,68 @@ class GridError(ValueError):
     pass
 
 
+def _on_quantum(value: float, low: float, high: float) -> float:
+    """A slew between two others in ns, put on the picosecond; refused where it lands on either end."""
+    placed = float(f"{round(value / SLEW_QUANTUM_NS) * SLEW_QUANTUM_NS:.6g}")
+    if not low < placed < high:
+        raise GridError(f"the interval from {low:g} to {high:g} ns has no whole picosecond of slew inside it")
+    return placed
+
+
 def midpoint(low: float, high: float) -> float:
-    """The geometric mean of two slews in ns, to the picosecond; slew axes are spaced evenly in the log."""
+    """The geometric mean of two slews in ns, to the picosecond."""
     if not 0 < low < high:
         raise GridError(f"no slew lies between {low!r} and {high!r} ns")
-    middle = round(math.sqrt(low * high) / SLEW_QUANTUM_NS) * SLEW_QUANTUM_NS
-    middle = float(f"{middle:.6g}")
-    if not low < middle < high:
-        raise GridError(f"the interval from {low:g} to {high:g} ns has no whole picosecond of slew inside it")
-    return middle
+    return _on_quantum(math.sqrt(low * high), low, high)
+
+
+def linear_midpoint(low: float, high: float) -> float:
+    """The arithmetic mean of two slews in ns, to the picosecond."""
+    if not 0 < low < high:
+        raise GridError(f"no slew lies between {low!r} and {high!r} ns")
+    return _on_quantum((low + high) / 2, low, high)
+
+
+def middles(low: float, high: float) -> tuple[float, ...]:
+    """Where an interval of a slew axis is checked: a bilinear table's error from a bend that is smooth in the log
+    of the slew peaks near the geometric middle, and from one that is smooth in the slew near the linear middle."""
+    return tuple(sorted({midpoint(low, high), linear_midpoint(low, high)}))
 
 
 def check_points(index_1: tuple[float, ...], index_2: tuple[float, ...]) -> list[tuple[float, float]]:
-    """Where a grid is checked between its points: the middle of every interval of each axis at every point of the
-    other, and the centre of every cell."""
-    middles_1 = [midpoint(a, b) for a, b in zip(index_1, index_1[1:])]
-    middles_2 = [midpoint(a, b) for a, b in zip(index_2, index_2[1:])]
+    """Where a grid is checked between its points: both middles of every interval of each axis at every point of
+    the other, and every pair of the two axes' middles inside each cell."""
+    middles_1 = [m for a, b in zip(index_1, index_1[1:]) for m in middles(a, b)]
+    middles_2 = [m for a, b in zip(index_2, index_2[1:]) for m in middles(a, b)]
     points = [(c, d) for c in middles_1 for d in index_2]
     points += [(c, d) for c in index_1 for d in middles_2]
     points += [(c, d) for c in middles_1 for d in middles_2]
     return sorted(points)
 
 
+def _splits(axis: tuple[float, ...], slew: float, added: set[float]) -> bool:
+    """Whether a slew already added to an axis lies in the same interval as a check's slew."""
+    upper = next(x for x in axis if x > slew)
+    lower = max(x for x in axis if x < slew)
+    return any(lower < x < upper for x in added)
+
+
 def refined(index_1: tuple[float, ...], index_2: tuple[float, ...],
             misses: list[tuple[float, float]]) -> tuple[tuple[float, ...], tuple[float, ...]]:
-    """Both axes grown by the checks that miss. A miss in the middle of an interval adds that slew to its axis. A
-    miss at a cell's centre adds both its slews, unless a miss on an interval already adds one of them, since the
-    new line then runs through the centre and the next round checks it there."""
+    """Both axes grown by the checks that miss. A miss in an interval at a point of the other axis adds its slew to
+    its axis. A miss inside a cell adds both its slews, unless a slew that another miss adds already splits the cell
+    on either axis, since the next round checks the cell's new parts; the cells' misses are taken in order of their
+    slews, so the grid does not hang on the order in which they come."""
+    for c, d in misses:
+        if not (index_1[0] < c < index_1[-1] or c in index_1) or not (index_2[0] < d < index_2[-1] or d in index_2):
+            raise GridError(f"the miss at CLK {c:g} ns, D {d:g} ns lies outside the grid")
+        if c in index_1 and d in index_2:
+            raise GridError(f"the miss at CLK {c:g} ns, D {d:g} ns lies on a grid point")
     added_1 = {c for c, d in misses if c not in index_1 and d in index_2}
     added_2 = {d for c, d in misses if c in index_1 and d not in index_2}
-    for c, d in misses:
-        if c not in index_1 and d not in index_2 and c not in added_1 and d not in added_2:
+    for c, d in sorted(misses):
+        if c not in index_1 and d not in index_2 and not _splits(index_1, c, added_1) \
+                and not _splits(index_2, d, added_2):
             added_1.add(c)
             added_2.add(d)
     grown_1 = sorted(set(index_1) | added_1)

@@ -155,7 +155,7 @@ def test_the_grid_file_keeps_other_entries_and_writes_only_grids_that_held():
     assert "tt_025C_1v80" not in table[CELL]
 
 
-def _grow_with(monkeypatch, missing):
+def _grow_with(monkeypatch, missing, existing=None):
     """grow on a stub characterisation whose checks miss wherever missing(arc, grid, point) says."""
     from pamet import kit
 
@@ -172,7 +172,7 @@ def _grow_with(monkeypatch, missing):
         return SimpleNamespace(record={"between": rows, "cost": []})
 
     monkeypatch.setattr(constraint_grid.characterise, "characterise", characterise_stub)
-    return constraint_grid.grow(CELL, "tt_025C_1v80", "test"), rounds
+    return constraint_grid.grow(CELL, "tt_025C_1v80", "test", existing=existing), rounds
 
 
 ARCS = constraint_grid.ARCS
@@ -191,6 +191,27 @@ def test_each_table_grows_by_the_slews_of_its_own_checks_that_miss(monkeypatch):
     assert rounds[0] == _grids()
     assert rounds[1] == _grids(hold_fall=((0.01, 0.5, 1.5), (0.01, 0.071, 0.5, 1.5)))
     assert grown["grids"] == rounds[1]
+
+
+def test_the_growth_starts_from_the_grids_of_the_file_and_only_adds_points(monkeypatch):
+    # setup fall misses at the linear middle of its first D interval at CLK 1.5 ns until D 0.255 ns is a point
+    grown, rounds = _grow_with(monkeypatch, lambda arc, grid, point: arc == ("setup", "fall")
+                               and 0.255 not in grid[1] and point == (1.5, 0.255), _entry())
+    start = characterise.checked_grids(CELL, "tt_025C_1v80", SHIPPED, _entry())
+    assert grown["start"] == "file" and rounds[0] == start
+    assert grown["grids"] == start | {("setup", "fall"): ((0.01, 0.5, 1.5), (0.01, 0.255, 0.5, 1.5))}
+    assert "starts from the grids that `pamet/constraint_grids.toml` held" in constraint_grid.report_text(grown, "test")
+    # a file without this cell and corner leaves the shipped template as the start
+    other = {CELL: {"ss_100C_1v40": _entry()[CELL]["tt_025C_1v80"]}}
+    grown, rounds = _grow_with(monkeypatch, lambda arc, grid, point: False, other)
+    assert grown["start"] == "shipped" and rounds[0] == _grids()
+
+
+def test_a_garbled_grid_in_the_file_stops_the_growth_before_any_run(monkeypatch):
+    with pytest.raises(characterise.CharacteriseError, match="strictly increasing"):
+        _grow_with(monkeypatch, lambda arc, grid, point: False,
+                   _entry({"related_pin_transition": [0.01, 0.5, 0.071, 1.5],
+                           "constrained_pin_transition": [0.01, 0.5, 1.5]}))
 
 
 def test_a_grid_that_never_holds_is_not_written(monkeypatch):

@@ -28,25 +28,38 @@ def test_the_bound_follows_the_direct_value_not_the_table():
     assert constraints.Between("hold", "fall", 1.0, 0.1, 100 * PS, 105.1 * PS).holds
 
 
-def test_the_middle_of_an_interval_is_its_geometric_mean_to_the_picosecond():
-    assert constraints.midpoint(0.01, 0.5) == 0.071
-    assert constraints.midpoint(0.5, 1.5) == 0.866
-    assert constraints.midpoint(0.01, 0.012) == 0.011
+@pytest.mark.parametrize("middle, values", [
+    (constraints.midpoint, [(0.01, 0.5, 0.071), (0.5, 1.5, 0.866), (0.01, 0.012, 0.011)]),
+    (constraints.linear_midpoint, [(0.01, 0.5, 0.255), (0.5, 1.5, 1.0), (0.01, 0.012, 0.011)])])
+def test_the_middles_of_an_interval_are_its_geometric_and_arithmetic_means_to_the_picosecond(middle, values):
+    for low, high, expected in values:
+        assert middle(low, high) == expected
 
 
+@pytest.mark.parametrize("middle", [constraints.midpoint, constraints.linear_midpoint])
 @pytest.mark.parametrize("low, high", [(0.5, 0.5), (0.5, 0.01), (0.0, 0.5), (0.01, 0.0109), (0.5, 0.501)])
-def test_an_interval_with_no_picosecond_inside_or_out_of_order_is_refused(low, high):
+def test_an_interval_with_no_picosecond_inside_or_out_of_order_is_refused(middle, low, high):
     with pytest.raises(constraints.GridError):
-        constraints.midpoint(low, high)
+        middle(low, high)
 
 
-def test_a_grid_is_checked_at_the_middle_of_every_interval_and_cell():
+def test_an_interval_is_checked_at_both_middles_and_once_where_they_fall_on_the_same_picosecond():
+    assert constraints.middles(0.01, 0.5) == (0.071, 0.255)
+    assert constraints.middles(0.866, 1.14) == (0.994, 1.003)
+    # 0.01095 and 0.011 both round to 0.011
+    assert constraints.middles(0.01, 0.012) == (0.011,)
+
+
+def test_a_grid_is_checked_at_the_middles_of_every_interval_and_inside_every_cell():
     points = constraints.check_points((0.01, 0.5, 1.5), (0.01, 0.5))
-    # three by one intervals: two middles on CLK at two D slews, one on D at three CLK slews, two cell centres
-    assert len(points) == 2 * 2 + 3 * 1 + 2 * 1
-    assert (0.071, 0.01) in points and (0.866, 0.5) in points
-    assert (1.5, 0.071) in points and (0.866, 0.071) in points
+    # CLK has two intervals, two middles each, at two D slews; D has one interval, two middles, at three CLK slews;
+    # the two cells take every pair of their middles, four each
+    assert len(points) == 4 * 2 + 3 * 2 + 4 * 2
+    assert (0.071, 0.01) in points and (0.255, 0.01) in points and (0.866, 0.5) in points and (1.0, 0.5) in points
+    assert (1.5, 0.071) in points and (1.5, 0.255) in points
+    assert {(0.866, 0.071), (0.866, 0.255), (1.0, 0.071), (1.0, 0.255)} <= set(points)
     assert not any(c in (0.01, 0.5, 1.5) and d in (0.01, 0.5) for c, d in points)
+    assert len(set(points)) == len(points)
 
 
 def test_a_miss_adds_its_own_slews_to_both_axes_where_they_are_new():
@@ -57,15 +70,34 @@ def test_a_miss_adds_its_own_slews_to_both_axes_where_they_are_new():
     assert constraints.refined((0.01, 0.5, 1.5), (0.01, 0.5, 1.5), []) == ((0.01, 0.5, 1.5), (0.01, 0.5, 1.5))
 
 
-def test_a_centre_whose_line_another_miss_adds_adds_nothing_more():
-    # the middle of CLK 0.071 to 0.5 misses at D 0.01, so its line through the cell at D 0.027 is checked next round
+def test_a_cell_that_another_miss_splits_adds_nothing_more():
+    # the middle of CLK 0.071 to 0.5 misses at D 0.01, so its line through the cell is checked next round
     misses = [(0.188, 0.027), (0.188, 0.01)]
     grown = ((0.01, 0.071, 0.188, 0.5), (0.01, 0.071, 0.5))
     assert constraints.refined((0.01, 0.071, 0.5), (0.01, 0.071, 0.5), misses) == grown
     assert constraints.refined((0.01, 0.071, 0.5), (0.01, 0.071, 0.5), misses[::-1]) == grown
-    # the same centre on its own adds both of its slews
+    # the other middle of the same interval splits the cell as well
+    assert constraints.refined((0.01, 0.071, 0.5), (0.01, 0.071, 0.5), [(0.286, 0.01), (0.188, 0.027)]) == (
+        (0.01, 0.071, 0.286, 0.5), (0.01, 0.071, 0.5))
+    # the same miss in the cell on its own adds both of its slews
     assert constraints.refined((0.01, 0.071, 0.5), (0.01, 0.071, 0.5), misses[:1]) == (
         (0.01, 0.071, 0.188, 0.5), (0.01, 0.027, 0.071, 0.5))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_misses_in_one_cell_add_the_slews_of_the_first_by_slew_in_either_order(order):
+    misses = [(0.286, 0.041), (0.188, 0.027)][::order]
+    assert constraints.refined((0.01, 0.071, 0.5), (0.01, 0.071, 0.5), misses) == (
+        (0.01, 0.071, 0.188, 0.5), (0.01, 0.027, 0.071, 0.5))
+    # misses in two different cells each add their own
+    assert constraints.refined((0.01, 0.071, 0.5), (0.01, 0.071, 0.5), [(0.286, 0.041), (0.027, 0.188)]) == (
+        (0.01, 0.027, 0.071, 0.286, 0.5), (0.01, 0.041, 0.071, 0.188, 0.5))
+
+
+@pytest.mark.parametrize("miss", [(0.009, 0.2), (0.2, 0.6), (0.071, 0.5), (0.5, 0.01)])
+def test_a_miss_outside_the_grid_or_on_a_grid_point_is_refused(miss):
+    with pytest.raises(constraints.GridError, match="lies"):
+        constraints.refined((0.01, 0.071, 0.5), (0.01, 0.071, 0.5), [miss])
 
 
 def test_an_axis_past_its_limit_of_points_is_refused():

@@ -24,7 +24,8 @@ bench and our slave bench (`pamet tau-bench`, `pamet tau-bench --slave`) on sign
 `pamet validate` on the slave's τ at tt_025C_1v80.
 
 Flow runs outside CI: `make constraint-grid` (the grid of each of the sample's setup and hold tables, grown from
-the shipped template until the table holds 5% or 2 ps between points, into `pamet/constraint_grids.toml`), `make
+the one it has, or the shipped template, until direct searches at both middles of every interval and inside every
+cell hold 5% or 2 ps, into `pamet/constraint_grids.toml`), `make
 reference` (the reference at all 22 corners at the nominal slews, with the step,
 spacing and tolerance proofs, four corners side by side), `make loops` (both loops at all 22 corners),
 `make anchors` (the reference at the six anchor corners with its proofs, the slew pairs at two of them, and the
