@@ -872,6 +872,11 @@ Found while building
      - high
      - Fixed. Each table's grid grows where its checks miss (``make constraint-grid``).
      - ``tests/test_dfxtp_constraints.py::test_table_holds_between_grid_points``
+   * - B19
+     - Setup with falling data missed up to 5.6 ps between D 0.01 and 0.5 ns; checks visited only geometric middles.
+     - high
+     - Fixed. Checks at both middles; its grid grew to 10 by 5.
+     - As B18.
 
 Tenth review
 ------------

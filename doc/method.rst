@@ -509,24 +509,33 @@ setup and hold search is repeated at τ_loop/20 on the full step's time base and
 0.2 ps, or nothing is written.
 
 Each constraint table stands on its own grid, the shipped template's slews with points added where the bound
-between points needs them. ``make constraint-grid`` characterises the cell with every table on the shipped grid and
-searches setup and hold directly at the middle of every interval of each axis of a table's grid (the geometric mean
-of its ends, to the picosecond) at every point of the other axis, and at the centre of every cell. A check holds
-where the table's bilinear lookup, as OpenSTA reads it, lies within 5% or 2 ps of the direct value, whichever is
-larger. A check that misses in the middle of an interval adds that slew to its axis, and one that misses at a
-cell's centre adds both of its slews unless an interval's miss already adds one of them. The rounds repeat on the
-grown grids until every check holds, up to six rounds and twelve points an axis. The grids are kept in
-``pamet/constraint_grids.toml``, and ``make characterise`` writes tables only for a cell and corner that has them
-there. A grown table's template takes the kit's name with the new sizes (``vio_9_7_1`` is 9 CLK slews by 7 D
-slews), and tables of one size share a template and give their own indices. The nominal slews stay the shipped
-template's centre. dfxtp_1's constraints bend most between 0.071 and 0.5 ns on both axes, while setup with falling
-data is close to straight in the D slew, so at tt_025C_1v80 its grids grew in four rounds to 9 by 7 points for
-setup with rising data and hold with falling data, 8 by 7 for hold with rising data and 9 by 3 for setup with
-falling data (``reports/constraint-grid-dfxtp_1-tt_025C_1v80.md``). The tests check every table of the committed
-and the built Liberty at five slew pairs that no round checks (CLK and D slews of 0.1 and 0.1, 0.25 and 0.25, 0.1
-and 1.0, 1.0 and 0.1, and 1.2 and 1.2 ns) with a clean capture and one run at either end of the interval of direct
-values that the table's value holds against: the upper end must meet the pushed-out delay and the lower end must
-not.
+between points needs them. ``make constraint-grid`` characterises the cell with every table on its grid (the one
+``pamet/constraint_grids.toml`` holds for the cell and corner, or the shipped template where it holds none) and
+searches setup and hold directly between the grid's points: at both middles of every interval of each axis, the
+geometric and the arithmetic mean of its ends to the picosecond, at every point of the other axis, and at every
+pair of the two axes' middles inside each cell. A bilinear table's error from a bend that is smooth in the log of
+the slew peaks near the geometric middle, and from one that is smooth in the slew itself near the arithmetic
+middle. A check holds where the table's bilinear lookup, as OpenSTA reads it, lies within 5% or 2 ps of the direct
+value, whichever is larger. A check that misses in an interval at a point of the other axis adds its slew to its
+axis, and one that misses inside a cell adds both of its slews unless a slew that another miss adds already splits
+the cell (the cell's misses are taken in order of their slews). The rounds repeat on the grown grids until every
+check holds, up to six rounds and twelve points an axis, and a grid only gains points. The tables hold at these
+checks; between them the bound is not shown. The grids are kept in ``pamet/constraint_grids.toml``, and ``make
+characterise`` writes tables only for a cell and corner that has them there. A grown table's template takes the
+kit's name with the new sizes (``vio_9_7_1`` is 9 CLK slews by 7 D slews), and tables of one size share a template
+and give their own indices. The nominal slews stay the shipped template's centre.
+
+dfxtp_1's constraints bend most between 0.071 and 0.5 ns on both axes. Setup with falling data bends against the D
+slew between 0.01 and 0.5 ns as well, most at CLK slews of 0.866 ns and above, and there its error peaks near the
+arithmetic middle: at CLK 1.5 ns a table with only the shipped D points lay 5.61 ps below the direct search at D
+0.255 ns (the report's first round). At tt_025C_1v80 the grids are 9 by 7 points for setup with rising data and
+hold with falling data, 8 by 7 for hold with rising data and 10 by 5 for setup with falling data
+(``reports/constraint-grid-dfxtp_1-tt_025C_1v80.md``).
+The tests check every table of the committed and the built Liberty at five slew pairs that no round checks (CLK and
+D slews of 0.1 and 0.1, 0.25 and 0.25, 0.1 and 1.0, 1.0 and 0.1, and 1.2 and 1.2 ns), and setup with falling data
+at four more where it bends against the D slew (1.5 and 0.2, 1.0 and 0.2, 0.866 and 0.2, and 1.5 and 0.3 ns), with
+a clean capture and one run at either end of the interval of direct values that the table's value holds against:
+the upper end must meet the pushed-out delay and the lower end must not.
 
 The searches run on the master loop's settled rung, points an edge and drive (finding X5). At the cold ss corners
 τ is 30 to 150 ns against a t_nom of a few ns, so the 10% push-out lies within about Tw of s0, and a search on a

@@ -51,9 +51,6 @@ ARCS = constraint_grid.ARCS
 BENT = [(1.5, 0.2), (1.0, 0.2), (0.866, 0.2), (1.5, 0.3)]
 CHECKS = [(*arc, clock, data) for clock, data in constraint_grid.OFF_GRID for arc in ARCS] + \
     [("setup", "fall", clock, data) for clock, data in BENT]
-# listed misses (signoff/pending): setup fall keeps only the D points 0.01, 0.5 and 1.5 ns
-LISTED = pytest.mark.xfail(strict=True, reason="listed miss: setup with falling data bends between D 0.01 and 0.5 ns, "
-                                               "where its table keeps no point")
 
 
 def _within(item):
@@ -80,8 +77,7 @@ def between(setting):
 
 
 @pytest.mark.parametrize("source", ["committed", "built"])
-@pytest.mark.parametrize("kind, edge, clock_slew, data_slew", [
-    pytest.param(*check, marks=LISTED) if (check[2], check[3]) in BENT else check for check in CHECKS])
+@pytest.mark.parametrize("kind, edge, clock_slew, data_slew", CHECKS)
 def test_table_holds_between_grid_points(between, source, kind, edge, clock_slew, data_slew):
     holds, words = between[(source, kind, edge, clock_slew, data_slew)]
     assert holds, words

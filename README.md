@@ -74,14 +74,15 @@ three settled slopes (`doc/method.rst`) then moved Tw by +2.9% with rising data 
 
 The setup and hold tables stand on grids grown from the kit's 3 by 3 template by `make constraint-grid`
 (`pamet/constraint_grids.toml`, `reports/constraint-grid-dfxtp_1-tt_025C_1v80.md`): 9 CLK slews by 7 D slews for
-setup with rising data and hold with falling data, 8 by 7 for hold with rising data and 9 by 3 for setup with
-falling data. On the shipped grid the tables missed direct searches in the middle of its intervals by up to 14.7
-ps, and on the grown grids all 513 checks of the last round hold 5% or 2 ps, the worst at 0.99 of its bound (setup
-with falling data at CLK 1.5 ns and D 0.866 ns, 14.1 ps below the direct 285.1 ps). At five slew pairs off those
-grids, which no round checked, direct searches in the same run put every table within 0.63 of its bound (setup with
-falling data at CLK 0.1 ns and D 1.0 ns, 15.4 ps below the direct 485.5 ps); the shipped grid missed 10 of the same
-20 by up to 12.7 ps in the test of commit 8cb7409. The tests hold the committed and the built tables within the
-bound at those pairs by a clean capture and one run at either end of the bound about each table value.
+setup with rising data and hold with falling data, 8 by 7 for hold with rising data and 10 by 5 for setup with
+falling data. In that report's run, of commit 30e9ac9, all 1500 checks of the last round, at both middles of every
+interval and inside every cell, hold 5% or 2 ps, the worst at 0.99 of its bound (setup with falling data at CLK 1.5
+ns and D 0.866 ns, 14.1 ps below the direct 285.1 ps). The tables hold at those checks; between them the bound is
+not shown. At five slew pairs off those grids, which no round checked, direct searches in the same run put every
+table within 0.63 of its bound (setup with falling data at CLK 0.1 ns and D 1.0 ns, 15.4 ps below the direct 485.5
+ps). The tests hold the committed and the built tables within the bound at those pairs, and setup with falling
+data at four more between its D points (CLK/D 1.5/0.2, 1.0/0.2, 0.866/0.2 and 1.5/0.3 ns), by a clean capture and
+one run at either end of the bound about each table value.
 
 The loop features of both loops at all 22 corners are in `reports/loops-dfxtp_1.md`. `make reference` measured
 the reference at 18 of the 22 corners at the nominal slews, each with its step, spacing and tolerance proofs, with
