@@ -258,7 +258,7 @@ def refined(index_1: tuple[float, ...], index_2: tuple[float, ...],
     on either axis, since the next round checks the cell's new parts; the cells' misses are taken in order of their
     slews, so the grid does not hang on the order in which they come."""
     for c, d in misses:
-        if not (index_1[0] < c < index_1[-1] or c in index_1) or not (index_2[0] < d < index_2[-1] or d in index_2):
+        if not (index_1[0] <= c <= index_1[-1] and index_2[0] <= d <= index_2[-1]):
             raise GridError(f"the miss at CLK {c:g} ns, D {d:g} ns lies outside the grid")
         if c in index_1 and d in index_2:
             raise GridError(f"the miss at CLK {c:g} ns, D {d:g} ns lies on a grid point")
