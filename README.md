@@ -108,10 +108,12 @@ measured tt_025C_1v20 (fine rung, Norton drive), ss_n40C_1v28 (fine rung, τ_loo
 drive), ss_n40C_1v76 (default rung, τ_loop/80) and the sample's corner, with τ within 4.6% of τ_loop on both loops.
 `signoff/pending` names every corner still unmeasured with its cause and floors.
 
-In the CI run recorded in `reports/ci-budget.md` (commit 0b2e711), signoff's `reference` check put our clock-to-Q
-delays and slews 5.57% from the kit's tables at the median (bound 10%), and noted our constraints 12.6% from the
-kit's at the median without judging them. Our τ and Tw bench on signoff's own netlist found τ within 0.0084% and Tw
-within 0.031% of the sidecar (bound 5%). That run took 63 min 16 s on two cores, past the plan's 60 minutes.
+In the CI run recorded in `reports/ci-budget.md` (commit bf6ddb5), signoff's `reference` check put our clock-to-Q
+delays and slews 5.57% from the kit's tables at the median (bound 10%), and noted our constraints 13% from the kit's
+at the median without judging them. Our τ and Tw bench on signoff's own netlist found τ within 0.0084% and Tw within
+0.031% of the sidecar (bound 5%). That run took 49 min 9 s on two cores, within the plan's 60 minutes, on a machine
+that ran the constraint decks about 19% faster than the one of the earlier recorded run (commit 0b2e711, 63 min
+16 s).
 
 ## Documents
 

@@ -1,5 +1,28 @@
 # CI budget
 
+`.ci/run` on a fresh clone of commit bf6ddb5, with an empty HOME, under `taskset -c 0,1` (two cores) on a machine
+of the project's kind, with nothing else running on the machine. The clone's run cache starts empty, so every deck
+is simulated. The stage times are the ones `.ci/run` prints, and the check stage's parts are the times that pytest
+and signoff print.
+
+| stage | wall (s) | CPU, user + system (s) | what runs |
+|---|---|---|---|
+| setup | 43 | 42 | apt-get of make, git and patch, the virtual environment and the Python dependencies |
+| characterise | 2318 | 4559 | `signoff extract`, then `pamet characterise` of dfxtp_1 at tt_025C_1v80 as in the run of 85ea972 below, with the setup and hold tables on their grown grids: 232 searches in two stages and 4 more at half step |
+| check | 587 | 1008 | `make check`: `make validate-ci`, pytest (1065 passed, 1 listed miss, 118 s) and `signoff run signoff/pamet.toml` |
+| whole run | 2949 | 5609 | 49 min 9 s, within the 60 minutes that the plan allows |
+
+The characterisation's own record counts 4568 simulator CPU seconds, of which the 236 constraint searches took
+3062 (2485 runs for setup and 2676 for hold). A constraint run cost 0.59 s here, against 0.73 s in the run of
+0b2e711 below, so this machine ran the same decks about 19% faster. At that run's cost a run the constraint
+searches alone would take about 350 s more on two cores, and the whole run, scaled by the same ratio, about 3630 s
+(60.5 minutes), just past the plan's 60: the margin is this machine's speed as much as the project's.
+
+Within signoff, `logic` took 69 s, `arcs` 70 s, `spec` 92 s and `faults` 241 s (five faults, two at a time). The
+verdict was SIGNOFF PASS, with the lock check not applicable, because the clone has no locked files beside it.
+
+## The run of commit 0b2e711
+
 `.ci/run` on a fresh clone of commit 0b2e711, with an empty HOME, under `taskset -c 0,1` (two cores) on a machine
 of the project's kind. For its first eight minutes a local pytest and `signoff run` of the same tree used six of
 the other cores, and later short runs served mostly from the run cache used one or two. The clone's run cache
@@ -28,7 +51,7 @@ The commits after 0b2e711 cut the check stage and were not timed here. The test 
 clean capture and one run at either end of each table value's bound instead of a full search (about 90 runs
 against about 440), a test of those runs against two full searches adds about 50 runs, the planted grid fault is
 built by `pamet characterise` without `signoff extract`, and `master_length` is the first fault that signoff
-starts. The CI budget stands in `signoff/pending` until a whole run on two cores is timed under 60 minutes.
+starts.
 
 ## The run of commit 85ea972
 
