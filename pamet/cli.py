@@ -80,7 +80,7 @@ def _constraint_grid(arguments) -> int:
     grids = Path(arguments.grids)
     existing = tomllib.loads(grids.read_text()) if grids.is_file() else None
     grown = constraint_grid.grow(arguments.cell, arguments.corner, command, arguments.jobs, existing)
-    for path in constraint_grid.write(grown, command, Path(arguments.grids), Path(arguments.out)):
+    for path in constraint_grid.write(grown, command, grids, Path(arguments.out), existing):
         print(f"wrote {path}")
     if not grown["holds"]:
         print(f"the constraint grid of {arguments.cell} at {arguments.corner} was not written: {grown['stop']}",

@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import tomllib
 from pathlib import Path
 
 from pamet import characterise, constraints, kit, report
@@ -175,9 +174,9 @@ def report_text(grown: dict, command: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def write(grown: dict, command: str, grids: Path, out: Path) -> list[Path]:
-    existing = tomllib.loads(grids.read_text()) if grids.is_file() else {}
-    write_atomic(grids, grids_text(existing, grown, command))
+def write(grown: dict, command: str, grids: Path, out: Path, existing: dict | None) -> list[Path]:
+    """The grid file, with the entries of existing (the file as grow read it) kept, and the report."""
+    write_atomic(grids, grids_text(existing or {}, grown, command))
     out.mkdir(parents=True, exist_ok=True)
     target = out / f"constraint-grid-{grown['cell'].split('__')[-1]}-{grown['corner']}.md"
     write_atomic(target, report_text(grown, command))

@@ -205,9 +205,11 @@ class GridError(ValueError):
     pass
 
 
-def _on_quantum(value: float, low: float, high: float) -> float:
-    """A slew between two others in ns, put on the picosecond; refused where it lands on either end."""
-    placed = float(f"{round(value / SLEW_QUANTUM_NS) * SLEW_QUANTUM_NS:.6g}")
+def _placed(low: float, high: float, mean) -> float:
+    """A mean of two slews in ns, put on the picosecond; refused where none lies inside the interval."""
+    if not 0 < low < high:
+        raise GridError(f"no slew lies between {low!r} and {high!r} ns")
+    placed = float(f"{round(mean(low, high) / SLEW_QUANTUM_NS) * SLEW_QUANTUM_NS:.6g}")
     if not low < placed < high:
         raise GridError(f"the interval from {low:g} to {high:g} ns has no whole picosecond of slew inside it")
     return placed
@@ -215,16 +217,12 @@ def _on_quantum(value: float, low: float, high: float) -> float:
 
 def midpoint(low: float, high: float) -> float:
     """The geometric mean of two slews in ns, to the picosecond."""
-    if not 0 < low < high:
-        raise GridError(f"no slew lies between {low!r} and {high!r} ns")
-    return _on_quantum(math.sqrt(low * high), low, high)
+    return _placed(low, high, lambda a, b: math.sqrt(a * b))
 
 
 def linear_midpoint(low: float, high: float) -> float:
     """The arithmetic mean of two slews in ns, to the picosecond."""
-    if not 0 < low < high:
-        raise GridError(f"no slew lies between {low!r} and {high!r} ns")
-    return _on_quantum((low + high) / 2, low, high)
+    return _placed(low, high, lambda a, b: (a + b) / 2)
 
 
 def middles(low: float, high: float) -> tuple[float, ...]:
